@@ -1,0 +1,1 @@
+"""Anquo clock-gated flip-flop cells for IHP SG13G2"""
