@@ -1,0 +1,128 @@
+"""Row template tests"""
+
+import json
+import os
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from anquo import template
+
+COMMITTED = template.DEFAULT_OUTPUT
+INPUTS = (template.LEF, template.GDS, template.RULE_VALUES, template.LAYER_PROPERTIES)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit cannot be read")
+    return Path(os.environ["PDK_ROOT"]) / template.KIT
+
+
+@pytest.fixture(scope="module")
+def generated(kit):
+    return template.generate(kit.parent)
+
+
+def fake_pdk(root, kit, name=template.KIT, leave_out=None, replace=None):
+    replace = replace or {}
+    for relative in INPUTS:
+        target = root / name / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if relative == leave_out:
+            continue
+        if relative in replace:
+            replace[relative](kit / relative, target)
+        else:
+            target.symlink_to(kit / relative)
+    return root
+
+
+def edit_text(change):
+    def write(source, target):
+        target.write_text(change(source.read_text(encoding="utf-8")), encoding="utf-8")
+    return write
+
+
+def drop_rule(text):
+    document = json.loads(text)
+    del document["drc_rules"]["Cnt_b"]
+    return json.dumps(document, indent=4)
+
+
+def garble_line_3(text):
+    lines = text.splitlines()
+    lines[2] = lines[2].replace(":", " ")
+    return "\n".join(lines)
+
+
+def drop_site(text):
+    start = text.index("SITE  CoreSite")
+    return text[:start] + text[text.index("END  CoreSite") + len("END  CoreSite"):]
+
+
+def rename_nand2_1(text):
+    return text.replace("sg13g2_nand2_1", "sg13g2_nand2_x")
+
+
+def cut_inv_1_vss_rail(source, target):
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.cell("sg13g2_inv_1")
+    metal1 = layout.find_layer(8, 0)
+    rail = db.Region(cell.shapes(metal1)) - db.Region(db.Box(700, -220, 740, 220))
+    cell.shapes(metal1).clear()
+    cell.shapes(metal1).insert(rail)
+    layout.write(str(target))
+
+
+def test_regenerated_template_matches_committed_file(generated, capsys):
+    assert generated == COMMITTED.read_text(encoding="utf-8")
+    assert template.main(["--check"]) == 0
+    assert "matches the kit" in capsys.readouterr().out
+
+
+def test_template_values_match_kit_cells(generated):
+    values = tomllib.loads(generated)
+    assert (values["site"]["width"], values["site"]["height"]) == (0.48, 3.78)
+    assert values["rail"] == {"width": 0.44, "vss_y": 0.0, "vdd_y": 3.78}
+    assert values["tap"]["contact_pitch"] == 0.48
+    assert values["nwell"]["overhang"] == 0.24
+    assert values["psd"]["overhang"] == 0.07
+
+
+@pytest.mark.parametrize("setup, message", [
+    pytest.param({"leave_out": template.GDS}, "sg13g2_stdcell.gds: file not found", id="missing GDS"),
+    pytest.param({"leave_out": template.LEF}, "sg13g2_stdcell.lef: file not found", id="missing LEF"),
+    pytest.param({"leave_out": template.RULE_VALUES}, "sg13g2_tech_default.json: file not found", id="missing JSON"),
+    pytest.param({"replace": {template.RULE_VALUES: edit_text(drop_rule)}},
+                 "sg13g2_tech_default.json: rule Cnt_b missing from drc_rules", id="JSON without Cnt_b"),
+    pytest.param({"replace": {template.RULE_VALUES: edit_text(garble_line_3)}},
+                 "sg13g2_tech_default.json: line 3: garbled JSON", id="garbled JSON line"),
+    pytest.param({"name": "nokit"}, "no ihp-sg13g2 kit in this PDK root (found: nokit)", id="nokit PDK root"),
+    pytest.param({"replace": {template.LEF: edit_text(drop_site)}},
+                 "sg13g2_stdcell.lef: SITE CoreSite not found", id="LEF without site"),
+    pytest.param({"replace": {template.LEF: edit_text(rename_nand2_1)}},
+                 "sg13g2_stdcell.lef: cell sg13g2_nand2_1 not found", id="LEF without nand2_1"),
+    pytest.param({"replace": {template.GDS: cut_inv_1_vss_rail}},
+                 "sg13g2_stdcell.gds: sg13g2_inv_1 has no full-width Metal1 rail under its VSS label", id="inv_1 with a cut rail"),
+])
+def test_broken_kit_stops_with_message(setup, message, kit, tmp_path, capsys):
+    root = fake_pdk(tmp_path / "pdk", kit, **setup)
+    assert template.main(["--pdk-root", str(root), "--output", str(tmp_path / "row_template.toml")]) == 1
+    error = capsys.readouterr().err
+    assert message in error
+    assert error.count("\n") == 1
+    assert not (tmp_path / "row_template.toml").exists()
+
+
+def test_check_fails_on_rail_width_5_nm_off(generated, tmp_path, capsys):
+    changed = generated.replace("[rail]\nwidth = 0.44\n", "[rail]\nwidth = 0.445\n")
+    assert changed != generated
+    output = tmp_path / "row_template.toml"
+    output.write_text(changed, encoding="utf-8")
+    assert template.main(["--check", "--output", str(output)]) == 1
+    line = generated.splitlines().index("width = 0.44") + 1
+    assert f"at line {line} (file has 'width = 0.445', kit gives 'width = 0.44')" in capsys.readouterr().err
