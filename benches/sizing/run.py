@@ -1,0 +1,264 @@
+"""Sizing benches of ANQ_GDFF_1 and ANQ_TGFF_1"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+REPOSITORY = BENCHES.parent.parent
+BUILD = REPOSITORY / "build" / "sizing"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+CORNER_LIB = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+
+CORNERS = {
+    "tt": ("mos_tt", 1.20, 25),
+    "ss": ("mos_ss", 1.08, 125),
+    "fs_hot": ("mos_fs", 1.08, 125),
+    "ff_hot": ("mos_ff", 1.32, 125),
+}
+
+FUNCTION_CHECKS = {
+    "ANQ_GDFF_1": {
+        "q_cap0_a": 0, "q_rise_a": 0, "q_cap1": 1, "q_rise_b": 1, "q_cap0_b": 0,
+        "q_sleep0_max": 0, "q_wake0": 0, "q_after0": 1,
+        "q_sleep1_min": 1, "q_wake1": 1, "q_after1": 0,
+    },
+    "ANQ_TGFF_1": {
+        "q_cap0_a": 0, "q_rise_a": 0, "q_cap1": 1, "q_rise_b": 1, "q_cap0_b": 0, "q_rise_c": 0,
+    },
+    "sg13g2_dfrbp_1": {
+        "q_cap0_a": 0, "q_fall_a": 0, "q_cap1": 1, "q_fall_b": 1, "q_cap0_b": 0,
+    },
+}
+
+DECKS = {
+    "ANQ_GDFF_1": "gdff_function.cir",
+    "ANQ_TGFF_1": "tgff_function.cir",
+    "sg13g2_dfrbp_1": "dfrbp_clock_to_q.cir",
+}
+
+MEASURE = re.compile(r"^\s*([A-Za-z0-9_().]+)\s*=\s*([-+0-9.eE]+)")
+
+
+def read_topology(path, overrides):
+    cell = {"devices": []}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if fields[0] in ("cell", "inputs", "outputs", "supplies"):
+            cell[fields[0]] = fields[1:]
+            continue
+        name, type_, drain, gate, source, bulk, w, l, nf = fields
+        if name in overrides:
+            w, l = overrides[name]
+        cell["devices"].append((name, type_, drain, gate, source, bulk, float(w), float(l), int(nf)))
+    return cell
+
+
+def device_line(device, prefix="X"):
+    name, type_, drain, gate, source, bulk, w, l, nf = device
+    return f"{prefix}{name} {drain} {gate} {source} {bulk} {type_} w={w:.3f}u l={l:.3f}u ng={nf} m=1"
+
+
+def write_netlist(cell, path):
+    name = cell["cell"][0]
+    ports = cell["inputs"] + cell["outputs"] + cell["supplies"]
+    lines = [f"* {name} from its topology table", f".subckt {name} {' '.join(ports)}"]
+    lines += [device_line(device) for device in cell["devices"]]
+    lines.append(".ends")
+
+    # Copy the inverter that reads S, so that a bench can find its switching threshold,
+    # and the cell with S as a further port, so that a bench can clamp the storage node.
+    reader = [d for d in cell["devices"] if d[3] == "S" and d[2] == "SB"]
+    if reader:
+        power, ground = cell["supplies"]
+        lines.append(f".subckt {name}_reader S SB {power} {ground}")
+        lines += [device_line(device) for device in reader]
+        lines.append(".ends")
+        lines.append(f".subckt {name}_probe {' '.join(ports)} S")
+        lines += [device_line(device) for device in cell["devices"]]
+        lines.append(".ends")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def prepare(folder, deck, corner, cell=None):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    section, vdd, temperature = CORNERS[corner]
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+    (folder / "corner.inc").write_text(
+        f"* corner {corner}\n.lib {CORNER_LIB} {section}\n.temp {temperature}\n.param vdd = {vdd}\n")
+    if cell is not None:
+        write_netlist(cell, folder / "cell.spice")
+    shutil.copy(BENCHES / deck, folder / deck)
+
+
+def simulate(folder, deck):
+    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    values = {}
+    for line in result.stdout.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    return result.returncode, values
+
+
+def judge_function(cell_name, corner, values):
+    vdd = CORNERS[corner][1]
+    failures = []
+    for key, level in FUNCTION_CHECKS[cell_name].items():
+        value = values.get(key)
+        if value is None:
+            failures.append(f"{key} missing")
+        elif level == 0 and value > 0.1 * vdd:
+            failures.append(f"{key}={value:.3f}")
+        elif level == 1 and value < 0.9 * vdd:
+            failures.append(f"{key}={value:.3f}")
+    return failures
+
+
+def judge_retention(corner, values):
+    vdd = CORNERS[corner][1]
+    names = ("vm", "s0", "s1", "sb0", "sb1", "s0_clamped", "s1_clamped")
+    if any(name not in values for name in names):
+        return None
+    threshold, s0, s1, sb0, sb1, s0_clamped, s1_clamped = (values[name] for name in names)
+    written = s0_clamped < 0.1 * vdd and s1_clamped > 0.9 * vdd
+    held = written and sb0 > vdd / 2 and sb1 < vdd / 2
+    return {"held": held, "vm": threshold, "s0": s0, "s1": s1,
+            "margin0": threshold - s0, "margin1": s1 - threshold}
+
+
+def job_function(cell_name, corner, overrides, tag):
+    folder = BUILD / tag / f"{cell_name}_{corner}"
+    deck = DECKS[cell_name]
+    cell = None
+    if cell_name.startswith("ANQ_"):
+        cell = read_topology(REPOSITORY / "cells" / cell_name / f"{cell_name}.topology", overrides)
+    prepare(folder, deck, corner, cell)
+    code, values = simulate(folder, deck)
+    failures = judge_function(cell_name, corner, values)
+    if code != 0:
+        failures.insert(0, f"ngspice exit {code}")
+    vdd = CORNERS[corner][1]
+    capacitance = {pin: abs(values[f"charge_{pin}"]) / vdd
+                   for pin in ("clk", "d") if f"charge_{pin}" in values}
+    return {"kind": "function", "cell": cell_name, "corner": corner, "tag": tag,
+            "failures": failures, "tcq_rise": values.get("tcq_rise"), "tcq_fall": values.get("tcq_fall"),
+            "capacitance": capacitance}
+
+
+def job_retention(corner, overrides, tag):
+    cell_name = "ANQ_GDFF_1"
+    folder = BUILD / tag / f"{cell_name}_retention_{corner}"
+    cell = read_topology(REPOSITORY / "cells" / cell_name / f"{cell_name}.topology", overrides)
+    prepare(folder, "gdff_retention.cir", corner, cell)
+    code, values = simulate(folder, "gdff_retention.cir")
+    result = judge_retention(corner, values)
+    return {"kind": "retention", "cell": cell_name, "corner": corner, "tag": tag,
+            "code": code, "result": result}
+
+
+def describe(report):
+    head = f"{report['tag']:<22} {report['cell']:<15} {report['corner']:<7}"
+    if report["kind"] == "function":
+        state = "pass" if not report["failures"] else "FAIL " + ", ".join(report["failures"])
+        rise, fall = report["tcq_rise"], report["tcq_fall"]
+        if rise is not None and fall is not None:
+            timing = f"tcq rise {rise * 1e12:6.1f} ps, fall {fall * 1e12:6.1f} ps, mean {(rise + fall) * 5e11:6.1f} ps"
+        else:
+            timing = "tcq not measured"
+        pins = "".join(f", C({pin.upper()}) {value * 1e15:4.2f} fF" for pin, value in report["capacitance"].items())
+        return f"{head} function {state}; {timing}{pins}"
+    result = report["result"]
+    if result is None:
+        return f"{head} retention FAIL, no operating point (ngspice exit {report['code']})"
+    state = "held" if result["held"] else "LOST"
+    return (f"{head} retention {state}; S0 {result['s0'] * 1e3:6.1f} mV, S1 {result['s1'] * 1e3:6.1f} mV,"
+            f" threshold {result['vm'] * 1e3:6.1f} mV, margin of 0 {result['margin0'] * 1e3:6.1f} mV,"
+            f" margin of 1 {result['margin1'] * 1e3:6.1f} mV")
+
+
+def run_jobs(jobs):
+    reports = []
+    failed = 0
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        for number, future in enumerate(as_completed(futures), 1):
+            report = future.result()
+            reports.append(report)
+            line = describe(report)
+            if "FAIL" in line or "LOST" in line:
+                failed += 1
+            print(f"[{number}/{len(jobs)}] {line}", flush=True)
+    return reports, failed
+
+
+def parse_overrides(items):
+    overrides = {}
+    for item in items or []:
+        name, size = item.split("=")
+        w, l = size.split(",")
+        overrides[name] = (w, l)
+    return overrides
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("verify", "keeper"))
+    parser.add_argument("--set", action="append", metavar="DEVICE=W,L",
+                        help="size of an ANQ_GDFF_1 device for this run")
+    parser.add_argument("--keeper", action="append", metavar="W,L",
+                        help="keeper size to sweep, repeated")
+    parser.add_argument("--tag", default="", help="prefix of the run folders")
+    arguments = parser.parse_args()
+    overrides = parse_overrides(arguments.set)
+
+    # Collect the runs
+    jobs = []
+    if arguments.mode == "verify":
+        for corner in ("tt", "ss"):
+            jobs.append((job_function, ("ANQ_GDFF_1", corner, overrides, f"{arguments.tag}verify")))
+            jobs.append((job_function, ("ANQ_TGFF_1", corner, {}, f"{arguments.tag}verify")))
+        jobs.append((job_function, ("sg13g2_dfrbp_1", "tt", {}, f"{arguments.tag}verify")))
+        for corner in CORNERS:
+            jobs.append((job_retention, (corner, overrides, f"{arguments.tag}verify")))
+    else:
+        for size in arguments.keeper or ["0.15,0.30"]:
+            w, l = size.split(",")
+            sized = dict(overrides, MP12=(w, l))
+            tag = f"{arguments.tag}keeper_w{w}_l{l}"
+            for corner in ("tt", "ss"):
+                jobs.append((job_function, ("ANQ_GDFF_1", corner, sized, tag)))
+            for corner in CORNERS:
+                jobs.append((job_retention, (corner, sized, tag)))
+
+    # Run them
+    print(f"{len(jobs)} ngspice runs under {BUILD}", flush=True)
+    reports, failed = run_jobs(jobs)
+
+    # Sort the summary
+    print("\nsummary")
+    for report in sorted(reports, key=lambda r: (r["tag"], r["cell"], r["kind"], r["corner"])):
+        print(describe(report))
+    print(f"\n{failed} of {len(jobs)} runs failed" if failed else f"\nall {len(jobs)} runs passed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
