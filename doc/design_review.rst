@@ -1,0 +1,148 @@
+Design review findings
+======================
+
+This table lists the findings of the plan's design review, R1 to R10, and three cases raised by a
+second review, S1 to S3. For each one you find the case that fails, the fix the project made or
+plans, and the test or run that covers it. Where nothing covers a finding yet, the table says so
+and names the part that will bring the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 10 30 30 23
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - On ANQ_GDFF_1 at tt, a hold search of SLEEP rising against rising CLK never finds a wrong
+       capture, because SLEEP rising while CLK is low only ends the low phase early. The search
+       ends without a crossing, which stopped the build before any Liberty was written.
+     - Constraint tables exist only where the order of SLEEP and CLK changes the stored bit, each
+       with its own criterion. The two edges without a race get no table, and the datasheet gives
+       the reason (the plan, section The gated flip-flop).
+     - No test or run covers it yet. The characteriser and its tests of each criterion will bring
+       it, together with signoff's liberty and arcs checks on ANQ_GDFF_1.
+   * - R2
+     - high
+     - Characterisation alone came to about 37 minutes on 2 cores against 25 minutes planned, and
+       the 2-core aims of the plan added up to 63 minutes before the installs.
+     - Bisection starts from the neighbouring point's answer, each trial's window follows its
+       slews, SLEEP tables exist only for races, the bits of a bank are searched together and the
+       studies run once inside signoff. Each step has an aim, 45 minutes in all on 2 cores
+       (the plan, section Build and CI).
+     - No CI run exists yet, so no step is timed. Each issue that adds a step reports its time
+       on all cores and with ``taskset -c 0,1``.
+   * - R3
+     - high
+     - A floorplan names no connections, so a patch there that cuts the keeper's gate either stops
+       the generator or is rewired to VSS. A topology fault built with the full flow stops the
+       characteriser, and a failed Magic run leaves the clean layout to be judged. Signoff then
+       sees a crash instead of a catch.
+     - The gate cut patches the committed ANQ_GDFF_1.tcl and is built with Magic and the implant
+       step alone. A fault's build remakes only the CDL, layout and extraction. The generator
+       deletes each output first and checks that it is newer than its source (the plan, section
+       Faults).
+     - The gate cut will be covered by the lvs fault entry in signoff/anquo.toml, once it lands.
+       No test covers the other faults yet. Their patches under tests/faults/ will bring them to
+       signoff's faults check.
+   * - R4
+     - high
+     - On the ihp-sg13g2 platform, LIB_FILES holds only the platform's own Liberty and
+       ADDITIONAL_TYP_LIBS. A library passed as ADDITIONAL_LIBS never reaches Yosys, and synthesis
+       stops at the first ANQ_GDFF_1.
+     - The library's Liberty goes in ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
+       ADDITIONAL_FAST_LIBS, and its LEF follows the kit's sg13g2_stdcell.lef, which defines
+       CoreSite (the plan, section Block).
+     - No run covers it yet. The block flow in CI and signoff's routed check will bring it.
+   * - R5
+     - medium
+     - A SLEEP launched by a falling CLK edge can fall inside the same low phase and still pass
+       both SLEEP checks. The gated clock then falls in mid-phase and captures D, so a counter bit
+       can toggle twice in one cycle.
+     - Every SLEEP is launched while CLK is high, from a latch that is transparent while CLK is
+       high or from a rising-edge register. anquo.sleepcheck checks the rule on the block's
+       netlist, and the datasheet states it (the plan, section The gated flip-flop).
+     - No test covers it yet. The block flow and anquo.sleepcheck will bring it, with a test
+       block whose SLEEP comes from a falling-edge flip-flop and must fail the check.
+   * - R6
+     - medium
+     - Asleep with D high, the master drives VDD into S through the closed slave gate, and the
+       keeper pulls S low only down to about its threshold. At fs_hot the nmos leakage lifts S
+       while the keeper stays slow, and the reading inverter's threshold drops. Mismatch takes
+       more margin, yet the plan ran retention only at ss and Monte Carlo only at tt.
+     - The corners fs_hot and ff_hot are added, retention runs at every corner, and Monte Carlo
+       runs at ss and fs_hot with their mismatch sections. The margin is compared with a DC
+       operating point of the slave holding a 0 (the plan, sections Corners and Studies).
+     - In part. The sizing testbenches give the stored-0 margin of the ANQ_GDFF_1 schematic from
+       a DC operating point, without mismatch. It is 243 mV at fs_hot, 273 mV at ss, 338 mV at tt
+       and 364 mV at ff_hot. Nothing runs on the extracted netlist yet. The retention bench will
+       bring the 10 ms hold at every corner, and the Monte Carlo bench the mismatch at ss and
+       fs_hot.
+   * - R7
+     - medium
+     - Signoff supplies the models to its benches and drops a deck's own, so removing the
+       statistical section from the project's header would leave the spread row passing. A tool
+       that stops on a zero spread would crash instead of failing the row.
+     - The Monte Carlo study is a command bench for each central cell. It includes the extracted
+       netlist and the project's own statistical header, and it prints a zero sigma as a figure
+       (the plan, sections Studies and Faults).
+     - No run covers it yet. The Monte Carlo bench and its fault under tests/faults/ will bring
+       it. That fault must turn the clock-to-Q spread row of ANQ_GDFF_1 from pass to fail.
+   * - R8
+     - medium
+     - A change on D moves DB, M and N while the master is open, but only DB while it is closed,
+       which is about a third of the energy. One figure for D cannot stay within signoff's factor
+       of 1.35 in both states, and the idle figure would count D's energy as sleep power.
+     - The internal power of D and SLEEP is split by ``when : "SLEEP | CLK"`` and
+       ``when : "!SLEEP & !CLK"``, and the idle study adds a run with D held (the plan, sections
+       Characterisation and Studies).
+     - No run covers it yet. The characteriser with signoff's arcs check will bring it, and the
+       idle bench will bring the sleep figure.
+   * - R9
+     - medium
+     - ANQ_GDFF_1 was planned at 25 devices in 20 sites, 1.25 devices a site, where
+       sg13g2_dfrbp_1 reaches 1.17. A contacted gate needs 0.51 um, more than the 0.48 um site.
+     - The widths are planned at 1.17 devices a site, 22 sites for ANQ_GDFF_1, and planned again
+       once ANQ_GDFF_1 is drawn (Design review of the first plan, finding R9).
+     - No cell is drawn yet. The widths will be measured when the cells are drawn, and the area
+       rows of the specification will hold them.
+   * - R10
+     - medium
+     - At ss the counter's SLEEP path, a falling-edge clock-to-Q, two and4 levels and the latch,
+       takes about 1.4 ns, which misses the 1.0 ns period of 1 GHz.
+     - The block is timed at 400 MHz at ss and reports its highest frequency at tt (the plan,
+       section Block).
+     - No run covers it yet. The timing step of the block flow will bring it.
+   * - S1
+     - from a second review
+     - No check requires SLEEP to fall before CLK falls. A wake late in the low phase captures D
+       as it is then, even when D changed after its hold time against the CLK fall, and Q comes
+       later than the CLK to Q arc states. The plan, section The gated flip-flop, treats this
+       order as no race.
+     - A setup_falling fall_constraint of SLEEP falling against falling CLK, searched on the
+       capture of D within a 10 % clock-to-Q push-out, and ``$setup(negedge SLEEP, negedge CLK)``
+       in the Verilog model.
+     - Not built yet, since there is no characteriser. The rule goes into the characteriser's
+       description, the case stays on the pending list, and the characteriser and its tests will
+       bring it with signoff's liberty and arcs checks.
+   * - S2
+     - from a second review
+     - The setup limit of SLEEP rising and the hold limit of SLEEP falling only require that D
+       opposite to Q is not captured. At those limits S may rise almost to the trip point and Q
+       may pulse, so the bit barely survives and mismatch then overwrites it.
+     - Both searches also require S and Q to stay within 10 % of VDD of their held levels, and
+       the Monte Carlo samples are run at both limits.
+     - Not built yet. The characteriser and its tests will bring the tighter criterion, and the
+       Monte Carlo bench the samples at both limits.
+   * - S3
+     - from a second review
+     - The clock-stop study holds D steady, so M never leaks and the bench can pass. Data that
+       arrives at the setup limit or reverses at the hold limit can leave M partly charged, and
+       the bit is then lost sooner.
+     - For a stored 0 and a stored 1, D arrives at the setup limit and reverses at the hold limit
+       of the corner. The low phase is then timed, and the bench reports the shorter result.
+     - Not built yet. The clock-stop bench will bring it, with its limits taken from the
+       characteriser.
