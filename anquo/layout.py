@@ -20,7 +20,6 @@ TEMPLATE = ROOT / "tech" / "row_template.toml"
 # Contact rows sit this far from the rail-side edge of a diffusion, so that a
 # single contact is centred in the narrowest routed device (0.42 um).
 CONTACT_OFFSET = 210
-FIRST_ROW_OFFSET = 150
 NARROW_DEVICE = 420
 PIN_WIDTH = 290
 PIN_HEIGHT = 210
@@ -163,23 +162,16 @@ class CellLayout:
     # device orientation
     def orient(self, strip):
         devices = []
+        gaps = 0
         for column in self.plan.columns:
             if isinstance(column, Gap):
-                devices.append(None)
-            else:
-                name = column.pmos if strip == "p" else column.nmos
-                devices.append(self.cell.device(name) if name else None)
-
-        sides = {}
-        run = []
-        for device in devices + [None]:
-            if device is not None:
-                run.append(device)
+                gaps += 1
                 continue
-            if run:
-                sides.update(best_orientation(run))
-            run = []
-        return sides
+            name = column.pmos if strip == "p" else column.nmos
+            if name:
+                devices.append((self.cell.device(name), gaps))
+            gaps = 0
+        return best_orientation(devices)
 
     # horizontal placement
     def place(self):
@@ -319,13 +311,8 @@ class CellLayout:
         raise LayoutError("diffusion without its gate")
 
     def contact_rows(self, height):
-        rules = self.t.rules
-        pitch = self.contact + rules["Cnt_b"]
-        top_limit = height - rules["Cnt_c"] - self.contact // 2
-        rows = [FIRST_ROW_OFFSET + k * pitch for k in range(10) if FIRST_ROW_OFFSET + k * pitch <= top_limit]
-        if len(rows) < 2:
-            rows = [CONTACT_OFFSET]
-        return rows
+        """One contact row, so that Metal1 can pass over the rest of a wide diffusion"""
+        return [CONTACT_OFFSET]
 
     # strip geometry
     def strip_y(self, strip, offset, size=0):
@@ -362,16 +349,21 @@ class CellLayout:
         rules = self.t.rules
         actives = [box for _, _, box, _ in self.active_boxes()]
         half = self.contact // 2
-        poly_ok = set()
+        line = rules["Gat_a"] // 2
+        poly_ok, via_ok = set(), set()
         for h, slot in enumerate(self.slots):
             length = max([device.l_nm for device in slot.gates.values()] or [rules["Gat_a"]])
             for level in range(1, TRACKS + 1):
                 y = self.levels_y[level]
+                body = Box(slot.x - max(line, length // 2), y - line, slot.x + max(line, length // 2), y + line)
+                if any(body.distance(box) < rules["Gat_d"] for box in actives):
+                    continue
+                poly_ok.add((h, level))
                 pad = Box(slot.x - max(150, length // 2), y - 150, slot.x + max(150, length // 2), y + 150)
                 cut = Box(slot.x - half, y - half, slot.x + half, y + half)
                 if all(pad.distance(box) >= rules["Gat_d"] and cut.distance(box) >= rules["Cnt_e"] for box in actives):
-                    poly_ok.add((h, level))
-        return route.Grid(len(self.slots), TRACKS + 2, poly_ok, range(0, TRACKS + 2), range(1, TRACKS + 1))
+                    via_ok.add((h, level))
+        return route.Grid(len(self.slots), TRACKS + 2, poly_ok, via_ok)
 
     def build_nets(self, grid):
         rules = self.t.rules
@@ -693,17 +685,20 @@ class CellLayout:
         return "\n".join(lines)
 
 
-def best_orientation(run):
-    """Pick each device's left and right terminals to share most diffusions"""
-    options = [((device.source, device.drain), (device.drain, device.source)) for device in run]
-    score = [[0, 0]]
+def best_orientation(devices):
+    """Pick each device's left and right terminals so that neighbours share or face the same net"""
+    if not devices:
+        return {}
+    options = [((device.source, device.drain), (device.drain, device.source)) for device, _ in devices]
+    score = [[0.0, 0.0]]
     back = [[None, None]]
-    for index in range(1, len(run)):
+    for index in range(1, len(devices)):
+        weight = 1.0 if devices[index][1] == 0 else 0.6
         row, links = [], []
         for this in range(2):
             best, pick = None, None
             for before in range(2):
-                value = score[-1][before] + (options[index - 1][before][1] == options[index][this][0])
+                value = score[-1][before] + weight * (options[index - 1][before][1] == options[index][this][0])
                 if best is None or value > best:
                     best, pick = value, before
             row.append(best)
@@ -712,11 +707,11 @@ def best_orientation(run):
         back.append(links)
     choice = 0 if score[-1][0] >= score[-1][1] else 1
     picks = [choice]
-    for index in range(len(run) - 1, 0, -1):
+    for index in range(len(devices) - 1, 0, -1):
         choice = back[index][choice]
         picks.append(choice)
     picks.reverse()
-    return {device.name: options[index][picks[index]] for index, device in enumerate(run)}
+    return {device.name: options[index][picks[index]] for index, (device, _) in enumerate(devices)}
 
 
 # implants and files
@@ -746,7 +741,7 @@ def magic_rc():
     return rc
 
 
-def run_magic(root, cell_name, tcl_path, template, width):
+def run_magic(root, cell_name, tcl_path, template, width, out):
     """Run Magic on a cell script and add the implants"""
     build = root / "build" / "magic"
     build.mkdir(parents=True, exist_ok=True)
@@ -757,7 +752,7 @@ def run_magic(root, cell_name, tcl_path, template, width):
     for path in outputs:
         path.unlink(missing_ok=True)
 
-    print(f"layout: magic {tcl_path.relative_to(root)}", flush=True)
+    print(f"layout: magic {os.path.relpath(tcl_path, root)}", flush=True)
     log = build / f"{cell_name}.log"
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(tcl_path)]
     try:
@@ -782,8 +777,9 @@ def run_magic(root, cell_name, tcl_path, template, width):
     if not outputs[3].is_file():
         raise LayoutError(f"{cell_name}: {outputs[3]} not written")
 
-    # committed abstract
-    lef = (root / "cells" / cell_name / f"{cell_name}.lef")
+    # abstract beside the script
+    lef = out / cell_name / f"{cell_name}.lef"
+    lef.parent.mkdir(parents=True, exist_ok=True)
     text = outputs[1].read_text()
     lef.write_text(f"# {cell_name} abstract, generated by Magic from {cell_name}.tcl; do not edit\n" + text)
     return outputs[3]
@@ -796,7 +792,7 @@ def script_width(tcl_text):
     return nm(float(found.group(1)))
 
 
-def generate(root, cell_name, template):
+def generate(root, cell_name, template, out):
     folder = root / "cells" / cell_name
     cell = read_topology(folder / f"{cell_name}.topology")
     plan = read_floorplan(folder / f"{cell_name}.floorplan", cell)
@@ -804,7 +800,8 @@ def generate(root, cell_name, template):
     layout.place()
     layout.wire()
     layout.finish()
-    tcl_path = folder / f"{cell_name}.tcl"
+    tcl_path = out / cell_name / f"{cell_name}.tcl"
+    tcl_path.parent.mkdir(parents=True, exist_ok=True)
     tcl_path.write_text(layout.tcl(f"{cell_name}.topology and {cell_name}.floorplan"))
     print(f"layout: {cell_name} is {layout.sites} sites ({um(layout.width)} um) wide, "
           f"wired in {layout.result.iterations} passes", flush=True)
@@ -816,24 +813,26 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--root", default=".")
     parser.add_argument("--template", default=str(TEMPLATE))
+    parser.add_argument("--out", help="folder for the generated script and abstract (default: cells)")
     parser.add_argument("--script-only", action="store_true", help="write the Magic script and stop")
     parser.add_argument("--from-script", action="store_true", help="run Magic on the committed script as it is")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root).resolve()
+    out = Path(arguments.out).resolve() if arguments.out else root / "cells"
     try:
         template = Template(arguments.template)
         for cell_name in arguments.cells:
             if arguments.from_script:
-                tcl_path = root / "cells" / cell_name / f"{cell_name}.tcl"
+                tcl_path = out / cell_name / f"{cell_name}.tcl"
                 if not tcl_path.is_file():
                     raise LayoutError(f"{tcl_path}: cell script not found")
                 width = script_width(tcl_path.read_text())
             else:
-                tcl_path, layout = generate(root, cell_name, template)
+                tcl_path, layout = generate(root, cell_name, template, out)
                 width = layout.width
             if not arguments.script_only:
-                gds = run_magic(root, cell_name, tcl_path, template, width)
-                print(f"layout: wrote {gds.relative_to(root)}", flush=True)
+                gds = run_magic(root, cell_name, tcl_path, template, width, out)
+                print(f"layout: wrote {os.path.relpath(gds, root)}", flush=True)
     except (LayoutError, TopologyError, FloorplanError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1

@@ -45,6 +45,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", metavar="CELL", help="cell name")
     parser.add_argument("--root", default=".", type=Path, metavar="DIR",
                         help="project root (default: current folder)")
+    parser.add_argument("--out", type=Path, metavar="DIR",
+                        help="write DIR/CELL/CELL.cdl instead of the cell's own folder")
     arguments = parser.parse_args(argv)
 
     for name in arguments.cells:
@@ -60,6 +62,9 @@ def main(argv=None):
             return 1
 
         output = folder / f"{name}.cdl"
+        if arguments.out is not None:
+            output = arguments.out / name / f"{name}.cdl"
+            output.parent.mkdir(parents=True, exist_ok=True)
         write_cdl(cell, output)
         print(f"wrote {output} ({len(cell.devices)} devices)")
     return 0

@@ -1,0 +1,52 @@
+# Anquo
+
+Anquo is a library of clock-gated flip-flop cells for the IHP SG13G2 process. The cells abut the
+kit's own sg13g2_stdcell cells: they sit on its CoreSite, share its Metal1 rails, and draw the same
+n-well, implant and tap edges. The central cell, ANQ_GDFF_1, rebuilds the semi-static,
+negative-edge, clock-gated flip-flop of the paper "Clock Gated Single-Edge-Triggered Flip-Flop
+Design with Improved Power" with sg13_lv_nmos and sg13_lv_pmos devices at 1.2 V. ANQ_TGFF_1 is the
+paper's transmission-gate baseline.
+
+Every view is made by the project's own Python from two hand-written files a cell:
+
+| File | What it holds |
+|---|---|
+| cells/CELL/CELL.topology | devices, nets, widths and lengths |
+| cells/CELL/CELL.floorplan | the order of the device columns, and optional track hints |
+
+From these, `anquo.netlist` writes the CDL netlist, and `anquo.layout` places the devices, wires
+them on poly and Metal1, and writes a Magic script (CELL.tcl). Magic draws the cell from that
+script, checks it against its own rules, and writes GDS and LEF. A KLayout step then adds the
+implant boxes of the row template (tech/row_template.toml), which `anquo.template` reads from the
+kit's cells.
+
+## What you need
+
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Magic, KLayout,
+ngspice and Python 3.11 with the packages in requirements.txt. The sign-off tool `signoff` must be
+on your `PATH`. It is the project's sign-off, configured in signoff/anquo.toml. Only a run whose
+last line is `SIGNOFF PASS` is signed off.
+
+## Building and testing
+
+On a fresh machine, run these two commands from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view of every cell that exists into build/ |
+| `make test` | runs the pytest suite, then `signoff run signoff/anquo.toml` |
+
+`make update` copies the views built under build/cells over the committed ones in cells/. Commit
+them with their sources; signoff's rebuilt check fails when the two differ.
+
+## Open items
+
+signoff/pending lists every item of the plan that is not built or not met yet, one row each with
+its reason. The last line of `signoff run` stays `SIGNOFF OPEN` while the list holds a row, and no
+release is cut until it is empty.
+
+## Specification
+
+The files under signoff/ named in ../shared/lock are the specification. They are copies, and you
+never edit them. `make lock` copies them again for developers; CI compares them through
+`signoff run`.
