@@ -525,13 +525,18 @@ class CellLayout:
                     self.add("metal1", span_box(x, y, x, y, wire), net.name)
                 elif node[1] not in (0, TRACKS + 1):
                     self.add("poly", span_box(x, y, x, y, line), net.name)
-            for first, second in sorted(edges):
-                if first[2] != second[2]:
-                    x, y = self.node_xy(first)
-                    poly_half = max(150, max([d.l_nm for d in self.slots[first[0]].gates.values()] or [0]) // 2)
-                    self.add("poly", Box(x - poly_half, y - 150, x + poly_half, y + 150), net.name, f"{net.name} contact")
-                    self.add("metal1", Box(x - half - rules["M1_c1"], y - wire, x + half + rules["M1_c1"], y + wire), net.name)
-                    self.add("polycont", Box(x - half, y - half, x + half, y + half), net.name, f"{net.name} poly contact")
+            # one contact where two sit side by side, since both layers are joined there anyway
+            contacts = sorted({first[:2] for first, second in edges if first[2] != second[2]})
+            kept = []
+            for place in contacts:
+                if (place[0] - 1, place[1]) not in kept:
+                    kept.append(place)
+            for place in kept:
+                x, y = self.node_xy((*place, route.METAL1))
+                poly_half = max(150, max([d.l_nm for d in self.slots[place[0]].gates.values()] or [0]) // 2)
+                self.add("poly", Box(x - poly_half, y - 150, x + poly_half, y + 150), net.name, f"{net.name} contact")
+                self.add("metal1", Box(x - half - rules["M1_c1"], y - wire, x + half + rules["M1_c1"], y + wire), net.name)
+                self.add("polycont", Box(x - half, y - half, x + half, y + half), net.name, f"{net.name} poly contact")
 
         # pins
         for name, node in sorted(self.result.pins.items()):
