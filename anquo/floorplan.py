@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+NUMBER = re.compile(r"[0-9]+")
 
 
 class FloorplanError(Exception):
@@ -37,6 +38,7 @@ class Floorplan:
     tracks: dict = field(default_factory=dict)
     width_sites: int | None = None
     path: Path | None = None
+    line: int = 0
 
     def devices(self):
         names = []
@@ -52,6 +54,7 @@ def read_floorplan(path, cell=None):
         raise FloorplanError(path, None, "floorplan file not found")
 
     name = None
+    name_line = 0
     columns = []
     tracks = {}
     width = None
@@ -69,6 +72,7 @@ def read_floorplan(path, cell=None):
             if len(fields) != 2:
                 raise FloorplanError(path, number, "cell takes one name")
             name = fields[1]
+            name_line = number
             continue
         if name is None:
             raise FloorplanError(path, number, "the first line must be 'cell NAME'")
@@ -88,13 +92,13 @@ def read_floorplan(path, cell=None):
 
         # routing hints
         elif keyword == "track":
-            if len(fields) != 3 or not IDENTIFIER.fullmatch(fields[1]) or not fields[2].isdigit():
+            if len(fields) != 3 or not IDENTIFIER.fullmatch(fields[1]) or not NUMBER.fullmatch(fields[2]):
                 raise FloorplanError(path, number, "track takes a net and a track number")
             if fields[1] in tracks:
                 raise FloorplanError(path, number, f"track of {fields[1]} given twice")
             tracks[fields[1]] = (int(fields[2]), number)
         elif keyword == "width":
-            if len(fields) != 2 or not fields[1].isdigit() or int(fields[1]) < 1:
+            if len(fields) != 2 or not NUMBER.fullmatch(fields[1]) or int(fields[1]) < 1:
                 raise FloorplanError(path, number, "width takes a number of sites")
             width = int(fields[1])
         else:
@@ -104,15 +108,16 @@ def read_floorplan(path, cell=None):
         raise FloorplanError(path, None, "no 'cell' line")
     if not any(isinstance(column, Column) for column in columns):
         raise FloorplanError(path, None, "no device columns")
+    plan = Floorplan(name, columns, tracks, width, path, name_line)
     if cell is not None:
-        check_against(path, Floorplan(name, columns, tracks, width, path), cell)
-    return Floorplan(name, columns, tracks, width, path)
+        check_against(path, plan, cell)
+    return plan
 
 
 def check_against(path, plan, cell):
     """Match the floorplan's devices and nets with the topology table"""
     if plan.cell != cell.name:
-        raise FloorplanError(path, None, f"floorplan is for {plan.cell}, topology for {cell.name}")
+        raise FloorplanError(path, plan.line, f"floorplan is for {plan.cell}, topology for {cell.name}")
 
     seen = {}
     for column in plan.columns:

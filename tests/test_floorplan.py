@@ -76,9 +76,6 @@ def test_non_numeric_track_names_line(tmp_path):
     expect_error(path, 3, "track takes a net and a track number")
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="bug: a superscript digit passes the isdigit() check of 'track', "
-                          "and int() raises ValueError instead of FloorplanError")
 def test_track_with_superscript_digit_names_line(tmp_path):
     path = write_plan(tmp_path, "cell ANQ_BUF", "column MP1 MN1", "track AN \u00b2")
     expect_error(path, 3, "track takes a net and a track number")
@@ -127,9 +124,6 @@ def test_floorplan_for_other_cell_fails(tmp_path):
     assert "floorplan is for ANQ_INV, topology for ANQ_BUF" in str(caught.value)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="bug: the error for a floorplan of another cell names no line, "
-                          "as read_floorplan keeps no line number for 'cell'")
 def test_floorplan_for_other_cell_names_cell_line(tmp_path):
     path = write_plan(tmp_path, "# inverter plan", "cell ANQ_INV", "column MP1 MN1", "column MP2 MN2")
     expect_error(path, 2, "floorplan is for ANQ_INV, topology for ANQ_BUF", read_topology(BUFFER_TOPOLOGY))
