@@ -21,11 +21,12 @@ $(CELLS):
 	$(PYTHON) -m anquo.netlist --out $(VIEWS) $@
 	$(PYTHON) -m anquo.layout --out $(VIEWS) $@
 
-# copy generated views over the committed ones
+# copy generated views over the committed ones, and plant the faults again
 update: views
 	for cell in $(CELLS); do \
 	    cp $(VIEWS)/$$cell/$$cell.cdl $(VIEWS)/$$cell/$$cell.tcl $(VIEWS)/$$cell/$$cell.lef cells/$$cell/; \
 	done
+	$(PYTHON) tests/faults/make_keeper_gate_cut.py
 
 test: pytest signoff
 

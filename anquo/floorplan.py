@@ -31,6 +31,11 @@ class Gap:
     line: int
 
 
+@dataclass(frozen=True)
+class Space:
+    line: int
+
+
 @dataclass
 class Floorplan:
     cell: str
@@ -85,10 +90,10 @@ def read_floorplan(path, cell=None):
             if pmos is None and nmos is None:
                 raise FloorplanError(path, number, "column holds no device; use 'gap'")
             columns.append(Column(pmos, nmos, number))
-        elif keyword == "gap":
+        elif keyword in ("gap", "space"):
             if len(fields) != 1:
-                raise FloorplanError(path, number, "gap takes no arguments")
-            columns.append(Gap(number))
+                raise FloorplanError(path, number, f"{keyword} takes no arguments")
+            columns.append(Gap(number) if keyword == "gap" else Space(number))
 
         # routing hints
         elif keyword == "track":

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from anquo import route
-from anquo.floorplan import Column, FloorplanError, Gap, read_floorplan
+from anquo.floorplan import Column, FloorplanError, Gap, Space, read_floorplan
 from anquo.topology import TopologyError, read_topology
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -167,6 +167,8 @@ class CellLayout:
             if isinstance(column, Gap):
                 gaps += 1
                 continue
+            if isinstance(column, Space):
+                continue
             name = column.pmos if strip == "p" else column.nmos
             if name:
                 devices.append((self.cell.device(name), gaps))
@@ -181,6 +183,7 @@ class CellLayout:
         slots = []
         previous = {"p": None, "n": None}
         gaps = 0
+        spaces = 0
 
         def section(following):
             shared = {}
@@ -191,7 +194,7 @@ class CellLayout:
                     shared[strip] = sides[strip][left.name][1]
                 elif left and right:
                     broken = True
-            count = 3 + 2 * gaps if broken else 1
+            count = (3 + 2 * gaps if broken else 1) + spaces
             first = len(slots)
             for _ in range(count):
                 slots.append(Slot("diff"))
@@ -209,6 +212,9 @@ class CellLayout:
             if isinstance(column, Gap):
                 gaps += 1
                 continue
+            if isinstance(column, Space):
+                spaces += 1
+                continue
             following = {}
             if column.pmos:
                 following["p"] = self.cell.device(column.pmos)
@@ -219,7 +225,7 @@ class CellLayout:
             gate.gates = dict(following)
             slots.append(gate)
             previous = {strip: following.get(strip) for strip in "pn"}
-            gaps = 0
+            gaps = spaces = 0
         section({})
 
         # positions
