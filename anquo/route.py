@@ -90,7 +90,7 @@ class Result:
 class Router:
     """Negotiated-congestion router over the cell grid"""
 
-    def __init__(self, grid, nets, pin_levels, limit=200, verbose=False):
+    def __init__(self, grid, nets, pin_levels, limit=400, verbose=False):
         self.verbose = verbose
         self.grid = grid
         self.nets = nets
@@ -285,16 +285,20 @@ class Router:
         return False
 
     def place_pins(self):
+        """Pick a pin node of every port net, keeping pin pads a level apart"""
         pins = {}
         for net in self.nets:
             if not net.pin:
                 continue
             candidates = sorted(node for node in self.routes[net.name]
                                 if node[2] == METAL1 and node[1] in self.pin_levels)
+            candidates = [node for node in candidates
+                          if not any(abs(node[0] - other[0]) <= 1 and abs(node[1] - other[1]) <= 1
+                                     for other in pins.values())]
             if not candidates:
-                raise RouteError(f"net {net.name}: no Metal1 track for its pin")
-            middle = sorted(candidates, key=lambda node: (node[1] != net.hint, node))
-            pins[net.name] = middle[len(middle) // 2] if net.hint is None else middle[0]
+                raise RouteError(f"net {net.name}: no room for its pin pad")
+            ranked = sorted(candidates, key=lambda node: (node[1] != net.hint, node))
+            pins[net.name] = ranked[len(ranked) // 2] if net.hint is None else ranked[0]
         return pins
 
 

@@ -12,16 +12,16 @@ proc paint_box {type x1 y1 x2 y2} {
 
 
 # VSS rail
-paint_box metal1 0.0 -0.22 32.64 0.22
+paint_box metal1 0.0 -0.22 19.68 0.22
 
 # VDD rail
-paint_box metal1 0.0 3.56 32.64 4.0
+paint_box metal1 0.0 3.56 19.68 4.0
 
 # substrate tap
-paint_box psd 0.0 -0.15 32.64 0.15
+paint_box psd 0.0 -0.15 19.68 0.15
 
 # well tap
-paint_box nsd 0.0 3.63 32.64 3.93
+paint_box nsd 0.0 3.63 19.68 3.93
 paint_box psc 0.16 -0.08 0.32 0.08
 paint_box nsc 0.16 3.7 0.32 3.86
 paint_box psc 0.64 -0.08 0.8 0.08
@@ -104,1813 +104,1639 @@ paint_box psc 18.88 -0.08 19.04 0.08
 paint_box nsc 18.88 3.7 19.04 3.86
 paint_box psc 19.36 -0.08 19.52 0.08
 paint_box nsc 19.36 3.7 19.52 3.86
-paint_box psc 19.84 -0.08 20.0 0.08
-paint_box nsc 19.84 3.7 20.0 3.86
-paint_box psc 20.32 -0.08 20.48 0.08
-paint_box nsc 20.32 3.7 20.48 3.86
-paint_box psc 20.8 -0.08 20.96 0.08
-paint_box nsc 20.8 3.7 20.96 3.86
-paint_box psc 21.28 -0.08 21.44 0.08
-paint_box nsc 21.28 3.7 21.44 3.86
-paint_box psc 21.76 -0.08 21.92 0.08
-paint_box nsc 21.76 3.7 21.92 3.86
-paint_box psc 22.24 -0.08 22.4 0.08
-paint_box nsc 22.24 3.7 22.4 3.86
-paint_box psc 22.72 -0.08 22.88 0.08
-paint_box nsc 22.72 3.7 22.88 3.86
-paint_box psc 23.2 -0.08 23.36 0.08
-paint_box nsc 23.2 3.7 23.36 3.86
-paint_box psc 23.68 -0.08 23.84 0.08
-paint_box nsc 23.68 3.7 23.84 3.86
-paint_box psc 24.16 -0.08 24.32 0.08
-paint_box nsc 24.16 3.7 24.32 3.86
-paint_box psc 24.64 -0.08 24.8 0.08
-paint_box nsc 24.64 3.7 24.8 3.86
-paint_box psc 25.12 -0.08 25.28 0.08
-paint_box nsc 25.12 3.7 25.28 3.86
-paint_box psc 25.6 -0.08 25.76 0.08
-paint_box nsc 25.6 3.7 25.76 3.86
-paint_box psc 26.08 -0.08 26.24 0.08
-paint_box nsc 26.08 3.7 26.24 3.86
-paint_box psc 26.56 -0.08 26.72 0.08
-paint_box nsc 26.56 3.7 26.72 3.86
-paint_box psc 27.04 -0.08 27.2 0.08
-paint_box nsc 27.04 3.7 27.2 3.86
-paint_box psc 27.52 -0.08 27.68 0.08
-paint_box nsc 27.52 3.7 27.68 3.86
-paint_box psc 28.0 -0.08 28.16 0.08
-paint_box nsc 28.0 3.7 28.16 3.86
-paint_box psc 28.48 -0.08 28.64 0.08
-paint_box nsc 28.48 3.7 28.64 3.86
-paint_box psc 28.96 -0.08 29.12 0.08
-paint_box nsc 28.96 3.7 29.12 3.86
-paint_box psc 29.44 -0.08 29.6 0.08
-paint_box nsc 29.44 3.7 29.6 3.86
-paint_box psc 29.92 -0.08 30.08 0.08
-paint_box nsc 29.92 3.7 30.08 3.86
-paint_box psc 30.4 -0.08 30.56 0.08
-paint_box nsc 30.4 3.7 30.56 3.86
-paint_box psc 30.88 -0.08 31.04 0.08
-paint_box nsc 30.88 3.7 31.04 3.86
-paint_box psc 31.36 -0.08 31.52 0.08
-paint_box nsc 31.36 3.7 31.52 3.86
-paint_box psc 31.84 -0.08 32.0 0.08
-paint_box nsc 31.84 3.7 32.0 3.86
-paint_box psc 32.32 -0.08 32.48 0.08
-paint_box nsc 32.32 3.7 32.48 3.86
 
 # n-well
-paint_box nwell -0.24 1.74 32.88 4.17
-paint_box pdiff 1.125 2.88 1.465 3.3
-paint_box ndiff 1.125 0.48 1.465 0.9
+paint_box nwell -0.24 1.74 19.92 4.17
+paint_box pdiff 0.105 2.88 0.445 3.3
+paint_box ndiff 0.105 0.48 0.445 0.9
 
 # MP2
-paint_box pmos 1.465 2.88 1.595 3.3
+paint_box pmos 0.445 2.88 0.575 3.3
 
 # MN2
-paint_box nmos 1.465 0.48 1.595 0.9
-paint_box pdiff 1.595 2.88 1.935 3.3
-paint_box ndiff 1.595 0.48 1.935 0.9
-paint_box pdiff 3.165 2.3 3.505 3.3
-paint_box ndiff 3.165 0.48 3.505 1.22
+paint_box nmos 0.445 0.48 0.575 0.9
+paint_box pdiff 0.575 2.88 0.645 3.3
+paint_box pdiff 0.645 2.3 0.985 3.3
+paint_box ndiff 0.575 0.48 0.645 0.9
+paint_box ndiff 0.645 0.48 0.985 1.22
 
 # MP1
-paint_box pmos 3.505 2.3 3.635 3.3
+paint_box pmos 0.985 2.3 1.115 3.3
 
 # MN1
-paint_box nmos 3.505 0.48 3.635 1.22
-paint_box pdiff 3.635 2.3 3.975 3.3
-paint_box ndiff 3.635 0.48 3.975 1.22
-paint_box pdiff 5.205 2.8 5.545 3.3
-paint_box ndiff 5.205 0.48 5.545 0.85
+paint_box nmos 0.985 0.48 1.115 1.22
+paint_box pdiff 1.115 2.3 1.455 3.3
+paint_box ndiff 1.115 0.48 1.455 1.22
+paint_box pdiff 2.175 2.8 2.515 3.3
+paint_box ndiff 2.175 0.48 2.515 0.85
 
 # MP3A
-paint_box pmos 5.545 2.8 5.675 3.3
+paint_box pmos 2.515 2.8 2.645 3.3
 
 # MN3A
-paint_box nmos 5.545 0.48 5.675 0.85
-paint_box pdiff 5.675 2.8 6.015 3.3
-paint_box ndiff 5.675 0.48 6.015 0.85
-paint_box pdiff 7.245 2.8 7.585 3.3
-paint_box ndiff 7.245 0.48 7.585 0.85
+paint_box nmos 2.515 0.48 2.645 0.85
+paint_box pdiff 2.645 2.8 2.985 3.3
+paint_box ndiff 2.645 0.48 2.985 0.85
+paint_box pdiff 3.705 2.8 4.045 3.3
+paint_box ndiff 3.705 0.48 4.045 0.85
 
 # MP3B
-paint_box pmos 7.585 2.8 7.715 3.3
+paint_box pmos 4.045 2.8 4.175 3.3
 
 # MN3B
-paint_box nmos 7.585 0.48 7.715 0.85
-paint_box pdiff 7.715 2.8 8.055 3.3
-paint_box ndiff 7.715 0.48 8.055 0.85
-paint_box pdiff 9.285 2.88 9.625 3.3
-paint_box ndiff 9.285 0.48 9.625 0.9
+paint_box nmos 4.045 0.48 4.175 0.85
+paint_box pdiff 4.175 2.8 4.515 3.3
+paint_box ndiff 4.175 0.48 4.515 0.85
+paint_box pdiff 5.235 2.88 5.575 3.3
+paint_box ndiff 5.235 0.48 5.575 0.9
 
 # MP4
-paint_box pmos 9.625 2.88 9.755 3.3
+paint_box pmos 5.575 2.88 5.705 3.3
 
 # MN4
-paint_box nmos 9.625 0.48 9.755 0.9
-paint_box pdiff 9.755 2.88 10.095 3.3
-paint_box ndiff 9.755 0.48 10.095 0.9
-paint_box pdiff 11.325 2.88 11.665 3.3
-paint_box ndiff 11.325 0.48 11.665 0.9
+paint_box nmos 5.575 0.48 5.705 0.9
+paint_box pdiff 5.705 2.88 6.045 3.3
+paint_box ndiff 5.705 0.48 6.045 0.9
+paint_box pdiff 7.275 2.88 7.615 3.3
+paint_box ndiff 7.275 0.48 7.615 0.9
 
 # MP5
-paint_box pmos 11.665 2.88 11.795 3.3
+paint_box pmos 7.615 2.88 7.745 3.3
 
 # MN5
-paint_box nmos 11.665 0.48 11.795 0.9
-paint_box pdiff 11.795 2.88 12.135 3.3
-paint_box ndiff 11.795 0.48 12.135 0.9
-paint_box pdiff 13.365 2.88 13.705 3.3
-paint_box ndiff 13.365 0.48 13.705 0.9
+paint_box nmos 7.615 0.48 7.745 0.9
+paint_box pdiff 7.745 2.88 8.085 3.3
+paint_box ndiff 7.745 0.48 8.085 0.9
+paint_box pdiff 8.805 2.88 9.145 3.3
+paint_box ndiff 8.805 0.48 9.145 0.9
 
 # MP6
-paint_box pmos 13.705 2.88 13.835 3.3
+paint_box pmos 9.145 2.88 9.275 3.3
 
 # MN6
-paint_box nmos 13.705 0.48 13.835 0.9
-paint_box pdiff 13.835 2.88 14.175 3.3
-paint_box ndiff 13.835 0.48 14.175 0.9
-paint_box pdiff 15.405 2.88 15.745 3.3
-paint_box ndiff 15.405 0.48 15.745 0.9
+paint_box nmos 9.145 0.48 9.275 0.9
+paint_box pdiff 9.275 2.88 10.165 3.3
+paint_box ndiff 9.275 0.48 10.165 0.9
 
 # MP7
-paint_box pmos 15.745 2.88 15.875 3.3
+paint_box pmos 10.165 2.88 10.295 3.3
 
 # MN7
-paint_box nmos 15.745 0.48 15.875 0.9
-paint_box pdiff 15.875 2.88 16.215 3.3
-paint_box ndiff 15.875 0.48 16.215 0.9
-paint_box pdiff 17.445 2.3 17.785 3.3
-paint_box ndiff 17.445 0.48 17.785 1.22
+paint_box nmos 10.165 0.48 10.295 0.9
+paint_box pdiff 10.295 2.88 10.635 3.3
+paint_box ndiff 10.295 0.48 10.635 0.9
+paint_box pdiff 11.355 2.3 11.695 3.3
+paint_box ndiff 11.355 0.48 11.695 1.22
 
 # MP8
-paint_box pmos 17.785 2.3 17.915 3.3
+paint_box pmos 11.695 2.3 11.825 3.3
 
 # MN8
-paint_box nmos 17.785 0.48 17.915 1.22
-paint_box pdiff 17.915 2.3 18.255 3.3
-paint_box ndiff 17.915 0.48 18.255 1.22
-paint_box pdiff 19.485 2.8 19.825 3.3
-paint_box ndiff 19.485 0.48 19.825 0.85
+paint_box nmos 11.695 0.48 11.825 1.22
+paint_box pdiff 11.825 2.3 12.165 3.3
+paint_box ndiff 11.825 0.48 12.165 1.22
+paint_box pdiff 12.885 2.8 13.225 3.3
+paint_box ndiff 12.885 0.48 13.225 0.85
 
 # MP9A
-paint_box pmos 19.825 2.8 19.955 3.3
+paint_box pmos 13.225 2.8 13.355 3.3
 
 # MN9A
-paint_box nmos 19.825 0.48 19.955 0.85
-paint_box pdiff 19.955 2.8 20.295 3.3
-paint_box ndiff 19.955 0.48 20.295 0.85
-paint_box pdiff 21.525 2.8 21.865 3.3
-paint_box ndiff 21.525 0.48 21.865 0.85
+paint_box nmos 13.225 0.48 13.355 0.85
+paint_box pdiff 13.355 2.8 14.245 3.3
+paint_box ndiff 13.355 0.48 14.245 0.85
 
 # MP9B
-paint_box pmos 21.865 2.8 21.995 3.3
+paint_box pmos 14.245 2.8 14.375 3.3
 
 # MN9B
-paint_box nmos 21.865 0.48 21.995 0.85
-paint_box pdiff 21.995 2.8 22.335 3.3
-paint_box ndiff 21.995 0.48 22.335 0.85
-paint_box pdiff 23.865 3.15 23.935 3.3
-paint_box pdiff 23.565 2.94 23.865 3.3
+paint_box nmos 14.245 0.48 14.375 0.85
+paint_box pdiff 14.715 3.15 14.785 3.3
+paint_box pdiff 14.375 2.8 14.715 3.3
+paint_box ndiff 14.375 0.48 14.715 0.85
 
 # MP12
-paint_box pmos 23.935 3.15 24.235 3.3
-paint_box pdiff 24.235 3.15 24.305 3.3
-paint_box pdiff 24.305 2.94 24.605 3.3
-paint_box pdiff 25.835 2.88 26.175 3.3
-paint_box ndiff 25.835 0.48 26.175 0.9
+paint_box pmos 14.785 3.15 15.085 3.3
+paint_box pdiff 15.085 3.15 15.155 3.3
+paint_box pdiff 15.155 2.94 15.455 3.3
+paint_box pdiff 16.175 2.88 16.515 3.3
+paint_box ndiff 16.175 0.48 16.515 0.9
 
 # MP11
-paint_box pmos 26.175 2.88 26.305 3.3
+paint_box pmos 16.515 2.88 16.645 3.3
 
 # MN11
-paint_box nmos 26.175 0.48 26.305 0.9
-paint_box pdiff 26.305 2.88 26.645 3.3
-paint_box ndiff 26.305 0.48 26.645 0.9
-paint_box pdiff 27.875 2.3 28.215 3.3
-paint_box ndiff 27.875 0.48 28.215 1.08
+paint_box nmos 16.515 0.48 16.645 0.9
+paint_box pdiff 16.645 2.88 16.985 3.3
+paint_box ndiff 16.645 0.48 16.985 0.9
+paint_box pdiff 18.215 2.3 18.555 3.3
+paint_box ndiff 18.215 0.48 18.555 1.08
 
 # MP10
-paint_box pmos 28.215 2.3 28.345 3.3
+paint_box pmos 18.555 2.3 18.685 3.3
 
 # MN10
-paint_box nmos 28.215 0.48 28.345 1.08
-paint_box pdiff 28.345 2.3 28.685 3.3
-paint_box ndiff 28.345 0.48 28.685 1.08
-paint_box pdiff 29.915 2.3 30.255 3.3
-paint_box ndiff 29.915 0.48 30.255 1.22
+paint_box nmos 18.555 0.48 18.685 1.08
+paint_box pdiff 18.685 2.3 19.095 3.3
+paint_box ndiff 18.685 0.48 18.755 1.08
+paint_box ndiff 18.755 0.48 19.095 1.22
 
 # MP13
-paint_box pmos 30.255 2.3 30.385 3.3
+paint_box pmos 19.095 2.3 19.225 3.3
 
 # MN13
-paint_box nmos 30.255 0.48 30.385 1.22
-paint_box pdiff 30.385 2.3 30.725 3.3
-paint_box ndiff 30.385 0.48 30.725 1.22
-paint_box pdiffc 1.195 3.01 1.355 3.17
-paint_box metal1 1.195 2.96 1.355 3.22
-paint_box ndiffc 1.195 0.61 1.355 0.77
-paint_box metal1 1.195 0.56 1.355 0.82
-paint_box poly 1.465 3.3 1.595 3.48
-paint_box poly 1.465 2.595 1.595 2.88
-paint_box poly 1.465 0.3 1.595 0.48
-paint_box poly 1.465 0.9 1.595 1.185
-paint_box pdiffc 1.705 3.01 1.865 3.17
-paint_box metal1 1.705 2.96 1.865 3.78
-paint_box ndiffc 1.705 0.61 1.865 0.77
-paint_box metal1 1.705 0.0 1.865 0.82
-paint_box pdiffc 3.235 3.01 3.395 3.17
-paint_box metal1 3.235 2.96 3.395 3.78
-paint_box ndiffc 3.235 0.61 3.395 0.77
-paint_box metal1 3.235 0.0 3.395 0.82
-paint_box poly 3.505 3.3 3.635 3.48
-paint_box poly 3.505 1.825 3.635 2.3
-paint_box poly 3.505 0.3 3.635 0.48
-paint_box poly 3.505 1.22 3.635 1.57
-paint_box pdiffc 3.745 3.01 3.905 3.17
-paint_box metal1 3.745 2.96 3.905 3.22
-paint_box ndiffc 3.745 0.61 3.905 0.77
-paint_box metal1 3.745 0.56 3.905 0.82
-paint_box pdiffc 5.275 3.01 5.435 3.17
-paint_box metal1 5.275 2.96 5.435 3.22
-paint_box ndiffc 5.275 0.61 5.435 0.77
-paint_box metal1 5.275 0.56 5.435 0.82
-paint_box poly 5.545 3.3 5.675 3.48
-paint_box poly 5.545 2.595 5.675 2.8
-paint_box poly 5.545 0.3 5.675 0.48
-paint_box poly 5.545 0.85 5.675 1.185
-paint_box pdiffc 5.785 3.01 5.945 3.17
-paint_box metal1 5.785 2.96 5.945 3.22
-paint_box ndiffc 5.785 0.61 5.945 0.77
-paint_box metal1 5.785 0.56 5.945 0.82
-paint_box pdiffc 7.315 3.01 7.475 3.17
-paint_box metal1 7.315 2.96 7.475 3.22
-paint_box ndiffc 7.315 0.61 7.475 0.77
-paint_box metal1 7.315 0.56 7.475 0.82
-paint_box poly 7.585 3.3 7.715 3.48
-paint_box poly 7.585 2.595 7.715 2.8
-paint_box poly 7.585 0.3 7.715 0.48
-paint_box poly 7.585 0.85 7.715 1.185
-paint_box pdiffc 7.825 3.01 7.985 3.17
-paint_box metal1 7.825 2.96 7.985 3.22
-paint_box ndiffc 7.825 0.61 7.985 0.77
-paint_box metal1 7.825 0.56 7.985 0.82
-paint_box pdiffc 9.355 3.01 9.515 3.17
-paint_box metal1 9.355 2.96 9.515 3.22
-paint_box ndiffc 9.355 0.61 9.515 0.77
-paint_box metal1 9.355 0.56 9.515 0.82
-paint_box poly 9.625 3.3 9.755 3.48
-paint_box poly 9.625 2.595 9.755 2.88
-paint_box poly 9.625 0.3 9.755 0.48
-paint_box poly 9.625 0.9 9.755 1.185
-paint_box pdiffc 9.865 3.01 10.025 3.17
-paint_box metal1 9.865 2.96 10.025 3.22
-paint_box ndiffc 9.865 0.61 10.025 0.77
-paint_box metal1 9.865 0.0 10.025 0.82
-paint_box pdiffc 11.395 3.01 11.555 3.17
-paint_box metal1 11.395 2.96 11.555 3.22
-paint_box ndiffc 11.395 0.61 11.555 0.77
-paint_box metal1 11.395 0.0 11.555 0.82
-paint_box poly 11.665 3.3 11.795 3.48
-paint_box poly 11.665 2.595 11.795 2.88
-paint_box poly 11.665 0.3 11.795 0.48
-paint_box poly 11.665 0.9 11.795 1.185
-paint_box pdiffc 11.905 3.01 12.065 3.17
-paint_box metal1 11.905 2.96 12.065 3.78
-paint_box ndiffc 11.905 0.61 12.065 0.77
-paint_box metal1 11.905 0.56 12.065 0.82
-paint_box pdiffc 13.435 3.01 13.595 3.17
-paint_box metal1 13.435 2.96 13.595 3.78
-paint_box ndiffc 13.435 0.61 13.595 0.77
-paint_box metal1 13.435 0.0 13.595 0.82
-paint_box poly 13.705 3.3 13.835 3.48
-paint_box poly 13.705 2.595 13.835 2.88
-paint_box poly 13.705 0.3 13.835 0.48
-paint_box poly 13.705 0.9 13.835 1.185
-paint_box pdiffc 13.945 3.01 14.105 3.17
-paint_box metal1 13.945 2.96 14.105 3.22
-paint_box ndiffc 13.945 0.61 14.105 0.77
-paint_box metal1 13.945 0.56 14.105 0.82
-paint_box pdiffc 15.475 3.01 15.635 3.17
-paint_box metal1 15.475 2.96 15.635 3.22
-paint_box ndiffc 15.475 0.61 15.635 0.77
-paint_box metal1 15.475 0.56 15.635 0.82
-paint_box poly 15.745 3.3 15.875 3.48
-paint_box poly 15.745 2.595 15.875 2.88
-paint_box poly 15.745 0.3 15.875 0.48
-paint_box poly 15.745 0.9 15.875 1.185
-paint_box pdiffc 15.985 3.01 16.145 3.17
-paint_box metal1 15.985 2.96 16.145 3.22
-paint_box ndiffc 15.985 0.61 16.145 0.77
-paint_box metal1 15.985 0.56 16.145 0.82
-paint_box pdiffc 17.515 3.01 17.675 3.17
-paint_box metal1 17.515 2.96 17.675 3.78
-paint_box ndiffc 17.515 0.61 17.675 0.77
-paint_box metal1 17.515 0.0 17.675 0.82
-paint_box poly 17.785 3.3 17.915 3.48
-paint_box poly 17.785 1.825 17.915 2.3
-paint_box poly 17.785 0.3 17.915 0.48
-paint_box poly 17.785 1.22 17.915 1.57
-paint_box pdiffc 18.025 3.01 18.185 3.17
-paint_box metal1 18.025 2.96 18.185 3.22
-paint_box ndiffc 18.025 0.61 18.185 0.77
-paint_box metal1 18.025 0.56 18.185 0.82
-paint_box pdiffc 19.555 3.01 19.715 3.17
-paint_box metal1 19.555 2.96 19.715 3.22
-paint_box ndiffc 19.555 0.61 19.715 0.77
-paint_box metal1 19.555 0.56 19.715 0.82
-paint_box poly 19.825 3.3 19.955 3.48
-paint_box poly 19.825 2.595 19.955 2.8
-paint_box poly 19.825 0.3 19.955 0.48
-paint_box poly 19.825 0.85 19.955 1.185
-paint_box pdiffc 20.065 3.01 20.225 3.17
-paint_box metal1 20.065 2.96 20.225 3.22
-paint_box ndiffc 20.065 0.61 20.225 0.77
-paint_box metal1 20.065 0.56 20.225 0.82
-paint_box pdiffc 21.595 3.01 21.755 3.17
-paint_box metal1 21.595 2.96 21.755 3.22
-paint_box ndiffc 21.595 0.61 21.755 0.77
-paint_box metal1 21.595 0.56 21.755 0.82
-paint_box poly 21.865 3.3 21.995 3.48
-paint_box poly 21.865 2.595 21.995 2.8
-paint_box poly 21.865 0.3 21.995 0.48
-paint_box poly 21.865 0.85 21.995 1.185
-paint_box pdiffc 22.105 3.01 22.265 3.17
-paint_box metal1 22.105 2.96 22.265 3.22
-paint_box ndiffc 22.105 0.61 22.265 0.77
-paint_box metal1 22.105 0.56 22.265 0.82
-paint_box pdiffc 23.635 3.01 23.795 3.17
-paint_box metal1 23.635 2.96 23.795 3.22
-paint_box poly 23.935 3.3 24.235 3.48
-paint_box poly 23.935 2.595 24.235 3.15
-paint_box pdiffc 24.375 3.01 24.535 3.17
-paint_box metal1 24.375 2.96 24.535 3.22
-paint_box pdiffc 25.905 3.01 26.065 3.17
-paint_box metal1 25.905 2.96 26.065 3.22
-paint_box ndiffc 25.905 0.61 26.065 0.77
-paint_box metal1 25.905 0.56 26.065 0.82
-paint_box poly 26.175 3.3 26.305 3.48
-paint_box poly 26.175 2.595 26.305 2.88
-paint_box poly 26.175 0.3 26.305 0.48
-paint_box poly 26.175 0.9 26.305 1.185
-paint_box pdiffc 26.415 3.01 26.575 3.17
-paint_box metal1 26.415 2.96 26.575 3.78
-paint_box ndiffc 26.415 0.61 26.575 0.77
-paint_box metal1 26.415 0.0 26.575 0.82
-paint_box pdiffc 27.945 3.01 28.105 3.17
-paint_box metal1 27.945 2.96 28.105 3.78
-paint_box ndiffc 27.945 0.61 28.105 0.77
-paint_box metal1 27.945 0.0 28.105 0.82
-paint_box poly 28.215 3.3 28.345 3.48
-paint_box poly 28.215 1.825 28.345 2.3
-paint_box poly 28.215 0.3 28.345 0.48
-paint_box poly 28.215 1.08 28.345 1.57
-paint_box pdiffc 28.455 3.01 28.615 3.17
-paint_box metal1 28.455 2.96 28.615 3.22
-paint_box ndiffc 28.455 0.61 28.615 0.77
-paint_box metal1 28.455 0.56 28.615 0.82
-paint_box pdiffc 29.985 3.01 30.145 3.17
-paint_box metal1 29.985 2.96 30.145 3.78
-paint_box ndiffc 29.985 0.61 30.145 0.77
-paint_box metal1 29.985 0.0 30.145 0.82
-paint_box poly 30.255 3.3 30.385 3.48
-paint_box poly 30.255 1.825 30.385 2.3
-paint_box poly 30.255 0.3 30.385 0.48
-paint_box poly 30.255 1.22 30.385 1.57
-paint_box pdiffc 30.495 3.01 30.655 3.17
-paint_box metal1 30.495 2.96 30.655 3.22
-paint_box ndiffc 30.495 0.61 30.655 0.77
-paint_box metal1 30.495 0.56 30.655 0.82
-paint_box metal1 3.235 1.81 3.65 1.97
-paint_box poly 3.505 1.055 3.635 1.57
-paint_box poly 3.505 1.44 3.635 1.955
-paint_box poly 3.505 1.825 3.635 2.34
-paint_box poly 3.505 2.21 3.635 2.725
-paint_box metal1 3.235 1.81 3.395 1.97
-paint_box poly 3.505 1.055 3.635 1.185
-paint_box poly 3.505 1.44 3.635 1.57
-paint_box metal1 3.49 1.81 3.65 1.97
-paint_box poly 3.505 1.825 3.635 1.955
-paint_box poly 3.505 2.21 3.635 2.34
-paint_box poly 3.505 2.595 3.635 2.725
+paint_box nmos 19.095 0.48 19.225 1.22
+paint_box pdiff 19.225 2.3 19.565 3.3
+paint_box ndiff 19.225 0.48 19.565 1.22
+paint_box pdiffc 0.175 3.01 0.335 3.17
+paint_box metal1 0.175 2.96 0.335 3.22
+paint_box ndiffc 0.175 0.61 0.335 0.77
+paint_box metal1 0.175 0.56 0.335 0.82
+paint_box poly 0.445 3.3 0.575 3.48
+paint_box poly 0.445 2.595 0.575 2.88
+paint_box poly 0.445 0.3 0.575 0.48
+paint_box poly 0.445 0.9 0.575 1.185
+paint_box pdiffc 0.715 3.01 0.875 3.17
+paint_box metal1 0.715 2.96 0.875 3.78
+paint_box ndiffc 0.715 0.61 0.875 0.77
+paint_box metal1 0.715 0.0 0.875 0.82
+paint_box poly 0.985 3.3 1.115 3.48
+paint_box poly 0.985 1.825 1.115 2.3
+paint_box poly 0.985 0.3 1.115 0.48
+paint_box poly 0.985 1.22 1.115 1.57
+paint_box pdiffc 1.225 3.01 1.385 3.17
+paint_box metal1 1.225 2.96 1.385 3.22
+paint_box ndiffc 1.225 0.61 1.385 0.77
+paint_box metal1 1.225 0.56 1.385 0.82
+paint_box pdiffc 2.245 3.01 2.405 3.17
+paint_box metal1 2.245 2.96 2.405 3.22
+paint_box ndiffc 2.245 0.61 2.405 0.77
+paint_box metal1 2.245 0.56 2.405 0.82
+paint_box poly 2.515 3.3 2.645 3.48
+paint_box poly 2.515 2.595 2.645 2.8
+paint_box poly 2.515 0.3 2.645 0.48
+paint_box poly 2.515 0.85 2.645 1.185
+paint_box pdiffc 2.755 3.01 2.915 3.17
+paint_box metal1 2.755 2.96 2.915 3.22
+paint_box ndiffc 2.755 0.61 2.915 0.77
+paint_box metal1 2.755 0.56 2.915 0.82
+paint_box pdiffc 3.775 3.01 3.935 3.17
+paint_box metal1 3.775 2.96 3.935 3.22
+paint_box ndiffc 3.775 0.61 3.935 0.77
+paint_box metal1 3.775 0.56 3.935 0.82
+paint_box poly 4.045 3.3 4.175 3.48
+paint_box poly 4.045 2.595 4.175 2.8
+paint_box poly 4.045 0.3 4.175 0.48
+paint_box poly 4.045 0.85 4.175 1.185
+paint_box pdiffc 4.285 3.01 4.445 3.17
+paint_box metal1 4.285 2.96 4.445 3.22
+paint_box ndiffc 4.285 0.61 4.445 0.77
+paint_box metal1 4.285 0.56 4.445 0.82
+paint_box pdiffc 5.305 3.01 5.465 3.17
+paint_box metal1 5.305 2.96 5.465 3.22
+paint_box ndiffc 5.305 0.61 5.465 0.77
+paint_box metal1 5.305 0.56 5.465 0.82
+paint_box poly 5.575 3.3 5.705 3.48
+paint_box poly 5.575 2.595 5.705 2.88
+paint_box poly 5.575 0.3 5.705 0.48
+paint_box poly 5.575 0.9 5.705 1.185
+paint_box pdiffc 5.815 3.01 5.975 3.17
+paint_box metal1 5.815 2.96 5.975 3.22
+paint_box ndiffc 5.815 0.61 5.975 0.77
+paint_box metal1 5.815 0.0 5.975 0.82
+paint_box pdiffc 7.345 3.01 7.505 3.17
+paint_box metal1 7.345 2.96 7.505 3.22
+paint_box ndiffc 7.345 0.61 7.505 0.77
+paint_box metal1 7.345 0.0 7.505 0.82
+paint_box poly 7.615 3.3 7.745 3.48
+paint_box poly 7.615 2.595 7.745 2.88
+paint_box poly 7.615 0.3 7.745 0.48
+paint_box poly 7.615 0.9 7.745 1.185
+paint_box pdiffc 7.855 3.01 8.015 3.17
+paint_box metal1 7.855 2.96 8.015 3.78
+paint_box ndiffc 7.855 0.61 8.015 0.77
+paint_box metal1 7.855 0.56 8.015 0.82
+paint_box pdiffc 8.875 3.01 9.035 3.17
+paint_box metal1 8.875 2.96 9.035 3.78
+paint_box ndiffc 8.875 0.61 9.035 0.77
+paint_box metal1 8.875 0.0 9.035 0.82
+paint_box poly 9.145 3.3 9.275 3.48
+paint_box poly 9.145 2.595 9.275 2.88
+paint_box poly 9.145 0.3 9.275 0.48
+paint_box poly 9.145 0.9 9.275 1.185
+paint_box pdiffc 9.64 3.01 9.8 3.17
+paint_box metal1 9.64 2.96 9.8 3.22
+paint_box ndiffc 9.64 0.61 9.8 0.77
+paint_box metal1 9.64 0.56 9.8 0.82
+paint_box poly 10.165 3.3 10.295 3.48
+paint_box poly 10.165 2.595 10.295 2.88
+paint_box poly 10.165 0.3 10.295 0.48
+paint_box poly 10.165 0.9 10.295 1.185
+paint_box pdiffc 10.405 3.01 10.565 3.17
+paint_box metal1 10.405 2.96 10.565 3.22
+paint_box ndiffc 10.405 0.61 10.565 0.77
+paint_box metal1 10.405 0.56 10.565 0.82
+paint_box pdiffc 11.425 3.01 11.585 3.17
+paint_box metal1 11.425 2.96 11.585 3.78
+paint_box ndiffc 11.425 0.61 11.585 0.77
+paint_box metal1 11.425 0.0 11.585 0.82
+paint_box poly 11.695 3.3 11.825 3.48
+paint_box poly 11.695 1.825 11.825 2.3
+paint_box poly 11.695 0.3 11.825 0.48
+paint_box poly 11.695 1.22 11.825 1.57
+paint_box pdiffc 11.935 3.01 12.095 3.17
+paint_box metal1 11.935 2.96 12.095 3.22
+paint_box ndiffc 11.935 0.61 12.095 0.77
+paint_box metal1 11.935 0.56 12.095 0.82
+paint_box pdiffc 12.955 3.01 13.115 3.17
+paint_box metal1 12.955 2.96 13.115 3.22
+paint_box ndiffc 12.955 0.61 13.115 0.77
+paint_box metal1 12.955 0.56 13.115 0.82
+paint_box poly 13.225 3.3 13.355 3.48
+paint_box poly 13.225 2.595 13.355 2.8
+paint_box poly 13.225 0.3 13.355 0.48
+paint_box poly 13.225 0.85 13.355 1.185
+paint_box pdiffc 13.72 3.01 13.88 3.17
+paint_box metal1 13.72 2.96 13.88 3.22
+paint_box ndiffc 13.72 0.61 13.88 0.77
+paint_box metal1 13.72 0.56 13.88 0.82
+paint_box poly 14.245 3.3 14.375 3.48
+paint_box poly 14.245 2.595 14.375 2.8
+paint_box poly 14.245 0.3 14.375 0.48
+paint_box poly 14.245 0.85 14.375 1.185
+paint_box pdiffc 14.485 3.01 14.645 3.17
+paint_box metal1 14.485 2.96 14.645 3.22
+paint_box ndiffc 14.485 0.61 14.645 0.77
+paint_box metal1 14.485 0.56 14.645 0.82
+paint_box poly 14.785 3.3 15.085 3.48
+paint_box poly 14.785 2.595 15.085 3.15
+paint_box pdiffc 15.225 3.01 15.385 3.17
+paint_box metal1 15.225 2.96 15.385 3.22
+paint_box pdiffc 16.245 3.01 16.405 3.17
+paint_box metal1 16.245 2.96 16.405 3.22
+paint_box ndiffc 16.245 0.61 16.405 0.77
+paint_box metal1 16.245 0.0 16.405 0.82
+paint_box poly 16.515 3.3 16.645 3.48
+paint_box poly 16.515 2.595 16.645 2.88
+paint_box poly 16.515 0.3 16.645 0.48
+paint_box poly 16.515 0.9 16.645 1.185
+paint_box pdiffc 16.755 3.01 16.915 3.17
+paint_box metal1 16.755 2.96 16.915 3.78
+paint_box ndiffc 16.755 0.61 16.915 0.77
+paint_box metal1 16.755 0.56 16.915 0.82
+paint_box pdiffc 18.285 3.01 18.445 3.17
+paint_box metal1 18.285 2.96 18.445 3.22
+paint_box ndiffc 18.285 0.61 18.445 0.77
+paint_box metal1 18.285 0.56 18.445 0.82
+paint_box poly 18.555 3.3 18.685 3.48
+paint_box poly 18.555 1.825 18.685 2.3
+paint_box poly 18.555 0.3 18.685 0.48
+paint_box poly 18.555 1.08 18.685 1.57
+paint_box pdiffc 18.825 3.01 18.985 3.17
+paint_box metal1 18.825 2.96 18.985 3.78
+paint_box ndiffc 18.825 0.61 18.985 0.77
+paint_box metal1 18.825 0.0 18.985 0.82
+paint_box poly 19.095 3.3 19.225 3.48
+paint_box poly 19.095 1.825 19.225 2.3
+paint_box poly 19.095 0.3 19.225 0.48
+paint_box poly 19.095 1.22 19.225 1.57
+paint_box pdiffc 19.335 3.01 19.495 3.17
+paint_box metal1 19.335 2.96 19.495 3.22
+paint_box ndiffc 19.335 0.61 19.495 0.77
+paint_box metal1 19.335 0.56 19.495 0.82
+paint_box metal1 0.715 1.425 1.13 1.585
+paint_box poly 0.985 1.055 1.115 1.57
+paint_box poly 0.985 1.44 1.115 1.955
+paint_box poly 0.985 1.825 1.115 2.34
+paint_box poly 0.985 2.21 1.115 2.725
+paint_box metal1 0.715 1.425 0.875 1.585
+paint_box poly 0.985 1.055 1.115 1.185
+paint_box metal1 0.97 1.425 1.13 1.585
+paint_box poly 0.985 1.44 1.115 1.57
+paint_box poly 0.985 1.825 1.115 1.955
+paint_box poly 0.985 2.21 1.115 2.34
+paint_box poly 0.985 2.595 1.115 2.725
 
 # CLK contact
-paint_box poly 3.42 1.74 3.72 2.04
-paint_box metal1 3.44 1.81 3.7 1.97
+paint_box poly 0.9 1.355 1.2 1.655
+paint_box metal1 0.92 1.425 1.18 1.585
 
 # CLK poly contact
-paint_box polycont 3.49 1.81 3.65 1.97
-paint_box metal1 13.435 1.81 13.85 1.97
-paint_box poly 13.705 1.055 13.835 1.57
-paint_box poly 13.705 1.44 13.835 1.955
-paint_box poly 13.705 1.825 13.835 2.34
-paint_box poly 13.705 2.21 13.835 2.725
-paint_box metal1 13.435 1.81 13.595 1.97
-paint_box poly 13.705 1.055 13.835 1.185
-paint_box poly 13.705 1.44 13.835 1.57
-paint_box metal1 13.69 1.81 13.85 1.97
-paint_box poly 13.705 1.825 13.835 1.955
-paint_box poly 13.705 2.21 13.835 2.34
-paint_box poly 13.705 2.595 13.835 2.725
+paint_box polycont 0.97 1.425 1.13 1.585
+paint_box metal1 8.875 1.81 9.29 1.97
+paint_box poly 9.145 1.055 9.275 1.57
+paint_box poly 9.145 1.44 9.275 1.955
+paint_box poly 9.145 1.825 9.275 2.34
+paint_box poly 9.145 2.21 9.275 2.725
+paint_box metal1 8.875 1.81 9.035 1.97
+paint_box poly 9.145 1.055 9.275 1.185
+paint_box poly 9.145 1.44 9.275 1.57
+paint_box metal1 9.13 1.81 9.29 1.97
+paint_box poly 9.145 1.825 9.275 1.955
+paint_box poly 9.145 2.21 9.275 2.34
+paint_box poly 9.145 2.595 9.275 2.725
 
 # D contact
-paint_box poly 13.62 1.74 13.92 2.04
-paint_box metal1 13.64 1.81 13.9 1.97
+paint_box poly 9.06 1.74 9.36 2.04
+paint_box metal1 9.08 1.81 9.34 1.97
 
 # D poly contact
-paint_box polycont 13.69 1.81 13.85 1.97
-paint_box poly 1.465 1.055 1.595 1.57
-paint_box poly 1.465 1.44 1.595 1.955
-paint_box poly 1.465 1.825 1.595 2.34
-paint_box poly 1.465 2.21 1.595 2.725
-paint_box metal1 1.45 2.58 1.865 2.74
-paint_box metal1 1.705 2.58 2.12 2.74
-paint_box metal1 1.96 2.58 2.375 2.74
-paint_box metal1 2.215 2.58 2.63 2.74
-paint_box metal1 2.47 2.58 2.885 2.74
-paint_box metal1 2.725 2.58 3.14 2.74
-paint_box metal1 2.98 2.58 3.395 2.74
-paint_box metal1 3.235 2.58 3.65 2.74
-paint_box metal1 3.49 2.58 3.905 2.74
-paint_box metal1 3.745 2.58 4.16 2.74
-paint_box metal1 4.0 2.58 4.415 2.74
-paint_box metal1 4.255 2.58 4.67 2.74
-paint_box metal1 4.51 2.58 4.925 2.74
-paint_box poly 4.78 2.595 5.165 2.725
-paint_box poly 5.035 2.595 5.42 2.725
-paint_box poly 5.29 2.595 5.675 2.725
-paint_box poly 5.545 2.595 5.93 2.725
-paint_box poly 5.8 2.595 6.185 2.725
-paint_box poly 6.055 2.595 6.44 2.725
-paint_box poly 6.31 2.595 6.695 2.725
-paint_box poly 6.565 2.595 6.95 2.725
-paint_box poly 6.82 2.595 7.205 2.725
-paint_box poly 7.075 2.595 7.46 2.725
-paint_box poly 7.33 2.595 7.715 2.725
-paint_box poly 7.585 2.595 7.97 2.725
-paint_box poly 7.84 2.595 8.225 2.725
-paint_box poly 8.095 2.595 8.48 2.725
-paint_box poly 8.35 2.595 8.735 2.725
-paint_box poly 8.605 2.21 8.735 2.725
-paint_box poly 8.605 2.21 8.99 2.34
-paint_box poly 8.86 1.055 8.99 1.57
-paint_box poly 8.86 1.055 9.245 1.185
-paint_box poly 8.86 1.44 8.99 1.955
-paint_box poly 8.86 1.825 8.99 2.34
-paint_box poly 9.115 1.055 9.5 1.185
-paint_box poly 9.37 1.055 9.755 1.185
-paint_box poly 1.465 1.055 1.595 1.185
-paint_box poly 1.465 1.44 1.595 1.57
-paint_box poly 1.465 1.825 1.595 1.955
-paint_box poly 1.465 2.21 1.595 2.34
-paint_box metal1 1.45 2.58 1.61 2.74
-paint_box poly 1.465 2.595 1.595 2.725
-paint_box metal1 1.705 2.58 1.865 2.74
-paint_box metal1 1.96 2.58 2.12 2.74
-paint_box metal1 2.215 2.58 2.375 2.74
-paint_box metal1 2.47 2.58 2.63 2.74
-paint_box metal1 2.725 2.58 2.885 2.74
-paint_box metal1 2.98 2.58 3.14 2.74
-paint_box metal1 3.235 2.58 3.395 2.74
-paint_box metal1 3.49 2.58 3.65 2.74
-paint_box metal1 3.745 2.58 3.905 2.74
-paint_box metal1 4.0 2.58 4.16 2.74
-paint_box metal1 4.255 2.58 4.415 2.74
-paint_box metal1 4.51 2.58 4.67 2.74
-paint_box metal1 4.765 2.58 4.925 2.74
-paint_box poly 4.78 2.595 4.91 2.725
-paint_box poly 5.035 2.595 5.165 2.725
-paint_box poly 5.29 2.595 5.42 2.725
-paint_box poly 5.545 2.595 5.675 2.725
-paint_box poly 5.8 2.595 5.93 2.725
-paint_box poly 6.055 2.595 6.185 2.725
-paint_box poly 6.31 2.595 6.44 2.725
-paint_box poly 6.565 2.595 6.695 2.725
-paint_box poly 6.82 2.595 6.95 2.725
-paint_box poly 7.075 2.595 7.205 2.725
-paint_box poly 7.33 2.595 7.46 2.725
-paint_box poly 7.585 2.595 7.715 2.725
-paint_box poly 7.84 2.595 7.97 2.725
-paint_box poly 8.095 2.595 8.225 2.725
-paint_box poly 8.35 2.595 8.48 2.725
-paint_box poly 8.605 2.21 8.735 2.34
-paint_box poly 8.605 2.595 8.735 2.725
-paint_box poly 8.86 1.055 8.99 1.185
-paint_box poly 8.86 1.44 8.99 1.57
-paint_box poly 8.86 1.825 8.99 1.955
-paint_box poly 8.86 2.21 8.99 2.34
-paint_box poly 9.115 1.055 9.245 1.185
-paint_box poly 9.37 1.055 9.5 1.185
-paint_box poly 9.625 1.055 9.755 1.185
+paint_box polycont 9.13 1.81 9.29 1.97
+paint_box poly 0.445 1.055 0.575 1.57
+paint_box poly 0.445 1.44 0.575 1.955
+paint_box metal1 0.43 1.81 0.875 1.97
+paint_box poly 0.445 1.825 0.575 2.34
+paint_box poly 0.445 2.21 0.575 2.725
+paint_box metal1 0.715 1.81 1.13 1.97
+paint_box metal1 0.97 1.81 1.385 1.97
+paint_box metal1 1.225 1.81 1.64 1.97
+paint_box poly 1.495 1.825 1.88 1.955
+paint_box poly 1.75 1.825 1.88 2.34
+paint_box poly 1.75 2.21 1.88 2.725
+paint_box poly 1.75 2.595 2.135 2.725
+paint_box poly 2.005 2.595 2.39 2.725
+paint_box poly 2.26 2.595 2.645 2.725
+paint_box poly 2.515 2.595 2.9 2.725
+paint_box poly 2.77 2.595 3.155 2.725
+paint_box poly 3.025 2.595 3.41 2.725
+paint_box poly 3.28 2.595 3.665 2.725
+paint_box poly 3.535 2.595 3.92 2.725
+paint_box poly 3.79 2.595 4.175 2.725
+paint_box poly 4.045 2.595 4.43 2.725
+paint_box poly 4.3 2.595 4.685 2.725
+paint_box poly 4.555 2.595 4.94 2.725
+paint_box poly 4.81 2.595 5.195 2.725
+paint_box poly 5.065 1.825 5.195 2.34
+paint_box poly 5.065 1.825 5.45 1.955
+paint_box poly 5.065 2.21 5.195 2.725
+paint_box poly 5.32 1.055 5.45 1.57
+paint_box poly 5.32 1.055 5.705 1.185
+paint_box poly 5.32 1.44 5.45 1.955
+paint_box poly 0.445 1.055 0.575 1.185
+paint_box poly 0.445 1.44 0.575 1.57
+paint_box metal1 0.43 1.81 0.59 1.97
+paint_box poly 0.445 1.825 0.575 1.955
+paint_box poly 0.445 2.21 0.575 2.34
+paint_box poly 0.445 2.595 0.575 2.725
+paint_box metal1 0.715 1.81 0.875 1.97
+paint_box metal1 0.97 1.81 1.13 1.97
+paint_box metal1 1.225 1.81 1.385 1.97
+paint_box metal1 1.48 1.81 1.64 1.97
+paint_box poly 1.495 1.825 1.625 1.955
+paint_box poly 1.75 1.825 1.88 1.955
+paint_box poly 1.75 2.21 1.88 2.34
+paint_box poly 1.75 2.595 1.88 2.725
+paint_box poly 2.005 2.595 2.135 2.725
+paint_box poly 2.26 2.595 2.39 2.725
+paint_box poly 2.515 2.595 2.645 2.725
+paint_box poly 2.77 2.595 2.9 2.725
+paint_box poly 3.025 2.595 3.155 2.725
+paint_box poly 3.28 2.595 3.41 2.725
+paint_box poly 3.535 2.595 3.665 2.725
+paint_box poly 3.79 2.595 3.92 2.725
+paint_box poly 4.045 2.595 4.175 2.725
+paint_box poly 4.3 2.595 4.43 2.725
+paint_box poly 4.555 2.595 4.685 2.725
+paint_box poly 4.81 2.595 4.94 2.725
+paint_box poly 5.065 1.825 5.195 1.955
+paint_box poly 5.065 2.21 5.195 2.34
+paint_box poly 5.065 2.595 5.195 2.725
+paint_box poly 5.32 1.055 5.45 1.185
+paint_box poly 5.32 1.44 5.45 1.57
+paint_box poly 5.32 1.825 5.45 1.955
+paint_box poly 5.575 1.055 5.705 1.185
 
 # SLEEP contact
-paint_box poly 1.38 2.51 1.68 2.81
-paint_box metal1 1.4 2.58 1.66 2.74
+paint_box poly 0.36 1.74 0.66 2.04
+paint_box metal1 0.38 1.81 0.64 1.97
 
 # SLEEP poly contact
-paint_box polycont 1.45 2.58 1.61 2.74
+paint_box polycont 0.43 1.81 0.59 1.97
 
 # SLEEP contact
-paint_box poly 4.695 2.51 4.995 2.81
-paint_box metal1 4.715 2.58 4.975 2.74
+paint_box poly 1.41 1.74 1.71 2.04
+paint_box metal1 1.43 1.81 1.69 1.97
 
 # SLEEP poly contact
-paint_box polycont 4.765 2.58 4.925 2.74
-paint_box metal1 30.495 0.61 30.655 1.2
-paint_box metal1 30.495 1.04 30.91 1.2
-paint_box metal1 30.495 2.195 30.655 2.74
-paint_box metal1 30.495 2.195 30.91 2.355
-paint_box metal1 30.495 2.58 30.655 3.17
-paint_box metal1 30.75 1.04 30.91 1.585
-paint_box metal1 30.75 1.425 30.91 1.97
-paint_box metal1 30.75 1.81 30.91 2.355
-paint_box metal1 30.495 0.61 30.655 0.77
-paint_box metal1 30.495 1.04 30.655 1.2
-paint_box metal1 30.495 2.195 30.655 2.355
-paint_box metal1 30.495 2.58 30.655 2.74
-paint_box metal1 30.495 3.01 30.655 3.17
-paint_box metal1 30.75 1.04 30.91 1.2
-paint_box metal1 30.75 1.425 30.91 1.585
-paint_box metal1 30.75 1.81 30.91 1.97
-paint_box metal1 30.75 2.195 30.91 2.355
-paint_box metal1 1.705 3.01 1.865 3.17
-paint_box metal1 3.235 3.01 3.395 3.17
-paint_box metal1 11.905 3.01 12.065 3.17
-paint_box metal1 13.435 3.01 13.595 3.17
-paint_box metal1 17.515 3.01 17.675 3.17
-paint_box metal1 26.415 3.01 26.575 3.17
-paint_box metal1 27.945 3.01 28.105 3.17
-paint_box metal1 29.985 3.01 30.145 3.17
-paint_box metal1 9.355 2.58 9.515 3.17
-paint_box metal1 9.355 2.58 9.77 2.74
-paint_box metal1 9.61 2.58 10.025 2.74
-paint_box metal1 9.865 0.61 10.28 0.77
-paint_box metal1 9.865 1.81 10.025 2.355
-paint_box poly 9.88 1.825 10.265 1.955
-paint_box metal1 9.865 2.195 10.025 2.74
-paint_box metal1 10.12 0.61 10.28 1.2
-paint_box poly 10.135 1.055 10.265 1.57
-paint_box poly 10.135 1.44 10.265 1.955
-paint_box poly 24.02 1.44 24.15 1.955
-paint_box poly 24.02 1.44 24.52 1.57
-paint_box poly 24.02 1.825 24.15 2.34
-paint_box poly 24.02 2.21 24.15 2.725
-paint_box poly 24.39 1.44 24.775 1.57
-paint_box poly 24.645 1.44 25.03 1.57
-paint_box poly 24.9 1.44 25.285 1.57
-paint_box poly 25.155 1.44 25.54 1.57
-paint_box poly 25.41 1.44 25.795 1.57
-paint_box metal1 25.65 1.425 26.065 1.585
-paint_box metal1 25.905 1.425 26.32 1.585
-paint_box metal1 26.16 1.04 26.32 1.585
-paint_box metal1 26.16 1.04 26.575 1.2
-paint_box metal1 26.415 0.61 26.575 1.2
-paint_box metal1 1.705 0.61 1.865 0.77
-paint_box metal1 3.235 0.61 3.395 0.77
-paint_box metal1 9.355 2.58 9.515 2.74
-paint_box metal1 9.355 3.01 9.515 3.17
-paint_box metal1 9.61 2.58 9.77 2.74
-paint_box metal1 9.865 0.61 10.025 0.77
-paint_box metal1 9.865 1.81 10.025 1.97
-paint_box poly 9.88 1.825 10.01 1.955
-paint_box metal1 9.865 2.195 10.025 2.355
-paint_box metal1 9.865 2.58 10.025 2.74
-paint_box metal1 10.12 0.61 10.28 0.77
-paint_box metal1 10.12 1.04 10.28 1.2
-paint_box poly 10.135 1.055 10.265 1.185
-paint_box poly 10.135 1.44 10.265 1.57
-paint_box poly 10.135 1.825 10.265 1.955
-paint_box metal1 11.395 0.61 11.555 0.77
-paint_box metal1 13.435 0.61 13.595 0.77
-paint_box metal1 17.515 0.61 17.675 0.77
-paint_box poly 24.02 1.44 24.15 1.57
-paint_box poly 24.02 1.825 24.15 1.955
-paint_box poly 24.02 2.21 24.15 2.34
-paint_box poly 24.02 2.595 24.15 2.725
-paint_box poly 24.39 1.44 24.52 1.57
-paint_box poly 24.645 1.44 24.775 1.57
-paint_box poly 24.9 1.44 25.03 1.57
-paint_box poly 25.155 1.44 25.285 1.57
-paint_box poly 25.41 1.44 25.54 1.57
-paint_box metal1 25.65 1.425 25.81 1.585
-paint_box poly 25.665 1.44 25.795 1.57
-paint_box metal1 25.905 1.425 26.065 1.585
-paint_box metal1 26.16 1.04 26.32 1.2
-paint_box metal1 26.16 1.425 26.32 1.585
-paint_box metal1 26.415 0.61 26.575 0.77
-paint_box metal1 26.415 1.04 26.575 1.2
-paint_box metal1 27.945 0.61 28.105 0.77
-paint_box metal1 29.985 0.61 30.145 0.77
+paint_box polycont 1.48 1.81 1.64 1.97
+paint_box metal1 17.775 1.04 18.19 1.2
+paint_box poly 17.79 1.055 17.92 1.57
+paint_box poly 17.79 1.44 17.92 1.955
+paint_box poly 17.79 1.825 17.92 2.34
+paint_box poly 17.79 2.21 17.92 2.725
+paint_box metal1 17.775 2.58 18.19 2.74
+paint_box metal1 18.03 1.04 18.445 1.2
+paint_box metal1 18.03 2.58 18.445 2.74
+paint_box metal1 18.285 1.04 18.7 1.2
+paint_box metal1 18.285 2.58 18.7 2.74
+paint_box metal1 18.54 1.04 18.985 1.2
+paint_box metal1 18.54 2.58 18.985 2.74
+paint_box metal1 18.825 1.04 19.24 1.2
+paint_box metal1 18.825 2.58 19.24 2.74
+paint_box metal1 19.08 1.04 19.495 1.2
+paint_box metal1 19.08 2.58 19.495 2.74
+paint_box metal1 19.335 0.61 19.495 1.2
+paint_box metal1 19.335 2.58 19.495 3.17
+paint_box metal1 17.775 1.04 17.935 1.2
+paint_box poly 17.79 1.055 17.92 1.185
+paint_box poly 17.79 1.44 17.92 1.57
+paint_box poly 17.79 1.825 17.92 1.955
+paint_box poly 17.79 2.21 17.92 2.34
+paint_box metal1 17.775 2.58 17.935 2.74
+paint_box poly 17.79 2.595 17.92 2.725
+paint_box metal1 18.03 1.04 18.19 1.2
+paint_box metal1 18.03 2.58 18.19 2.74
+paint_box metal1 18.285 1.04 18.445 1.2
+paint_box metal1 18.285 2.58 18.445 2.74
+paint_box metal1 18.54 1.04 18.7 1.2
+paint_box metal1 18.54 2.58 18.7 2.74
+paint_box metal1 18.825 1.04 18.985 1.2
+paint_box metal1 18.825 2.58 18.985 2.74
+paint_box metal1 19.08 1.04 19.24 1.2
+paint_box metal1 19.08 2.58 19.24 2.74
+paint_box metal1 19.335 0.61 19.495 0.77
+paint_box metal1 19.335 1.04 19.495 1.2
+paint_box metal1 19.335 2.58 19.495 2.74
+paint_box metal1 19.335 3.01 19.495 3.17
+
+# Q contact
+paint_box poly 17.705 0.97 18.005 1.27
+paint_box metal1 17.725 1.04 17.985 1.2
+
+# Q poly contact
+paint_box polycont 17.775 1.04 17.935 1.2
+
+# Q contact
+paint_box poly 17.705 2.51 18.005 2.81
+paint_box metal1 17.725 2.58 17.985 2.74
+
+# Q poly contact
+paint_box polycont 17.775 2.58 17.935 2.74
+paint_box metal1 0.715 3.01 0.875 3.17
+paint_box metal1 7.855 3.01 8.015 3.17
+paint_box metal1 8.875 3.01 9.035 3.17
+paint_box metal1 11.425 3.01 11.585 3.17
+paint_box metal1 16.755 3.01 16.915 3.17
+paint_box metal1 18.825 3.01 18.985 3.17
+paint_box metal1 5.305 2.195 5.465 2.74
+paint_box metal1 5.305 2.195 5.72 2.355
+paint_box metal1 5.305 2.58 5.465 3.17
+paint_box metal1 5.56 2.195 5.975 2.355
+paint_box metal1 5.815 0.61 6.23 0.77
+paint_box metal1 5.815 2.195 6.23 2.355
+paint_box metal1 6.07 0.61 6.485 0.77
+paint_box metal1 6.07 2.195 6.485 2.355
+paint_box metal1 6.325 0.61 6.74 0.77
+paint_box metal1 6.325 2.195 6.74 2.355
+paint_box metal1 6.58 0.61 6.74 1.2
+paint_box metal1 6.58 1.04 6.74 1.585
+paint_box metal1 6.58 1.425 6.74 1.97
+paint_box metal1 6.58 1.81 6.74 2.355
+paint_box poly 14.87 1.825 15.0 2.34
+paint_box poly 14.87 1.825 15.37 1.955
+paint_box poly 14.87 2.21 15.0 2.725
+paint_box poly 15.24 1.825 15.625 1.955
+paint_box metal1 15.48 0.61 15.64 1.2
+paint_box metal1 15.48 0.61 15.895 0.77
+paint_box metal1 15.48 1.04 15.64 1.585
+paint_box poly 15.495 1.44 15.625 1.955
+paint_box metal1 15.735 0.61 16.15 0.77
+paint_box metal1 15.99 0.61 16.405 0.77
+paint_box metal1 0.715 0.61 0.875 0.77
+paint_box metal1 5.305 2.195 5.465 2.355
+paint_box metal1 5.305 2.58 5.465 2.74
+paint_box metal1 5.305 3.01 5.465 3.17
+paint_box metal1 5.56 2.195 5.72 2.355
+paint_box metal1 5.815 0.61 5.975 0.77
+paint_box metal1 5.815 2.195 5.975 2.355
+paint_box metal1 6.07 0.61 6.23 0.77
+paint_box metal1 6.07 2.195 6.23 2.355
+paint_box metal1 6.325 0.61 6.485 0.77
+paint_box metal1 6.325 2.195 6.485 2.355
+paint_box metal1 6.58 0.61 6.74 0.77
+paint_box metal1 6.58 1.04 6.74 1.2
+paint_box metal1 6.58 1.425 6.74 1.585
+paint_box metal1 6.58 1.81 6.74 1.97
+paint_box metal1 6.58 2.195 6.74 2.355
+paint_box metal1 7.345 0.61 7.505 0.77
+paint_box metal1 8.875 0.61 9.035 0.77
+paint_box metal1 11.425 0.61 11.585 0.77
+paint_box poly 14.87 1.825 15.0 1.955
+paint_box poly 14.87 2.21 15.0 2.34
+paint_box poly 14.87 2.595 15.0 2.725
+paint_box poly 15.24 1.825 15.37 1.955
+paint_box metal1 15.48 0.61 15.64 0.77
+paint_box metal1 15.48 1.04 15.64 1.2
+paint_box metal1 15.48 1.425 15.64 1.585
+paint_box poly 15.495 1.44 15.625 1.57
+paint_box poly 15.495 1.825 15.625 1.955
+paint_box metal1 15.735 0.61 15.895 0.77
+paint_box metal1 15.99 0.61 16.15 0.77
+paint_box metal1 16.245 0.61 16.405 0.77
+paint_box metal1 18.825 0.61 18.985 0.77
 
 # VSS contact
-paint_box poly 9.795 1.74 10.095 2.04
-paint_box metal1 9.815 1.81 10.075 1.97
+paint_box poly 15.41 1.355 15.71 1.655
+paint_box metal1 15.43 1.425 15.69 1.585
 
 # VSS poly contact
-paint_box polycont 9.865 1.81 10.025 1.97
-
-# VSS contact
-paint_box poly 10.05 0.97 10.35 1.27
-paint_box metal1 10.07 1.04 10.33 1.2
-
-# VSS poly contact
-paint_box polycont 10.12 1.04 10.28 1.2
-
-# VSS contact
-paint_box poly 25.58 1.355 25.88 1.655
-paint_box metal1 25.6 1.425 25.86 1.585
-
-# VSS poly contact
-paint_box polycont 25.65 1.425 25.81 1.585
-paint_box metal1 3.745 0.61 4.16 0.77
-paint_box metal1 3.745 3.01 4.16 3.17
-paint_box metal1 4.0 0.61 4.415 0.77
-paint_box metal1 4.0 3.01 4.415 3.17
-paint_box metal1 4.255 0.61 4.67 0.77
-paint_box metal1 4.255 3.01 4.67 3.17
-paint_box metal1 4.51 0.61 4.925 0.77
-paint_box metal1 4.51 3.01 4.925 3.17
-paint_box metal1 4.765 0.61 5.18 0.77
-paint_box metal1 4.765 3.01 5.18 3.17
-paint_box metal1 5.02 0.61 5.435 0.77
-paint_box metal1 5.02 3.01 5.435 3.17
-paint_box metal1 5.275 0.61 5.435 1.2
-paint_box metal1 5.275 1.04 5.435 1.585
-paint_box metal1 5.275 1.425 5.435 1.97
-paint_box metal1 5.275 1.81 5.435 2.355
-paint_box poly 5.29 1.825 5.675 1.955
-paint_box metal1 5.275 2.195 5.435 2.74
-paint_box metal1 5.275 2.58 5.435 3.17
-paint_box poly 5.545 1.825 5.93 1.955
-paint_box poly 5.8 1.825 6.185 1.955
-paint_box poly 6.055 1.825 6.44 1.955
-paint_box metal1 6.295 1.425 6.455 1.97
-paint_box metal1 6.295 1.425 6.71 1.585
-paint_box metal1 6.55 0.61 6.71 1.2
-paint_box metal1 6.55 0.61 6.965 0.77
-paint_box metal1 6.55 1.04 6.71 1.585
-paint_box metal1 6.805 0.61 7.22 0.77
-paint_box metal1 7.06 0.61 7.475 0.77
-paint_box metal1 7.315 0.61 7.475 1.2
-paint_box metal1 7.315 1.04 7.475 1.585
-paint_box metal1 7.315 1.425 7.475 1.97
-paint_box metal1 7.315 1.81 7.73 1.97
-paint_box metal1 7.57 1.81 7.73 2.355
-paint_box metal1 7.57 2.195 7.73 2.74
-paint_box metal1 7.57 2.58 7.985 2.74
-paint_box metal1 7.825 2.58 7.985 3.17
-paint_box metal1 3.745 0.61 3.905 0.77
-paint_box metal1 3.745 3.01 3.905 3.17
-paint_box metal1 4.0 0.61 4.16 0.77
-paint_box metal1 4.0 3.01 4.16 3.17
-paint_box metal1 4.255 0.61 4.415 0.77
-paint_box metal1 4.255 3.01 4.415 3.17
-paint_box metal1 4.51 0.61 4.67 0.77
-paint_box metal1 4.51 3.01 4.67 3.17
-paint_box metal1 4.765 0.61 4.925 0.77
-paint_box metal1 4.765 3.01 4.925 3.17
-paint_box metal1 5.02 0.61 5.18 0.77
-paint_box metal1 5.02 3.01 5.18 3.17
-paint_box metal1 5.275 0.61 5.435 0.77
-paint_box metal1 5.275 1.04 5.435 1.2
-paint_box metal1 5.275 1.425 5.435 1.585
-paint_box metal1 5.275 1.81 5.435 1.97
-paint_box poly 5.29 1.825 5.42 1.955
-paint_box metal1 5.275 2.195 5.435 2.355
-paint_box metal1 5.275 2.58 5.435 2.74
-paint_box metal1 5.275 3.01 5.435 3.17
-paint_box poly 5.545 1.825 5.675 1.955
-paint_box poly 5.8 1.825 5.93 1.955
-paint_box poly 6.055 1.825 6.185 1.955
-paint_box metal1 6.295 1.425 6.455 1.585
-paint_box metal1 6.295 1.81 6.455 1.97
-paint_box poly 6.31 1.825 6.44 1.955
-paint_box metal1 6.55 0.61 6.71 0.77
-paint_box metal1 6.55 1.04 6.71 1.2
-paint_box metal1 6.55 1.425 6.71 1.585
-paint_box metal1 6.805 0.61 6.965 0.77
-paint_box metal1 7.06 0.61 7.22 0.77
-paint_box metal1 7.315 0.61 7.475 0.77
-paint_box metal1 7.315 1.04 7.475 1.2
-paint_box metal1 7.315 1.425 7.475 1.585
-paint_box metal1 7.315 1.81 7.475 1.97
-paint_box metal1 7.57 1.81 7.73 1.97
-paint_box metal1 7.57 2.195 7.73 2.355
-paint_box metal1 7.57 2.58 7.73 2.74
-paint_box metal1 7.825 2.58 7.985 2.74
-paint_box metal1 7.825 3.01 7.985 3.17
+paint_box polycont 15.48 1.425 15.64 1.585
+paint_box metal1 1.225 0.61 1.64 0.77
+paint_box metal1 1.225 3.01 1.64 3.17
+paint_box metal1 1.48 0.61 1.895 0.77
+paint_box metal1 1.48 3.01 1.895 3.17
+paint_box metal1 1.735 0.61 2.15 0.77
+paint_box metal1 1.735 3.01 2.15 3.17
+paint_box metal1 1.99 0.61 2.405 0.77
+paint_box metal1 1.99 3.01 2.405 3.17
+paint_box metal1 2.245 0.61 2.405 1.2
+paint_box metal1 2.245 1.04 2.66 1.2
+paint_box metal1 2.245 2.58 2.405 3.17
+paint_box metal1 2.245 2.58 2.66 2.74
+paint_box metal1 2.5 1.04 2.66 1.585
+paint_box metal1 2.5 1.425 2.66 1.97
+paint_box metal1 2.5 1.81 2.66 2.355
+paint_box poly 2.515 1.825 2.9 1.955
+paint_box metal1 2.5 2.195 2.66 2.74
+paint_box poly 2.77 1.825 3.155 1.955
+paint_box poly 3.025 1.825 3.41 1.955
+paint_box poly 3.28 1.825 3.665 1.955
+paint_box metal1 3.52 0.61 3.68 1.2
+paint_box metal1 3.52 0.61 3.935 0.77
+paint_box metal1 3.52 1.04 3.68 1.585
+paint_box metal1 3.52 1.425 3.68 1.97
+paint_box poly 3.535 1.825 3.92 1.955
+paint_box poly 3.79 1.825 4.175 1.955
+paint_box poly 4.045 1.825 4.43 1.955
+paint_box poly 4.3 1.825 4.685 1.955
+paint_box metal1 4.285 3.01 4.7 3.17
+paint_box metal1 4.54 1.81 4.7 2.355
+paint_box metal1 4.54 2.195 4.7 2.74
+paint_box metal1 4.54 2.58 4.7 3.17
+paint_box metal1 1.225 0.61 1.385 0.77
+paint_box metal1 1.225 3.01 1.385 3.17
+paint_box metal1 1.48 0.61 1.64 0.77
+paint_box metal1 1.48 3.01 1.64 3.17
+paint_box metal1 1.735 0.61 1.895 0.77
+paint_box metal1 1.735 3.01 1.895 3.17
+paint_box metal1 1.99 0.61 2.15 0.77
+paint_box metal1 1.99 3.01 2.15 3.17
+paint_box metal1 2.245 0.61 2.405 0.77
+paint_box metal1 2.245 1.04 2.405 1.2
+paint_box metal1 2.245 2.58 2.405 2.74
+paint_box metal1 2.245 3.01 2.405 3.17
+paint_box metal1 2.5 1.04 2.66 1.2
+paint_box metal1 2.5 1.425 2.66 1.585
+paint_box metal1 2.5 1.81 2.66 1.97
+paint_box poly 2.515 1.825 2.645 1.955
+paint_box metal1 2.5 2.195 2.66 2.355
+paint_box metal1 2.5 2.58 2.66 2.74
+paint_box poly 2.77 1.825 2.9 1.955
+paint_box poly 3.025 1.825 3.155 1.955
+paint_box poly 3.28 1.825 3.41 1.955
+paint_box metal1 3.52 0.61 3.68 0.77
+paint_box metal1 3.52 1.04 3.68 1.2
+paint_box metal1 3.52 1.425 3.68 1.585
+paint_box metal1 3.52 1.81 3.68 1.97
+paint_box poly 3.535 1.825 3.665 1.955
+paint_box metal1 3.775 0.61 3.935 0.77
+paint_box poly 3.79 1.825 3.92 1.955
+paint_box poly 4.045 1.825 4.175 1.955
+paint_box poly 4.3 1.825 4.43 1.955
+paint_box metal1 4.285 3.01 4.445 3.17
+paint_box metal1 4.54 1.81 4.7 1.97
+paint_box poly 4.555 1.825 4.685 1.955
+paint_box metal1 4.54 2.195 4.7 2.355
+paint_box metal1 4.54 2.58 4.7 2.74
+paint_box metal1 4.54 3.01 4.7 3.17
 
 # CKB contact
-paint_box poly 5.205 1.74 5.505 2.04
-paint_box metal1 5.225 1.81 5.485 1.97
+paint_box poly 2.43 1.74 2.73 2.04
+paint_box metal1 2.45 1.81 2.71 1.97
 
 # CKB poly contact
-paint_box polycont 5.275 1.81 5.435 1.97
+paint_box polycont 2.5 1.81 2.66 1.97
 
 # CKB contact
-paint_box poly 6.225 1.74 6.525 2.04
-paint_box metal1 6.245 1.81 6.505 1.97
+paint_box poly 3.45 1.74 3.75 2.04
+paint_box metal1 3.47 1.81 3.73 1.97
 
 # CKB poly contact
-paint_box polycont 6.295 1.81 6.455 1.97
-paint_box metal1 0.94 0.61 1.1 1.2
-paint_box metal1 0.94 0.61 1.355 0.77
-paint_box metal1 0.94 1.04 1.1 1.585
-paint_box metal1 0.94 1.425 1.1 1.97
-paint_box metal1 0.94 1.425 1.355 1.585
-paint_box metal1 0.94 1.81 1.1 2.355
-paint_box metal1 0.94 2.195 1.1 2.74
-paint_box metal1 0.94 2.58 1.1 3.17
-paint_box metal1 0.94 3.01 1.355 3.17
-paint_box metal1 1.195 1.425 1.61 1.585
-paint_box metal1 1.45 1.425 1.865 1.585
-paint_box metal1 1.705 1.425 2.12 1.585
-paint_box metal1 1.96 1.425 2.375 1.585
-paint_box metal1 2.215 1.425 2.63 1.585
-paint_box metal1 2.47 1.425 2.885 1.585
-paint_box metal1 2.725 1.425 3.14 1.585
-paint_box metal1 2.98 1.425 3.395 1.585
-paint_box metal1 3.235 1.425 3.65 1.585
-paint_box metal1 3.49 1.425 3.905 1.585
-paint_box metal1 3.745 1.425 4.16 1.585
-paint_box metal1 4.0 1.425 4.415 1.585
-paint_box metal1 4.255 1.425 4.67 1.585
-paint_box metal1 4.51 1.425 4.925 1.585
-paint_box metal1 4.765 1.04 4.925 1.585
-paint_box poly 4.78 1.055 5.165 1.185
-paint_box poly 5.035 1.055 5.42 1.185
-paint_box poly 5.29 1.055 5.675 1.185
-paint_box poly 5.545 1.055 5.93 1.185
-paint_box poly 5.8 1.055 6.185 1.185
-paint_box poly 6.055 1.055 6.44 1.185
-paint_box poly 6.31 1.055 6.695 1.185
-paint_box poly 6.565 1.055 6.95 1.185
-paint_box poly 6.82 1.055 7.205 1.185
-paint_box poly 7.075 1.055 7.46 1.185
-paint_box poly 7.33 1.055 7.715 1.185
-paint_box poly 7.585 1.055 7.97 1.185
-paint_box poly 7.84 1.055 8.225 1.185
-paint_box poly 8.095 1.055 8.48 1.185
-paint_box metal1 8.335 1.04 8.75 1.2
-paint_box metal1 8.59 1.04 9.005 1.2
-paint_box metal1 8.845 1.04 9.005 1.585
-paint_box metal1 8.845 1.425 9.005 1.97
-paint_box metal1 8.845 1.81 9.26 1.97
-paint_box metal1 9.1 1.81 9.26 2.355
-paint_box metal1 9.1 2.195 9.515 2.355
-paint_box poly 9.37 2.21 9.5 2.725
-paint_box poly 9.37 2.595 9.755 2.725
-paint_box metal1 0.94 0.61 1.1 0.77
-paint_box metal1 0.94 1.04 1.1 1.2
-paint_box metal1 0.94 1.425 1.1 1.585
-paint_box metal1 0.94 1.81 1.1 1.97
-paint_box metal1 0.94 2.195 1.1 2.355
-paint_box metal1 0.94 2.58 1.1 2.74
-paint_box metal1 0.94 3.01 1.1 3.17
-paint_box metal1 1.195 0.61 1.355 0.77
-paint_box metal1 1.195 1.425 1.355 1.585
-paint_box metal1 1.195 3.01 1.355 3.17
-paint_box metal1 1.45 1.425 1.61 1.585
-paint_box metal1 1.705 1.425 1.865 1.585
-paint_box metal1 1.96 1.425 2.12 1.585
-paint_box metal1 2.215 1.425 2.375 1.585
-paint_box metal1 2.47 1.425 2.63 1.585
-paint_box metal1 2.725 1.425 2.885 1.585
-paint_box metal1 2.98 1.425 3.14 1.585
-paint_box metal1 3.235 1.425 3.395 1.585
-paint_box metal1 3.49 1.425 3.65 1.585
-paint_box metal1 3.745 1.425 3.905 1.585
-paint_box metal1 4.0 1.425 4.16 1.585
-paint_box metal1 4.255 1.425 4.415 1.585
-paint_box metal1 4.51 1.425 4.67 1.585
-paint_box metal1 4.765 1.04 4.925 1.2
-paint_box poly 4.78 1.055 4.91 1.185
-paint_box metal1 4.765 1.425 4.925 1.585
-paint_box poly 5.035 1.055 5.165 1.185
-paint_box poly 5.29 1.055 5.42 1.185
-paint_box poly 5.545 1.055 5.675 1.185
-paint_box poly 5.8 1.055 5.93 1.185
-paint_box poly 6.055 1.055 6.185 1.185
-paint_box poly 6.31 1.055 6.44 1.185
-paint_box poly 6.565 1.055 6.695 1.185
-paint_box poly 6.82 1.055 6.95 1.185
-paint_box poly 7.075 1.055 7.205 1.185
-paint_box poly 7.33 1.055 7.46 1.185
-paint_box poly 7.585 1.055 7.715 1.185
-paint_box poly 7.84 1.055 7.97 1.185
-paint_box poly 8.095 1.055 8.225 1.185
-paint_box metal1 8.335 1.04 8.495 1.2
-paint_box poly 8.35 1.055 8.48 1.185
-paint_box metal1 8.59 1.04 8.75 1.2
-paint_box metal1 8.845 1.04 9.005 1.2
-paint_box metal1 8.845 1.425 9.005 1.585
-paint_box metal1 8.845 1.81 9.005 1.97
-paint_box metal1 9.1 1.81 9.26 1.97
-paint_box metal1 9.1 2.195 9.26 2.355
-paint_box metal1 9.355 2.195 9.515 2.355
-paint_box poly 9.37 2.21 9.5 2.34
-paint_box poly 9.37 2.595 9.5 2.725
-paint_box poly 9.625 2.595 9.755 2.725
+paint_box polycont 3.52 1.81 3.68 1.97
+
+# CKB contact
+paint_box poly 4.47 1.74 4.77 2.04
+paint_box metal1 4.49 1.81 4.75 1.97
+
+# CKB poly contact
+paint_box polycont 4.54 1.81 4.7 1.97
+paint_box metal1 0.175 0.61 0.335 1.2
+paint_box metal1 0.175 1.04 0.59 1.2
+paint_box metal1 0.175 2.58 0.335 3.17
+paint_box metal1 0.175 2.58 0.59 2.74
+paint_box metal1 0.43 1.04 0.875 1.2
+paint_box metal1 0.43 2.58 0.875 2.74
+paint_box metal1 0.715 1.04 1.13 1.2
+paint_box metal1 0.715 2.58 1.13 2.74
+paint_box metal1 0.97 1.04 1.385 1.2
+paint_box metal1 0.97 2.58 1.385 2.74
+paint_box metal1 1.225 1.04 1.64 1.2
+paint_box metal1 1.225 2.58 1.64 2.74
+paint_box metal1 1.48 1.04 1.895 1.2
+paint_box metal1 1.48 2.58 1.895 2.74
+paint_box metal1 1.735 1.04 1.895 1.585
+paint_box poly 1.75 1.055 2.135 1.185
+paint_box metal1 1.735 1.425 2.15 1.585
+paint_box metal1 1.735 2.195 1.895 2.74
+paint_box metal1 1.735 2.195 2.15 2.355
+paint_box poly 2.005 1.055 2.39 1.185
+paint_box metal1 1.99 1.425 2.15 1.97
+paint_box metal1 1.99 1.81 2.15 2.355
+paint_box poly 2.26 1.055 2.645 1.185
+paint_box poly 2.515 1.055 2.9 1.185
+paint_box poly 2.77 1.055 3.155 1.185
+paint_box poly 3.025 1.055 3.41 1.185
+paint_box poly 3.28 1.055 3.665 1.185
+paint_box poly 3.535 1.055 3.92 1.185
+paint_box poly 3.79 1.055 4.175 1.185
+paint_box poly 4.045 1.055 4.43 1.185
+paint_box poly 4.3 1.055 4.685 1.185
+paint_box poly 4.555 1.055 4.94 1.185
+paint_box metal1 4.795 1.04 4.955 1.585
+paint_box metal1 4.795 1.425 5.21 1.585
+paint_box metal1 5.05 1.425 5.21 1.97
+paint_box metal1 5.05 1.81 5.465 1.97
+paint_box metal1 5.305 1.81 5.72 1.97
+paint_box metal1 5.56 1.81 5.975 1.97
+paint_box poly 5.575 2.21 5.705 2.725
+paint_box poly 5.575 2.21 5.96 2.34
+paint_box poly 5.83 1.825 5.96 2.34
+paint_box metal1 0.175 0.61 0.335 0.77
+paint_box metal1 0.175 1.04 0.335 1.2
+paint_box metal1 0.175 2.58 0.335 2.74
+paint_box metal1 0.175 3.01 0.335 3.17
+paint_box metal1 0.43 1.04 0.59 1.2
+paint_box metal1 0.43 2.58 0.59 2.74
+paint_box metal1 0.715 1.04 0.875 1.2
+paint_box metal1 0.715 2.58 0.875 2.74
+paint_box metal1 0.97 1.04 1.13 1.2
+paint_box metal1 0.97 2.58 1.13 2.74
+paint_box metal1 1.225 1.04 1.385 1.2
+paint_box metal1 1.225 2.58 1.385 2.74
+paint_box metal1 1.48 1.04 1.64 1.2
+paint_box metal1 1.48 2.58 1.64 2.74
+paint_box metal1 1.735 1.04 1.895 1.2
+paint_box poly 1.75 1.055 1.88 1.185
+paint_box metal1 1.735 1.425 1.895 1.585
+paint_box metal1 1.735 2.195 1.895 2.355
+paint_box metal1 1.735 2.58 1.895 2.74
+paint_box poly 2.005 1.055 2.135 1.185
+paint_box metal1 1.99 1.425 2.15 1.585
+paint_box metal1 1.99 1.81 2.15 1.97
+paint_box metal1 1.99 2.195 2.15 2.355
+paint_box poly 2.26 1.055 2.39 1.185
+paint_box poly 2.515 1.055 2.645 1.185
+paint_box poly 2.77 1.055 2.9 1.185
+paint_box poly 3.025 1.055 3.155 1.185
+paint_box poly 3.28 1.055 3.41 1.185
+paint_box poly 3.535 1.055 3.665 1.185
+paint_box poly 3.79 1.055 3.92 1.185
+paint_box poly 4.045 1.055 4.175 1.185
+paint_box poly 4.3 1.055 4.43 1.185
+paint_box poly 4.555 1.055 4.685 1.185
+paint_box metal1 4.795 1.04 4.955 1.2
+paint_box poly 4.81 1.055 4.94 1.185
+paint_box metal1 4.795 1.425 4.955 1.585
+paint_box metal1 5.05 1.425 5.21 1.585
+paint_box metal1 5.05 1.81 5.21 1.97
+paint_box metal1 5.305 1.81 5.465 1.97
+paint_box metal1 5.56 1.81 5.72 1.97
+paint_box poly 5.575 2.21 5.705 2.34
+paint_box poly 5.575 2.595 5.705 2.725
+paint_box metal1 5.815 1.81 5.975 1.97
+paint_box poly 5.83 1.825 5.96 1.955
+paint_box poly 5.83 2.21 5.96 2.34
 
 # SLEEPB contact
-paint_box poly 4.695 0.97 4.995 1.27
-paint_box metal1 4.715 1.04 4.975 1.2
+paint_box poly 1.665 0.97 1.965 1.27
+paint_box metal1 1.685 1.04 1.945 1.2
 
 # SLEEPB poly contact
-paint_box polycont 4.765 1.04 4.925 1.2
+paint_box polycont 1.735 1.04 1.895 1.2
 
 # SLEEPB contact
-paint_box poly 8.265 0.97 8.565 1.27
-paint_box metal1 8.285 1.04 8.545 1.2
+paint_box poly 4.725 0.97 5.025 1.27
+paint_box metal1 4.745 1.04 5.005 1.2
 
 # SLEEPB poly contact
-paint_box polycont 8.335 1.04 8.495 1.2
+paint_box polycont 4.795 1.04 4.955 1.2
 
 # SLEEPB contact
-paint_box poly 9.285 2.125 9.585 2.425
-paint_box metal1 9.305 2.195 9.565 2.355
+paint_box poly 5.745 1.74 6.045 2.04
+paint_box metal1 5.765 1.81 6.025 1.97
 
 # SLEEPB poly contact
-paint_box polycont 9.355 2.195 9.515 2.355
-paint_box metal1 5.785 0.61 5.945 1.2
-paint_box metal1 5.785 1.04 5.945 1.585
-paint_box metal1 5.785 1.425 5.945 1.97
-paint_box metal1 5.785 1.81 5.945 2.355
-paint_box metal1 5.785 2.195 5.945 2.74
-paint_box metal1 5.785 2.58 5.945 3.17
-paint_box metal1 5.785 3.01 6.2 3.17
-paint_box metal1 6.04 3.01 6.455 3.17
-paint_box metal1 6.295 3.01 6.71 3.17
-paint_box metal1 6.55 3.01 6.965 3.17
-paint_box metal1 6.805 1.81 6.965 2.355
-paint_box poly 6.82 1.825 7.205 1.955
-paint_box metal1 6.805 2.195 6.965 2.74
-paint_box metal1 6.805 2.58 6.965 3.17
-paint_box metal1 6.805 3.01 7.22 3.17
-paint_box poly 7.075 1.825 7.46 1.955
-paint_box metal1 7.06 3.01 7.475 3.17
-paint_box poly 7.33 1.825 7.715 1.955
-paint_box poly 7.585 1.825 7.97 1.955
-paint_box metal1 7.825 0.61 7.985 1.2
-paint_box metal1 7.825 0.61 8.24 0.77
-paint_box metal1 7.825 1.04 7.985 1.585
-paint_box metal1 7.825 1.425 8.24 1.585
-paint_box poly 7.84 1.825 8.225 1.955
-paint_box metal1 8.08 0.61 8.495 0.77
-paint_box metal1 8.08 1.425 8.24 1.97
-paint_box metal1 8.335 0.61 8.75 0.77
-paint_box metal1 8.59 0.61 9.005 0.77
-paint_box metal1 8.845 0.61 9.26 0.77
-paint_box metal1 9.1 0.61 9.515 0.77
-paint_box metal1 9.355 0.61 9.515 1.2
-paint_box metal1 9.355 1.04 9.515 1.585
-paint_box metal1 9.355 1.425 9.77 1.585
-paint_box metal1 9.61 1.425 10.025 1.585
-paint_box metal1 9.865 1.425 10.28 1.585
-paint_box metal1 9.865 3.01 10.28 3.17
-paint_box metal1 10.12 1.425 10.535 1.585
-paint_box metal1 10.12 3.01 10.535 3.17
-paint_box metal1 10.375 1.425 10.535 1.97
-paint_box metal1 10.375 1.81 10.535 2.355
-paint_box metal1 10.375 2.195 10.535 2.74
-paint_box metal1 10.375 2.58 10.535 3.17
-paint_box metal1 10.375 2.58 10.79 2.74
-paint_box poly 10.645 2.595 11.03 2.725
-paint_box poly 10.9 2.595 11.285 2.725
-paint_box poly 11.155 2.595 11.54 2.725
-paint_box poly 11.41 2.595 11.795 2.725
-paint_box poly 11.665 1.055 11.795 1.57
-paint_box poly 11.665 1.44 11.795 1.955
-paint_box poly 11.665 1.825 11.795 2.34
-paint_box metal1 11.65 2.195 12.065 2.355
-paint_box poly 11.665 2.21 11.795 2.725
-paint_box metal1 11.905 2.195 12.32 2.355
-paint_box metal1 12.16 2.195 12.575 2.355
-paint_box metal1 12.415 2.195 12.575 2.74
-paint_box metal1 12.415 2.58 12.83 2.74
-paint_box metal1 12.67 2.58 13.085 2.74
-paint_box metal1 12.925 2.58 13.34 2.74
-paint_box metal1 13.18 2.58 13.595 2.74
-paint_box metal1 13.435 2.58 13.85 2.74
-paint_box metal1 13.69 2.58 14.105 2.74
-paint_box metal1 13.945 2.58 14.36 2.74
-paint_box metal1 14.2 2.58 14.615 2.74
-paint_box metal1 14.455 2.58 14.87 2.74
-paint_box metal1 14.71 2.58 15.125 2.74
-paint_box poly 14.98 2.595 15.365 2.725
-paint_box poly 15.235 2.595 15.62 2.725
-paint_box poly 15.49 2.595 15.875 2.725
-paint_box poly 15.745 2.595 16.13 2.725
-paint_box poly 16.0 2.595 16.385 2.725
-paint_box poly 16.255 2.595 16.64 2.725
-paint_box metal1 16.495 2.58 16.91 2.74
-paint_box metal1 16.75 2.58 17.165 2.74
-paint_box metal1 17.005 2.58 17.42 2.74
-paint_box metal1 17.26 2.58 17.675 2.74
-paint_box metal1 17.515 2.58 17.93 2.74
-paint_box metal1 17.77 2.58 18.185 2.74
-paint_box metal1 18.025 2.58 18.44 2.74
-paint_box metal1 18.28 2.195 18.44 2.74
-paint_box metal1 18.28 2.195 18.695 2.355
-paint_box metal1 18.535 2.195 18.95 2.355
-paint_box metal1 18.79 2.195 19.205 2.355
-paint_box metal1 19.045 1.04 19.205 1.585
-paint_box poly 19.06 1.055 19.445 1.185
-paint_box metal1 19.045 1.425 19.205 1.97
-paint_box metal1 19.045 1.81 19.205 2.355
-paint_box poly 19.315 1.055 19.7 1.185
-paint_box poly 19.57 1.055 19.955 1.185
-paint_box poly 19.825 1.055 20.21 1.185
-paint_box poly 20.08 1.055 20.465 1.185
-paint_box poly 20.335 1.055 20.72 1.185
-paint_box poly 20.59 1.055 20.975 1.185
-paint_box poly 20.845 1.055 21.23 1.185
-paint_box poly 21.1 1.055 21.485 1.185
-paint_box poly 21.355 1.055 21.74 1.185
-paint_box poly 21.61 1.055 21.995 1.185
-paint_box metal1 5.785 0.61 5.945 0.77
-paint_box metal1 5.785 1.04 5.945 1.2
-paint_box metal1 5.785 1.425 5.945 1.585
-paint_box metal1 5.785 1.81 5.945 1.97
-paint_box metal1 5.785 2.195 5.945 2.355
-paint_box metal1 5.785 2.58 5.945 2.74
-paint_box metal1 5.785 3.01 5.945 3.17
-paint_box metal1 6.04 3.01 6.2 3.17
-paint_box metal1 6.295 3.01 6.455 3.17
-paint_box metal1 6.55 3.01 6.71 3.17
-paint_box metal1 6.805 1.81 6.965 1.97
-paint_box poly 6.82 1.825 6.95 1.955
-paint_box metal1 6.805 2.195 6.965 2.355
-paint_box metal1 6.805 2.58 6.965 2.74
-paint_box metal1 6.805 3.01 6.965 3.17
-paint_box poly 7.075 1.825 7.205 1.955
-paint_box metal1 7.06 3.01 7.22 3.17
-paint_box poly 7.33 1.825 7.46 1.955
-paint_box metal1 7.315 3.01 7.475 3.17
-paint_box poly 7.585 1.825 7.715 1.955
-paint_box metal1 7.825 0.61 7.985 0.77
-paint_box metal1 7.825 1.04 7.985 1.2
-paint_box metal1 7.825 1.425 7.985 1.585
-paint_box poly 7.84 1.825 7.97 1.955
-paint_box metal1 8.08 0.61 8.24 0.77
-paint_box metal1 8.08 1.425 8.24 1.585
-paint_box metal1 8.08 1.81 8.24 1.97
-paint_box poly 8.095 1.825 8.225 1.955
-paint_box metal1 8.335 0.61 8.495 0.77
-paint_box metal1 8.59 0.61 8.75 0.77
-paint_box metal1 8.845 0.61 9.005 0.77
-paint_box metal1 9.1 0.61 9.26 0.77
-paint_box metal1 9.355 0.61 9.515 0.77
-paint_box metal1 9.355 1.04 9.515 1.2
-paint_box metal1 9.355 1.425 9.515 1.585
-paint_box metal1 9.61 1.425 9.77 1.585
-paint_box metal1 9.865 1.425 10.025 1.585
-paint_box metal1 9.865 3.01 10.025 3.17
-paint_box metal1 10.12 1.425 10.28 1.585
-paint_box metal1 10.12 3.01 10.28 3.17
-paint_box metal1 10.375 1.425 10.535 1.585
-paint_box metal1 10.375 1.81 10.535 1.97
-paint_box metal1 10.375 2.195 10.535 2.355
-paint_box metal1 10.375 2.58 10.535 2.74
-paint_box metal1 10.375 3.01 10.535 3.17
-paint_box metal1 10.63 2.58 10.79 2.74
-paint_box poly 10.645 2.595 10.775 2.725
-paint_box poly 10.9 2.595 11.03 2.725
-paint_box poly 11.155 2.595 11.285 2.725
-paint_box poly 11.41 2.595 11.54 2.725
-paint_box poly 11.665 1.055 11.795 1.185
-paint_box poly 11.665 1.44 11.795 1.57
-paint_box poly 11.665 1.825 11.795 1.955
-paint_box metal1 11.65 2.195 11.81 2.355
-paint_box poly 11.665 2.21 11.795 2.34
-paint_box poly 11.665 2.595 11.795 2.725
-paint_box metal1 11.905 2.195 12.065 2.355
-paint_box metal1 12.16 2.195 12.32 2.355
-paint_box metal1 12.415 2.195 12.575 2.355
-paint_box metal1 12.415 2.58 12.575 2.74
-paint_box metal1 12.67 2.58 12.83 2.74
-paint_box metal1 12.925 2.58 13.085 2.74
-paint_box metal1 13.18 2.58 13.34 2.74
-paint_box metal1 13.435 2.58 13.595 2.74
-paint_box metal1 13.69 2.58 13.85 2.74
-paint_box metal1 13.945 2.58 14.105 2.74
-paint_box metal1 14.2 2.58 14.36 2.74
-paint_box metal1 14.455 2.58 14.615 2.74
-paint_box metal1 14.71 2.58 14.87 2.74
-paint_box metal1 14.965 2.58 15.125 2.74
-paint_box poly 14.98 2.595 15.11 2.725
-paint_box poly 15.235 2.595 15.365 2.725
-paint_box poly 15.49 2.595 15.62 2.725
-paint_box poly 15.745 2.595 15.875 2.725
-paint_box poly 16.0 2.595 16.13 2.725
-paint_box poly 16.255 2.595 16.385 2.725
-paint_box metal1 16.495 2.58 16.655 2.74
-paint_box poly 16.51 2.595 16.64 2.725
-paint_box metal1 16.75 2.58 16.91 2.74
-paint_box metal1 17.005 2.58 17.165 2.74
-paint_box metal1 17.26 2.58 17.42 2.74
-paint_box metal1 17.515 2.58 17.675 2.74
-paint_box metal1 17.77 2.58 17.93 2.74
-paint_box metal1 18.025 2.58 18.185 2.74
-paint_box metal1 18.28 2.195 18.44 2.355
-paint_box metal1 18.28 2.58 18.44 2.74
-paint_box metal1 18.535 2.195 18.695 2.355
-paint_box metal1 18.79 2.195 18.95 2.355
-paint_box metal1 19.045 1.04 19.205 1.2
-paint_box poly 19.06 1.055 19.19 1.185
-paint_box metal1 19.045 1.425 19.205 1.585
-paint_box metal1 19.045 1.81 19.205 1.97
-paint_box metal1 19.045 2.195 19.205 2.355
-paint_box poly 19.315 1.055 19.445 1.185
-paint_box poly 19.57 1.055 19.7 1.185
-paint_box poly 19.825 1.055 19.955 1.185
-paint_box poly 20.08 1.055 20.21 1.185
-paint_box poly 20.335 1.055 20.465 1.185
-paint_box poly 20.59 1.055 20.72 1.185
-paint_box poly 20.845 1.055 20.975 1.185
-paint_box poly 21.1 1.055 21.23 1.185
-paint_box poly 21.355 1.055 21.485 1.185
-paint_box poly 21.61 1.055 21.74 1.185
-paint_box poly 21.865 1.055 21.995 1.185
+paint_box polycont 5.815 1.81 5.975 1.97
+paint_box metal1 2.755 0.61 3.17 0.77
+paint_box metal1 2.755 3.01 3.17 3.17
+paint_box metal1 3.01 0.61 3.17 1.2
+paint_box metal1 3.01 1.04 3.17 1.585
+paint_box metal1 3.01 1.425 3.17 1.97
+paint_box metal1 3.01 1.81 3.17 2.355
+paint_box metal1 3.01 2.195 3.17 2.74
+paint_box metal1 3.01 2.58 3.17 3.17
+paint_box metal1 3.01 3.01 3.425 3.17
+paint_box metal1 3.265 3.01 3.68 3.17
+paint_box metal1 3.52 3.01 3.935 3.17
+paint_box metal1 3.775 2.58 3.935 3.17
+paint_box metal1 3.775 2.58 4.19 2.74
+paint_box metal1 4.03 1.04 4.19 1.585
+paint_box metal1 4.03 1.04 4.445 1.2
+paint_box metal1 4.03 1.425 4.19 1.97
+paint_box metal1 4.03 1.81 4.19 2.355
+paint_box metal1 4.03 2.195 4.19 2.74
+paint_box metal1 4.285 0.61 4.445 1.2
+paint_box metal1 4.285 0.61 4.7 0.77
+paint_box metal1 4.54 0.61 4.955 0.77
+paint_box metal1 4.795 0.61 5.21 0.77
+paint_box metal1 5.05 0.61 5.465 0.77
+paint_box metal1 5.305 0.61 5.465 1.2
+paint_box metal1 5.305 1.04 5.72 1.2
+paint_box metal1 5.56 1.04 5.975 1.2
+paint_box metal1 5.815 1.04 6.23 1.2
+paint_box metal1 5.815 3.01 6.23 3.17
+paint_box poly 6.085 1.055 6.47 1.185
+paint_box metal1 6.07 3.01 6.485 3.17
+paint_box poly 6.34 1.055 6.47 1.57
+paint_box poly 6.34 1.055 6.725 1.185
+paint_box poly 6.34 1.44 6.47 1.955
+paint_box poly 6.34 1.825 6.47 2.34
+paint_box poly 6.34 2.21 6.47 2.725
+paint_box metal1 6.325 2.58 6.485 3.17
+paint_box poly 6.595 1.055 6.98 1.185
+paint_box poly 6.85 1.055 7.235 1.185
+paint_box poly 7.105 1.055 7.49 1.185
+paint_box poly 7.36 1.055 7.745 1.185
+paint_box poly 7.615 1.055 7.745 1.57
+paint_box poly 7.615 1.44 7.745 1.955
+paint_box metal1 7.6 1.81 8.015 1.97
+paint_box poly 7.615 1.825 7.745 2.34
+paint_box poly 7.615 2.21 7.745 2.725
+paint_box metal1 7.855 1.81 8.27 1.97
+paint_box metal1 8.11 1.81 8.525 1.97
+paint_box metal1 8.365 1.81 8.525 2.355
+paint_box metal1 8.365 2.195 8.78 2.355
+paint_box metal1 8.62 2.195 9.035 2.355
+paint_box metal1 8.875 2.195 9.29 2.355
+paint_box metal1 9.13 2.195 9.545 2.355
+paint_box metal1 9.385 2.195 9.8 2.355
+paint_box poly 9.655 2.21 9.785 2.725
+paint_box poly 9.655 2.595 10.04 2.725
+paint_box poly 9.91 2.595 10.295 2.725
+paint_box metal1 10.15 2.58 10.565 2.74
+paint_box metal1 10.405 2.195 10.565 2.74
+paint_box metal1 10.405 2.195 10.82 2.355
+paint_box metal1 10.66 1.04 10.82 1.585
+paint_box metal1 10.66 1.04 11.075 1.2
+paint_box metal1 10.66 1.425 10.82 1.97
+paint_box metal1 10.66 1.81 10.82 2.355
+paint_box metal1 10.915 1.04 11.33 1.2
+paint_box metal1 11.17 1.04 11.585 1.2
+paint_box metal1 11.425 1.04 11.84 1.2
+paint_box metal1 11.68 1.04 12.095 1.2
+paint_box metal1 11.935 1.04 12.35 1.2
+paint_box metal1 12.19 1.04 12.605 1.2
+paint_box poly 12.46 1.055 12.845 1.185
+paint_box poly 12.715 1.055 13.1 1.185
+paint_box poly 12.97 1.055 13.355 1.185
+paint_box poly 13.225 1.055 13.61 1.185
+paint_box poly 13.48 1.055 13.865 1.185
+paint_box poly 13.735 1.055 14.12 1.185
+paint_box poly 13.99 1.055 14.375 1.185
+paint_box metal1 2.755 0.61 2.915 0.77
+paint_box metal1 2.755 3.01 2.915 3.17
+paint_box metal1 3.01 0.61 3.17 0.77
+paint_box metal1 3.01 1.04 3.17 1.2
+paint_box metal1 3.01 1.425 3.17 1.585
+paint_box metal1 3.01 1.81 3.17 1.97
+paint_box metal1 3.01 2.195 3.17 2.355
+paint_box metal1 3.01 2.58 3.17 2.74
+paint_box metal1 3.01 3.01 3.17 3.17
+paint_box metal1 3.265 3.01 3.425 3.17
+paint_box metal1 3.52 3.01 3.68 3.17
+paint_box metal1 3.775 2.58 3.935 2.74
+paint_box metal1 3.775 3.01 3.935 3.17
+paint_box metal1 4.03 1.04 4.19 1.2
+paint_box metal1 4.03 1.425 4.19 1.585
+paint_box metal1 4.03 1.81 4.19 1.97
+paint_box metal1 4.03 2.195 4.19 2.355
+paint_box metal1 4.03 2.58 4.19 2.74
+paint_box metal1 4.285 0.61 4.445 0.77
+paint_box metal1 4.285 1.04 4.445 1.2
+paint_box metal1 4.54 0.61 4.7 0.77
+paint_box metal1 4.795 0.61 4.955 0.77
+paint_box metal1 5.05 0.61 5.21 0.77
+paint_box metal1 5.305 0.61 5.465 0.77
+paint_box metal1 5.305 1.04 5.465 1.2
+paint_box metal1 5.56 1.04 5.72 1.2
+paint_box metal1 5.815 1.04 5.975 1.2
+paint_box metal1 5.815 3.01 5.975 3.17
+paint_box metal1 6.07 1.04 6.23 1.2
+paint_box poly 6.085 1.055 6.215 1.185
+paint_box metal1 6.07 3.01 6.23 3.17
+paint_box poly 6.34 1.055 6.47 1.185
+paint_box poly 6.34 1.44 6.47 1.57
+paint_box poly 6.34 1.825 6.47 1.955
+paint_box poly 6.34 2.21 6.47 2.34
+paint_box metal1 6.325 2.58 6.485 2.74
+paint_box poly 6.34 2.595 6.47 2.725
+paint_box metal1 6.325 3.01 6.485 3.17
+paint_box poly 6.595 1.055 6.725 1.185
+paint_box poly 6.85 1.055 6.98 1.185
+paint_box poly 7.105 1.055 7.235 1.185
+paint_box poly 7.36 1.055 7.49 1.185
+paint_box poly 7.615 1.055 7.745 1.185
+paint_box poly 7.615 1.44 7.745 1.57
+paint_box metal1 7.6 1.81 7.76 1.97
+paint_box poly 7.615 1.825 7.745 1.955
+paint_box poly 7.615 2.21 7.745 2.34
+paint_box poly 7.615 2.595 7.745 2.725
+paint_box metal1 7.855 1.81 8.015 1.97
+paint_box metal1 8.11 1.81 8.27 1.97
+paint_box metal1 8.365 1.81 8.525 1.97
+paint_box metal1 8.365 2.195 8.525 2.355
+paint_box metal1 8.62 2.195 8.78 2.355
+paint_box metal1 8.875 2.195 9.035 2.355
+paint_box metal1 9.13 2.195 9.29 2.355
+paint_box metal1 9.385 2.195 9.545 2.355
+paint_box metal1 9.64 2.195 9.8 2.355
+paint_box poly 9.655 2.21 9.785 2.34
+paint_box poly 9.655 2.595 9.785 2.725
+paint_box poly 9.91 2.595 10.04 2.725
+paint_box metal1 10.15 2.58 10.31 2.74
+paint_box poly 10.165 2.595 10.295 2.725
+paint_box metal1 10.405 2.195 10.565 2.355
+paint_box metal1 10.405 2.58 10.565 2.74
+paint_box metal1 10.66 1.04 10.82 1.2
+paint_box metal1 10.66 1.425 10.82 1.585
+paint_box metal1 10.66 1.81 10.82 1.97
+paint_box metal1 10.66 2.195 10.82 2.355
+paint_box metal1 10.915 1.04 11.075 1.2
+paint_box metal1 11.17 1.04 11.33 1.2
+paint_box metal1 11.425 1.04 11.585 1.2
+paint_box metal1 11.68 1.04 11.84 1.2
+paint_box metal1 11.935 1.04 12.095 1.2
+paint_box metal1 12.19 1.04 12.35 1.2
+paint_box metal1 12.445 1.04 12.605 1.2
+paint_box poly 12.46 1.055 12.59 1.185
+paint_box poly 12.715 1.055 12.845 1.185
+paint_box poly 12.97 1.055 13.1 1.185
+paint_box poly 13.225 1.055 13.355 1.185
+paint_box poly 13.48 1.055 13.61 1.185
+paint_box poly 13.735 1.055 13.865 1.185
+paint_box poly 13.99 1.055 14.12 1.185
+paint_box poly 14.245 1.055 14.375 1.185
 
 # GCKB contact
-paint_box poly 6.735 1.74 7.035 2.04
-paint_box metal1 6.755 1.81 7.015 1.97
+paint_box poly 6.0 0.97 6.3 1.27
+paint_box metal1 6.02 1.04 6.28 1.2
 
 # GCKB poly contact
-paint_box polycont 6.805 1.81 6.965 1.97
+paint_box polycont 6.07 1.04 6.23 1.2
 
 # GCKB contact
-paint_box poly 8.01 1.74 8.31 2.04
-paint_box metal1 8.03 1.81 8.29 1.97
+paint_box poly 6.255 2.51 6.555 2.81
+paint_box metal1 6.275 2.58 6.535 2.74
 
 # GCKB poly contact
-paint_box polycont 8.08 1.81 8.24 1.97
+paint_box polycont 6.325 2.58 6.485 2.74
 
 # GCKB contact
-paint_box poly 10.56 2.51 10.86 2.81
-paint_box metal1 10.58 2.58 10.84 2.74
+paint_box poly 7.53 1.74 7.83 2.04
+paint_box metal1 7.55 1.81 7.81 1.97
 
 # GCKB poly contact
-paint_box polycont 10.63 2.58 10.79 2.74
+paint_box polycont 7.6 1.81 7.76 1.97
 
 # GCKB contact
-paint_box poly 11.58 2.125 11.88 2.425
-paint_box metal1 11.6 2.195 11.86 2.355
+paint_box poly 9.57 2.125 9.87 2.425
+paint_box metal1 9.59 2.195 9.85 2.355
 
 # GCKB poly contact
-paint_box polycont 11.65 2.195 11.81 2.355
+paint_box polycont 9.64 2.195 9.8 2.355
 
 # GCKB contact
-paint_box poly 14.895 2.51 15.195 2.81
-paint_box metal1 14.915 2.58 15.175 2.74
+paint_box poly 10.08 2.51 10.38 2.81
+paint_box metal1 10.1 2.58 10.36 2.74
 
 # GCKB poly contact
-paint_box polycont 14.965 2.58 15.125 2.74
+paint_box polycont 10.15 2.58 10.31 2.74
 
 # GCKB contact
-paint_box poly 16.425 2.51 16.725 2.81
-paint_box metal1 16.445 2.58 16.705 2.74
+paint_box poly 12.375 0.97 12.675 1.27
+paint_box metal1 12.395 1.04 12.655 1.2
 
 # GCKB poly contact
-paint_box polycont 16.495 2.58 16.655 2.74
-
-# GCKB contact
-paint_box poly 18.975 0.97 19.275 1.27
-paint_box metal1 18.995 1.04 19.255 1.2
-
-# GCKB poly contact
-paint_box polycont 19.045 1.04 19.205 1.2
-paint_box metal1 11.14 1.425 11.3 1.97
-paint_box metal1 11.14 1.425 11.555 1.585
-paint_box metal1 11.14 1.81 11.3 2.355
-paint_box metal1 11.14 2.195 11.3 2.74
-paint_box metal1 11.14 2.58 11.3 3.17
-paint_box metal1 11.14 3.01 11.555 3.17
-paint_box metal1 11.395 1.425 11.81 1.585
-paint_box metal1 11.65 1.425 12.065 1.585
-paint_box metal1 11.905 0.61 12.065 1.2
-paint_box metal1 11.905 1.04 12.065 1.585
-paint_box metal1 11.905 1.425 12.32 1.585
-paint_box metal1 12.16 1.425 12.575 1.585
-paint_box metal1 12.415 1.425 12.83 1.585
-paint_box metal1 12.67 1.425 13.085 1.585
-paint_box metal1 12.925 1.425 13.34 1.585
-paint_box metal1 13.18 1.425 13.595 1.585
-paint_box metal1 13.435 1.425 13.85 1.585
-paint_box metal1 13.69 1.425 14.105 1.585
-paint_box metal1 13.945 1.04 14.105 1.585
-paint_box metal1 13.945 1.04 14.36 1.2
-paint_box metal1 14.2 1.04 14.615 1.2
-paint_box metal1 14.455 1.04 14.87 1.2
-paint_box metal1 14.71 1.04 15.125 1.2
-paint_box poly 14.98 1.055 15.365 1.185
-paint_box poly 15.235 1.055 15.62 1.185
-paint_box poly 15.49 1.055 15.875 1.185
-paint_box poly 15.745 1.055 16.13 1.185
-paint_box poly 16.0 1.055 16.385 1.185
-paint_box poly 16.255 1.055 16.64 1.185
-paint_box metal1 16.495 1.04 16.91 1.2
-paint_box metal1 16.75 1.04 17.165 1.2
-paint_box metal1 17.005 1.04 17.42 1.2
-paint_box metal1 17.26 1.04 17.675 1.2
-paint_box metal1 17.515 1.04 17.93 1.2
-paint_box metal1 17.77 1.04 18.185 1.2
-paint_box metal1 18.025 1.04 18.44 1.2
-paint_box metal1 18.28 1.04 18.695 1.2
-paint_box metal1 18.535 1.04 18.695 1.585
-paint_box metal1 18.535 1.425 18.695 1.97
-paint_box poly 18.55 1.825 18.68 2.34
-paint_box poly 18.55 2.21 18.68 2.725
-paint_box poly 18.55 2.595 18.935 2.725
-paint_box poly 18.805 2.595 19.19 2.725
-paint_box poly 19.06 2.595 19.445 2.725
-paint_box poly 19.315 2.595 19.7 2.725
-paint_box poly 19.57 2.595 19.955 2.725
-paint_box poly 19.825 2.595 20.21 2.725
-paint_box poly 20.08 2.595 20.465 2.725
-paint_box poly 20.335 2.595 20.72 2.725
-paint_box poly 20.59 2.595 20.975 2.725
-paint_box poly 20.845 2.595 21.23 2.725
-paint_box poly 21.1 2.595 21.485 2.725
-paint_box poly 21.355 2.595 21.74 2.725
-paint_box poly 21.61 2.595 21.995 2.725
-paint_box metal1 11.14 1.425 11.3 1.585
-paint_box metal1 11.14 1.81 11.3 1.97
-paint_box metal1 11.14 2.195 11.3 2.355
-paint_box metal1 11.14 2.58 11.3 2.74
-paint_box metal1 11.14 3.01 11.3 3.17
-paint_box metal1 11.395 1.425 11.555 1.585
-paint_box metal1 11.395 3.01 11.555 3.17
-paint_box metal1 11.65 1.425 11.81 1.585
-paint_box metal1 11.905 0.61 12.065 0.77
-paint_box metal1 11.905 1.04 12.065 1.2
-paint_box metal1 11.905 1.425 12.065 1.585
-paint_box metal1 12.16 1.425 12.32 1.585
-paint_box metal1 12.415 1.425 12.575 1.585
-paint_box metal1 12.67 1.425 12.83 1.585
-paint_box metal1 12.925 1.425 13.085 1.585
-paint_box metal1 13.18 1.425 13.34 1.585
-paint_box metal1 13.435 1.425 13.595 1.585
-paint_box metal1 13.69 1.425 13.85 1.585
-paint_box metal1 13.945 1.04 14.105 1.2
-paint_box metal1 13.945 1.425 14.105 1.585
-paint_box metal1 14.2 1.04 14.36 1.2
-paint_box metal1 14.455 1.04 14.615 1.2
-paint_box metal1 14.71 1.04 14.87 1.2
-paint_box metal1 14.965 1.04 15.125 1.2
-paint_box poly 14.98 1.055 15.11 1.185
-paint_box poly 15.235 1.055 15.365 1.185
-paint_box poly 15.49 1.055 15.62 1.185
-paint_box poly 15.745 1.055 15.875 1.185
-paint_box poly 16.0 1.055 16.13 1.185
-paint_box poly 16.255 1.055 16.385 1.185
-paint_box metal1 16.495 1.04 16.655 1.2
-paint_box poly 16.51 1.055 16.64 1.185
-paint_box metal1 16.75 1.04 16.91 1.2
-paint_box metal1 17.005 1.04 17.165 1.2
-paint_box metal1 17.26 1.04 17.42 1.2
-paint_box metal1 17.515 1.04 17.675 1.2
-paint_box metal1 17.77 1.04 17.93 1.2
-paint_box metal1 18.025 1.04 18.185 1.2
-paint_box metal1 18.28 1.04 18.44 1.2
-paint_box metal1 18.535 1.04 18.695 1.2
-paint_box metal1 18.535 1.425 18.695 1.585
-paint_box metal1 18.535 1.81 18.695 1.97
-paint_box poly 18.55 1.825 18.68 1.955
-paint_box poly 18.55 2.21 18.68 2.34
-paint_box poly 18.55 2.595 18.68 2.725
-paint_box poly 18.805 2.595 18.935 2.725
-paint_box poly 19.06 2.595 19.19 2.725
-paint_box poly 19.315 2.595 19.445 2.725
-paint_box poly 19.57 2.595 19.7 2.725
-paint_box poly 19.825 2.595 19.955 2.725
-paint_box poly 20.08 2.595 20.21 2.725
-paint_box poly 20.335 2.595 20.465 2.725
-paint_box poly 20.59 2.595 20.72 2.725
-paint_box poly 20.845 2.595 20.975 2.725
-paint_box poly 21.1 2.595 21.23 2.725
-paint_box poly 21.355 2.595 21.485 2.725
-paint_box poly 21.61 2.595 21.74 2.725
-paint_box poly 21.865 2.595 21.995 2.725
+paint_box polycont 12.445 1.04 12.605 1.2
+paint_box metal1 7.09 1.425 7.25 1.97
+paint_box metal1 7.09 1.425 7.505 1.585
+paint_box metal1 7.09 1.81 7.25 2.355
+paint_box metal1 7.09 2.195 7.25 2.74
+paint_box metal1 7.09 2.58 7.25 3.17
+paint_box metal1 7.09 3.01 7.505 3.17
+paint_box metal1 7.345 1.425 7.76 1.585
+paint_box metal1 7.6 1.425 8.015 1.585
+paint_box metal1 7.855 0.61 8.015 1.2
+paint_box metal1 7.855 1.04 8.015 1.585
+paint_box metal1 7.855 1.425 8.27 1.585
+paint_box metal1 8.11 1.425 8.525 1.585
+paint_box metal1 8.365 1.425 8.78 1.585
+paint_box metal1 8.62 1.425 9.035 1.585
+paint_box metal1 8.875 1.425 9.29 1.585
+paint_box metal1 9.13 1.425 9.545 1.585
+paint_box metal1 9.385 1.425 9.8 1.585
+paint_box poly 9.655 1.055 9.785 1.57
+paint_box poly 9.655 1.055 10.04 1.185
+paint_box poly 9.91 1.055 10.295 1.185
+paint_box poly 10.165 1.055 10.55 1.185
+paint_box poly 10.42 1.055 10.805 1.185
+paint_box poly 10.675 1.055 11.06 1.185
+paint_box poly 10.93 1.055 11.06 1.57
+paint_box poly 10.93 1.44 11.315 1.57
+paint_box metal1 11.17 1.425 11.585 1.585
+paint_box metal1 11.425 1.425 11.84 1.585
+paint_box metal1 11.68 1.425 12.095 1.585
+paint_box metal1 11.935 1.425 12.35 1.585
+paint_box metal1 12.19 1.425 12.35 1.97
+paint_box poly 12.205 1.825 12.59 1.955
+paint_box poly 12.46 1.825 12.59 2.34
+paint_box poly 12.46 2.21 12.59 2.725
+paint_box poly 12.46 2.595 12.845 2.725
+paint_box poly 12.715 2.595 13.1 2.725
+paint_box poly 12.97 2.595 13.355 2.725
+paint_box poly 13.225 2.595 13.61 2.725
+paint_box poly 13.48 2.595 13.865 2.725
+paint_box poly 13.735 2.595 14.12 2.725
+paint_box poly 13.99 2.595 14.375 2.725
+paint_box metal1 7.09 1.425 7.25 1.585
+paint_box metal1 7.09 1.81 7.25 1.97
+paint_box metal1 7.09 2.195 7.25 2.355
+paint_box metal1 7.09 2.58 7.25 2.74
+paint_box metal1 7.09 3.01 7.25 3.17
+paint_box metal1 7.345 1.425 7.505 1.585
+paint_box metal1 7.345 3.01 7.505 3.17
+paint_box metal1 7.6 1.425 7.76 1.585
+paint_box metal1 7.855 0.61 8.015 0.77
+paint_box metal1 7.855 1.04 8.015 1.2
+paint_box metal1 7.855 1.425 8.015 1.585
+paint_box metal1 8.11 1.425 8.27 1.585
+paint_box metal1 8.365 1.425 8.525 1.585
+paint_box metal1 8.62 1.425 8.78 1.585
+paint_box metal1 8.875 1.425 9.035 1.585
+paint_box metal1 9.13 1.425 9.29 1.585
+paint_box metal1 9.385 1.425 9.545 1.585
+paint_box poly 9.655 1.055 9.785 1.185
+paint_box metal1 9.64 1.425 9.8 1.585
+paint_box poly 9.655 1.44 9.785 1.57
+paint_box poly 9.91 1.055 10.04 1.185
+paint_box poly 10.165 1.055 10.295 1.185
+paint_box poly 10.42 1.055 10.55 1.185
+paint_box poly 10.675 1.055 10.805 1.185
+paint_box poly 10.93 1.055 11.06 1.185
+paint_box poly 10.93 1.44 11.06 1.57
+paint_box metal1 11.17 1.425 11.33 1.585
+paint_box poly 11.185 1.44 11.315 1.57
+paint_box metal1 11.425 1.425 11.585 1.585
+paint_box metal1 11.68 1.425 11.84 1.585
+paint_box metal1 11.935 1.425 12.095 1.585
+paint_box metal1 12.19 1.425 12.35 1.585
+paint_box metal1 12.19 1.81 12.35 1.97
+paint_box poly 12.205 1.825 12.335 1.955
+paint_box poly 12.46 1.825 12.59 1.955
+paint_box poly 12.46 2.21 12.59 2.34
+paint_box poly 12.46 2.595 12.59 2.725
+paint_box poly 12.715 2.595 12.845 2.725
+paint_box poly 12.97 2.595 13.1 2.725
+paint_box poly 13.225 2.595 13.355 2.725
+paint_box poly 13.48 2.595 13.61 2.725
+paint_box poly 13.735 2.595 13.865 2.725
+paint_box poly 13.99 2.595 14.12 2.725
+paint_box poly 14.245 2.595 14.375 2.725
 
 # GCK contact
-paint_box poly 14.895 0.97 15.195 1.27
-paint_box metal1 14.915 1.04 15.175 1.2
+paint_box poly 9.57 1.355 9.87 1.655
+paint_box metal1 9.59 1.425 9.85 1.585
 
 # GCK poly contact
-paint_box polycont 14.965 1.04 15.125 1.2
+paint_box polycont 9.64 1.425 9.8 1.585
 
 # GCK contact
-paint_box poly 16.425 0.97 16.725 1.27
-paint_box metal1 16.445 1.04 16.705 1.2
+paint_box poly 11.1 1.355 11.4 1.655
+paint_box metal1 11.12 1.425 11.38 1.585
 
 # GCK poly contact
-paint_box polycont 16.495 1.04 16.655 1.2
+paint_box polycont 11.17 1.425 11.33 1.585
 
 # GCK contact
-paint_box poly 18.465 1.74 18.765 2.04
-paint_box metal1 18.485 1.81 18.745 1.97
+paint_box poly 12.12 1.74 12.42 2.04
+paint_box metal1 12.14 1.81 12.4 1.97
 
 # GCK poly contact
-paint_box polycont 18.535 1.81 18.695 1.97
-paint_box metal1 13.945 0.61 14.36 0.77
-paint_box metal1 13.945 3.01 14.36 3.17
-paint_box metal1 14.2 0.61 14.615 0.77
-paint_box metal1 14.2 3.01 14.615 3.17
-paint_box metal1 14.455 0.61 14.87 0.77
-paint_box metal1 14.455 3.01 14.87 3.17
-paint_box metal1 14.71 0.61 15.125 0.77
-paint_box metal1 14.71 3.01 15.125 3.17
-paint_box metal1 14.965 0.61 15.38 0.77
-paint_box metal1 14.965 3.01 15.38 3.17
-paint_box metal1 15.22 0.61 15.635 0.77
-paint_box metal1 15.22 3.01 15.635 3.17
-paint_box metal1 15.475 0.61 15.635 1.2
-paint_box metal1 15.475 1.04 15.635 1.585
-paint_box metal1 15.475 1.425 15.635 1.97
-paint_box metal1 15.475 1.81 15.635 2.355
-paint_box metal1 15.475 2.195 15.635 2.74
-paint_box metal1 15.475 2.58 15.635 3.17
-paint_box metal1 13.945 0.61 14.105 0.77
-paint_box metal1 13.945 3.01 14.105 3.17
-paint_box metal1 14.2 0.61 14.36 0.77
-paint_box metal1 14.2 3.01 14.36 3.17
-paint_box metal1 14.455 0.61 14.615 0.77
-paint_box metal1 14.455 3.01 14.615 3.17
-paint_box metal1 14.71 0.61 14.87 0.77
-paint_box metal1 14.71 3.01 14.87 3.17
-paint_box metal1 14.965 0.61 15.125 0.77
-paint_box metal1 14.965 3.01 15.125 3.17
-paint_box metal1 15.22 0.61 15.38 0.77
-paint_box metal1 15.22 3.01 15.38 3.17
-paint_box metal1 15.475 0.61 15.635 0.77
-paint_box metal1 15.475 1.04 15.635 1.2
-paint_box metal1 15.475 1.425 15.635 1.585
-paint_box metal1 15.475 1.81 15.635 1.97
-paint_box metal1 15.475 2.195 15.635 2.355
-paint_box metal1 15.475 2.58 15.635 2.74
-paint_box metal1 15.475 3.01 15.635 3.17
-paint_box metal1 15.985 0.61 16.145 1.2
-paint_box metal1 15.985 1.04 16.145 1.585
-paint_box metal1 15.985 1.425 16.145 1.97
-paint_box metal1 15.985 1.425 16.4 1.585
-paint_box metal1 15.985 1.81 16.145 2.355
-paint_box metal1 15.985 2.195 16.145 2.74
-paint_box metal1 15.985 2.58 16.145 3.17
-paint_box metal1 16.24 1.425 16.655 1.585
-paint_box metal1 16.495 1.425 16.91 1.585
-paint_box metal1 16.75 1.425 17.165 1.585
-paint_box metal1 17.005 1.425 17.42 1.585
-paint_box metal1 17.26 1.425 17.675 1.585
-paint_box metal1 17.515 1.425 17.93 1.585
-paint_box poly 17.785 1.055 17.915 1.57
-paint_box poly 17.785 1.44 17.915 1.955
-paint_box poly 17.785 1.825 17.915 2.34
-paint_box poly 17.785 2.21 17.915 2.725
-paint_box metal1 15.985 0.61 16.145 0.77
-paint_box metal1 15.985 1.04 16.145 1.2
-paint_box metal1 15.985 1.425 16.145 1.585
-paint_box metal1 15.985 1.81 16.145 1.97
-paint_box metal1 15.985 2.195 16.145 2.355
-paint_box metal1 15.985 2.58 16.145 2.74
-paint_box metal1 15.985 3.01 16.145 3.17
-paint_box metal1 16.24 1.425 16.4 1.585
-paint_box metal1 16.495 1.425 16.655 1.585
-paint_box metal1 16.75 1.425 16.91 1.585
-paint_box metal1 17.005 1.425 17.165 1.585
-paint_box metal1 17.26 1.425 17.42 1.585
-paint_box metal1 17.515 1.425 17.675 1.585
-paint_box poly 17.785 1.055 17.915 1.185
-paint_box metal1 17.77 1.425 17.93 1.585
-paint_box poly 17.785 1.44 17.915 1.57
-paint_box poly 17.785 1.825 17.915 1.955
-paint_box poly 17.785 2.21 17.915 2.34
-paint_box poly 17.785 2.595 17.915 2.725
+paint_box polycont 12.19 1.81 12.35 1.97
+paint_box metal1 8.62 1.04 9.035 1.2
+paint_box poly 8.635 1.055 8.765 1.57
+paint_box poly 8.635 1.44 8.765 1.955
+paint_box poly 8.635 1.825 8.765 2.34
+paint_box poly 8.635 2.21 8.765 2.725
+paint_box metal1 8.62 2.58 9.035 2.74
+paint_box metal1 8.875 1.04 9.29 1.2
+paint_box metal1 8.875 2.58 9.29 2.74
+paint_box metal1 9.13 1.04 9.545 1.2
+paint_box metal1 9.13 2.58 9.545 2.74
+paint_box metal1 9.385 0.61 9.545 1.2
+paint_box metal1 9.385 0.61 9.8 0.77
+paint_box metal1 9.385 2.58 9.545 3.17
+paint_box metal1 9.385 3.01 9.8 3.17
+paint_box metal1 8.62 1.04 8.78 1.2
+paint_box poly 8.635 1.055 8.765 1.185
+paint_box poly 8.635 1.44 8.765 1.57
+paint_box poly 8.635 1.825 8.765 1.955
+paint_box poly 8.635 2.21 8.765 2.34
+paint_box metal1 8.62 2.58 8.78 2.74
+paint_box poly 8.635 2.595 8.765 2.725
+paint_box metal1 8.875 1.04 9.035 1.2
+paint_box metal1 8.875 2.58 9.035 2.74
+paint_box metal1 9.13 1.04 9.29 1.2
+paint_box metal1 9.13 2.58 9.29 2.74
+paint_box metal1 9.385 0.61 9.545 0.77
+paint_box metal1 9.385 1.04 9.545 1.2
+paint_box metal1 9.385 2.58 9.545 2.74
+paint_box metal1 9.385 3.01 9.545 3.17
+paint_box metal1 9.64 0.61 9.8 0.77
+paint_box metal1 9.64 3.01 9.8 3.17
+
+# DB contact
+paint_box poly 8.55 0.97 8.85 1.27
+paint_box metal1 8.57 1.04 8.83 1.2
+
+# DB poly contact
+paint_box polycont 8.62 1.04 8.78 1.2
+
+# DB contact
+paint_box poly 8.55 2.51 8.85 2.81
+paint_box metal1 8.57 2.58 8.83 2.74
+
+# DB poly contact
+paint_box polycont 8.62 2.58 8.78 2.74
+paint_box metal1 10.15 0.61 10.31 1.2
+paint_box metal1 10.15 0.61 10.565 0.77
+paint_box metal1 10.15 1.04 10.31 1.585
+paint_box metal1 10.15 1.425 10.31 1.97
+paint_box poly 10.165 1.825 10.55 1.955
+paint_box poly 10.42 1.825 10.805 1.955
+paint_box metal1 10.405 3.01 10.82 3.17
+paint_box poly 10.675 1.825 10.805 2.34
+paint_box poly 10.675 2.21 10.805 2.725
+paint_box poly 10.675 2.595 11.06 2.725
+paint_box metal1 10.66 3.01 11.075 3.17
+paint_box metal1 10.915 2.58 11.075 3.17
+paint_box metal1 10.915 2.58 11.33 2.74
+paint_box metal1 11.17 2.58 11.585 2.74
+paint_box metal1 11.425 2.58 11.84 2.74
+paint_box poly 11.695 1.055 11.825 1.57
+paint_box poly 11.695 1.44 11.825 1.955
+paint_box metal1 11.68 1.81 11.84 2.355
+paint_box poly 11.695 1.825 11.825 2.34
+paint_box metal1 11.68 2.195 11.84 2.74
+paint_box poly 11.695 2.21 11.825 2.725
+paint_box metal1 10.15 0.61 10.31 0.77
+paint_box metal1 10.15 1.04 10.31 1.2
+paint_box metal1 10.15 1.425 10.31 1.585
+paint_box metal1 10.15 1.81 10.31 1.97
+paint_box poly 10.165 1.825 10.295 1.955
+paint_box metal1 10.405 0.61 10.565 0.77
+paint_box poly 10.42 1.825 10.55 1.955
+paint_box metal1 10.405 3.01 10.565 3.17
+paint_box poly 10.675 1.825 10.805 1.955
+paint_box poly 10.675 2.21 10.805 2.34
+paint_box poly 10.675 2.595 10.805 2.725
+paint_box metal1 10.66 3.01 10.82 3.17
+paint_box metal1 10.915 2.58 11.075 2.74
+paint_box poly 10.93 2.595 11.06 2.725
+paint_box metal1 10.915 3.01 11.075 3.17
+paint_box metal1 11.17 2.58 11.33 2.74
+paint_box metal1 11.425 2.58 11.585 2.74
+paint_box poly 11.695 1.055 11.825 1.185
+paint_box poly 11.695 1.44 11.825 1.57
+paint_box metal1 11.68 1.81 11.84 1.97
+paint_box poly 11.695 1.825 11.825 1.955
+paint_box metal1 11.68 2.195 11.84 2.355
+paint_box poly 11.695 2.21 11.825 2.34
+paint_box metal1 11.68 2.58 11.84 2.74
+paint_box poly 11.695 2.595 11.825 2.725
 
 # M contact
-paint_box poly 17.7 1.355 18.0 1.655
-paint_box metal1 17.72 1.425 17.98 1.585
+paint_box poly 10.08 1.74 10.38 2.04
+paint_box metal1 10.1 1.81 10.36 1.97
 
 # M poly contact
-paint_box polycont 17.77 1.425 17.93 1.585
-paint_box metal1 18.025 0.61 18.44 0.77
-paint_box metal1 18.025 3.01 18.44 3.17
-paint_box metal1 18.28 0.61 18.695 0.77
-paint_box metal1 18.28 3.01 18.695 3.17
-paint_box metal1 18.535 0.61 18.95 0.77
-paint_box metal1 18.535 3.01 18.95 3.17
-paint_box metal1 18.79 0.61 19.205 0.77
-paint_box metal1 18.79 3.01 19.205 3.17
-paint_box metal1 19.045 0.61 19.46 0.77
-paint_box metal1 19.045 3.01 19.46 3.17
-paint_box metal1 19.3 0.61 19.715 0.77
-paint_box metal1 19.3 3.01 19.715 3.17
-paint_box metal1 19.555 0.61 19.715 1.2
-paint_box metal1 19.555 1.04 19.715 1.585
-paint_box metal1 19.555 1.425 19.715 1.97
-paint_box metal1 19.555 1.81 19.715 2.355
-paint_box metal1 19.555 1.81 19.97 1.97
-paint_box metal1 19.555 2.195 19.715 2.74
-paint_box metal1 19.555 2.58 19.715 3.17
-paint_box poly 19.825 1.825 20.21 1.955
-paint_box poly 20.08 1.825 20.465 1.955
-paint_box poly 20.335 1.825 20.72 1.955
-paint_box poly 20.59 1.825 20.975 1.955
-paint_box metal1 20.83 1.81 21.245 1.97
-paint_box poly 20.845 1.825 21.23 1.955
-paint_box metal1 21.085 1.81 21.245 2.355
-paint_box poly 21.1 1.825 21.485 1.955
-paint_box metal1 21.085 2.195 21.245 2.74
-paint_box metal1 21.085 2.58 21.245 3.17
-paint_box metal1 21.085 3.01 21.5 3.17
-paint_box poly 21.355 1.825 21.74 1.955
-paint_box metal1 21.34 3.01 21.755 3.17
-paint_box poly 21.61 1.825 21.995 1.955
-paint_box poly 21.865 1.825 22.25 1.955
-paint_box metal1 22.105 0.61 22.265 1.2
-paint_box metal1 22.105 1.04 22.265 1.585
-paint_box metal1 22.105 1.425 22.265 1.97
-paint_box metal1 18.025 0.61 18.185 0.77
-paint_box metal1 18.025 3.01 18.185 3.17
-paint_box metal1 18.28 0.61 18.44 0.77
-paint_box metal1 18.28 3.01 18.44 3.17
-paint_box metal1 18.535 0.61 18.695 0.77
-paint_box metal1 18.535 3.01 18.695 3.17
-paint_box metal1 18.79 0.61 18.95 0.77
-paint_box metal1 18.79 3.01 18.95 3.17
-paint_box metal1 19.045 0.61 19.205 0.77
-paint_box metal1 19.045 3.01 19.205 3.17
-paint_box metal1 19.3 0.61 19.46 0.77
-paint_box metal1 19.3 3.01 19.46 3.17
-paint_box metal1 19.555 0.61 19.715 0.77
-paint_box metal1 19.555 1.04 19.715 1.2
-paint_box metal1 19.555 1.425 19.715 1.585
-paint_box metal1 19.555 1.81 19.715 1.97
-paint_box metal1 19.555 2.195 19.715 2.355
-paint_box metal1 19.555 2.58 19.715 2.74
-paint_box metal1 19.555 3.01 19.715 3.17
-paint_box metal1 19.81 1.81 19.97 1.97
-paint_box poly 19.825 1.825 19.955 1.955
-paint_box poly 20.08 1.825 20.21 1.955
-paint_box poly 20.335 1.825 20.465 1.955
-paint_box poly 20.59 1.825 20.72 1.955
-paint_box metal1 20.83 1.81 20.99 1.97
-paint_box poly 20.845 1.825 20.975 1.955
-paint_box metal1 21.085 1.81 21.245 1.97
-paint_box poly 21.1 1.825 21.23 1.955
-paint_box metal1 21.085 2.195 21.245 2.355
-paint_box metal1 21.085 2.58 21.245 2.74
-paint_box metal1 21.085 3.01 21.245 3.17
-paint_box poly 21.355 1.825 21.485 1.955
-paint_box metal1 21.34 3.01 21.5 3.17
-paint_box poly 21.61 1.825 21.74 1.955
-paint_box metal1 21.595 3.01 21.755 3.17
-paint_box poly 21.865 1.825 21.995 1.955
-paint_box metal1 22.105 0.61 22.265 0.77
-paint_box metal1 22.105 1.04 22.265 1.2
-paint_box metal1 22.105 1.425 22.265 1.585
-paint_box metal1 22.105 1.81 22.265 1.97
-paint_box poly 22.12 1.825 22.25 1.955
+paint_box polycont 10.15 1.81 10.31 1.97
+
+# M contact
+paint_box poly 10.845 2.51 11.145 2.81
+paint_box metal1 10.865 2.58 11.125 2.74
+
+# M poly contact
+paint_box polycont 10.915 2.58 11.075 2.74
+
+# M contact
+paint_box poly 11.61 1.74 11.91 2.04
+paint_box metal1 11.63 1.81 11.89 1.97
+
+# M poly contact
+paint_box polycont 11.68 1.81 11.84 1.97
+paint_box metal1 11.935 0.61 12.35 0.77
+paint_box metal1 11.935 3.01 12.35 3.17
+paint_box metal1 12.19 0.61 12.605 0.77
+paint_box metal1 12.19 3.01 12.605 3.17
+paint_box metal1 12.445 0.61 12.86 0.77
+paint_box metal1 12.445 2.58 12.605 3.17
+paint_box metal1 12.445 2.58 12.86 2.74
+paint_box metal1 12.7 0.61 13.115 0.77
+paint_box metal1 12.7 1.425 12.86 1.97
+paint_box metal1 12.7 1.425 13.115 1.585
+paint_box metal1 12.7 1.81 12.86 2.355
+paint_box metal1 12.7 1.81 13.115 1.97
+paint_box metal1 12.7 2.195 12.86 2.74
+paint_box metal1 12.955 0.61 13.115 1.2
+paint_box metal1 12.955 1.04 13.115 1.585
+paint_box poly 12.97 1.825 13.355 1.955
+paint_box poly 13.225 1.825 13.61 1.955
+paint_box poly 13.48 1.825 13.865 1.955
+paint_box poly 13.735 1.825 14.12 1.955
+paint_box metal1 13.72 3.01 14.135 3.17
+paint_box poly 13.99 1.44 14.12 1.955
+paint_box poly 13.99 1.44 14.375 1.57
+paint_box metal1 13.975 1.81 14.135 2.355
+paint_box metal1 13.975 2.195 14.135 2.74
+paint_box metal1 13.975 2.58 14.135 3.17
+paint_box poly 14.245 1.44 14.63 1.57
+paint_box metal1 14.485 0.61 15.015 0.77
+paint_box poly 14.5 1.44 15.0 1.57
+paint_box metal1 14.855 0.61 15.015 1.2
+paint_box poly 14.87 1.055 15.0 1.57
+paint_box metal1 11.935 0.61 12.095 0.77
+paint_box metal1 11.935 3.01 12.095 3.17
+paint_box metal1 12.19 0.61 12.35 0.77
+paint_box metal1 12.19 3.01 12.35 3.17
+paint_box metal1 12.445 0.61 12.605 0.77
+paint_box metal1 12.445 2.58 12.605 2.74
+paint_box metal1 12.445 3.01 12.605 3.17
+paint_box metal1 12.7 0.61 12.86 0.77
+paint_box metal1 12.7 1.425 12.86 1.585
+paint_box metal1 12.7 1.81 12.86 1.97
+paint_box metal1 12.7 2.195 12.86 2.355
+paint_box metal1 12.7 2.58 12.86 2.74
+paint_box metal1 12.955 0.61 13.115 0.77
+paint_box metal1 12.955 1.04 13.115 1.2
+paint_box metal1 12.955 1.425 13.115 1.585
+paint_box metal1 12.955 1.81 13.115 1.97
+paint_box poly 12.97 1.825 13.1 1.955
+paint_box poly 13.225 1.825 13.355 1.955
+paint_box poly 13.48 1.825 13.61 1.955
+paint_box poly 13.735 1.825 13.865 1.955
+paint_box metal1 13.72 3.01 13.88 3.17
+paint_box poly 13.99 1.44 14.12 1.57
+paint_box metal1 13.975 1.81 14.135 1.97
+paint_box poly 13.99 1.825 14.12 1.955
+paint_box metal1 13.975 2.195 14.135 2.355
+paint_box metal1 13.975 2.58 14.135 2.74
+paint_box metal1 13.975 3.01 14.135 3.17
+paint_box poly 14.245 1.44 14.375 1.57
+paint_box metal1 14.485 0.61 14.645 0.77
+paint_box poly 14.5 1.44 14.63 1.57
+paint_box metal1 14.855 0.61 15.015 0.77
+paint_box metal1 14.855 1.04 15.015 1.2
+paint_box poly 14.87 1.055 15.0 1.185
+paint_box poly 14.87 1.44 15.0 1.57
 
 # N contact
-paint_box poly 19.74 1.74 20.04 2.04
-paint_box metal1 19.76 1.81 20.02 1.97
+paint_box poly 12.885 1.74 13.185 2.04
+paint_box metal1 12.905 1.81 13.165 1.97
 
 # N poly contact
-paint_box polycont 19.81 1.81 19.97 1.97
+paint_box polycont 12.955 1.81 13.115 1.97
 
 # N contact
-paint_box poly 20.76 1.74 21.06 2.04
-paint_box metal1 20.78 1.81 21.04 1.97
+paint_box poly 13.905 1.74 14.205 2.04
+paint_box metal1 13.925 1.81 14.185 1.97
 
 # N poly contact
-paint_box polycont 20.83 1.81 20.99 1.97
+paint_box polycont 13.975 1.81 14.135 1.97
 
 # N contact
-paint_box poly 22.035 1.74 22.335 2.04
-paint_box metal1 22.055 1.81 22.315 1.97
+paint_box poly 14.785 0.97 15.085 1.27
+paint_box metal1 14.805 1.04 15.065 1.2
 
 # N poly contact
-paint_box polycont 22.105 1.81 22.265 1.97
-paint_box metal1 20.065 0.61 20.48 0.77
-paint_box metal1 20.065 3.01 20.48 3.17
-paint_box metal1 20.32 0.61 20.48 1.2
-paint_box metal1 20.32 0.61 20.735 0.77
-paint_box metal1 20.32 1.04 20.48 1.585
-paint_box metal1 20.32 1.425 20.48 1.97
-paint_box metal1 20.32 1.81 20.48 2.355
-paint_box metal1 20.32 2.195 20.48 2.74
-paint_box metal1 20.32 2.58 20.48 3.17
-paint_box metal1 20.575 0.61 20.99 0.77
-paint_box metal1 20.83 0.61 21.245 0.77
-paint_box metal1 21.085 0.61 21.5 0.77
-paint_box metal1 21.34 0.61 21.755 0.77
-paint_box metal1 21.595 0.61 21.755 1.2
-paint_box metal1 21.595 1.04 21.755 1.585
-paint_box metal1 21.595 1.425 21.755 1.97
-paint_box metal1 21.595 1.81 21.755 2.355
-paint_box metal1 21.595 2.195 22.01 2.355
-paint_box metal1 21.85 2.195 22.265 2.355
-paint_box metal1 22.105 2.195 22.265 2.74
-paint_box metal1 22.105 2.58 22.265 3.17
-paint_box metal1 22.105 3.01 22.52 3.17
-paint_box metal1 22.36 3.01 22.775 3.17
-paint_box metal1 22.615 3.01 23.03 3.17
-paint_box metal1 22.87 3.01 23.285 3.17
-paint_box metal1 23.125 3.01 23.54 3.17
-paint_box metal1 23.38 2.195 23.54 2.74
-paint_box metal1 23.38 2.195 23.795 2.355
-paint_box metal1 23.38 2.58 23.54 3.17
-paint_box metal1 23.38 3.01 23.795 3.17
-paint_box metal1 23.635 2.195 24.165 2.355
-paint_box metal1 24.005 2.195 24.535 2.355
-paint_box metal1 24.375 2.195 24.79 2.355
-paint_box poly 24.645 2.21 25.03 2.34
-paint_box poly 24.9 2.21 25.285 2.34
-paint_box poly 25.155 2.21 25.54 2.34
-paint_box poly 25.41 2.21 25.795 2.34
-paint_box metal1 25.65 2.195 26.065 2.355
-paint_box metal1 25.905 2.195 26.32 2.355
-paint_box metal1 26.16 2.195 26.575 2.355
-paint_box metal1 26.415 2.195 26.83 2.355
-paint_box metal1 26.67 2.195 27.085 2.355
-paint_box metal1 26.925 2.195 27.34 2.355
-paint_box metal1 27.18 2.195 27.595 2.355
-paint_box metal1 27.435 1.81 27.595 2.355
-paint_box metal1 27.435 1.81 27.85 1.97
-paint_box metal1 27.69 1.425 27.85 1.97
-paint_box metal1 27.69 1.425 28.105 1.585
-paint_box metal1 27.945 1.425 28.36 1.585
-paint_box poly 28.215 1.055 28.345 1.57
-paint_box poly 28.215 1.44 28.345 1.955
-paint_box poly 28.215 1.825 28.345 2.34
-paint_box poly 28.215 2.21 28.345 2.725
-paint_box metal1 20.065 0.61 20.225 0.77
-paint_box metal1 20.065 3.01 20.225 3.17
-paint_box metal1 20.32 0.61 20.48 0.77
-paint_box metal1 20.32 1.04 20.48 1.2
-paint_box metal1 20.32 1.425 20.48 1.585
-paint_box metal1 20.32 1.81 20.48 1.97
-paint_box metal1 20.32 2.195 20.48 2.355
-paint_box metal1 20.32 2.58 20.48 2.74
-paint_box metal1 20.32 3.01 20.48 3.17
-paint_box metal1 20.575 0.61 20.735 0.77
-paint_box metal1 20.83 0.61 20.99 0.77
-paint_box metal1 21.085 0.61 21.245 0.77
-paint_box metal1 21.34 0.61 21.5 0.77
-paint_box metal1 21.595 0.61 21.755 0.77
-paint_box metal1 21.595 1.04 21.755 1.2
-paint_box metal1 21.595 1.425 21.755 1.585
-paint_box metal1 21.595 1.81 21.755 1.97
-paint_box metal1 21.595 2.195 21.755 2.355
-paint_box metal1 21.85 2.195 22.01 2.355
-paint_box metal1 22.105 2.195 22.265 2.355
-paint_box metal1 22.105 2.58 22.265 2.74
-paint_box metal1 22.105 3.01 22.265 3.17
-paint_box metal1 22.36 3.01 22.52 3.17
-paint_box metal1 22.615 3.01 22.775 3.17
-paint_box metal1 22.87 3.01 23.03 3.17
-paint_box metal1 23.125 3.01 23.285 3.17
-paint_box metal1 23.38 2.195 23.54 2.355
-paint_box metal1 23.38 2.58 23.54 2.74
-paint_box metal1 23.38 3.01 23.54 3.17
-paint_box metal1 23.635 2.195 23.795 2.355
-paint_box metal1 23.635 3.01 23.795 3.17
-paint_box metal1 24.005 2.195 24.165 2.355
-paint_box metal1 24.375 2.195 24.535 2.355
-paint_box metal1 24.63 2.195 24.79 2.355
-paint_box poly 24.645 2.21 24.775 2.34
-paint_box poly 24.9 2.21 25.03 2.34
-paint_box poly 25.155 2.21 25.285 2.34
-paint_box poly 25.41 2.21 25.54 2.34
-paint_box metal1 25.65 2.195 25.81 2.355
-paint_box poly 25.665 2.21 25.795 2.34
-paint_box metal1 25.905 2.195 26.065 2.355
-paint_box metal1 26.16 2.195 26.32 2.355
-paint_box metal1 26.415 2.195 26.575 2.355
-paint_box metal1 26.67 2.195 26.83 2.355
-paint_box metal1 26.925 2.195 27.085 2.355
-paint_box metal1 27.18 2.195 27.34 2.355
-paint_box metal1 27.435 1.81 27.595 1.97
-paint_box metal1 27.435 2.195 27.595 2.355
-paint_box metal1 27.69 1.425 27.85 1.585
-paint_box metal1 27.69 1.81 27.85 1.97
-paint_box metal1 27.945 1.425 28.105 1.585
-paint_box poly 28.215 1.055 28.345 1.185
-paint_box metal1 28.2 1.425 28.36 1.585
-paint_box poly 28.215 1.44 28.345 1.57
-paint_box poly 28.215 1.825 28.345 1.955
-paint_box poly 28.215 2.21 28.345 2.34
-paint_box poly 28.215 2.595 28.345 2.725
+paint_box polycont 14.855 1.04 15.015 1.2
+paint_box metal1 12.955 3.01 13.37 3.17
+paint_box metal1 13.21 2.195 13.37 2.74
+paint_box metal1 13.21 2.195 13.625 2.355
+paint_box metal1 13.21 2.58 13.37 3.17
+paint_box metal1 13.465 0.61 13.625 1.2
+paint_box metal1 13.465 0.61 13.88 0.77
+paint_box metal1 13.465 1.04 13.625 1.585
+paint_box metal1 13.465 1.425 13.625 1.97
+paint_box metal1 13.465 1.425 13.88 1.585
+paint_box metal1 13.465 1.81 13.625 2.355
+paint_box metal1 13.72 1.425 14.135 1.585
+paint_box metal1 13.975 1.425 14.39 1.585
+paint_box metal1 14.23 1.425 14.645 1.585
+paint_box metal1 14.485 1.425 14.645 1.97
+paint_box metal1 14.485 1.81 14.645 2.355
+paint_box metal1 14.485 1.81 15.015 1.97
+paint_box metal1 14.485 2.195 14.645 2.74
+paint_box metal1 14.485 2.58 14.645 3.17
+paint_box metal1 14.855 1.81 15.385 1.97
+paint_box metal1 15.225 1.81 15.64 1.97
+paint_box metal1 15.48 1.81 15.895 1.97
+paint_box metal1 15.735 1.81 16.15 1.97
+paint_box metal1 15.99 1.81 16.405 1.97
+paint_box metal1 16.245 1.81 16.66 1.97
+paint_box metal1 16.5 1.425 16.66 1.97
+paint_box metal1 16.5 1.425 16.915 1.585
+paint_box metal1 16.755 1.425 17.17 1.585
+paint_box metal1 17.01 1.425 17.425 1.585
+paint_box metal1 17.265 1.425 17.68 1.585
+paint_box metal1 17.52 1.425 17.935 1.585
+paint_box metal1 17.775 1.425 18.19 1.585
+paint_box metal1 18.03 1.425 18.445 1.585
+paint_box poly 18.3 1.44 18.685 1.57
+paint_box poly 18.555 1.055 18.685 1.57
+paint_box poly 18.555 1.44 18.685 1.955
+paint_box poly 18.555 1.825 18.685 2.34
+paint_box poly 18.555 2.21 18.685 2.725
+paint_box metal1 12.955 3.01 13.115 3.17
+paint_box metal1 13.21 2.195 13.37 2.355
+paint_box metal1 13.21 2.58 13.37 2.74
+paint_box metal1 13.21 3.01 13.37 3.17
+paint_box metal1 13.465 0.61 13.625 0.77
+paint_box metal1 13.465 1.04 13.625 1.2
+paint_box metal1 13.465 1.425 13.625 1.585
+paint_box metal1 13.465 1.81 13.625 1.97
+paint_box metal1 13.465 2.195 13.625 2.355
+paint_box metal1 13.72 0.61 13.88 0.77
+paint_box metal1 13.72 1.425 13.88 1.585
+paint_box metal1 13.975 1.425 14.135 1.585
+paint_box metal1 14.23 1.425 14.39 1.585
+paint_box metal1 14.485 1.425 14.645 1.585
+paint_box metal1 14.485 1.81 14.645 1.97
+paint_box metal1 14.485 2.195 14.645 2.355
+paint_box metal1 14.485 2.58 14.645 2.74
+paint_box metal1 14.485 3.01 14.645 3.17
+paint_box metal1 14.855 1.81 15.015 1.97
+paint_box metal1 15.225 1.81 15.385 1.97
+paint_box metal1 15.48 1.81 15.64 1.97
+paint_box metal1 15.735 1.81 15.895 1.97
+paint_box metal1 15.99 1.81 16.15 1.97
+paint_box metal1 16.245 1.81 16.405 1.97
+paint_box metal1 16.5 1.425 16.66 1.585
+paint_box metal1 16.5 1.81 16.66 1.97
+paint_box metal1 16.755 1.425 16.915 1.585
+paint_box metal1 17.01 1.425 17.17 1.585
+paint_box metal1 17.265 1.425 17.425 1.585
+paint_box metal1 17.52 1.425 17.68 1.585
+paint_box metal1 17.775 1.425 17.935 1.585
+paint_box metal1 18.03 1.425 18.19 1.585
+paint_box metal1 18.285 1.425 18.445 1.585
+paint_box poly 18.3 1.44 18.43 1.57
+paint_box poly 18.555 1.055 18.685 1.185
+paint_box poly 18.555 1.44 18.685 1.57
+paint_box poly 18.555 1.825 18.685 1.955
+paint_box poly 18.555 2.21 18.685 2.34
+paint_box poly 18.555 2.595 18.685 2.725
 
 # S contact
-paint_box poly 24.56 2.125 24.86 2.425
-paint_box metal1 24.58 2.195 24.84 2.355
+paint_box poly 18.215 1.355 18.515 1.655
+paint_box metal1 18.235 1.425 18.495 1.585
 
 # S poly contact
-paint_box polycont 24.63 2.195 24.79 2.355
-
-# S contact
-paint_box poly 25.58 2.125 25.88 2.425
-paint_box metal1 25.6 2.195 25.86 2.355
-
-# S poly contact
-paint_box polycont 25.65 2.195 25.81 2.355
-
-# S contact
-paint_box poly 28.13 1.355 28.43 1.655
-paint_box metal1 28.15 1.425 28.41 1.585
-
-# S poly contact
-paint_box polycont 28.2 1.425 28.36 1.585
-paint_box poly 26.175 1.055 26.305 1.57
-paint_box poly 26.175 1.44 26.305 1.955
-paint_box poly 26.175 1.825 26.305 2.34
-paint_box poly 26.175 2.21 26.305 2.725
-paint_box metal1 26.16 2.58 26.575 2.74
-paint_box metal1 26.415 2.58 26.83 2.74
-paint_box metal1 26.67 2.58 27.085 2.74
-paint_box metal1 26.925 2.58 27.34 2.74
-paint_box metal1 27.18 2.58 27.595 2.74
-paint_box metal1 27.435 2.58 27.85 2.74
-paint_box metal1 27.69 2.58 28.105 2.74
-paint_box metal1 27.945 2.58 28.36 2.74
-paint_box metal1 28.2 2.58 28.615 2.74
-paint_box metal1 28.455 0.61 28.615 1.2
-paint_box metal1 28.455 1.04 28.87 1.2
-paint_box metal1 28.455 2.195 28.615 2.74
-paint_box metal1 28.455 2.195 28.87 2.355
-paint_box metal1 28.455 2.58 28.615 3.17
-paint_box metal1 28.71 1.04 28.87 1.585
-paint_box metal1 28.71 1.425 28.87 1.97
-paint_box metal1 28.71 1.81 28.87 2.355
-paint_box metal1 28.71 1.81 29.125 1.97
-paint_box metal1 28.965 1.81 29.38 1.97
-paint_box metal1 29.22 1.81 29.635 1.97
-paint_box metal1 29.475 1.81 29.89 1.97
-paint_box metal1 29.73 1.81 30.145 1.97
-paint_box metal1 29.985 1.81 30.4 1.97
-paint_box poly 30.255 1.055 30.385 1.57
-paint_box poly 30.255 1.44 30.385 1.955
-paint_box poly 30.255 1.825 30.385 2.34
-paint_box poly 30.255 2.21 30.385 2.725
-paint_box poly 26.175 1.055 26.305 1.185
-paint_box poly 26.175 1.44 26.305 1.57
-paint_box poly 26.175 1.825 26.305 1.955
-paint_box poly 26.175 2.21 26.305 2.34
-paint_box metal1 26.16 2.58 26.32 2.74
-paint_box poly 26.175 2.595 26.305 2.725
-paint_box metal1 26.415 2.58 26.575 2.74
-paint_box metal1 26.67 2.58 26.83 2.74
-paint_box metal1 26.925 2.58 27.085 2.74
-paint_box metal1 27.18 2.58 27.34 2.74
-paint_box metal1 27.435 2.58 27.595 2.74
-paint_box metal1 27.69 2.58 27.85 2.74
-paint_box metal1 27.945 2.58 28.105 2.74
-paint_box metal1 28.2 2.58 28.36 2.74
-paint_box metal1 28.455 0.61 28.615 0.77
-paint_box metal1 28.455 1.04 28.615 1.2
-paint_box metal1 28.455 2.195 28.615 2.355
-paint_box metal1 28.455 2.58 28.615 2.74
-paint_box metal1 28.455 3.01 28.615 3.17
-paint_box metal1 28.71 1.04 28.87 1.2
-paint_box metal1 28.71 1.425 28.87 1.585
-paint_box metal1 28.71 1.81 28.87 1.97
-paint_box metal1 28.71 2.195 28.87 2.355
-paint_box metal1 28.965 1.81 29.125 1.97
-paint_box metal1 29.22 1.81 29.38 1.97
-paint_box metal1 29.475 1.81 29.635 1.97
-paint_box metal1 29.73 1.81 29.89 1.97
-paint_box metal1 29.985 1.81 30.145 1.97
-paint_box poly 30.255 1.055 30.385 1.185
-paint_box poly 30.255 1.44 30.385 1.57
-paint_box metal1 30.24 1.81 30.4 1.97
-paint_box poly 30.255 1.825 30.385 1.955
-paint_box poly 30.255 2.21 30.385 2.34
-paint_box poly 30.255 2.595 30.385 2.725
+paint_box polycont 18.285 1.425 18.445 1.585
+paint_box poly 16.515 1.055 16.645 1.57
+paint_box poly 16.515 1.055 16.9 1.185
+paint_box poly 16.515 1.44 16.645 1.955
+paint_box poly 16.515 1.825 16.645 2.34
+paint_box poly 16.515 2.21 16.645 2.725
+paint_box metal1 16.5 2.58 16.915 2.74
+paint_box poly 16.77 1.055 17.155 1.185
+paint_box metal1 16.755 2.58 17.17 2.74
+paint_box poly 17.025 1.055 17.41 1.185
+paint_box metal1 17.01 2.58 17.425 2.74
+paint_box metal1 17.265 0.61 17.425 1.2
+paint_box metal1 17.265 0.61 17.68 0.77
+paint_box metal1 17.265 2.195 17.425 2.74
+paint_box metal1 17.265 2.195 17.68 2.355
+paint_box metal1 17.265 2.58 17.425 3.17
+paint_box metal1 17.265 3.01 17.68 3.17
+paint_box metal1 17.52 0.61 17.935 0.77
+paint_box metal1 17.52 2.195 17.935 2.355
+paint_box metal1 17.52 3.01 17.935 3.17
+paint_box metal1 17.775 0.61 18.19 0.77
+paint_box metal1 17.775 1.81 17.935 2.355
+paint_box metal1 17.775 1.81 18.19 1.97
+paint_box metal1 17.775 3.01 18.19 3.17
+paint_box metal1 18.03 0.61 18.445 0.77
+paint_box metal1 18.03 1.81 18.445 1.97
+paint_box metal1 18.03 3.01 18.445 3.17
+paint_box metal1 18.285 1.81 18.7 1.97
+paint_box metal1 18.54 1.81 18.985 1.97
+paint_box metal1 18.825 1.81 19.24 1.97
+paint_box poly 19.095 1.055 19.225 1.57
+paint_box poly 19.095 1.44 19.225 1.955
+paint_box poly 19.095 1.825 19.225 2.34
+paint_box poly 19.095 2.21 19.225 2.725
+paint_box poly 16.515 1.055 16.645 1.185
+paint_box poly 16.515 1.44 16.645 1.57
+paint_box poly 16.515 1.825 16.645 1.955
+paint_box poly 16.515 2.21 16.645 2.34
+paint_box metal1 16.5 2.58 16.66 2.74
+paint_box poly 16.515 2.595 16.645 2.725
+paint_box poly 16.77 1.055 16.9 1.185
+paint_box metal1 16.755 2.58 16.915 2.74
+paint_box poly 17.025 1.055 17.155 1.185
+paint_box metal1 17.01 2.58 17.17 2.74
+paint_box metal1 17.265 0.61 17.425 0.77
+paint_box metal1 17.265 1.04 17.425 1.2
+paint_box poly 17.28 1.055 17.41 1.185
+paint_box metal1 17.265 2.195 17.425 2.355
+paint_box metal1 17.265 2.58 17.425 2.74
+paint_box metal1 17.265 3.01 17.425 3.17
+paint_box metal1 17.52 0.61 17.68 0.77
+paint_box metal1 17.52 2.195 17.68 2.355
+paint_box metal1 17.52 3.01 17.68 3.17
+paint_box metal1 17.775 0.61 17.935 0.77
+paint_box metal1 17.775 1.81 17.935 1.97
+paint_box metal1 17.775 2.195 17.935 2.355
+paint_box metal1 17.775 3.01 17.935 3.17
+paint_box metal1 18.03 0.61 18.19 0.77
+paint_box metal1 18.03 1.81 18.19 1.97
+paint_box metal1 18.03 3.01 18.19 3.17
+paint_box metal1 18.285 0.61 18.445 0.77
+paint_box metal1 18.285 1.81 18.445 1.97
+paint_box metal1 18.285 3.01 18.445 3.17
+paint_box metal1 18.54 1.81 18.7 1.97
+paint_box metal1 18.825 1.81 18.985 1.97
+paint_box poly 19.095 1.055 19.225 1.185
+paint_box poly 19.095 1.44 19.225 1.57
+paint_box metal1 19.08 1.81 19.24 1.97
+paint_box poly 19.095 1.825 19.225 1.955
+paint_box poly 19.095 2.21 19.225 2.34
+paint_box poly 19.095 2.595 19.225 2.725
 
 # SB contact
-paint_box poly 26.09 2.51 26.39 2.81
-paint_box metal1 26.11 2.58 26.37 2.74
+paint_box poly 16.43 2.51 16.73 2.81
+paint_box metal1 16.45 2.58 16.71 2.74
 
 # SB poly contact
-paint_box polycont 26.16 2.58 26.32 2.74
+paint_box polycont 16.5 2.58 16.66 2.74
 
 # SB contact
-paint_box poly 30.17 1.74 30.47 2.04
-paint_box metal1 30.19 1.81 30.45 1.97
+paint_box poly 17.195 0.97 17.495 1.27
+paint_box metal1 17.215 1.04 17.475 1.2
 
 # SB poly contact
-paint_box polycont 30.24 1.81 30.4 1.97
-paint_box metal1 24.375 3.01 24.79 3.17
-paint_box metal1 24.63 3.01 25.045 3.17
-paint_box metal1 24.885 3.01 25.3 3.17
-paint_box metal1 25.14 0.61 25.3 1.2
-paint_box metal1 25.14 0.61 25.555 0.77
-paint_box metal1 25.14 1.04 25.3 1.585
-paint_box metal1 25.14 1.425 25.3 1.97
-paint_box metal1 25.14 1.81 25.3 2.355
-paint_box metal1 25.14 2.195 25.3 2.74
-paint_box metal1 25.14 2.58 25.3 3.17
-paint_box metal1 25.14 3.01 25.555 3.17
-paint_box metal1 25.395 0.61 25.81 0.77
-paint_box metal1 25.395 3.01 25.81 3.17
-paint_box metal1 25.65 0.61 26.065 0.77
-paint_box metal1 25.65 3.01 26.065 3.17
-paint_box metal1 24.375 3.01 24.535 3.17
-paint_box metal1 24.63 3.01 24.79 3.17
-paint_box metal1 24.885 3.01 25.045 3.17
-paint_box metal1 25.14 0.61 25.3 0.77
-paint_box metal1 25.14 1.04 25.3 1.2
-paint_box metal1 25.14 1.425 25.3 1.585
-paint_box metal1 25.14 1.81 25.3 1.97
-paint_box metal1 25.14 2.195 25.3 2.355
-paint_box metal1 25.14 2.58 25.3 2.74
-paint_box metal1 25.14 3.01 25.3 3.17
-paint_box metal1 25.395 0.61 25.555 0.77
-paint_box metal1 25.395 3.01 25.555 3.17
-paint_box metal1 25.65 0.61 25.81 0.77
-paint_box metal1 25.65 3.01 25.81 3.17
-paint_box metal1 25.905 0.61 26.065 0.77
-paint_box metal1 25.905 3.01 26.065 3.17
+paint_box polycont 17.265 1.04 17.425 1.2
+
+# SB contact
+paint_box poly 19.01 1.74 19.31 2.04
+paint_box metal1 19.03 1.81 19.29 1.97
+
+# SB poly contact
+paint_box polycont 19.08 1.81 19.24 1.97
+paint_box metal1 15.225 3.01 15.64 3.17
+paint_box metal1 15.48 3.01 15.895 3.17
+paint_box metal1 15.735 3.01 16.15 3.17
+paint_box metal1 15.99 1.04 16.15 1.585
+paint_box metal1 15.99 1.04 16.405 1.2
+paint_box poly 16.005 1.44 16.135 1.955
+paint_box poly 16.005 1.825 16.135 2.34
+paint_box poly 16.005 2.21 16.135 2.725
+paint_box metal1 15.99 2.58 16.15 3.17
+paint_box metal1 15.99 3.01 16.405 3.17
+paint_box metal1 16.245 1.04 16.66 1.2
+paint_box metal1 16.5 1.04 16.915 1.2
+paint_box metal1 16.755 0.61 16.915 1.2
+paint_box metal1 15.225 3.01 15.385 3.17
+paint_box metal1 15.48 3.01 15.64 3.17
+paint_box metal1 15.735 3.01 15.895 3.17
+paint_box metal1 15.99 1.04 16.15 1.2
+paint_box metal1 15.99 1.425 16.15 1.585
+paint_box poly 16.005 1.44 16.135 1.57
+paint_box poly 16.005 1.825 16.135 1.955
+paint_box poly 16.005 2.21 16.135 2.34
+paint_box metal1 15.99 2.58 16.15 2.74
+paint_box poly 16.005 2.595 16.135 2.725
+paint_box metal1 15.99 3.01 16.15 3.17
+paint_box metal1 16.245 1.04 16.405 1.2
+paint_box metal1 16.245 3.01 16.405 3.17
+paint_box metal1 16.5 1.04 16.66 1.2
+paint_box metal1 16.755 0.61 16.915 0.77
+paint_box metal1 16.755 1.04 16.915 1.2
+
+# F contact
+paint_box poly 15.92 1.355 16.22 1.655
+paint_box metal1 15.94 1.425 16.2 1.585
+
+# F poly contact
+paint_box polycont 15.99 1.425 16.15 1.585
+
+# F contact
+paint_box poly 15.92 2.51 16.22 2.81
+paint_box metal1 15.94 2.58 16.2 2.74
+
+# F poly contact
+paint_box polycont 15.99 2.58 16.15 2.74
 
 # CLK pin
-paint_box metal1 3.425 1.785 3.715 1.995
+paint_box metal1 0.905 1.4 1.195 1.61
 
 # D pin
-paint_box metal1 13.625 1.785 13.915 1.995
+paint_box metal1 9.065 1.785 9.355 1.995
 
 # Q pin
-paint_box metal1 30.685 1.015 30.975 1.225
+paint_box metal1 18.475 2.555 18.765 2.765
 
 # SLEEP pin
-paint_box metal1 3.17 2.555 3.46 2.765
-paint_box metal1 11.3 2.96 11.395 3.01
-paint_box metal1 30.655 1.015 30.685 1.04
-paint_box metal1 20.225 0.77 20.32 0.82
-paint_box metal1 20.225 2.96 20.32 3.01
-paint_box metal1 23.54 2.96 23.635 3.01
-paint_box metal1 1.1 0.77 1.195 0.82
-paint_box metal1 1.1 2.96 1.195 3.01
-paint_box metal1 10.025 0.77 10.12 0.82
-paint_box poly 11.58 2.425 11.665 2.595
-paint_box poly 9.5 2.425 9.585 2.595
-paint_box poly 10.095 1.74 10.135 1.825
-paint_box poly 23.935 3.15 24.235 3.3
+paint_box metal1 1.415 1.785 1.705 1.995
+paint_box metal1 3.68 0.77 3.775 0.82
+paint_box metal1 4.445 2.96 4.54 3.01
+paint_box metal1 9.545 0.77 9.64 0.82
+paint_box metal1 9.545 2.96 9.64 3.01
+paint_box metal1 16.15 2.96 16.245 3.01
+paint_box metal1 7.25 2.96 7.345 3.01
+paint_box metal1 2.915 0.77 3.01 0.82
+paint_box metal1 2.915 2.96 3.01 3.01
+paint_box metal1 10.31 0.77 10.405 0.82
+paint_box metal1 13.88 2.96 13.975 3.01
+paint_box metal1 13.625 0.77 13.72 0.82
+paint_box metal1 13.115 2.96 13.21 3.01
+paint_box poly 9.785 1.185 9.87 1.355
+paint_box poly 11.06 1.355 11.1 1.44
+paint_box poly 12.42 1.955 12.46 2.04
+paint_box poly 6.3 1.185 6.34 1.27
+paint_box poly 9.785 2.425 9.87 2.595
+paint_box poly 10.805 2.51 10.845 2.595
+paint_box poly 14.785 1.27 14.87 1.44
+paint_box poly 14.12 1.57 14.205 1.74
+paint_box poly 18.515 1.355 18.555 1.44
+paint_box poly 18.515 1.57 18.555 1.655
+paint_box poly 1.71 1.955 1.75 2.04
+paint_box poly 5.745 2.04 5.83 2.21
+paint_box poly 15.41 1.655 15.495 1.825
+paint_box poly 14.785 3.15 15.085 3.3
 
 # ports
-box 3.425um 1.785um 3.715um 1.995um
+box 0.905um 1.4um 1.195um 1.61um
 label CLK c metal1
 port make 1
 port class input
 port use signal
-box 13.625um 1.785um 13.915um 1.995um
+box 9.065um 1.785um 9.355um 1.995um
 label D c metal1
 port make 2
 port class input
 port use signal
-box 3.17um 2.555um 3.46um 2.765um
+box 1.415um 1.785um 1.705um 1.995um
 label SLEEP c metal1
 port make 3
 port class input
 port use signal
-box 30.685um 1.015um 30.975um 1.225um
+box 18.475um 2.555um 18.765um 2.765um
 label Q c metal1
 port make 4
 port class output
 port use signal
-box 0.0um 3.56um 32.64um 4.0um
+box 0.0um 3.56um 19.68um 4.0um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 0.0um -0.22um 32.64um 0.22um
+box 0.0um -0.22um 19.68um 0.22um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
 
 # rail straps as further ports
-box 1.705um 2.96um 1.865um 3.78um
+box 0.715um 2.96um 0.875um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 1.705um 0.0um 1.865um 0.82um
+box 0.715um 0.0um 0.875um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 3.235um 2.96um 3.395um 3.78um
+box 5.815um 0.0um 5.975um 0.82um
+label VSS c metal1
+port make 6
+port class inout
+port use ground
+box 7.345um 0.0um 7.505um 0.82um
+label VSS c metal1
+port make 6
+port class inout
+port use ground
+box 7.855um 2.96um 8.015um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 3.235um 0.0um 3.395um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 9.865um 0.0um 10.025um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 11.395um 0.0um 11.555um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 11.905um 2.96um 12.065um 3.78um
+box 8.875um 2.96um 9.035um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 13.435um 2.96um 13.595um 3.78um
+box 8.875um 0.0um 9.035um 0.82um
+label VSS c metal1
+port make 6
+port class inout
+port use ground
+box 11.425um 2.96um 11.585um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 13.435um 0.0um 13.595um 0.82um
+box 11.425um 0.0um 11.585um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 17.515um 2.96um 17.675um 3.78um
+box 16.245um 0.0um 16.405um 0.82um
+label VSS c metal1
+port make 6
+port class inout
+port use ground
+box 16.755um 2.96um 16.915um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 17.515um 0.0um 17.675um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 26.415um 2.96um 26.575um 3.78um
+box 18.825um 2.96um 18.985um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 26.415um 0.0um 26.575um 0.82um
+box 18.825um 0.0um 18.985um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 27.945um 2.96um 28.105um 3.78um
-label VDD c metal1
-port make 5
-port class inout
-port use power
-box 27.945um 0.0um 28.105um 0.82um
+box 5.305um 2.195um 5.465um 2.74um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 29.985um 2.96um 30.145um 3.78um
-label VDD c metal1
-port make 5
-port class inout
-port use power
-box 29.985um 0.0um 30.145um 0.82um
+box 5.305um 2.58um 5.465um 3.17um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 9.355um 2.58um 9.515um 3.17um
+box 6.58um 0.61um 6.74um 1.2um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 9.865um 1.81um 10.025um 2.355um
+box 6.58um 1.04um 6.74um 1.585um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 9.865um 2.195um 10.025um 2.74um
+box 6.58um 1.425um 6.74um 1.97um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 10.12um 0.61um 10.28um 1.2um
+box 6.58um 1.81um 6.74um 2.355um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 26.16um 1.04um 26.32um 1.585um
+box 15.48um 0.61um 15.64um 1.2um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 26.415um 0.61um 26.575um 1.2um
+box 15.48um 1.04um 15.64um 1.585um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
 
 # abstract properties
-property FIXED_BBOX "0 0 32.64 3.78"
+property FIXED_BBOX "0 0 19.68 3.78"
 property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry "X Y"

@@ -12,16 +12,16 @@ proc paint_box {type x1 y1 x2 y2} {
 
 
 # VSS rail
-paint_box metal1 0.0 -0.22 28.32 0.22
+paint_box metal1 0.0 -0.22 15.36 0.22
 
 # VDD rail
-paint_box metal1 0.0 3.56 28.32 4.0
+paint_box metal1 0.0 3.56 15.36 4.0
 
 # substrate tap
-paint_box psd 0.0 -0.15 28.32 0.15
+paint_box psd 0.0 -0.15 15.36 0.15
 
 # well tap
-paint_box nsd 0.0 3.63 28.32 3.93
+paint_box nsd 0.0 3.63 15.36 3.93
 paint_box psc 0.16 -0.08 0.32 0.08
 paint_box nsc 0.16 3.7 0.32 3.86
 paint_box psc 0.64 -0.08 0.8 0.08
@@ -86,1618 +86,1282 @@ paint_box psc 14.56 -0.08 14.72 0.08
 paint_box nsc 14.56 3.7 14.72 3.86
 paint_box psc 15.04 -0.08 15.2 0.08
 paint_box nsc 15.04 3.7 15.2 3.86
-paint_box psc 15.52 -0.08 15.68 0.08
-paint_box nsc 15.52 3.7 15.68 3.86
-paint_box psc 16.0 -0.08 16.16 0.08
-paint_box nsc 16.0 3.7 16.16 3.86
-paint_box psc 16.48 -0.08 16.64 0.08
-paint_box nsc 16.48 3.7 16.64 3.86
-paint_box psc 16.96 -0.08 17.12 0.08
-paint_box nsc 16.96 3.7 17.12 3.86
-paint_box psc 17.44 -0.08 17.6 0.08
-paint_box nsc 17.44 3.7 17.6 3.86
-paint_box psc 17.92 -0.08 18.08 0.08
-paint_box nsc 17.92 3.7 18.08 3.86
-paint_box psc 18.4 -0.08 18.56 0.08
-paint_box nsc 18.4 3.7 18.56 3.86
-paint_box psc 18.88 -0.08 19.04 0.08
-paint_box nsc 18.88 3.7 19.04 3.86
-paint_box psc 19.36 -0.08 19.52 0.08
-paint_box nsc 19.36 3.7 19.52 3.86
-paint_box psc 19.84 -0.08 20.0 0.08
-paint_box nsc 19.84 3.7 20.0 3.86
-paint_box psc 20.32 -0.08 20.48 0.08
-paint_box nsc 20.32 3.7 20.48 3.86
-paint_box psc 20.8 -0.08 20.96 0.08
-paint_box nsc 20.8 3.7 20.96 3.86
-paint_box psc 21.28 -0.08 21.44 0.08
-paint_box nsc 21.28 3.7 21.44 3.86
-paint_box psc 21.76 -0.08 21.92 0.08
-paint_box nsc 21.76 3.7 21.92 3.86
-paint_box psc 22.24 -0.08 22.4 0.08
-paint_box nsc 22.24 3.7 22.4 3.86
-paint_box psc 22.72 -0.08 22.88 0.08
-paint_box nsc 22.72 3.7 22.88 3.86
-paint_box psc 23.2 -0.08 23.36 0.08
-paint_box nsc 23.2 3.7 23.36 3.86
-paint_box psc 23.68 -0.08 23.84 0.08
-paint_box nsc 23.68 3.7 23.84 3.86
-paint_box psc 24.16 -0.08 24.32 0.08
-paint_box nsc 24.16 3.7 24.32 3.86
-paint_box psc 24.64 -0.08 24.8 0.08
-paint_box nsc 24.64 3.7 24.8 3.86
-paint_box psc 25.12 -0.08 25.28 0.08
-paint_box nsc 25.12 3.7 25.28 3.86
-paint_box psc 25.6 -0.08 25.76 0.08
-paint_box nsc 25.6 3.7 25.76 3.86
-paint_box psc 26.08 -0.08 26.24 0.08
-paint_box nsc 26.08 3.7 26.24 3.86
-paint_box psc 26.56 -0.08 26.72 0.08
-paint_box nsc 26.56 3.7 26.72 3.86
-paint_box psc 27.04 -0.08 27.2 0.08
-paint_box nsc 27.04 3.7 27.2 3.86
-paint_box psc 27.52 -0.08 27.68 0.08
-paint_box nsc 27.52 3.7 27.68 3.86
-paint_box psc 28.0 -0.08 28.16 0.08
-paint_box nsc 28.0 3.7 28.16 3.86
 
 # n-well
-paint_box nwell -0.24 1.74 28.56 4.17
-paint_box pdiff 1.125 2.3 1.465 3.3
-paint_box ndiff 1.125 0.48 1.465 1.22
+paint_box nwell -0.24 1.74 15.6 4.17
+paint_box pdiff 0.105 2.3 0.445 3.3
+paint_box ndiff 0.105 0.48 0.445 1.22
 
 # MP1
-paint_box pmos 1.465 2.3 1.595 3.3
+paint_box pmos 0.445 2.3 0.575 3.3
 
 # MN1
-paint_box nmos 1.465 0.48 1.595 1.22
-paint_box pdiff 1.595 2.3 1.935 3.3
-paint_box ndiff 1.595 0.48 1.935 1.22
-paint_box pdiff 3.165 2.88 3.505 3.3
-paint_box ndiff 3.165 0.48 3.505 0.9
+paint_box nmos 0.445 0.48 0.575 1.22
+paint_box pdiff 0.915 2.88 0.985 3.3
+paint_box pdiff 0.575 2.3 0.915 3.3
+paint_box ndiff 0.915 0.48 0.985 0.9
+paint_box ndiff 0.575 0.48 0.915 1.22
 
 # MP2
-paint_box pmos 3.505 2.88 3.635 3.3
+paint_box pmos 0.985 2.88 1.115 3.3
 
 # MN2
-paint_box nmos 3.505 0.48 3.635 0.9
-paint_box pdiff 3.635 2.88 3.975 3.3
-paint_box ndiff 3.635 0.48 3.975 0.9
-paint_box pdiff 5.205 2.88 5.545 3.3
-paint_box ndiff 5.205 0.48 5.545 0.9
+paint_box nmos 0.985 0.48 1.115 0.9
+paint_box pdiff 1.115 2.88 1.455 3.3
+paint_box ndiff 1.115 0.48 1.455 0.9
+paint_box pdiff 1.665 2.88 2.005 3.3
+paint_box ndiff 1.665 0.48 2.005 0.9
 
 # MP3
-paint_box pmos 5.545 2.88 5.675 3.3
+paint_box pmos 2.005 2.88 2.135 3.3
 
 # MN3
-paint_box nmos 5.545 0.48 5.675 0.9
-paint_box pdiff 5.675 2.88 6.015 3.3
-paint_box ndiff 5.675 0.48 6.015 0.9
-paint_box pdiff 7.245 2.88 7.585 3.3
-paint_box ndiff 7.245 0.48 7.585 0.9
+paint_box nmos 2.005 0.48 2.135 0.9
+paint_box pdiff 2.135 2.88 2.515 3.3
+paint_box ndiff 2.135 0.48 2.515 0.9
 
 # MP4
-paint_box pmos 7.585 2.88 7.715 3.3
+paint_box pmos 2.515 2.88 2.645 3.3
 
 # MN4
-paint_box nmos 7.585 0.48 7.715 0.9
-paint_box pdiff 7.715 2.88 8.055 3.3
-paint_box ndiff 7.715 0.48 8.055 0.9
-paint_box pdiff 9.285 2.88 9.625 3.3
-paint_box ndiff 9.285 0.48 9.625 0.9
+paint_box nmos 2.515 0.48 2.645 0.9
+paint_box pdiff 2.645 2.88 2.985 3.3
+paint_box ndiff 2.645 0.48 2.985 0.9
+paint_box pdiff 4.215 2.88 4.555 3.3
+paint_box ndiff 4.215 0.48 4.555 0.9
 
 # MP7
-paint_box pmos 9.625 2.88 9.755 3.3
+paint_box pmos 4.555 2.88 4.685 3.3
 
 # MN7
-paint_box nmos 9.625 0.48 9.755 0.9
-paint_box pdiff 9.755 2.88 10.095 3.3
-paint_box ndiff 9.755 0.48 10.095 0.9
-paint_box pdiff 11.325 2.88 11.665 3.3
-paint_box ndiff 11.325 0.48 11.665 0.9
+paint_box nmos 4.555 0.48 4.685 0.9
+paint_box pdiff 4.685 2.88 5.025 3.3
+paint_box ndiff 4.685 0.48 5.025 0.9
+paint_box pdiff 5.745 2.88 6.085 3.3
+paint_box ndiff 5.745 0.48 6.085 0.9
 
 # MP6
-paint_box pmos 11.665 2.88 11.795 3.3
+paint_box pmos 6.085 2.88 6.215 3.3
 
 # MN6
-paint_box nmos 11.665 0.48 11.795 0.9
-paint_box pdiff 11.795 2.88 12.135 3.3
-paint_box ndiff 11.795 0.48 12.135 0.9
-paint_box pdiff 13.365 2.3 13.705 3.3
-paint_box ndiff 13.365 0.48 13.705 1.22
+paint_box nmos 6.085 0.48 6.215 0.9
+paint_box pdiff 6.215 2.88 6.285 3.3
+paint_box pdiff 6.285 2.3 6.625 3.3
+paint_box ndiff 6.215 0.48 6.285 0.9
+paint_box ndiff 6.285 0.48 6.625 1.22
 
 # MP5
-paint_box pmos 13.705 2.3 13.835 3.3
+paint_box pmos 6.625 2.3 6.755 3.3
 
 # MN5
-paint_box nmos 13.705 0.48 13.835 1.22
-paint_box pdiff 13.835 2.3 14.175 3.3
-paint_box ndiff 13.835 0.48 14.175 1.22
-paint_box pdiff 15.405 2.8 15.745 3.3
-paint_box ndiff 15.405 0.48 15.745 0.85
+paint_box nmos 6.625 0.48 6.755 1.22
+paint_box pdiff 6.755 2.3 7.095 3.3
+paint_box ndiff 6.755 0.48 7.095 1.22
+paint_box pdiff 7.815 2.8 8.155 3.3
+paint_box ndiff 7.815 0.48 8.155 0.85
 
 # MP8A
-paint_box pmos 15.745 2.8 15.875 3.3
+paint_box pmos 8.155 2.8 8.285 3.3
 
 # MN8A
-paint_box nmos 15.745 0.48 15.875 0.85
-paint_box pdiff 15.875 2.8 16.215 3.3
-paint_box ndiff 15.875 0.48 16.215 0.85
-paint_box pdiff 17.445 2.8 17.785 3.3
-paint_box ndiff 17.445 0.48 17.785 0.85
+paint_box nmos 8.155 0.48 8.285 0.85
+paint_box pdiff 8.285 2.8 8.625 3.3
+paint_box ndiff 8.285 0.48 8.625 0.85
+paint_box pdiff 9.855 2.8 10.195 3.3
+paint_box ndiff 9.855 0.48 10.195 0.85
 
 # MP8B
-paint_box pmos 17.785 2.8 17.915 3.3
+paint_box pmos 10.195 2.8 10.325 3.3
 
 # MN8B
-paint_box nmos 17.785 0.48 17.915 0.85
-paint_box pdiff 17.915 2.8 18.255 3.3
-paint_box ndiff 17.915 0.48 18.255 0.85
-paint_box pdiff 19.485 2.88 19.825 3.3
-paint_box ndiff 19.485 0.48 19.825 0.9
+paint_box nmos 10.195 0.48 10.325 0.85
+paint_box pdiff 10.325 2.8 10.665 3.3
+paint_box ndiff 10.325 0.48 10.665 0.85
+paint_box pdiff 11.385 2.88 11.725 3.3
+paint_box ndiff 11.385 0.48 11.725 0.9
 
 # MP11
-paint_box pmos 19.825 2.88 19.955 3.3
+paint_box pmos 11.725 2.88 11.855 3.3
 
 # MN11
-paint_box nmos 19.825 0.48 19.955 0.9
-paint_box pdiff 19.955 2.88 20.295 3.3
-paint_box ndiff 19.955 0.48 20.295 0.9
-paint_box pdiff 21.525 2.88 21.865 3.3
-paint_box ndiff 21.525 0.48 21.865 0.9
+paint_box nmos 11.725 0.48 11.855 0.9
+paint_box pdiff 11.855 2.88 12.235 3.3
+paint_box ndiff 11.855 0.48 12.235 0.9
 
 # MP10
-paint_box pmos 21.865 2.88 21.995 3.3
+paint_box pmos 12.235 2.88 12.365 3.3
 
 # MN10
-paint_box nmos 21.865 0.48 21.995 0.9
-paint_box pdiff 21.995 2.88 22.335 3.3
-paint_box ndiff 21.995 0.48 22.335 0.9
-paint_box pdiff 23.565 2.3 23.905 3.3
-paint_box ndiff 23.565 0.48 23.905 1.08
+paint_box nmos 12.235 0.48 12.365 0.9
+paint_box pdiff 12.365 2.88 12.435 3.3
+paint_box pdiff 12.435 2.3 12.775 3.3
+paint_box ndiff 12.365 0.48 12.435 0.9
+paint_box ndiff 12.435 0.48 12.775 1.08
 
 # MP9
-paint_box pmos 23.905 2.3 24.035 3.3
+paint_box pmos 12.775 2.3 12.905 3.3
 
 # MN9
-paint_box nmos 23.905 0.48 24.035 1.08
-paint_box pdiff 24.035 2.3 24.375 3.3
-paint_box ndiff 24.035 0.48 24.375 1.08
-paint_box pdiff 25.605 2.3 25.945 3.3
-paint_box ndiff 25.605 0.48 25.945 1.22
+paint_box nmos 12.775 0.48 12.905 1.08
+paint_box pdiff 12.905 2.3 13.245 3.3
+paint_box ndiff 12.905 0.48 13.245 1.08
+paint_box pdiff 14.22 2.3 14.56 3.3
+paint_box ndiff 14.22 0.48 14.56 1.22
 
 # MP12
-paint_box pmos 25.945 2.3 26.075 3.3
+paint_box pmos 14.56 2.3 14.69 3.3
 
 # MN12
-paint_box nmos 25.945 0.48 26.075 1.22
-paint_box pdiff 26.075 2.3 26.415 3.3
-paint_box ndiff 26.075 0.48 26.415 1.22
-paint_box pdiffc 1.195 3.01 1.355 3.17
-paint_box metal1 1.195 2.96 1.355 3.22
-paint_box ndiffc 1.195 0.61 1.355 0.77
-paint_box metal1 1.195 0.56 1.355 0.82
-paint_box poly 1.465 3.3 1.595 3.48
-paint_box poly 1.465 1.825 1.595 2.3
-paint_box poly 1.465 0.3 1.595 0.48
-paint_box poly 1.465 1.22 1.595 1.57
-paint_box pdiffc 1.705 3.01 1.865 3.17
-paint_box metal1 1.705 2.96 1.865 3.78
-paint_box ndiffc 1.705 0.61 1.865 0.77
-paint_box metal1 1.705 0.0 1.865 0.82
-paint_box pdiffc 3.235 3.01 3.395 3.17
-paint_box metal1 3.235 2.96 3.395 3.78
-paint_box ndiffc 3.235 0.61 3.395 0.77
-paint_box metal1 3.235 0.0 3.395 0.82
-paint_box poly 3.505 3.3 3.635 3.48
-paint_box poly 3.505 2.595 3.635 2.88
-paint_box poly 3.505 0.3 3.635 0.48
-paint_box poly 3.505 0.9 3.635 1.185
-paint_box pdiffc 3.745 3.01 3.905 3.17
-paint_box metal1 3.745 2.96 3.905 3.22
-paint_box ndiffc 3.745 0.61 3.905 0.77
-paint_box metal1 3.745 0.56 3.905 0.82
-paint_box pdiffc 5.275 3.01 5.435 3.17
-paint_box metal1 5.275 2.96 5.435 3.78
-paint_box ndiffc 5.275 0.61 5.435 0.77
-paint_box metal1 5.275 0.0 5.435 0.82
-paint_box poly 5.545 3.3 5.675 3.48
-paint_box poly 5.545 2.595 5.675 2.88
-paint_box poly 5.545 0.3 5.675 0.48
-paint_box poly 5.545 0.9 5.675 1.185
-paint_box pdiffc 5.785 3.01 5.945 3.17
-paint_box metal1 5.785 2.96 5.945 3.22
-paint_box ndiffc 5.785 0.61 5.945 0.77
-paint_box metal1 5.785 0.56 5.945 0.82
-paint_box pdiffc 7.315 3.01 7.475 3.17
-paint_box metal1 7.315 2.96 7.475 3.22
-paint_box ndiffc 7.315 0.61 7.475 0.77
-paint_box metal1 7.315 0.56 7.475 0.82
-paint_box poly 7.585 3.3 7.715 3.48
-paint_box poly 7.585 2.595 7.715 2.88
-paint_box poly 7.585 0.3 7.715 0.48
-paint_box poly 7.585 0.9 7.715 1.185
-paint_box pdiffc 7.825 3.01 7.985 3.17
-paint_box metal1 7.825 2.96 7.985 3.22
-paint_box ndiffc 7.825 0.61 7.985 0.77
-paint_box metal1 7.825 0.56 7.985 0.82
-paint_box pdiffc 9.355 3.01 9.515 3.17
-paint_box metal1 9.355 2.96 9.515 3.22
-paint_box ndiffc 9.355 0.61 9.515 0.77
-paint_box metal1 9.355 0.56 9.515 0.82
-paint_box poly 9.625 3.3 9.755 3.48
-paint_box poly 9.625 2.595 9.755 2.88
-paint_box poly 9.625 0.3 9.755 0.48
-paint_box poly 9.625 0.9 9.755 1.185
-paint_box pdiffc 9.865 3.01 10.025 3.17
-paint_box metal1 9.865 2.96 10.025 3.22
-paint_box ndiffc 9.865 0.61 10.025 0.77
-paint_box metal1 9.865 0.56 10.025 0.82
-paint_box pdiffc 11.395 3.01 11.555 3.17
-paint_box metal1 11.395 2.96 11.555 3.22
-paint_box ndiffc 11.395 0.61 11.555 0.77
-paint_box metal1 11.395 0.56 11.555 0.82
-paint_box poly 11.665 3.3 11.795 3.48
-paint_box poly 11.665 2.595 11.795 2.88
-paint_box poly 11.665 0.3 11.795 0.48
-paint_box poly 11.665 0.9 11.795 1.185
-paint_box pdiffc 11.905 3.01 12.065 3.17
-paint_box metal1 11.905 2.96 12.065 3.78
-paint_box ndiffc 11.905 0.61 12.065 0.77
-paint_box metal1 11.905 0.0 12.065 0.82
-paint_box pdiffc 13.435 3.01 13.595 3.17
-paint_box metal1 13.435 2.96 13.595 3.78
-paint_box ndiffc 13.435 0.61 13.595 0.77
-paint_box metal1 13.435 0.0 13.595 0.82
-paint_box poly 13.705 3.3 13.835 3.48
-paint_box poly 13.705 1.825 13.835 2.3
-paint_box poly 13.705 0.3 13.835 0.48
-paint_box poly 13.705 1.22 13.835 1.57
-paint_box pdiffc 13.945 3.01 14.105 3.17
-paint_box metal1 13.945 2.96 14.105 3.22
-paint_box ndiffc 13.945 0.61 14.105 0.77
-paint_box metal1 13.945 0.56 14.105 0.82
-paint_box pdiffc 15.475 3.01 15.635 3.17
-paint_box metal1 15.475 2.96 15.635 3.22
-paint_box ndiffc 15.475 0.61 15.635 0.77
-paint_box metal1 15.475 0.56 15.635 0.82
-paint_box poly 15.745 3.3 15.875 3.48
-paint_box poly 15.745 2.595 15.875 2.8
-paint_box poly 15.745 0.3 15.875 0.48
-paint_box poly 15.745 0.85 15.875 1.185
-paint_box pdiffc 15.985 3.01 16.145 3.17
-paint_box metal1 15.985 2.96 16.145 3.22
-paint_box ndiffc 15.985 0.61 16.145 0.77
-paint_box metal1 15.985 0.56 16.145 0.82
-paint_box pdiffc 17.515 3.01 17.675 3.17
-paint_box metal1 17.515 2.96 17.675 3.22
-paint_box ndiffc 17.515 0.61 17.675 0.77
-paint_box metal1 17.515 0.56 17.675 0.82
-paint_box poly 17.785 3.3 17.915 3.48
-paint_box poly 17.785 2.595 17.915 2.8
-paint_box poly 17.785 0.3 17.915 0.48
-paint_box poly 17.785 0.85 17.915 1.185
-paint_box pdiffc 18.025 3.01 18.185 3.17
-paint_box metal1 18.025 2.96 18.185 3.22
-paint_box ndiffc 18.025 0.61 18.185 0.77
-paint_box metal1 18.025 0.56 18.185 0.82
-paint_box pdiffc 19.555 3.01 19.715 3.17
-paint_box metal1 19.555 2.96 19.715 3.22
-paint_box ndiffc 19.555 0.61 19.715 0.77
-paint_box metal1 19.555 0.56 19.715 0.82
-paint_box poly 19.825 3.3 19.955 3.48
-paint_box poly 19.825 2.595 19.955 2.88
-paint_box poly 19.825 0.3 19.955 0.48
-paint_box poly 19.825 0.9 19.955 1.185
-paint_box pdiffc 20.065 3.01 20.225 3.17
-paint_box metal1 20.065 2.96 20.225 3.22
-paint_box ndiffc 20.065 0.61 20.225 0.77
-paint_box metal1 20.065 0.56 20.225 0.82
-paint_box pdiffc 21.595 3.01 21.755 3.17
-paint_box metal1 21.595 2.96 21.755 3.22
-paint_box ndiffc 21.595 0.61 21.755 0.77
-paint_box metal1 21.595 0.56 21.755 0.82
-paint_box poly 21.865 3.3 21.995 3.48
-paint_box poly 21.865 2.595 21.995 2.88
-paint_box poly 21.865 0.3 21.995 0.48
-paint_box poly 21.865 0.9 21.995 1.185
-paint_box pdiffc 22.105 3.01 22.265 3.17
-paint_box metal1 22.105 2.96 22.265 3.78
-paint_box ndiffc 22.105 0.61 22.265 0.77
-paint_box metal1 22.105 0.0 22.265 0.82
-paint_box pdiffc 23.635 3.01 23.795 3.17
-paint_box metal1 23.635 2.96 23.795 3.78
-paint_box ndiffc 23.635 0.61 23.795 0.77
-paint_box metal1 23.635 0.0 23.795 0.82
-paint_box poly 23.905 3.3 24.035 3.48
-paint_box poly 23.905 1.825 24.035 2.3
-paint_box poly 23.905 0.3 24.035 0.48
-paint_box poly 23.905 1.08 24.035 1.57
-paint_box pdiffc 24.145 3.01 24.305 3.17
-paint_box metal1 24.145 2.96 24.305 3.22
-paint_box ndiffc 24.145 0.61 24.305 0.77
-paint_box metal1 24.145 0.56 24.305 0.82
-paint_box pdiffc 25.675 3.01 25.835 3.17
-paint_box metal1 25.675 2.96 25.835 3.78
-paint_box ndiffc 25.675 0.61 25.835 0.77
-paint_box metal1 25.675 0.0 25.835 0.82
-paint_box poly 25.945 3.3 26.075 3.48
-paint_box poly 25.945 1.825 26.075 2.3
-paint_box poly 25.945 0.3 26.075 0.48
-paint_box poly 25.945 1.22 26.075 1.57
-paint_box pdiffc 26.185 3.01 26.345 3.17
-paint_box metal1 26.185 2.96 26.345 3.22
-paint_box ndiffc 26.185 0.61 26.345 0.77
-paint_box metal1 26.185 0.56 26.345 0.82
-paint_box poly 1.465 1.055 1.595 1.57
-paint_box poly 1.465 1.44 1.595 1.955
-paint_box metal1 1.45 1.81 1.865 1.97
-paint_box poly 1.465 1.825 1.595 2.34
-paint_box poly 1.465 2.21 1.595 2.725
-paint_box poly 1.465 1.055 1.595 1.185
-paint_box poly 1.465 1.44 1.595 1.57
-paint_box metal1 1.45 1.81 1.61 1.97
-paint_box poly 1.465 1.825 1.595 1.955
-paint_box poly 1.465 2.21 1.595 2.34
-paint_box poly 1.465 2.595 1.595 2.725
-paint_box metal1 1.705 1.81 1.865 1.97
+paint_box nmos 14.56 0.48 14.69 1.22
+paint_box pdiff 14.69 2.3 15.03 3.3
+paint_box ndiff 14.69 0.48 15.03 1.22
+paint_box pdiffc 0.175 3.01 0.335 3.17
+paint_box metal1 0.175 2.96 0.335 3.22
+paint_box ndiffc 0.175 0.61 0.335 0.77
+paint_box metal1 0.175 0.56 0.335 0.82
+paint_box poly 0.445 3.3 0.575 3.48
+paint_box poly 0.445 1.825 0.575 2.3
+paint_box poly 0.445 0.3 0.575 0.48
+paint_box poly 0.445 1.22 0.575 1.57
+paint_box pdiffc 0.685 3.01 0.845 3.17
+paint_box metal1 0.685 2.96 0.845 3.78
+paint_box ndiffc 0.685 0.61 0.845 0.77
+paint_box metal1 0.685 0.0 0.845 0.82
+paint_box poly 0.985 3.3 1.115 3.48
+paint_box poly 0.985 2.595 1.115 2.88
+paint_box poly 0.985 0.3 1.115 0.48
+paint_box poly 0.985 0.9 1.115 1.185
+paint_box pdiffc 1.225 3.01 1.385 3.17
+paint_box metal1 1.225 2.96 1.385 3.22
+paint_box ndiffc 1.225 0.61 1.385 0.77
+paint_box metal1 1.225 0.56 1.385 0.82
+paint_box pdiffc 1.735 3.01 1.895 3.17
+paint_box metal1 1.735 2.96 1.895 3.78
+paint_box ndiffc 1.735 0.61 1.895 0.77
+paint_box metal1 1.735 0.0 1.895 0.82
+paint_box poly 2.005 3.3 2.135 3.48
+paint_box poly 2.005 2.595 2.135 2.88
+paint_box poly 2.005 0.3 2.135 0.48
+paint_box poly 2.005 0.9 2.135 1.185
+paint_box pdiffc 2.245 3.01 2.405 3.17
+paint_box metal1 2.245 2.96 2.405 3.22
+paint_box ndiffc 2.245 0.61 2.405 0.77
+paint_box metal1 2.245 0.56 2.405 0.82
+paint_box poly 2.515 3.3 2.645 3.48
+paint_box poly 2.515 2.595 2.645 2.88
+paint_box poly 2.515 0.3 2.645 0.48
+paint_box poly 2.515 0.9 2.645 1.185
+paint_box pdiffc 2.755 3.01 2.915 3.17
+paint_box metal1 2.755 2.96 2.915 3.22
+paint_box ndiffc 2.755 0.61 2.915 0.77
+paint_box metal1 2.755 0.56 2.915 0.82
+paint_box pdiffc 4.285 3.01 4.445 3.17
+paint_box metal1 4.285 2.96 4.445 3.22
+paint_box ndiffc 4.285 0.61 4.445 0.77
+paint_box metal1 4.285 0.56 4.445 0.82
+paint_box poly 4.555 3.3 4.685 3.48
+paint_box poly 4.555 2.595 4.685 2.88
+paint_box poly 4.555 0.3 4.685 0.48
+paint_box poly 4.555 0.9 4.685 1.185
+paint_box pdiffc 4.795 3.01 4.955 3.17
+paint_box metal1 4.795 2.96 4.955 3.22
+paint_box ndiffc 4.795 0.61 4.955 0.77
+paint_box metal1 4.795 0.56 4.955 0.82
+paint_box pdiffc 5.815 3.01 5.975 3.17
+paint_box metal1 5.815 2.96 5.975 3.22
+paint_box ndiffc 5.815 0.61 5.975 0.77
+paint_box metal1 5.815 0.56 5.975 0.82
+paint_box poly 6.085 3.3 6.215 3.48
+paint_box poly 6.085 2.595 6.215 2.88
+paint_box poly 6.085 0.3 6.215 0.48
+paint_box poly 6.085 0.9 6.215 1.185
+paint_box pdiffc 6.355 3.01 6.515 3.17
+paint_box metal1 6.355 2.96 6.515 3.78
+paint_box ndiffc 6.355 0.61 6.515 0.77
+paint_box metal1 6.355 0.0 6.515 0.82
+paint_box poly 6.625 3.3 6.755 3.48
+paint_box poly 6.625 1.825 6.755 2.3
+paint_box poly 6.625 0.3 6.755 0.48
+paint_box poly 6.625 1.22 6.755 1.57
+paint_box pdiffc 6.865 3.01 7.025 3.17
+paint_box metal1 6.865 2.96 7.025 3.22
+paint_box ndiffc 6.865 0.61 7.025 0.77
+paint_box metal1 6.865 0.56 7.025 0.82
+paint_box pdiffc 7.885 3.01 8.045 3.17
+paint_box metal1 7.885 2.96 8.045 3.22
+paint_box ndiffc 7.885 0.61 8.045 0.77
+paint_box metal1 7.885 0.56 8.045 0.82
+paint_box poly 8.155 3.3 8.285 3.48
+paint_box poly 8.155 2.595 8.285 2.8
+paint_box poly 8.155 0.3 8.285 0.48
+paint_box poly 8.155 0.85 8.285 1.185
+paint_box pdiffc 8.395 3.01 8.555 3.17
+paint_box metal1 8.395 2.96 8.555 3.22
+paint_box ndiffc 8.395 0.61 8.555 0.77
+paint_box metal1 8.395 0.56 8.555 0.82
+paint_box pdiffc 9.925 3.01 10.085 3.17
+paint_box metal1 9.925 2.96 10.085 3.22
+paint_box ndiffc 9.925 0.61 10.085 0.77
+paint_box metal1 9.925 0.56 10.085 0.82
+paint_box poly 10.195 3.3 10.325 3.48
+paint_box poly 10.195 2.595 10.325 2.8
+paint_box poly 10.195 0.3 10.325 0.48
+paint_box poly 10.195 0.85 10.325 1.185
+paint_box pdiffc 10.435 3.01 10.595 3.17
+paint_box metal1 10.435 2.96 10.595 3.22
+paint_box ndiffc 10.435 0.61 10.595 0.77
+paint_box metal1 10.435 0.56 10.595 0.82
+paint_box pdiffc 11.455 3.01 11.615 3.17
+paint_box metal1 11.455 2.96 11.615 3.22
+paint_box ndiffc 11.455 0.61 11.615 0.77
+paint_box metal1 11.455 0.56 11.615 0.82
+paint_box poly 11.725 3.3 11.855 3.48
+paint_box poly 11.725 2.595 11.855 2.88
+paint_box poly 11.725 0.3 11.855 0.48
+paint_box poly 11.725 0.9 11.855 1.185
+paint_box pdiffc 11.965 3.01 12.125 3.17
+paint_box metal1 11.965 2.96 12.125 3.22
+paint_box ndiffc 11.965 0.61 12.125 0.77
+paint_box metal1 11.965 0.56 12.125 0.82
+paint_box poly 12.235 3.3 12.365 3.48
+paint_box poly 12.235 2.595 12.365 2.88
+paint_box poly 12.235 0.3 12.365 0.48
+paint_box poly 12.235 0.9 12.365 1.185
+paint_box pdiffc 12.505 3.01 12.665 3.17
+paint_box metal1 12.505 2.96 12.665 3.78
+paint_box ndiffc 12.505 0.61 12.665 0.77
+paint_box metal1 12.505 0.0 12.665 0.82
+paint_box poly 12.775 3.3 12.905 3.48
+paint_box poly 12.775 1.825 12.905 2.3
+paint_box poly 12.775 0.3 12.905 0.48
+paint_box poly 12.775 1.08 12.905 1.57
+paint_box pdiffc 13.015 3.01 13.175 3.17
+paint_box metal1 13.015 2.96 13.175 3.22
+paint_box ndiffc 13.015 0.61 13.175 0.77
+paint_box metal1 13.015 0.56 13.175 0.82
+paint_box pdiffc 14.29 3.01 14.45 3.17
+paint_box metal1 14.29 2.96 14.45 3.78
+paint_box ndiffc 14.29 0.61 14.45 0.77
+paint_box metal1 14.29 0.0 14.45 0.82
+paint_box poly 14.56 3.3 14.69 3.48
+paint_box poly 14.56 1.825 14.69 2.3
+paint_box poly 14.56 0.3 14.69 0.48
+paint_box poly 14.56 1.22 14.69 1.57
+paint_box pdiffc 14.8 3.01 14.96 3.17
+paint_box metal1 14.8 2.96 14.96 3.22
+paint_box ndiffc 14.8 0.61 14.96 0.77
+paint_box metal1 14.8 0.56 14.96 0.82
+paint_box metal1 0.175 1.81 0.59 1.97
+paint_box poly 0.445 1.055 0.575 1.57
+paint_box poly 0.445 1.44 0.575 1.955
+paint_box poly 0.445 1.825 0.575 2.34
+paint_box poly 0.445 2.21 0.575 2.725
+paint_box metal1 0.175 1.81 0.335 1.97
+paint_box poly 0.445 1.055 0.575 1.185
+paint_box poly 0.445 1.44 0.575 1.57
+paint_box metal1 0.43 1.81 0.59 1.97
+paint_box poly 0.445 1.825 0.575 1.955
+paint_box poly 0.445 2.21 0.575 2.34
+paint_box poly 0.445 2.595 0.575 2.725
 
 # CLK contact
-paint_box poly 1.38 1.74 1.68 2.04
-paint_box metal1 1.4 1.81 1.66 1.97
+paint_box poly 0.36 1.74 0.66 2.04
+paint_box metal1 0.38 1.81 0.64 1.97
 
 # CLK poly contact
-paint_box polycont 1.45 1.81 1.61 1.97
-paint_box metal1 5.275 1.04 5.69 1.2
-paint_box poly 5.545 1.055 5.675 1.57
-paint_box poly 5.545 1.44 5.675 1.955
-paint_box poly 5.545 1.825 5.675 2.34
-paint_box poly 5.545 2.21 5.675 2.725
-paint_box metal1 5.275 1.04 5.435 1.2
-paint_box metal1 5.53 1.04 5.69 1.2
-paint_box poly 5.545 1.055 5.675 1.185
-paint_box poly 5.545 1.44 5.675 1.57
-paint_box poly 5.545 1.825 5.675 1.955
-paint_box poly 5.545 2.21 5.675 2.34
-paint_box poly 5.545 2.595 5.675 2.725
+paint_box polycont 0.43 1.81 0.59 1.97
+paint_box metal1 1.735 1.425 2.15 1.585
+paint_box poly 2.005 1.055 2.135 1.57
+paint_box poly 2.005 1.44 2.135 1.955
+paint_box poly 2.005 1.825 2.135 2.34
+paint_box poly 2.005 2.21 2.135 2.725
+paint_box metal1 1.735 1.425 1.895 1.585
+paint_box poly 2.005 1.055 2.135 1.185
+paint_box metal1 1.99 1.425 2.15 1.585
+paint_box poly 2.005 1.44 2.135 1.57
+paint_box poly 2.005 1.825 2.135 1.955
+paint_box poly 2.005 2.21 2.135 2.34
+paint_box poly 2.005 2.595 2.135 2.725
 
 # D contact
-paint_box poly 5.46 0.97 5.76 1.27
-paint_box metal1 5.48 1.04 5.74 1.2
+paint_box poly 1.92 1.355 2.22 1.655
+paint_box metal1 1.94 1.425 2.2 1.585
 
 # D poly contact
-paint_box polycont 5.53 1.04 5.69 1.2
-paint_box metal1 26.185 0.61 26.345 1.2
-paint_box metal1 26.185 1.04 26.6 1.2
-paint_box metal1 26.185 2.195 26.345 2.74
-paint_box metal1 26.185 2.195 26.6 2.355
-paint_box metal1 26.185 2.58 26.345 3.17
-paint_box metal1 26.44 1.04 26.6 1.585
-paint_box metal1 26.44 1.425 26.6 1.97
-paint_box metal1 26.44 1.81 26.6 2.355
-paint_box metal1 26.185 0.61 26.345 0.77
-paint_box metal1 26.185 1.04 26.345 1.2
-paint_box metal1 26.185 2.195 26.345 2.355
-paint_box metal1 26.185 2.58 26.345 2.74
-paint_box metal1 26.185 3.01 26.345 3.17
-paint_box metal1 26.44 1.04 26.6 1.2
-paint_box metal1 26.44 1.425 26.6 1.585
-paint_box metal1 26.44 1.81 26.6 1.97
-paint_box metal1 26.44 2.195 26.6 2.355
-paint_box metal1 1.705 3.01 1.865 3.17
-paint_box metal1 3.235 3.01 3.395 3.17
-paint_box metal1 5.275 3.01 5.435 3.17
-paint_box metal1 11.905 3.01 12.065 3.17
-paint_box metal1 13.435 3.01 13.595 3.17
-paint_box metal1 22.105 3.01 22.265 3.17
-paint_box metal1 23.635 3.01 23.795 3.17
-paint_box metal1 25.675 3.01 25.835 3.17
-paint_box metal1 1.705 0.61 1.865 0.77
-paint_box metal1 3.235 0.61 3.395 0.77
-paint_box metal1 5.275 0.61 5.435 0.77
-paint_box metal1 11.905 0.61 12.065 0.77
-paint_box metal1 13.435 0.61 13.595 0.77
-paint_box metal1 22.105 0.61 22.265 0.77
-paint_box metal1 23.635 0.61 23.795 0.77
-paint_box metal1 25.675 0.61 25.835 0.77
-paint_box metal1 0.94 0.61 1.1 1.2
-paint_box metal1 0.94 0.61 1.355 0.77
-paint_box metal1 0.94 1.04 1.1 1.585
-paint_box metal1 0.94 1.04 1.355 1.2
-paint_box metal1 0.94 1.425 1.1 1.97
-paint_box metal1 0.94 1.81 1.1 2.355
-paint_box metal1 0.94 2.195 1.1 2.74
-paint_box metal1 0.94 2.58 1.1 3.17
-paint_box metal1 0.94 3.01 1.355 3.17
-paint_box metal1 1.195 1.04 1.61 1.2
-paint_box metal1 1.45 1.04 1.865 1.2
-paint_box metal1 1.705 1.04 2.12 1.2
-paint_box metal1 1.96 1.04 2.375 1.2
-paint_box metal1 2.215 1.04 2.63 1.2
-paint_box metal1 2.47 1.04 2.885 1.2
-paint_box metal1 2.725 1.04 3.14 1.2
-paint_box metal1 2.98 1.04 3.395 1.2
-paint_box metal1 3.235 1.04 3.395 1.585
-paint_box metal1 3.235 1.04 3.65 1.2
-paint_box metal1 3.235 1.425 3.395 1.97
-paint_box metal1 3.235 1.81 3.395 2.355
-paint_box metal1 3.235 2.195 3.395 2.74
-paint_box metal1 3.235 2.58 3.65 2.74
-paint_box poly 3.505 2.595 3.89 2.725
-paint_box poly 3.76 2.595 4.145 2.725
-paint_box poly 4.015 2.595 4.4 2.725
-paint_box poly 4.27 2.595 4.655 2.725
-paint_box metal1 4.51 2.58 4.925 2.74
-paint_box metal1 4.765 2.58 5.18 2.74
-paint_box metal1 5.02 2.58 5.435 2.74
-paint_box metal1 5.275 2.58 5.69 2.74
-paint_box metal1 5.53 2.58 5.945 2.74
-paint_box metal1 5.785 2.58 6.2 2.74
-paint_box metal1 6.04 2.58 6.455 2.74
-paint_box metal1 6.295 2.58 6.71 2.74
-paint_box poly 6.565 2.595 6.95 2.725
-paint_box poly 6.82 2.595 7.205 2.725
-paint_box poly 7.075 2.595 7.46 2.725
-paint_box poly 7.33 2.595 7.715 2.725
-paint_box metal1 7.57 1.425 7.73 1.97
-paint_box metal1 7.57 1.425 7.985 1.585
-paint_box metal1 7.57 1.81 7.73 2.355
-paint_box metal1 7.57 2.195 7.73 2.74
-paint_box metal1 7.825 1.425 8.24 1.585
-paint_box poly 8.095 1.055 8.225 1.57
-paint_box poly 8.095 1.055 8.48 1.185
-paint_box poly 8.35 1.055 8.735 1.185
-paint_box poly 8.605 1.055 8.99 1.185
-paint_box poly 8.86 1.055 9.245 1.185
-paint_box poly 9.115 1.055 9.5 1.185
-paint_box poly 9.37 1.055 9.755 1.185
-paint_box poly 9.625 1.055 10.01 1.185
-paint_box poly 9.88 1.055 10.265 1.185
-paint_box poly 10.135 1.055 10.52 1.185
-paint_box metal1 10.375 1.04 10.79 1.2
-paint_box metal1 10.63 1.04 11.045 1.2
-paint_box metal1 10.885 1.04 11.3 1.2
-paint_box metal1 11.14 1.04 11.555 1.2
-paint_box metal1 11.395 1.04 11.555 1.585
-paint_box metal1 11.395 1.425 11.81 1.585
-paint_box metal1 11.65 1.425 12.065 1.585
-paint_box metal1 11.905 1.425 12.32 1.585
-paint_box metal1 12.16 1.425 12.575 1.585
-paint_box metal1 12.415 1.425 12.83 1.585
-paint_box metal1 12.67 1.425 13.085 1.585
-paint_box metal1 12.925 1.425 13.34 1.585
-paint_box metal1 13.18 1.425 13.595 1.585
-paint_box metal1 13.435 1.425 13.85 1.585
-paint_box metal1 13.69 1.425 14.105 1.585
-paint_box metal1 13.945 1.425 14.36 1.585
-paint_box metal1 14.2 1.425 14.615 1.585
-paint_box metal1 14.455 1.425 14.87 1.585
-paint_box metal1 14.71 1.04 14.87 1.585
-paint_box metal1 14.71 1.04 15.125 1.2
-paint_box poly 14.98 1.055 15.365 1.185
-paint_box poly 15.235 1.055 15.62 1.185
-paint_box poly 15.49 1.055 15.875 1.185
-paint_box poly 15.745 1.055 16.13 1.185
-paint_box poly 16.0 1.055 16.385 1.185
-paint_box poly 16.255 1.055 16.64 1.185
-paint_box poly 16.51 1.055 16.895 1.185
-paint_box poly 16.765 1.055 17.15 1.185
-paint_box poly 17.02 1.055 17.405 1.185
-paint_box poly 17.275 1.055 17.66 1.185
-paint_box poly 17.53 1.055 17.915 1.185
-paint_box poly 17.785 1.055 18.17 1.185
-paint_box poly 18.04 1.055 18.425 1.185
-paint_box poly 18.295 1.055 18.68 1.185
-paint_box metal1 18.535 1.04 18.695 1.585
-paint_box metal1 18.535 1.425 18.695 1.97
-paint_box metal1 18.535 1.81 18.95 1.97
-paint_box metal1 18.79 1.81 18.95 2.355
-paint_box metal1 18.79 2.195 19.205 2.355
-paint_box metal1 19.045 2.195 19.46 2.355
-paint_box metal1 19.3 2.195 19.715 2.355
-paint_box metal1 19.555 2.195 19.97 2.355
-paint_box metal1 19.81 2.195 19.97 2.74
-paint_box metal1 0.94 0.61 1.1 0.77
-paint_box metal1 0.94 1.04 1.1 1.2
-paint_box metal1 0.94 1.425 1.1 1.585
-paint_box metal1 0.94 1.81 1.1 1.97
-paint_box metal1 0.94 2.195 1.1 2.355
-paint_box metal1 0.94 2.58 1.1 2.74
-paint_box metal1 0.94 3.01 1.1 3.17
-paint_box metal1 1.195 0.61 1.355 0.77
-paint_box metal1 1.195 1.04 1.355 1.2
-paint_box metal1 1.195 3.01 1.355 3.17
-paint_box metal1 1.45 1.04 1.61 1.2
-paint_box metal1 1.705 1.04 1.865 1.2
-paint_box metal1 1.96 1.04 2.12 1.2
-paint_box metal1 2.215 1.04 2.375 1.2
-paint_box metal1 2.47 1.04 2.63 1.2
-paint_box metal1 2.725 1.04 2.885 1.2
-paint_box metal1 2.98 1.04 3.14 1.2
-paint_box metal1 3.235 1.04 3.395 1.2
-paint_box metal1 3.235 1.425 3.395 1.585
-paint_box metal1 3.235 1.81 3.395 1.97
-paint_box metal1 3.235 2.195 3.395 2.355
-paint_box metal1 3.235 2.58 3.395 2.74
-paint_box metal1 3.49 1.04 3.65 1.2
-paint_box poly 3.505 1.055 3.635 1.185
-paint_box metal1 3.49 2.58 3.65 2.74
-paint_box poly 3.505 2.595 3.635 2.725
-paint_box poly 3.76 2.595 3.89 2.725
-paint_box poly 4.015 2.595 4.145 2.725
-paint_box poly 4.27 2.595 4.4 2.725
-paint_box metal1 4.51 2.58 4.67 2.74
-paint_box poly 4.525 2.595 4.655 2.725
-paint_box metal1 4.765 2.58 4.925 2.74
-paint_box metal1 5.02 2.58 5.18 2.74
-paint_box metal1 5.275 2.58 5.435 2.74
-paint_box metal1 5.53 2.58 5.69 2.74
-paint_box metal1 5.785 2.58 5.945 2.74
-paint_box metal1 6.04 2.58 6.2 2.74
-paint_box metal1 6.295 2.58 6.455 2.74
-paint_box metal1 6.55 2.58 6.71 2.74
-paint_box poly 6.565 2.595 6.695 2.725
-paint_box poly 6.82 2.595 6.95 2.725
-paint_box poly 7.075 2.595 7.205 2.725
-paint_box poly 7.33 2.595 7.46 2.725
-paint_box metal1 7.57 1.425 7.73 1.585
-paint_box metal1 7.57 1.81 7.73 1.97
-paint_box metal1 7.57 2.195 7.73 2.355
-paint_box metal1 7.57 2.58 7.73 2.74
-paint_box poly 7.585 2.595 7.715 2.725
-paint_box metal1 7.825 1.425 7.985 1.585
-paint_box poly 8.095 1.055 8.225 1.185
-paint_box metal1 8.08 1.425 8.24 1.585
-paint_box poly 8.095 1.44 8.225 1.57
-paint_box poly 8.35 1.055 8.48 1.185
-paint_box poly 8.605 1.055 8.735 1.185
-paint_box poly 8.86 1.055 8.99 1.185
-paint_box poly 9.115 1.055 9.245 1.185
-paint_box poly 9.37 1.055 9.5 1.185
-paint_box poly 9.625 1.055 9.755 1.185
-paint_box poly 9.88 1.055 10.01 1.185
-paint_box poly 10.135 1.055 10.265 1.185
-paint_box metal1 10.375 1.04 10.535 1.2
-paint_box poly 10.39 1.055 10.52 1.185
-paint_box metal1 10.63 1.04 10.79 1.2
-paint_box metal1 10.885 1.04 11.045 1.2
-paint_box metal1 11.14 1.04 11.3 1.2
-paint_box metal1 11.395 1.04 11.555 1.2
-paint_box metal1 11.395 1.425 11.555 1.585
-paint_box metal1 11.65 1.425 11.81 1.585
-paint_box metal1 11.905 1.425 12.065 1.585
-paint_box metal1 12.16 1.425 12.32 1.585
-paint_box metal1 12.415 1.425 12.575 1.585
-paint_box metal1 12.67 1.425 12.83 1.585
-paint_box metal1 12.925 1.425 13.085 1.585
-paint_box metal1 13.18 1.425 13.34 1.585
-paint_box metal1 13.435 1.425 13.595 1.585
-paint_box metal1 13.69 1.425 13.85 1.585
-paint_box metal1 13.945 1.425 14.105 1.585
-paint_box metal1 14.2 1.425 14.36 1.585
-paint_box metal1 14.455 1.425 14.615 1.585
-paint_box metal1 14.71 1.04 14.87 1.2
-paint_box metal1 14.71 1.425 14.87 1.585
-paint_box metal1 14.965 1.04 15.125 1.2
-paint_box poly 14.98 1.055 15.11 1.185
-paint_box poly 15.235 1.055 15.365 1.185
-paint_box poly 15.49 1.055 15.62 1.185
-paint_box poly 15.745 1.055 15.875 1.185
-paint_box poly 16.0 1.055 16.13 1.185
-paint_box poly 16.255 1.055 16.385 1.185
-paint_box poly 16.51 1.055 16.64 1.185
-paint_box poly 16.765 1.055 16.895 1.185
-paint_box poly 17.02 1.055 17.15 1.185
-paint_box poly 17.275 1.055 17.405 1.185
-paint_box poly 17.53 1.055 17.66 1.185
-paint_box poly 17.785 1.055 17.915 1.185
-paint_box poly 18.04 1.055 18.17 1.185
-paint_box poly 18.295 1.055 18.425 1.185
-paint_box metal1 18.535 1.04 18.695 1.2
-paint_box poly 18.55 1.055 18.68 1.185
-paint_box metal1 18.535 1.425 18.695 1.585
-paint_box metal1 18.535 1.81 18.695 1.97
-paint_box metal1 18.79 1.81 18.95 1.97
-paint_box metal1 18.79 2.195 18.95 2.355
-paint_box metal1 19.045 2.195 19.205 2.355
-paint_box metal1 19.3 2.195 19.46 2.355
-paint_box metal1 19.555 2.195 19.715 2.355
-paint_box metal1 19.81 2.195 19.97 2.355
-paint_box metal1 19.81 2.58 19.97 2.74
-paint_box poly 19.825 2.595 19.955 2.725
+paint_box polycont 1.99 1.425 2.15 1.585
+paint_box metal1 14.545 1.04 14.96 1.2
+paint_box metal1 14.8 0.61 14.96 1.2
+paint_box metal1 14.8 1.04 14.96 1.585
+paint_box metal1 14.8 1.425 14.96 1.97
+paint_box metal1 14.8 1.81 14.96 2.355
+paint_box metal1 14.8 2.195 14.96 2.74
+paint_box metal1 14.8 2.58 14.96 3.17
+paint_box metal1 14.545 1.04 14.705 1.2
+paint_box metal1 14.8 0.61 14.96 0.77
+paint_box metal1 14.8 1.04 14.96 1.2
+paint_box metal1 14.8 1.425 14.96 1.585
+paint_box metal1 14.8 1.81 14.96 1.97
+paint_box metal1 14.8 2.195 14.96 2.355
+paint_box metal1 14.8 2.58 14.96 2.74
+paint_box metal1 14.8 3.01 14.96 3.17
+paint_box metal1 0.685 3.01 0.845 3.17
+paint_box metal1 1.735 3.01 1.895 3.17
+paint_box metal1 6.355 3.01 6.515 3.17
+paint_box metal1 12.505 3.01 12.665 3.17
+paint_box metal1 14.29 3.01 14.45 3.17
+paint_box metal1 0.685 0.61 0.845 0.77
+paint_box metal1 1.735 0.61 1.895 0.77
+paint_box metal1 6.355 0.61 6.515 0.77
+paint_box metal1 12.505 0.61 12.665 0.77
+paint_box metal1 14.29 0.61 14.45 0.77
+paint_box metal1 0.175 0.61 0.335 1.2
+paint_box metal1 0.175 1.04 0.59 1.2
+paint_box metal1 0.175 2.195 0.335 2.74
+paint_box metal1 0.175 2.195 0.59 2.355
+paint_box metal1 0.175 2.58 0.335 3.17
+paint_box metal1 0.43 1.04 0.845 1.2
+paint_box metal1 0.43 2.195 0.845 2.355
+paint_box metal1 0.685 1.04 0.845 1.585
+paint_box metal1 0.685 1.425 1.13 1.585
+paint_box metal1 0.685 2.195 1.13 2.355
+paint_box poly 0.985 1.055 1.115 1.57
+paint_box metal1 0.97 1.425 1.13 1.97
+paint_box poly 0.985 1.44 1.115 1.955
+paint_box metal1 0.97 1.81 1.13 2.355
+paint_box poly 0.985 1.825 1.115 2.34
+paint_box metal1 0.97 2.195 1.385 2.355
+paint_box poly 0.985 2.21 1.115 2.725
+paint_box metal1 1.225 2.195 1.64 2.355
+paint_box metal1 1.48 2.195 1.895 2.355
+paint_box metal1 1.735 2.195 2.15 2.355
+paint_box metal1 1.99 2.195 2.405 2.355
+paint_box metal1 2.245 2.195 2.66 2.355
+paint_box poly 2.515 2.21 2.645 2.725
+paint_box poly 2.515 2.21 2.9 2.34
+paint_box poly 2.77 2.21 3.155 2.34
+paint_box poly 3.025 1.825 3.155 2.34
+paint_box poly 3.025 1.825 3.41 1.955
+paint_box poly 3.28 1.825 3.665 1.955
+paint_box poly 3.535 1.825 3.92 1.955
+paint_box poly 3.79 1.825 4.175 1.955
+paint_box poly 4.045 1.055 4.175 1.57
+paint_box poly 4.045 1.055 4.43 1.185
+paint_box poly 4.045 1.44 4.175 1.955
+paint_box poly 4.3 1.055 4.685 1.185
+paint_box poly 4.555 1.055 4.94 1.185
+paint_box poly 4.81 1.055 5.195 1.185
+paint_box poly 5.065 1.055 5.45 1.185
+paint_box poly 5.32 1.055 5.705 1.185
+paint_box metal1 5.56 1.04 5.975 1.2
+paint_box metal1 5.815 1.04 6.23 1.2
+paint_box metal1 6.07 1.04 6.515 1.2
+paint_box metal1 6.355 1.04 6.77 1.2
+paint_box metal1 6.61 1.04 7.025 1.2
+paint_box metal1 6.865 1.04 7.28 1.2
+paint_box metal1 7.12 1.04 7.535 1.2
+paint_box poly 7.39 1.055 7.775 1.185
+paint_box poly 7.645 1.055 8.03 1.185
+paint_box poly 7.9 1.055 8.285 1.185
+paint_box poly 8.155 1.055 8.54 1.185
+paint_box poly 8.41 1.055 8.795 1.185
+paint_box poly 8.665 1.055 9.05 1.185
+paint_box poly 8.92 1.055 9.305 1.185
+paint_box poly 9.175 1.055 9.56 1.185
+paint_box poly 9.43 1.055 9.815 1.185
+paint_box poly 9.685 1.055 10.07 1.185
+paint_box poly 9.94 1.055 10.325 1.185
+paint_box poly 10.195 1.055 10.58 1.185
+paint_box poly 10.45 1.055 10.835 1.185
+paint_box poly 10.705 1.055 10.835 1.57
+paint_box poly 10.705 1.44 10.835 1.955
+paint_box poly 10.705 1.825 11.09 1.955
+paint_box poly 10.96 1.825 11.345 1.955
+paint_box poly 11.215 1.825 11.6 1.955
+paint_box poly 11.47 1.825 11.6 2.34
+paint_box poly 11.47 2.21 11.6 2.725
+paint_box poly 11.47 2.595 11.855 2.725
+paint_box metal1 0.175 0.61 0.335 0.77
+paint_box metal1 0.175 1.04 0.335 1.2
+paint_box metal1 0.175 2.195 0.335 2.355
+paint_box metal1 0.175 2.58 0.335 2.74
+paint_box metal1 0.175 3.01 0.335 3.17
+paint_box metal1 0.43 1.04 0.59 1.2
+paint_box metal1 0.43 2.195 0.59 2.355
+paint_box metal1 0.685 1.04 0.845 1.2
+paint_box metal1 0.685 1.425 0.845 1.585
+paint_box metal1 0.685 2.195 0.845 2.355
+paint_box poly 0.985 1.055 1.115 1.185
+paint_box metal1 0.97 1.425 1.13 1.585
+paint_box poly 0.985 1.44 1.115 1.57
+paint_box metal1 0.97 1.81 1.13 1.97
+paint_box poly 0.985 1.825 1.115 1.955
+paint_box metal1 0.97 2.195 1.13 2.355
+paint_box poly 0.985 2.21 1.115 2.34
+paint_box poly 0.985 2.595 1.115 2.725
+paint_box metal1 1.225 2.195 1.385 2.355
+paint_box metal1 1.48 2.195 1.64 2.355
+paint_box metal1 1.735 2.195 1.895 2.355
+paint_box metal1 1.99 2.195 2.15 2.355
+paint_box metal1 2.245 2.195 2.405 2.355
+paint_box metal1 2.5 2.195 2.66 2.355
+paint_box poly 2.515 2.21 2.645 2.34
+paint_box poly 2.515 2.595 2.645 2.725
+paint_box poly 2.77 2.21 2.9 2.34
+paint_box poly 3.025 1.825 3.155 1.955
+paint_box poly 3.025 2.21 3.155 2.34
+paint_box poly 3.28 1.825 3.41 1.955
+paint_box poly 3.535 1.825 3.665 1.955
+paint_box poly 3.79 1.825 3.92 1.955
+paint_box poly 4.045 1.055 4.175 1.185
+paint_box poly 4.045 1.44 4.175 1.57
+paint_box poly 4.045 1.825 4.175 1.955
+paint_box poly 4.3 1.055 4.43 1.185
+paint_box poly 4.555 1.055 4.685 1.185
+paint_box poly 4.81 1.055 4.94 1.185
+paint_box poly 5.065 1.055 5.195 1.185
+paint_box poly 5.32 1.055 5.45 1.185
+paint_box metal1 5.56 1.04 5.72 1.2
+paint_box poly 5.575 1.055 5.705 1.185
+paint_box metal1 5.815 1.04 5.975 1.2
+paint_box metal1 6.07 1.04 6.23 1.2
+paint_box metal1 6.355 1.04 6.515 1.2
+paint_box metal1 6.61 1.04 6.77 1.2
+paint_box metal1 6.865 1.04 7.025 1.2
+paint_box metal1 7.12 1.04 7.28 1.2
+paint_box metal1 7.375 1.04 7.535 1.2
+paint_box poly 7.39 1.055 7.52 1.185
+paint_box poly 7.645 1.055 7.775 1.185
+paint_box poly 7.9 1.055 8.03 1.185
+paint_box poly 8.155 1.055 8.285 1.185
+paint_box poly 8.41 1.055 8.54 1.185
+paint_box poly 8.665 1.055 8.795 1.185
+paint_box poly 8.92 1.055 9.05 1.185
+paint_box poly 9.175 1.055 9.305 1.185
+paint_box poly 9.43 1.055 9.56 1.185
+paint_box poly 9.685 1.055 9.815 1.185
+paint_box poly 9.94 1.055 10.07 1.185
+paint_box poly 10.195 1.055 10.325 1.185
+paint_box poly 10.45 1.055 10.58 1.185
+paint_box poly 10.705 1.055 10.835 1.185
+paint_box poly 10.705 1.44 10.835 1.57
+paint_box poly 10.705 1.825 10.835 1.955
+paint_box poly 10.96 1.825 11.09 1.955
+paint_box poly 11.215 1.825 11.345 1.955
+paint_box poly 11.47 1.825 11.6 1.955
+paint_box poly 11.47 2.21 11.6 2.34
+paint_box poly 11.47 2.595 11.6 2.725
+paint_box poly 11.725 2.595 11.855 2.725
 
 # CKB contact
-paint_box poly 3.42 0.97 3.72 1.27
-paint_box metal1 3.44 1.04 3.7 1.2
+paint_box poly 0.9 1.74 1.2 2.04
+paint_box metal1 0.92 1.81 1.18 1.97
 
 # CKB poly contact
-paint_box polycont 3.49 1.04 3.65 1.2
+paint_box polycont 0.97 1.81 1.13 1.97
 
 # CKB contact
-paint_box poly 3.42 2.51 3.72 2.81
-paint_box metal1 3.44 2.58 3.7 2.74
+paint_box poly 2.43 2.125 2.73 2.425
+paint_box metal1 2.45 2.195 2.71 2.355
 
 # CKB poly contact
-paint_box polycont 3.49 2.58 3.65 2.74
+paint_box polycont 2.5 2.195 2.66 2.355
 
 # CKB contact
-paint_box poly 4.44 2.51 4.74 2.81
-paint_box metal1 4.46 2.58 4.72 2.74
+paint_box poly 5.49 0.97 5.79 1.27
+paint_box metal1 5.51 1.04 5.77 1.2
 
 # CKB poly contact
-paint_box polycont 4.51 2.58 4.67 2.74
+paint_box polycont 5.56 1.04 5.72 1.2
 
 # CKB contact
-paint_box poly 6.48 2.51 6.78 2.81
-paint_box metal1 6.5 2.58 6.76 2.74
+paint_box poly 7.305 0.97 7.605 1.27
+paint_box metal1 7.325 1.04 7.585 1.2
 
 # CKB poly contact
-paint_box polycont 6.55 2.58 6.71 2.74
-
-# CKB contact
-paint_box poly 7.5 2.51 7.8 2.81
-paint_box metal1 7.52 2.58 7.78 2.74
-
-# CKB poly contact
-paint_box polycont 7.57 2.58 7.73 2.74
-
-# CKB contact
-paint_box poly 8.01 1.355 8.31 1.655
-paint_box metal1 8.03 1.425 8.29 1.585
-
-# CKB poly contact
-paint_box polycont 8.08 1.425 8.24 1.585
-
-# CKB contact
-paint_box poly 10.305 0.97 10.605 1.27
-paint_box metal1 10.325 1.04 10.585 1.2
-
-# CKB poly contact
-paint_box polycont 10.375 1.04 10.535 1.2
-
-# CKB contact
-paint_box poly 14.895 0.97 15.195 1.27
-paint_box metal1 14.915 1.04 15.175 1.2
-
-# CKB poly contact
-paint_box polycont 14.965 1.04 15.125 1.2
-
-# CKB contact
-paint_box poly 18.465 0.97 18.765 1.27
-paint_box metal1 18.485 1.04 18.745 1.2
-
-# CKB poly contact
-paint_box polycont 18.535 1.04 18.695 1.2
-
-# CKB contact
-paint_box poly 19.74 2.51 20.04 2.81
-paint_box metal1 19.76 2.58 20.02 2.74
-
-# CKB poly contact
-paint_box polycont 19.81 2.58 19.97 2.74
-paint_box metal1 3.745 0.61 4.16 0.77
-paint_box metal1 3.745 3.01 4.16 3.17
-paint_box metal1 4.0 0.61 4.16 1.2
-paint_box metal1 4.0 1.04 4.16 1.585
-paint_box metal1 4.0 1.425 4.16 1.97
-paint_box metal1 4.0 1.425 4.415 1.585
-paint_box metal1 4.0 1.81 4.16 2.355
-paint_box metal1 4.0 2.195 4.16 2.74
-paint_box metal1 4.0 2.58 4.16 3.17
-paint_box metal1 4.255 1.425 4.67 1.585
-paint_box metal1 4.51 1.425 4.925 1.585
-paint_box metal1 4.765 1.425 5.18 1.585
-paint_box metal1 5.02 1.425 5.435 1.585
-paint_box metal1 5.275 1.425 5.69 1.585
-paint_box metal1 5.53 1.425 5.945 1.585
-paint_box metal1 5.785 1.425 6.2 1.585
-paint_box metal1 6.04 1.04 6.2 1.585
-paint_box metal1 6.04 1.04 6.455 1.2
-paint_box poly 6.31 1.055 6.695 1.185
-paint_box poly 6.565 1.055 6.95 1.185
-paint_box poly 6.82 1.055 7.205 1.185
-paint_box poly 7.075 1.055 7.46 1.185
-paint_box poly 7.33 1.055 7.715 1.185
-paint_box metal1 7.57 1.04 7.985 1.2
-paint_box metal1 7.825 1.04 8.24 1.2
-paint_box metal1 8.08 1.04 8.495 1.2
-paint_box metal1 8.335 1.04 8.75 1.2
-paint_box metal1 8.59 1.04 8.75 1.585
-paint_box metal1 8.59 1.425 8.75 1.97
-paint_box metal1 8.59 1.81 8.75 2.355
-paint_box metal1 8.59 2.195 8.75 2.74
-paint_box metal1 8.59 2.58 9.005 2.74
-paint_box poly 8.86 2.595 9.245 2.725
-paint_box poly 9.115 2.595 9.5 2.725
-paint_box poly 9.37 2.595 9.755 2.725
-paint_box poly 9.625 2.595 10.01 2.725
-paint_box poly 9.88 2.595 10.265 2.725
-paint_box poly 10.135 2.595 10.52 2.725
-paint_box metal1 10.375 2.58 10.79 2.74
-paint_box metal1 10.63 2.58 11.045 2.74
-paint_box metal1 10.885 2.58 11.3 2.74
-paint_box metal1 11.14 2.58 11.555 2.74
-paint_box metal1 11.395 2.58 11.81 2.74
-paint_box metal1 11.65 2.58 12.065 2.74
-paint_box metal1 11.905 2.58 12.32 2.74
-paint_box metal1 12.16 2.58 12.575 2.74
-paint_box metal1 12.415 2.58 12.83 2.74
-paint_box metal1 12.67 2.58 13.085 2.74
-paint_box metal1 12.925 2.58 13.34 2.74
-paint_box metal1 13.18 2.58 13.595 2.74
-paint_box metal1 13.435 2.58 13.85 2.74
-paint_box metal1 13.69 2.58 14.105 2.74
-paint_box metal1 13.945 2.58 14.36 2.74
-paint_box metal1 14.2 2.58 14.615 2.74
-paint_box metal1 14.455 2.58 14.87 2.74
-paint_box metal1 14.71 2.58 15.125 2.74
-paint_box poly 14.98 2.595 15.365 2.725
-paint_box poly 15.235 2.595 15.62 2.725
-paint_box poly 15.49 2.595 15.875 2.725
-paint_box poly 15.745 2.595 16.13 2.725
-paint_box poly 16.0 2.595 16.385 2.725
-paint_box poly 16.255 2.595 16.64 2.725
-paint_box poly 16.51 2.595 16.895 2.725
-paint_box poly 16.765 2.595 17.15 2.725
-paint_box poly 17.02 2.595 17.405 2.725
-paint_box poly 17.275 2.595 17.66 2.725
-paint_box poly 17.53 2.595 17.915 2.725
-paint_box poly 17.785 2.595 18.17 2.725
-paint_box poly 18.04 2.595 18.425 2.725
-paint_box poly 18.295 2.595 18.68 2.725
-paint_box poly 18.55 1.825 18.68 2.34
-paint_box poly 18.55 1.825 18.935 1.955
-paint_box poly 18.55 2.21 18.68 2.725
-paint_box poly 18.805 1.825 19.19 1.955
-paint_box poly 19.06 1.055 19.19 1.57
-paint_box poly 19.06 1.055 19.445 1.185
-paint_box poly 19.06 1.44 19.19 1.955
-paint_box poly 19.315 1.055 19.7 1.185
-paint_box poly 19.57 1.055 19.955 1.185
-paint_box metal1 3.745 0.61 3.905 0.77
-paint_box metal1 3.745 3.01 3.905 3.17
-paint_box metal1 4.0 0.61 4.16 0.77
-paint_box metal1 4.0 1.04 4.16 1.2
-paint_box metal1 4.0 1.425 4.16 1.585
-paint_box metal1 4.0 1.81 4.16 1.97
-paint_box metal1 4.0 2.195 4.16 2.355
-paint_box metal1 4.0 2.58 4.16 2.74
-paint_box metal1 4.0 3.01 4.16 3.17
-paint_box metal1 4.255 1.425 4.415 1.585
-paint_box metal1 4.51 1.425 4.67 1.585
-paint_box metal1 4.765 1.425 4.925 1.585
-paint_box metal1 5.02 1.425 5.18 1.585
-paint_box metal1 5.275 1.425 5.435 1.585
-paint_box metal1 5.53 1.425 5.69 1.585
-paint_box metal1 5.785 1.425 5.945 1.585
-paint_box metal1 6.04 1.04 6.2 1.2
-paint_box metal1 6.04 1.425 6.2 1.585
-paint_box metal1 6.295 1.04 6.455 1.2
-paint_box poly 6.31 1.055 6.44 1.185
-paint_box poly 6.565 1.055 6.695 1.185
-paint_box poly 6.82 1.055 6.95 1.185
-paint_box poly 7.075 1.055 7.205 1.185
-paint_box poly 7.33 1.055 7.46 1.185
-paint_box metal1 7.57 1.04 7.73 1.2
-paint_box poly 7.585 1.055 7.715 1.185
-paint_box metal1 7.825 1.04 7.985 1.2
-paint_box metal1 8.08 1.04 8.24 1.2
-paint_box metal1 8.335 1.04 8.495 1.2
-paint_box metal1 8.59 1.04 8.75 1.2
-paint_box metal1 8.59 1.425 8.75 1.585
-paint_box metal1 8.59 1.81 8.75 1.97
-paint_box metal1 8.59 2.195 8.75 2.355
-paint_box metal1 8.59 2.58 8.75 2.74
-paint_box metal1 8.845 2.58 9.005 2.74
-paint_box poly 8.86 2.595 8.99 2.725
-paint_box poly 9.115 2.595 9.245 2.725
-paint_box poly 9.37 2.595 9.5 2.725
-paint_box poly 9.625 2.595 9.755 2.725
-paint_box poly 9.88 2.595 10.01 2.725
-paint_box poly 10.135 2.595 10.265 2.725
-paint_box metal1 10.375 2.58 10.535 2.74
-paint_box poly 10.39 2.595 10.52 2.725
-paint_box metal1 10.63 2.58 10.79 2.74
-paint_box metal1 10.885 2.58 11.045 2.74
-paint_box metal1 11.14 2.58 11.3 2.74
-paint_box metal1 11.395 2.58 11.555 2.74
-paint_box metal1 11.65 2.58 11.81 2.74
-paint_box metal1 11.905 2.58 12.065 2.74
-paint_box metal1 12.16 2.58 12.32 2.74
-paint_box metal1 12.415 2.58 12.575 2.74
-paint_box metal1 12.67 2.58 12.83 2.74
-paint_box metal1 12.925 2.58 13.085 2.74
-paint_box metal1 13.18 2.58 13.34 2.74
-paint_box metal1 13.435 2.58 13.595 2.74
-paint_box metal1 13.69 2.58 13.85 2.74
-paint_box metal1 13.945 2.58 14.105 2.74
-paint_box metal1 14.2 2.58 14.36 2.74
-paint_box metal1 14.455 2.58 14.615 2.74
-paint_box metal1 14.71 2.58 14.87 2.74
-paint_box metal1 14.965 2.58 15.125 2.74
-paint_box poly 14.98 2.595 15.11 2.725
-paint_box poly 15.235 2.595 15.365 2.725
-paint_box poly 15.49 2.595 15.62 2.725
-paint_box poly 15.745 2.595 15.875 2.725
-paint_box poly 16.0 2.595 16.13 2.725
-paint_box poly 16.255 2.595 16.385 2.725
-paint_box poly 16.51 2.595 16.64 2.725
-paint_box poly 16.765 2.595 16.895 2.725
-paint_box poly 17.02 2.595 17.15 2.725
-paint_box poly 17.275 2.595 17.405 2.725
-paint_box poly 17.53 2.595 17.66 2.725
-paint_box poly 17.785 2.595 17.915 2.725
-paint_box poly 18.04 2.595 18.17 2.725
-paint_box poly 18.295 2.595 18.425 2.725
-paint_box poly 18.55 1.825 18.68 1.955
-paint_box poly 18.55 2.21 18.68 2.34
-paint_box poly 18.55 2.595 18.68 2.725
-paint_box poly 18.805 1.825 18.935 1.955
-paint_box poly 19.06 1.055 19.19 1.185
-paint_box poly 19.06 1.44 19.19 1.57
-paint_box poly 19.06 1.825 19.19 1.955
-paint_box poly 19.315 1.055 19.445 1.185
-paint_box poly 19.57 1.055 19.7 1.185
-paint_box poly 19.825 1.055 19.955 1.185
+paint_box polycont 7.375 1.04 7.535 1.2
+paint_box metal1 1.225 0.61 1.385 1.2
+paint_box metal1 1.225 1.04 1.64 1.2
+paint_box metal1 1.225 2.58 1.385 3.17
+paint_box metal1 1.225 2.58 1.64 2.74
+paint_box poly 1.495 1.055 1.625 1.57
+paint_box poly 1.495 1.44 1.625 1.955
+paint_box metal1 1.48 1.81 1.895 1.97
+paint_box poly 1.495 1.825 1.625 2.34
+paint_box poly 1.495 2.21 1.625 2.725
+paint_box metal1 1.735 1.81 2.15 1.97
+paint_box metal1 1.99 1.81 2.405 1.97
+paint_box metal1 2.245 1.81 2.66 1.97
+paint_box poly 2.515 1.055 2.645 1.57
+paint_box poly 2.515 1.055 2.9 1.185
+paint_box metal1 2.5 1.425 2.66 1.97
+paint_box poly 2.77 1.055 3.155 1.185
+paint_box poly 3.025 1.055 3.41 1.185
+paint_box poly 3.28 1.055 3.665 1.185
+paint_box metal1 3.52 1.04 3.68 1.585
+paint_box metal1 3.52 1.425 3.68 1.97
+paint_box metal1 3.52 1.81 3.68 2.355
+paint_box metal1 3.52 2.195 3.68 2.74
+paint_box metal1 3.52 2.58 3.935 2.74
+paint_box poly 3.79 2.595 4.175 2.725
+paint_box poly 4.045 2.595 4.43 2.725
+paint_box poly 4.3 2.595 4.685 2.725
+paint_box poly 4.555 2.595 4.94 2.725
+paint_box poly 4.81 2.595 5.195 2.725
+paint_box poly 5.065 2.595 5.45 2.725
+paint_box poly 5.32 2.595 5.705 2.725
+paint_box metal1 5.56 2.58 5.975 2.74
+paint_box metal1 5.815 2.58 6.23 2.74
+paint_box metal1 6.07 2.58 6.515 2.74
+paint_box metal1 6.355 2.58 6.77 2.74
+paint_box metal1 6.61 2.58 7.025 2.74
+paint_box metal1 6.865 2.58 7.28 2.74
+paint_box metal1 7.12 2.58 7.535 2.74
+paint_box poly 7.39 2.595 7.775 2.725
+paint_box poly 7.645 2.595 8.03 2.725
+paint_box poly 7.9 2.595 8.285 2.725
+paint_box poly 8.155 2.595 8.54 2.725
+paint_box poly 8.41 2.595 8.795 2.725
+paint_box poly 8.665 2.595 9.05 2.725
+paint_box poly 8.92 2.595 9.305 2.725
+paint_box poly 9.175 2.595 9.56 2.725
+paint_box poly 9.43 2.595 9.815 2.725
+paint_box poly 9.685 2.595 10.07 2.725
+paint_box poly 9.94 2.595 10.325 2.725
+paint_box poly 10.195 2.595 10.58 2.725
+paint_box poly 10.45 2.595 10.835 2.725
+paint_box poly 10.705 2.595 11.09 2.725
+paint_box metal1 10.945 1.04 11.105 1.585
+paint_box metal1 10.945 1.04 11.36 1.2
+paint_box metal1 10.945 1.425 11.105 1.97
+paint_box metal1 10.945 1.81 11.105 2.355
+paint_box metal1 10.945 2.195 11.105 2.74
+paint_box poly 11.215 1.055 11.6 1.185
+paint_box poly 11.47 1.055 11.855 1.185
+paint_box metal1 1.225 0.61 1.385 0.77
+paint_box metal1 1.225 1.04 1.385 1.2
+paint_box metal1 1.225 2.58 1.385 2.74
+paint_box metal1 1.225 3.01 1.385 3.17
+paint_box metal1 1.48 1.04 1.64 1.2
+paint_box poly 1.495 1.055 1.625 1.185
+paint_box poly 1.495 1.44 1.625 1.57
+paint_box metal1 1.48 1.81 1.64 1.97
+paint_box poly 1.495 1.825 1.625 1.955
+paint_box poly 1.495 2.21 1.625 2.34
+paint_box metal1 1.48 2.58 1.64 2.74
+paint_box poly 1.495 2.595 1.625 2.725
+paint_box metal1 1.735 1.81 1.895 1.97
+paint_box metal1 1.99 1.81 2.15 1.97
+paint_box metal1 2.245 1.81 2.405 1.97
+paint_box poly 2.515 1.055 2.645 1.185
+paint_box metal1 2.5 1.425 2.66 1.585
+paint_box poly 2.515 1.44 2.645 1.57
+paint_box metal1 2.5 1.81 2.66 1.97
+paint_box poly 2.77 1.055 2.9 1.185
+paint_box poly 3.025 1.055 3.155 1.185
+paint_box poly 3.28 1.055 3.41 1.185
+paint_box metal1 3.52 1.04 3.68 1.2
+paint_box poly 3.535 1.055 3.665 1.185
+paint_box metal1 3.52 1.425 3.68 1.585
+paint_box metal1 3.52 1.81 3.68 1.97
+paint_box metal1 3.52 2.195 3.68 2.355
+paint_box metal1 3.52 2.58 3.68 2.74
+paint_box metal1 3.775 2.58 3.935 2.74
+paint_box poly 3.79 2.595 3.92 2.725
+paint_box poly 4.045 2.595 4.175 2.725
+paint_box poly 4.3 2.595 4.43 2.725
+paint_box poly 4.555 2.595 4.685 2.725
+paint_box poly 4.81 2.595 4.94 2.725
+paint_box poly 5.065 2.595 5.195 2.725
+paint_box poly 5.32 2.595 5.45 2.725
+paint_box metal1 5.56 2.58 5.72 2.74
+paint_box poly 5.575 2.595 5.705 2.725
+paint_box metal1 5.815 2.58 5.975 2.74
+paint_box metal1 6.07 2.58 6.23 2.74
+paint_box metal1 6.355 2.58 6.515 2.74
+paint_box metal1 6.61 2.58 6.77 2.74
+paint_box metal1 6.865 2.58 7.025 2.74
+paint_box metal1 7.12 2.58 7.28 2.74
+paint_box metal1 7.375 2.58 7.535 2.74
+paint_box poly 7.39 2.595 7.52 2.725
+paint_box poly 7.645 2.595 7.775 2.725
+paint_box poly 7.9 2.595 8.03 2.725
+paint_box poly 8.155 2.595 8.285 2.725
+paint_box poly 8.41 2.595 8.54 2.725
+paint_box poly 8.665 2.595 8.795 2.725
+paint_box poly 8.92 2.595 9.05 2.725
+paint_box poly 9.175 2.595 9.305 2.725
+paint_box poly 9.43 2.595 9.56 2.725
+paint_box poly 9.685 2.595 9.815 2.725
+paint_box poly 9.94 2.595 10.07 2.725
+paint_box poly 10.195 2.595 10.325 2.725
+paint_box poly 10.45 2.595 10.58 2.725
+paint_box poly 10.705 2.595 10.835 2.725
+paint_box metal1 10.945 1.04 11.105 1.2
+paint_box metal1 10.945 1.425 11.105 1.585
+paint_box metal1 10.945 1.81 11.105 1.97
+paint_box metal1 10.945 2.195 11.105 2.355
+paint_box metal1 10.945 2.58 11.105 2.74
+paint_box poly 10.96 2.595 11.09 2.725
+paint_box metal1 11.2 1.04 11.36 1.2
+paint_box poly 11.215 1.055 11.345 1.185
+paint_box poly 11.47 1.055 11.6 1.185
+paint_box poly 11.725 1.055 11.855 1.185
 
 # CK contact
-paint_box poly 6.225 0.97 6.525 1.27
-paint_box metal1 6.245 1.04 6.505 1.2
+paint_box poly 1.41 0.97 1.71 1.27
+paint_box metal1 1.43 1.04 1.69 1.2
 
 # CK poly contact
-paint_box polycont 6.295 1.04 6.455 1.2
+paint_box polycont 1.48 1.04 1.64 1.2
 
 # CK contact
-paint_box poly 7.5 0.97 7.8 1.27
-paint_box metal1 7.52 1.04 7.78 1.2
+paint_box poly 1.41 1.74 1.71 2.04
+paint_box metal1 1.43 1.81 1.69 1.97
 
 # CK poly contact
-paint_box polycont 7.57 1.04 7.73 1.2
+paint_box polycont 1.48 1.81 1.64 1.97
 
 # CK contact
-paint_box poly 8.775 2.51 9.075 2.81
-paint_box metal1 8.795 2.58 9.055 2.74
+paint_box poly 1.41 2.51 1.71 2.81
+paint_box metal1 1.43 2.58 1.69 2.74
 
 # CK poly contact
-paint_box polycont 8.845 2.58 9.005 2.74
+paint_box polycont 1.48 2.58 1.64 2.74
 
 # CK contact
-paint_box poly 10.305 2.51 10.605 2.81
-paint_box metal1 10.325 2.58 10.585 2.74
+paint_box poly 2.43 1.355 2.73 1.655
+paint_box metal1 2.45 1.425 2.71 1.585
 
 # CK poly contact
-paint_box polycont 10.375 2.58 10.535 2.74
+paint_box polycont 2.5 1.425 2.66 1.585
 
 # CK contact
-paint_box poly 14.895 2.51 15.195 2.81
-paint_box metal1 14.915 2.58 15.175 2.74
+paint_box poly 3.45 0.97 3.75 1.27
+paint_box metal1 3.47 1.04 3.73 1.2
 
 # CK poly contact
-paint_box polycont 14.965 2.58 15.125 2.74
-paint_box metal1 5.785 0.61 6.2 0.77
-paint_box metal1 5.785 3.01 6.2 3.17
-paint_box metal1 6.04 0.61 6.455 0.77
-paint_box metal1 6.04 3.01 6.455 3.17
-paint_box metal1 6.295 0.61 6.71 0.77
-paint_box metal1 6.295 3.01 6.71 3.17
-paint_box metal1 6.55 0.61 6.965 0.77
-paint_box metal1 6.55 3.01 6.965 3.17
-paint_box metal1 6.805 0.61 7.22 0.77
-paint_box metal1 6.805 3.01 7.22 3.17
-paint_box metal1 7.06 0.61 7.22 1.2
-paint_box metal1 7.06 0.61 7.475 0.77
-paint_box metal1 7.06 1.04 7.22 1.585
-paint_box metal1 7.06 1.425 7.22 1.97
-paint_box metal1 7.06 1.81 7.22 2.355
-paint_box metal1 7.06 2.195 7.22 2.74
-paint_box metal1 7.06 2.58 7.22 3.17
-paint_box metal1 7.06 3.01 7.475 3.17
-paint_box metal1 5.785 0.61 5.945 0.77
-paint_box metal1 5.785 3.01 5.945 3.17
-paint_box metal1 6.04 0.61 6.2 0.77
-paint_box metal1 6.04 3.01 6.2 3.17
-paint_box metal1 6.295 0.61 6.455 0.77
-paint_box metal1 6.295 3.01 6.455 3.17
-paint_box metal1 6.55 0.61 6.71 0.77
-paint_box metal1 6.55 3.01 6.71 3.17
-paint_box metal1 6.805 0.61 6.965 0.77
-paint_box metal1 6.805 3.01 6.965 3.17
-paint_box metal1 7.06 0.61 7.22 0.77
-paint_box metal1 7.06 1.04 7.22 1.2
-paint_box metal1 7.06 1.425 7.22 1.585
-paint_box metal1 7.06 1.81 7.22 1.97
-paint_box metal1 7.06 2.195 7.22 2.355
-paint_box metal1 7.06 2.58 7.22 2.74
-paint_box metal1 7.06 3.01 7.22 3.17
-paint_box metal1 7.315 0.61 7.475 0.77
-paint_box metal1 7.315 3.01 7.475 3.17
-paint_box metal1 7.825 0.61 8.24 0.77
-paint_box metal1 7.825 3.01 8.24 3.17
-paint_box metal1 8.08 0.61 8.495 0.77
-paint_box metal1 8.08 3.01 8.495 3.17
-paint_box metal1 8.335 0.61 8.75 0.77
-paint_box metal1 8.335 3.01 8.75 3.17
-paint_box metal1 8.59 0.61 9.005 0.77
-paint_box metal1 8.59 3.01 9.005 3.17
-paint_box metal1 8.845 0.61 9.26 0.77
-paint_box metal1 8.845 3.01 9.26 3.17
-paint_box metal1 9.1 0.61 9.515 0.77
-paint_box metal1 9.1 3.01 9.515 3.17
-paint_box metal1 9.355 0.61 9.515 1.2
-paint_box metal1 9.355 1.04 9.515 1.585
-paint_box metal1 9.355 1.425 9.515 1.97
-paint_box metal1 9.355 1.81 9.515 2.355
-paint_box poly 9.37 1.825 9.755 1.955
-paint_box metal1 9.355 2.195 9.515 2.74
-paint_box metal1 9.355 2.58 9.515 3.17
-paint_box poly 9.625 1.825 10.01 1.955
-paint_box poly 9.88 1.825 10.265 1.955
-paint_box poly 10.135 1.825 10.52 1.955
-paint_box metal1 10.375 1.81 10.79 1.97
-paint_box metal1 10.63 1.81 11.045 1.97
-paint_box metal1 10.885 1.81 11.3 1.97
-paint_box metal1 11.14 1.81 11.555 1.97
-paint_box metal1 11.395 1.81 11.81 1.97
-paint_box metal1 11.65 1.81 12.065 1.97
-paint_box metal1 11.905 1.81 12.32 1.97
-paint_box metal1 12.16 1.81 12.575 1.97
-paint_box metal1 12.415 1.81 12.83 1.97
-paint_box metal1 12.67 1.81 13.085 1.97
-paint_box metal1 12.925 1.81 13.34 1.97
-paint_box metal1 13.18 1.81 13.595 1.97
-paint_box metal1 13.435 1.81 13.85 1.97
-paint_box poly 13.705 1.055 13.835 1.57
-paint_box poly 13.705 1.44 13.835 1.955
-paint_box poly 13.705 1.825 13.835 2.34
-paint_box poly 13.705 2.21 13.835 2.725
-paint_box metal1 7.825 0.61 7.985 0.77
-paint_box metal1 7.825 3.01 7.985 3.17
-paint_box metal1 8.08 0.61 8.24 0.77
-paint_box metal1 8.08 3.01 8.24 3.17
-paint_box metal1 8.335 0.61 8.495 0.77
-paint_box metal1 8.335 3.01 8.495 3.17
-paint_box metal1 8.59 0.61 8.75 0.77
-paint_box metal1 8.59 3.01 8.75 3.17
-paint_box metal1 8.845 0.61 9.005 0.77
-paint_box metal1 8.845 3.01 9.005 3.17
-paint_box metal1 9.1 0.61 9.26 0.77
-paint_box metal1 9.1 3.01 9.26 3.17
-paint_box metal1 9.355 0.61 9.515 0.77
-paint_box metal1 9.355 1.04 9.515 1.2
-paint_box metal1 9.355 1.425 9.515 1.585
-paint_box metal1 9.355 1.81 9.515 1.97
-paint_box poly 9.37 1.825 9.5 1.955
-paint_box metal1 9.355 2.195 9.515 2.355
-paint_box metal1 9.355 2.58 9.515 2.74
-paint_box metal1 9.355 3.01 9.515 3.17
-paint_box poly 9.625 1.825 9.755 1.955
-paint_box poly 9.88 1.825 10.01 1.955
-paint_box poly 10.135 1.825 10.265 1.955
-paint_box metal1 10.375 1.81 10.535 1.97
-paint_box poly 10.39 1.825 10.52 1.955
-paint_box metal1 10.63 1.81 10.79 1.97
-paint_box metal1 10.885 1.81 11.045 1.97
-paint_box metal1 11.14 1.81 11.3 1.97
-paint_box metal1 11.395 1.81 11.555 1.97
-paint_box metal1 11.65 1.81 11.81 1.97
-paint_box metal1 11.905 1.81 12.065 1.97
-paint_box metal1 12.16 1.81 12.32 1.97
-paint_box metal1 12.415 1.81 12.575 1.97
-paint_box metal1 12.67 1.81 12.83 1.97
-paint_box metal1 12.925 1.81 13.085 1.97
-paint_box metal1 13.18 1.81 13.34 1.97
-paint_box metal1 13.435 1.81 13.595 1.97
-paint_box poly 13.705 1.055 13.835 1.185
-paint_box poly 13.705 1.44 13.835 1.57
-paint_box metal1 13.69 1.81 13.85 1.97
-paint_box poly 13.705 1.825 13.835 1.955
-paint_box poly 13.705 2.21 13.835 2.34
-paint_box poly 13.705 2.595 13.835 2.725
+paint_box polycont 3.52 1.04 3.68 1.2
+
+# CK contact
+paint_box poly 3.705 2.51 4.005 2.81
+paint_box metal1 3.725 2.58 3.985 2.74
+
+# CK poly contact
+paint_box polycont 3.775 2.58 3.935 2.74
+
+# CK contact
+paint_box poly 5.49 2.51 5.79 2.81
+paint_box metal1 5.51 2.58 5.77 2.74
+
+# CK poly contact
+paint_box polycont 5.56 2.58 5.72 2.74
+
+# CK contact
+paint_box poly 7.305 2.51 7.605 2.81
+paint_box metal1 7.325 2.58 7.585 2.74
+
+# CK poly contact
+paint_box polycont 7.375 2.58 7.535 2.74
+
+# CK contact
+paint_box poly 10.875 2.51 11.175 2.81
+paint_box metal1 10.895 2.58 11.155 2.74
+
+# CK poly contact
+paint_box polycont 10.945 2.58 11.105 2.74
+
+# CK contact
+paint_box poly 11.13 0.97 11.43 1.27
+paint_box metal1 11.15 1.04 11.41 1.2
+
+# CK poly contact
+paint_box polycont 11.2 1.04 11.36 1.2
+paint_box metal1 2.245 0.61 2.405 1.2
+paint_box metal1 2.245 1.04 2.66 1.2
+paint_box metal1 2.245 2.58 2.405 3.17
+paint_box metal1 2.245 2.58 2.66 2.74
+paint_box metal1 2.5 1.04 2.915 1.2
+paint_box metal1 2.5 2.58 2.915 2.74
+paint_box metal1 2.755 1.04 3.17 1.2
+paint_box metal1 2.755 2.58 3.17 2.74
+paint_box metal1 3.01 1.04 3.17 1.585
+paint_box metal1 3.01 1.425 3.17 1.97
+paint_box metal1 3.01 1.81 3.17 2.355
+paint_box metal1 3.01 2.195 3.17 2.74
+paint_box metal1 2.245 0.61 2.405 0.77
+paint_box metal1 2.245 1.04 2.405 1.2
+paint_box metal1 2.245 2.58 2.405 2.74
+paint_box metal1 2.245 3.01 2.405 3.17
+paint_box metal1 2.5 1.04 2.66 1.2
+paint_box metal1 2.5 2.58 2.66 2.74
+paint_box metal1 2.755 1.04 2.915 1.2
+paint_box metal1 2.755 2.58 2.915 2.74
+paint_box metal1 3.01 1.04 3.17 1.2
+paint_box metal1 3.01 1.425 3.17 1.585
+paint_box metal1 3.01 1.81 3.17 1.97
+paint_box metal1 3.01 2.195 3.17 2.355
+paint_box metal1 3.01 2.58 3.17 2.74
+paint_box metal1 2.755 0.61 3.17 0.77
+paint_box metal1 2.755 3.01 3.17 3.17
+paint_box metal1 3.01 0.61 3.425 0.77
+paint_box metal1 3.01 3.01 3.425 3.17
+paint_box metal1 3.265 0.61 3.68 0.77
+paint_box metal1 3.265 3.01 3.68 3.17
+paint_box metal1 3.52 0.61 3.935 0.77
+paint_box metal1 3.52 3.01 3.935 3.17
+paint_box metal1 3.775 0.61 4.19 0.77
+paint_box metal1 3.775 3.01 4.19 3.17
+paint_box metal1 4.03 0.61 4.445 0.77
+paint_box metal1 4.03 3.01 4.445 3.17
+paint_box metal1 4.285 0.61 4.445 1.2
+paint_box metal1 4.285 1.04 4.445 1.585
+paint_box metal1 4.285 1.425 4.445 1.97
+paint_box metal1 4.285 1.81 4.445 2.355
+paint_box metal1 4.285 1.81 4.7 1.97
+paint_box metal1 4.285 2.195 4.445 2.74
+paint_box metal1 4.285 2.58 4.445 3.17
+paint_box poly 4.555 1.825 4.94 1.955
+paint_box poly 4.81 1.825 5.195 1.955
+paint_box poly 5.065 1.825 5.45 1.955
+paint_box poly 5.32 1.825 5.705 1.955
+paint_box metal1 5.56 1.425 5.72 1.97
+paint_box metal1 5.56 1.425 5.975 1.585
+paint_box metal1 5.815 1.425 6.23 1.585
+paint_box metal1 6.07 1.425 6.515 1.585
+paint_box metal1 6.355 1.425 6.77 1.585
+paint_box poly 6.625 1.055 6.755 1.57
+paint_box poly 6.625 1.44 6.755 1.955
+paint_box poly 6.625 1.825 6.755 2.34
+paint_box poly 6.625 2.21 6.755 2.725
+paint_box metal1 2.755 0.61 2.915 0.77
+paint_box metal1 2.755 3.01 2.915 3.17
+paint_box metal1 3.01 0.61 3.17 0.77
+paint_box metal1 3.01 3.01 3.17 3.17
+paint_box metal1 3.265 0.61 3.425 0.77
+paint_box metal1 3.265 3.01 3.425 3.17
+paint_box metal1 3.52 0.61 3.68 0.77
+paint_box metal1 3.52 3.01 3.68 3.17
+paint_box metal1 3.775 0.61 3.935 0.77
+paint_box metal1 3.775 3.01 3.935 3.17
+paint_box metal1 4.03 0.61 4.19 0.77
+paint_box metal1 4.03 3.01 4.19 3.17
+paint_box metal1 4.285 0.61 4.445 0.77
+paint_box metal1 4.285 1.04 4.445 1.2
+paint_box metal1 4.285 1.425 4.445 1.585
+paint_box metal1 4.285 1.81 4.445 1.97
+paint_box metal1 4.285 2.195 4.445 2.355
+paint_box metal1 4.285 2.58 4.445 2.74
+paint_box metal1 4.285 3.01 4.445 3.17
+paint_box metal1 4.54 1.81 4.7 1.97
+paint_box poly 4.555 1.825 4.685 1.955
+paint_box poly 4.81 1.825 4.94 1.955
+paint_box poly 5.065 1.825 5.195 1.955
+paint_box poly 5.32 1.825 5.45 1.955
+paint_box metal1 5.56 1.425 5.72 1.585
+paint_box metal1 5.56 1.81 5.72 1.97
+paint_box poly 5.575 1.825 5.705 1.955
+paint_box metal1 5.815 1.425 5.975 1.585
+paint_box metal1 6.07 1.425 6.23 1.585
+paint_box metal1 6.355 1.425 6.515 1.585
+paint_box poly 6.625 1.055 6.755 1.185
+paint_box metal1 6.61 1.425 6.77 1.585
+paint_box poly 6.625 1.44 6.755 1.57
+paint_box poly 6.625 1.825 6.755 1.955
+paint_box poly 6.625 2.21 6.755 2.34
+paint_box poly 6.625 2.595 6.755 2.725
 
 # M contact
-paint_box poly 9.285 1.74 9.585 2.04
-paint_box metal1 9.305 1.81 9.565 1.97
+paint_box poly 4.47 1.74 4.77 2.04
+paint_box metal1 4.49 1.81 4.75 1.97
 
 # M poly contact
-paint_box polycont 9.355 1.81 9.515 1.97
+paint_box polycont 4.54 1.81 4.7 1.97
 
 # M contact
-paint_box poly 10.305 1.74 10.605 2.04
-paint_box metal1 10.325 1.81 10.585 1.97
+paint_box poly 5.49 1.74 5.79 2.04
+paint_box metal1 5.51 1.81 5.77 1.97
 
 # M poly contact
-paint_box polycont 10.375 1.81 10.535 1.97
+paint_box polycont 5.56 1.81 5.72 1.97
 
 # M contact
-paint_box poly 13.62 1.74 13.92 2.04
-paint_box metal1 13.64 1.81 13.9 1.97
+paint_box poly 6.54 1.355 6.84 1.655
+paint_box metal1 6.56 1.425 6.82 1.585
 
 # M poly contact
-paint_box polycont 13.69 1.81 13.85 1.97
-paint_box poly 11.665 1.055 11.795 1.57
-paint_box poly 11.665 1.055 12.05 1.185
-paint_box poly 11.665 1.44 11.795 1.955
-paint_box poly 11.665 1.825 11.795 2.34
-paint_box poly 11.665 2.21 11.795 2.725
-paint_box metal1 11.905 1.04 12.32 1.2
-paint_box metal1 12.16 1.04 12.575 1.2
-paint_box metal1 12.415 1.04 12.83 1.2
-paint_box metal1 12.67 1.04 13.085 1.2
-paint_box metal1 12.925 1.04 13.34 1.2
-paint_box metal1 13.18 1.04 13.595 1.2
-paint_box metal1 13.435 1.04 13.85 1.2
-paint_box metal1 13.69 1.04 14.105 1.2
-paint_box metal1 13.945 0.61 14.105 1.2
-paint_box metal1 13.945 0.61 14.36 0.77
-paint_box metal1 13.945 3.01 14.36 3.17
-paint_box metal1 14.2 0.61 14.615 0.77
-paint_box metal1 14.2 3.01 14.615 3.17
-paint_box metal1 14.455 0.61 14.87 0.77
-paint_box metal1 14.455 3.01 14.87 3.17
-paint_box metal1 14.71 0.61 15.125 0.77
-paint_box metal1 14.71 3.01 15.125 3.17
-paint_box metal1 14.965 0.61 15.38 0.77
-paint_box metal1 14.965 3.01 15.38 3.17
-paint_box metal1 15.22 0.61 15.635 0.77
-paint_box metal1 15.22 3.01 15.635 3.17
-paint_box metal1 15.475 0.61 15.635 1.2
-paint_box metal1 15.475 1.04 15.635 1.585
-paint_box metal1 15.475 1.425 15.635 1.97
-paint_box metal1 15.475 1.81 15.635 2.355
-paint_box poly 15.49 1.825 15.875 1.955
-paint_box metal1 15.475 2.195 15.635 2.74
-paint_box metal1 15.475 2.58 15.635 3.17
-paint_box poly 15.745 1.825 16.13 1.955
-paint_box poly 16.0 1.825 16.385 1.955
-paint_box poly 16.255 1.825 16.64 1.955
-paint_box metal1 16.495 1.81 16.655 2.355
-paint_box metal1 16.495 2.195 16.655 2.74
-paint_box metal1 16.495 2.58 16.655 3.17
-paint_box metal1 16.495 3.01 16.91 3.17
-paint_box metal1 16.75 3.01 17.165 3.17
-paint_box metal1 17.005 3.01 17.42 3.17
-paint_box metal1 17.26 3.01 17.675 3.17
-paint_box metal1 17.515 0.61 17.675 1.2
-paint_box metal1 17.515 1.04 17.675 1.585
-paint_box metal1 17.515 1.425 17.675 1.97
-paint_box metal1 17.515 1.81 17.675 2.355
-paint_box metal1 17.515 2.195 17.675 2.74
-paint_box metal1 17.515 2.58 17.675 3.17
-paint_box poly 11.665 1.055 11.795 1.185
-paint_box poly 11.665 1.44 11.795 1.57
-paint_box poly 11.665 1.825 11.795 1.955
-paint_box poly 11.665 2.21 11.795 2.34
-paint_box poly 11.665 2.595 11.795 2.725
-paint_box metal1 11.905 1.04 12.065 1.2
-paint_box poly 11.92 1.055 12.05 1.185
-paint_box metal1 12.16 1.04 12.32 1.2
-paint_box metal1 12.415 1.04 12.575 1.2
-paint_box metal1 12.67 1.04 12.83 1.2
-paint_box metal1 12.925 1.04 13.085 1.2
-paint_box metal1 13.18 1.04 13.34 1.2
-paint_box metal1 13.435 1.04 13.595 1.2
-paint_box metal1 13.69 1.04 13.85 1.2
-paint_box metal1 13.945 0.61 14.105 0.77
-paint_box metal1 13.945 1.04 14.105 1.2
-paint_box metal1 13.945 3.01 14.105 3.17
-paint_box metal1 14.2 0.61 14.36 0.77
-paint_box metal1 14.2 3.01 14.36 3.17
-paint_box metal1 14.455 0.61 14.615 0.77
-paint_box metal1 14.455 3.01 14.615 3.17
-paint_box metal1 14.71 0.61 14.87 0.77
-paint_box metal1 14.71 3.01 14.87 3.17
-paint_box metal1 14.965 0.61 15.125 0.77
-paint_box metal1 14.965 3.01 15.125 3.17
-paint_box metal1 15.22 0.61 15.38 0.77
-paint_box metal1 15.22 3.01 15.38 3.17
-paint_box metal1 15.475 0.61 15.635 0.77
-paint_box metal1 15.475 1.04 15.635 1.2
-paint_box metal1 15.475 1.425 15.635 1.585
-paint_box metal1 15.475 1.81 15.635 1.97
-paint_box poly 15.49 1.825 15.62 1.955
-paint_box metal1 15.475 2.195 15.635 2.355
-paint_box metal1 15.475 2.58 15.635 2.74
-paint_box metal1 15.475 3.01 15.635 3.17
-paint_box poly 15.745 1.825 15.875 1.955
-paint_box poly 16.0 1.825 16.13 1.955
-paint_box poly 16.255 1.825 16.385 1.955
-paint_box metal1 16.495 1.81 16.655 1.97
-paint_box poly 16.51 1.825 16.64 1.955
-paint_box metal1 16.495 2.195 16.655 2.355
-paint_box metal1 16.495 2.58 16.655 2.74
-paint_box metal1 16.495 3.01 16.655 3.17
-paint_box metal1 16.75 3.01 16.91 3.17
-paint_box metal1 17.005 3.01 17.165 3.17
-paint_box metal1 17.26 3.01 17.42 3.17
-paint_box metal1 17.515 0.61 17.675 0.77
-paint_box metal1 17.515 1.04 17.675 1.2
-paint_box metal1 17.515 1.425 17.675 1.585
-paint_box metal1 17.515 1.81 17.675 1.97
-paint_box metal1 17.515 2.195 17.675 2.355
-paint_box metal1 17.515 2.58 17.675 2.74
-paint_box metal1 17.515 3.01 17.675 3.17
+paint_box polycont 6.61 1.425 6.77 1.585
+paint_box poly 6.085 1.055 6.215 1.57
+paint_box poly 6.085 1.44 6.215 1.955
+paint_box metal1 6.07 1.81 6.515 1.97
+paint_box poly 6.085 1.825 6.215 2.34
+paint_box poly 6.085 2.21 6.215 2.725
+paint_box metal1 6.355 1.81 6.77 1.97
+paint_box metal1 6.61 1.81 7.025 1.97
+paint_box metal1 6.865 0.61 7.28 0.77
+paint_box metal1 6.865 1.81 7.28 1.97
+paint_box metal1 6.865 3.01 7.28 3.17
+paint_box metal1 7.12 0.61 7.535 0.77
+paint_box metal1 7.12 1.81 7.535 1.97
+paint_box metal1 7.12 3.01 7.535 3.17
+paint_box metal1 7.375 0.61 7.79 0.77
+paint_box metal1 7.375 1.81 7.79 1.97
+paint_box metal1 7.375 3.01 7.79 3.17
+paint_box metal1 7.63 0.61 8.045 0.77
+paint_box metal1 7.63 1.81 8.045 1.97
+paint_box metal1 7.63 3.01 8.045 3.17
+paint_box metal1 7.885 0.61 8.045 1.2
+paint_box metal1 7.885 1.04 8.045 1.585
+paint_box metal1 7.885 1.425 8.045 1.97
+paint_box metal1 7.885 1.81 8.045 2.355
+paint_box poly 7.9 1.825 8.285 1.955
+paint_box metal1 7.885 2.195 8.045 2.74
+paint_box metal1 7.885 2.58 8.045 3.17
+paint_box poly 8.155 1.825 8.54 1.955
+paint_box poly 8.41 1.825 8.795 1.955
+paint_box poly 8.665 1.825 9.05 1.955
+paint_box metal1 8.905 0.61 9.065 1.2
+paint_box metal1 8.905 0.61 9.32 0.77
+paint_box metal1 8.905 1.04 9.065 1.585
+paint_box metal1 8.905 1.425 9.065 1.97
+paint_box poly 8.92 1.825 9.305 1.955
+paint_box metal1 9.16 0.61 9.575 0.77
+paint_box poly 9.175 1.825 9.56 1.955
+paint_box metal1 9.415 0.61 9.83 0.77
+paint_box poly 9.43 1.825 9.815 1.955
+paint_box metal1 9.67 0.61 10.085 0.77
+paint_box poly 9.685 1.825 10.07 1.955
+paint_box metal1 9.925 1.81 10.085 2.355
+paint_box metal1 9.925 2.195 10.085 2.74
+paint_box metal1 9.925 2.58 10.085 3.17
+paint_box poly 6.085 1.055 6.215 1.185
+paint_box poly 6.085 1.44 6.215 1.57
+paint_box metal1 6.07 1.81 6.23 1.97
+paint_box poly 6.085 1.825 6.215 1.955
+paint_box poly 6.085 2.21 6.215 2.34
+paint_box poly 6.085 2.595 6.215 2.725
+paint_box metal1 6.355 1.81 6.515 1.97
+paint_box metal1 6.61 1.81 6.77 1.97
+paint_box metal1 6.865 0.61 7.025 0.77
+paint_box metal1 6.865 1.81 7.025 1.97
+paint_box metal1 6.865 3.01 7.025 3.17
+paint_box metal1 7.12 0.61 7.28 0.77
+paint_box metal1 7.12 1.81 7.28 1.97
+paint_box metal1 7.12 3.01 7.28 3.17
+paint_box metal1 7.375 0.61 7.535 0.77
+paint_box metal1 7.375 1.81 7.535 1.97
+paint_box metal1 7.375 3.01 7.535 3.17
+paint_box metal1 7.63 0.61 7.79 0.77
+paint_box metal1 7.63 1.81 7.79 1.97
+paint_box metal1 7.63 3.01 7.79 3.17
+paint_box metal1 7.885 0.61 8.045 0.77
+paint_box metal1 7.885 1.04 8.045 1.2
+paint_box metal1 7.885 1.425 8.045 1.585
+paint_box metal1 7.885 1.81 8.045 1.97
+paint_box poly 7.9 1.825 8.03 1.955
+paint_box metal1 7.885 2.195 8.045 2.355
+paint_box metal1 7.885 2.58 8.045 2.74
+paint_box metal1 7.885 3.01 8.045 3.17
+paint_box poly 8.155 1.825 8.285 1.955
+paint_box poly 8.41 1.825 8.54 1.955
+paint_box poly 8.665 1.825 8.795 1.955
+paint_box metal1 8.905 0.61 9.065 0.77
+paint_box metal1 8.905 1.04 9.065 1.2
+paint_box metal1 8.905 1.425 9.065 1.585
+paint_box metal1 8.905 1.81 9.065 1.97
+paint_box poly 8.92 1.825 9.05 1.955
+paint_box metal1 9.16 0.61 9.32 0.77
+paint_box poly 9.175 1.825 9.305 1.955
+paint_box metal1 9.415 0.61 9.575 0.77
+paint_box poly 9.43 1.825 9.56 1.955
+paint_box metal1 9.67 0.61 9.83 0.77
+paint_box poly 9.685 1.825 9.815 1.955
+paint_box metal1 9.925 0.61 10.085 0.77
+paint_box metal1 9.925 1.81 10.085 1.97
+paint_box poly 9.94 1.825 10.07 1.955
+paint_box metal1 9.925 2.195 10.085 2.355
+paint_box metal1 9.925 2.58 10.085 2.74
+paint_box metal1 9.925 3.01 10.085 3.17
 
 # N contact
-paint_box poly 11.835 0.97 12.135 1.27
-paint_box metal1 11.855 1.04 12.115 1.2
+paint_box poly 6.0 1.74 6.3 2.04
+paint_box metal1 6.02 1.81 6.28 1.97
 
 # N poly contact
-paint_box polycont 11.905 1.04 12.065 1.2
+paint_box polycont 6.07 1.81 6.23 1.97
 
 # N contact
-paint_box poly 15.405 1.74 15.705 2.04
-paint_box metal1 15.425 1.81 15.685 1.97
+paint_box poly 7.815 1.74 8.115 2.04
+paint_box metal1 7.835 1.81 8.095 1.97
 
 # N poly contact
-paint_box polycont 15.475 1.81 15.635 1.97
+paint_box polycont 7.885 1.81 8.045 1.97
 
 # N contact
-paint_box poly 16.425 1.74 16.725 2.04
-paint_box metal1 16.445 1.81 16.705 1.97
+paint_box poly 8.835 1.74 9.135 2.04
+paint_box metal1 8.855 1.81 9.115 1.97
 
 # N poly contact
-paint_box polycont 16.495 1.81 16.655 1.97
-paint_box metal1 9.865 0.61 10.025 1.2
-paint_box metal1 9.865 0.61 10.28 0.77
-paint_box metal1 9.865 1.04 10.025 1.585
-paint_box metal1 9.865 1.425 10.025 1.97
-paint_box metal1 9.865 1.81 10.025 2.355
-paint_box metal1 9.865 2.195 10.025 2.74
-paint_box metal1 9.865 2.58 10.025 3.17
-paint_box metal1 9.865 3.01 10.28 3.17
-paint_box metal1 10.12 0.61 10.535 0.77
-paint_box metal1 10.12 3.01 10.535 3.17
-paint_box metal1 10.375 0.61 10.79 0.77
-paint_box metal1 10.375 3.01 10.79 3.17
-paint_box metal1 10.63 0.61 11.045 0.77
-paint_box metal1 10.63 3.01 11.045 3.17
-paint_box metal1 10.885 0.61 11.3 0.77
-paint_box metal1 10.885 3.01 11.3 3.17
-paint_box metal1 11.14 0.61 11.555 0.77
-paint_box metal1 11.14 3.01 11.555 3.17
-paint_box metal1 9.865 0.61 10.025 0.77
-paint_box metal1 9.865 1.04 10.025 1.2
-paint_box metal1 9.865 1.425 10.025 1.585
-paint_box metal1 9.865 1.81 10.025 1.97
-paint_box metal1 9.865 2.195 10.025 2.355
-paint_box metal1 9.865 2.58 10.025 2.74
-paint_box metal1 9.865 3.01 10.025 3.17
-paint_box metal1 10.12 0.61 10.28 0.77
-paint_box metal1 10.12 3.01 10.28 3.17
-paint_box metal1 10.375 0.61 10.535 0.77
-paint_box metal1 10.375 3.01 10.535 3.17
-paint_box metal1 10.63 0.61 10.79 0.77
-paint_box metal1 10.63 3.01 10.79 3.17
-paint_box metal1 10.885 0.61 11.045 0.77
-paint_box metal1 10.885 3.01 11.045 3.17
-paint_box metal1 11.14 0.61 11.3 0.77
-paint_box metal1 11.14 3.01 11.3 3.17
-paint_box metal1 11.395 0.61 11.555 0.77
-paint_box metal1 11.395 3.01 11.555 3.17
-paint_box metal1 15.985 0.61 16.145 1.2
-paint_box metal1 15.985 1.04 16.145 1.585
-paint_box metal1 15.985 1.425 16.145 1.97
-paint_box metal1 15.985 1.425 16.4 1.585
-paint_box metal1 15.985 1.81 16.145 2.355
-paint_box metal1 15.985 2.195 16.145 2.74
-paint_box metal1 15.985 2.58 16.145 3.17
-paint_box metal1 16.24 1.425 16.655 1.585
-paint_box metal1 16.495 1.425 16.91 1.585
-paint_box metal1 16.75 1.425 17.165 1.585
-paint_box metal1 17.005 1.425 17.165 1.97
-paint_box poly 17.02 1.44 17.15 1.955
-paint_box poly 17.02 1.44 17.405 1.57
-paint_box poly 17.275 1.44 17.66 1.57
-paint_box poly 17.53 1.44 17.915 1.57
-paint_box poly 17.785 1.44 18.17 1.57
-paint_box metal1 18.025 0.61 18.185 1.2
-paint_box metal1 18.025 0.61 18.44 0.77
-paint_box metal1 18.025 1.04 18.185 1.585
-paint_box metal1 18.025 1.425 18.185 1.97
-paint_box poly 18.04 1.44 18.17 1.955
-paint_box metal1 18.025 1.81 18.185 2.355
-paint_box metal1 18.025 2.195 18.185 2.74
-paint_box metal1 18.025 2.58 18.185 3.17
-paint_box metal1 18.025 3.01 18.44 3.17
-paint_box metal1 18.28 0.61 18.695 0.77
-paint_box metal1 18.28 3.01 18.695 3.17
-paint_box metal1 18.535 0.61 18.95 0.77
-paint_box metal1 18.535 3.01 18.95 3.17
-paint_box metal1 18.79 0.61 19.205 0.77
-paint_box metal1 18.79 3.01 19.205 3.17
-paint_box metal1 19.045 0.61 19.46 0.77
-paint_box metal1 19.045 3.01 19.46 3.17
-paint_box metal1 19.3 0.61 19.715 0.77
-paint_box metal1 19.3 3.01 19.715 3.17
-paint_box metal1 19.555 0.61 19.715 1.2
-paint_box metal1 19.555 1.04 19.715 1.585
-paint_box metal1 19.555 1.425 19.97 1.585
-paint_box metal1 19.81 1.425 19.97 1.97
-paint_box poly 19.825 1.825 20.21 1.955
-paint_box poly 20.08 1.825 20.465 1.955
-paint_box poly 20.335 1.825 20.72 1.955
-paint_box poly 20.59 1.825 20.975 1.955
-paint_box metal1 20.83 1.81 21.245 1.97
-paint_box metal1 21.085 1.425 21.245 1.97
-paint_box metal1 21.085 1.425 21.5 1.585
-paint_box metal1 21.34 1.04 21.5 1.585
-paint_box metal1 21.34 1.04 21.755 1.2
-paint_box metal1 21.595 1.04 22.01 1.2
-paint_box metal1 21.85 1.04 22.265 1.2
-paint_box metal1 22.105 1.04 22.52 1.2
-paint_box metal1 22.36 1.04 22.52 1.585
-paint_box metal1 22.36 1.425 22.775 1.585
-paint_box metal1 22.615 1.425 23.03 1.585
-paint_box metal1 22.87 1.425 23.285 1.585
-paint_box metal1 23.125 1.425 23.54 1.585
-paint_box metal1 23.38 1.425 23.795 1.585
-paint_box metal1 23.635 1.425 24.05 1.585
-paint_box poly 23.905 1.055 24.035 1.57
-paint_box poly 23.905 1.44 24.035 1.955
-paint_box poly 23.905 1.825 24.035 2.34
-paint_box poly 23.905 2.21 24.035 2.725
-paint_box metal1 15.985 0.61 16.145 0.77
-paint_box metal1 15.985 1.04 16.145 1.2
-paint_box metal1 15.985 1.425 16.145 1.585
-paint_box metal1 15.985 1.81 16.145 1.97
-paint_box metal1 15.985 2.195 16.145 2.355
-paint_box metal1 15.985 2.58 16.145 2.74
-paint_box metal1 15.985 3.01 16.145 3.17
-paint_box metal1 16.24 1.425 16.4 1.585
-paint_box metal1 16.495 1.425 16.655 1.585
-paint_box metal1 16.75 1.425 16.91 1.585
-paint_box metal1 17.005 1.425 17.165 1.585
-paint_box poly 17.02 1.44 17.15 1.57
-paint_box metal1 17.005 1.81 17.165 1.97
-paint_box poly 17.02 1.825 17.15 1.955
-paint_box poly 17.275 1.44 17.405 1.57
-paint_box poly 17.53 1.44 17.66 1.57
-paint_box poly 17.785 1.44 17.915 1.57
-paint_box metal1 18.025 0.61 18.185 0.77
-paint_box metal1 18.025 1.04 18.185 1.2
-paint_box metal1 18.025 1.425 18.185 1.585
-paint_box poly 18.04 1.44 18.17 1.57
-paint_box metal1 18.025 1.81 18.185 1.97
-paint_box poly 18.04 1.825 18.17 1.955
-paint_box metal1 18.025 2.195 18.185 2.355
-paint_box metal1 18.025 2.58 18.185 2.74
-paint_box metal1 18.025 3.01 18.185 3.17
-paint_box metal1 18.28 0.61 18.44 0.77
-paint_box metal1 18.28 3.01 18.44 3.17
-paint_box metal1 18.535 0.61 18.695 0.77
-paint_box metal1 18.535 3.01 18.695 3.17
-paint_box metal1 18.79 0.61 18.95 0.77
-paint_box metal1 18.79 3.01 18.95 3.17
-paint_box metal1 19.045 0.61 19.205 0.77
-paint_box metal1 19.045 3.01 19.205 3.17
-paint_box metal1 19.3 0.61 19.46 0.77
-paint_box metal1 19.3 3.01 19.46 3.17
-paint_box metal1 19.555 0.61 19.715 0.77
-paint_box metal1 19.555 1.04 19.715 1.2
-paint_box metal1 19.555 1.425 19.715 1.585
-paint_box metal1 19.555 3.01 19.715 3.17
-paint_box metal1 19.81 1.425 19.97 1.585
-paint_box metal1 19.81 1.81 19.97 1.97
-paint_box poly 19.825 1.825 19.955 1.955
-paint_box poly 20.08 1.825 20.21 1.955
-paint_box poly 20.335 1.825 20.465 1.955
-paint_box poly 20.59 1.825 20.72 1.955
-paint_box metal1 20.83 1.81 20.99 1.97
-paint_box poly 20.845 1.825 20.975 1.955
-paint_box metal1 21.085 1.425 21.245 1.585
-paint_box metal1 21.085 1.81 21.245 1.97
-paint_box metal1 21.34 1.04 21.5 1.2
-paint_box metal1 21.34 1.425 21.5 1.585
-paint_box metal1 21.595 1.04 21.755 1.2
-paint_box metal1 21.85 1.04 22.01 1.2
-paint_box metal1 22.105 1.04 22.265 1.2
-paint_box metal1 22.36 1.04 22.52 1.2
-paint_box metal1 22.36 1.425 22.52 1.585
-paint_box metal1 22.615 1.425 22.775 1.585
-paint_box metal1 22.87 1.425 23.03 1.585
-paint_box metal1 23.125 1.425 23.285 1.585
-paint_box metal1 23.38 1.425 23.54 1.585
-paint_box metal1 23.635 1.425 23.795 1.585
-paint_box poly 23.905 1.055 24.035 1.185
-paint_box metal1 23.89 1.425 24.05 1.585
-paint_box poly 23.905 1.44 24.035 1.57
-paint_box poly 23.905 1.825 24.035 1.955
-paint_box poly 23.905 2.21 24.035 2.34
-paint_box poly 23.905 2.595 24.035 2.725
+paint_box polycont 8.905 1.81 9.065 1.97
+
+# N contact
+paint_box poly 9.855 1.74 10.155 2.04
+paint_box metal1 9.875 1.81 10.135 1.97
+
+# N poly contact
+paint_box polycont 9.925 1.81 10.085 1.97
+paint_box metal1 4.795 0.61 5.21 0.77
+paint_box metal1 4.795 3.01 5.21 3.17
+paint_box metal1 5.05 0.61 5.21 1.2
+paint_box metal1 5.05 0.61 5.465 0.77
+paint_box metal1 5.05 1.04 5.21 1.585
+paint_box metal1 5.05 1.425 5.21 1.97
+paint_box metal1 5.05 1.81 5.21 2.355
+paint_box metal1 5.05 2.195 5.21 2.74
+paint_box metal1 5.05 2.58 5.21 3.17
+paint_box metal1 5.05 3.01 5.465 3.17
+paint_box metal1 5.305 0.61 5.72 0.77
+paint_box metal1 5.305 3.01 5.72 3.17
+paint_box metal1 5.56 0.61 5.975 0.77
+paint_box metal1 5.56 3.01 5.975 3.17
+paint_box metal1 4.795 0.61 4.955 0.77
+paint_box metal1 4.795 3.01 4.955 3.17
+paint_box metal1 5.05 0.61 5.21 0.77
+paint_box metal1 5.05 1.04 5.21 1.2
+paint_box metal1 5.05 1.425 5.21 1.585
+paint_box metal1 5.05 1.81 5.21 1.97
+paint_box metal1 5.05 2.195 5.21 2.355
+paint_box metal1 5.05 2.58 5.21 2.74
+paint_box metal1 5.05 3.01 5.21 3.17
+paint_box metal1 5.305 0.61 5.465 0.77
+paint_box metal1 5.305 3.01 5.465 3.17
+paint_box metal1 5.56 0.61 5.72 0.77
+paint_box metal1 5.56 3.01 5.72 3.17
+paint_box metal1 5.815 0.61 5.975 0.77
+paint_box metal1 5.815 3.01 5.975 3.17
+paint_box metal1 8.395 0.61 8.555 1.2
+paint_box metal1 8.395 1.04 8.555 1.585
+paint_box metal1 8.395 1.425 8.555 1.97
+paint_box metal1 8.395 1.81 8.555 2.355
+paint_box metal1 8.395 2.195 8.555 2.74
+paint_box metal1 8.395 2.195 8.81 2.355
+paint_box metal1 8.395 2.58 8.555 3.17
+paint_box metal1 8.65 2.195 9.065 2.355
+paint_box metal1 8.905 2.195 9.32 2.355
+paint_box metal1 9.16 2.195 9.575 2.355
+paint_box metal1 9.415 1.425 9.575 1.97
+paint_box metal1 9.415 1.425 9.83 1.585
+paint_box metal1 9.415 1.81 9.575 2.355
+paint_box metal1 9.67 1.425 10.085 1.585
+paint_box metal1 9.925 1.425 10.34 1.585
+paint_box metal1 10.18 1.425 10.595 1.585
+paint_box metal1 10.435 0.61 10.595 1.2
+paint_box metal1 10.435 0.61 10.85 0.77
+paint_box metal1 10.435 1.04 10.595 1.585
+paint_box metal1 10.435 1.425 10.595 1.97
+paint_box metal1 10.435 1.81 10.595 2.355
+paint_box metal1 10.435 2.195 10.595 2.74
+paint_box metal1 10.435 2.58 10.595 3.17
+paint_box metal1 10.435 3.01 10.85 3.17
+paint_box metal1 10.69 0.61 11.105 0.77
+paint_box metal1 10.69 3.01 11.105 3.17
+paint_box metal1 10.945 0.61 11.36 0.77
+paint_box metal1 10.945 3.01 11.36 3.17
+paint_box metal1 11.2 0.61 11.615 0.77
+paint_box metal1 11.2 3.01 11.615 3.17
+paint_box metal1 11.455 1.425 11.615 1.97
+paint_box metal1 11.455 1.425 11.87 1.585
+paint_box metal1 11.455 1.81 11.615 2.355
+paint_box metal1 11.455 2.195 11.615 2.74
+paint_box metal1 11.455 2.58 11.615 3.17
+paint_box metal1 11.71 1.425 12.125 1.585
+paint_box metal1 11.965 1.425 12.38 1.585
+paint_box metal1 12.22 1.425 12.665 1.585
+paint_box metal1 12.505 1.425 12.92 1.585
+paint_box poly 12.775 1.055 12.905 1.57
+paint_box poly 12.775 1.44 12.905 1.955
+paint_box poly 12.775 1.825 12.905 2.34
+paint_box poly 12.775 2.21 12.905 2.725
+paint_box metal1 8.395 0.61 8.555 0.77
+paint_box metal1 8.395 1.04 8.555 1.2
+paint_box metal1 8.395 1.425 8.555 1.585
+paint_box metal1 8.395 1.81 8.555 1.97
+paint_box metal1 8.395 2.195 8.555 2.355
+paint_box metal1 8.395 2.58 8.555 2.74
+paint_box metal1 8.395 3.01 8.555 3.17
+paint_box metal1 8.65 2.195 8.81 2.355
+paint_box metal1 8.905 2.195 9.065 2.355
+paint_box metal1 9.16 2.195 9.32 2.355
+paint_box metal1 9.415 1.425 9.575 1.585
+paint_box metal1 9.415 1.81 9.575 1.97
+paint_box metal1 9.415 2.195 9.575 2.355
+paint_box metal1 9.67 1.425 9.83 1.585
+paint_box metal1 9.925 1.425 10.085 1.585
+paint_box metal1 10.18 1.425 10.34 1.585
+paint_box metal1 10.435 0.61 10.595 0.77
+paint_box metal1 10.435 1.04 10.595 1.2
+paint_box metal1 10.435 1.425 10.595 1.585
+paint_box metal1 10.435 1.81 10.595 1.97
+paint_box metal1 10.435 2.195 10.595 2.355
+paint_box metal1 10.435 2.58 10.595 2.74
+paint_box metal1 10.435 3.01 10.595 3.17
+paint_box metal1 10.69 0.61 10.85 0.77
+paint_box metal1 10.69 3.01 10.85 3.17
+paint_box metal1 10.945 0.61 11.105 0.77
+paint_box metal1 10.945 3.01 11.105 3.17
+paint_box metal1 11.2 0.61 11.36 0.77
+paint_box metal1 11.2 3.01 11.36 3.17
+paint_box metal1 11.455 0.61 11.615 0.77
+paint_box metal1 11.455 1.425 11.615 1.585
+paint_box metal1 11.455 1.81 11.615 1.97
+paint_box metal1 11.455 2.195 11.615 2.355
+paint_box metal1 11.455 2.58 11.615 2.74
+paint_box metal1 11.455 3.01 11.615 3.17
+paint_box metal1 11.71 1.425 11.87 1.585
+paint_box metal1 11.965 1.425 12.125 1.585
+paint_box metal1 12.22 1.425 12.38 1.585
+paint_box metal1 12.505 1.425 12.665 1.585
+paint_box poly 12.775 1.055 12.905 1.185
+paint_box metal1 12.76 1.425 12.92 1.585
+paint_box poly 12.775 1.44 12.905 1.57
+paint_box poly 12.775 1.825 12.905 1.955
+paint_box poly 12.775 2.21 12.905 2.34
+paint_box poly 12.775 2.595 12.905 2.725
 
 # S contact
-paint_box poly 16.935 1.74 17.235 2.04
-paint_box metal1 16.955 1.81 17.215 1.97
+paint_box poly 12.69 1.355 12.99 1.655
+paint_box metal1 12.71 1.425 12.97 1.585
 
 # S poly contact
-paint_box polycont 17.005 1.81 17.165 1.97
-
-# S contact
-paint_box poly 17.955 1.74 18.255 2.04
-paint_box metal1 17.975 1.81 18.235 1.97
-
-# S poly contact
-paint_box polycont 18.025 1.81 18.185 1.97
-
-# S contact
-paint_box poly 19.74 1.74 20.04 2.04
-paint_box metal1 19.76 1.81 20.02 1.97
-
-# S poly contact
-paint_box polycont 19.81 1.81 19.97 1.97
-
-# S contact
-paint_box poly 20.76 1.74 21.06 2.04
-paint_box metal1 20.78 1.81 21.04 1.97
-
-# S poly contact
-paint_box polycont 20.83 1.81 20.99 1.97
-
-# S contact
-paint_box poly 23.82 1.355 24.12 1.655
-paint_box metal1 23.84 1.425 24.1 1.585
-
-# S poly contact
-paint_box polycont 23.89 1.425 24.05 1.585
-paint_box poly 21.865 1.055 21.995 1.57
-paint_box metal1 21.85 1.425 22.01 1.97
-paint_box metal1 21.85 1.81 22.01 2.355
-paint_box metal1 21.85 2.195 22.01 2.74
-paint_box metal1 21.85 2.58 22.265 2.74
-paint_box metal1 22.105 2.58 22.52 2.74
-paint_box metal1 22.36 2.58 22.775 2.74
-paint_box metal1 22.615 2.58 23.03 2.74
-paint_box metal1 22.87 2.58 23.285 2.74
-paint_box metal1 23.125 2.58 23.54 2.74
-paint_box metal1 23.38 2.58 23.795 2.74
-paint_box metal1 23.635 2.58 24.05 2.74
-paint_box metal1 23.89 2.58 24.305 2.74
-paint_box metal1 24.145 0.61 24.305 1.2
-paint_box metal1 24.145 1.04 24.56 1.2
-paint_box metal1 24.145 2.195 24.305 2.74
-paint_box metal1 24.145 2.195 24.56 2.355
-paint_box metal1 24.145 2.58 24.305 3.17
-paint_box metal1 24.4 1.04 24.56 1.585
-paint_box metal1 24.4 1.425 24.56 1.97
-paint_box metal1 24.4 1.81 24.56 2.355
-paint_box metal1 24.4 1.81 24.815 1.97
-paint_box metal1 24.655 1.81 25.07 1.97
-paint_box metal1 24.91 1.81 25.325 1.97
-paint_box metal1 25.165 1.81 25.58 1.97
-paint_box metal1 25.42 1.81 25.835 1.97
-paint_box metal1 25.675 1.81 26.09 1.97
-paint_box poly 25.945 1.055 26.075 1.57
-paint_box poly 25.945 1.44 26.075 1.955
-paint_box poly 25.945 1.825 26.075 2.34
-paint_box poly 25.945 2.21 26.075 2.725
-paint_box poly 21.865 1.055 21.995 1.185
-paint_box metal1 21.85 1.425 22.01 1.585
-paint_box poly 21.865 1.44 21.995 1.57
-paint_box metal1 21.85 1.81 22.01 1.97
-paint_box metal1 21.85 2.195 22.01 2.355
-paint_box metal1 21.85 2.58 22.01 2.74
-paint_box poly 21.865 2.595 21.995 2.725
-paint_box metal1 22.105 2.58 22.265 2.74
-paint_box metal1 22.36 2.58 22.52 2.74
-paint_box metal1 22.615 2.58 22.775 2.74
-paint_box metal1 22.87 2.58 23.03 2.74
-paint_box metal1 23.125 2.58 23.285 2.74
-paint_box metal1 23.38 2.58 23.54 2.74
-paint_box metal1 23.635 2.58 23.795 2.74
-paint_box metal1 23.89 2.58 24.05 2.74
-paint_box metal1 24.145 0.61 24.305 0.77
-paint_box metal1 24.145 1.04 24.305 1.2
-paint_box metal1 24.145 2.195 24.305 2.355
-paint_box metal1 24.145 2.58 24.305 2.74
-paint_box metal1 24.145 3.01 24.305 3.17
-paint_box metal1 24.4 1.04 24.56 1.2
-paint_box metal1 24.4 1.425 24.56 1.585
-paint_box metal1 24.4 1.81 24.56 1.97
-paint_box metal1 24.4 2.195 24.56 2.355
-paint_box metal1 24.655 1.81 24.815 1.97
-paint_box metal1 24.91 1.81 25.07 1.97
-paint_box metal1 25.165 1.81 25.325 1.97
-paint_box metal1 25.42 1.81 25.58 1.97
-paint_box metal1 25.675 1.81 25.835 1.97
-paint_box poly 25.945 1.055 26.075 1.185
-paint_box poly 25.945 1.44 26.075 1.57
-paint_box metal1 25.93 1.81 26.09 1.97
-paint_box poly 25.945 1.825 26.075 1.955
-paint_box poly 25.945 2.21 26.075 2.34
-paint_box poly 25.945 2.595 26.075 2.725
+paint_box polycont 12.76 1.425 12.92 1.585
+paint_box poly 12.235 1.055 12.365 1.57
+paint_box poly 12.235 1.44 12.365 1.955
+paint_box metal1 12.22 1.81 12.665 1.97
+paint_box poly 12.235 1.825 12.365 2.34
+paint_box poly 12.235 2.21 12.365 2.725
+paint_box metal1 12.505 1.81 12.92 1.97
+paint_box metal1 12.76 1.81 13.175 1.97
+paint_box metal1 13.015 0.61 13.43 0.77
+paint_box metal1 13.015 1.81 13.43 1.97
+paint_box metal1 13.015 3.01 13.43 3.17
+paint_box metal1 13.27 0.61 13.685 0.77
+paint_box metal1 13.27 1.81 13.685 1.97
+paint_box metal1 13.27 2.58 13.43 3.17
+paint_box metal1 13.27 2.58 13.685 2.74
+paint_box metal1 13.525 0.61 13.94 0.77
+paint_box metal1 13.525 1.81 13.94 1.97
+paint_box metal1 13.525 2.58 13.94 2.74
+paint_box metal1 13.78 0.61 13.94 1.2
+paint_box metal1 13.78 1.04 13.94 1.585
+paint_box metal1 13.78 1.425 13.94 1.97
+paint_box metal1 13.78 1.81 14.195 1.97
+paint_box metal1 13.78 2.58 14.195 2.74
+paint_box metal1 14.035 1.81 14.195 2.355
+paint_box metal1 14.035 1.81 14.45 1.97
+paint_box metal1 14.035 2.195 14.195 2.74
+paint_box poly 14.305 1.825 14.69 1.955
+paint_box poly 14.56 1.055 14.69 1.57
+paint_box poly 14.56 1.44 14.69 1.955
+paint_box poly 14.56 1.825 14.69 2.34
+paint_box poly 14.56 2.21 14.69 2.725
+paint_box poly 12.235 1.055 12.365 1.185
+paint_box poly 12.235 1.44 12.365 1.57
+paint_box metal1 12.22 1.81 12.38 1.97
+paint_box poly 12.235 1.825 12.365 1.955
+paint_box poly 12.235 2.21 12.365 2.34
+paint_box poly 12.235 2.595 12.365 2.725
+paint_box metal1 12.505 1.81 12.665 1.97
+paint_box metal1 12.76 1.81 12.92 1.97
+paint_box metal1 13.015 0.61 13.175 0.77
+paint_box metal1 13.015 1.81 13.175 1.97
+paint_box metal1 13.015 3.01 13.175 3.17
+paint_box metal1 13.27 0.61 13.43 0.77
+paint_box metal1 13.27 1.81 13.43 1.97
+paint_box metal1 13.27 2.58 13.43 2.74
+paint_box metal1 13.27 3.01 13.43 3.17
+paint_box metal1 13.525 0.61 13.685 0.77
+paint_box metal1 13.525 1.81 13.685 1.97
+paint_box metal1 13.525 2.58 13.685 2.74
+paint_box metal1 13.78 0.61 13.94 0.77
+paint_box metal1 13.78 1.04 13.94 1.2
+paint_box metal1 13.78 1.425 13.94 1.585
+paint_box metal1 13.78 1.81 13.94 1.97
+paint_box metal1 13.78 2.58 13.94 2.74
+paint_box metal1 14.035 1.81 14.195 1.97
+paint_box metal1 14.035 2.195 14.195 2.355
+paint_box metal1 14.035 2.58 14.195 2.74
+paint_box metal1 14.29 1.81 14.45 1.97
+paint_box poly 14.305 1.825 14.435 1.955
+paint_box poly 14.56 1.055 14.69 1.185
+paint_box poly 14.56 1.44 14.69 1.57
+paint_box poly 14.56 1.825 14.69 1.955
+paint_box poly 14.56 2.21 14.69 2.34
+paint_box poly 14.56 2.595 14.69 2.725
 
 # SB contact
-paint_box poly 21.78 1.355 22.08 1.655
-paint_box metal1 21.8 1.425 22.06 1.585
+paint_box poly 12.15 1.74 12.45 2.04
+paint_box metal1 12.17 1.81 12.43 1.97
 
 # SB poly contact
-paint_box polycont 21.85 1.425 22.01 1.585
+paint_box polycont 12.22 1.81 12.38 1.97
 
 # SB contact
-paint_box poly 21.78 2.51 22.08 2.81
-paint_box metal1 21.8 2.58 22.06 2.74
+paint_box poly 14.22 1.74 14.52 2.04
+paint_box metal1 14.24 1.81 14.5 1.97
 
 # SB poly contact
-paint_box polycont 21.85 2.58 22.01 2.74
+paint_box polycont 14.29 1.81 14.45 1.97
+paint_box metal1 11.965 0.61 12.125 1.2
+paint_box metal1 11.965 1.04 12.38 1.2
+paint_box metal1 11.965 2.58 12.125 3.17
+paint_box metal1 11.965 2.58 12.38 2.74
+paint_box metal1 12.22 1.04 12.665 1.2
+paint_box metal1 12.22 2.58 12.665 2.74
+paint_box metal1 12.505 1.04 12.92 1.2
+paint_box metal1 12.505 2.58 12.92 2.74
+paint_box metal1 12.76 1.04 13.175 1.2
+paint_box metal1 12.76 2.195 12.92 2.74
+paint_box metal1 12.76 2.195 13.175 2.355
+paint_box metal1 13.015 1.04 13.43 1.2
+paint_box metal1 13.015 2.195 13.43 2.355
+paint_box metal1 13.27 1.04 13.43 1.585
+paint_box poly 13.285 1.44 13.415 1.955
+paint_box poly 13.285 1.825 13.67 1.955
+paint_box metal1 13.27 2.195 13.685 2.355
+paint_box poly 13.54 1.825 13.67 2.34
+paint_box metal1 11.965 0.61 12.125 0.77
+paint_box metal1 11.965 1.04 12.125 1.2
+paint_box metal1 11.965 2.58 12.125 2.74
+paint_box metal1 11.965 3.01 12.125 3.17
+paint_box metal1 12.22 1.04 12.38 1.2
+paint_box metal1 12.22 2.58 12.38 2.74
+paint_box metal1 12.505 1.04 12.665 1.2
+paint_box metal1 12.505 2.58 12.665 2.74
+paint_box metal1 12.76 1.04 12.92 1.2
+paint_box metal1 12.76 2.195 12.92 2.355
+paint_box metal1 12.76 2.58 12.92 2.74
+paint_box metal1 13.015 1.04 13.175 1.2
+paint_box metal1 13.015 2.195 13.175 2.355
+paint_box metal1 13.27 1.04 13.43 1.2
+paint_box metal1 13.27 1.425 13.43 1.585
+paint_box poly 13.285 1.44 13.415 1.57
+paint_box poly 13.285 1.825 13.415 1.955
+paint_box metal1 13.27 2.195 13.43 2.355
+paint_box poly 13.54 1.825 13.67 1.955
+paint_box metal1 13.525 2.195 13.685 2.355
+paint_box poly 13.54 2.21 13.67 2.34
 
-# SB contact
-paint_box poly 25.86 1.74 26.16 2.04
-paint_box metal1 25.88 1.81 26.14 1.97
+# SF contact
+paint_box poly 13.2 1.355 13.5 1.655
+paint_box metal1 13.22 1.425 13.48 1.585
 
-# SB poly contact
-paint_box polycont 25.93 1.81 26.09 1.97
-paint_box metal1 20.065 0.61 20.48 0.77
-paint_box metal1 20.065 3.01 20.48 3.17
-paint_box metal1 20.32 0.61 20.48 1.2
-paint_box metal1 20.32 0.61 20.735 0.77
-paint_box metal1 20.32 1.04 20.48 1.585
-paint_box metal1 20.32 1.425 20.48 1.97
-paint_box metal1 20.32 1.81 20.48 2.355
-paint_box metal1 20.32 2.195 20.48 2.74
-paint_box metal1 20.32 2.58 20.48 3.17
-paint_box metal1 20.32 3.01 20.735 3.17
-paint_box metal1 20.575 0.61 20.99 0.77
-paint_box metal1 20.575 3.01 20.99 3.17
-paint_box metal1 20.83 0.61 21.245 0.77
-paint_box metal1 20.83 3.01 21.245 3.17
-paint_box metal1 21.085 0.61 21.5 0.77
-paint_box metal1 21.085 3.01 21.5 3.17
-paint_box metal1 21.34 0.61 21.755 0.77
-paint_box metal1 21.34 3.01 21.755 3.17
-paint_box metal1 20.065 0.61 20.225 0.77
-paint_box metal1 20.065 3.01 20.225 3.17
-paint_box metal1 20.32 0.61 20.48 0.77
-paint_box metal1 20.32 1.04 20.48 1.2
-paint_box metal1 20.32 1.425 20.48 1.585
-paint_box metal1 20.32 1.81 20.48 1.97
-paint_box metal1 20.32 2.195 20.48 2.355
-paint_box metal1 20.32 2.58 20.48 2.74
-paint_box metal1 20.32 3.01 20.48 3.17
-paint_box metal1 20.575 0.61 20.735 0.77
-paint_box metal1 20.575 3.01 20.735 3.17
-paint_box metal1 20.83 0.61 20.99 0.77
-paint_box metal1 20.83 3.01 20.99 3.17
-paint_box metal1 21.085 0.61 21.245 0.77
-paint_box metal1 21.085 3.01 21.245 3.17
-paint_box metal1 21.34 0.61 21.5 0.77
-paint_box metal1 21.34 3.01 21.5 3.17
-paint_box metal1 21.595 0.61 21.755 0.77
-paint_box metal1 21.595 3.01 21.755 3.17
+# SF poly contact
+paint_box polycont 13.27 1.425 13.43 1.585
+
+# SF contact
+paint_box poly 13.455 2.125 13.755 2.425
+paint_box metal1 13.475 2.195 13.735 2.355
+
+# SF poly contact
+paint_box polycont 13.525 2.195 13.685 2.355
 
 # CLK pin
-paint_box metal1 1.64 1.785 1.93 1.995
+paint_box metal1 0.365 1.785 0.655 1.995
 
 # D pin
-paint_box metal1 5.465 1.015 5.755 1.225
+paint_box metal1 1.925 1.4 2.215 1.61
 
 # Q pin
-paint_box metal1 26.375 1.015 26.665 1.225
-paint_box metal1 3.905 0.77 4.0 0.82
-paint_box metal1 3.905 2.96 4.0 3.01
-paint_box metal1 1.1 0.77 1.195 0.82
-paint_box metal1 1.1 2.96 1.195 3.01
-paint_box metal1 7.22 0.77 7.315 0.82
-paint_box metal1 7.22 2.96 7.315 3.01
-paint_box metal1 26.345 1.015 26.375 1.04
-paint_box metal1 20.225 0.77 20.32 0.82
-paint_box metal1 20.225 2.96 20.32 3.01
-paint_box poly 8.225 1.185 8.31 1.355
-paint_box poly 11.795 0.97 11.835 1.055
-paint_box poly 11.795 1.185 11.835 1.27
-paint_box poly 17.15 1.57 17.235 1.74
-paint_box poly 17.955 1.57 18.04 1.74
+paint_box metal1 14.735 1.785 15.025 1.995
+paint_box metal1 4.955 0.77 5.05 0.82
+paint_box metal1 4.955 2.96 5.05 3.01
+paint_box metal1 13.175 2.96 13.27 3.01
+paint_box poly 2.645 1.185 2.73 1.355
+paint_box poly 14.52 1.74 14.56 1.825
+paint_box poly 14.52 1.955 14.56 2.04
+paint_box poly 13.415 1.655 13.5 1.825
+paint_box poly 13.455 1.955 13.54 2.125
 
 # ports
-box 1.64um 1.785um 1.93um 1.995um
+box 0.365um 1.785um 0.655um 1.995um
 label CLK c metal1
 port make 1
 port class input
 port use signal
-box 5.465um 1.015um 5.755um 1.225um
+box 1.925um 1.4um 2.215um 1.61um
 label D c metal1
 port make 2
 port class input
 port use signal
-box 26.375um 1.015um 26.665um 1.225um
+box 14.735um 1.785um 15.025um 1.995um
 label Q c metal1
 port make 3
 port class output
 port use signal
-box 0.0um 3.56um 28.32um 4.0um
+box 0.0um 3.56um 15.36um 4.0um
 label VDD c metal1
 port make 4
 port class inout
 port use power
-box 0.0um -0.22um 28.32um 0.22um
+box 0.0um -0.22um 15.36um 0.22um
 label VSS c metal1
 port make 5
 port class inout
 port use ground
 
 # rail straps as further ports
-box 1.705um 2.96um 1.865um 3.78um
+box 0.685um 2.96um 0.845um 3.78um
 label VDD c metal1
 port make 4
 port class inout
 port use power
-box 1.705um 0.0um 1.865um 0.82um
+box 0.685um 0.0um 0.845um 0.82um
 label VSS c metal1
 port make 5
 port class inout
 port use ground
-box 3.235um 2.96um 3.395um 3.78um
+box 1.735um 2.96um 1.895um 3.78um
 label VDD c metal1
 port make 4
 port class inout
 port use power
-box 3.235um 0.0um 3.395um 0.82um
+box 1.735um 0.0um 1.895um 0.82um
 label VSS c metal1
 port make 5
 port class inout
 port use ground
-box 5.275um 2.96um 5.435um 3.78um
+box 6.355um 2.96um 6.515um 3.78um
 label VDD c metal1
 port make 4
 port class inout
 port use power
-box 5.275um 0.0um 5.435um 0.82um
+box 6.355um 0.0um 6.515um 0.82um
 label VSS c metal1
 port make 5
 port class inout
 port use ground
-box 11.905um 2.96um 12.065um 3.78um
+box 12.505um 2.96um 12.665um 3.78um
 label VDD c metal1
 port make 4
 port class inout
 port use power
-box 11.905um 0.0um 12.065um 0.82um
+box 12.505um 0.0um 12.665um 0.82um
 label VSS c metal1
 port make 5
 port class inout
 port use ground
-box 13.435um 2.96um 13.595um 3.78um
+box 14.29um 2.96um 14.45um 3.78um
 label VDD c metal1
 port make 4
 port class inout
 port use power
-box 13.435um 0.0um 13.595um 0.82um
-label VSS c metal1
-port make 5
-port class inout
-port use ground
-box 22.105um 2.96um 22.265um 3.78um
-label VDD c metal1
-port make 4
-port class inout
-port use power
-box 22.105um 0.0um 22.265um 0.82um
-label VSS c metal1
-port make 5
-port class inout
-port use ground
-box 23.635um 2.96um 23.795um 3.78um
-label VDD c metal1
-port make 4
-port class inout
-port use power
-box 23.635um 0.0um 23.795um 0.82um
-label VSS c metal1
-port make 5
-port class inout
-port use ground
-box 25.675um 2.96um 25.835um 3.78um
-label VDD c metal1
-port make 4
-port class inout
-port use power
-box 25.675um 0.0um 25.835um 0.82um
+box 14.29um 0.0um 14.45um 0.82um
 label VSS c metal1
 port make 5
 port class inout
 port use ground
 
 # abstract properties
-property FIXED_BBOX "0 0 28.32 3.78"
+property FIXED_BBOX "0 0 15.36 3.78"
 property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry "X Y"
