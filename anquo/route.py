@@ -90,7 +90,7 @@ class Result:
 class Router:
     """Negotiated-congestion router over the cell grid"""
 
-    def __init__(self, grid, nets, pin_levels, limit=400, verbose=False):
+    def __init__(self, grid, nets, pin_levels, limit=1000, verbose=False):
         self.verbose = verbose
         self.grid = grid
         self.nets = nets

@@ -45,9 +45,13 @@ and names the part that will bring the check.
        step alone. A fault's build remakes only the CDL, layout and extraction. The generator
        deletes each output first and checks that it is newer than its source (the plan, section
        Faults).
-     - The gate cut will be covered by the lvs fault entry in signoff/anquo.toml, once it lands.
-       No test covers the other faults yet. Their patches under tests/faults/ will bring them to
-       signoff's faults check.
+     - The gate cut is planted: tests/faults/keeper_gate_cut.patch removes the VSS poly contact
+       from the committed ANQ_GDFF_1.tcl, its build runs ``python3 -m anquo.layout --from-script
+       ANQ_GDFF_1`` (Magic and the implant step only), and the fault entry expects lvs to fail.
+       Signoff's faults check caught it in every run of this issue. The generator deletes each
+       output before Magic runs and checks that each exists and is newer than the script.
+       tests/test_faults.py checks that the patch applies to the committed script and matches
+       its generator. No test covers the other faults yet; they are on the pending list.
    * - R4
      - high
      - On the ihp-sg13g2 platform, LIB_FILES holds only the platform's own Liberty and
@@ -107,8 +111,10 @@ and names the part that will bring the check.
        sg13g2_dfrbp_1 reaches 1.17. A contacted gate needs 0.51 um, more than the 0.48 um site.
      - The widths are planned at 1.17 devices a site, 22 sites for ANQ_GDFF_1, and planned again
        once ANQ_GDFF_1 is drawn (Design review of the first plan, finding R9).
-     - No cell is drawn yet. The widths will be measured when the cells are drawn, and the area
-       rows of the specification will hold them.
+     - ANQ_GDFF_1 is drawn at 39 sites and ANQ_TGFF_1 at 32, against the 22 and 21 planned. The
+       wide pass gates are drawn as two fingers each, so ANQ_GDFF_1 has 29 devices, and its
+       densest floorplan without free routing columns is already 26 sites. The area row of
+       ANQ_GDFF_1 fails and stays on the pending list.
    * - R10
      - medium
      - At ss the counter's SLEEP path, a falling-edge clock-to-Q, two and4 levels and the latch,

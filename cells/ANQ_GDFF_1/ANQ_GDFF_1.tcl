@@ -12,16 +12,16 @@ proc paint_box {type x1 y1 x2 y2} {
 
 
 # VSS rail
-paint_box metal1 0.0 -0.22 19.68 0.22
+paint_box metal1 0.0 -0.22 18.72 0.22
 
 # VDD rail
-paint_box metal1 0.0 3.56 19.68 4.0
+paint_box metal1 0.0 3.56 18.72 4.0
 
 # substrate tap
-paint_box psd 0.0 -0.15 19.68 0.15
+paint_box psd 0.0 -0.15 18.72 0.15
 
 # well tap
-paint_box nsd 0.0 3.63 19.68 3.93
+paint_box nsd 0.0 3.63 18.72 3.93
 paint_box psc 0.16 -0.08 0.32 0.08
 paint_box nsc 0.16 3.7 0.32 3.86
 paint_box psc 0.64 -0.08 0.8 0.08
@@ -100,13 +100,9 @@ paint_box psc 17.92 -0.08 18.08 0.08
 paint_box nsc 17.92 3.7 18.08 3.86
 paint_box psc 18.4 -0.08 18.56 0.08
 paint_box nsc 18.4 3.7 18.56 3.86
-paint_box psc 18.88 -0.08 19.04 0.08
-paint_box nsc 18.88 3.7 19.04 3.86
-paint_box psc 19.36 -0.08 19.52 0.08
-paint_box nsc 19.36 3.7 19.52 3.86
 
 # n-well
-paint_box nwell -0.24 1.74 19.92 4.17
+paint_box nwell -0.24 1.74 18.96 4.17
 paint_box pdiff 0.105 2.88 0.445 3.3
 paint_box ndiff 0.105 0.48 0.445 0.9
 
@@ -156,98 +152,96 @@ paint_box pmos 5.575 2.88 5.705 3.3
 # MN4
 paint_box nmos 5.575 0.48 5.705 0.9
 paint_box pdiff 5.705 2.88 6.045 3.3
-paint_box ndiff 5.705 0.48 6.045 0.9
-paint_box pdiff 7.275 2.88 7.615 3.3
-paint_box ndiff 7.275 0.48 7.615 0.9
+paint_box ndiff 5.705 0.48 7.105 0.9
+paint_box pdiff 6.765 2.88 7.105 3.3
 
 # MP5
-paint_box pmos 7.615 2.88 7.745 3.3
+paint_box pmos 7.105 2.88 7.235 3.3
 
 # MN5
-paint_box nmos 7.615 0.48 7.745 0.9
-paint_box pdiff 7.745 2.88 8.085 3.3
-paint_box ndiff 7.745 0.48 8.085 0.9
-paint_box pdiff 8.805 2.88 9.145 3.3
-paint_box ndiff 8.805 0.48 9.145 0.9
+paint_box nmos 7.105 0.48 7.235 0.9
+paint_box pdiff 7.235 2.88 7.575 3.3
+paint_box ndiff 7.235 0.48 7.575 0.9
+paint_box pdiff 8.295 2.88 8.635 3.3
+paint_box ndiff 8.295 0.48 8.635 0.9
 
 # MP6
-paint_box pmos 9.145 2.88 9.275 3.3
+paint_box pmos 8.635 2.88 8.765 3.3
 
 # MN6
-paint_box nmos 9.145 0.48 9.275 0.9
-paint_box pdiff 9.275 2.88 10.165 3.3
-paint_box ndiff 9.275 0.48 10.165 0.9
+paint_box nmos 8.635 0.48 8.765 0.9
+paint_box pdiff 8.765 2.88 9.655 3.3
+paint_box ndiff 8.765 0.48 9.655 0.9
 
 # MP7
-paint_box pmos 10.165 2.88 10.295 3.3
+paint_box pmos 9.655 2.88 9.785 3.3
 
 # MN7
-paint_box nmos 10.165 0.48 10.295 0.9
-paint_box pdiff 10.295 2.88 10.635 3.3
-paint_box ndiff 10.295 0.48 10.635 0.9
-paint_box pdiff 11.355 2.3 11.695 3.3
-paint_box ndiff 11.355 0.48 11.695 1.22
+paint_box nmos 9.655 0.48 9.785 0.9
+paint_box pdiff 9.785 2.88 10.125 3.3
+paint_box ndiff 9.785 0.48 10.125 0.9
+paint_box pdiff 10.845 2.3 11.185 3.3
+paint_box ndiff 10.845 0.48 11.185 1.22
 
 # MP8
-paint_box pmos 11.695 2.3 11.825 3.3
+paint_box pmos 11.185 2.3 11.315 3.3
 
 # MN8
-paint_box nmos 11.695 0.48 11.825 1.22
-paint_box pdiff 11.825 2.3 12.165 3.3
-paint_box ndiff 11.825 0.48 12.165 1.22
-paint_box pdiff 12.885 2.8 13.225 3.3
-paint_box ndiff 12.885 0.48 13.225 0.85
+paint_box nmos 11.185 0.48 11.315 1.22
+paint_box pdiff 11.315 2.3 11.655 3.3
+paint_box ndiff 11.315 0.48 11.655 1.22
+paint_box pdiff 12.375 2.8 12.715 3.3
+paint_box ndiff 12.375 0.48 12.715 0.85
 
 # MP9A
-paint_box pmos 13.225 2.8 13.355 3.3
+paint_box pmos 12.715 2.8 12.845 3.3
 
 # MN9A
-paint_box nmos 13.225 0.48 13.355 0.85
-paint_box pdiff 13.355 2.8 14.245 3.3
-paint_box ndiff 13.355 0.48 14.245 0.85
+paint_box nmos 12.715 0.48 12.845 0.85
+paint_box pdiff 12.845 2.8 13.735 3.3
+paint_box ndiff 12.845 0.48 13.735 0.85
 
 # MP9B
-paint_box pmos 14.245 2.8 14.375 3.3
+paint_box pmos 13.735 2.8 13.865 3.3
 
 # MN9B
-paint_box nmos 14.245 0.48 14.375 0.85
-paint_box pdiff 14.715 3.15 14.785 3.3
-paint_box pdiff 14.375 2.8 14.715 3.3
-paint_box ndiff 14.375 0.48 14.715 0.85
+paint_box nmos 13.735 0.48 13.865 0.85
+paint_box pdiff 14.205 3.15 14.275 3.3
+paint_box pdiff 13.865 2.8 14.205 3.3
+paint_box ndiff 13.865 0.48 14.205 0.85
 
 # MP12
-paint_box pmos 14.785 3.15 15.085 3.3
-paint_box pdiff 15.085 3.15 15.155 3.3
-paint_box pdiff 15.155 2.94 15.455 3.3
-paint_box pdiff 16.175 2.88 16.515 3.3
-paint_box ndiff 16.175 0.48 16.515 0.9
+paint_box pmos 14.275 3.15 14.575 3.3
+paint_box pdiff 14.575 3.15 14.645 3.3
+paint_box pdiff 14.645 2.88 15.21 3.3
+paint_box ndiff 14.87 0.48 15.21 0.9
 
 # MP11
-paint_box pmos 16.515 2.88 16.645 3.3
+paint_box pmos 15.21 2.88 15.34 3.3
 
 # MN11
-paint_box nmos 16.515 0.48 16.645 0.9
-paint_box pdiff 16.645 2.88 16.985 3.3
-paint_box ndiff 16.645 0.48 16.985 0.9
-paint_box pdiff 18.215 2.3 18.555 3.3
-paint_box ndiff 18.215 0.48 18.555 1.08
+paint_box nmos 15.21 0.48 15.34 0.9
+paint_box pdiff 15.34 2.88 15.68 3.3
+paint_box ndiff 15.34 0.48 15.68 0.9
+paint_box pdiff 16.91 2.3 17.25 3.3
+paint_box ndiff 16.91 0.48 17.25 1.08
 
 # MP10
-paint_box pmos 18.555 2.3 18.685 3.3
+paint_box pmos 17.25 2.3 17.38 3.3
 
 # MN10
-paint_box nmos 18.555 0.48 18.685 1.08
-paint_box pdiff 18.685 2.3 19.095 3.3
-paint_box ndiff 18.685 0.48 18.755 1.08
-paint_box ndiff 18.755 0.48 19.095 1.22
+paint_box nmos 17.25 0.48 17.38 1.08
+paint_box pdiff 17.38 2.3 17.79 3.3
+paint_box ndiff 17.38 0.48 17.45 1.08
+paint_box ndiff 17.45 0.48 17.79 1.22
 
 # MP13
-paint_box pmos 19.095 2.3 19.225 3.3
+paint_box pmos 17.79 2.3 17.92 3.3
 
 # MN13
-paint_box nmos 19.095 0.48 19.225 1.22
-paint_box pdiff 19.225 2.3 19.565 3.3
-paint_box ndiff 19.225 0.48 19.565 1.22
+paint_box nmos 17.79 0.48 17.92 1.22
+paint_box pdiff 17.92 2.3 18.26 3.3
+paint_box ndiff 17.92 0.48 18.26 1.22
 paint_box pdiffc 0.175 3.01 0.335 3.17
 paint_box metal1 0.175 2.96 0.335 3.22
 paint_box ndiffc 0.175 0.61 0.335 0.77
@@ -302,158 +296,155 @@ paint_box poly 5.575 0.3 5.705 0.48
 paint_box poly 5.575 0.9 5.705 1.185
 paint_box pdiffc 5.815 3.01 5.975 3.17
 paint_box metal1 5.815 2.96 5.975 3.22
-paint_box ndiffc 5.815 0.61 5.975 0.77
-paint_box metal1 5.815 0.0 5.975 0.82
+paint_box ndiffc 6.325 0.61 6.485 0.77
+paint_box metal1 6.325 0.0 6.485 0.82
+paint_box pdiffc 6.835 3.01 6.995 3.17
+paint_box metal1 6.835 2.96 6.995 3.22
+paint_box poly 7.105 3.3 7.235 3.48
+paint_box poly 7.105 2.595 7.235 2.88
+paint_box poly 7.105 0.3 7.235 0.48
+paint_box poly 7.105 0.9 7.235 1.185
 paint_box pdiffc 7.345 3.01 7.505 3.17
-paint_box metal1 7.345 2.96 7.505 3.22
+paint_box metal1 7.345 2.96 7.505 3.78
 paint_box ndiffc 7.345 0.61 7.505 0.77
-paint_box metal1 7.345 0.0 7.505 0.82
-paint_box poly 7.615 3.3 7.745 3.48
-paint_box poly 7.615 2.595 7.745 2.88
-paint_box poly 7.615 0.3 7.745 0.48
-paint_box poly 7.615 0.9 7.745 1.185
-paint_box pdiffc 7.855 3.01 8.015 3.17
-paint_box metal1 7.855 2.96 8.015 3.78
-paint_box ndiffc 7.855 0.61 8.015 0.77
-paint_box metal1 7.855 0.56 8.015 0.82
-paint_box pdiffc 8.875 3.01 9.035 3.17
-paint_box metal1 8.875 2.96 9.035 3.78
-paint_box ndiffc 8.875 0.61 9.035 0.77
-paint_box metal1 8.875 0.0 9.035 0.82
-paint_box poly 9.145 3.3 9.275 3.48
-paint_box poly 9.145 2.595 9.275 2.88
-paint_box poly 9.145 0.3 9.275 0.48
-paint_box poly 9.145 0.9 9.275 1.185
-paint_box pdiffc 9.64 3.01 9.8 3.17
-paint_box metal1 9.64 2.96 9.8 3.22
-paint_box ndiffc 9.64 0.61 9.8 0.77
-paint_box metal1 9.64 0.56 9.8 0.82
-paint_box poly 10.165 3.3 10.295 3.48
-paint_box poly 10.165 2.595 10.295 2.88
-paint_box poly 10.165 0.3 10.295 0.48
-paint_box poly 10.165 0.9 10.295 1.185
-paint_box pdiffc 10.405 3.01 10.565 3.17
-paint_box metal1 10.405 2.96 10.565 3.22
-paint_box ndiffc 10.405 0.61 10.565 0.77
-paint_box metal1 10.405 0.56 10.565 0.82
+paint_box metal1 7.345 0.56 7.505 0.82
+paint_box pdiffc 8.365 3.01 8.525 3.17
+paint_box metal1 8.365 2.96 8.525 3.78
+paint_box ndiffc 8.365 0.61 8.525 0.77
+paint_box metal1 8.365 0.0 8.525 0.82
+paint_box poly 8.635 3.3 8.765 3.48
+paint_box poly 8.635 2.595 8.765 2.88
+paint_box poly 8.635 0.3 8.765 0.48
+paint_box poly 8.635 0.9 8.765 1.185
+paint_box pdiffc 9.13 3.01 9.29 3.17
+paint_box metal1 9.13 2.96 9.29 3.22
+paint_box ndiffc 9.13 0.61 9.29 0.77
+paint_box metal1 9.13 0.56 9.29 0.82
+paint_box poly 9.655 3.3 9.785 3.48
+paint_box poly 9.655 2.595 9.785 2.88
+paint_box poly 9.655 0.3 9.785 0.48
+paint_box poly 9.655 0.9 9.785 1.185
+paint_box pdiffc 9.895 3.01 10.055 3.17
+paint_box metal1 9.895 2.96 10.055 3.22
+paint_box ndiffc 9.895 0.61 10.055 0.77
+paint_box metal1 9.895 0.56 10.055 0.82
+paint_box pdiffc 10.915 3.01 11.075 3.17
+paint_box metal1 10.915 2.96 11.075 3.78
+paint_box ndiffc 10.915 0.61 11.075 0.77
+paint_box metal1 10.915 0.0 11.075 0.82
+paint_box poly 11.185 3.3 11.315 3.48
+paint_box poly 11.185 1.825 11.315 2.3
+paint_box poly 11.185 0.3 11.315 0.48
+paint_box poly 11.185 1.22 11.315 1.57
 paint_box pdiffc 11.425 3.01 11.585 3.17
-paint_box metal1 11.425 2.96 11.585 3.78
+paint_box metal1 11.425 2.96 11.585 3.22
 paint_box ndiffc 11.425 0.61 11.585 0.77
-paint_box metal1 11.425 0.0 11.585 0.82
-paint_box poly 11.695 3.3 11.825 3.48
-paint_box poly 11.695 1.825 11.825 2.3
-paint_box poly 11.695 0.3 11.825 0.48
-paint_box poly 11.695 1.22 11.825 1.57
-paint_box pdiffc 11.935 3.01 12.095 3.17
-paint_box metal1 11.935 2.96 12.095 3.22
-paint_box ndiffc 11.935 0.61 12.095 0.77
-paint_box metal1 11.935 0.56 12.095 0.82
-paint_box pdiffc 12.955 3.01 13.115 3.17
-paint_box metal1 12.955 2.96 13.115 3.22
-paint_box ndiffc 12.955 0.61 13.115 0.77
-paint_box metal1 12.955 0.56 13.115 0.82
-paint_box poly 13.225 3.3 13.355 3.48
-paint_box poly 13.225 2.595 13.355 2.8
-paint_box poly 13.225 0.3 13.355 0.48
-paint_box poly 13.225 0.85 13.355 1.185
-paint_box pdiffc 13.72 3.01 13.88 3.17
-paint_box metal1 13.72 2.96 13.88 3.22
-paint_box ndiffc 13.72 0.61 13.88 0.77
-paint_box metal1 13.72 0.56 13.88 0.82
-paint_box poly 14.245 3.3 14.375 3.48
-paint_box poly 14.245 2.595 14.375 2.8
-paint_box poly 14.245 0.3 14.375 0.48
-paint_box poly 14.245 0.85 14.375 1.185
-paint_box pdiffc 14.485 3.01 14.645 3.17
-paint_box metal1 14.485 2.96 14.645 3.22
-paint_box ndiffc 14.485 0.61 14.645 0.77
-paint_box metal1 14.485 0.56 14.645 0.82
-paint_box poly 14.785 3.3 15.085 3.48
-paint_box poly 14.785 2.595 15.085 3.15
-paint_box pdiffc 15.225 3.01 15.385 3.17
-paint_box metal1 15.225 2.96 15.385 3.22
-paint_box pdiffc 16.245 3.01 16.405 3.17
-paint_box metal1 16.245 2.96 16.405 3.22
-paint_box ndiffc 16.245 0.61 16.405 0.77
-paint_box metal1 16.245 0.0 16.405 0.82
-paint_box poly 16.515 3.3 16.645 3.48
-paint_box poly 16.515 2.595 16.645 2.88
-paint_box poly 16.515 0.3 16.645 0.48
-paint_box poly 16.515 0.9 16.645 1.185
-paint_box pdiffc 16.755 3.01 16.915 3.17
-paint_box metal1 16.755 2.96 16.915 3.78
-paint_box ndiffc 16.755 0.61 16.915 0.77
-paint_box metal1 16.755 0.56 16.915 0.82
-paint_box pdiffc 18.285 3.01 18.445 3.17
-paint_box metal1 18.285 2.96 18.445 3.22
-paint_box ndiffc 18.285 0.61 18.445 0.77
-paint_box metal1 18.285 0.56 18.445 0.82
-paint_box poly 18.555 3.3 18.685 3.48
-paint_box poly 18.555 1.825 18.685 2.3
-paint_box poly 18.555 0.3 18.685 0.48
-paint_box poly 18.555 1.08 18.685 1.57
-paint_box pdiffc 18.825 3.01 18.985 3.17
-paint_box metal1 18.825 2.96 18.985 3.78
-paint_box ndiffc 18.825 0.61 18.985 0.77
-paint_box metal1 18.825 0.0 18.985 0.82
-paint_box poly 19.095 3.3 19.225 3.48
-paint_box poly 19.095 1.825 19.225 2.3
-paint_box poly 19.095 0.3 19.225 0.48
-paint_box poly 19.095 1.22 19.225 1.57
-paint_box pdiffc 19.335 3.01 19.495 3.17
-paint_box metal1 19.335 2.96 19.495 3.22
-paint_box ndiffc 19.335 0.61 19.495 0.77
-paint_box metal1 19.335 0.56 19.495 0.82
-paint_box metal1 0.715 1.425 1.13 1.585
+paint_box metal1 11.425 0.56 11.585 0.82
+paint_box pdiffc 12.445 3.01 12.605 3.17
+paint_box metal1 12.445 2.96 12.605 3.22
+paint_box ndiffc 12.445 0.61 12.605 0.77
+paint_box metal1 12.445 0.56 12.605 0.82
+paint_box poly 12.715 3.3 12.845 3.48
+paint_box poly 12.715 2.595 12.845 2.8
+paint_box poly 12.715 0.3 12.845 0.48
+paint_box poly 12.715 0.85 12.845 1.185
+paint_box pdiffc 13.21 3.01 13.37 3.17
+paint_box metal1 13.21 2.96 13.37 3.22
+paint_box ndiffc 13.21 0.61 13.37 0.77
+paint_box metal1 13.21 0.56 13.37 0.82
+paint_box poly 13.735 3.3 13.865 3.48
+paint_box poly 13.735 2.595 13.865 2.8
+paint_box poly 13.735 0.3 13.865 0.48
+paint_box poly 13.735 0.85 13.865 1.185
+paint_box pdiffc 13.975 3.01 14.135 3.17
+paint_box metal1 13.975 2.96 14.135 3.22
+paint_box ndiffc 13.975 0.61 14.135 0.77
+paint_box metal1 13.975 0.56 14.135 0.82
+paint_box poly 14.275 3.3 14.575 3.48
+paint_box poly 14.275 2.595 14.575 3.15
+paint_box pdiffc 14.94 3.01 15.1 3.17
+paint_box metal1 14.94 2.96 15.1 3.22
+paint_box ndiffc 14.94 0.61 15.1 0.77
+paint_box metal1 14.94 0.0 15.1 0.82
+paint_box poly 15.21 3.3 15.34 3.48
+paint_box poly 15.21 2.595 15.34 2.88
+paint_box poly 15.21 0.3 15.34 0.48
+paint_box poly 15.21 0.9 15.34 1.185
+paint_box pdiffc 15.45 3.01 15.61 3.17
+paint_box metal1 15.45 2.96 15.61 3.78
+paint_box ndiffc 15.45 0.61 15.61 0.77
+paint_box metal1 15.45 0.56 15.61 0.82
+paint_box pdiffc 16.98 3.01 17.14 3.17
+paint_box metal1 16.98 2.96 17.14 3.22
+paint_box ndiffc 16.98 0.61 17.14 0.77
+paint_box metal1 16.98 0.56 17.14 0.82
+paint_box poly 17.25 3.3 17.38 3.48
+paint_box poly 17.25 1.825 17.38 2.3
+paint_box poly 17.25 0.3 17.38 0.48
+paint_box poly 17.25 1.08 17.38 1.57
+paint_box pdiffc 17.52 3.01 17.68 3.17
+paint_box metal1 17.52 2.96 17.68 3.78
+paint_box ndiffc 17.52 0.61 17.68 0.77
+paint_box metal1 17.52 0.0 17.68 0.82
+paint_box poly 17.79 3.3 17.92 3.48
+paint_box poly 17.79 1.825 17.92 2.3
+paint_box poly 17.79 0.3 17.92 0.48
+paint_box poly 17.79 1.22 17.92 1.57
+paint_box pdiffc 18.03 3.01 18.19 3.17
+paint_box metal1 18.03 2.96 18.19 3.22
+paint_box ndiffc 18.03 0.61 18.19 0.77
+paint_box metal1 18.03 0.56 18.19 0.82
+paint_box metal1 0.715 1.81 1.13 1.97
 paint_box poly 0.985 1.055 1.115 1.57
 paint_box poly 0.985 1.44 1.115 1.955
 paint_box poly 0.985 1.825 1.115 2.34
 paint_box poly 0.985 2.21 1.115 2.725
-paint_box metal1 0.715 1.425 0.875 1.585
+paint_box metal1 0.715 1.81 0.875 1.97
 paint_box poly 0.985 1.055 1.115 1.185
-paint_box metal1 0.97 1.425 1.13 1.585
 paint_box poly 0.985 1.44 1.115 1.57
+paint_box metal1 0.97 1.81 1.13 1.97
 paint_box poly 0.985 1.825 1.115 1.955
 paint_box poly 0.985 2.21 1.115 2.34
 paint_box poly 0.985 2.595 1.115 2.725
 
 # CLK contact
-paint_box poly 0.9 1.355 1.2 1.655
-paint_box metal1 0.92 1.425 1.18 1.585
+paint_box poly 0.9 1.74 1.2 2.04
+paint_box metal1 0.92 1.81 1.18 1.97
 
 # CLK poly contact
-paint_box polycont 0.97 1.425 1.13 1.585
-paint_box metal1 8.875 1.81 9.29 1.97
-paint_box poly 9.145 1.055 9.275 1.57
-paint_box poly 9.145 1.44 9.275 1.955
-paint_box poly 9.145 1.825 9.275 2.34
-paint_box poly 9.145 2.21 9.275 2.725
+paint_box polycont 0.97 1.81 1.13 1.97
+paint_box poly 8.635 1.055 8.765 1.57
+paint_box poly 8.635 1.44 8.765 1.955
+paint_box metal1 8.62 1.81 9.035 1.97
+paint_box poly 8.635 1.825 8.765 2.34
+paint_box poly 8.635 2.21 8.765 2.725
+paint_box poly 8.635 1.055 8.765 1.185
+paint_box poly 8.635 1.44 8.765 1.57
+paint_box metal1 8.62 1.81 8.78 1.97
+paint_box poly 8.635 1.825 8.765 1.955
+paint_box poly 8.635 2.21 8.765 2.34
+paint_box poly 8.635 2.595 8.765 2.725
 paint_box metal1 8.875 1.81 9.035 1.97
-paint_box poly 9.145 1.055 9.275 1.185
-paint_box poly 9.145 1.44 9.275 1.57
-paint_box metal1 9.13 1.81 9.29 1.97
-paint_box poly 9.145 1.825 9.275 1.955
-paint_box poly 9.145 2.21 9.275 2.34
-paint_box poly 9.145 2.595 9.275 2.725
 
 # D contact
-paint_box poly 9.06 1.74 9.36 2.04
-paint_box metal1 9.08 1.81 9.34 1.97
+paint_box poly 8.55 1.74 8.85 2.04
+paint_box metal1 8.57 1.81 8.83 1.97
 
 # D poly contact
-paint_box polycont 9.13 1.81 9.29 1.97
+paint_box polycont 8.62 1.81 8.78 1.97
 paint_box poly 0.445 1.055 0.575 1.57
+paint_box metal1 0.43 1.425 0.875 1.585
 paint_box poly 0.445 1.44 0.575 1.955
-paint_box metal1 0.43 1.81 0.875 1.97
 paint_box poly 0.445 1.825 0.575 2.34
 paint_box poly 0.445 2.21 0.575 2.725
-paint_box metal1 0.715 1.81 1.13 1.97
-paint_box metal1 0.97 1.81 1.385 1.97
-paint_box metal1 1.225 1.81 1.64 1.97
-paint_box poly 1.495 1.825 1.88 1.955
-paint_box poly 1.75 1.825 1.88 2.34
-paint_box poly 1.75 2.21 1.88 2.725
-paint_box poly 1.75 2.595 2.135 2.725
+paint_box metal1 0.715 1.425 1.13 1.585
+paint_box metal1 0.97 1.425 1.385 1.585
+paint_box metal1 1.225 1.425 1.64 1.585
+paint_box metal1 1.48 1.425 1.895 1.585
+paint_box metal1 1.735 1.425 2.15 1.585
+paint_box metal1 1.99 1.425 2.15 1.97
+paint_box metal1 1.99 1.81 2.15 2.355
+paint_box poly 2.005 2.21 2.135 2.725
 paint_box poly 2.005 2.595 2.39 2.725
 paint_box poly 2.26 2.595 2.645 2.725
 paint_box poly 2.515 2.595 2.9 2.725
@@ -466,26 +457,27 @@ paint_box poly 4.045 2.595 4.43 2.725
 paint_box poly 4.3 2.595 4.685 2.725
 paint_box poly 4.555 2.595 4.94 2.725
 paint_box poly 4.81 2.595 5.195 2.725
-paint_box poly 5.065 1.825 5.195 2.34
-paint_box poly 5.065 1.825 5.45 1.955
 paint_box poly 5.065 2.21 5.195 2.725
+paint_box poly 5.065 2.21 5.45 2.34
 paint_box poly 5.32 1.055 5.45 1.57
 paint_box poly 5.32 1.055 5.705 1.185
 paint_box poly 5.32 1.44 5.45 1.955
+paint_box poly 5.32 1.825 5.45 2.34
 paint_box poly 0.445 1.055 0.575 1.185
+paint_box metal1 0.43 1.425 0.59 1.585
 paint_box poly 0.445 1.44 0.575 1.57
-paint_box metal1 0.43 1.81 0.59 1.97
 paint_box poly 0.445 1.825 0.575 1.955
 paint_box poly 0.445 2.21 0.575 2.34
 paint_box poly 0.445 2.595 0.575 2.725
-paint_box metal1 0.715 1.81 0.875 1.97
-paint_box metal1 0.97 1.81 1.13 1.97
-paint_box metal1 1.225 1.81 1.385 1.97
-paint_box metal1 1.48 1.81 1.64 1.97
-paint_box poly 1.495 1.825 1.625 1.955
-paint_box poly 1.75 1.825 1.88 1.955
-paint_box poly 1.75 2.21 1.88 2.34
-paint_box poly 1.75 2.595 1.88 2.725
+paint_box metal1 0.715 1.425 0.875 1.585
+paint_box metal1 0.97 1.425 1.13 1.585
+paint_box metal1 1.225 1.425 1.385 1.585
+paint_box metal1 1.48 1.425 1.64 1.585
+paint_box metal1 1.735 1.425 1.895 1.585
+paint_box metal1 1.99 1.425 2.15 1.585
+paint_box metal1 1.99 1.81 2.15 1.97
+paint_box metal1 1.99 2.195 2.15 2.355
+paint_box poly 2.005 2.21 2.135 2.34
 paint_box poly 2.005 2.595 2.135 2.725
 paint_box poly 2.26 2.595 2.39 2.725
 paint_box poly 2.515 2.595 2.645 2.725
@@ -498,93 +490,55 @@ paint_box poly 4.045 2.595 4.175 2.725
 paint_box poly 4.3 2.595 4.43 2.725
 paint_box poly 4.555 2.595 4.685 2.725
 paint_box poly 4.81 2.595 4.94 2.725
-paint_box poly 5.065 1.825 5.195 1.955
 paint_box poly 5.065 2.21 5.195 2.34
 paint_box poly 5.065 2.595 5.195 2.725
 paint_box poly 5.32 1.055 5.45 1.185
 paint_box poly 5.32 1.44 5.45 1.57
 paint_box poly 5.32 1.825 5.45 1.955
+paint_box poly 5.32 2.21 5.45 2.34
 paint_box poly 5.575 1.055 5.705 1.185
 
 # SLEEP contact
-paint_box poly 0.36 1.74 0.66 2.04
-paint_box metal1 0.38 1.81 0.64 1.97
+paint_box poly 0.36 1.355 0.66 1.655
+paint_box metal1 0.38 1.425 0.64 1.585
 
 # SLEEP poly contact
-paint_box polycont 0.43 1.81 0.59 1.97
+paint_box polycont 0.43 1.425 0.59 1.585
 
 # SLEEP contact
-paint_box poly 1.41 1.74 1.71 2.04
-paint_box metal1 1.43 1.81 1.69 1.97
+paint_box poly 1.92 2.125 2.22 2.425
+paint_box metal1 1.94 2.195 2.2 2.355
 
 # SLEEP poly contact
-paint_box polycont 1.48 1.81 1.64 1.97
-paint_box metal1 17.775 1.04 18.19 1.2
-paint_box poly 17.79 1.055 17.92 1.57
-paint_box poly 17.79 1.44 17.92 1.955
-paint_box poly 17.79 1.825 17.92 2.34
-paint_box poly 17.79 2.21 17.92 2.725
-paint_box metal1 17.775 2.58 18.19 2.74
+paint_box polycont 1.99 2.195 2.15 2.355
+paint_box metal1 18.03 0.61 18.19 1.2
 paint_box metal1 18.03 1.04 18.445 1.2
-paint_box metal1 18.03 2.58 18.445 2.74
-paint_box metal1 18.285 1.04 18.7 1.2
-paint_box metal1 18.285 2.58 18.7 2.74
-paint_box metal1 18.54 1.04 18.985 1.2
-paint_box metal1 18.54 2.58 18.985 2.74
-paint_box metal1 18.825 1.04 19.24 1.2
-paint_box metal1 18.825 2.58 19.24 2.74
-paint_box metal1 19.08 1.04 19.495 1.2
-paint_box metal1 19.08 2.58 19.495 2.74
-paint_box metal1 19.335 0.61 19.495 1.2
-paint_box metal1 19.335 2.58 19.495 3.17
-paint_box metal1 17.775 1.04 17.935 1.2
-paint_box poly 17.79 1.055 17.92 1.185
-paint_box poly 17.79 1.44 17.92 1.57
-paint_box poly 17.79 1.825 17.92 1.955
-paint_box poly 17.79 2.21 17.92 2.34
-paint_box metal1 17.775 2.58 17.935 2.74
-paint_box poly 17.79 2.595 17.92 2.725
+paint_box metal1 18.03 2.195 18.19 2.74
+paint_box metal1 18.03 2.195 18.445 2.355
+paint_box metal1 18.03 2.58 18.19 3.17
+paint_box metal1 18.285 1.04 18.445 1.585
+paint_box metal1 18.285 1.425 18.445 1.97
+paint_box metal1 18.285 1.81 18.445 2.355
+paint_box metal1 18.03 0.61 18.19 0.77
 paint_box metal1 18.03 1.04 18.19 1.2
+paint_box metal1 18.03 2.195 18.19 2.355
 paint_box metal1 18.03 2.58 18.19 2.74
+paint_box metal1 18.03 3.01 18.19 3.17
 paint_box metal1 18.285 1.04 18.445 1.2
-paint_box metal1 18.285 2.58 18.445 2.74
-paint_box metal1 18.54 1.04 18.7 1.2
-paint_box metal1 18.54 2.58 18.7 2.74
-paint_box metal1 18.825 1.04 18.985 1.2
-paint_box metal1 18.825 2.58 18.985 2.74
-paint_box metal1 19.08 1.04 19.24 1.2
-paint_box metal1 19.08 2.58 19.24 2.74
-paint_box metal1 19.335 0.61 19.495 0.77
-paint_box metal1 19.335 1.04 19.495 1.2
-paint_box metal1 19.335 2.58 19.495 2.74
-paint_box metal1 19.335 3.01 19.495 3.17
-
-# Q contact
-paint_box poly 17.705 0.97 18.005 1.27
-paint_box metal1 17.725 1.04 17.985 1.2
-
-# Q poly contact
-paint_box polycont 17.775 1.04 17.935 1.2
-
-# Q contact
-paint_box poly 17.705 2.51 18.005 2.81
-paint_box metal1 17.725 2.58 17.985 2.74
-
-# Q poly contact
-paint_box polycont 17.775 2.58 17.935 2.74
+paint_box metal1 18.285 1.425 18.445 1.585
+paint_box metal1 18.285 1.81 18.445 1.97
+paint_box metal1 18.285 2.195 18.445 2.355
 paint_box metal1 0.715 3.01 0.875 3.17
-paint_box metal1 7.855 3.01 8.015 3.17
-paint_box metal1 8.875 3.01 9.035 3.17
-paint_box metal1 11.425 3.01 11.585 3.17
-paint_box metal1 16.755 3.01 16.915 3.17
-paint_box metal1 18.825 3.01 18.985 3.17
-paint_box metal1 5.305 2.195 5.465 2.74
-paint_box metal1 5.305 2.195 5.72 2.355
+paint_box metal1 7.345 3.01 7.505 3.17
+paint_box metal1 8.365 3.01 8.525 3.17
+paint_box metal1 10.915 3.01 11.075 3.17
+paint_box metal1 15.45 3.01 15.61 3.17
+paint_box metal1 17.52 3.01 17.68 3.17
 paint_box metal1 5.305 2.58 5.465 3.17
-paint_box metal1 5.56 2.195 5.975 2.355
-paint_box metal1 5.815 0.61 6.23 0.77
+paint_box metal1 5.305 2.58 5.72 2.74
+paint_box metal1 5.56 2.58 5.975 2.74
+paint_box metal1 5.815 2.195 5.975 2.74
 paint_box metal1 5.815 2.195 6.23 2.355
-paint_box metal1 6.07 0.61 6.485 0.77
 paint_box metal1 6.07 2.195 6.485 2.355
 paint_box metal1 6.325 0.61 6.74 0.77
 paint_box metal1 6.325 2.195 6.74 2.355
@@ -592,24 +546,25 @@ paint_box metal1 6.58 0.61 6.74 1.2
 paint_box metal1 6.58 1.04 6.74 1.585
 paint_box metal1 6.58 1.425 6.74 1.97
 paint_box metal1 6.58 1.81 6.74 2.355
-paint_box poly 14.87 1.825 15.0 2.34
-paint_box poly 14.87 1.825 15.37 1.955
-paint_box poly 14.87 2.21 15.0 2.725
-paint_box poly 15.24 1.825 15.625 1.955
-paint_box metal1 15.48 0.61 15.64 1.2
-paint_box metal1 15.48 0.61 15.895 0.77
-paint_box metal1 15.48 1.04 15.64 1.585
-paint_box poly 15.495 1.44 15.625 1.955
-paint_box metal1 15.735 0.61 16.15 0.77
-paint_box metal1 15.99 0.61 16.405 0.77
+paint_box poly 14.36 2.595 14.83 2.725
+paint_box metal1 14.685 1.81 14.845 2.355
+paint_box metal1 14.685 1.81 15.1 1.97
+paint_box poly 14.7 2.21 14.83 2.725
+paint_box metal1 14.94 0.61 15.1 1.2
+paint_box metal1 14.94 1.04 15.355 1.2
+paint_box metal1 14.94 1.81 15.355 1.97
+paint_box metal1 15.195 1.04 15.61 1.2
+paint_box metal1 15.195 1.81 15.61 1.97
+paint_box metal1 15.45 1.04 15.865 1.2
+paint_box metal1 15.45 1.81 15.865 1.97
+paint_box poly 15.72 1.055 15.85 1.57
+paint_box poly 15.72 1.44 15.85 1.955
 paint_box metal1 0.715 0.61 0.875 0.77
-paint_box metal1 5.305 2.195 5.465 2.355
 paint_box metal1 5.305 2.58 5.465 2.74
 paint_box metal1 5.305 3.01 5.465 3.17
-paint_box metal1 5.56 2.195 5.72 2.355
-paint_box metal1 5.815 0.61 5.975 0.77
+paint_box metal1 5.56 2.58 5.72 2.74
 paint_box metal1 5.815 2.195 5.975 2.355
-paint_box metal1 6.07 0.61 6.23 0.77
+paint_box metal1 5.815 2.58 5.975 2.74
 paint_box metal1 6.07 2.195 6.23 2.355
 paint_box metal1 6.325 0.61 6.485 0.77
 paint_box metal1 6.325 2.195 6.485 2.355
@@ -618,29 +573,47 @@ paint_box metal1 6.58 1.04 6.74 1.2
 paint_box metal1 6.58 1.425 6.74 1.585
 paint_box metal1 6.58 1.81 6.74 1.97
 paint_box metal1 6.58 2.195 6.74 2.355
-paint_box metal1 7.345 0.61 7.505 0.77
-paint_box metal1 8.875 0.61 9.035 0.77
-paint_box metal1 11.425 0.61 11.585 0.77
-paint_box poly 14.87 1.825 15.0 1.955
-paint_box poly 14.87 2.21 15.0 2.34
-paint_box poly 14.87 2.595 15.0 2.725
-paint_box poly 15.24 1.825 15.37 1.955
-paint_box metal1 15.48 0.61 15.64 0.77
-paint_box metal1 15.48 1.04 15.64 1.2
-paint_box metal1 15.48 1.425 15.64 1.585
-paint_box poly 15.495 1.44 15.625 1.57
-paint_box poly 15.495 1.825 15.625 1.955
-paint_box metal1 15.735 0.61 15.895 0.77
-paint_box metal1 15.99 0.61 16.15 0.77
-paint_box metal1 16.245 0.61 16.405 0.77
-paint_box metal1 18.825 0.61 18.985 0.77
+paint_box metal1 8.365 0.61 8.525 0.77
+paint_box metal1 10.915 0.61 11.075 0.77
+paint_box poly 14.36 2.595 14.49 2.725
+paint_box metal1 14.685 1.81 14.845 1.97
+paint_box metal1 14.685 2.195 14.845 2.355
+paint_box poly 14.7 2.21 14.83 2.34
+paint_box poly 14.7 2.595 14.83 2.725
+paint_box metal1 14.94 0.61 15.1 0.77
+paint_box metal1 14.94 1.04 15.1 1.2
+paint_box metal1 14.94 1.81 15.1 1.97
+paint_box metal1 15.195 1.04 15.355 1.2
+paint_box metal1 15.195 1.81 15.355 1.97
+paint_box metal1 15.45 1.04 15.61 1.2
+paint_box metal1 15.45 1.81 15.61 1.97
+paint_box metal1 15.705 1.04 15.865 1.2
+paint_box poly 15.72 1.055 15.85 1.185
+paint_box poly 15.72 1.44 15.85 1.57
+paint_box metal1 15.705 1.81 15.865 1.97
+paint_box poly 15.72 1.825 15.85 1.955
+paint_box metal1 17.52 0.61 17.68 0.77
 
 # VSS contact
-paint_box poly 15.41 1.355 15.71 1.655
-paint_box metal1 15.43 1.425 15.69 1.585
+paint_box poly 14.615 2.125 14.915 2.425
+paint_box metal1 14.635 2.195 14.895 2.355
 
 # VSS poly contact
-paint_box polycont 15.48 1.425 15.64 1.585
+paint_box polycont 14.685 2.195 14.845 2.355
+
+# VSS contact
+paint_box poly 15.635 0.97 15.935 1.27
+paint_box metal1 15.655 1.04 15.915 1.2
+
+# VSS poly contact
+paint_box polycont 15.705 1.04 15.865 1.2
+
+# VSS contact
+paint_box poly 15.635 1.74 15.935 2.04
+paint_box metal1 15.655 1.81 15.915 1.97
+
+# VSS poly contact
+paint_box polycont 15.705 1.81 15.865 1.97
 paint_box metal1 1.225 0.61 1.64 0.77
 paint_box metal1 1.225 3.01 1.64 3.17
 paint_box metal1 1.48 0.61 1.895 0.77
@@ -743,15 +716,13 @@ paint_box metal1 0.97 2.58 1.385 2.74
 paint_box metal1 1.225 1.04 1.64 1.2
 paint_box metal1 1.225 2.58 1.64 2.74
 paint_box metal1 1.48 1.04 1.895 1.2
-paint_box metal1 1.48 2.58 1.895 2.74
-paint_box metal1 1.735 1.04 1.895 1.585
+paint_box poly 1.495 1.44 1.625 1.955
+paint_box poly 1.495 1.44 1.88 1.57
+paint_box metal1 1.48 1.81 1.64 2.355
+paint_box metal1 1.48 2.195 1.64 2.74
+paint_box poly 1.75 1.055 1.88 1.57
 paint_box poly 1.75 1.055 2.135 1.185
-paint_box metal1 1.735 1.425 2.15 1.585
-paint_box metal1 1.735 2.195 1.895 2.74
-paint_box metal1 1.735 2.195 2.15 2.355
 paint_box poly 2.005 1.055 2.39 1.185
-paint_box metal1 1.99 1.425 2.15 1.97
-paint_box metal1 1.99 1.81 2.15 2.355
 paint_box poly 2.26 1.055 2.645 1.185
 paint_box poly 2.515 1.055 2.9 1.185
 paint_box poly 2.77 1.055 3.155 1.185
@@ -762,15 +733,15 @@ paint_box poly 3.79 1.055 4.175 1.185
 paint_box poly 4.045 1.055 4.43 1.185
 paint_box poly 4.3 1.055 4.685 1.185
 paint_box poly 4.555 1.055 4.94 1.185
-paint_box metal1 4.795 1.04 4.955 1.585
-paint_box metal1 4.795 1.425 5.21 1.585
-paint_box metal1 5.05 1.425 5.21 1.97
-paint_box metal1 5.05 1.81 5.465 1.97
-paint_box metal1 5.305 1.81 5.72 1.97
-paint_box metal1 5.56 1.81 5.975 1.97
-paint_box poly 5.575 2.21 5.705 2.725
-paint_box poly 5.575 2.21 5.96 2.34
+paint_box metal1 4.795 1.04 5.21 1.2
+paint_box metal1 5.05 1.04 5.465 1.2
+paint_box metal1 5.305 1.04 5.465 1.585
+paint_box metal1 5.305 1.425 5.72 1.585
+paint_box metal1 5.56 1.425 5.975 1.585
+paint_box poly 5.575 2.595 5.96 2.725
+paint_box metal1 5.815 1.425 5.975 1.97
 paint_box poly 5.83 1.825 5.96 2.34
+paint_box poly 5.83 2.21 5.96 2.725
 paint_box metal1 0.175 0.61 0.335 0.77
 paint_box metal1 0.175 1.04 0.335 1.2
 paint_box metal1 0.175 2.58 0.335 2.74
@@ -784,16 +755,15 @@ paint_box metal1 0.97 2.58 1.13 2.74
 paint_box metal1 1.225 1.04 1.385 1.2
 paint_box metal1 1.225 2.58 1.385 2.74
 paint_box metal1 1.48 1.04 1.64 1.2
+paint_box poly 1.495 1.44 1.625 1.57
+paint_box metal1 1.48 1.81 1.64 1.97
+paint_box poly 1.495 1.825 1.625 1.955
+paint_box metal1 1.48 2.195 1.64 2.355
 paint_box metal1 1.48 2.58 1.64 2.74
 paint_box metal1 1.735 1.04 1.895 1.2
 paint_box poly 1.75 1.055 1.88 1.185
-paint_box metal1 1.735 1.425 1.895 1.585
-paint_box metal1 1.735 2.195 1.895 2.355
-paint_box metal1 1.735 2.58 1.895 2.74
+paint_box poly 1.75 1.44 1.88 1.57
 paint_box poly 2.005 1.055 2.135 1.185
-paint_box metal1 1.99 1.425 2.15 1.585
-paint_box metal1 1.99 1.81 2.15 1.97
-paint_box metal1 1.99 2.195 2.15 2.355
 paint_box poly 2.26 1.055 2.39 1.185
 paint_box poly 2.515 1.055 2.645 1.185
 paint_box poly 2.77 1.055 2.9 1.185
@@ -806,16 +776,23 @@ paint_box poly 4.3 1.055 4.43 1.185
 paint_box poly 4.555 1.055 4.685 1.185
 paint_box metal1 4.795 1.04 4.955 1.2
 paint_box poly 4.81 1.055 4.94 1.185
-paint_box metal1 4.795 1.425 4.955 1.585
-paint_box metal1 5.05 1.425 5.21 1.585
-paint_box metal1 5.05 1.81 5.21 1.97
-paint_box metal1 5.305 1.81 5.465 1.97
-paint_box metal1 5.56 1.81 5.72 1.97
-paint_box poly 5.575 2.21 5.705 2.34
+paint_box metal1 5.05 1.04 5.21 1.2
+paint_box metal1 5.305 1.04 5.465 1.2
+paint_box metal1 5.305 1.425 5.465 1.585
+paint_box metal1 5.56 1.425 5.72 1.585
 paint_box poly 5.575 2.595 5.705 2.725
+paint_box metal1 5.815 1.425 5.975 1.585
 paint_box metal1 5.815 1.81 5.975 1.97
 paint_box poly 5.83 1.825 5.96 1.955
 paint_box poly 5.83 2.21 5.96 2.34
+paint_box poly 5.83 2.595 5.96 2.725
+
+# SLEEPB contact
+paint_box poly 1.41 1.74 1.71 2.04
+paint_box metal1 1.43 1.81 1.69 1.97
+
+# SLEEPB poly contact
+paint_box polycont 1.48 1.81 1.64 1.97
 
 # SLEEPB contact
 paint_box poly 1.665 0.97 1.965 1.27
@@ -850,69 +827,66 @@ paint_box metal1 3.265 3.01 3.68 3.17
 paint_box metal1 3.52 3.01 3.935 3.17
 paint_box metal1 3.775 2.58 3.935 3.17
 paint_box metal1 3.775 2.58 4.19 2.74
-paint_box metal1 4.03 1.04 4.19 1.585
-paint_box metal1 4.03 1.04 4.445 1.2
 paint_box metal1 4.03 1.425 4.19 1.97
+paint_box metal1 4.03 1.425 4.445 1.585
 paint_box metal1 4.03 1.81 4.19 2.355
 paint_box metal1 4.03 2.195 4.19 2.74
 paint_box metal1 4.285 0.61 4.445 1.2
 paint_box metal1 4.285 0.61 4.7 0.77
+paint_box metal1 4.285 1.04 4.445 1.585
 paint_box metal1 4.54 0.61 4.955 0.77
 paint_box metal1 4.795 0.61 5.21 0.77
 paint_box metal1 5.05 0.61 5.465 0.77
-paint_box metal1 5.305 0.61 5.465 1.2
-paint_box metal1 5.305 1.04 5.72 1.2
-paint_box metal1 5.56 1.04 5.975 1.2
+paint_box metal1 5.305 0.61 5.72 0.77
+paint_box metal1 5.56 0.61 5.975 0.77
+paint_box metal1 5.815 0.61 5.975 1.2
 paint_box metal1 5.815 1.04 6.23 1.2
 paint_box metal1 5.815 3.01 6.23 3.17
 paint_box poly 6.085 1.055 6.47 1.185
 paint_box metal1 6.07 3.01 6.485 3.17
-paint_box poly 6.34 1.055 6.47 1.57
 paint_box poly 6.34 1.055 6.725 1.185
-paint_box poly 6.34 1.44 6.47 1.955
-paint_box poly 6.34 1.825 6.47 2.34
-paint_box poly 6.34 2.21 6.47 2.725
 paint_box metal1 6.325 2.58 6.485 3.17
+paint_box poly 6.34 2.595 6.725 2.725
 paint_box poly 6.595 1.055 6.98 1.185
+paint_box poly 6.595 2.595 6.98 2.725
 paint_box poly 6.85 1.055 7.235 1.185
-paint_box poly 7.105 1.055 7.49 1.185
-paint_box poly 7.36 1.055 7.745 1.185
-paint_box poly 7.615 1.055 7.745 1.57
-paint_box poly 7.615 1.44 7.745 1.955
-paint_box metal1 7.6 1.81 8.015 1.97
-paint_box poly 7.615 1.825 7.745 2.34
-paint_box poly 7.615 2.21 7.745 2.725
-paint_box metal1 7.855 1.81 8.27 1.97
-paint_box metal1 8.11 1.81 8.525 1.97
-paint_box metal1 8.365 1.81 8.525 2.355
+paint_box poly 6.85 2.595 7.235 2.725
+paint_box poly 7.105 1.055 7.235 1.57
+paint_box poly 7.105 1.44 7.235 1.955
+paint_box poly 7.105 1.825 7.235 2.34
+paint_box poly 7.105 2.21 7.235 2.725
+paint_box poly 7.105 2.595 7.49 2.725
+paint_box poly 7.36 2.595 7.745 2.725
+paint_box metal1 7.6 2.195 7.76 2.74
+paint_box metal1 7.6 2.195 8.015 2.355
+paint_box metal1 7.855 2.195 8.27 2.355
+paint_box metal1 8.11 2.195 8.525 2.355
 paint_box metal1 8.365 2.195 8.78 2.355
 paint_box metal1 8.62 2.195 9.035 2.355
 paint_box metal1 8.875 2.195 9.29 2.355
-paint_box metal1 9.13 2.195 9.545 2.355
-paint_box metal1 9.385 2.195 9.8 2.355
+paint_box poly 9.145 2.21 9.275 2.725
+paint_box poly 9.145 2.595 9.53 2.725
+paint_box poly 9.4 2.595 9.785 2.725
 paint_box poly 9.655 2.21 9.785 2.725
-paint_box poly 9.655 2.595 10.04 2.725
-paint_box poly 9.91 2.595 10.295 2.725
-paint_box metal1 10.15 2.58 10.565 2.74
-paint_box metal1 10.405 2.195 10.565 2.74
-paint_box metal1 10.405 2.195 10.82 2.355
-paint_box metal1 10.66 1.04 10.82 1.585
+paint_box poly 9.655 2.21 10.04 2.34
+paint_box poly 9.91 2.21 10.295 2.34
+paint_box metal1 10.15 1.04 10.31 1.585
+paint_box metal1 10.15 1.04 10.565 1.2
+paint_box metal1 10.15 1.425 10.31 1.97
+paint_box metal1 10.15 1.81 10.31 2.355
+paint_box metal1 10.405 1.04 10.82 1.2
 paint_box metal1 10.66 1.04 11.075 1.2
-paint_box metal1 10.66 1.425 10.82 1.97
-paint_box metal1 10.66 1.81 10.82 2.355
 paint_box metal1 10.915 1.04 11.33 1.2
 paint_box metal1 11.17 1.04 11.585 1.2
 paint_box metal1 11.425 1.04 11.84 1.2
 paint_box metal1 11.68 1.04 12.095 1.2
-paint_box metal1 11.935 1.04 12.35 1.2
-paint_box metal1 12.19 1.04 12.605 1.2
+paint_box poly 11.95 1.055 12.335 1.185
+paint_box poly 12.205 1.055 12.59 1.185
 paint_box poly 12.46 1.055 12.845 1.185
 paint_box poly 12.715 1.055 13.1 1.185
 paint_box poly 12.97 1.055 13.355 1.185
 paint_box poly 13.225 1.055 13.61 1.185
 paint_box poly 13.48 1.055 13.865 1.185
-paint_box poly 13.735 1.055 14.12 1.185
-paint_box poly 13.99 1.055 14.375 1.185
 paint_box metal1 2.755 0.61 2.915 0.77
 paint_box metal1 2.755 3.01 2.915 3.17
 paint_box metal1 3.01 0.61 3.17 0.77
@@ -926,76 +900,73 @@ paint_box metal1 3.265 3.01 3.425 3.17
 paint_box metal1 3.52 3.01 3.68 3.17
 paint_box metal1 3.775 2.58 3.935 2.74
 paint_box metal1 3.775 3.01 3.935 3.17
-paint_box metal1 4.03 1.04 4.19 1.2
 paint_box metal1 4.03 1.425 4.19 1.585
 paint_box metal1 4.03 1.81 4.19 1.97
 paint_box metal1 4.03 2.195 4.19 2.355
 paint_box metal1 4.03 2.58 4.19 2.74
 paint_box metal1 4.285 0.61 4.445 0.77
 paint_box metal1 4.285 1.04 4.445 1.2
+paint_box metal1 4.285 1.425 4.445 1.585
 paint_box metal1 4.54 0.61 4.7 0.77
 paint_box metal1 4.795 0.61 4.955 0.77
 paint_box metal1 5.05 0.61 5.21 0.77
 paint_box metal1 5.305 0.61 5.465 0.77
-paint_box metal1 5.305 1.04 5.465 1.2
-paint_box metal1 5.56 1.04 5.72 1.2
+paint_box metal1 5.56 0.61 5.72 0.77
+paint_box metal1 5.815 0.61 5.975 0.77
 paint_box metal1 5.815 1.04 5.975 1.2
 paint_box metal1 5.815 3.01 5.975 3.17
 paint_box metal1 6.07 1.04 6.23 1.2
 paint_box poly 6.085 1.055 6.215 1.185
 paint_box metal1 6.07 3.01 6.23 3.17
 paint_box poly 6.34 1.055 6.47 1.185
-paint_box poly 6.34 1.44 6.47 1.57
-paint_box poly 6.34 1.825 6.47 1.955
-paint_box poly 6.34 2.21 6.47 2.34
 paint_box metal1 6.325 2.58 6.485 2.74
 paint_box poly 6.34 2.595 6.47 2.725
 paint_box metal1 6.325 3.01 6.485 3.17
 paint_box poly 6.595 1.055 6.725 1.185
+paint_box poly 6.595 2.595 6.725 2.725
 paint_box poly 6.85 1.055 6.98 1.185
+paint_box poly 6.85 2.595 6.98 2.725
 paint_box poly 7.105 1.055 7.235 1.185
-paint_box poly 7.36 1.055 7.49 1.185
-paint_box poly 7.615 1.055 7.745 1.185
-paint_box poly 7.615 1.44 7.745 1.57
-paint_box metal1 7.6 1.81 7.76 1.97
-paint_box poly 7.615 1.825 7.745 1.955
-paint_box poly 7.615 2.21 7.745 2.34
+paint_box poly 7.105 1.44 7.235 1.57
+paint_box poly 7.105 1.825 7.235 1.955
+paint_box poly 7.105 2.21 7.235 2.34
+paint_box poly 7.105 2.595 7.235 2.725
+paint_box poly 7.36 2.595 7.49 2.725
+paint_box metal1 7.6 2.195 7.76 2.355
+paint_box metal1 7.6 2.58 7.76 2.74
 paint_box poly 7.615 2.595 7.745 2.725
-paint_box metal1 7.855 1.81 8.015 1.97
-paint_box metal1 8.11 1.81 8.27 1.97
-paint_box metal1 8.365 1.81 8.525 1.97
+paint_box metal1 7.855 2.195 8.015 2.355
+paint_box metal1 8.11 2.195 8.27 2.355
 paint_box metal1 8.365 2.195 8.525 2.355
 paint_box metal1 8.62 2.195 8.78 2.355
 paint_box metal1 8.875 2.195 9.035 2.355
 paint_box metal1 9.13 2.195 9.29 2.355
-paint_box metal1 9.385 2.195 9.545 2.355
-paint_box metal1 9.64 2.195 9.8 2.355
+paint_box poly 9.145 2.21 9.275 2.34
+paint_box poly 9.145 2.595 9.275 2.725
+paint_box poly 9.4 2.595 9.53 2.725
 paint_box poly 9.655 2.21 9.785 2.34
 paint_box poly 9.655 2.595 9.785 2.725
-paint_box poly 9.91 2.595 10.04 2.725
-paint_box metal1 10.15 2.58 10.31 2.74
-paint_box poly 10.165 2.595 10.295 2.725
-paint_box metal1 10.405 2.195 10.565 2.355
-paint_box metal1 10.405 2.58 10.565 2.74
+paint_box poly 9.91 2.21 10.04 2.34
+paint_box metal1 10.15 1.04 10.31 1.2
+paint_box metal1 10.15 1.425 10.31 1.585
+paint_box metal1 10.15 1.81 10.31 1.97
+paint_box metal1 10.15 2.195 10.31 2.355
+paint_box poly 10.165 2.21 10.295 2.34
+paint_box metal1 10.405 1.04 10.565 1.2
 paint_box metal1 10.66 1.04 10.82 1.2
-paint_box metal1 10.66 1.425 10.82 1.585
-paint_box metal1 10.66 1.81 10.82 1.97
-paint_box metal1 10.66 2.195 10.82 2.355
 paint_box metal1 10.915 1.04 11.075 1.2
 paint_box metal1 11.17 1.04 11.33 1.2
 paint_box metal1 11.425 1.04 11.585 1.2
 paint_box metal1 11.68 1.04 11.84 1.2
 paint_box metal1 11.935 1.04 12.095 1.2
-paint_box metal1 12.19 1.04 12.35 1.2
-paint_box metal1 12.445 1.04 12.605 1.2
+paint_box poly 11.95 1.055 12.08 1.185
+paint_box poly 12.205 1.055 12.335 1.185
 paint_box poly 12.46 1.055 12.59 1.185
 paint_box poly 12.715 1.055 12.845 1.185
 paint_box poly 12.97 1.055 13.1 1.185
 paint_box poly 13.225 1.055 13.355 1.185
 paint_box poly 13.48 1.055 13.61 1.185
 paint_box poly 13.735 1.055 13.865 1.185
-paint_box poly 13.99 1.055 14.12 1.185
-paint_box poly 14.245 1.055 14.375 1.185
 
 # GCKB contact
 paint_box poly 6.0 0.97 6.3 1.27
@@ -1012,617 +983,571 @@ paint_box metal1 6.275 2.58 6.535 2.74
 paint_box polycont 6.325 2.58 6.485 2.74
 
 # GCKB contact
-paint_box poly 7.53 1.74 7.83 2.04
-paint_box metal1 7.55 1.81 7.81 1.97
+paint_box poly 7.53 2.51 7.83 2.81
+paint_box metal1 7.55 2.58 7.81 2.74
 
 # GCKB poly contact
-paint_box polycont 7.6 1.81 7.76 1.97
+paint_box polycont 7.6 2.58 7.76 2.74
 
 # GCKB contact
-paint_box poly 9.57 2.125 9.87 2.425
-paint_box metal1 9.59 2.195 9.85 2.355
+paint_box poly 9.06 2.125 9.36 2.425
+paint_box metal1 9.08 2.195 9.34 2.355
 
 # GCKB poly contact
-paint_box polycont 9.64 2.195 9.8 2.355
+paint_box polycont 9.13 2.195 9.29 2.355
 
 # GCKB contact
-paint_box poly 10.08 2.51 10.38 2.81
-paint_box metal1 10.1 2.58 10.36 2.74
+paint_box poly 10.08 2.125 10.38 2.425
+paint_box metal1 10.1 2.195 10.36 2.355
 
 # GCKB poly contact
-paint_box polycont 10.15 2.58 10.31 2.74
+paint_box polycont 10.15 2.195 10.31 2.355
 
 # GCKB contact
-paint_box poly 12.375 0.97 12.675 1.27
-paint_box metal1 12.395 1.04 12.655 1.2
+paint_box poly 11.865 0.97 12.165 1.27
+paint_box metal1 11.885 1.04 12.145 1.2
 
 # GCKB poly contact
-paint_box polycont 12.445 1.04 12.605 1.2
+paint_box polycont 11.935 1.04 12.095 1.2
+paint_box metal1 6.835 2.58 6.995 3.17
+paint_box metal1 6.835 2.58 7.25 2.74
+paint_box metal1 7.09 0.61 7.25 1.2
+paint_box metal1 7.09 0.61 7.505 0.77
+paint_box metal1 7.09 1.04 7.25 1.585
 paint_box metal1 7.09 1.425 7.25 1.97
 paint_box metal1 7.09 1.425 7.505 1.585
 paint_box metal1 7.09 1.81 7.25 2.355
 paint_box metal1 7.09 2.195 7.25 2.74
-paint_box metal1 7.09 2.58 7.25 3.17
-paint_box metal1 7.09 3.01 7.505 3.17
 paint_box metal1 7.345 1.425 7.76 1.585
 paint_box metal1 7.6 1.425 8.015 1.585
-paint_box metal1 7.855 0.61 8.015 1.2
-paint_box metal1 7.855 1.04 8.015 1.585
 paint_box metal1 7.855 1.425 8.27 1.585
 paint_box metal1 8.11 1.425 8.525 1.585
 paint_box metal1 8.365 1.425 8.78 1.585
 paint_box metal1 8.62 1.425 9.035 1.585
 paint_box metal1 8.875 1.425 9.29 1.585
-paint_box metal1 9.13 1.425 9.545 1.585
-paint_box metal1 9.385 1.425 9.8 1.585
-paint_box poly 9.655 1.055 9.785 1.57
+paint_box poly 9.145 1.055 9.275 1.57
+paint_box poly 9.145 1.055 9.53 1.185
+paint_box poly 9.4 1.055 9.785 1.185
 paint_box poly 9.655 1.055 10.04 1.185
 paint_box poly 9.91 1.055 10.295 1.185
 paint_box poly 10.165 1.055 10.55 1.185
-paint_box poly 10.42 1.055 10.805 1.185
-paint_box poly 10.675 1.055 11.06 1.185
-paint_box poly 10.93 1.055 11.06 1.57
-paint_box poly 10.93 1.44 11.315 1.57
+paint_box poly 10.42 1.055 10.55 1.57
+paint_box poly 10.42 1.44 10.805 1.57
+paint_box metal1 10.66 1.425 11.075 1.585
+paint_box metal1 10.915 1.425 11.33 1.585
 paint_box metal1 11.17 1.425 11.585 1.585
 paint_box metal1 11.425 1.425 11.84 1.585
-paint_box metal1 11.68 1.425 12.095 1.585
-paint_box metal1 11.935 1.425 12.35 1.585
-paint_box metal1 12.19 1.425 12.35 1.97
-paint_box poly 12.205 1.825 12.59 1.955
-paint_box poly 12.46 1.825 12.59 2.34
-paint_box poly 12.46 2.21 12.59 2.725
+paint_box metal1 11.68 1.425 11.84 1.97
+paint_box poly 11.695 1.825 12.08 1.955
+paint_box poly 11.95 1.825 12.08 2.34
+paint_box poly 11.95 2.21 12.08 2.725
+paint_box poly 11.95 2.595 12.335 2.725
+paint_box poly 12.205 2.595 12.59 2.725
 paint_box poly 12.46 2.595 12.845 2.725
 paint_box poly 12.715 2.595 13.1 2.725
 paint_box poly 12.97 2.595 13.355 2.725
 paint_box poly 13.225 2.595 13.61 2.725
 paint_box poly 13.48 2.595 13.865 2.725
-paint_box poly 13.735 2.595 14.12 2.725
-paint_box poly 13.99 2.595 14.375 2.725
+paint_box metal1 6.835 2.58 6.995 2.74
+paint_box metal1 6.835 3.01 6.995 3.17
+paint_box metal1 7.09 0.61 7.25 0.77
+paint_box metal1 7.09 1.04 7.25 1.2
 paint_box metal1 7.09 1.425 7.25 1.585
 paint_box metal1 7.09 1.81 7.25 1.97
 paint_box metal1 7.09 2.195 7.25 2.355
 paint_box metal1 7.09 2.58 7.25 2.74
-paint_box metal1 7.09 3.01 7.25 3.17
+paint_box metal1 7.345 0.61 7.505 0.77
 paint_box metal1 7.345 1.425 7.505 1.585
-paint_box metal1 7.345 3.01 7.505 3.17
 paint_box metal1 7.6 1.425 7.76 1.585
-paint_box metal1 7.855 0.61 8.015 0.77
-paint_box metal1 7.855 1.04 8.015 1.2
 paint_box metal1 7.855 1.425 8.015 1.585
 paint_box metal1 8.11 1.425 8.27 1.585
 paint_box metal1 8.365 1.425 8.525 1.585
 paint_box metal1 8.62 1.425 8.78 1.585
 paint_box metal1 8.875 1.425 9.035 1.585
+paint_box poly 9.145 1.055 9.275 1.185
 paint_box metal1 9.13 1.425 9.29 1.585
-paint_box metal1 9.385 1.425 9.545 1.585
+paint_box poly 9.145 1.44 9.275 1.57
+paint_box poly 9.4 1.055 9.53 1.185
 paint_box poly 9.655 1.055 9.785 1.185
-paint_box metal1 9.64 1.425 9.8 1.585
-paint_box poly 9.655 1.44 9.785 1.57
 paint_box poly 9.91 1.055 10.04 1.185
 paint_box poly 10.165 1.055 10.295 1.185
 paint_box poly 10.42 1.055 10.55 1.185
-paint_box poly 10.675 1.055 10.805 1.185
-paint_box poly 10.93 1.055 11.06 1.185
-paint_box poly 10.93 1.44 11.06 1.57
+paint_box poly 10.42 1.44 10.55 1.57
+paint_box metal1 10.66 1.425 10.82 1.585
+paint_box poly 10.675 1.44 10.805 1.57
+paint_box metal1 10.915 1.425 11.075 1.585
 paint_box metal1 11.17 1.425 11.33 1.585
-paint_box poly 11.185 1.44 11.315 1.57
 paint_box metal1 11.425 1.425 11.585 1.585
 paint_box metal1 11.68 1.425 11.84 1.585
-paint_box metal1 11.935 1.425 12.095 1.585
-paint_box metal1 12.19 1.425 12.35 1.585
-paint_box metal1 12.19 1.81 12.35 1.97
-paint_box poly 12.205 1.825 12.335 1.955
-paint_box poly 12.46 1.825 12.59 1.955
-paint_box poly 12.46 2.21 12.59 2.34
+paint_box metal1 11.68 1.81 11.84 1.97
+paint_box poly 11.695 1.825 11.825 1.955
+paint_box poly 11.95 1.825 12.08 1.955
+paint_box poly 11.95 2.21 12.08 2.34
+paint_box poly 11.95 2.595 12.08 2.725
+paint_box poly 12.205 2.595 12.335 2.725
 paint_box poly 12.46 2.595 12.59 2.725
 paint_box poly 12.715 2.595 12.845 2.725
 paint_box poly 12.97 2.595 13.1 2.725
 paint_box poly 13.225 2.595 13.355 2.725
 paint_box poly 13.48 2.595 13.61 2.725
 paint_box poly 13.735 2.595 13.865 2.725
-paint_box poly 13.99 2.595 14.12 2.725
-paint_box poly 14.245 2.595 14.375 2.725
 
 # GCK contact
-paint_box poly 9.57 1.355 9.87 1.655
-paint_box metal1 9.59 1.425 9.85 1.585
+paint_box poly 9.06 1.355 9.36 1.655
+paint_box metal1 9.08 1.425 9.34 1.585
 
 # GCK poly contact
-paint_box polycont 9.64 1.425 9.8 1.585
+paint_box polycont 9.13 1.425 9.29 1.585
 
 # GCK contact
-paint_box poly 11.1 1.355 11.4 1.655
-paint_box metal1 11.12 1.425 11.38 1.585
+paint_box poly 10.59 1.355 10.89 1.655
+paint_box metal1 10.61 1.425 10.87 1.585
 
 # GCK poly contact
-paint_box polycont 11.17 1.425 11.33 1.585
+paint_box polycont 10.66 1.425 10.82 1.585
 
 # GCK contact
-paint_box poly 12.12 1.74 12.42 2.04
-paint_box metal1 12.14 1.81 12.4 1.97
-
-# GCK poly contact
-paint_box polycont 12.19 1.81 12.35 1.97
-paint_box metal1 8.62 1.04 9.035 1.2
-paint_box poly 8.635 1.055 8.765 1.57
-paint_box poly 8.635 1.44 8.765 1.955
-paint_box poly 8.635 1.825 8.765 2.34
-paint_box poly 8.635 2.21 8.765 2.725
-paint_box metal1 8.62 2.58 9.035 2.74
-paint_box metal1 8.875 1.04 9.29 1.2
-paint_box metal1 8.875 2.58 9.29 2.74
-paint_box metal1 9.13 1.04 9.545 1.2
-paint_box metal1 9.13 2.58 9.545 2.74
-paint_box metal1 9.385 0.61 9.545 1.2
-paint_box metal1 9.385 0.61 9.8 0.77
-paint_box metal1 9.385 2.58 9.545 3.17
-paint_box metal1 9.385 3.01 9.8 3.17
-paint_box metal1 8.62 1.04 8.78 1.2
-paint_box poly 8.635 1.055 8.765 1.185
-paint_box poly 8.635 1.44 8.765 1.57
-paint_box poly 8.635 1.825 8.765 1.955
-paint_box poly 8.635 2.21 8.765 2.34
-paint_box metal1 8.62 2.58 8.78 2.74
-paint_box poly 8.635 2.595 8.765 2.725
-paint_box metal1 8.875 1.04 9.035 1.2
-paint_box metal1 8.875 2.58 9.035 2.74
-paint_box metal1 9.13 1.04 9.29 1.2
-paint_box metal1 9.13 2.58 9.29 2.74
-paint_box metal1 9.385 0.61 9.545 0.77
-paint_box metal1 9.385 1.04 9.545 1.2
-paint_box metal1 9.385 2.58 9.545 2.74
-paint_box metal1 9.385 3.01 9.545 3.17
-paint_box metal1 9.64 0.61 9.8 0.77
-paint_box metal1 9.64 3.01 9.8 3.17
-
-# DB contact
-paint_box poly 8.55 0.97 8.85 1.27
-paint_box metal1 8.57 1.04 8.83 1.2
-
-# DB poly contact
-paint_box polycont 8.62 1.04 8.78 1.2
-
-# DB contact
-paint_box poly 8.55 2.51 8.85 2.81
-paint_box metal1 8.57 2.58 8.83 2.74
-
-# DB poly contact
-paint_box polycont 8.62 2.58 8.78 2.74
-paint_box metal1 10.15 0.61 10.31 1.2
-paint_box metal1 10.15 0.61 10.565 0.77
-paint_box metal1 10.15 1.04 10.31 1.585
-paint_box metal1 10.15 1.425 10.31 1.97
-paint_box poly 10.165 1.825 10.55 1.955
-paint_box poly 10.42 1.825 10.805 1.955
-paint_box metal1 10.405 3.01 10.82 3.17
-paint_box poly 10.675 1.825 10.805 2.34
-paint_box poly 10.675 2.21 10.805 2.725
-paint_box poly 10.675 2.595 11.06 2.725
-paint_box metal1 10.66 3.01 11.075 3.17
-paint_box metal1 10.915 2.58 11.075 3.17
-paint_box metal1 10.915 2.58 11.33 2.74
-paint_box metal1 11.17 2.58 11.585 2.74
-paint_box metal1 11.425 2.58 11.84 2.74
-paint_box poly 11.695 1.055 11.825 1.57
-paint_box poly 11.695 1.44 11.825 1.955
-paint_box metal1 11.68 1.81 11.84 2.355
-paint_box poly 11.695 1.825 11.825 2.34
-paint_box metal1 11.68 2.195 11.84 2.74
-paint_box poly 11.695 2.21 11.825 2.725
-paint_box metal1 10.15 0.61 10.31 0.77
-paint_box metal1 10.15 1.04 10.31 1.2
-paint_box metal1 10.15 1.425 10.31 1.585
-paint_box metal1 10.15 1.81 10.31 1.97
-paint_box poly 10.165 1.825 10.295 1.955
-paint_box metal1 10.405 0.61 10.565 0.77
-paint_box poly 10.42 1.825 10.55 1.955
-paint_box metal1 10.405 3.01 10.565 3.17
-paint_box poly 10.675 1.825 10.805 1.955
-paint_box poly 10.675 2.21 10.805 2.34
-paint_box poly 10.675 2.595 10.805 2.725
-paint_box metal1 10.66 3.01 10.82 3.17
-paint_box metal1 10.915 2.58 11.075 2.74
-paint_box poly 10.93 2.595 11.06 2.725
-paint_box metal1 10.915 3.01 11.075 3.17
-paint_box metal1 11.17 2.58 11.33 2.74
-paint_box metal1 11.425 2.58 11.585 2.74
-paint_box poly 11.695 1.055 11.825 1.185
-paint_box poly 11.695 1.44 11.825 1.57
-paint_box metal1 11.68 1.81 11.84 1.97
-paint_box poly 11.695 1.825 11.825 1.955
-paint_box metal1 11.68 2.195 11.84 2.355
-paint_box poly 11.695 2.21 11.825 2.34
-paint_box metal1 11.68 2.58 11.84 2.74
-paint_box poly 11.695 2.595 11.825 2.725
-
-# M contact
-paint_box poly 10.08 1.74 10.38 2.04
-paint_box metal1 10.1 1.81 10.36 1.97
-
-# M poly contact
-paint_box polycont 10.15 1.81 10.31 1.97
-
-# M contact
-paint_box poly 10.845 2.51 11.145 2.81
-paint_box metal1 10.865 2.58 11.125 2.74
-
-# M poly contact
-paint_box polycont 10.915 2.58 11.075 2.74
-
-# M contact
 paint_box poly 11.61 1.74 11.91 2.04
 paint_box metal1 11.63 1.81 11.89 1.97
 
-# M poly contact
+# GCK poly contact
 paint_box polycont 11.68 1.81 11.84 1.97
+paint_box metal1 8.11 1.04 8.525 1.2
+paint_box poly 8.125 1.055 8.255 1.57
+paint_box poly 8.125 1.44 8.255 1.955
+paint_box poly 8.125 1.825 8.255 2.34
+paint_box poly 8.125 2.21 8.255 2.725
+paint_box metal1 8.11 2.58 8.525 2.74
+paint_box metal1 8.365 1.04 8.78 1.2
+paint_box metal1 8.365 2.58 8.78 2.74
+paint_box metal1 8.62 1.04 9.035 1.2
+paint_box metal1 8.62 2.58 9.035 2.74
+paint_box metal1 8.875 0.61 9.035 1.2
+paint_box metal1 8.875 0.61 9.29 0.77
+paint_box metal1 8.875 2.58 9.035 3.17
+paint_box metal1 8.875 3.01 9.29 3.17
+paint_box metal1 8.11 1.04 8.27 1.2
+paint_box poly 8.125 1.055 8.255 1.185
+paint_box poly 8.125 1.44 8.255 1.57
+paint_box poly 8.125 1.825 8.255 1.955
+paint_box poly 8.125 2.21 8.255 2.34
+paint_box metal1 8.11 2.58 8.27 2.74
+paint_box poly 8.125 2.595 8.255 2.725
+paint_box metal1 8.365 1.04 8.525 1.2
+paint_box metal1 8.365 2.58 8.525 2.74
+paint_box metal1 8.62 1.04 8.78 1.2
+paint_box metal1 8.62 2.58 8.78 2.74
+paint_box metal1 8.875 0.61 9.035 0.77
+paint_box metal1 8.875 1.04 9.035 1.2
+paint_box metal1 8.875 2.58 9.035 2.74
+paint_box metal1 8.875 3.01 9.035 3.17
+paint_box metal1 9.13 0.61 9.29 0.77
+paint_box metal1 9.13 3.01 9.29 3.17
+
+# DB contact
+paint_box poly 8.04 0.97 8.34 1.27
+paint_box metal1 8.06 1.04 8.32 1.2
+
+# DB poly contact
+paint_box polycont 8.11 1.04 8.27 1.2
+
+# DB contact
+paint_box poly 8.04 2.51 8.34 2.81
+paint_box metal1 8.06 2.58 8.32 2.74
+
+# DB poly contact
+paint_box polycont 8.11 2.58 8.27 2.74
+paint_box metal1 9.64 0.61 9.8 1.2
+paint_box metal1 9.64 0.61 10.055 0.77
+paint_box metal1 9.64 1.04 9.8 1.585
+paint_box metal1 9.64 1.425 9.8 1.97
+paint_box metal1 9.64 1.81 9.8 2.355
+paint_box metal1 9.64 2.195 9.8 2.74
+paint_box metal1 9.64 2.58 9.8 3.17
+paint_box metal1 9.64 3.01 10.055 3.17
+paint_box metal1 9.895 3.01 10.31 3.17
+paint_box metal1 10.15 3.01 10.565 3.17
+paint_box metal1 10.405 2.58 10.565 3.17
+paint_box metal1 10.405 2.58 10.82 2.74
+paint_box metal1 10.66 2.58 11.075 2.74
+paint_box metal1 10.915 2.58 11.33 2.74
+paint_box poly 11.185 1.055 11.315 1.57
+paint_box poly 11.185 1.44 11.315 1.955
+paint_box metal1 11.17 1.81 11.33 2.355
+paint_box poly 11.185 1.825 11.315 2.34
+paint_box metal1 11.17 2.195 11.33 2.74
+paint_box poly 11.185 2.21 11.315 2.725
+paint_box metal1 9.64 0.61 9.8 0.77
+paint_box metal1 9.64 1.04 9.8 1.2
+paint_box metal1 9.64 1.425 9.8 1.585
+paint_box metal1 9.64 1.81 9.8 1.97
+paint_box metal1 9.64 2.195 9.8 2.355
+paint_box metal1 9.64 2.58 9.8 2.74
+paint_box metal1 9.64 3.01 9.8 3.17
+paint_box metal1 9.895 0.61 10.055 0.77
+paint_box metal1 9.895 3.01 10.055 3.17
+paint_box metal1 10.15 3.01 10.31 3.17
+paint_box metal1 10.405 2.58 10.565 2.74
+paint_box metal1 10.405 3.01 10.565 3.17
+paint_box metal1 10.66 2.58 10.82 2.74
+paint_box metal1 10.915 2.58 11.075 2.74
+paint_box poly 11.185 1.055 11.315 1.185
+paint_box poly 11.185 1.44 11.315 1.57
+paint_box metal1 11.17 1.81 11.33 1.97
+paint_box poly 11.185 1.825 11.315 1.955
+paint_box metal1 11.17 2.195 11.33 2.355
+paint_box poly 11.185 2.21 11.315 2.34
+paint_box metal1 11.17 2.58 11.33 2.74
+paint_box poly 11.185 2.595 11.315 2.725
+
+# M contact
+paint_box poly 11.1 1.74 11.4 2.04
+paint_box metal1 11.12 1.81 11.38 1.97
+
+# M poly contact
+paint_box polycont 11.17 1.81 11.33 1.97
+paint_box metal1 11.425 0.61 11.84 0.77
+paint_box metal1 11.425 3.01 11.84 3.17
+paint_box metal1 11.68 0.61 12.095 0.77
+paint_box metal1 11.68 3.01 12.095 3.17
 paint_box metal1 11.935 0.61 12.35 0.77
-paint_box metal1 11.935 3.01 12.35 3.17
+paint_box metal1 11.935 2.58 12.095 3.17
+paint_box metal1 11.935 2.58 12.35 2.74
 paint_box metal1 12.19 0.61 12.605 0.77
-paint_box metal1 12.19 3.01 12.605 3.17
-paint_box metal1 12.445 0.61 12.86 0.77
-paint_box metal1 12.445 2.58 12.605 3.17
-paint_box metal1 12.445 2.58 12.86 2.74
-paint_box metal1 12.7 0.61 13.115 0.77
-paint_box metal1 12.7 1.425 12.86 1.97
-paint_box metal1 12.7 1.425 13.115 1.585
-paint_box metal1 12.7 1.81 12.86 2.355
-paint_box metal1 12.7 1.81 13.115 1.97
-paint_box metal1 12.7 2.195 12.86 2.74
-paint_box metal1 12.955 0.61 13.115 1.2
-paint_box metal1 12.955 1.04 13.115 1.585
+paint_box metal1 12.19 1.425 12.35 1.97
+paint_box metal1 12.19 1.425 12.605 1.585
+paint_box metal1 12.19 1.81 12.35 2.355
+paint_box metal1 12.19 1.81 12.605 1.97
+paint_box metal1 12.19 2.195 12.35 2.74
+paint_box metal1 12.445 0.61 12.605 1.2
+paint_box metal1 12.445 1.04 12.605 1.585
+paint_box poly 12.46 1.825 12.845 1.955
+paint_box poly 12.715 1.825 13.1 1.955
 paint_box poly 12.97 1.825 13.355 1.955
 paint_box poly 13.225 1.825 13.61 1.955
+paint_box metal1 13.21 3.01 13.625 3.17
+paint_box metal1 13.465 1.81 13.625 2.355
 paint_box poly 13.48 1.825 13.865 1.955
+paint_box metal1 13.465 2.195 13.625 2.74
+paint_box metal1 13.465 2.58 13.625 3.17
 paint_box poly 13.735 1.825 14.12 1.955
-paint_box metal1 13.72 3.01 14.135 3.17
+paint_box metal1 13.975 0.61 14.505 0.77
 paint_box poly 13.99 1.44 14.12 1.955
-paint_box poly 13.99 1.44 14.375 1.57
+paint_box poly 13.99 1.44 14.49 1.57
+paint_box metal1 14.345 0.61 14.505 1.2
+paint_box poly 14.36 1.055 14.49 1.57
+paint_box metal1 11.425 0.61 11.585 0.77
+paint_box metal1 11.425 3.01 11.585 3.17
+paint_box metal1 11.68 0.61 11.84 0.77
+paint_box metal1 11.68 3.01 11.84 3.17
+paint_box metal1 11.935 0.61 12.095 0.77
+paint_box metal1 11.935 2.58 12.095 2.74
+paint_box metal1 11.935 3.01 12.095 3.17
+paint_box metal1 12.19 0.61 12.35 0.77
+paint_box metal1 12.19 1.425 12.35 1.585
+paint_box metal1 12.19 1.81 12.35 1.97
+paint_box metal1 12.19 2.195 12.35 2.355
+paint_box metal1 12.19 2.58 12.35 2.74
+paint_box metal1 12.445 0.61 12.605 0.77
+paint_box metal1 12.445 1.04 12.605 1.2
+paint_box metal1 12.445 1.425 12.605 1.585
+paint_box metal1 12.445 1.81 12.605 1.97
+paint_box poly 12.46 1.825 12.59 1.955
+paint_box poly 12.715 1.825 12.845 1.955
+paint_box poly 12.97 1.825 13.1 1.955
+paint_box poly 13.225 1.825 13.355 1.955
+paint_box metal1 13.21 3.01 13.37 3.17
+paint_box metal1 13.465 1.81 13.625 1.97
+paint_box poly 13.48 1.825 13.61 1.955
+paint_box metal1 13.465 2.195 13.625 2.355
+paint_box metal1 13.465 2.58 13.625 2.74
+paint_box metal1 13.465 3.01 13.625 3.17
+paint_box poly 13.735 1.825 13.865 1.955
+paint_box metal1 13.975 0.61 14.135 0.77
+paint_box poly 13.99 1.44 14.12 1.57
+paint_box poly 13.99 1.825 14.12 1.955
+paint_box metal1 14.345 0.61 14.505 0.77
+paint_box metal1 14.345 1.04 14.505 1.2
+paint_box poly 14.36 1.055 14.49 1.185
+paint_box poly 14.36 1.44 14.49 1.57
+
+# N contact
+paint_box poly 12.375 1.74 12.675 2.04
+paint_box metal1 12.395 1.81 12.655 1.97
+
+# N poly contact
+paint_box polycont 12.445 1.81 12.605 1.97
+
+# N contact
+paint_box poly 13.395 1.74 13.695 2.04
+paint_box metal1 13.415 1.81 13.675 1.97
+
+# N poly contact
+paint_box polycont 13.465 1.81 13.625 1.97
+
+# N contact
+paint_box poly 14.275 0.97 14.575 1.27
+paint_box metal1 14.295 1.04 14.555 1.2
+
+# N poly contact
+paint_box polycont 14.345 1.04 14.505 1.2
+paint_box metal1 12.445 3.01 12.86 3.17
+paint_box metal1 12.7 2.195 12.86 2.74
+paint_box metal1 12.7 2.195 13.115 2.355
+paint_box metal1 12.7 2.58 12.86 3.17
+paint_box metal1 12.955 0.61 13.115 1.2
+paint_box metal1 12.955 0.61 13.37 0.77
+paint_box metal1 12.955 1.04 13.115 1.585
+paint_box metal1 12.955 1.425 13.115 1.97
+paint_box metal1 12.955 1.425 13.37 1.585
+paint_box metal1 12.955 1.81 13.115 2.355
+paint_box metal1 13.21 1.425 13.625 1.585
+paint_box metal1 13.465 1.425 13.88 1.585
+paint_box metal1 13.72 1.425 14.135 1.585
+paint_box metal1 13.975 1.425 14.135 1.97
+paint_box metal1 13.975 1.425 14.505 1.585
 paint_box metal1 13.975 1.81 14.135 2.355
 paint_box metal1 13.975 2.195 14.135 2.74
 paint_box metal1 13.975 2.58 14.135 3.17
-paint_box poly 14.245 1.44 14.63 1.57
-paint_box metal1 14.485 0.61 15.015 0.77
-paint_box poly 14.5 1.44 15.0 1.57
-paint_box metal1 14.855 0.61 15.015 1.2
-paint_box poly 14.87 1.055 15.0 1.57
-paint_box metal1 11.935 0.61 12.095 0.77
-paint_box metal1 11.935 3.01 12.095 3.17
-paint_box metal1 12.19 0.61 12.35 0.77
-paint_box metal1 12.19 3.01 12.35 3.17
-paint_box metal1 12.445 0.61 12.605 0.77
-paint_box metal1 12.445 2.58 12.605 2.74
+paint_box metal1 14.345 1.425 14.845 1.585
+paint_box metal1 14.685 1.425 15.1 1.585
+paint_box metal1 14.94 1.425 15.355 1.585
+paint_box metal1 15.195 1.425 15.61 1.585
+paint_box metal1 15.45 1.425 15.865 1.585
+paint_box metal1 15.705 1.425 16.12 1.585
+paint_box metal1 15.96 1.425 16.375 1.585
+paint_box metal1 16.215 1.425 16.63 1.585
+paint_box metal1 16.47 1.425 16.885 1.585
+paint_box metal1 16.725 1.425 17.14 1.585
+paint_box poly 16.995 1.44 17.38 1.57
+paint_box poly 17.25 1.055 17.38 1.57
+paint_box poly 17.25 1.44 17.38 1.955
+paint_box poly 17.25 1.825 17.38 2.34
+paint_box poly 17.25 2.21 17.38 2.725
 paint_box metal1 12.445 3.01 12.605 3.17
-paint_box metal1 12.7 0.61 12.86 0.77
-paint_box metal1 12.7 1.425 12.86 1.585
-paint_box metal1 12.7 1.81 12.86 1.97
 paint_box metal1 12.7 2.195 12.86 2.355
 paint_box metal1 12.7 2.58 12.86 2.74
+paint_box metal1 12.7 3.01 12.86 3.17
 paint_box metal1 12.955 0.61 13.115 0.77
 paint_box metal1 12.955 1.04 13.115 1.2
 paint_box metal1 12.955 1.425 13.115 1.585
 paint_box metal1 12.955 1.81 13.115 1.97
-paint_box poly 12.97 1.825 13.1 1.955
-paint_box poly 13.225 1.825 13.355 1.955
-paint_box poly 13.48 1.825 13.61 1.955
-paint_box poly 13.735 1.825 13.865 1.955
-paint_box metal1 13.72 3.01 13.88 3.17
-paint_box poly 13.99 1.44 14.12 1.57
+paint_box metal1 12.955 2.195 13.115 2.355
+paint_box metal1 13.21 0.61 13.37 0.77
+paint_box metal1 13.21 1.425 13.37 1.585
+paint_box metal1 13.465 1.425 13.625 1.585
+paint_box metal1 13.72 1.425 13.88 1.585
+paint_box metal1 13.975 1.425 14.135 1.585
 paint_box metal1 13.975 1.81 14.135 1.97
-paint_box poly 13.99 1.825 14.12 1.955
 paint_box metal1 13.975 2.195 14.135 2.355
 paint_box metal1 13.975 2.58 14.135 2.74
 paint_box metal1 13.975 3.01 14.135 3.17
-paint_box poly 14.245 1.44 14.375 1.57
-paint_box metal1 14.485 0.61 14.645 0.77
-paint_box poly 14.5 1.44 14.63 1.57
-paint_box metal1 14.855 0.61 15.015 0.77
-paint_box metal1 14.855 1.04 15.015 1.2
-paint_box poly 14.87 1.055 15.0 1.185
-paint_box poly 14.87 1.44 15.0 1.57
-
-# N contact
-paint_box poly 12.885 1.74 13.185 2.04
-paint_box metal1 12.905 1.81 13.165 1.97
-
-# N poly contact
-paint_box polycont 12.955 1.81 13.115 1.97
-
-# N contact
-paint_box poly 13.905 1.74 14.205 2.04
-paint_box metal1 13.925 1.81 14.185 1.97
-
-# N poly contact
-paint_box polycont 13.975 1.81 14.135 1.97
-
-# N contact
-paint_box poly 14.785 0.97 15.085 1.27
-paint_box metal1 14.805 1.04 15.065 1.2
-
-# N poly contact
-paint_box polycont 14.855 1.04 15.015 1.2
-paint_box metal1 12.955 3.01 13.37 3.17
-paint_box metal1 13.21 2.195 13.37 2.74
-paint_box metal1 13.21 2.195 13.625 2.355
-paint_box metal1 13.21 2.58 13.37 3.17
-paint_box metal1 13.465 0.61 13.625 1.2
-paint_box metal1 13.465 0.61 13.88 0.77
-paint_box metal1 13.465 1.04 13.625 1.585
-paint_box metal1 13.465 1.425 13.625 1.97
-paint_box metal1 13.465 1.425 13.88 1.585
-paint_box metal1 13.465 1.81 13.625 2.355
-paint_box metal1 13.72 1.425 14.135 1.585
-paint_box metal1 13.975 1.425 14.39 1.585
-paint_box metal1 14.23 1.425 14.645 1.585
-paint_box metal1 14.485 1.425 14.645 1.97
-paint_box metal1 14.485 1.81 14.645 2.355
-paint_box metal1 14.485 1.81 15.015 1.97
-paint_box metal1 14.485 2.195 14.645 2.74
-paint_box metal1 14.485 2.58 14.645 3.17
-paint_box metal1 14.855 1.81 15.385 1.97
-paint_box metal1 15.225 1.81 15.64 1.97
-paint_box metal1 15.48 1.81 15.895 1.97
-paint_box metal1 15.735 1.81 16.15 1.97
-paint_box metal1 15.99 1.81 16.405 1.97
-paint_box metal1 16.245 1.81 16.66 1.97
-paint_box metal1 16.5 1.425 16.66 1.97
-paint_box metal1 16.5 1.425 16.915 1.585
-paint_box metal1 16.755 1.425 17.17 1.585
-paint_box metal1 17.01 1.425 17.425 1.585
-paint_box metal1 17.265 1.425 17.68 1.585
-paint_box metal1 17.52 1.425 17.935 1.585
-paint_box metal1 17.775 1.425 18.19 1.585
-paint_box metal1 18.03 1.425 18.445 1.585
-paint_box poly 18.3 1.44 18.685 1.57
-paint_box poly 18.555 1.055 18.685 1.57
-paint_box poly 18.555 1.44 18.685 1.955
-paint_box poly 18.555 1.825 18.685 2.34
-paint_box poly 18.555 2.21 18.685 2.725
-paint_box metal1 12.955 3.01 13.115 3.17
-paint_box metal1 13.21 2.195 13.37 2.355
-paint_box metal1 13.21 2.58 13.37 2.74
-paint_box metal1 13.21 3.01 13.37 3.17
-paint_box metal1 13.465 0.61 13.625 0.77
-paint_box metal1 13.465 1.04 13.625 1.2
-paint_box metal1 13.465 1.425 13.625 1.585
-paint_box metal1 13.465 1.81 13.625 1.97
-paint_box metal1 13.465 2.195 13.625 2.355
-paint_box metal1 13.72 0.61 13.88 0.77
-paint_box metal1 13.72 1.425 13.88 1.585
-paint_box metal1 13.975 1.425 14.135 1.585
-paint_box metal1 14.23 1.425 14.39 1.585
-paint_box metal1 14.485 1.425 14.645 1.585
-paint_box metal1 14.485 1.81 14.645 1.97
-paint_box metal1 14.485 2.195 14.645 2.355
-paint_box metal1 14.485 2.58 14.645 2.74
-paint_box metal1 14.485 3.01 14.645 3.17
-paint_box metal1 14.855 1.81 15.015 1.97
-paint_box metal1 15.225 1.81 15.385 1.97
-paint_box metal1 15.48 1.81 15.64 1.97
-paint_box metal1 15.735 1.81 15.895 1.97
-paint_box metal1 15.99 1.81 16.15 1.97
-paint_box metal1 16.245 1.81 16.405 1.97
-paint_box metal1 16.5 1.425 16.66 1.585
-paint_box metal1 16.5 1.81 16.66 1.97
-paint_box metal1 16.755 1.425 16.915 1.585
-paint_box metal1 17.01 1.425 17.17 1.585
-paint_box metal1 17.265 1.425 17.425 1.585
-paint_box metal1 17.52 1.425 17.68 1.585
-paint_box metal1 17.775 1.425 17.935 1.585
-paint_box metal1 18.03 1.425 18.19 1.585
-paint_box metal1 18.285 1.425 18.445 1.585
-paint_box poly 18.3 1.44 18.43 1.57
-paint_box poly 18.555 1.055 18.685 1.185
-paint_box poly 18.555 1.44 18.685 1.57
-paint_box poly 18.555 1.825 18.685 1.955
-paint_box poly 18.555 2.21 18.685 2.34
-paint_box poly 18.555 2.595 18.685 2.725
+paint_box metal1 14.345 1.425 14.505 1.585
+paint_box metal1 14.685 1.425 14.845 1.585
+paint_box metal1 14.94 1.425 15.1 1.585
+paint_box metal1 15.195 1.425 15.355 1.585
+paint_box metal1 15.45 1.425 15.61 1.585
+paint_box metal1 15.705 1.425 15.865 1.585
+paint_box metal1 15.96 1.425 16.12 1.585
+paint_box metal1 16.215 1.425 16.375 1.585
+paint_box metal1 16.47 1.425 16.63 1.585
+paint_box metal1 16.725 1.425 16.885 1.585
+paint_box metal1 16.98 1.425 17.14 1.585
+paint_box poly 16.995 1.44 17.125 1.57
+paint_box poly 17.25 1.055 17.38 1.185
+paint_box poly 17.25 1.44 17.38 1.57
+paint_box poly 17.25 1.825 17.38 1.955
+paint_box poly 17.25 2.21 17.38 2.34
+paint_box poly 17.25 2.595 17.38 2.725
 
 # S contact
-paint_box poly 18.215 1.355 18.515 1.655
-paint_box metal1 18.235 1.425 18.495 1.585
+paint_box poly 16.91 1.355 17.21 1.655
+paint_box metal1 16.93 1.425 17.19 1.585
 
 # S poly contact
-paint_box polycont 18.285 1.425 18.445 1.585
-paint_box poly 16.515 1.055 16.645 1.57
-paint_box poly 16.515 1.055 16.9 1.185
-paint_box poly 16.515 1.44 16.645 1.955
-paint_box poly 16.515 1.825 16.645 2.34
-paint_box poly 16.515 2.21 16.645 2.725
-paint_box metal1 16.5 2.58 16.915 2.74
-paint_box poly 16.77 1.055 17.155 1.185
-paint_box metal1 16.755 2.58 17.17 2.74
-paint_box poly 17.025 1.055 17.41 1.185
-paint_box metal1 17.01 2.58 17.425 2.74
-paint_box metal1 17.265 0.61 17.425 1.2
-paint_box metal1 17.265 0.61 17.68 0.77
-paint_box metal1 17.265 2.195 17.425 2.74
-paint_box metal1 17.265 2.195 17.68 2.355
-paint_box metal1 17.265 2.58 17.425 3.17
-paint_box metal1 17.265 3.01 17.68 3.17
-paint_box metal1 17.52 0.61 17.935 0.77
-paint_box metal1 17.52 2.195 17.935 2.355
-paint_box metal1 17.52 3.01 17.935 3.17
-paint_box metal1 17.775 0.61 18.19 0.77
-paint_box metal1 17.775 1.81 17.935 2.355
-paint_box metal1 17.775 1.81 18.19 1.97
-paint_box metal1 17.775 3.01 18.19 3.17
-paint_box metal1 18.03 0.61 18.445 0.77
-paint_box metal1 18.03 1.81 18.445 1.97
-paint_box metal1 18.03 3.01 18.445 3.17
-paint_box metal1 18.285 1.81 18.7 1.97
-paint_box metal1 18.54 1.81 18.985 1.97
-paint_box metal1 18.825 1.81 19.24 1.97
-paint_box poly 19.095 1.055 19.225 1.57
-paint_box poly 19.095 1.44 19.225 1.955
-paint_box poly 19.095 1.825 19.225 2.34
-paint_box poly 19.095 2.21 19.225 2.725
-paint_box poly 16.515 1.055 16.645 1.185
-paint_box poly 16.515 1.44 16.645 1.57
-paint_box poly 16.515 1.825 16.645 1.955
-paint_box poly 16.515 2.21 16.645 2.34
-paint_box metal1 16.5 2.58 16.66 2.74
-paint_box poly 16.515 2.595 16.645 2.725
-paint_box poly 16.77 1.055 16.9 1.185
-paint_box metal1 16.755 2.58 16.915 2.74
-paint_box poly 17.025 1.055 17.155 1.185
-paint_box metal1 17.01 2.58 17.17 2.74
-paint_box metal1 17.265 0.61 17.425 0.77
-paint_box metal1 17.265 1.04 17.425 1.2
-paint_box poly 17.28 1.055 17.41 1.185
-paint_box metal1 17.265 2.195 17.425 2.355
-paint_box metal1 17.265 2.58 17.425 2.74
-paint_box metal1 17.265 3.01 17.425 3.17
-paint_box metal1 17.52 0.61 17.68 0.77
+paint_box polycont 16.98 1.425 17.14 1.585
+paint_box poly 15.21 1.055 15.34 1.57
+paint_box poly 15.21 1.44 15.34 1.955
+paint_box poly 15.21 1.825 15.34 2.34
+paint_box poly 15.21 2.21 15.34 2.725
+paint_box poly 15.21 2.595 15.595 2.725
+paint_box poly 15.465 2.595 15.85 2.725
+paint_box poly 15.72 2.595 16.105 2.725
+paint_box poly 15.975 2.595 16.36 2.725
+paint_box metal1 16.215 2.58 16.375 3.17
+paint_box metal1 16.215 3.01 16.63 3.17
+paint_box metal1 16.47 3.01 16.885 3.17
+paint_box metal1 16.725 3.01 17.14 3.17
+paint_box metal1 16.98 0.61 17.14 1.2
+paint_box metal1 16.98 1.04 17.395 1.2
+paint_box metal1 16.98 2.58 17.14 3.17
+paint_box metal1 16.98 2.58 17.395 2.74
+paint_box metal1 17.235 1.04 17.68 1.2
+paint_box metal1 17.235 2.195 17.395 2.74
+paint_box metal1 17.235 2.195 17.68 2.355
+paint_box metal1 17.52 1.04 17.68 1.585
+paint_box metal1 17.52 1.425 17.68 1.97
+paint_box metal1 17.52 1.81 17.68 2.355
+paint_box metal1 17.52 1.81 17.935 1.97
+paint_box poly 17.79 1.055 17.92 1.57
+paint_box poly 17.79 1.44 17.92 1.955
+paint_box poly 17.79 1.825 17.92 2.34
+paint_box poly 17.79 2.21 17.92 2.725
+paint_box poly 15.21 1.055 15.34 1.185
+paint_box poly 15.21 1.44 15.34 1.57
+paint_box poly 15.21 1.825 15.34 1.955
+paint_box poly 15.21 2.21 15.34 2.34
+paint_box poly 15.21 2.595 15.34 2.725
+paint_box poly 15.465 2.595 15.595 2.725
+paint_box poly 15.72 2.595 15.85 2.725
+paint_box poly 15.975 2.595 16.105 2.725
+paint_box metal1 16.215 2.58 16.375 2.74
+paint_box poly 16.23 2.595 16.36 2.725
+paint_box metal1 16.215 3.01 16.375 3.17
+paint_box metal1 16.47 3.01 16.63 3.17
+paint_box metal1 16.725 3.01 16.885 3.17
+paint_box metal1 16.98 0.61 17.14 0.77
+paint_box metal1 16.98 1.04 17.14 1.2
+paint_box metal1 16.98 2.58 17.14 2.74
+paint_box metal1 16.98 3.01 17.14 3.17
+paint_box metal1 17.235 1.04 17.395 1.2
+paint_box metal1 17.235 2.195 17.395 2.355
+paint_box metal1 17.235 2.58 17.395 2.74
+paint_box metal1 17.52 1.04 17.68 1.2
+paint_box metal1 17.52 1.425 17.68 1.585
+paint_box metal1 17.52 1.81 17.68 1.97
 paint_box metal1 17.52 2.195 17.68 2.355
-paint_box metal1 17.52 3.01 17.68 3.17
-paint_box metal1 17.775 0.61 17.935 0.77
+paint_box poly 17.79 1.055 17.92 1.185
+paint_box poly 17.79 1.44 17.92 1.57
 paint_box metal1 17.775 1.81 17.935 1.97
-paint_box metal1 17.775 2.195 17.935 2.355
-paint_box metal1 17.775 3.01 17.935 3.17
-paint_box metal1 18.03 0.61 18.19 0.77
-paint_box metal1 18.03 1.81 18.19 1.97
-paint_box metal1 18.03 3.01 18.19 3.17
-paint_box metal1 18.285 0.61 18.445 0.77
-paint_box metal1 18.285 1.81 18.445 1.97
-paint_box metal1 18.285 3.01 18.445 3.17
-paint_box metal1 18.54 1.81 18.7 1.97
-paint_box metal1 18.825 1.81 18.985 1.97
-paint_box poly 19.095 1.055 19.225 1.185
-paint_box poly 19.095 1.44 19.225 1.57
-paint_box metal1 19.08 1.81 19.24 1.97
-paint_box poly 19.095 1.825 19.225 1.955
-paint_box poly 19.095 2.21 19.225 2.34
-paint_box poly 19.095 2.595 19.225 2.725
+paint_box poly 17.79 1.825 17.92 1.955
+paint_box poly 17.79 2.21 17.92 2.34
+paint_box poly 17.79 2.595 17.92 2.725
 
 # SB contact
-paint_box poly 16.43 2.51 16.73 2.81
-paint_box metal1 16.45 2.58 16.71 2.74
+paint_box poly 16.145 2.51 16.445 2.81
+paint_box metal1 16.165 2.58 16.425 2.74
 
 # SB poly contact
-paint_box polycont 16.5 2.58 16.66 2.74
+paint_box polycont 16.215 2.58 16.375 2.74
 
 # SB contact
-paint_box poly 17.195 0.97 17.495 1.27
-paint_box metal1 17.215 1.04 17.475 1.2
+paint_box poly 17.705 1.74 18.005 2.04
+paint_box metal1 17.725 1.81 17.985 1.97
 
 # SB poly contact
-paint_box polycont 17.265 1.04 17.425 1.2
-
-# SB contact
-paint_box poly 19.01 1.74 19.31 2.04
-paint_box metal1 19.03 1.81 19.29 1.97
-
-# SB poly contact
-paint_box polycont 19.08 1.81 19.24 1.97
-paint_box metal1 15.225 3.01 15.64 3.17
-paint_box metal1 15.48 3.01 15.895 3.17
-paint_box metal1 15.735 3.01 16.15 3.17
-paint_box metal1 15.99 1.04 16.15 1.585
-paint_box metal1 15.99 1.04 16.405 1.2
-paint_box poly 16.005 1.44 16.135 1.955
-paint_box poly 16.005 1.825 16.135 2.34
-paint_box poly 16.005 2.21 16.135 2.725
-paint_box metal1 15.99 2.58 16.15 3.17
-paint_box metal1 15.99 3.01 16.405 3.17
-paint_box metal1 16.245 1.04 16.66 1.2
-paint_box metal1 16.5 1.04 16.915 1.2
-paint_box metal1 16.755 0.61 16.915 1.2
-paint_box metal1 15.225 3.01 15.385 3.17
-paint_box metal1 15.48 3.01 15.64 3.17
-paint_box metal1 15.735 3.01 15.895 3.17
-paint_box metal1 15.99 1.04 16.15 1.2
-paint_box metal1 15.99 1.425 16.15 1.585
-paint_box poly 16.005 1.44 16.135 1.57
-paint_box poly 16.005 1.825 16.135 1.955
-paint_box poly 16.005 2.21 16.135 2.34
-paint_box metal1 15.99 2.58 16.15 2.74
-paint_box poly 16.005 2.595 16.135 2.725
-paint_box metal1 15.99 3.01 16.15 3.17
-paint_box metal1 16.245 1.04 16.405 1.2
-paint_box metal1 16.245 3.01 16.405 3.17
-paint_box metal1 16.5 1.04 16.66 1.2
-paint_box metal1 16.755 0.61 16.915 0.77
-paint_box metal1 16.755 1.04 16.915 1.2
+paint_box polycont 17.775 1.81 17.935 1.97
+paint_box metal1 14.94 2.58 15.1 3.17
+paint_box metal1 14.94 2.58 15.355 2.74
+paint_box metal1 15.195 2.58 15.61 2.74
+paint_box metal1 15.45 0.61 15.865 0.77
+paint_box metal1 15.45 2.58 15.865 2.74
+paint_box metal1 15.705 0.61 16.12 0.77
+paint_box metal1 15.705 2.195 15.865 2.74
+paint_box metal1 15.705 2.195 16.12 2.355
+paint_box metal1 15.96 0.61 16.375 0.77
+paint_box metal1 15.96 2.195 16.375 2.355
+paint_box metal1 16.215 0.61 16.375 1.2
+paint_box poly 16.23 1.055 16.36 1.57
+paint_box poly 16.23 1.44 16.36 1.955
+paint_box metal1 16.215 1.81 16.375 2.355
+paint_box metal1 14.94 2.58 15.1 2.74
+paint_box metal1 14.94 3.01 15.1 3.17
+paint_box metal1 15.195 2.58 15.355 2.74
+paint_box metal1 15.45 0.61 15.61 0.77
+paint_box metal1 15.45 2.58 15.61 2.74
+paint_box metal1 15.705 0.61 15.865 0.77
+paint_box metal1 15.705 2.195 15.865 2.355
+paint_box metal1 15.705 2.58 15.865 2.74
+paint_box metal1 15.96 0.61 16.12 0.77
+paint_box metal1 15.96 2.195 16.12 2.355
+paint_box metal1 16.215 0.61 16.375 0.77
+paint_box metal1 16.215 1.04 16.375 1.2
+paint_box poly 16.23 1.055 16.36 1.185
+paint_box poly 16.23 1.44 16.36 1.57
+paint_box metal1 16.215 1.81 16.375 1.97
+paint_box poly 16.23 1.825 16.36 1.955
+paint_box metal1 16.215 2.195 16.375 2.355
 
 # F contact
-paint_box poly 15.92 1.355 16.22 1.655
-paint_box metal1 15.94 1.425 16.2 1.585
+paint_box poly 16.145 0.97 16.445 1.27
+paint_box metal1 16.165 1.04 16.425 1.2
 
 # F poly contact
-paint_box polycont 15.99 1.425 16.15 1.585
+paint_box polycont 16.215 1.04 16.375 1.2
 
 # F contact
-paint_box poly 15.92 2.51 16.22 2.81
-paint_box metal1 15.94 2.58 16.2 2.74
+paint_box poly 16.145 1.74 16.445 2.04
+paint_box metal1 16.165 1.81 16.425 1.97
 
 # F poly contact
-paint_box polycont 15.99 2.58 16.15 2.74
+paint_box polycont 16.215 1.81 16.375 1.97
 
 # CLK pin
-paint_box metal1 0.905 1.4 1.195 1.61
+paint_box metal1 0.905 1.785 1.195 1.995
 
 # D pin
-paint_box metal1 9.065 1.785 9.355 1.995
+paint_box metal1 8.81 1.785 9.1 1.995
 
 # Q pin
-paint_box metal1 18.475 2.555 18.765 2.765
+paint_box metal1 18.22 1.015 18.51 1.225
 
 # SLEEP pin
-paint_box metal1 1.415 1.785 1.705 1.995
+paint_box metal1 1.925 1.4 2.215 1.61
 paint_box metal1 3.68 0.77 3.775 0.82
 paint_box metal1 4.445 2.96 4.54 3.01
-paint_box metal1 9.545 0.77 9.64 0.82
-paint_box metal1 9.545 2.96 9.64 3.01
-paint_box metal1 16.15 2.96 16.245 3.01
-paint_box metal1 7.25 2.96 7.345 3.01
+paint_box metal1 9.035 0.77 9.13 0.82
+paint_box metal1 9.035 2.96 9.13 3.01
+paint_box metal1 7.25 0.77 7.345 0.82
 paint_box metal1 2.915 0.77 3.01 0.82
 paint_box metal1 2.915 2.96 3.01 3.01
-paint_box metal1 10.31 0.77 10.405 0.82
-paint_box metal1 13.88 2.96 13.975 3.01
-paint_box metal1 13.625 0.77 13.72 0.82
-paint_box metal1 13.115 2.96 13.21 3.01
-paint_box poly 9.785 1.185 9.87 1.355
-paint_box poly 11.06 1.355 11.1 1.44
-paint_box poly 12.42 1.955 12.46 2.04
-paint_box poly 6.3 1.185 6.34 1.27
-paint_box poly 9.785 2.425 9.87 2.595
-paint_box poly 10.805 2.51 10.845 2.595
-paint_box poly 14.785 1.27 14.87 1.44
-paint_box poly 14.12 1.57 14.205 1.74
-paint_box poly 18.515 1.355 18.555 1.44
-paint_box poly 18.515 1.57 18.555 1.655
-paint_box poly 1.71 1.955 1.75 2.04
-paint_box poly 5.745 2.04 5.83 2.21
-paint_box poly 15.41 1.655 15.495 1.825
-paint_box poly 14.785 3.15 15.085 3.3
+paint_box metal1 9.8 0.77 9.895 0.82
+paint_box metal1 9.8 2.96 9.895 3.01
+paint_box metal1 13.37 2.96 13.465 3.01
+paint_box metal1 18.19 1.015 18.22 1.04
+paint_box metal1 13.115 0.77 13.21 0.82
+paint_box metal1 12.605 2.96 12.7 3.01
+paint_box metal1 6.485 0.77 6.58 0.82
+paint_box poly 9.275 1.185 9.36 1.355
+paint_box poly 10.55 1.355 10.59 1.44
+paint_box poly 11.91 1.955 11.95 2.04
+paint_box poly 9.275 2.425 9.36 2.595
+paint_box poly 14.275 1.27 14.36 1.44
+paint_box poly 17.21 1.355 17.25 1.44
+paint_box poly 17.21 1.57 17.25 1.655
+paint_box poly 2.135 2.425 2.22 2.595
+paint_box poly 1.665 1.27 1.75 1.44
+paint_box poly 1.625 1.57 1.71 1.74
+paint_box poly 14.615 2.425 14.7 2.595
+paint_box poly 14.275 3.15 14.575 3.3
 
 # ports
-box 0.905um 1.4um 1.195um 1.61um
+box 0.905um 1.785um 1.195um 1.995um
 label CLK c metal1
 port make 1
 port class input
 port use signal
-box 9.065um 1.785um 9.355um 1.995um
+box 8.81um 1.785um 9.1um 1.995um
 label D c metal1
 port make 2
 port class input
 port use signal
-box 1.415um 1.785um 1.705um 1.995um
+box 1.925um 1.4um 2.215um 1.61um
 label SLEEP c metal1
 port make 3
 port class input
 port use signal
-box 18.475um 2.555um 18.765um 2.765um
+box 18.22um 1.015um 18.51um 1.225um
 label Q c metal1
 port make 4
 port class output
 port use signal
-box 0.0um 3.56um 19.68um 4.0um
+box 0.0um 3.56um 18.72um 4.0um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 0.0um -0.22um 19.68um 0.22um
+box 0.0um -0.22um 18.72um 0.22um
 label VSS c metal1
 port make 6
 port class inout
@@ -1639,67 +1564,62 @@ label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 5.815um 0.0um 5.975um 0.82um
+box 6.325um 0.0um 6.485um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 7.345um 0.0um 7.505um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 7.855um 2.96um 8.015um 3.78um
+box 7.345um 2.96um 7.505um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 8.875um 2.96um 9.035um 3.78um
+box 8.365um 2.96um 8.525um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 8.875um 0.0um 9.035um 0.82um
+box 8.365um 0.0um 8.525um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 11.425um 2.96um 11.585um 3.78um
+box 10.915um 2.96um 11.075um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 11.425um 0.0um 11.585um 0.82um
+box 10.915um 0.0um 11.075um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 16.245um 0.0um 16.405um 0.82um
+box 14.94um 0.0um 15.1um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 16.755um 2.96um 16.915um 3.78um
+box 15.45um 2.96um 15.61um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 18.825um 2.96um 18.985um 3.78um
+box 17.52um 2.96um 17.68um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 18.825um 0.0um 18.985um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 5.305um 2.195um 5.465um 2.74um
+box 17.52um 0.0um 17.68um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
 box 5.305um 2.58um 5.465um 3.17um
+label VSS c metal1
+port make 6
+port class inout
+port use ground
+box 5.815um 2.195um 5.975um 2.74um
 label VSS c metal1
 port make 6
 port class inout
@@ -1724,19 +1644,19 @@ label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 15.48um 0.61um 15.64um 1.2um
+box 14.685um 1.81um 14.845um 2.355um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 15.48um 1.04um 15.64um 1.585um
+box 14.94um 0.61um 15.1um 1.2um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
 
 # abstract properties
-property FIXED_BBOX "0 0 19.68 3.78"
+property FIXED_BBOX "0 0 18.72 3.78"
 property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry "X Y"

@@ -7,6 +7,19 @@ negative-edge, clock-gated flip-flop of the paper "Clock Gated Single-Edge-Trigg
 Design with Improved Power" with sg13_lv_nmos and sg13_lv_pmos devices at 1.2 V. ANQ_TGFF_1 is the
 paper's transmission-gate baseline.
 
+## Cells
+
+| Cell | Function | Devices | Width |
+|---|---|---|---|
+| ANQ_GDFF_1 | gated flip-flop, captures D when CLK falls while SLEEP is low, holds its state while SLEEP is high | 29 | 39 sites |
+| ANQ_TGFF_1 | transmission-gate flip-flop, captures D when CLK falls | 26 | 32 sites |
+
+The widths are those that `make` draws; anquo.layout prints them, and signoff reports the areas
+as CELL.area_um2. Both cells are wider than planned (22 and 21 sites), and the area row of
+ANQ_GDFF_1 stays open in signoff/pending. The wide pass gates are drawn as two fingers each.
+
+## How a cell is made
+
 Every view is made by the project's own Python from two hand-written files a cell:
 
 | File | What it holds |
@@ -15,7 +28,9 @@ Every view is made by the project's own Python from two hand-written files a cel
 | cells/CELL/CELL.floorplan | the order of the device columns, and optional track hints |
 
 From these, `anquo.netlist` writes the CDL netlist, and `anquo.layout` places the devices, wires
-them on poly and Metal1, and writes a Magic script (CELL.tcl). Magic draws the cell from that
+them on poly and Metal1 with a negotiated-congestion router, and writes a Magic script (CELL.tcl).
+A floorplan lists device columns from left to right, pmos over nmos; `gap` adds two free routing
+columns and `space` one, where wires must cross an inverter. Magic draws the cell from that
 script, checks it against its own rules, and writes GDS and LEF. A KLayout step then adds the
 implant boxes of the row template (tech/row_template.toml), which `anquo.template` reads from the
 kit's cells.
