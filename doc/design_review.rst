@@ -33,8 +33,11 @@ and names the part that will bring the check.
        slews, SLEEP tables exist only for races, the bits of a bank are searched together and the
        studies run once inside signoff. Each step has an aim, 45 minutes in all on 2 cores
        (the plan, section Build and CI).
-     - No CI run exists yet, so no step is timed. Each issue that adds a step reports its time
-       on all cores and with ``taskset -c 0,1``.
+     - The steps built so far were timed on this machine from a fresh clone. ``make views``
+       (row template, CDL, routing, Magic DRC, GDS and LEF of both cells) took 14.5 s on 8 cores
+       and 15.0 s with ``taskset -c 0,1``, against the aims of 1 and 2 minutes. The whole of
+       .ci/run took 29 s and 39 s. Characterisation, the block and the benches are not built
+       yet, so their aims are not measured.
    * - R3
      - high
      - A floorplan names no connections, so a patch there that cuts the keeper's gate either stops
