@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from anquo import route
-from anquo.floorplan import Column, FloorplanError, Gap, Space, read_floorplan
+from anquo.floorplan import FloorplanError, Gap, Space, read_floorplan
 from anquo.topology import TopologyError, read_topology
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,7 +75,6 @@ class Template:
             data = tomllib.loads(path.read_text())
         except tomllib.TOMLDecodeError as error:
             raise LayoutError(f"{path}: {error}") from None
-        self.data = data
         try:
             rules = {key: nm(value) for key, value in data["rules"].items() if key != "grid"}
             self.rules = rules
@@ -109,9 +108,8 @@ def snap_up(value, grid):
 class Diffusion:
     net: str
     contact: bool
-    slot: int
-    left_gate: int | None = None
-    right_gate: int | None = None
+    left_device: object = None
+    right_device: object = None
     extent: tuple = (0, 0)
     height: int = 0
     rows: list = field(default_factory=list)
@@ -140,7 +138,6 @@ class CellLayout:
         self.step = (self.contact + 2 * rules["Cnt_c"] + rules["Act_b"] + 1) // 2
         self.y_nmos = template.tap_vss[1] + rules["pSD_j"] + rules["pSD_c1"]
         self.y_pmos = template.tap_vdd[0] - rules["pSD_i"] - rules["pSD_d1"]
-        self.contact_needs = self.contact + 2 * rules["Cnt_c"] + CONTACT_OFFSET - self.contact // 2 - rules["Cnt_c"]
         self.levels_y = self.level_positions()
 
     # vertical grid
@@ -179,7 +176,6 @@ class CellLayout:
     def place(self):
         rules = self.t.rules
         sides = {"p": self.orient("p"), "n": self.orient("n")}
-        self.sides = sides
         slots = []
         previous = {"p": None, "n": None}
         gaps = 0
@@ -260,10 +256,7 @@ class CellLayout:
         local = {device.name for device in (left, right) if device}
         contact = bool(gates) or net in (self.cell.power, self.cell.ground) or net in self.cell.ports \
             or any(device.name not in local for device in users)
-        diffusion = Diffusion(net, contact, index)
-        diffusion.left_device = left
-        diffusion.right_device = right
-        slots[index].diffusions[strip] = diffusion
+        slots[index].diffusions[strip] = Diffusion(net, contact, left, right)
 
     def distance(self, first, second):
         rules = self.t.rules
@@ -294,11 +287,9 @@ class CellLayout:
                 if diffusion.left_device:
                     gate = self.find_gate(index, -1, strip)
                     left_x = self.slots[gate].x + diffusion.left_device.l_nm // 2
-                    diffusion.left_gate = gate
                 if diffusion.right_device:
                     gate = self.find_gate(index, +1, strip)
                     right_x = self.slots[gate].x - diffusion.right_device.l_nm // 2
-                    diffusion.right_gate = gate
                 if left_x is None:
                     left_x = slot.x - half_active
                 if right_x is None:

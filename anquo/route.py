@@ -1,7 +1,6 @@
 """Grid router for cell wiring on Metal1 and poly"""
 
 import heapq
-import os
 import random
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field
@@ -13,8 +12,8 @@ LAYER_NAMES = ("metal1", "poly")
 STEP_COST = {METAL1: 1.0, POLY: 3.0}
 VIA_COST = 2.0
 HINT_COST = 0.7
-HISTORY_STEP = float(os.environ.get("ANQUO_HISTORY", "0.5"))
-PRESSURE_GROWTH = float(os.environ.get("ANQUO_GROWTH", "1.1"))
+HISTORY_STEP = 0.5
+PRESSURE_GROWTH = 1.1
 DETOUR_COST = 1.2
 
 
@@ -44,21 +43,6 @@ class Grid:
         if layer == POLY:
             return (h, level) in self.poly_ok
         return True
-
-    def halo(self, node):
-        """Nodes that another net may not use beside this one"""
-        h, level, layer = node
-        if layer == METAL1:
-            return [(h + dh, level, METAL1) for dh in (-1, 0, 1)]
-
-        # contact pads reach a level further than plain poly lines
-        pad = (h, level) in self.via_ok
-        near = []
-        for dh in (-1, 0, 1):
-            for dl in (-1, 0, 1):
-                if dl == 0 or pad or (h + dh, level + dl) in self.via_ok:
-                    near.append((h + dh, level + dl, POLY))
-        return near
 
     def neighbours(self, node):
         h, level, layer = node
