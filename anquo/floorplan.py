@@ -4,19 +4,14 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from anquo.errors import SourceError
+
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 NUMBER = re.compile(r"[0-9]+")
 
 
-class FloorplanError(Exception):
-    def __init__(self, path, line, reason):
-        self.path = Path(path)
-        self.line = line
-        self.reason = reason
-        if line is None:
-            super().__init__(f"{path}: {reason}")
-        else:
-            super().__init__(f"{path}:{line}: {reason}")
+class FloorplanError(SourceError):
+    pass
 
 
 @dataclass(frozen=True)

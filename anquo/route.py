@@ -183,9 +183,7 @@ class Router:
             path = self.search(net, tree, targets, pressure)
             if path is None:
                 raise RouteError(f"net {net.name}: no path to its terminals")
-            for first, second in zip(path, path[1:]):
-                edges.add(tuple(sorted((first, second))))
-            tree.update(path)
+            join(path, tree, edges)
             remaining = [group for group in remaining if not (group & tree)]
 
         # reach a Metal1 track for the pin, two slots long for the area rule
@@ -194,9 +192,7 @@ class Router:
             path = self.search(net, tree, tracks, pressure)
             if path is None:
                 raise RouteError(f"net {net.name}: no Metal1 track for its pin")
-            for first, second in zip(path, path[1:]):
-                edges.add(tuple(sorted((first, second))))
-            tree.update(path)
+            join(path, tree, edges)
             if not self.has_pin_run(tree):
                 start = path[0]
                 options = []
@@ -284,6 +280,13 @@ class Router:
             ranked = sorted(candidates, key=lambda node: (node[1] != net.hint, node))
             pins[net.name] = ranked[len(ranked) // 2] if net.hint is None else ranked[0]
         return pins
+
+
+def join(path, tree, edges):
+    """Add a path's nodes and steps to a net's tree"""
+    for first, second in zip(path, path[1:]):
+        edges.add(tuple(sorted((first, second))))
+    tree.update(path)
 
 
 def span(net):

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from anquo.errors import SourceError
+
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 DEVICE_TYPES = (NMOS, PMOS)
@@ -24,15 +26,8 @@ DECIMAL_NUMBER = re.compile(r"[0-9]+(\.[0-9]+)?")
 INTEGER = re.compile(r"[0-9]+")
 
 
-class TopologyError(Exception):
-    def __init__(self, path, line, reason):
-        self.path = Path(path)
-        self.line = line
-        self.reason = reason
-        if line is None:
-            super().__init__(f"{path}: {reason}")
-        else:
-            super().__init__(f"{path}:{line}: {reason}")
+class TopologyError(SourceError):
+    pass
 
 
 @dataclass(frozen=True)
