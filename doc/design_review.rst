@@ -136,7 +136,11 @@ and names the part that will bring the check.
        in the Verilog model.
      - Not built yet, since there is no characteriser. The rule goes into the characteriser's
        description, the case stays on the pending list, and the characteriser and its tests will
-       bring it with signoff's liberty and arcs checks.
+       bring it with signoff's liberty and arcs checks. The ``late-wake`` mode of
+       benches/sizing/run.py shows the case on the schematic at tt, where a wake 0.2 ns after the
+       CLK fall stores the D that rose 0.1 ns after that fall and Q rises 429.5 ps after the CLK
+       fall, 175.2 ps later than the 254.3 ps of a normal capture, while a wake before the CLK fall
+       keeps the old 0.
    * - S2
      - from a second review
      - The setup limit of SLEEP rising and the hold limit of SLEEP falling only require that D

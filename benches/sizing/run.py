@@ -174,8 +174,74 @@ def job_retention(corner, overrides, tag):
             "code": code, "result": result}
 
 
+def stored_bit(value, vdd):
+    if value > 0.9 * vdd:
+        return "1"
+    if value < 0.1 * vdd:
+        return "0"
+    return f"undecided at {value:.3f} V"
+
+
+def judge_late_wake(corner, code, values):
+    vdd = CORNERS[corner][1]
+    failures = [f"ngspice exit {code}"] if code != 0 else []
+    names = ("q_late_stored", "q_early_stored", "tcq_fall", "q_late_after", "q_early_after",
+             "q_early_max", "q_early_final", "tcq_rise")
+    failures += [f"{name} missing" for name in names if name not in values]
+    if failures:
+        return failures
+
+    # Check the normal captures around the case
+    for name, level in (("q_late_stored", "0"), ("q_early_stored", "0"), ("q_early_final", "1")):
+        if stored_bit(values[name], vdd) != level:
+            failures.append(f"{name}={values[name]:.3f}")
+
+    # Require the old bit in the control case
+    if stored_bit(values["q_early_after"], vdd) != "0":
+        failures.append(f"q_early_after={values['q_early_after']:.3f}")
+
+    # Require the late delay once its Q has risen
+    if stored_bit(values["q_late_after"], vdd) == "1" and "tcq_late" not in values:
+        failures.append("tcq_late missing")
+    return failures
+
+
+def job_late_wake(corner, overrides, tag):
+    cell_name = "ANQ_GDFF_1"
+    folder = BUILD / tag / f"{cell_name}_late_wake_{corner}"
+    cell = read_topology(REPOSITORY / "cells" / cell_name / f"{cell_name}.topology", overrides)
+    prepare(folder, "gdff_late_wake.cir", corner, cell)
+    code, values = simulate(folder, "gdff_late_wake.cir")
+    return {"kind": "late_wake", "cell": cell_name, "corner": corner, "tag": tag,
+            "failures": judge_late_wake(corner, code, values), "values": values}
+
+
+def describe_late_wake(head, report):
+    if report["failures"]:
+        return f"{head} late wake FAIL " + ", ".join(report["failures"])
+    values = report["values"]
+    vdd = CORNERS[report["corner"]][1]
+    rise, fall = values["tcq_rise"], values["tcq_fall"]
+    lines = [f"{head} late wake; normal tcq rise {rise * 1e12:6.1f} ps, fall {fall * 1e12:6.1f} ps"]
+    for case, suffix in (("SLEEP falls 0.2 ns after the CLK fall", "late"),
+                         ("SLEEP falls before the CLK fall", "early")):
+        bit = stored_bit(values[f"q_{suffix}_after"], vdd)
+        delay = values.get(f"tcq_{suffix}")
+        if delay is None and suffix == "early":
+            timing = f"Q does not cross 50 %, its peak is {values['q_early_max'] * 1e3:.1f} mV"
+        elif delay is None:
+            timing = "Q does not cross 50 %"
+        else:
+            timing = (f"CLK fall to Q {delay * 1e12:6.1f} ps,"
+                      f" {(delay - rise) * 1e12:+6.1f} ps against the normal rise")
+        lines.append(f"    {case}: stored {bit}, {timing}")
+    return "\n".join(lines)
+
+
 def describe(report):
     head = f"{report['tag']:<22} {report['cell']:<15} {report['corner']:<7}"
+    if report["kind"] == "late_wake":
+        return describe_late_wake(head, report)
     if report["kind"] == "function":
         state = "pass" if not report["failures"] else "FAIL " + ", ".join(report["failures"])
         rise, fall = report["tcq_rise"], report["tcq_fall"]
@@ -220,7 +286,7 @@ def parse_overrides(items):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("verify", "keeper"))
+    parser.add_argument("mode", choices=("verify", "keeper", "late-wake"))
     parser.add_argument("--set", action="append", metavar="DEVICE=W,L",
                         help="size of an ANQ_GDFF_1 device for this run")
     parser.add_argument("--keeper", action="append", metavar="W,L",
@@ -238,6 +304,8 @@ def main():
         jobs.append((job_function, ("sg13g2_dfrbp_1", "tt", {}, f"{arguments.tag}verify")))
         for corner in CORNERS:
             jobs.append((job_retention, (corner, overrides, f"{arguments.tag}verify")))
+    elif arguments.mode == "late-wake":
+        jobs.append((job_late_wake, ("tt", overrides, f"{arguments.tag}late_wake")))
     else:
         for size in arguments.keeper or ["0.15,0.30"]:
             w, l = size.split(",")
