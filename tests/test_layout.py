@@ -223,3 +223,27 @@ def test_width_one_site_short_fails(tmp_path, template, needed_sites):
 def test_width_exactly_needed_passes(tmp_path, template, needed_sites):
     layout = build(*inverter_with_width(tmp_path, needed_sites), template)
     assert layout.sites == needed_sites
+
+
+def shifted_template(tmp_path, bottom):
+    text = TEMPLATE.read_text()
+    text = re.sub(r"(?m)^vdd = \[3\.63, 3\.93\]$", f"vdd = [{bottom}, 3.93]", text)
+    assert f"vdd = [{bottom}, 3.93]" in text
+    path = tmp_path / "row_template.toml"
+    path.write_text(text)
+    return Template(path)
+
+
+def test_five_tracks_fit_at_least_pitch(tmp_path):
+    inverter = read_topology(cell_files(CASES, "ANQ_INV")[0])
+    layout = CellLayout(inverter, read_floorplan(cell_files(CASES, "ANQ_INV")[1], inverter),
+                        shifted_template(tmp_path, 3.55))
+    tracks = layout.levels_y[1:-1]
+    assert min(b - a for a, b in zip(tracks, tracks[1:])) == 365
+
+
+def test_five_tracks_fail_one_grid_step_lower(tmp_path):
+    inverter = read_topology(cell_files(CASES, "ANQ_INV")[0])
+    with pytest.raises(LayoutError, match="too little room for five tracks"):
+        CellLayout(inverter, read_floorplan(cell_files(CASES, "ANQ_INV")[1], inverter),
+                   shifted_template(tmp_path, 3.545))
