@@ -134,8 +134,8 @@ and names the part that will bring the check.
      - A setup_falling fall_constraint of SLEEP falling against falling CLK, searched on the
        capture of D within a 10 % clock-to-Q push-out, and ``$setup(negedge SLEEP, negedge CLK)``
        in the Verilog model.
-     - Not built yet, since there is no characteriser. The rule goes into the characteriser's
-       description, the case stays on the pending list, and the characteriser and its tests will
+     - Not built yet, since there is no characteriser. The rule is written in
+       doc/characterisation.rst, the case stays on the pending list, and the characteriser and its tests will
        bring it with signoff's liberty and arcs checks. The ``late-wake`` mode of
        benches/sizing/run.py shows the case on the schematic at tt, where a wake 0.2 ns after the
        CLK fall stores the D that rose 0.1 ns after that fall and Q rises 429.5 ps after the CLK
@@ -148,7 +148,8 @@ and names the part that will bring the check.
        may pulse, so the bit barely survives and mismatch then overwrites it.
      - Both searches also require S and Q to stay within 10 % of VDD of their held levels, and
        the Monte Carlo samples are run at both limits.
-     - Not built yet. The characteriser and its tests will bring the tighter criterion, and the
+     - Not built yet. The rule is written in doc/characterisation.rst and the case is on the
+       pending list. The characteriser and its tests will bring the tighter criterion, and the
        Monte Carlo bench the samples at both limits.
    * - S3
      - from a second review
@@ -157,5 +158,6 @@ and names the part that will bring the check.
        the bit is then lost sooner.
      - For a stored 0 and a stored 1, D arrives at the setup limit and reverses at the hold limit
        of the corner. The low phase is then timed, and the bench reports the shorter result.
-     - Not built yet. The clock-stop bench will bring it, with its limits taken from the
+     - Not built yet. The rule is written in doc/characterisation.rst and the case is on the
+       pending list. The clock-stop bench will bring it, with its limits taken from the
        characteriser.
