@@ -9,6 +9,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+from anquo import topology
+
 BENCHES = Path(__file__).resolve().parent
 REPOSITORY = BENCHES.parent.parent
 BUILD = REPOSITORY / "build" / "sizing"
@@ -48,18 +50,14 @@ MEASURE = re.compile(r"^\s*([A-Za-z0-9_().]+)\s*=\s*([-+0-9.eE]+)")
 
 
 def read_topology(path, overrides):
-    cell = {"devices": []}
-    for line in Path(path).read_text().splitlines():
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if fields[0] in ("cell", "inputs", "outputs", "supplies"):
-            cell[fields[0]] = fields[1:]
-            continue
-        name, type_, drain, gate, source, bulk, w, l, nf = fields
-        if name in overrides:
-            w, l = overrides[name]
-        cell["devices"].append((name, type_, drain, gate, source, bulk, float(w), float(l), int(nf)))
+    """The project's topology table, with the widths and lengths of a sweep put in"""
+    table = topology.read_topology(path)
+    cell = {"cell": [table.name], "inputs": list(table.inputs), "outputs": list(table.outputs),
+            "supplies": [table.power, table.ground], "devices": []}
+    for device in table.devices:
+        w, l = overrides.get(device.name, (device.w, device.l))
+        cell["devices"].append((device.name, device.type, device.drain, device.gate, device.source,
+                                device.bulk, float(w), float(l), device.nf))
     return cell
 
 
