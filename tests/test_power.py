@@ -11,7 +11,7 @@ from anquo.patterns import read_patterns
 from anquo.power import ReportError, figures, read_measures
 
 CASES = Path(__file__).parent / "cases" / "power"
-IDLE_LOG = CASES / "idle_run.log"
+IDLE_LOG = CASES / "idle_measures.txt"
 VDD = 1.2
 
 
