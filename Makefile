@@ -5,16 +5,20 @@ CELLS := ANQ_GDFF_1 ANQ_TGFF_1
 VIEWS := build/cells
 SIGNOFF ?= signoff
 
-.PHONY: all views template netlists layouts update test pytest signoff lock clean $(CELLS)
+.PHONY: all views template benches update test pytest signoff second powerdoc lock clean $(CELLS)
 
 all: views
 
-views: template $(CELLS)
+views: template benches $(CELLS)
 
 # row template, read again from the kit
 template:
 	mkdir -p build/tech
 	$(PYTHON) -m anquo.template --output build/tech/row_template.toml
+
+# power and delay benches
+benches:
+	$(PYTHON) -m anquo.benches --out build/benches
 
 # generated views of one cell
 $(CELLS):
@@ -26,15 +30,24 @@ update: views
 	for cell in $(CELLS); do \
 	    cp $(VIEWS)/$$cell/$$cell.cdl $(VIEWS)/$$cell/$$cell.tcl $(VIEWS)/$$cell/$$cell.lef cells/$$cell/; \
 	done
+	cp build/benches/*.cir benches/power/
 	$(PYTHON) tests/faults/make_keeper_gate_cut.py
 
-test: pytest signoff
+test: pytest signoff second
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/second_method
 
 signoff: views
 	$(SIGNOFF) run signoff/anquo.toml
+
+# second methods, which read the bench figures of the signoff run
+second: signoff
+	$(PYTHON) -m pytest -q -s tests/second_method
+
+# the power page, from the last signoff run
+powerdoc:
+	$(PYTHON) -m anquo.powerdoc
 
 # for developers only: copy the specification from the shared folder
 lock:

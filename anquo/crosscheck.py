@@ -1,6 +1,5 @@
 """Second methods for the figures of the power and delay benches"""
 
-import csv
 import os
 import re
 import shutil
@@ -12,7 +11,7 @@ from anquo.power import ReportError, read_measures
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
-VALUES = ROOT / "build" / "signoff" / "anquo" / "spec" / "values.csv"
+SPEC = ROOT / "build" / "signoff" / "anquo" / "spec"
 
 CORNERS = {
     "tt": ("mos_tt", 1.20, 25),
@@ -21,9 +20,15 @@ CORNERS = {
     "ff_hot": ("mos_ff", 1.32, 125),
 }
 
-# Clock nets of ANQ_GDFF_1 that switch in every awake cycle with D held, and the one left asleep
+# Nets of ANQ_GDFF_1 that switch with CLK while D is held, and their phases against CLK
+AWAKE_PHASES = {"CLK": 1, "ckb": -1, "gckb": -1, "gck": 1}
+ASLEEP_PHASES = {"CLK": 1, "ckb": -1}
 AWAKE_CLOCK_NETS = ("ckb", "gckb", "gck")
 ASLEEP_CLOCK_NETS = ("ckb",)
+
+# How far a bench figure may lie from its second method
+SAME_DECK_TOLERANCE = 0.01
+HAND_TOLERANCE = 0.15
 
 DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -34,6 +39,26 @@ NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECAS
 
 class CrossCheckError(Exception):
     pass
+
+
+def agree(measured, expected, tolerance, what):
+    """The ratio of a figure to its second method, which must lie within the tolerance of 1"""
+    if not expected > 0:
+        raise CrossCheckError(f"{what}: the second method gives {expected:.4g}, which cannot be compared")
+    ratio = measured / expected
+    if not 1 - tolerance <= ratio <= 1 + tolerance:
+        raise CrossCheckError(f"{what}: {measured:.4g} against {expected:.4g} from the second method,"
+                              f" a ratio of {ratio:.3f}, outside 1 +- {tolerance:g}")
+    return ratio
+
+
+def bench_figures(bench, corner, post=False, spec=SPEC):
+    """What a bench printed in signoff's last run: the measures of its deck, and its post's figures"""
+    folder = Path(spec) / bench / corner
+    figures = read_measures(folder / "run.log")
+    if post:
+        figures.update(read_measures(folder / "post.log"))
+    return figures
 
 
 def kit_root():

@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-This table lists the findings of the plan's design review, R1 to R10, and three cases raised by a
-second review, S1 to S3. For each one you find the case that fails, the fix the project made or
+This table lists the findings of the plan's design review, R1 to R10, three cases raised by a
+second review, S1 to S3, the review of the density change, R11 to R14, and the review of the power
+change, R15 to R18. For each one you find the case that fails, the fix the project made or
 plans, and the test or run that covers it. Where nothing covers a finding yet, the table says so
 and names the part that will bring the check.
 
@@ -106,8 +107,11 @@ and names the part that will bring the check.
      - The internal power of D and SLEEP is split by ``when : "SLEEP | CLK"`` and
        ``when : "!SLEEP & !CLK"``, and the idle study adds a run with D held (the plan, sections
        Characterisation and Studies).
-     - No run covers it yet. The characteriser with signoff's arcs check will bring it, and the
-       idle bench will bring the sleep figure.
+     - In part. The idle bench (idle_gdff_1 in signoff/anquo.toml) runs ANQ_GDFF_1 asleep with D
+       held at 0 and at 1, so the sleep figures idle_ratio_gdff_1 and idle_to_kit_gdff_1 carry no
+       energy of D, and a separate run with D toggling gives D's share for the datasheet (at tt,
+       1.16 uW asleep with D held against 1.67 uW with D toggling, both with pins). The split of
+       D's internal power by state waits for the characteriser and signoff's arcs check.
    * - R9
      - medium
      - ANQ_GDFF_1 was planned at 25 devices in 20 sites, 1.25 devices a site, where
@@ -161,3 +165,67 @@ and names the part that will bring the check.
      - Not built yet. The rule is written in doc/characterisation.rst and the case is on the
        pending list. The clock-stop bench will bring it, with its limits taken from the
        characteriser.
+   * - R11
+     - high
+     - A setup of SLEEP falling against falling CLK has no race by the function, since both orders
+       store the same bit, so signoff's liberty and arcs checks would refuse such a table.
+     - No such table. The block's timing step checks the latest SLEEP fall, anquo.sleepcheck checks
+       where SLEEP is launched, and the Verilog model reports a late wake (the plan, section The
+       gated flip-flop).
+     - No test or run covers it yet. The characteriser, the Verilog model and the block flow will
+       bring it.
+   * - R12
+     - medium
+     - A Verilog ``$setup(negedge SLEEP, negedge CLK)`` checks a late wake against the next CLK
+       fall, so it never flags one.
+     - The model flags any SLEEP change while CLK is low.
+     - No test covers it yet. The testbench of the Verilog model will bring it.
+   * - R13
+     - medium
+     - Tracks over the diffusion strips cannot cross the wide columns of ANQ_GDFF_1, so free
+       routing columns widen the cell.
+     - The generator counts each column's track budget from the rule values, sizes devices no wider
+       than their timing needs and bends poly in the channel.
+     - No test covers it yet. The dense layout issue will bring a generator test of the track
+       budget.
+   * - R14
+     - medium
+     - A floorplan search inside CI would spend most of the 2-minute aim of the layout step.
+     - The search runs by ``make floorplans`` outside CI and its result is committed.
+     - No run covers it yet. The dense layout issue will bring the search.
+   * - R15
+     - high
+     - A pmos header on SLEEP in the clock input inverter raises the clock-to-Q of ANQ_GDFF_1 past
+       the specification's 1.25 times that of sg13g2_dfrbp_1, and an nmos footer on SLEEPB lifts
+       GCKB at a wake.
+     - The wake glitch becomes a bound (GCK above 0.9 VDD, S within 10 % of VDD), and the device
+       that meets it is used (the plan, section The gated flip-flop).
+     - In part. The tcq bench (tcq in signoff/anquo.toml) measures the clock-to-Q ratio of the
+       drawn cell at every corner, 1.247 at tt and 1.276 at ss, so it will judge the changed
+       clock path. tests/second_method/test_power_benches.py compares its tt delays with a plain
+       ngspice run of the same deck. The wake and sleep testbenches come with the clock path change.
+   * - R16
+     - high
+     - Counted with its pins, pattern 0100000000000000 at 100 MHz has a floor of about 0.37 of
+       sg13g2_dfrbp_1 even with the input stage stopped, against the specification's 0.35.
+     - The awake cycle is made cheaper as well, and the row stays listed with its calculation where
+       that fails.
+     - The activity bench (activity in signoff/anquo.toml) counts the pins as the finding does,
+       every input driven by sg13g2_buf_2 on its own supply, and gives 0.580 at tt for the drawn
+       cell (0.505 from VDD alone). The idle bench gives the parts, 0.44 uW in the CLK pin and
+       0.73 uW from VDD asleep at tt. tests/second_method/test_power_benches.py checks the awake
+       and asleep VDD power and the CLK pin power against C V^2 f from the extracted netlist. The
+       row activity_low_gdff_1 stays on the pending list.
+   * - R17
+     - medium
+     - The simulators here ignore specify timing checks, so a ``$nochange`` in the model reports
+       nothing.
+     - The model reports a SLEEP change while CLK is low from procedural code.
+     - No test covers it yet. The testbench of the Verilog model will bring it.
+   * - R18
+     - medium
+     - A late-wake allowance taken from a clock-to-Q push-out lets a D reversed at its hold time be
+       stored while every check passes.
+     - The block's timing step makes SLEEP fall before CLK falls, by the characterised setup or
+       zero, tested just inside and just outside the limit.
+     - No test covers it yet. The block's timing step and its tests will bring it.

@@ -35,6 +35,23 @@ script, checks it against its own rules, and writes GDS and LEF. A KLayout step 
 implant boxes of the row template (tech/row_template.toml), which `anquo.template` reads from the
 kit's cells.
 
+## Power and delay
+
+Three signoff benches compare the cells with the kit's sg13g2_dfrbp_1 on the extracted netlists.
+`anquo.benches` writes them to benches/power/ from the plan in its code and the paper's data
+patterns in benches/power/activity.patterns, and `anquo.power` reads each run's measures and prints
+the figures.
+
+| Bench | What it measures | Rows it binds |
+|---|---|---|
+| tcq | clock-to-Q of both edges, 100 ps clock slew, 10 fF | tcq_gdff_1 |
+| idle_gdff_1 | power at 100 MHz asleep, awake and for sg13g2_dfrbp_1, D held and D toggling | idle_ratio_gdff_1, idle_to_kit_gdff_1 |
+| activity | power of the paper's five patterns at 100 MHz, 400 MHz and 1 GHz | activity_low_gdff_1, activity_full_gdff_1 |
+
+In the power benches every input is driven by sg13g2_buf_2 on its own supply, and a figure with
+pins adds to the cell's VDD power what each buffer draws beyond the same buffer unloaded.
+doc/power.rst gives the tables of the last run, and `make powerdoc` writes it again from that run.
+
 ## What you need
 
 You need a machine with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Magic, KLayout,
@@ -49,10 +66,11 @@ On a fresh machine, run these two commands from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell that exists into build/ |
-| `make test` | runs the pytest suite, then `signoff run signoff/anquo.toml` |
+| `make test` | runs the pytest suite, then `signoff run signoff/anquo.toml`, then the second methods of tests/second_method, which read that run's bench logs |
 
-`make update` copies the views built under build/cells over the committed ones in cells/. Commit
-them with their sources; signoff's rebuilt check fails when the two differ.
+`make update` copies the views built under build/cells over the committed ones in cells/, and the
+benches built under build/benches over benches/power/. Commit them with their sources; signoff's
+rebuilt check fails when the two differ.
 
 ## Open items
 
