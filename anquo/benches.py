@@ -427,7 +427,7 @@ def deck_text(plan, root=ROOT):
         lines.append(instance(flop.name, flop.cell, connections, root))
         lines.append(f"C{flop.name} q_{flop.name} 0 {LOAD_FF}f")
 
-    # A tighter truncation error keeps supply energies within 0.5 % of a 5 ps-step run
+    # A tighter truncation error than the default, after benches/power/step_study.txt
     lines += ["", ".option trtol=1", f".tran 10p {format_ns(plan.stop)} 0 {plan.max_step_ps:g}p"]
     lines += measures(plan)
     # Batch mode runs the transient once; a run command here would run it again

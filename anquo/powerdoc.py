@@ -8,7 +8,8 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from anquo.benches import ACTIVITY_FREQUENCIES, IDLE_CYCLES, IDLE_PERIOD_NS, LOAD_FF, SLEW_PS, PATTERNS
+from anquo.benches import (ACTIVITY_FREQUENCIES, IDLE_CYCLES, IDLE_PERIOD_NS, LOAD_FF, MAX_STEP_PS, PATTERNS,
+                           SLEW_PS, TCQ_MAX_STEP_PS)
 from anquo.crosscheck import SPEC
 from anquo.patterns import read_patterns
 from anquo.power import ReportError, read_measures
@@ -182,10 +183,11 @@ def page(run):
         " comparisons count the clock and data drivers in this way, so that energy moved into the"
         " clock tree is not hidden. The benches also give the VDD power alone for the datasheet.",
         "",
-        f"The buffers see straight ramps of {SLEW_PS} ps from 20 to 80 %. Each transient runs with a"
-        " maximum step of 50 ps and trtol=1, which kept the supply energies within 0.5 % of a run at"
-        " a 5 ps step in the idle bench. The clock-to-Q bench keeps a 5 ps step, within 0.4 ps of a"
-        " 1 ps step.",
+        f"The buffers see straight ramps of {SLEW_PS} ps from 20 to 80 %. Each power bench runs with"
+        f" a maximum step of {MAX_STEP_PS} ps and trtol=1, and the clock-to-Q bench with a maximum"
+        f" step of {TCQ_MAX_STEP_PS} ps."
+        " benches/power/step_study.txt, which benches/power/step_study.py writes, gives the error"
+        " of each setting against a run at a finer step.",
         "",
     ]
     lines += tcq_section(run) + idle_section(run) + activity_section(run) + rows_section(run)

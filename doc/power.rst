@@ -10,7 +10,7 @@ How the benches count power
 
 In the idle and activity benches every input of a cell under test, RESET_B and a SLEEP held low among them, is driven by a kit buffer (sg13g2_buf_2) on its own supply, and Q carries 10 fF. A figure with pins is the cell's own VDD power plus, for every input, the power of its buffer less that of the same buffer unloaded on the same waveform. Flip-flop comparisons count the clock and data drivers in this way, so that energy moved into the clock tree is not hidden. The benches also give the VDD power alone for the datasheet.
 
-The buffers see straight ramps of 100 ps from 20 to 80 %. Each transient runs with a maximum step of 50 ps and trtol=1, which kept the supply energies within 0.5 % of a run at a 5 ps step in the idle bench. The clock-to-Q bench keeps a 5 ps step, within 0.4 ps of a 1 ps step.
+The buffers see straight ramps of 100 ps from 20 to 80 %. Each power bench runs with a maximum step of 50 ps and trtol=1, and the clock-to-Q bench with a maximum step of 5 ps. benches/power/step_study.txt, which benches/power/step_study.py writes, gives the error of each setting against a run at a finer step.
 
 Clock-to-Q
 ----------

@@ -11,6 +11,7 @@ from anquo.crosscheck import ngspice_folder, plain_deck, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BUILD = ROOT / "build" / "step_study"
+REPORT = ROOT / "benches" / "power" / "step_study.txt"
 CELLS = ("ANQ_GDFF_1", "ANQ_TGFF_1", "sg13g2_dfrbp_1", "sg13g2_buf_2")
 
 # Maximum step in ps and trtol; the first of each bench is the reference
@@ -40,22 +41,27 @@ def main():
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
 
+    lines = ["Written by python3 benches/power/step_study.py: plain ngspice runs of the benches at tt"]
     for bench, settings in RUNS.items():
         reference = results[(bench, *settings[0])]
         # Leave out supply currents under 10 nA, whose share of any figure is below 0.5 %
         names = sorted(name for name in reference
                        if name.startswith("tcq_") or (name.startswith("i_") and abs(reference[name]) > 1e-8))
-        print(f"\n{bench}, against {settings[0][0]} ps and trtol={settings[0][1]}")
+        lines += ["", f"{bench}, against {settings[0][0]} ps and trtol={settings[0][1]}"]
         for step, trtol in settings[1:]:
             measures = results[(bench, step, trtol)]
             worst = max(names, key=lambda name: abs(measures[name] / reference[name] - 1))
             error = measures[worst] / reference[worst] - 1
-            print(f"  {step:>4} ps, trtol={trtol}: largest difference {100 * error:+.2f} % in {worst}")
+            lines.append(f"  {step:>4} ps, trtol={trtol}: largest difference {100 * error:+.2f} % in {worst}")
         if bench == "tcq":
             for step, trtol in settings:
                 measures = results[(bench, step, trtol)]
-                print(f"  {step:>4} ps: gdff_1_to_dfrbp {measures['gdff_1_to_dfrbp']:.4f},"
-                      f" ANQ_GDFF_1 {measures['gdff_1_rise_ps']:.1f} and {measures['gdff_1_fall_ps']:.1f} ps")
+                lines.append(f"  {step:>4} ps: gdff_1_to_dfrbp {measures['gdff_1_to_dfrbp']:.4f},"
+                             f" ANQ_GDFF_1 {measures['gdff_1_rise_ps']:.1f} and"
+                             f" {measures['gdff_1_fall_ps']:.1f} ps")
+    REPORT.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"step study: wrote {REPORT}")
     return 0
 
 
