@@ -158,8 +158,10 @@ def sleep_time(start, period, cycle):
 
 
 def window_of(name, start, period, cycles):
-    # Start after the SLEEP edge of the first measured cycle; the stimulus repeats with the window
-    offset = 3 * period / 8
+    # Start after the first capture that follows the settling cycle. The stimulus repeats with
+    # the window, and so does the cell's state, which a SLEEP edge before that capture could
+    # leave unlike the state at the window's end.
+    offset = 5 * period / 8
     return Window(name, start + period + offset, start + (cycles + 1) * period + offset)
 
 

@@ -85,8 +85,9 @@ def idle_section(run):
     tt = run["benches"]["idle_gdff_1"]["tt"]
     lines = ["Idle power", "----------", "",
              f"The idle bench runs CLK at {1000 / IDLE_PERIOD_NS:g} MHz. After one settling cycle that"
-             f" stores D, it measures {IDLE_CYCLES} cycles. ANQ_GDFF_1 is asleep from the first"
-             " measured cycle on, or awake throughout, and sg13g2_dfrbp_1 is clocked. D is held at 0"
+             " stores D, ANQ_GDFF_1 goes to sleep in the next high phase, or stays awake throughout,"
+             " and sg13g2_dfrbp_1 is clocked. The bench measures"
+             f" {IDLE_CYCLES} cycles from the first CLK fall after the settling cycle. D is held at 0"
              " and at 1, and the tables give the worse of the two. For the datasheet, D also toggles"
              " at a quarter of the clock. The table gives the figures at tt.", ""]
     rows = []
@@ -120,8 +121,9 @@ def activity_section(run):
              " that stores the pattern's last bit. ANQ_GDFF_1 runs twice, once with SLEEP held low"
              " and once gated, with SLEEP asserted in each cycle whose data equals the stored bit."
              " SLEEP changes in the middle of the CLK high phase and D in the middle of the low"
-             " phase. The window of 16 cycles starts after the first SLEEP edge, so it holds one"
-             " whole period of the repeating pattern. Each cell reports its power with pins and, after"
+             " phase. The window of 16 cycles starts after the first capture that follows the"
+             " settling cycle, so it holds one whole period of the repeating pattern and ends in the"
+             " state it starts in. Each cell reports its power with pins and, after"
              " the slash, its VDD alone, in uW, and the ratio with pins to sg13g2_dfrbp_1. The bench"
              " fails, rather than printing a figure, when a cell does not hold the pattern's bit at"
              " the end of a window.", ""]

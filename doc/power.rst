@@ -69,7 +69,7 @@ The tcq bench drives CLK and D of each cell with straight ramps of 100 ps from 2
 Idle power
 ----------
 
-The idle bench runs CLK at 100 MHz. After one settling cycle that stores D, it measures 4 cycles. ANQ_GDFF_1 is asleep from the first measured cycle on, or awake throughout, and sg13g2_dfrbp_1 is clocked. D is held at 0 and at 1, and the tables give the worse of the two. For the datasheet, D also toggles at a quarter of the clock. The table gives the figures at tt.
+The idle bench runs CLK at 100 MHz. After one settling cycle that stores D, ANQ_GDFF_1 goes to sleep in the next high phase, or stays awake throughout, and sg13g2_dfrbp_1 is clocked. The bench measures 4 cycles from the first CLK fall after the settling cycle. D is held at 0 and at 1, and the tables give the worse of the two. For the datasheet, D also toggles at a quarter of the clock. The table gives the figures at tt.
 
 .. list-table::
    :header-rows: 1
@@ -83,21 +83,21 @@ The idle bench runs CLK at 100 MHz. After one settling cycle that stores D, it m
    * - ANQ_GDFF_1 asleep
      - 1.163
      - 0.728
-     - 0.436
-     - 1.666
+     - 0.435
+     - 1.665
      - 1.159
    * - ANQ_GDFF_1 awake
-     - 3.031
-     - 2.596
+     - 3.030
+     - 2.595
      - 0.436
-     - 4.528
-     - 4.021
+     - 4.527
+     - 4.020
    * - sg13g2_dfrbp_1 clocked
-     - 2.706
-     - 2.214
+     - 2.705
+     - 2.213
      - 0.492
-     - 4.731
-     - 4.164
+     - 4.730
+     - 4.162
 
 The ratios below count the pins. The VDD-alone ratios are given for comparison with figures that leave the clock driver out.
 
@@ -138,12 +138,12 @@ The ratios below count the pins. The VDD-alone ratios are given for comparison w
      - 0.318
      - 0.367
      - 0.423
-     - 0.396
+     - 0.397
 
 Activity
 --------
 
-The activity bench applies the paper's five 16-cycle patterns (section Simulation Conditions of the reference paper) at three clock frequencies, after one settling cycle that stores the pattern's last bit. ANQ_GDFF_1 runs twice, once with SLEEP held low and once gated, with SLEEP asserted in each cycle whose data equals the stored bit. SLEEP changes in the middle of the CLK high phase and D in the middle of the low phase. The window of 16 cycles starts after the first SLEEP edge, so it holds one whole period of the repeating pattern. Each cell reports its power with pins and, after the slash, its VDD alone, in uW, and the ratio with pins to sg13g2_dfrbp_1. The bench fails, rather than printing a figure, when a cell does not hold the pattern's bit at the end of a window.
+The activity bench applies the paper's five 16-cycle patterns (section Simulation Conditions of the reference paper) at three clock frequencies, after one settling cycle that stores the pattern's last bit. ANQ_GDFF_1 runs twice, once with SLEEP held low and once gated, with SLEEP asserted in each cycle whose data equals the stored bit. SLEEP changes in the middle of the CLK high phase and D in the middle of the low phase. The window of 16 cycles starts after the first capture that follows the settling cycle, so it holds one whole period of the repeating pattern and ends in the state it starts in. Each cell reports its power with pins and, after the slash, its VDD alone, in uW, and the ratio with pins to sg13g2_dfrbp_1. The bench fails, rather than printing a figure, when a cell does not hold the pattern's bit at the end of a window.
 
 At 100 MHz, at tt:
 
@@ -167,7 +167,7 @@ At 100 MHz, at tt:
      - 1.16 / 0.73 (0.430)
    * - 0000000000000000 (p3)
      - 2.69 / 2.20
-     - 2.85 / 2.38 (1.058)
+     - 2.85 / 2.39 (1.058)
      - 3.02 / 2.58 (1.120)
      - 1.16 / 0.73 (0.431)
    * - 1111010110010000 (p4)
@@ -192,30 +192,30 @@ At 400 MHz, at tt:
      - ANQ_GDFF_1, SLEEP low
      - ANQ_GDFF_1, gated
    * - 0100000000000000 (p1)
-     - 12.80 / 10.77
-     - 13.27 / 11.35 (1.036)
-     - 13.57 / 11.77 (1.060)
+     - 12.81 / 10.77
+     - 13.24 / 11.32 (1.034)
+     - 13.52 / 11.71 (1.055)
      - 7.43 / 5.45 (0.580)
    * - 1111111111111111 (p2)
      - 10.80 / 8.84
-     - 11.43 / 9.57 (1.058)
-     - 12.11 / 10.38 (1.122)
-     - 4.65 / 2.91 (0.430)
+     - 11.39 / 9.54 (1.055)
+     - 12.05 / 10.32 (1.116)
+     - 4.64 / 2.91 (0.430)
    * - 0000000000000000 (p3)
      - 10.77 / 8.81
-     - 11.40 / 9.55 (1.059)
-     - 12.08 / 10.34 (1.121)
-     - 4.65 / 2.91 (0.431)
+     - 11.37 / 9.52 (1.056)
+     - 12.02 / 10.28 (1.116)
+     - 4.64 / 2.91 (0.431)
    * - 1111010110010000 (p4)
      - 18.88 / 16.62
-     - 18.88 / 16.77 (1.000)
-     - 18.07 / 16.06 (0.957)
-     - 15.73 / 13.00 (0.833)
+     - 18.80 / 16.69 (0.996)
+     - 18.00 / 15.98 (0.953)
+     - 15.66 / 12.93 (0.830)
    * - 1010101010101010 (p5)
-     - 26.96 / 24.40
-     - 26.35 / 23.98 (0.977)
-     - 24.05 / 21.75 (0.892)
-     - 24.05 / 21.75 (0.892)
+     - 26.96 / 24.39
+     - 26.27 / 23.90 (0.975)
+     - 23.97 / 21.67 (0.889)
+     - 23.97 / 21.67 (0.889)
 
 At 1 GHz, at tt:
 
@@ -228,30 +228,30 @@ At 1 GHz, at tt:
      - ANQ_GDFF_1, SLEEP low
      - ANQ_GDFF_1, gated
    * - 0100000000000000 (p1)
-     - 31.81 / 26.75
-     - 33.06 / 28.28 (1.039)
-     - 33.83 / 29.34 (1.064)
-     - 18.86 / 13.49 (0.593)
+     - 31.85 / 26.79
+     - 33.11 / 28.33 (1.039)
+     - 33.89 / 29.39 (1.064)
+     - 18.49 / 13.55 (0.581)
    * - 1111111111111111 (p2)
-     - 26.80 / 21.94
-     - 28.45 / 23.84 (1.061)
-     - 30.18 / 25.87 (1.126)
-     - 11.89 / 7.14 (0.443)
+     - 26.84 / 21.97
+     - 28.49 / 23.88 (1.062)
+     - 30.23 / 25.92 (1.126)
+     - 11.51 / 7.20 (0.429)
    * - 0000000000000000 (p3)
-     - 26.74 / 21.87
-     - 28.39 / 23.78 (1.062)
-     - 30.09 / 25.78 (1.125)
-     - 11.89 / 7.15 (0.445)
+     - 26.78 / 21.91
+     - 28.44 / 23.83 (1.062)
+     - 30.14 / 25.83 (1.125)
+     - 11.51 / 7.20 (0.430)
    * - 1111010110010000 (p4)
-     - 46.73 / 41.10
-     - 46.96 / 41.69 (1.005)
-     - 45.00 / 39.97 (0.963)
-     - 38.90 / 32.06 (0.832)
+     - 47.03 / 41.39
+     - 47.15 / 41.88 (1.003)
+     - 45.17 / 40.13 (0.960)
+     - 39.34 / 32.50 (0.837)
    * - 1010101010101010 (p5)
-     - 66.85 / 60.45
-     - 65.63 / 59.69 (0.982)
-     - 59.98 / 54.22 (0.897)
-     - 59.98 / 54.22 (0.897)
+     - 67.18 / 60.77
+     - 65.85 / 59.91 (0.980)
+     - 60.17 / 54.40 (0.896)
+     - 60.17 / 54.40 (0.896)
 
 Specification rows
 ------------------

@@ -20,7 +20,7 @@ def capture_times(plan, segment):
     """Falling CLK edges of the measured cycles of one segment"""
     period = dict(ACTIVITY_FREQUENCIES)[segment]
     window = next(window for window in plan.windows if window.name == segment)
-    first = window.start - 3 * period / 8
+    first = window.start - 5 * period / 8
     return [first + (cycle - 1) * period + period / 2 for cycle in range(1, PATTERN_BITS + 1)]
 
 
@@ -84,6 +84,17 @@ def test_data_keeps_a_quarter_period_from_every_clock_edge(plan):
         for time, _ in wave.edges:
             for edge, _ in clock.edges:
                 assert abs(time - edge) >= shortest / 4 - 1e-9, (name, time, edge)
+
+
+def test_window_ends_in_the_state_it_starts_in():
+    plan = activity_plan(two_patterns())
+    for window in plan.windows:
+        for name, wave in plan.waves.items():
+            assert wave.level(window.start) == wave.level(window.stop), (window.name, name)
+        for pattern in two_patterns():
+            edges = [time for time, _ in plan.waves[f"d_{pattern.name}"].edges
+                     if window.start < time < window.stop]
+            assert len(edges) == pattern.changes, (window.name, pattern.name)
 
 
 def test_windows_hold_sixteen_cycles():

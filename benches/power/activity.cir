@@ -337,274 +337,274 @@ Cgdff_1_p5 q_gdff_1_p5 0 10f
 .tran 10p 248n 0 50p
 
 * mean supply currents over the 100mhz window, negative when drawn
-.meas tran i_ref_clk_100mhz avg i(Vs_ref_clk) from=18.75n to=178.75n
-.meas tran i_ref_d_p1_100mhz avg i(Vs_ref_d_p1) from=18.75n to=178.75n
-.meas tran i_ref_high_100mhz avg i(Vs_ref_high) from=18.75n to=178.75n
-.meas tran i_ref_low_100mhz avg i(Vs_ref_low) from=18.75n to=178.75n
-.meas tran i_ref_sleep_p1_100mhz avg i(Vs_ref_sleep_p1) from=18.75n to=178.75n
-.meas tran i_ref_d_p2_100mhz avg i(Vs_ref_d_p2) from=18.75n to=178.75n
-.meas tran i_ref_sleep_p2_100mhz avg i(Vs_ref_sleep_p2) from=18.75n to=178.75n
-.meas tran i_ref_d_p3_100mhz avg i(Vs_ref_d_p3) from=18.75n to=178.75n
-.meas tran i_ref_sleep_p3_100mhz avg i(Vs_ref_sleep_p3) from=18.75n to=178.75n
-.meas tran i_ref_d_p4_100mhz avg i(Vs_ref_d_p4) from=18.75n to=178.75n
-.meas tran i_ref_sleep_p4_100mhz avg i(Vs_ref_sleep_p4) from=18.75n to=178.75n
-.meas tran i_ref_d_p5_100mhz avg i(Vs_ref_d_p5) from=18.75n to=178.75n
-.meas tran i_ref_sleep_p5_100mhz avg i(Vs_ref_sleep_p5) from=18.75n to=178.75n
-.meas tran i_dfrbp_p1_100mhz_vdd avg i(Vs_dfrbp_p1) from=18.75n to=178.75n
-.meas tran i_dfrbp_p1_100mhz_clk avg i(Vs_dfrbp_p1_clk) from=18.75n to=178.75n
-.meas tran i_dfrbp_p1_100mhz_d avg i(Vs_dfrbp_p1_d) from=18.75n to=178.75n
-.meas tran i_dfrbp_p1_100mhz_reset_b avg i(Vs_dfrbp_p1_reset_b) from=18.75n to=178.75n
-.meas tran i_tgff_1_p1_100mhz_vdd avg i(Vs_tgff_1_p1) from=18.75n to=178.75n
-.meas tran i_tgff_1_p1_100mhz_clk avg i(Vs_tgff_1_p1_clk) from=18.75n to=178.75n
-.meas tran i_tgff_1_p1_100mhz_d avg i(Vs_tgff_1_p1_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p1_100mhz_vdd avg i(Vs_gdff_1_awake_p1) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p1_100mhz_clk avg i(Vs_gdff_1_awake_p1_clk) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p1_100mhz_d avg i(Vs_gdff_1_awake_p1_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p1_100mhz_sleep avg i(Vs_gdff_1_awake_p1_sleep) from=18.75n to=178.75n
-.meas tran i_gdff_1_p1_100mhz_vdd avg i(Vs_gdff_1_p1) from=18.75n to=178.75n
-.meas tran i_gdff_1_p1_100mhz_clk avg i(Vs_gdff_1_p1_clk) from=18.75n to=178.75n
-.meas tran i_gdff_1_p1_100mhz_d avg i(Vs_gdff_1_p1_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_p1_100mhz_sleep avg i(Vs_gdff_1_p1_sleep) from=18.75n to=178.75n
-.meas tran i_dfrbp_p2_100mhz_vdd avg i(Vs_dfrbp_p2) from=18.75n to=178.75n
-.meas tran i_dfrbp_p2_100mhz_clk avg i(Vs_dfrbp_p2_clk) from=18.75n to=178.75n
-.meas tran i_dfrbp_p2_100mhz_d avg i(Vs_dfrbp_p2_d) from=18.75n to=178.75n
-.meas tran i_dfrbp_p2_100mhz_reset_b avg i(Vs_dfrbp_p2_reset_b) from=18.75n to=178.75n
-.meas tran i_tgff_1_p2_100mhz_vdd avg i(Vs_tgff_1_p2) from=18.75n to=178.75n
-.meas tran i_tgff_1_p2_100mhz_clk avg i(Vs_tgff_1_p2_clk) from=18.75n to=178.75n
-.meas tran i_tgff_1_p2_100mhz_d avg i(Vs_tgff_1_p2_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p2_100mhz_vdd avg i(Vs_gdff_1_awake_p2) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p2_100mhz_clk avg i(Vs_gdff_1_awake_p2_clk) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p2_100mhz_d avg i(Vs_gdff_1_awake_p2_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p2_100mhz_sleep avg i(Vs_gdff_1_awake_p2_sleep) from=18.75n to=178.75n
-.meas tran i_gdff_1_p2_100mhz_vdd avg i(Vs_gdff_1_p2) from=18.75n to=178.75n
-.meas tran i_gdff_1_p2_100mhz_clk avg i(Vs_gdff_1_p2_clk) from=18.75n to=178.75n
-.meas tran i_gdff_1_p2_100mhz_d avg i(Vs_gdff_1_p2_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_p2_100mhz_sleep avg i(Vs_gdff_1_p2_sleep) from=18.75n to=178.75n
-.meas tran i_dfrbp_p3_100mhz_vdd avg i(Vs_dfrbp_p3) from=18.75n to=178.75n
-.meas tran i_dfrbp_p3_100mhz_clk avg i(Vs_dfrbp_p3_clk) from=18.75n to=178.75n
-.meas tran i_dfrbp_p3_100mhz_d avg i(Vs_dfrbp_p3_d) from=18.75n to=178.75n
-.meas tran i_dfrbp_p3_100mhz_reset_b avg i(Vs_dfrbp_p3_reset_b) from=18.75n to=178.75n
-.meas tran i_tgff_1_p3_100mhz_vdd avg i(Vs_tgff_1_p3) from=18.75n to=178.75n
-.meas tran i_tgff_1_p3_100mhz_clk avg i(Vs_tgff_1_p3_clk) from=18.75n to=178.75n
-.meas tran i_tgff_1_p3_100mhz_d avg i(Vs_tgff_1_p3_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p3_100mhz_vdd avg i(Vs_gdff_1_awake_p3) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p3_100mhz_clk avg i(Vs_gdff_1_awake_p3_clk) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p3_100mhz_d avg i(Vs_gdff_1_awake_p3_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p3_100mhz_sleep avg i(Vs_gdff_1_awake_p3_sleep) from=18.75n to=178.75n
-.meas tran i_gdff_1_p3_100mhz_vdd avg i(Vs_gdff_1_p3) from=18.75n to=178.75n
-.meas tran i_gdff_1_p3_100mhz_clk avg i(Vs_gdff_1_p3_clk) from=18.75n to=178.75n
-.meas tran i_gdff_1_p3_100mhz_d avg i(Vs_gdff_1_p3_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_p3_100mhz_sleep avg i(Vs_gdff_1_p3_sleep) from=18.75n to=178.75n
-.meas tran i_dfrbp_p4_100mhz_vdd avg i(Vs_dfrbp_p4) from=18.75n to=178.75n
-.meas tran i_dfrbp_p4_100mhz_clk avg i(Vs_dfrbp_p4_clk) from=18.75n to=178.75n
-.meas tran i_dfrbp_p4_100mhz_d avg i(Vs_dfrbp_p4_d) from=18.75n to=178.75n
-.meas tran i_dfrbp_p4_100mhz_reset_b avg i(Vs_dfrbp_p4_reset_b) from=18.75n to=178.75n
-.meas tran i_tgff_1_p4_100mhz_vdd avg i(Vs_tgff_1_p4) from=18.75n to=178.75n
-.meas tran i_tgff_1_p4_100mhz_clk avg i(Vs_tgff_1_p4_clk) from=18.75n to=178.75n
-.meas tran i_tgff_1_p4_100mhz_d avg i(Vs_tgff_1_p4_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p4_100mhz_vdd avg i(Vs_gdff_1_awake_p4) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p4_100mhz_clk avg i(Vs_gdff_1_awake_p4_clk) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p4_100mhz_d avg i(Vs_gdff_1_awake_p4_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p4_100mhz_sleep avg i(Vs_gdff_1_awake_p4_sleep) from=18.75n to=178.75n
-.meas tran i_gdff_1_p4_100mhz_vdd avg i(Vs_gdff_1_p4) from=18.75n to=178.75n
-.meas tran i_gdff_1_p4_100mhz_clk avg i(Vs_gdff_1_p4_clk) from=18.75n to=178.75n
-.meas tran i_gdff_1_p4_100mhz_d avg i(Vs_gdff_1_p4_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_p4_100mhz_sleep avg i(Vs_gdff_1_p4_sleep) from=18.75n to=178.75n
-.meas tran i_dfrbp_p5_100mhz_vdd avg i(Vs_dfrbp_p5) from=18.75n to=178.75n
-.meas tran i_dfrbp_p5_100mhz_clk avg i(Vs_dfrbp_p5_clk) from=18.75n to=178.75n
-.meas tran i_dfrbp_p5_100mhz_d avg i(Vs_dfrbp_p5_d) from=18.75n to=178.75n
-.meas tran i_dfrbp_p5_100mhz_reset_b avg i(Vs_dfrbp_p5_reset_b) from=18.75n to=178.75n
-.meas tran i_tgff_1_p5_100mhz_vdd avg i(Vs_tgff_1_p5) from=18.75n to=178.75n
-.meas tran i_tgff_1_p5_100mhz_clk avg i(Vs_tgff_1_p5_clk) from=18.75n to=178.75n
-.meas tran i_tgff_1_p5_100mhz_d avg i(Vs_tgff_1_p5_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p5_100mhz_vdd avg i(Vs_gdff_1_awake_p5) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p5_100mhz_clk avg i(Vs_gdff_1_awake_p5_clk) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p5_100mhz_d avg i(Vs_gdff_1_awake_p5_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_awake_p5_100mhz_sleep avg i(Vs_gdff_1_awake_p5_sleep) from=18.75n to=178.75n
-.meas tran i_gdff_1_p5_100mhz_vdd avg i(Vs_gdff_1_p5) from=18.75n to=178.75n
-.meas tran i_gdff_1_p5_100mhz_clk avg i(Vs_gdff_1_p5_clk) from=18.75n to=178.75n
-.meas tran i_gdff_1_p5_100mhz_d avg i(Vs_gdff_1_p5_d) from=18.75n to=178.75n
-.meas tran i_gdff_1_p5_100mhz_sleep avg i(Vs_gdff_1_p5_sleep) from=18.75n to=178.75n
+.meas tran i_ref_clk_100mhz avg i(Vs_ref_clk) from=21.25n to=181.25n
+.meas tran i_ref_d_p1_100mhz avg i(Vs_ref_d_p1) from=21.25n to=181.25n
+.meas tran i_ref_high_100mhz avg i(Vs_ref_high) from=21.25n to=181.25n
+.meas tran i_ref_low_100mhz avg i(Vs_ref_low) from=21.25n to=181.25n
+.meas tran i_ref_sleep_p1_100mhz avg i(Vs_ref_sleep_p1) from=21.25n to=181.25n
+.meas tran i_ref_d_p2_100mhz avg i(Vs_ref_d_p2) from=21.25n to=181.25n
+.meas tran i_ref_sleep_p2_100mhz avg i(Vs_ref_sleep_p2) from=21.25n to=181.25n
+.meas tran i_ref_d_p3_100mhz avg i(Vs_ref_d_p3) from=21.25n to=181.25n
+.meas tran i_ref_sleep_p3_100mhz avg i(Vs_ref_sleep_p3) from=21.25n to=181.25n
+.meas tran i_ref_d_p4_100mhz avg i(Vs_ref_d_p4) from=21.25n to=181.25n
+.meas tran i_ref_sleep_p4_100mhz avg i(Vs_ref_sleep_p4) from=21.25n to=181.25n
+.meas tran i_ref_d_p5_100mhz avg i(Vs_ref_d_p5) from=21.25n to=181.25n
+.meas tran i_ref_sleep_p5_100mhz avg i(Vs_ref_sleep_p5) from=21.25n to=181.25n
+.meas tran i_dfrbp_p1_100mhz_vdd avg i(Vs_dfrbp_p1) from=21.25n to=181.25n
+.meas tran i_dfrbp_p1_100mhz_clk avg i(Vs_dfrbp_p1_clk) from=21.25n to=181.25n
+.meas tran i_dfrbp_p1_100mhz_d avg i(Vs_dfrbp_p1_d) from=21.25n to=181.25n
+.meas tran i_dfrbp_p1_100mhz_reset_b avg i(Vs_dfrbp_p1_reset_b) from=21.25n to=181.25n
+.meas tran i_tgff_1_p1_100mhz_vdd avg i(Vs_tgff_1_p1) from=21.25n to=181.25n
+.meas tran i_tgff_1_p1_100mhz_clk avg i(Vs_tgff_1_p1_clk) from=21.25n to=181.25n
+.meas tran i_tgff_1_p1_100mhz_d avg i(Vs_tgff_1_p1_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p1_100mhz_vdd avg i(Vs_gdff_1_awake_p1) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p1_100mhz_clk avg i(Vs_gdff_1_awake_p1_clk) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p1_100mhz_d avg i(Vs_gdff_1_awake_p1_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p1_100mhz_sleep avg i(Vs_gdff_1_awake_p1_sleep) from=21.25n to=181.25n
+.meas tran i_gdff_1_p1_100mhz_vdd avg i(Vs_gdff_1_p1) from=21.25n to=181.25n
+.meas tran i_gdff_1_p1_100mhz_clk avg i(Vs_gdff_1_p1_clk) from=21.25n to=181.25n
+.meas tran i_gdff_1_p1_100mhz_d avg i(Vs_gdff_1_p1_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_p1_100mhz_sleep avg i(Vs_gdff_1_p1_sleep) from=21.25n to=181.25n
+.meas tran i_dfrbp_p2_100mhz_vdd avg i(Vs_dfrbp_p2) from=21.25n to=181.25n
+.meas tran i_dfrbp_p2_100mhz_clk avg i(Vs_dfrbp_p2_clk) from=21.25n to=181.25n
+.meas tran i_dfrbp_p2_100mhz_d avg i(Vs_dfrbp_p2_d) from=21.25n to=181.25n
+.meas tran i_dfrbp_p2_100mhz_reset_b avg i(Vs_dfrbp_p2_reset_b) from=21.25n to=181.25n
+.meas tran i_tgff_1_p2_100mhz_vdd avg i(Vs_tgff_1_p2) from=21.25n to=181.25n
+.meas tran i_tgff_1_p2_100mhz_clk avg i(Vs_tgff_1_p2_clk) from=21.25n to=181.25n
+.meas tran i_tgff_1_p2_100mhz_d avg i(Vs_tgff_1_p2_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p2_100mhz_vdd avg i(Vs_gdff_1_awake_p2) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p2_100mhz_clk avg i(Vs_gdff_1_awake_p2_clk) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p2_100mhz_d avg i(Vs_gdff_1_awake_p2_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p2_100mhz_sleep avg i(Vs_gdff_1_awake_p2_sleep) from=21.25n to=181.25n
+.meas tran i_gdff_1_p2_100mhz_vdd avg i(Vs_gdff_1_p2) from=21.25n to=181.25n
+.meas tran i_gdff_1_p2_100mhz_clk avg i(Vs_gdff_1_p2_clk) from=21.25n to=181.25n
+.meas tran i_gdff_1_p2_100mhz_d avg i(Vs_gdff_1_p2_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_p2_100mhz_sleep avg i(Vs_gdff_1_p2_sleep) from=21.25n to=181.25n
+.meas tran i_dfrbp_p3_100mhz_vdd avg i(Vs_dfrbp_p3) from=21.25n to=181.25n
+.meas tran i_dfrbp_p3_100mhz_clk avg i(Vs_dfrbp_p3_clk) from=21.25n to=181.25n
+.meas tran i_dfrbp_p3_100mhz_d avg i(Vs_dfrbp_p3_d) from=21.25n to=181.25n
+.meas tran i_dfrbp_p3_100mhz_reset_b avg i(Vs_dfrbp_p3_reset_b) from=21.25n to=181.25n
+.meas tran i_tgff_1_p3_100mhz_vdd avg i(Vs_tgff_1_p3) from=21.25n to=181.25n
+.meas tran i_tgff_1_p3_100mhz_clk avg i(Vs_tgff_1_p3_clk) from=21.25n to=181.25n
+.meas tran i_tgff_1_p3_100mhz_d avg i(Vs_tgff_1_p3_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p3_100mhz_vdd avg i(Vs_gdff_1_awake_p3) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p3_100mhz_clk avg i(Vs_gdff_1_awake_p3_clk) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p3_100mhz_d avg i(Vs_gdff_1_awake_p3_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p3_100mhz_sleep avg i(Vs_gdff_1_awake_p3_sleep) from=21.25n to=181.25n
+.meas tran i_gdff_1_p3_100mhz_vdd avg i(Vs_gdff_1_p3) from=21.25n to=181.25n
+.meas tran i_gdff_1_p3_100mhz_clk avg i(Vs_gdff_1_p3_clk) from=21.25n to=181.25n
+.meas tran i_gdff_1_p3_100mhz_d avg i(Vs_gdff_1_p3_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_p3_100mhz_sleep avg i(Vs_gdff_1_p3_sleep) from=21.25n to=181.25n
+.meas tran i_dfrbp_p4_100mhz_vdd avg i(Vs_dfrbp_p4) from=21.25n to=181.25n
+.meas tran i_dfrbp_p4_100mhz_clk avg i(Vs_dfrbp_p4_clk) from=21.25n to=181.25n
+.meas tran i_dfrbp_p4_100mhz_d avg i(Vs_dfrbp_p4_d) from=21.25n to=181.25n
+.meas tran i_dfrbp_p4_100mhz_reset_b avg i(Vs_dfrbp_p4_reset_b) from=21.25n to=181.25n
+.meas tran i_tgff_1_p4_100mhz_vdd avg i(Vs_tgff_1_p4) from=21.25n to=181.25n
+.meas tran i_tgff_1_p4_100mhz_clk avg i(Vs_tgff_1_p4_clk) from=21.25n to=181.25n
+.meas tran i_tgff_1_p4_100mhz_d avg i(Vs_tgff_1_p4_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p4_100mhz_vdd avg i(Vs_gdff_1_awake_p4) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p4_100mhz_clk avg i(Vs_gdff_1_awake_p4_clk) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p4_100mhz_d avg i(Vs_gdff_1_awake_p4_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p4_100mhz_sleep avg i(Vs_gdff_1_awake_p4_sleep) from=21.25n to=181.25n
+.meas tran i_gdff_1_p4_100mhz_vdd avg i(Vs_gdff_1_p4) from=21.25n to=181.25n
+.meas tran i_gdff_1_p4_100mhz_clk avg i(Vs_gdff_1_p4_clk) from=21.25n to=181.25n
+.meas tran i_gdff_1_p4_100mhz_d avg i(Vs_gdff_1_p4_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_p4_100mhz_sleep avg i(Vs_gdff_1_p4_sleep) from=21.25n to=181.25n
+.meas tran i_dfrbp_p5_100mhz_vdd avg i(Vs_dfrbp_p5) from=21.25n to=181.25n
+.meas tran i_dfrbp_p5_100mhz_clk avg i(Vs_dfrbp_p5_clk) from=21.25n to=181.25n
+.meas tran i_dfrbp_p5_100mhz_d avg i(Vs_dfrbp_p5_d) from=21.25n to=181.25n
+.meas tran i_dfrbp_p5_100mhz_reset_b avg i(Vs_dfrbp_p5_reset_b) from=21.25n to=181.25n
+.meas tran i_tgff_1_p5_100mhz_vdd avg i(Vs_tgff_1_p5) from=21.25n to=181.25n
+.meas tran i_tgff_1_p5_100mhz_clk avg i(Vs_tgff_1_p5_clk) from=21.25n to=181.25n
+.meas tran i_tgff_1_p5_100mhz_d avg i(Vs_tgff_1_p5_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p5_100mhz_vdd avg i(Vs_gdff_1_awake_p5) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p5_100mhz_clk avg i(Vs_gdff_1_awake_p5_clk) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p5_100mhz_d avg i(Vs_gdff_1_awake_p5_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_awake_p5_100mhz_sleep avg i(Vs_gdff_1_awake_p5_sleep) from=21.25n to=181.25n
+.meas tran i_gdff_1_p5_100mhz_vdd avg i(Vs_gdff_1_p5) from=21.25n to=181.25n
+.meas tran i_gdff_1_p5_100mhz_clk avg i(Vs_gdff_1_p5_clk) from=21.25n to=181.25n
+.meas tran i_gdff_1_p5_100mhz_d avg i(Vs_gdff_1_p5_d) from=21.25n to=181.25n
+.meas tran i_gdff_1_p5_100mhz_sleep avg i(Vs_gdff_1_p5_sleep) from=21.25n to=181.25n
 
 * mean supply currents over the 400mhz window, negative when drawn
-.meas tran i_ref_clk_400mhz avg i(Vs_ref_clk) from=188.4375n to=228.4375n
-.meas tran i_ref_d_p1_400mhz avg i(Vs_ref_d_p1) from=188.4375n to=228.4375n
-.meas tran i_ref_high_400mhz avg i(Vs_ref_high) from=188.4375n to=228.4375n
-.meas tran i_ref_low_400mhz avg i(Vs_ref_low) from=188.4375n to=228.4375n
-.meas tran i_ref_sleep_p1_400mhz avg i(Vs_ref_sleep_p1) from=188.4375n to=228.4375n
-.meas tran i_ref_d_p2_400mhz avg i(Vs_ref_d_p2) from=188.4375n to=228.4375n
-.meas tran i_ref_sleep_p2_400mhz avg i(Vs_ref_sleep_p2) from=188.4375n to=228.4375n
-.meas tran i_ref_d_p3_400mhz avg i(Vs_ref_d_p3) from=188.4375n to=228.4375n
-.meas tran i_ref_sleep_p3_400mhz avg i(Vs_ref_sleep_p3) from=188.4375n to=228.4375n
-.meas tran i_ref_d_p4_400mhz avg i(Vs_ref_d_p4) from=188.4375n to=228.4375n
-.meas tran i_ref_sleep_p4_400mhz avg i(Vs_ref_sleep_p4) from=188.4375n to=228.4375n
-.meas tran i_ref_d_p5_400mhz avg i(Vs_ref_d_p5) from=188.4375n to=228.4375n
-.meas tran i_ref_sleep_p5_400mhz avg i(Vs_ref_sleep_p5) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p1_400mhz_vdd avg i(Vs_dfrbp_p1) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p1_400mhz_clk avg i(Vs_dfrbp_p1_clk) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p1_400mhz_d avg i(Vs_dfrbp_p1_d) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p1_400mhz_reset_b avg i(Vs_dfrbp_p1_reset_b) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p1_400mhz_vdd avg i(Vs_tgff_1_p1) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p1_400mhz_clk avg i(Vs_tgff_1_p1_clk) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p1_400mhz_d avg i(Vs_tgff_1_p1_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p1_400mhz_vdd avg i(Vs_gdff_1_awake_p1) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p1_400mhz_clk avg i(Vs_gdff_1_awake_p1_clk) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p1_400mhz_d avg i(Vs_gdff_1_awake_p1_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p1_400mhz_sleep avg i(Vs_gdff_1_awake_p1_sleep) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p1_400mhz_vdd avg i(Vs_gdff_1_p1) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p1_400mhz_clk avg i(Vs_gdff_1_p1_clk) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p1_400mhz_d avg i(Vs_gdff_1_p1_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p1_400mhz_sleep avg i(Vs_gdff_1_p1_sleep) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p2_400mhz_vdd avg i(Vs_dfrbp_p2) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p2_400mhz_clk avg i(Vs_dfrbp_p2_clk) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p2_400mhz_d avg i(Vs_dfrbp_p2_d) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p2_400mhz_reset_b avg i(Vs_dfrbp_p2_reset_b) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p2_400mhz_vdd avg i(Vs_tgff_1_p2) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p2_400mhz_clk avg i(Vs_tgff_1_p2_clk) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p2_400mhz_d avg i(Vs_tgff_1_p2_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p2_400mhz_vdd avg i(Vs_gdff_1_awake_p2) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p2_400mhz_clk avg i(Vs_gdff_1_awake_p2_clk) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p2_400mhz_d avg i(Vs_gdff_1_awake_p2_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p2_400mhz_sleep avg i(Vs_gdff_1_awake_p2_sleep) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p2_400mhz_vdd avg i(Vs_gdff_1_p2) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p2_400mhz_clk avg i(Vs_gdff_1_p2_clk) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p2_400mhz_d avg i(Vs_gdff_1_p2_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p2_400mhz_sleep avg i(Vs_gdff_1_p2_sleep) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p3_400mhz_vdd avg i(Vs_dfrbp_p3) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p3_400mhz_clk avg i(Vs_dfrbp_p3_clk) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p3_400mhz_d avg i(Vs_dfrbp_p3_d) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p3_400mhz_reset_b avg i(Vs_dfrbp_p3_reset_b) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p3_400mhz_vdd avg i(Vs_tgff_1_p3) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p3_400mhz_clk avg i(Vs_tgff_1_p3_clk) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p3_400mhz_d avg i(Vs_tgff_1_p3_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p3_400mhz_vdd avg i(Vs_gdff_1_awake_p3) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p3_400mhz_clk avg i(Vs_gdff_1_awake_p3_clk) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p3_400mhz_d avg i(Vs_gdff_1_awake_p3_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p3_400mhz_sleep avg i(Vs_gdff_1_awake_p3_sleep) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p3_400mhz_vdd avg i(Vs_gdff_1_p3) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p3_400mhz_clk avg i(Vs_gdff_1_p3_clk) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p3_400mhz_d avg i(Vs_gdff_1_p3_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p3_400mhz_sleep avg i(Vs_gdff_1_p3_sleep) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p4_400mhz_vdd avg i(Vs_dfrbp_p4) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p4_400mhz_clk avg i(Vs_dfrbp_p4_clk) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p4_400mhz_d avg i(Vs_dfrbp_p4_d) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p4_400mhz_reset_b avg i(Vs_dfrbp_p4_reset_b) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p4_400mhz_vdd avg i(Vs_tgff_1_p4) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p4_400mhz_clk avg i(Vs_tgff_1_p4_clk) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p4_400mhz_d avg i(Vs_tgff_1_p4_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p4_400mhz_vdd avg i(Vs_gdff_1_awake_p4) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p4_400mhz_clk avg i(Vs_gdff_1_awake_p4_clk) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p4_400mhz_d avg i(Vs_gdff_1_awake_p4_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p4_400mhz_sleep avg i(Vs_gdff_1_awake_p4_sleep) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p4_400mhz_vdd avg i(Vs_gdff_1_p4) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p4_400mhz_clk avg i(Vs_gdff_1_p4_clk) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p4_400mhz_d avg i(Vs_gdff_1_p4_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p4_400mhz_sleep avg i(Vs_gdff_1_p4_sleep) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p5_400mhz_vdd avg i(Vs_dfrbp_p5) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p5_400mhz_clk avg i(Vs_dfrbp_p5_clk) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p5_400mhz_d avg i(Vs_dfrbp_p5_d) from=188.4375n to=228.4375n
-.meas tran i_dfrbp_p5_400mhz_reset_b avg i(Vs_dfrbp_p5_reset_b) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p5_400mhz_vdd avg i(Vs_tgff_1_p5) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p5_400mhz_clk avg i(Vs_tgff_1_p5_clk) from=188.4375n to=228.4375n
-.meas tran i_tgff_1_p5_400mhz_d avg i(Vs_tgff_1_p5_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p5_400mhz_vdd avg i(Vs_gdff_1_awake_p5) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p5_400mhz_clk avg i(Vs_gdff_1_awake_p5_clk) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p5_400mhz_d avg i(Vs_gdff_1_awake_p5_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_awake_p5_400mhz_sleep avg i(Vs_gdff_1_awake_p5_sleep) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p5_400mhz_vdd avg i(Vs_gdff_1_p5) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p5_400mhz_clk avg i(Vs_gdff_1_p5_clk) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p5_400mhz_d avg i(Vs_gdff_1_p5_d) from=188.4375n to=228.4375n
-.meas tran i_gdff_1_p5_400mhz_sleep avg i(Vs_gdff_1_p5_sleep) from=188.4375n to=228.4375n
+.meas tran i_ref_clk_400mhz avg i(Vs_ref_clk) from=189.0625n to=229.0625n
+.meas tran i_ref_d_p1_400mhz avg i(Vs_ref_d_p1) from=189.0625n to=229.0625n
+.meas tran i_ref_high_400mhz avg i(Vs_ref_high) from=189.0625n to=229.0625n
+.meas tran i_ref_low_400mhz avg i(Vs_ref_low) from=189.0625n to=229.0625n
+.meas tran i_ref_sleep_p1_400mhz avg i(Vs_ref_sleep_p1) from=189.0625n to=229.0625n
+.meas tran i_ref_d_p2_400mhz avg i(Vs_ref_d_p2) from=189.0625n to=229.0625n
+.meas tran i_ref_sleep_p2_400mhz avg i(Vs_ref_sleep_p2) from=189.0625n to=229.0625n
+.meas tran i_ref_d_p3_400mhz avg i(Vs_ref_d_p3) from=189.0625n to=229.0625n
+.meas tran i_ref_sleep_p3_400mhz avg i(Vs_ref_sleep_p3) from=189.0625n to=229.0625n
+.meas tran i_ref_d_p4_400mhz avg i(Vs_ref_d_p4) from=189.0625n to=229.0625n
+.meas tran i_ref_sleep_p4_400mhz avg i(Vs_ref_sleep_p4) from=189.0625n to=229.0625n
+.meas tran i_ref_d_p5_400mhz avg i(Vs_ref_d_p5) from=189.0625n to=229.0625n
+.meas tran i_ref_sleep_p5_400mhz avg i(Vs_ref_sleep_p5) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p1_400mhz_vdd avg i(Vs_dfrbp_p1) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p1_400mhz_clk avg i(Vs_dfrbp_p1_clk) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p1_400mhz_d avg i(Vs_dfrbp_p1_d) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p1_400mhz_reset_b avg i(Vs_dfrbp_p1_reset_b) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p1_400mhz_vdd avg i(Vs_tgff_1_p1) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p1_400mhz_clk avg i(Vs_tgff_1_p1_clk) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p1_400mhz_d avg i(Vs_tgff_1_p1_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p1_400mhz_vdd avg i(Vs_gdff_1_awake_p1) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p1_400mhz_clk avg i(Vs_gdff_1_awake_p1_clk) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p1_400mhz_d avg i(Vs_gdff_1_awake_p1_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p1_400mhz_sleep avg i(Vs_gdff_1_awake_p1_sleep) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p1_400mhz_vdd avg i(Vs_gdff_1_p1) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p1_400mhz_clk avg i(Vs_gdff_1_p1_clk) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p1_400mhz_d avg i(Vs_gdff_1_p1_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p1_400mhz_sleep avg i(Vs_gdff_1_p1_sleep) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p2_400mhz_vdd avg i(Vs_dfrbp_p2) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p2_400mhz_clk avg i(Vs_dfrbp_p2_clk) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p2_400mhz_d avg i(Vs_dfrbp_p2_d) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p2_400mhz_reset_b avg i(Vs_dfrbp_p2_reset_b) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p2_400mhz_vdd avg i(Vs_tgff_1_p2) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p2_400mhz_clk avg i(Vs_tgff_1_p2_clk) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p2_400mhz_d avg i(Vs_tgff_1_p2_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p2_400mhz_vdd avg i(Vs_gdff_1_awake_p2) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p2_400mhz_clk avg i(Vs_gdff_1_awake_p2_clk) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p2_400mhz_d avg i(Vs_gdff_1_awake_p2_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p2_400mhz_sleep avg i(Vs_gdff_1_awake_p2_sleep) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p2_400mhz_vdd avg i(Vs_gdff_1_p2) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p2_400mhz_clk avg i(Vs_gdff_1_p2_clk) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p2_400mhz_d avg i(Vs_gdff_1_p2_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p2_400mhz_sleep avg i(Vs_gdff_1_p2_sleep) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p3_400mhz_vdd avg i(Vs_dfrbp_p3) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p3_400mhz_clk avg i(Vs_dfrbp_p3_clk) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p3_400mhz_d avg i(Vs_dfrbp_p3_d) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p3_400mhz_reset_b avg i(Vs_dfrbp_p3_reset_b) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p3_400mhz_vdd avg i(Vs_tgff_1_p3) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p3_400mhz_clk avg i(Vs_tgff_1_p3_clk) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p3_400mhz_d avg i(Vs_tgff_1_p3_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p3_400mhz_vdd avg i(Vs_gdff_1_awake_p3) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p3_400mhz_clk avg i(Vs_gdff_1_awake_p3_clk) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p3_400mhz_d avg i(Vs_gdff_1_awake_p3_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p3_400mhz_sleep avg i(Vs_gdff_1_awake_p3_sleep) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p3_400mhz_vdd avg i(Vs_gdff_1_p3) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p3_400mhz_clk avg i(Vs_gdff_1_p3_clk) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p3_400mhz_d avg i(Vs_gdff_1_p3_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p3_400mhz_sleep avg i(Vs_gdff_1_p3_sleep) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p4_400mhz_vdd avg i(Vs_dfrbp_p4) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p4_400mhz_clk avg i(Vs_dfrbp_p4_clk) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p4_400mhz_d avg i(Vs_dfrbp_p4_d) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p4_400mhz_reset_b avg i(Vs_dfrbp_p4_reset_b) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p4_400mhz_vdd avg i(Vs_tgff_1_p4) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p4_400mhz_clk avg i(Vs_tgff_1_p4_clk) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p4_400mhz_d avg i(Vs_tgff_1_p4_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p4_400mhz_vdd avg i(Vs_gdff_1_awake_p4) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p4_400mhz_clk avg i(Vs_gdff_1_awake_p4_clk) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p4_400mhz_d avg i(Vs_gdff_1_awake_p4_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p4_400mhz_sleep avg i(Vs_gdff_1_awake_p4_sleep) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p4_400mhz_vdd avg i(Vs_gdff_1_p4) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p4_400mhz_clk avg i(Vs_gdff_1_p4_clk) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p4_400mhz_d avg i(Vs_gdff_1_p4_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p4_400mhz_sleep avg i(Vs_gdff_1_p4_sleep) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p5_400mhz_vdd avg i(Vs_dfrbp_p5) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p5_400mhz_clk avg i(Vs_dfrbp_p5_clk) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p5_400mhz_d avg i(Vs_dfrbp_p5_d) from=189.0625n to=229.0625n
+.meas tran i_dfrbp_p5_400mhz_reset_b avg i(Vs_dfrbp_p5_reset_b) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p5_400mhz_vdd avg i(Vs_tgff_1_p5) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p5_400mhz_clk avg i(Vs_tgff_1_p5_clk) from=189.0625n to=229.0625n
+.meas tran i_tgff_1_p5_400mhz_d avg i(Vs_tgff_1_p5_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p5_400mhz_vdd avg i(Vs_gdff_1_awake_p5) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p5_400mhz_clk avg i(Vs_gdff_1_awake_p5_clk) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p5_400mhz_d avg i(Vs_gdff_1_awake_p5_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_awake_p5_400mhz_sleep avg i(Vs_gdff_1_awake_p5_sleep) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p5_400mhz_vdd avg i(Vs_gdff_1_p5) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p5_400mhz_clk avg i(Vs_gdff_1_p5_clk) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p5_400mhz_d avg i(Vs_gdff_1_p5_d) from=189.0625n to=229.0625n
+.meas tran i_gdff_1_p5_400mhz_sleep avg i(Vs_gdff_1_p5_sleep) from=189.0625n to=229.0625n
 
 * mean supply currents over the 1ghz window, negative when drawn
-.meas tran i_ref_clk_1ghz avg i(Vs_ref_clk) from=231.375n to=247.375n
-.meas tran i_ref_d_p1_1ghz avg i(Vs_ref_d_p1) from=231.375n to=247.375n
-.meas tran i_ref_high_1ghz avg i(Vs_ref_high) from=231.375n to=247.375n
-.meas tran i_ref_low_1ghz avg i(Vs_ref_low) from=231.375n to=247.375n
-.meas tran i_ref_sleep_p1_1ghz avg i(Vs_ref_sleep_p1) from=231.375n to=247.375n
-.meas tran i_ref_d_p2_1ghz avg i(Vs_ref_d_p2) from=231.375n to=247.375n
-.meas tran i_ref_sleep_p2_1ghz avg i(Vs_ref_sleep_p2) from=231.375n to=247.375n
-.meas tran i_ref_d_p3_1ghz avg i(Vs_ref_d_p3) from=231.375n to=247.375n
-.meas tran i_ref_sleep_p3_1ghz avg i(Vs_ref_sleep_p3) from=231.375n to=247.375n
-.meas tran i_ref_d_p4_1ghz avg i(Vs_ref_d_p4) from=231.375n to=247.375n
-.meas tran i_ref_sleep_p4_1ghz avg i(Vs_ref_sleep_p4) from=231.375n to=247.375n
-.meas tran i_ref_d_p5_1ghz avg i(Vs_ref_d_p5) from=231.375n to=247.375n
-.meas tran i_ref_sleep_p5_1ghz avg i(Vs_ref_sleep_p5) from=231.375n to=247.375n
-.meas tran i_dfrbp_p1_1ghz_vdd avg i(Vs_dfrbp_p1) from=231.375n to=247.375n
-.meas tran i_dfrbp_p1_1ghz_clk avg i(Vs_dfrbp_p1_clk) from=231.375n to=247.375n
-.meas tran i_dfrbp_p1_1ghz_d avg i(Vs_dfrbp_p1_d) from=231.375n to=247.375n
-.meas tran i_dfrbp_p1_1ghz_reset_b avg i(Vs_dfrbp_p1_reset_b) from=231.375n to=247.375n
-.meas tran i_tgff_1_p1_1ghz_vdd avg i(Vs_tgff_1_p1) from=231.375n to=247.375n
-.meas tran i_tgff_1_p1_1ghz_clk avg i(Vs_tgff_1_p1_clk) from=231.375n to=247.375n
-.meas tran i_tgff_1_p1_1ghz_d avg i(Vs_tgff_1_p1_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p1_1ghz_vdd avg i(Vs_gdff_1_awake_p1) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p1_1ghz_clk avg i(Vs_gdff_1_awake_p1_clk) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p1_1ghz_d avg i(Vs_gdff_1_awake_p1_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p1_1ghz_sleep avg i(Vs_gdff_1_awake_p1_sleep) from=231.375n to=247.375n
-.meas tran i_gdff_1_p1_1ghz_vdd avg i(Vs_gdff_1_p1) from=231.375n to=247.375n
-.meas tran i_gdff_1_p1_1ghz_clk avg i(Vs_gdff_1_p1_clk) from=231.375n to=247.375n
-.meas tran i_gdff_1_p1_1ghz_d avg i(Vs_gdff_1_p1_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_p1_1ghz_sleep avg i(Vs_gdff_1_p1_sleep) from=231.375n to=247.375n
-.meas tran i_dfrbp_p2_1ghz_vdd avg i(Vs_dfrbp_p2) from=231.375n to=247.375n
-.meas tran i_dfrbp_p2_1ghz_clk avg i(Vs_dfrbp_p2_clk) from=231.375n to=247.375n
-.meas tran i_dfrbp_p2_1ghz_d avg i(Vs_dfrbp_p2_d) from=231.375n to=247.375n
-.meas tran i_dfrbp_p2_1ghz_reset_b avg i(Vs_dfrbp_p2_reset_b) from=231.375n to=247.375n
-.meas tran i_tgff_1_p2_1ghz_vdd avg i(Vs_tgff_1_p2) from=231.375n to=247.375n
-.meas tran i_tgff_1_p2_1ghz_clk avg i(Vs_tgff_1_p2_clk) from=231.375n to=247.375n
-.meas tran i_tgff_1_p2_1ghz_d avg i(Vs_tgff_1_p2_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p2_1ghz_vdd avg i(Vs_gdff_1_awake_p2) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p2_1ghz_clk avg i(Vs_gdff_1_awake_p2_clk) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p2_1ghz_d avg i(Vs_gdff_1_awake_p2_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p2_1ghz_sleep avg i(Vs_gdff_1_awake_p2_sleep) from=231.375n to=247.375n
-.meas tran i_gdff_1_p2_1ghz_vdd avg i(Vs_gdff_1_p2) from=231.375n to=247.375n
-.meas tran i_gdff_1_p2_1ghz_clk avg i(Vs_gdff_1_p2_clk) from=231.375n to=247.375n
-.meas tran i_gdff_1_p2_1ghz_d avg i(Vs_gdff_1_p2_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_p2_1ghz_sleep avg i(Vs_gdff_1_p2_sleep) from=231.375n to=247.375n
-.meas tran i_dfrbp_p3_1ghz_vdd avg i(Vs_dfrbp_p3) from=231.375n to=247.375n
-.meas tran i_dfrbp_p3_1ghz_clk avg i(Vs_dfrbp_p3_clk) from=231.375n to=247.375n
-.meas tran i_dfrbp_p3_1ghz_d avg i(Vs_dfrbp_p3_d) from=231.375n to=247.375n
-.meas tran i_dfrbp_p3_1ghz_reset_b avg i(Vs_dfrbp_p3_reset_b) from=231.375n to=247.375n
-.meas tran i_tgff_1_p3_1ghz_vdd avg i(Vs_tgff_1_p3) from=231.375n to=247.375n
-.meas tran i_tgff_1_p3_1ghz_clk avg i(Vs_tgff_1_p3_clk) from=231.375n to=247.375n
-.meas tran i_tgff_1_p3_1ghz_d avg i(Vs_tgff_1_p3_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p3_1ghz_vdd avg i(Vs_gdff_1_awake_p3) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p3_1ghz_clk avg i(Vs_gdff_1_awake_p3_clk) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p3_1ghz_d avg i(Vs_gdff_1_awake_p3_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p3_1ghz_sleep avg i(Vs_gdff_1_awake_p3_sleep) from=231.375n to=247.375n
-.meas tran i_gdff_1_p3_1ghz_vdd avg i(Vs_gdff_1_p3) from=231.375n to=247.375n
-.meas tran i_gdff_1_p3_1ghz_clk avg i(Vs_gdff_1_p3_clk) from=231.375n to=247.375n
-.meas tran i_gdff_1_p3_1ghz_d avg i(Vs_gdff_1_p3_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_p3_1ghz_sleep avg i(Vs_gdff_1_p3_sleep) from=231.375n to=247.375n
-.meas tran i_dfrbp_p4_1ghz_vdd avg i(Vs_dfrbp_p4) from=231.375n to=247.375n
-.meas tran i_dfrbp_p4_1ghz_clk avg i(Vs_dfrbp_p4_clk) from=231.375n to=247.375n
-.meas tran i_dfrbp_p4_1ghz_d avg i(Vs_dfrbp_p4_d) from=231.375n to=247.375n
-.meas tran i_dfrbp_p4_1ghz_reset_b avg i(Vs_dfrbp_p4_reset_b) from=231.375n to=247.375n
-.meas tran i_tgff_1_p4_1ghz_vdd avg i(Vs_tgff_1_p4) from=231.375n to=247.375n
-.meas tran i_tgff_1_p4_1ghz_clk avg i(Vs_tgff_1_p4_clk) from=231.375n to=247.375n
-.meas tran i_tgff_1_p4_1ghz_d avg i(Vs_tgff_1_p4_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p4_1ghz_vdd avg i(Vs_gdff_1_awake_p4) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p4_1ghz_clk avg i(Vs_gdff_1_awake_p4_clk) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p4_1ghz_d avg i(Vs_gdff_1_awake_p4_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p4_1ghz_sleep avg i(Vs_gdff_1_awake_p4_sleep) from=231.375n to=247.375n
-.meas tran i_gdff_1_p4_1ghz_vdd avg i(Vs_gdff_1_p4) from=231.375n to=247.375n
-.meas tran i_gdff_1_p4_1ghz_clk avg i(Vs_gdff_1_p4_clk) from=231.375n to=247.375n
-.meas tran i_gdff_1_p4_1ghz_d avg i(Vs_gdff_1_p4_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_p4_1ghz_sleep avg i(Vs_gdff_1_p4_sleep) from=231.375n to=247.375n
-.meas tran i_dfrbp_p5_1ghz_vdd avg i(Vs_dfrbp_p5) from=231.375n to=247.375n
-.meas tran i_dfrbp_p5_1ghz_clk avg i(Vs_dfrbp_p5_clk) from=231.375n to=247.375n
-.meas tran i_dfrbp_p5_1ghz_d avg i(Vs_dfrbp_p5_d) from=231.375n to=247.375n
-.meas tran i_dfrbp_p5_1ghz_reset_b avg i(Vs_dfrbp_p5_reset_b) from=231.375n to=247.375n
-.meas tran i_tgff_1_p5_1ghz_vdd avg i(Vs_tgff_1_p5) from=231.375n to=247.375n
-.meas tran i_tgff_1_p5_1ghz_clk avg i(Vs_tgff_1_p5_clk) from=231.375n to=247.375n
-.meas tran i_tgff_1_p5_1ghz_d avg i(Vs_tgff_1_p5_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p5_1ghz_vdd avg i(Vs_gdff_1_awake_p5) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p5_1ghz_clk avg i(Vs_gdff_1_awake_p5_clk) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p5_1ghz_d avg i(Vs_gdff_1_awake_p5_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_awake_p5_1ghz_sleep avg i(Vs_gdff_1_awake_p5_sleep) from=231.375n to=247.375n
-.meas tran i_gdff_1_p5_1ghz_vdd avg i(Vs_gdff_1_p5) from=231.375n to=247.375n
-.meas tran i_gdff_1_p5_1ghz_clk avg i(Vs_gdff_1_p5_clk) from=231.375n to=247.375n
-.meas tran i_gdff_1_p5_1ghz_d avg i(Vs_gdff_1_p5_d) from=231.375n to=247.375n
-.meas tran i_gdff_1_p5_1ghz_sleep avg i(Vs_gdff_1_p5_sleep) from=231.375n to=247.375n
+.meas tran i_ref_clk_1ghz avg i(Vs_ref_clk) from=231.625n to=247.625n
+.meas tran i_ref_d_p1_1ghz avg i(Vs_ref_d_p1) from=231.625n to=247.625n
+.meas tran i_ref_high_1ghz avg i(Vs_ref_high) from=231.625n to=247.625n
+.meas tran i_ref_low_1ghz avg i(Vs_ref_low) from=231.625n to=247.625n
+.meas tran i_ref_sleep_p1_1ghz avg i(Vs_ref_sleep_p1) from=231.625n to=247.625n
+.meas tran i_ref_d_p2_1ghz avg i(Vs_ref_d_p2) from=231.625n to=247.625n
+.meas tran i_ref_sleep_p2_1ghz avg i(Vs_ref_sleep_p2) from=231.625n to=247.625n
+.meas tran i_ref_d_p3_1ghz avg i(Vs_ref_d_p3) from=231.625n to=247.625n
+.meas tran i_ref_sleep_p3_1ghz avg i(Vs_ref_sleep_p3) from=231.625n to=247.625n
+.meas tran i_ref_d_p4_1ghz avg i(Vs_ref_d_p4) from=231.625n to=247.625n
+.meas tran i_ref_sleep_p4_1ghz avg i(Vs_ref_sleep_p4) from=231.625n to=247.625n
+.meas tran i_ref_d_p5_1ghz avg i(Vs_ref_d_p5) from=231.625n to=247.625n
+.meas tran i_ref_sleep_p5_1ghz avg i(Vs_ref_sleep_p5) from=231.625n to=247.625n
+.meas tran i_dfrbp_p1_1ghz_vdd avg i(Vs_dfrbp_p1) from=231.625n to=247.625n
+.meas tran i_dfrbp_p1_1ghz_clk avg i(Vs_dfrbp_p1_clk) from=231.625n to=247.625n
+.meas tran i_dfrbp_p1_1ghz_d avg i(Vs_dfrbp_p1_d) from=231.625n to=247.625n
+.meas tran i_dfrbp_p1_1ghz_reset_b avg i(Vs_dfrbp_p1_reset_b) from=231.625n to=247.625n
+.meas tran i_tgff_1_p1_1ghz_vdd avg i(Vs_tgff_1_p1) from=231.625n to=247.625n
+.meas tran i_tgff_1_p1_1ghz_clk avg i(Vs_tgff_1_p1_clk) from=231.625n to=247.625n
+.meas tran i_tgff_1_p1_1ghz_d avg i(Vs_tgff_1_p1_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p1_1ghz_vdd avg i(Vs_gdff_1_awake_p1) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p1_1ghz_clk avg i(Vs_gdff_1_awake_p1_clk) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p1_1ghz_d avg i(Vs_gdff_1_awake_p1_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p1_1ghz_sleep avg i(Vs_gdff_1_awake_p1_sleep) from=231.625n to=247.625n
+.meas tran i_gdff_1_p1_1ghz_vdd avg i(Vs_gdff_1_p1) from=231.625n to=247.625n
+.meas tran i_gdff_1_p1_1ghz_clk avg i(Vs_gdff_1_p1_clk) from=231.625n to=247.625n
+.meas tran i_gdff_1_p1_1ghz_d avg i(Vs_gdff_1_p1_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_p1_1ghz_sleep avg i(Vs_gdff_1_p1_sleep) from=231.625n to=247.625n
+.meas tran i_dfrbp_p2_1ghz_vdd avg i(Vs_dfrbp_p2) from=231.625n to=247.625n
+.meas tran i_dfrbp_p2_1ghz_clk avg i(Vs_dfrbp_p2_clk) from=231.625n to=247.625n
+.meas tran i_dfrbp_p2_1ghz_d avg i(Vs_dfrbp_p2_d) from=231.625n to=247.625n
+.meas tran i_dfrbp_p2_1ghz_reset_b avg i(Vs_dfrbp_p2_reset_b) from=231.625n to=247.625n
+.meas tran i_tgff_1_p2_1ghz_vdd avg i(Vs_tgff_1_p2) from=231.625n to=247.625n
+.meas tran i_tgff_1_p2_1ghz_clk avg i(Vs_tgff_1_p2_clk) from=231.625n to=247.625n
+.meas tran i_tgff_1_p2_1ghz_d avg i(Vs_tgff_1_p2_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p2_1ghz_vdd avg i(Vs_gdff_1_awake_p2) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p2_1ghz_clk avg i(Vs_gdff_1_awake_p2_clk) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p2_1ghz_d avg i(Vs_gdff_1_awake_p2_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p2_1ghz_sleep avg i(Vs_gdff_1_awake_p2_sleep) from=231.625n to=247.625n
+.meas tran i_gdff_1_p2_1ghz_vdd avg i(Vs_gdff_1_p2) from=231.625n to=247.625n
+.meas tran i_gdff_1_p2_1ghz_clk avg i(Vs_gdff_1_p2_clk) from=231.625n to=247.625n
+.meas tran i_gdff_1_p2_1ghz_d avg i(Vs_gdff_1_p2_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_p2_1ghz_sleep avg i(Vs_gdff_1_p2_sleep) from=231.625n to=247.625n
+.meas tran i_dfrbp_p3_1ghz_vdd avg i(Vs_dfrbp_p3) from=231.625n to=247.625n
+.meas tran i_dfrbp_p3_1ghz_clk avg i(Vs_dfrbp_p3_clk) from=231.625n to=247.625n
+.meas tran i_dfrbp_p3_1ghz_d avg i(Vs_dfrbp_p3_d) from=231.625n to=247.625n
+.meas tran i_dfrbp_p3_1ghz_reset_b avg i(Vs_dfrbp_p3_reset_b) from=231.625n to=247.625n
+.meas tran i_tgff_1_p3_1ghz_vdd avg i(Vs_tgff_1_p3) from=231.625n to=247.625n
+.meas tran i_tgff_1_p3_1ghz_clk avg i(Vs_tgff_1_p3_clk) from=231.625n to=247.625n
+.meas tran i_tgff_1_p3_1ghz_d avg i(Vs_tgff_1_p3_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p3_1ghz_vdd avg i(Vs_gdff_1_awake_p3) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p3_1ghz_clk avg i(Vs_gdff_1_awake_p3_clk) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p3_1ghz_d avg i(Vs_gdff_1_awake_p3_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p3_1ghz_sleep avg i(Vs_gdff_1_awake_p3_sleep) from=231.625n to=247.625n
+.meas tran i_gdff_1_p3_1ghz_vdd avg i(Vs_gdff_1_p3) from=231.625n to=247.625n
+.meas tran i_gdff_1_p3_1ghz_clk avg i(Vs_gdff_1_p3_clk) from=231.625n to=247.625n
+.meas tran i_gdff_1_p3_1ghz_d avg i(Vs_gdff_1_p3_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_p3_1ghz_sleep avg i(Vs_gdff_1_p3_sleep) from=231.625n to=247.625n
+.meas tran i_dfrbp_p4_1ghz_vdd avg i(Vs_dfrbp_p4) from=231.625n to=247.625n
+.meas tran i_dfrbp_p4_1ghz_clk avg i(Vs_dfrbp_p4_clk) from=231.625n to=247.625n
+.meas tran i_dfrbp_p4_1ghz_d avg i(Vs_dfrbp_p4_d) from=231.625n to=247.625n
+.meas tran i_dfrbp_p4_1ghz_reset_b avg i(Vs_dfrbp_p4_reset_b) from=231.625n to=247.625n
+.meas tran i_tgff_1_p4_1ghz_vdd avg i(Vs_tgff_1_p4) from=231.625n to=247.625n
+.meas tran i_tgff_1_p4_1ghz_clk avg i(Vs_tgff_1_p4_clk) from=231.625n to=247.625n
+.meas tran i_tgff_1_p4_1ghz_d avg i(Vs_tgff_1_p4_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p4_1ghz_vdd avg i(Vs_gdff_1_awake_p4) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p4_1ghz_clk avg i(Vs_gdff_1_awake_p4_clk) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p4_1ghz_d avg i(Vs_gdff_1_awake_p4_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p4_1ghz_sleep avg i(Vs_gdff_1_awake_p4_sleep) from=231.625n to=247.625n
+.meas tran i_gdff_1_p4_1ghz_vdd avg i(Vs_gdff_1_p4) from=231.625n to=247.625n
+.meas tran i_gdff_1_p4_1ghz_clk avg i(Vs_gdff_1_p4_clk) from=231.625n to=247.625n
+.meas tran i_gdff_1_p4_1ghz_d avg i(Vs_gdff_1_p4_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_p4_1ghz_sleep avg i(Vs_gdff_1_p4_sleep) from=231.625n to=247.625n
+.meas tran i_dfrbp_p5_1ghz_vdd avg i(Vs_dfrbp_p5) from=231.625n to=247.625n
+.meas tran i_dfrbp_p5_1ghz_clk avg i(Vs_dfrbp_p5_clk) from=231.625n to=247.625n
+.meas tran i_dfrbp_p5_1ghz_d avg i(Vs_dfrbp_p5_d) from=231.625n to=247.625n
+.meas tran i_dfrbp_p5_1ghz_reset_b avg i(Vs_dfrbp_p5_reset_b) from=231.625n to=247.625n
+.meas tran i_tgff_1_p5_1ghz_vdd avg i(Vs_tgff_1_p5) from=231.625n to=247.625n
+.meas tran i_tgff_1_p5_1ghz_clk avg i(Vs_tgff_1_p5_clk) from=231.625n to=247.625n
+.meas tran i_tgff_1_p5_1ghz_d avg i(Vs_tgff_1_p5_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p5_1ghz_vdd avg i(Vs_gdff_1_awake_p5) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p5_1ghz_clk avg i(Vs_gdff_1_awake_p5_clk) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p5_1ghz_d avg i(Vs_gdff_1_awake_p5_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_awake_p5_1ghz_sleep avg i(Vs_gdff_1_awake_p5_sleep) from=231.625n to=247.625n
+.meas tran i_gdff_1_p5_1ghz_vdd avg i(Vs_gdff_1_p5) from=231.625n to=247.625n
+.meas tran i_gdff_1_p5_1ghz_clk avg i(Vs_gdff_1_p5_clk) from=231.625n to=247.625n
+.meas tran i_gdff_1_p5_1ghz_d avg i(Vs_gdff_1_p5_d) from=231.625n to=247.625n
+.meas tran i_gdff_1_p5_1ghz_sleep avg i(Vs_gdff_1_p5_sleep) from=231.625n to=247.625n
 
 * stored bits
 .meas tran q_dfrbp_p1_100mhz find v(q_dfrbp_p1) at=184.375n

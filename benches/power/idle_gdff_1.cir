@@ -129,47 +129,47 @@ Cdfrbp_toggle q_dfrbp_toggle 0 10f
 .tran 10p 65n 0 50p
 
 * mean supply currents over the idle window, negative when drawn
-.meas tran i_ref_clk_idle avg i(Vs_ref_clk) from=18.75n to=58.75n
-.meas tran i_ref_low_idle avg i(Vs_ref_low) from=18.75n to=58.75n
-.meas tran i_ref_asleep_idle avg i(Vs_ref_asleep) from=18.75n to=58.75n
-.meas tran i_ref_high_idle avg i(Vs_ref_high) from=18.75n to=58.75n
-.meas tran i_ref_toggle_idle avg i(Vs_ref_toggle) from=18.75n to=58.75n
-.meas tran i_asleep_d0_idle_vdd avg i(Vs_asleep_d0) from=18.75n to=58.75n
-.meas tran i_asleep_d0_idle_clk avg i(Vs_asleep_d0_clk) from=18.75n to=58.75n
-.meas tran i_asleep_d0_idle_d avg i(Vs_asleep_d0_d) from=18.75n to=58.75n
-.meas tran i_asleep_d0_idle_sleep avg i(Vs_asleep_d0_sleep) from=18.75n to=58.75n
-.meas tran i_awake_d0_idle_vdd avg i(Vs_awake_d0) from=18.75n to=58.75n
-.meas tran i_awake_d0_idle_clk avg i(Vs_awake_d0_clk) from=18.75n to=58.75n
-.meas tran i_awake_d0_idle_d avg i(Vs_awake_d0_d) from=18.75n to=58.75n
-.meas tran i_awake_d0_idle_sleep avg i(Vs_awake_d0_sleep) from=18.75n to=58.75n
-.meas tran i_dfrbp_d0_idle_vdd avg i(Vs_dfrbp_d0) from=18.75n to=58.75n
-.meas tran i_dfrbp_d0_idle_clk avg i(Vs_dfrbp_d0_clk) from=18.75n to=58.75n
-.meas tran i_dfrbp_d0_idle_d avg i(Vs_dfrbp_d0_d) from=18.75n to=58.75n
-.meas tran i_dfrbp_d0_idle_reset_b avg i(Vs_dfrbp_d0_reset_b) from=18.75n to=58.75n
-.meas tran i_asleep_d1_idle_vdd avg i(Vs_asleep_d1) from=18.75n to=58.75n
-.meas tran i_asleep_d1_idle_clk avg i(Vs_asleep_d1_clk) from=18.75n to=58.75n
-.meas tran i_asleep_d1_idle_d avg i(Vs_asleep_d1_d) from=18.75n to=58.75n
-.meas tran i_asleep_d1_idle_sleep avg i(Vs_asleep_d1_sleep) from=18.75n to=58.75n
-.meas tran i_awake_d1_idle_vdd avg i(Vs_awake_d1) from=18.75n to=58.75n
-.meas tran i_awake_d1_idle_clk avg i(Vs_awake_d1_clk) from=18.75n to=58.75n
-.meas tran i_awake_d1_idle_d avg i(Vs_awake_d1_d) from=18.75n to=58.75n
-.meas tran i_awake_d1_idle_sleep avg i(Vs_awake_d1_sleep) from=18.75n to=58.75n
-.meas tran i_dfrbp_d1_idle_vdd avg i(Vs_dfrbp_d1) from=18.75n to=58.75n
-.meas tran i_dfrbp_d1_idle_clk avg i(Vs_dfrbp_d1_clk) from=18.75n to=58.75n
-.meas tran i_dfrbp_d1_idle_d avg i(Vs_dfrbp_d1_d) from=18.75n to=58.75n
-.meas tran i_dfrbp_d1_idle_reset_b avg i(Vs_dfrbp_d1_reset_b) from=18.75n to=58.75n
-.meas tran i_asleep_toggle_idle_vdd avg i(Vs_asleep_toggle) from=18.75n to=58.75n
-.meas tran i_asleep_toggle_idle_clk avg i(Vs_asleep_toggle_clk) from=18.75n to=58.75n
-.meas tran i_asleep_toggle_idle_d avg i(Vs_asleep_toggle_d) from=18.75n to=58.75n
-.meas tran i_asleep_toggle_idle_sleep avg i(Vs_asleep_toggle_sleep) from=18.75n to=58.75n
-.meas tran i_awake_toggle_idle_vdd avg i(Vs_awake_toggle) from=18.75n to=58.75n
-.meas tran i_awake_toggle_idle_clk avg i(Vs_awake_toggle_clk) from=18.75n to=58.75n
-.meas tran i_awake_toggle_idle_d avg i(Vs_awake_toggle_d) from=18.75n to=58.75n
-.meas tran i_awake_toggle_idle_sleep avg i(Vs_awake_toggle_sleep) from=18.75n to=58.75n
-.meas tran i_dfrbp_toggle_idle_vdd avg i(Vs_dfrbp_toggle) from=18.75n to=58.75n
-.meas tran i_dfrbp_toggle_idle_clk avg i(Vs_dfrbp_toggle_clk) from=18.75n to=58.75n
-.meas tran i_dfrbp_toggle_idle_d avg i(Vs_dfrbp_toggle_d) from=18.75n to=58.75n
-.meas tran i_dfrbp_toggle_idle_reset_b avg i(Vs_dfrbp_toggle_reset_b) from=18.75n to=58.75n
+.meas tran i_ref_clk_idle avg i(Vs_ref_clk) from=21.25n to=61.25n
+.meas tran i_ref_low_idle avg i(Vs_ref_low) from=21.25n to=61.25n
+.meas tran i_ref_asleep_idle avg i(Vs_ref_asleep) from=21.25n to=61.25n
+.meas tran i_ref_high_idle avg i(Vs_ref_high) from=21.25n to=61.25n
+.meas tran i_ref_toggle_idle avg i(Vs_ref_toggle) from=21.25n to=61.25n
+.meas tran i_asleep_d0_idle_vdd avg i(Vs_asleep_d0) from=21.25n to=61.25n
+.meas tran i_asleep_d0_idle_clk avg i(Vs_asleep_d0_clk) from=21.25n to=61.25n
+.meas tran i_asleep_d0_idle_d avg i(Vs_asleep_d0_d) from=21.25n to=61.25n
+.meas tran i_asleep_d0_idle_sleep avg i(Vs_asleep_d0_sleep) from=21.25n to=61.25n
+.meas tran i_awake_d0_idle_vdd avg i(Vs_awake_d0) from=21.25n to=61.25n
+.meas tran i_awake_d0_idle_clk avg i(Vs_awake_d0_clk) from=21.25n to=61.25n
+.meas tran i_awake_d0_idle_d avg i(Vs_awake_d0_d) from=21.25n to=61.25n
+.meas tran i_awake_d0_idle_sleep avg i(Vs_awake_d0_sleep) from=21.25n to=61.25n
+.meas tran i_dfrbp_d0_idle_vdd avg i(Vs_dfrbp_d0) from=21.25n to=61.25n
+.meas tran i_dfrbp_d0_idle_clk avg i(Vs_dfrbp_d0_clk) from=21.25n to=61.25n
+.meas tran i_dfrbp_d0_idle_d avg i(Vs_dfrbp_d0_d) from=21.25n to=61.25n
+.meas tran i_dfrbp_d0_idle_reset_b avg i(Vs_dfrbp_d0_reset_b) from=21.25n to=61.25n
+.meas tran i_asleep_d1_idle_vdd avg i(Vs_asleep_d1) from=21.25n to=61.25n
+.meas tran i_asleep_d1_idle_clk avg i(Vs_asleep_d1_clk) from=21.25n to=61.25n
+.meas tran i_asleep_d1_idle_d avg i(Vs_asleep_d1_d) from=21.25n to=61.25n
+.meas tran i_asleep_d1_idle_sleep avg i(Vs_asleep_d1_sleep) from=21.25n to=61.25n
+.meas tran i_awake_d1_idle_vdd avg i(Vs_awake_d1) from=21.25n to=61.25n
+.meas tran i_awake_d1_idle_clk avg i(Vs_awake_d1_clk) from=21.25n to=61.25n
+.meas tran i_awake_d1_idle_d avg i(Vs_awake_d1_d) from=21.25n to=61.25n
+.meas tran i_awake_d1_idle_sleep avg i(Vs_awake_d1_sleep) from=21.25n to=61.25n
+.meas tran i_dfrbp_d1_idle_vdd avg i(Vs_dfrbp_d1) from=21.25n to=61.25n
+.meas tran i_dfrbp_d1_idle_clk avg i(Vs_dfrbp_d1_clk) from=21.25n to=61.25n
+.meas tran i_dfrbp_d1_idle_d avg i(Vs_dfrbp_d1_d) from=21.25n to=61.25n
+.meas tran i_dfrbp_d1_idle_reset_b avg i(Vs_dfrbp_d1_reset_b) from=21.25n to=61.25n
+.meas tran i_asleep_toggle_idle_vdd avg i(Vs_asleep_toggle) from=21.25n to=61.25n
+.meas tran i_asleep_toggle_idle_clk avg i(Vs_asleep_toggle_clk) from=21.25n to=61.25n
+.meas tran i_asleep_toggle_idle_d avg i(Vs_asleep_toggle_d) from=21.25n to=61.25n
+.meas tran i_asleep_toggle_idle_sleep avg i(Vs_asleep_toggle_sleep) from=21.25n to=61.25n
+.meas tran i_awake_toggle_idle_vdd avg i(Vs_awake_toggle) from=21.25n to=61.25n
+.meas tran i_awake_toggle_idle_clk avg i(Vs_awake_toggle_clk) from=21.25n to=61.25n
+.meas tran i_awake_toggle_idle_d avg i(Vs_awake_toggle_d) from=21.25n to=61.25n
+.meas tran i_awake_toggle_idle_sleep avg i(Vs_awake_toggle_sleep) from=21.25n to=61.25n
+.meas tran i_dfrbp_toggle_idle_vdd avg i(Vs_dfrbp_toggle) from=21.25n to=61.25n
+.meas tran i_dfrbp_toggle_idle_clk avg i(Vs_dfrbp_toggle_clk) from=21.25n to=61.25n
+.meas tran i_dfrbp_toggle_idle_d avg i(Vs_dfrbp_toggle_d) from=21.25n to=61.25n
+.meas tran i_dfrbp_toggle_idle_reset_b avg i(Vs_dfrbp_toggle_reset_b) from=21.25n to=61.25n
 
 * stored bits
 .meas tran q_asleep_d0_idle find v(q_asleep_d0) at=59.375n

@@ -10,6 +10,10 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from anquo import topology
+from anquo.benches import IDLE_PERIOD_NS, activity_plan, deck_text, idle_plan
+from anquo.crosscheck import plain_deck, run_ngspice
+from anquo.patterns import read_patterns
+from anquo.power import figures
 
 BENCHES = Path(__file__).resolve().parent
 REPOSITORY = BENCHES.parent.parent
@@ -18,6 +22,9 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 CORNER_LIB = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+POWER = REPOSITORY / "benches" / "power"
+EXTRACTED = REPOSITORY / "build" / "extracted"
+BENCH_CELLS = ("ANQ_GDFF_1", "ANQ_TGFF_1", "sg13g2_dfrbp_1", "sg13g2_buf_2")
 
 CORNERS = {
     "tt": ("mos_tt", 1.20, 25),
@@ -61,16 +68,19 @@ def read_topology(path, overrides):
     return cell
 
 
-def device_line(device, prefix="X"):
+def device_line(device, prefix="X", layout=False):
     name, type_, drain, gate, source, bulk, w, l, nf = device
-    return f"{prefix}{name} {drain} {gate} {source} {bulk} {type_} w={w:.3f}u l={l:.3f}u ng={nf} m=1"
+    # The models add estimated parasitics unless pre_layout is 0, which suits wires taken from a layout
+    extra = " pre_layout=0" if layout else ""
+    return f"{prefix}{name} {drain} {gate} {source} {bulk} {type_} w={w:.3f}u l={l:.3f}u ng={nf} m=1{extra}"
 
 
-def write_netlist(cell, path):
+def write_netlist(cell, path, wires=()):
     name = cell["cell"][0]
     ports = cell["inputs"] + cell["outputs"] + cell["supplies"]
     lines = [f"* {name} from its topology table", f".subckt {name} {' '.join(ports)}"]
-    lines += [device_line(device) for device in cell["devices"]]
+    lines += [device_line(device, layout=bool(wires)) for device in cell["devices"]]
+    lines += list(wires)
     lines.append(".ends")
 
     # Copy the inverter that reads S, so that a bench can find its switching threshold,
@@ -238,6 +248,8 @@ def describe_late_wake(head, report):
 
 def describe(report):
     head = f"{report['tag']:<22} {report['cell']:<15} {report['corner']:<7}"
+    if report["kind"] == "power":
+        return describe_power(head, report)
     if report["kind"] == "late_wake":
         return describe_late_wake(head, report)
     if report["kind"] == "function":
@@ -256,6 +268,58 @@ def describe(report):
     return (f"{head} retention {state}; S0 {result['s0'] * 1e3:6.1f} mV, S1 {result['s1'] * 1e3:6.1f} mV,"
             f" threshold {result['vm'] * 1e3:6.1f} mV, margin of 0 {result['margin0'] * 1e3:6.1f} mV,"
             f" margin of 1 {result['margin1'] * 1e3:6.1f} mV")
+
+
+def wire_capacitors(path):
+    """The wire capacitors of an extracted netlist, kept on a schematic whose sizes change"""
+    return [line for line in Path(path).read_text().splitlines() if line.startswith("Cw")]
+
+
+def power_folder(bench, corner, overrides, tag, wires, table=None):
+    folder = BUILD / tag / f"{bench}_{corner}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+    table = table or REPOSITORY / "cells" / "ANQ_GDFF_1" / "ANQ_GDFF_1.topology"
+    cell = read_topology(table, overrides)
+    write_netlist(cell, folder / "ANQ_GDFF_1.spice", wires)
+    for name in BENCH_CELLS[1:]:
+        shutil.copy(EXTRACTED / f"{name}.spice", folder / f"{name}.spice")
+    return folder
+
+
+def job_power(bench, corner, overrides, tag, wires, table=None):
+    folder = power_folder(bench, corner, overrides, tag, wires, table)
+    vdd = CORNERS[corner][1]
+    if bench == "activity_p1":
+        patterns = [pattern for pattern in read_patterns(POWER / "activity.patterns") if pattern.name == "p1"]
+        plan = activity_plan(patterns)
+        text = deck_text(plan)
+    else:
+        text = (POWER / f"{bench}.cir").read_text()
+        plan = idle_plan() if bench == "idle_gdff_1" else None
+    values = run_ngspice(folder, plain_deck(text, corner, BENCH_CELLS, extracted=folder))
+    if plan is not None:
+        values.update(dict(figures(plan, values, vdd)))
+    return {"kind": "power", "bench": bench, "cell": "ANQ_GDFF_1", "corner": corner, "tag": tag,
+            "values": values}
+
+
+def describe_power(head, report):
+    values = report["values"]
+    vdd = CORNERS[report["corner"]][1]
+    if report["bench"] == "tcq":
+        return (f"{head} tcq: ANQ_GDFF_1 rise {values['gdff_1_rise_ps']:6.1f} ps,"
+                f" fall {values['gdff_1_fall_ps']:6.1f} ps, ratio {values['gdff_1_to_dfrbp']:.4f}")
+    if report["bench"] == "activity_p1":
+        return (f"{head} activity p1: {values['gdff_1_p1_100mhz_to_dfrbp']:.4f} at 100 MHz,"
+                f" {values['gdff_1_p1_400mhz_to_dfrbp']:.4f} at 400 MHz, {values['gdff_1_p1_1ghz_to_dfrbp']:.4f} at 1 GHz")
+    pin = values["awake_clk_pin_uw"] * 1e-6 * IDLE_PERIOD_NS * 1e-9 / vdd ** 2
+    return (f"{head} idle: awake {values['awake_uw']:.3f} uW ({values['awake_vdd_uw']:.3f} from VDD),"
+            f" asleep {values['asleep_uw']:.3f} uW ({values['asleep_vdd_uw']:.3f} from VDD),"
+            f" CLK pin {pin * 1e15:.2f} fF, asleep over awake {values['asleep_to_awake']:.4f},"
+            f" over sg13g2_dfrbp_1 {values['asleep_to_dfrbp']:.4f}")
 
 
 def run_jobs(jobs):
@@ -284,12 +348,17 @@ def parse_overrides(items):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("verify", "keeper", "late-wake"))
+    parser.add_argument("mode", choices=("verify", "keeper", "late-wake", "clock"))
     parser.add_argument("--set", action="append", metavar="DEVICE=W,L",
                         help="size of an ANQ_GDFF_1 device for this run")
     parser.add_argument("--keeper", action="append", metavar="W,L",
                         help="keeper size to sweep, repeated")
     parser.add_argument("--tag", default="", help="prefix of the run folders")
+    parser.add_argument("--wires", type=Path, metavar="SPICE",
+                        help="keep the wire capacitors of this extracted ANQ_GDFF_1 in clock mode")
+    parser.add_argument("--activity", action="store_true", help="add pattern p1 of the activity bench")
+    parser.add_argument("--topology", type=Path, metavar="FILE",
+                        help="topology table of ANQ_GDFF_1 in clock mode (default: the committed one)")
     arguments = parser.parse_args()
     overrides = parse_overrides(arguments.set)
 
@@ -302,6 +371,14 @@ def main():
         jobs.append((job_function, ("sg13g2_dfrbp_1", "tt", {}, f"{arguments.tag}verify")))
         for corner in CORNERS:
             jobs.append((job_retention, (corner, overrides, f"{arguments.tag}verify")))
+    elif arguments.mode == "clock":
+        wires = wire_capacitors(arguments.wires) if arguments.wires else []
+        tag = f"{arguments.tag}clock"
+        for corner in ("tt", "ss", "fs_hot"):
+            jobs.append((job_power, ("tcq", corner, overrides, tag, wires, arguments.topology)))
+        jobs.append((job_power, ("idle_gdff_1", "tt", overrides, tag, wires, arguments.topology)))
+        if arguments.activity:
+            jobs.append((job_power, ("activity_p1", "tt", overrides, tag, wires, arguments.topology)))
     elif arguments.mode == "late-wake":
         jobs.append((job_late_wake, ("tt", overrides, f"{arguments.tag}late_wake")))
     else:
