@@ -26,6 +26,9 @@ HELD_BOUND = 0.1
 # Where the SLEEP edge starts, as a share of the part of the high phase that the rule allows
 POSITIONS = (0.0, 0.25, 0.5, 0.75, 1.0)
 
+# A case that is awake at the CLK rise of cycle 1, where the rising-edge overlap is measured
+OVERLAP_CASE = "sleep0_4"
+
 
 class WakeError(Exception):
     pass
@@ -76,16 +79,18 @@ def cases():
             edge = allowed_edge(2, position)
             result.append(Case(f"wake{bit}_{index}", "wake", bit, edge, edge, fall(2), True, edge))
 
-            # GCK is judged once it has followed the CLK rise, which it does a little after CLK
+            # The cell is judged once it has followed the CLK rise, when the slave has closed and
+            # a stored 0 has settled where the feedback pmos holds it
             edge = allowed_edge(1, position)
-            clock = max(edge, rise(1) + PERIOD_NS / 4)
-            result.append(Case(f"sleep{bit}_{index}", "sleep", bit, edge, edge, rise(3), True, clock))
+            start = max(edge, rise(1) + PERIOD_NS / 4)
+            result.append(Case(f"sleep{bit}_{index}", "sleep", bit, edge, start, rise(3), True, start))
 
-        # Planted past the rule: a wake in the low phase, and a sleep just after the CLK fall
+        # Planted past the rule, a wake and a sleep in the middle of the low phase; the late sleep
+        # is judged from before the CLK fall that it comes too late to gate
         edge = fall(1) + 3 * PERIOD_NS / 8
         result.append(Case(f"wake{bit}_low", "wake", bit, edge, edge, fall(2), False, edge))
-        edge = fall(1) + ramp_ns()
-        result.append(Case(f"sleep{bit}_low", "sleep", bit, edge, edge, rise(3), False, edge))
+        start = fall(1) - PERIOD_NS / 8
+        result.append(Case(f"sleep{bit}_low", "sleep", bit, edge, start, rise(3), False, start))
     return result
 
 
@@ -138,7 +143,15 @@ def deck_text(all_cases, cell_include):
         for node, name in ((f"x{case.name}.s", "s"), (f"q_{case.name}", "q")):
             lines.append(f".meas tran {name}_min_{case.name} min v({node}) {window}")
             lines.append(f".meas tran {name}_max_{case.name} max v({node}) {window}")
-        lines.append(f".meas tran q_stored_{case.name} find v(q_{case.name}) at={format_ns(case.start - 0.01)}")
+        before = format_ns(case.start - 0.01)
+        lines.append(f".meas tran q_stored_{case.name} find v(q_{case.name}) at={before}")
+        lines.append(f".meas tran s_held_{case.name} find v(x{case.name}.s) at={before}")
+
+    # Both pmos pass devices conduct from GCKB falling until GCK has risen
+    node = f"x{OVERLAP_CASE}"
+    before = format_ns(rise(1) - 0.1)
+    lines.append(f".meas tran overlap trig v({node}.gckb) val={{vdd/2}} td={before} fall=1"
+                 f" targ v({node}.gck) val={{vdd/2}} td={before} rise=1")
     lines += ["", ".control", "set num_threads=1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -151,13 +164,15 @@ def judge(case, measures, vdd):
             raise WakeError(f"the ngspice log has no measure {key}")
         return measures[key]
 
-    held = case.bit * vdd
+    # A stored 0 sits on S a little above VSS, where the feedback pmos leaves it, so S is judged
+    # against its own level just before the SLEEP edge
     stored = value("q_stored")
-    if abs(stored - held) > HELD_BOUND * vdd:
+    if abs(stored - case.bit * vdd) > HELD_BOUND * vdd:
         raise WakeError(f"{case.name} does not store {case.bit} before its SLEEP edge (Q = {stored:.3f} V)")
     gck = value("gck_min")
+    held = value("s_held")
     s = max(abs(value("s_min") - held), abs(value("s_max") - held))
-    q = max(abs(value("q_min") - held), abs(value("q_max") - held))
+    q = max(abs(value("q_min") - stored), abs(value("q_max") - stored))
     keeps = gck >= GCK_BOUND * vdd and s <= HELD_BOUND * vdd and q <= HELD_BOUND * vdd
     return {"gck": gck, "s": s, "q": q, "keeps": keeps}
 
@@ -189,7 +204,9 @@ def run_corner(corner, netlist_text, folder):
     (folder / "cell.spice").write_text(netlist_text)
     all_cases = cases()
     measures = run_ngspice(folder, deck_text(all_cases, "cell.spice"))
-    return verdicts(all_cases, measures, CORNERS[corner][1])
+    if "overlap" not in measures:
+        raise WakeError(f"the ngspice log at {corner} has no rising-edge overlap")
+    return verdicts(all_cases, measures, CORNERS[corner][1]), measures["overlap"]
 
 
 def report(corner, source, results):
@@ -209,6 +226,8 @@ def main(argv=None):
     parser.add_argument("--topology", type=Path, default=TOPOLOGY, metavar="FILE")
     parser.add_argument("--extracted", type=Path, metavar="SPICE",
                         help="simulate this extracted netlist instead of the schematic")
+    parser.add_argument("--build", type=Path, default=BUILD, metavar="DIR",
+                        help=f"run folders, one a corner (default: {BUILD.relative_to(ROOT)})")
     arguments = parser.parse_args(argv)
     corners = arguments.corner or ["tt", "ss"]
 
@@ -219,18 +238,20 @@ def main(argv=None):
             text, source = schematic_text(arguments.topology), "schematic"
         print(f"wake: {len(cases())} cases at {', '.join(corners)} on the {source}", flush=True)
         with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-            runs = list(pool.map(lambda corner: run_corner(corner, text, BUILD / f"{source}_{corner}"),
+            runs = list(pool.map(lambda corner: run_corner(corner, text, arguments.build / f"{source}_{corner}"),
                                  corners))
     except (OSError, WakeError, CrossCheckError, ReportError, TopologyError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
 
     failed = 0
-    for corner, results in zip(corners, runs):
+    for corner, (results, overlap) in zip(corners, runs):
         for line in report(corner, source, results):
             print(line)
+        print(f"wake: {corner:<7} {source:<10} rising-edge overlap, GCKB falling to GCK rising through"
+              f" half VDD, {overlap * 1e12:.1f} ps")
         failed += sum(not figures["pass"] for _, figures in results)
-    print(f"wake: {failed} of {sum(len(results) for results in runs)} cases failed")
+    print(f"wake: {failed} of {sum(len(results) for results, _ in runs)} cases failed")
     return 1 if failed else 0
 
 

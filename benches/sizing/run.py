@@ -14,6 +14,7 @@ from anquo.benches import IDLE_PERIOD_NS, activity_plan, deck_text, idle_plan
 from anquo.crosscheck import plain_deck, run_ngspice
 from anquo.patterns import read_patterns
 from anquo.power import figures
+from anquo import wake
 
 BENCHES = Path(__file__).resolve().parent
 REPOSITORY = BENCHES.parent.parent
@@ -250,6 +251,10 @@ def describe(report):
     head = f"{report['tag']:<22} {report['cell']:<15} {report['corner']:<7}"
     if report["kind"] == "power":
         return describe_power(head, report)
+    if report["kind"] == "wake":
+        state = "pass" if not report["failed"] else "FAIL " + ", ".join(report["failed"])
+        return (f"{head} wake and sleep {state}; rising-edge overlap {report['overlap'] * 1e12:.1f} ps,"
+                f" largest S change of a legal case {report['worst_s'] * 1e3:.1f} mV")
     if report["kind"] == "late_wake":
         return describe_late_wake(head, report)
     if report["kind"] == "function":
@@ -275,22 +280,24 @@ def wire_capacitors(path):
     return [line for line in Path(path).read_text().splitlines() if line.startswith("Cw")]
 
 
-def power_folder(bench, corner, overrides, tag, wires, table=None):
+def power_folder(bench, corner, overrides, tag, wires, table=None, extracted=None):
     folder = BUILD / tag / f"{bench}_{corner}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-    table = table or REPOSITORY / "cells" / "ANQ_GDFF_1" / "ANQ_GDFF_1.topology"
-    cell = read_topology(table, overrides)
-    write_netlist(cell, folder / "ANQ_GDFF_1.spice", wires)
+    if extracted is not None:
+        shutil.copy(extracted, folder / "ANQ_GDFF_1.spice")
+    else:
+        table = table or REPOSITORY / "cells" / "ANQ_GDFF_1" / "ANQ_GDFF_1.topology"
+        write_netlist(read_topology(table, overrides), folder / "ANQ_GDFF_1.spice", wires)
     for name in BENCH_CELLS[1:]:
         shutil.copy(EXTRACTED / f"{name}.spice", folder / f"{name}.spice")
     return folder
 
 
-def job_power(bench, corner, overrides, tag, wires, table=None):
-    folder = power_folder(bench, corner, overrides, tag, wires, table)
+def job_power(bench, corner, overrides, tag, wires, table=None, extracted=None):
+    folder = power_folder(bench, corner, overrides, tag, wires, table, extracted)
     vdd = CORNERS[corner][1]
     if bench == "activity_p1":
         patterns = [pattern for pattern in read_patterns(POWER / "activity.patterns") if pattern.name == "p1"]
@@ -304,6 +311,22 @@ def job_power(bench, corner, overrides, tag, wires, table=None):
         values.update(dict(figures(plan, values, vdd)))
     return {"kind": "power", "bench": bench, "cell": "ANQ_GDFF_1", "corner": corner, "tag": tag,
             "values": values}
+
+
+def job_wake(corner, overrides, tag, table=None, extracted=None):
+    folder = BUILD / tag / f"wake_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    if extracted is not None:
+        text = Path(extracted).read_text()
+    else:
+        table = table or REPOSITORY / "cells" / "ANQ_GDFF_1" / "ANQ_GDFF_1.topology"
+        write_netlist(read_topology(table, overrides), folder / "schematic.spice")
+        text = (folder / "schematic.spice").read_text()
+    results, overlap = wake.run_corner(corner, text, folder / "run")
+    failed = [case.name for case, figures in results if not figures["pass"]]
+    worst = max(figures["s"] for case, figures in results if case.legal)
+    return {"kind": "wake", "cell": "ANQ_GDFF_1", "corner": corner, "tag": tag,
+            "failed": failed, "overlap": overlap, "worst_s": worst}
 
 
 def describe_power(head, report):
@@ -337,6 +360,16 @@ def run_jobs(jobs):
     return reports, failed
 
 
+def read_variants(path):
+    """Named sets of sizes, one a line, after the committed table"""
+    variants = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and not fields[0].startswith("#"):
+            variants[fields[0]] = parse_overrides(fields[1:])
+    return variants
+
+
 def parse_overrides(items):
     overrides = {}
     for item in items or []:
@@ -357,6 +390,11 @@ def main():
     parser.add_argument("--wires", type=Path, metavar="SPICE",
                         help="keep the wire capacitors of this extracted ANQ_GDFF_1 in clock mode")
     parser.add_argument("--activity", action="store_true", help="add pattern p1 of the activity bench")
+    parser.add_argument("--wake", action="store_true", help="add the wake and sleep testbench at tt and ss")
+    parser.add_argument("--extracted", type=Path, metavar="SPICE",
+                        help="in clock mode, simulate this extracted ANQ_GDFF_1 in place of the schematic")
+    parser.add_argument("--variants", type=Path, metavar="FILE",
+                        help="in clock mode, run each line 'NAME DEVICE=W,L ...' of this file")
     parser.add_argument("--topology", type=Path, metavar="FILE",
                         help="topology table of ANQ_GDFF_1 in clock mode (default: the committed one)")
     arguments = parser.parse_args()
@@ -373,12 +411,19 @@ def main():
             jobs.append((job_retention, (corner, overrides, f"{arguments.tag}verify")))
     elif arguments.mode == "clock":
         wires = wire_capacitors(arguments.wires) if arguments.wires else []
-        tag = f"{arguments.tag}clock"
-        for corner in ("tt", "ss", "fs_hot"):
-            jobs.append((job_power, ("tcq", corner, overrides, tag, wires, arguments.topology)))
-        jobs.append((job_power, ("idle_gdff_1", "tt", overrides, tag, wires, arguments.topology)))
-        if arguments.activity:
-            jobs.append((job_power, ("activity_p1", "tt", overrides, tag, wires, arguments.topology)))
+        variants = read_variants(arguments.variants) if arguments.variants else {"": {}}
+        for name, sizes in variants.items():
+            sized = dict(overrides, **sizes)
+            tag = f"{arguments.tag}{name + '_' if name else ''}clock"
+            netlist = (arguments.topology, arguments.extracted)
+            for corner in ("tt", "ss", "fs_hot"):
+                jobs.append((job_power, ("tcq", corner, sized, tag, wires, *netlist)))
+            jobs.append((job_power, ("idle_gdff_1", "tt", sized, tag, wires, *netlist)))
+            if arguments.activity:
+                jobs.append((job_power, ("activity_p1", "tt", sized, tag, wires, *netlist)))
+            if arguments.wake:
+                for corner in ("tt", "ss"):
+                    jobs.append((job_wake, (corner, sized, tag, *netlist)))
     elif arguments.mode == "late-wake":
         jobs.append((job_late_wake, ("tt", overrides, f"{arguments.tag}late_wake")))
     else:

@@ -12,16 +12,16 @@ proc paint_box {type x1 y1 x2 y2} {
 
 
 # VSS rail
-paint_box metal1 0.0 -0.22 18.72 0.22
+paint_box metal1 0.0 -0.22 20.16 0.22
 
 # VDD rail
-paint_box metal1 0.0 3.56 18.72 4.0
+paint_box metal1 0.0 3.56 20.16 4.0
 
 # substrate tap
-paint_box psd 0.0 -0.15 18.72 0.15
+paint_box psd 0.0 -0.15 20.16 0.15
 
 # well tap
-paint_box nsd 0.0 3.63 18.72 3.93
+paint_box nsd 0.0 3.63 20.16 3.93
 paint_box psc 0.16 -0.08 0.32 0.08
 paint_box nsc 0.16 3.7 0.32 3.86
 paint_box psc 0.64 -0.08 0.8 0.08
@@ -100,1563 +100,1591 @@ paint_box psc 17.92 -0.08 18.08 0.08
 paint_box nsc 17.92 3.7 18.08 3.86
 paint_box psc 18.4 -0.08 18.56 0.08
 paint_box nsc 18.4 3.7 18.56 3.86
+paint_box psc 18.88 -0.08 19.04 0.08
+paint_box nsc 18.88 3.7 19.04 3.86
+paint_box psc 19.36 -0.08 19.52 0.08
+paint_box nsc 19.36 3.7 19.52 3.86
+paint_box psc 19.84 -0.08 20.0 0.08
+paint_box nsc 19.84 3.7 20.0 3.86
 
 # n-well
-paint_box nwell -0.24 1.74 18.96 4.17
-paint_box pdiff 0.105 2.88 0.445 3.3
-paint_box ndiff 0.105 0.48 0.445 0.9
+paint_box nwell -0.24 1.74 20.4 4.17
+paint_box pdiff 0.405 3.0 0.475 3.3
+paint_box pdiff 0.105 2.94 0.405 3.3
+paint_box ndiff 0.405 0.48 0.475 0.78
+paint_box ndiff 0.105 0.48 0.405 0.84
 
 # MP2
-paint_box pmos 0.445 2.88 0.575 3.3
+paint_box pmos 0.475 3.0 0.605 3.3
 
 # MN2
-paint_box nmos 0.445 0.48 0.575 0.9
-paint_box pdiff 0.575 2.88 0.645 3.3
-paint_box pdiff 0.645 2.3 0.985 3.3
-paint_box ndiff 0.575 0.48 0.645 0.9
-paint_box ndiff 0.645 0.48 0.985 1.22
+paint_box nmos 0.475 0.48 0.605 0.78
+paint_box pdiff 0.605 3.0 0.675 3.3
+paint_box pdiff 0.675 2.94 0.975 3.3
+paint_box ndiff 0.605 0.48 0.675 0.78
+paint_box ndiff 0.675 0.48 1.015 1.22
+
+# MN14
+paint_box nmos 1.015 0.48 1.145 1.22
+paint_box pdiff 1.185 2.18 1.555 3.3
+paint_box ndiff 1.485 0.48 1.555 0.9
+paint_box ndiff 1.145 0.48 1.485 1.22
 
 # MP1
-paint_box pmos 0.985 2.3 1.115 3.3
+paint_box pmos 1.555 2.18 1.685 3.3
 
 # MN1
-paint_box nmos 0.985 0.48 1.115 1.22
-paint_box pdiff 1.115 2.3 1.455 3.3
-paint_box ndiff 1.115 0.48 1.455 1.22
-paint_box pdiff 2.175 2.8 2.515 3.3
-paint_box ndiff 2.175 0.48 2.515 0.85
+paint_box nmos 1.555 0.48 1.685 0.9
+paint_box pdiff 1.685 2.18 2.025 3.3
+paint_box ndiff 1.685 0.48 2.025 0.9
+paint_box pdiff 2.745 2.8 3.115 3.3
+paint_box ndiff 3.045 0.48 3.115 0.7
+paint_box ndiff 2.745 0.48 3.045 0.84
 
 # MP3A
-paint_box pmos 2.515 2.8 2.645 3.3
+paint_box pmos 3.115 2.8 3.245 3.3
 
 # MN3A
-paint_box nmos 2.515 0.48 2.645 0.85
-paint_box pdiff 2.645 2.8 2.985 3.3
-paint_box ndiff 2.645 0.48 2.985 0.85
-paint_box pdiff 3.705 2.8 4.045 3.3
-paint_box ndiff 3.705 0.48 4.045 0.85
+paint_box nmos 3.115 0.48 3.245 0.7
+paint_box pdiff 3.245 2.8 3.615 3.3
+paint_box ndiff 3.245 0.48 3.315 0.7
+paint_box ndiff 3.315 0.48 3.615 0.84
+paint_box pdiff 4.335 2.8 4.705 3.3
+paint_box ndiff 4.635 0.48 4.705 0.7
+paint_box ndiff 4.335 0.48 4.635 0.84
 
 # MP3B
-paint_box pmos 4.045 2.8 4.175 3.3
+paint_box pmos 4.705 2.8 4.835 3.3
 
 # MN3B
-paint_box nmos 4.045 0.48 4.175 0.85
-paint_box pdiff 4.175 2.8 4.515 3.3
-paint_box ndiff 4.175 0.48 4.515 0.85
-paint_box pdiff 5.235 2.88 5.575 3.3
-paint_box ndiff 5.235 0.48 5.575 0.9
+paint_box nmos 4.705 0.48 4.835 0.7
+paint_box pdiff 4.835 2.8 5.205 3.3
+paint_box ndiff 4.835 0.48 4.905 0.7
+paint_box ndiff 4.905 0.48 5.205 0.84
+paint_box pdiff 6.225 3.0 6.295 3.3
+paint_box pdiff 5.925 2.94 6.225 3.3
+paint_box ndiff 6.225 0.48 6.295 0.78
+paint_box ndiff 5.925 0.48 6.225 0.84
 
 # MP4
-paint_box pmos 5.575 2.88 5.705 3.3
+paint_box pmos 6.295 3.0 6.425 3.3
 
 # MN4
-paint_box nmos 5.575 0.48 5.705 0.9
-paint_box pdiff 5.705 2.88 6.045 3.3
-paint_box ndiff 5.705 0.48 7.105 0.9
-paint_box pdiff 6.765 2.88 7.105 3.3
+paint_box nmos 6.295 0.48 6.425 0.78
+paint_box pdiff 6.425 3.0 6.495 3.3
+paint_box pdiff 6.495 2.94 6.795 3.3
+paint_box ndiff 6.425 0.48 6.495 0.78
+paint_box ndiff 6.495 0.48 7.855 0.9
+paint_box pdiff 7.515 2.4 7.855 3.3
 
 # MP5
-paint_box pmos 7.105 2.88 7.235 3.3
+paint_box pmos 7.855 2.4 7.985 3.3
 
 # MN5
-paint_box nmos 7.105 0.48 7.235 0.9
-paint_box pdiff 7.235 2.88 7.575 3.3
-paint_box ndiff 7.235 0.48 7.575 0.9
-paint_box pdiff 8.295 2.88 8.635 3.3
-paint_box ndiff 8.295 0.48 8.635 0.9
+paint_box nmos 7.855 0.48 7.985 0.9
+paint_box pdiff 7.985 2.4 8.325 3.3
+paint_box ndiff 7.985 0.48 8.325 0.9
+paint_box pdiff 9.6 3.0 9.67 3.3
+paint_box pdiff 9.3 2.94 9.6 3.3
+paint_box ndiff 9.6 0.48 9.67 0.78
+paint_box ndiff 9.3 0.48 9.6 0.84
 
 # MP6
-paint_box pmos 8.635 2.88 8.765 3.3
+paint_box pmos 9.67 3.0 9.8 3.3
 
 # MN6
-paint_box nmos 8.635 0.48 8.765 0.9
-paint_box pdiff 8.765 2.88 9.655 3.3
-paint_box ndiff 8.765 0.48 9.655 0.9
+paint_box nmos 9.67 0.48 9.8 0.78
+paint_box pdiff 9.8 3.0 9.87 3.3
+paint_box pdiff 10.62 3.0 10.69 3.3
+paint_box pdiff 9.87 2.94 10.62 3.3
+paint_box ndiff 9.8 0.48 9.87 0.78
+paint_box ndiff 10.62 0.48 10.69 0.78
+paint_box ndiff 9.87 0.48 10.62 0.84
 
 # MP7
-paint_box pmos 9.655 2.88 9.785 3.3
+paint_box pmos 10.69 3.0 10.82 3.3
 
 # MN7
-paint_box nmos 9.655 0.48 9.785 0.9
-paint_box pdiff 9.785 2.88 10.125 3.3
-paint_box ndiff 9.785 0.48 10.125 0.9
-paint_box pdiff 10.845 2.3 11.185 3.3
-paint_box ndiff 10.845 0.48 11.185 1.22
+paint_box nmos 10.69 0.48 10.82 0.78
+paint_box pdiff 10.82 3.0 10.89 3.3
+paint_box pdiff 10.89 2.94 11.19 3.3
+paint_box ndiff 10.82 0.48 10.89 0.78
+paint_box ndiff 10.89 0.48 11.19 0.84
+paint_box pdiff 11.91 2.3 12.25 3.3
+paint_box ndiff 11.91 0.48 12.25 1.22
 
 # MP8
-paint_box pmos 11.185 2.3 11.315 3.3
+paint_box pmos 12.25 2.3 12.38 3.3
 
 # MN8
-paint_box nmos 11.185 0.48 11.315 1.22
-paint_box pdiff 11.315 2.3 11.655 3.3
-paint_box ndiff 11.315 0.48 11.655 1.22
-paint_box pdiff 12.375 2.8 12.715 3.3
-paint_box ndiff 12.375 0.48 12.715 0.85
+paint_box nmos 12.25 0.48 12.38 1.22
+paint_box pdiff 12.38 2.3 12.72 3.3
+paint_box ndiff 12.38 0.48 12.72 1.22
+paint_box pdiff 13.695 2.88 14.035 3.3
+paint_box ndiff 13.695 0.48 14.035 0.85
 
 # MP9A
-paint_box pmos 12.715 2.8 12.845 3.3
+paint_box pmos 14.035 2.88 14.165 3.3
 
 # MN9A
-paint_box nmos 12.715 0.48 12.845 0.85
-paint_box pdiff 12.845 2.8 13.735 3.3
-paint_box ndiff 12.845 0.48 13.735 0.85
+paint_box nmos 14.035 0.48 14.165 0.85
+paint_box pdiff 14.165 2.88 15.055 3.3
+paint_box ndiff 14.165 0.48 15.055 0.85
 
 # MP9B
-paint_box pmos 13.735 2.8 13.865 3.3
+paint_box pmos 15.055 2.88 15.185 3.3
 
 # MN9B
-paint_box nmos 13.735 0.48 13.865 0.85
-paint_box pdiff 14.205 3.15 14.275 3.3
-paint_box pdiff 13.865 2.8 14.205 3.3
-paint_box ndiff 13.865 0.48 14.205 0.85
+paint_box nmos 15.055 0.48 15.185 0.85
+paint_box pdiff 15.525 3.15 15.595 3.3
+paint_box pdiff 15.185 2.88 15.525 3.3
+paint_box ndiff 15.185 0.48 15.525 0.85
 
 # MP12
-paint_box pmos 14.275 3.15 14.575 3.3
-paint_box pdiff 14.575 3.15 14.645 3.3
-paint_box pdiff 14.645 2.88 15.21 3.3
-paint_box ndiff 14.87 0.48 15.21 0.9
+paint_box pmos 15.595 3.15 15.895 3.3
+paint_box pdiff 15.895 3.15 15.965 3.3
+paint_box pdiff 16.49 3.0 16.56 3.3
+paint_box pdiff 15.965 2.94 16.49 3.3
+paint_box ndiff 16.49 0.48 16.56 0.78
+paint_box ndiff 16.19 0.48 16.49 0.84
 
 # MP11
-paint_box pmos 15.21 2.88 15.34 3.3
+paint_box pmos 16.56 3.0 16.69 3.3
 
 # MN11
-paint_box nmos 15.21 0.48 15.34 0.9
-paint_box pdiff 15.34 2.88 15.68 3.3
-paint_box ndiff 15.34 0.48 15.68 0.9
-paint_box pdiff 16.91 2.3 17.25 3.3
-paint_box ndiff 16.91 0.48 17.25 1.08
+paint_box nmos 16.56 0.48 16.69 0.78
+paint_box pdiff 16.69 3.0 16.76 3.3
+paint_box pdiff 16.76 2.94 17.06 3.3
+paint_box ndiff 16.69 0.48 16.76 0.78
+paint_box ndiff 16.76 0.48 17.06 0.84
+paint_box pdiff 18.29 2.3 18.63 3.3
+paint_box ndiff 18.29 0.48 18.63 1.08
 
 # MP10
-paint_box pmos 17.25 2.3 17.38 3.3
+paint_box pmos 18.63 2.3 18.76 3.3
 
 # MN10
-paint_box nmos 17.25 0.48 17.38 1.08
-paint_box pdiff 17.38 2.3 17.79 3.3
-paint_box ndiff 17.38 0.48 17.45 1.08
-paint_box ndiff 17.45 0.48 17.79 1.22
+paint_box nmos 18.63 0.48 18.76 1.08
+paint_box pdiff 18.76 2.3 18.83 3.3
+paint_box pdiff 18.83 2.1 19.17 3.3
+paint_box ndiff 18.76 0.48 18.83 1.08
+paint_box ndiff 18.83 0.48 19.17 1.22
 
 # MP13
-paint_box pmos 17.79 2.3 17.92 3.3
+paint_box pmos 19.17 2.1 19.3 3.3
 
 # MN13
-paint_box nmos 17.79 0.48 17.92 1.22
-paint_box pdiff 17.92 2.3 18.26 3.3
-paint_box ndiff 17.92 0.48 18.26 1.22
+paint_box nmos 19.17 0.48 19.3 1.22
+paint_box pdiff 19.3 2.1 19.64 3.3
+paint_box ndiff 19.3 0.48 19.64 1.22
 paint_box pdiffc 0.175 3.01 0.335 3.17
 paint_box metal1 0.175 2.96 0.335 3.22
 paint_box ndiffc 0.175 0.61 0.335 0.77
 paint_box metal1 0.175 0.56 0.335 0.82
-paint_box poly 0.445 3.3 0.575 3.48
-paint_box poly 0.445 2.595 0.575 2.88
-paint_box poly 0.445 0.3 0.575 0.48
-paint_box poly 0.445 0.9 0.575 1.185
-paint_box pdiffc 0.715 3.01 0.875 3.17
-paint_box metal1 0.715 2.96 0.875 3.78
-paint_box ndiffc 0.715 0.61 0.875 0.77
-paint_box metal1 0.715 0.0 0.875 0.82
-paint_box poly 0.985 3.3 1.115 3.48
-paint_box poly 0.985 1.825 1.115 2.3
-paint_box poly 0.985 0.3 1.115 0.48
-paint_box poly 0.985 1.22 1.115 1.57
-paint_box pdiffc 1.225 3.01 1.385 3.17
-paint_box metal1 1.225 2.96 1.385 3.22
-paint_box ndiffc 1.225 0.61 1.385 0.77
-paint_box metal1 1.225 0.56 1.385 0.82
-paint_box pdiffc 2.245 3.01 2.405 3.17
-paint_box metal1 2.245 2.96 2.405 3.22
-paint_box ndiffc 2.245 0.61 2.405 0.77
-paint_box metal1 2.245 0.56 2.405 0.82
-paint_box poly 2.515 3.3 2.645 3.48
-paint_box poly 2.515 2.595 2.645 2.8
-paint_box poly 2.515 0.3 2.645 0.48
-paint_box poly 2.515 0.85 2.645 1.185
-paint_box pdiffc 2.755 3.01 2.915 3.17
-paint_box metal1 2.755 2.96 2.915 3.22
-paint_box ndiffc 2.755 0.61 2.915 0.77
-paint_box metal1 2.755 0.56 2.915 0.82
-paint_box pdiffc 3.775 3.01 3.935 3.17
-paint_box metal1 3.775 2.96 3.935 3.22
-paint_box ndiffc 3.775 0.61 3.935 0.77
-paint_box metal1 3.775 0.56 3.935 0.82
-paint_box poly 4.045 3.3 4.175 3.48
-paint_box poly 4.045 2.595 4.175 2.8
-paint_box poly 4.045 0.3 4.175 0.48
-paint_box poly 4.045 0.85 4.175 1.185
-paint_box pdiffc 4.285 3.01 4.445 3.17
-paint_box metal1 4.285 2.96 4.445 3.22
-paint_box ndiffc 4.285 0.61 4.445 0.77
-paint_box metal1 4.285 0.56 4.445 0.82
-paint_box pdiffc 5.305 3.01 5.465 3.17
-paint_box metal1 5.305 2.96 5.465 3.22
-paint_box ndiffc 5.305 0.61 5.465 0.77
-paint_box metal1 5.305 0.56 5.465 0.82
-paint_box poly 5.575 3.3 5.705 3.48
-paint_box poly 5.575 2.595 5.705 2.88
-paint_box poly 5.575 0.3 5.705 0.48
-paint_box poly 5.575 0.9 5.705 1.185
-paint_box pdiffc 5.815 3.01 5.975 3.17
-paint_box metal1 5.815 2.96 5.975 3.22
-paint_box ndiffc 6.325 0.61 6.485 0.77
-paint_box metal1 6.325 0.0 6.485 0.82
-paint_box pdiffc 6.835 3.01 6.995 3.17
-paint_box metal1 6.835 2.96 6.995 3.22
-paint_box poly 7.105 3.3 7.235 3.48
-paint_box poly 7.105 2.595 7.235 2.88
-paint_box poly 7.105 0.3 7.235 0.48
-paint_box poly 7.105 0.9 7.235 1.185
-paint_box pdiffc 7.345 3.01 7.505 3.17
-paint_box metal1 7.345 2.96 7.505 3.78
-paint_box ndiffc 7.345 0.61 7.505 0.77
-paint_box metal1 7.345 0.56 7.505 0.82
-paint_box pdiffc 8.365 3.01 8.525 3.17
-paint_box metal1 8.365 2.96 8.525 3.78
-paint_box ndiffc 8.365 0.61 8.525 0.77
-paint_box metal1 8.365 0.0 8.525 0.82
-paint_box poly 8.635 3.3 8.765 3.48
-paint_box poly 8.635 2.595 8.765 2.88
-paint_box poly 8.635 0.3 8.765 0.48
-paint_box poly 8.635 0.9 8.765 1.185
-paint_box pdiffc 9.13 3.01 9.29 3.17
-paint_box metal1 9.13 2.96 9.29 3.22
-paint_box ndiffc 9.13 0.61 9.29 0.77
-paint_box metal1 9.13 0.56 9.29 0.82
-paint_box poly 9.655 3.3 9.785 3.48
-paint_box poly 9.655 2.595 9.785 2.88
-paint_box poly 9.655 0.3 9.785 0.48
-paint_box poly 9.655 0.9 9.785 1.185
-paint_box pdiffc 9.895 3.01 10.055 3.17
-paint_box metal1 9.895 2.96 10.055 3.22
-paint_box ndiffc 9.895 0.61 10.055 0.77
-paint_box metal1 9.895 0.56 10.055 0.82
-paint_box pdiffc 10.915 3.01 11.075 3.17
-paint_box metal1 10.915 2.96 11.075 3.78
-paint_box ndiffc 10.915 0.61 11.075 0.77
-paint_box metal1 10.915 0.0 11.075 0.82
-paint_box poly 11.185 3.3 11.315 3.48
-paint_box poly 11.185 1.825 11.315 2.3
-paint_box poly 11.185 0.3 11.315 0.48
-paint_box poly 11.185 1.22 11.315 1.57
-paint_box pdiffc 11.425 3.01 11.585 3.17
-paint_box metal1 11.425 2.96 11.585 3.22
-paint_box ndiffc 11.425 0.61 11.585 0.77
-paint_box metal1 11.425 0.56 11.585 0.82
-paint_box pdiffc 12.445 3.01 12.605 3.17
-paint_box metal1 12.445 2.96 12.605 3.22
-paint_box ndiffc 12.445 0.61 12.605 0.77
-paint_box metal1 12.445 0.56 12.605 0.82
-paint_box poly 12.715 3.3 12.845 3.48
-paint_box poly 12.715 2.595 12.845 2.8
-paint_box poly 12.715 0.3 12.845 0.48
-paint_box poly 12.715 0.85 12.845 1.185
-paint_box pdiffc 13.21 3.01 13.37 3.17
-paint_box metal1 13.21 2.96 13.37 3.22
-paint_box ndiffc 13.21 0.61 13.37 0.77
-paint_box metal1 13.21 0.56 13.37 0.82
-paint_box poly 13.735 3.3 13.865 3.48
-paint_box poly 13.735 2.595 13.865 2.8
-paint_box poly 13.735 0.3 13.865 0.48
-paint_box poly 13.735 0.85 13.865 1.185
-paint_box pdiffc 13.975 3.01 14.135 3.17
-paint_box metal1 13.975 2.96 14.135 3.22
-paint_box ndiffc 13.975 0.61 14.135 0.77
-paint_box metal1 13.975 0.56 14.135 0.82
-paint_box poly 14.275 3.3 14.575 3.48
-paint_box poly 14.275 2.595 14.575 3.15
-paint_box pdiffc 14.94 3.01 15.1 3.17
-paint_box metal1 14.94 2.96 15.1 3.22
-paint_box ndiffc 14.94 0.61 15.1 0.77
-paint_box metal1 14.94 0.0 15.1 0.82
-paint_box poly 15.21 3.3 15.34 3.48
-paint_box poly 15.21 2.595 15.34 2.88
-paint_box poly 15.21 0.3 15.34 0.48
-paint_box poly 15.21 0.9 15.34 1.185
-paint_box pdiffc 15.45 3.01 15.61 3.17
-paint_box metal1 15.45 2.96 15.61 3.78
-paint_box ndiffc 15.45 0.61 15.61 0.77
-paint_box metal1 15.45 0.56 15.61 0.82
-paint_box pdiffc 16.98 3.01 17.14 3.17
-paint_box metal1 16.98 2.96 17.14 3.22
-paint_box ndiffc 16.98 0.61 17.14 0.77
-paint_box metal1 16.98 0.56 17.14 0.82
-paint_box poly 17.25 3.3 17.38 3.48
-paint_box poly 17.25 1.825 17.38 2.3
-paint_box poly 17.25 0.3 17.38 0.48
-paint_box poly 17.25 1.08 17.38 1.57
-paint_box pdiffc 17.52 3.01 17.68 3.17
-paint_box metal1 17.52 2.96 17.68 3.78
-paint_box ndiffc 17.52 0.61 17.68 0.77
-paint_box metal1 17.52 0.0 17.68 0.82
-paint_box poly 17.79 3.3 17.92 3.48
-paint_box poly 17.79 1.825 17.92 2.3
-paint_box poly 17.79 0.3 17.92 0.48
-paint_box poly 17.79 1.22 17.92 1.57
-paint_box pdiffc 18.03 3.01 18.19 3.17
-paint_box metal1 18.03 2.96 18.19 3.22
-paint_box ndiffc 18.03 0.61 18.19 0.77
-paint_box metal1 18.03 0.56 18.19 0.82
-paint_box metal1 0.715 1.81 1.13 1.97
-paint_box poly 0.985 1.055 1.115 1.57
-paint_box poly 0.985 1.44 1.115 1.955
-paint_box poly 0.985 1.825 1.115 2.34
-paint_box poly 0.985 2.21 1.115 2.725
-paint_box metal1 0.715 1.81 0.875 1.97
-paint_box poly 0.985 1.055 1.115 1.185
-paint_box poly 0.985 1.44 1.115 1.57
-paint_box metal1 0.97 1.81 1.13 1.97
-paint_box poly 0.985 1.825 1.115 1.955
-paint_box poly 0.985 2.21 1.115 2.34
-paint_box poly 0.985 2.595 1.115 2.725
+paint_box poly 0.475 3.3 0.605 3.48
+paint_box poly 0.475 2.595 0.605 3.0
+paint_box poly 0.475 0.3 0.605 0.48
+paint_box poly 0.475 0.78 0.605 1.185
+paint_box pdiffc 0.745 3.01 0.905 3.17
+paint_box metal1 0.745 2.96 0.905 3.78
+paint_box ndiffc 0.745 0.61 0.905 0.77
+paint_box metal1 0.745 0.0 0.905 0.82
+paint_box poly 1.015 0.3 1.145 0.48
+paint_box poly 1.015 1.22 1.145 1.57
+paint_box pdiffc 1.255 3.01 1.415 3.17
+paint_box metal1 1.255 2.96 1.415 3.78
+paint_box poly 1.555 3.3 1.685 3.48
+paint_box poly 1.555 1.825 1.685 2.18
+paint_box poly 1.555 0.3 1.685 0.48
+paint_box poly 1.555 0.9 1.685 1.185
+paint_box pdiffc 1.795 3.01 1.955 3.17
+paint_box metal1 1.795 2.96 1.955 3.22
+paint_box ndiffc 1.795 0.61 1.955 0.77
+paint_box metal1 1.795 0.56 1.955 0.82
+paint_box pdiffc 2.815 3.01 2.975 3.17
+paint_box metal1 2.815 2.96 2.975 3.22
+paint_box ndiffc 2.815 0.61 2.975 0.77
+paint_box metal1 2.815 0.56 2.975 0.82
+paint_box poly 3.115 3.3 3.245 3.48
+paint_box poly 3.115 2.595 3.245 2.8
+paint_box poly 3.115 0.3 3.245 0.48
+paint_box poly 3.115 0.7 3.245 1.185
+paint_box pdiffc 3.385 3.01 3.545 3.17
+paint_box metal1 3.385 2.96 3.545 3.22
+paint_box ndiffc 3.385 0.61 3.545 0.77
+paint_box metal1 3.385 0.56 3.545 0.82
+paint_box pdiffc 4.405 3.01 4.565 3.17
+paint_box metal1 4.405 2.96 4.565 3.22
+paint_box ndiffc 4.405 0.61 4.565 0.77
+paint_box metal1 4.405 0.56 4.565 0.82
+paint_box poly 4.705 3.3 4.835 3.48
+paint_box poly 4.705 2.595 4.835 2.8
+paint_box poly 4.705 0.3 4.835 0.48
+paint_box poly 4.705 0.7 4.835 1.185
+paint_box pdiffc 4.975 3.01 5.135 3.17
+paint_box metal1 4.975 2.96 5.135 3.22
+paint_box ndiffc 4.975 0.61 5.135 0.77
+paint_box metal1 4.975 0.56 5.135 0.82
+paint_box pdiffc 5.995 3.01 6.155 3.17
+paint_box metal1 5.995 2.96 6.155 3.22
+paint_box ndiffc 5.995 0.61 6.155 0.77
+paint_box metal1 5.995 0.56 6.155 0.82
+paint_box poly 6.295 3.3 6.425 3.48
+paint_box poly 6.295 2.595 6.425 3.0
+paint_box poly 6.295 0.3 6.425 0.48
+paint_box poly 6.295 0.78 6.425 1.185
+paint_box pdiffc 6.565 3.01 6.725 3.17
+paint_box metal1 6.565 2.96 6.725 3.22
+paint_box ndiffc 7.075 0.61 7.235 0.77
+paint_box metal1 7.075 0.0 7.235 0.82
+paint_box pdiffc 7.585 3.01 7.745 3.17
+paint_box metal1 7.585 2.96 7.745 3.22
+paint_box poly 7.855 3.3 7.985 3.48
+paint_box poly 7.855 1.825 7.985 2.4
+paint_box poly 7.855 0.3 7.985 0.48
+paint_box poly 7.855 0.9 7.985 1.185
+paint_box pdiffc 8.095 3.01 8.255 3.17
+paint_box metal1 8.095 2.96 8.255 3.78
+paint_box ndiffc 8.095 0.61 8.255 0.77
+paint_box metal1 8.095 0.56 8.255 0.82
+paint_box pdiffc 9.37 3.01 9.53 3.17
+paint_box metal1 9.37 2.96 9.53 3.78
+paint_box ndiffc 9.37 0.61 9.53 0.77
+paint_box metal1 9.37 0.0 9.53 0.82
+paint_box poly 9.67 3.3 9.8 3.48
+paint_box poly 9.67 2.595 9.8 3.0
+paint_box poly 9.67 0.3 9.8 0.48
+paint_box poly 9.67 0.78 9.8 1.185
+paint_box pdiffc 10.165 3.01 10.325 3.17
+paint_box metal1 10.165 2.96 10.325 3.22
+paint_box ndiffc 10.165 0.61 10.325 0.77
+paint_box metal1 10.165 0.56 10.325 0.82
+paint_box poly 10.69 3.3 10.82 3.48
+paint_box poly 10.69 2.595 10.82 3.0
+paint_box poly 10.69 0.3 10.82 0.48
+paint_box poly 10.69 0.78 10.82 1.185
+paint_box pdiffc 10.96 3.01 11.12 3.17
+paint_box metal1 10.96 2.96 11.12 3.22
+paint_box ndiffc 10.96 0.61 11.12 0.77
+paint_box metal1 10.96 0.56 11.12 0.82
+paint_box pdiffc 11.98 3.01 12.14 3.17
+paint_box metal1 11.98 2.96 12.14 3.78
+paint_box ndiffc 11.98 0.61 12.14 0.77
+paint_box metal1 11.98 0.0 12.14 0.82
+paint_box poly 12.25 3.3 12.38 3.48
+paint_box poly 12.25 1.825 12.38 2.3
+paint_box poly 12.25 0.3 12.38 0.48
+paint_box poly 12.25 1.22 12.38 1.57
+paint_box pdiffc 12.49 3.01 12.65 3.17
+paint_box metal1 12.49 2.96 12.65 3.22
+paint_box ndiffc 12.49 0.61 12.65 0.77
+paint_box metal1 12.49 0.56 12.65 0.82
+paint_box pdiffc 13.765 3.01 13.925 3.17
+paint_box metal1 13.765 2.96 13.925 3.22
+paint_box ndiffc 13.765 0.61 13.925 0.77
+paint_box metal1 13.765 0.56 13.925 0.82
+paint_box poly 14.035 3.3 14.165 3.48
+paint_box poly 14.035 2.595 14.165 2.88
+paint_box poly 14.035 0.3 14.165 0.48
+paint_box poly 14.035 0.85 14.165 1.185
+paint_box pdiffc 14.53 3.01 14.69 3.17
+paint_box metal1 14.53 2.96 14.69 3.22
+paint_box ndiffc 14.53 0.61 14.69 0.77
+paint_box metal1 14.53 0.56 14.69 0.82
+paint_box poly 15.055 3.3 15.185 3.48
+paint_box poly 15.055 2.595 15.185 2.88
+paint_box poly 15.055 0.3 15.185 0.48
+paint_box poly 15.055 0.85 15.185 1.185
+paint_box pdiffc 15.295 3.01 15.455 3.17
+paint_box metal1 15.295 2.96 15.455 3.22
+paint_box ndiffc 15.295 0.61 15.455 0.77
+paint_box metal1 15.295 0.56 15.455 0.82
+paint_box poly 15.595 3.3 15.895 3.48
+paint_box poly 15.595 2.595 15.895 3.15
+paint_box pdiffc 16.26 3.01 16.42 3.17
+paint_box metal1 16.26 2.96 16.42 3.22
+paint_box ndiffc 16.26 0.61 16.42 0.77
+paint_box metal1 16.26 0.0 16.42 0.82
+paint_box poly 16.56 3.3 16.69 3.48
+paint_box poly 16.56 2.595 16.69 3.0
+paint_box poly 16.56 0.3 16.69 0.48
+paint_box poly 16.56 0.78 16.69 1.185
+paint_box pdiffc 16.83 3.01 16.99 3.17
+paint_box metal1 16.83 2.96 16.99 3.78
+paint_box ndiffc 16.83 0.61 16.99 0.77
+paint_box metal1 16.83 0.56 16.99 0.82
+paint_box pdiffc 18.36 3.01 18.52 3.17
+paint_box metal1 18.36 2.96 18.52 3.22
+paint_box ndiffc 18.36 0.61 18.52 0.77
+paint_box metal1 18.36 0.56 18.52 0.82
+paint_box poly 18.63 3.3 18.76 3.48
+paint_box poly 18.63 1.825 18.76 2.3
+paint_box poly 18.63 0.3 18.76 0.48
+paint_box poly 18.63 1.08 18.76 1.57
+paint_box pdiffc 18.9 3.01 19.06 3.17
+paint_box metal1 18.9 2.96 19.06 3.78
+paint_box ndiffc 18.9 0.61 19.06 0.77
+paint_box metal1 18.9 0.0 19.06 0.82
+paint_box poly 19.17 3.3 19.3 3.48
+paint_box poly 19.17 1.825 19.3 2.1
+paint_box poly 19.17 0.3 19.3 0.48
+paint_box poly 19.17 1.22 19.3 1.57
+paint_box pdiffc 19.41 3.01 19.57 3.17
+paint_box metal1 19.41 2.96 19.57 3.22
+paint_box ndiffc 19.41 0.61 19.57 0.77
+paint_box metal1 19.41 0.56 19.57 0.82
+paint_box metal1 1.255 1.425 1.7 1.585
+paint_box poly 1.555 1.055 1.685 1.57
+paint_box poly 1.555 1.44 1.685 1.955
+paint_box poly 1.555 1.825 1.685 2.34
+paint_box poly 1.555 2.21 1.685 2.725
+paint_box metal1 1.255 1.425 1.415 1.585
+paint_box poly 1.555 1.055 1.685 1.185
+paint_box metal1 1.54 1.425 1.7 1.585
+paint_box poly 1.555 1.44 1.685 1.57
+paint_box poly 1.555 1.825 1.685 1.955
+paint_box poly 1.555 2.21 1.685 2.34
+paint_box poly 1.555 2.595 1.685 2.725
 
 # CLK contact
-paint_box poly 0.9 1.74 1.2 2.04
-paint_box metal1 0.92 1.81 1.18 1.97
+paint_box poly 1.47 1.355 1.77 1.655
+paint_box metal1 1.49 1.425 1.75 1.585
 
 # CLK poly contact
-paint_box polycont 0.97 1.81 1.13 1.97
-paint_box poly 8.635 1.055 8.765 1.57
-paint_box poly 8.635 1.44 8.765 1.955
-paint_box metal1 8.62 1.81 9.035 1.97
-paint_box poly 8.635 1.825 8.765 2.34
-paint_box poly 8.635 2.21 8.765 2.725
-paint_box poly 8.635 1.055 8.765 1.185
-paint_box poly 8.635 1.44 8.765 1.57
-paint_box metal1 8.62 1.81 8.78 1.97
-paint_box poly 8.635 1.825 8.765 1.955
-paint_box poly 8.635 2.21 8.765 2.34
-paint_box poly 8.635 2.595 8.765 2.725
-paint_box metal1 8.875 1.81 9.035 1.97
+paint_box polycont 1.54 1.425 1.7 1.585
+paint_box metal1 9.37 1.425 9.815 1.585
+paint_box poly 9.67 1.055 9.8 1.57
+paint_box poly 9.67 1.44 9.8 1.955
+paint_box poly 9.67 1.825 9.8 2.34
+paint_box poly 9.67 2.21 9.8 2.725
+paint_box metal1 9.37 1.425 9.53 1.585
+paint_box poly 9.67 1.055 9.8 1.185
+paint_box metal1 9.655 1.425 9.815 1.585
+paint_box poly 9.67 1.44 9.8 1.57
+paint_box poly 9.67 1.825 9.8 1.955
+paint_box poly 9.67 2.21 9.8 2.34
+paint_box poly 9.67 2.595 9.8 2.725
 
 # D contact
-paint_box poly 8.55 1.74 8.85 2.04
-paint_box metal1 8.57 1.81 8.83 1.97
+paint_box poly 9.585 1.355 9.885 1.655
+paint_box metal1 9.605 1.425 9.865 1.585
 
 # D poly contact
-paint_box polycont 8.62 1.81 8.78 1.97
-paint_box poly 0.445 1.055 0.575 1.57
-paint_box metal1 0.43 1.425 0.875 1.585
-paint_box poly 0.445 1.44 0.575 1.955
-paint_box poly 0.445 1.825 0.575 2.34
-paint_box poly 0.445 2.21 0.575 2.725
-paint_box metal1 0.715 1.425 1.13 1.585
-paint_box metal1 0.97 1.425 1.385 1.585
-paint_box metal1 1.225 1.425 1.64 1.585
-paint_box metal1 1.48 1.425 1.895 1.585
-paint_box metal1 1.735 1.425 2.15 1.585
-paint_box metal1 1.99 1.425 2.15 1.97
-paint_box metal1 1.99 1.81 2.15 2.355
-paint_box poly 2.005 2.21 2.135 2.725
-paint_box poly 2.005 2.595 2.39 2.725
-paint_box poly 2.26 2.595 2.645 2.725
-paint_box poly 2.515 2.595 2.9 2.725
-paint_box poly 2.77 2.595 3.155 2.725
-paint_box poly 3.025 2.595 3.41 2.725
-paint_box poly 3.28 2.595 3.665 2.725
-paint_box poly 3.535 2.595 3.92 2.725
-paint_box poly 3.79 2.595 4.175 2.725
-paint_box poly 4.045 2.595 4.43 2.725
-paint_box poly 4.3 2.595 4.685 2.725
-paint_box poly 4.555 2.595 4.94 2.725
-paint_box poly 4.81 2.595 5.195 2.725
-paint_box poly 5.065 2.21 5.195 2.725
-paint_box poly 5.065 2.21 5.45 2.34
-paint_box poly 5.32 1.055 5.45 1.57
-paint_box poly 5.32 1.055 5.705 1.185
-paint_box poly 5.32 1.44 5.45 1.955
-paint_box poly 5.32 1.825 5.45 2.34
-paint_box poly 0.445 1.055 0.575 1.185
-paint_box metal1 0.43 1.425 0.59 1.585
-paint_box poly 0.445 1.44 0.575 1.57
-paint_box poly 0.445 1.825 0.575 1.955
-paint_box poly 0.445 2.21 0.575 2.34
-paint_box poly 0.445 2.595 0.575 2.725
-paint_box metal1 0.715 1.425 0.875 1.585
-paint_box metal1 0.97 1.425 1.13 1.585
-paint_box metal1 1.225 1.425 1.385 1.585
-paint_box metal1 1.48 1.425 1.64 1.585
-paint_box metal1 1.735 1.425 1.895 1.585
-paint_box metal1 1.99 1.425 2.15 1.585
-paint_box metal1 1.99 1.81 2.15 1.97
-paint_box metal1 1.99 2.195 2.15 2.355
-paint_box poly 2.005 2.21 2.135 2.34
-paint_box poly 2.005 2.595 2.135 2.725
-paint_box poly 2.26 2.595 2.39 2.725
-paint_box poly 2.515 2.595 2.645 2.725
-paint_box poly 2.77 2.595 2.9 2.725
-paint_box poly 3.025 2.595 3.155 2.725
-paint_box poly 3.28 2.595 3.41 2.725
-paint_box poly 3.535 2.595 3.665 2.725
-paint_box poly 3.79 2.595 3.92 2.725
-paint_box poly 4.045 2.595 4.175 2.725
-paint_box poly 4.3 2.595 4.43 2.725
-paint_box poly 4.555 2.595 4.685 2.725
-paint_box poly 4.81 2.595 4.94 2.725
-paint_box poly 5.065 2.21 5.195 2.34
-paint_box poly 5.065 2.595 5.195 2.725
-paint_box poly 5.32 1.055 5.45 1.185
-paint_box poly 5.32 1.44 5.45 1.57
-paint_box poly 5.32 1.825 5.45 1.955
-paint_box poly 5.32 2.21 5.45 2.34
-paint_box poly 5.575 1.055 5.705 1.185
+paint_box polycont 9.655 1.425 9.815 1.585
+paint_box poly 0.475 1.055 0.605 1.57
+paint_box poly 0.475 1.44 0.605 1.955
+paint_box poly 0.475 1.825 0.605 2.34
+paint_box poly 0.475 2.21 0.605 2.725
+paint_box poly 0.475 2.595 0.89 2.725
+paint_box metal1 0.745 2.58 1.16 2.74
+paint_box metal1 1.0 2.58 1.415 2.74
+paint_box metal1 1.255 2.58 1.7 2.74
+paint_box metal1 1.54 2.58 1.955 2.74
+paint_box metal1 1.795 2.58 2.21 2.74
+paint_box metal1 2.05 2.58 2.465 2.74
+paint_box poly 2.32 2.595 2.705 2.725
+paint_box poly 2.575 2.595 2.96 2.725
+paint_box poly 2.83 2.595 3.245 2.725
+paint_box poly 3.115 2.595 3.53 2.725
+paint_box poly 3.4 2.595 3.785 2.725
+paint_box poly 3.655 2.595 4.04 2.725
+paint_box poly 3.91 2.595 4.295 2.725
+paint_box poly 4.165 2.595 4.55 2.725
+paint_box poly 4.42 2.595 4.835 2.725
+paint_box poly 4.705 2.595 5.12 2.725
+paint_box poly 4.99 2.595 5.375 2.725
+paint_box poly 5.245 2.595 5.63 2.725
+paint_box metal1 5.485 1.04 5.645 1.585
+paint_box metal1 5.485 1.04 5.9 1.2
+paint_box metal1 5.485 1.425 5.645 1.97
+paint_box metal1 5.485 1.81 5.645 2.355
+paint_box metal1 5.485 2.195 5.645 2.74
+paint_box metal1 5.74 1.04 6.155 1.2
+paint_box poly 6.01 1.055 6.425 1.185
+paint_box poly 0.475 1.055 0.605 1.185
+paint_box poly 0.475 1.44 0.605 1.57
+paint_box poly 0.475 1.825 0.605 1.955
+paint_box poly 0.475 2.21 0.605 2.34
+paint_box poly 0.475 2.595 0.605 2.725
+paint_box metal1 0.745 2.58 0.905 2.74
+paint_box poly 0.76 2.595 0.89 2.725
+paint_box metal1 1.0 2.58 1.16 2.74
+paint_box metal1 1.255 2.58 1.415 2.74
+paint_box metal1 1.54 2.58 1.7 2.74
+paint_box metal1 1.795 2.58 1.955 2.74
+paint_box metal1 2.05 2.58 2.21 2.74
+paint_box metal1 2.305 2.58 2.465 2.74
+paint_box poly 2.32 2.595 2.45 2.725
+paint_box poly 2.575 2.595 2.705 2.725
+paint_box poly 2.83 2.595 2.96 2.725
+paint_box poly 3.115 2.595 3.245 2.725
+paint_box poly 3.4 2.595 3.53 2.725
+paint_box poly 3.655 2.595 3.785 2.725
+paint_box poly 3.91 2.595 4.04 2.725
+paint_box poly 4.165 2.595 4.295 2.725
+paint_box poly 4.42 2.595 4.55 2.725
+paint_box poly 4.705 2.595 4.835 2.725
+paint_box poly 4.99 2.595 5.12 2.725
+paint_box poly 5.245 2.595 5.375 2.725
+paint_box metal1 5.485 1.04 5.645 1.2
+paint_box metal1 5.485 1.425 5.645 1.585
+paint_box metal1 5.485 1.81 5.645 1.97
+paint_box metal1 5.485 2.195 5.645 2.355
+paint_box metal1 5.485 2.58 5.645 2.74
+paint_box poly 5.5 2.595 5.63 2.725
+paint_box metal1 5.74 1.04 5.9 1.2
+paint_box metal1 5.995 1.04 6.155 1.2
+paint_box poly 6.01 1.055 6.14 1.185
+paint_box poly 6.295 1.055 6.425 1.185
 
 # SLEEP contact
-paint_box poly 0.36 1.355 0.66 1.655
-paint_box metal1 0.38 1.425 0.64 1.585
+paint_box poly 0.675 2.51 0.975 2.81
+paint_box metal1 0.695 2.58 0.955 2.74
 
 # SLEEP poly contact
-paint_box polycont 0.43 1.425 0.59 1.585
+paint_box polycont 0.745 2.58 0.905 2.74
 
 # SLEEP contact
-paint_box poly 1.92 2.125 2.22 2.425
-paint_box metal1 1.94 2.195 2.2 2.355
+paint_box poly 2.235 2.51 2.535 2.81
+paint_box metal1 2.255 2.58 2.515 2.74
 
 # SLEEP poly contact
-paint_box polycont 1.99 2.195 2.15 2.355
-paint_box metal1 18.03 0.61 18.19 1.2
-paint_box metal1 18.03 1.04 18.445 1.2
-paint_box metal1 18.03 2.195 18.19 2.74
-paint_box metal1 18.03 2.195 18.445 2.355
-paint_box metal1 18.03 2.58 18.19 3.17
-paint_box metal1 18.285 1.04 18.445 1.585
-paint_box metal1 18.285 1.425 18.445 1.97
-paint_box metal1 18.285 1.81 18.445 2.355
-paint_box metal1 18.03 0.61 18.19 0.77
-paint_box metal1 18.03 1.04 18.19 1.2
-paint_box metal1 18.03 2.195 18.19 2.355
-paint_box metal1 18.03 2.58 18.19 2.74
-paint_box metal1 18.03 3.01 18.19 3.17
-paint_box metal1 18.285 1.04 18.445 1.2
-paint_box metal1 18.285 1.425 18.445 1.585
-paint_box metal1 18.285 1.81 18.445 1.97
-paint_box metal1 18.285 2.195 18.445 2.355
-paint_box metal1 0.715 3.01 0.875 3.17
-paint_box metal1 7.345 3.01 7.505 3.17
-paint_box metal1 8.365 3.01 8.525 3.17
-paint_box metal1 10.915 3.01 11.075 3.17
-paint_box metal1 15.45 3.01 15.61 3.17
-paint_box metal1 17.52 3.01 17.68 3.17
-paint_box metal1 5.305 2.58 5.465 3.17
-paint_box metal1 5.305 2.58 5.72 2.74
-paint_box metal1 5.56 2.58 5.975 2.74
-paint_box metal1 5.815 2.195 5.975 2.74
-paint_box metal1 5.815 2.195 6.23 2.355
-paint_box metal1 6.07 2.195 6.485 2.355
-paint_box metal1 6.325 0.61 6.74 0.77
-paint_box metal1 6.325 2.195 6.74 2.355
-paint_box metal1 6.58 0.61 6.74 1.2
-paint_box metal1 6.58 1.04 6.74 1.585
-paint_box metal1 6.58 1.425 6.74 1.97
-paint_box metal1 6.58 1.81 6.74 2.355
-paint_box poly 14.36 2.595 14.83 2.725
-paint_box metal1 14.685 1.81 14.845 2.355
-paint_box metal1 14.685 1.81 15.1 1.97
-paint_box poly 14.7 2.21 14.83 2.725
-paint_box metal1 14.94 0.61 15.1 1.2
-paint_box metal1 14.94 1.04 15.355 1.2
-paint_box metal1 14.94 1.81 15.355 1.97
-paint_box metal1 15.195 1.04 15.61 1.2
-paint_box metal1 15.195 1.81 15.61 1.97
-paint_box metal1 15.45 1.04 15.865 1.2
-paint_box metal1 15.45 1.81 15.865 1.97
-paint_box poly 15.72 1.055 15.85 1.57
-paint_box poly 15.72 1.44 15.85 1.955
-paint_box metal1 0.715 0.61 0.875 0.77
-paint_box metal1 5.305 2.58 5.465 2.74
-paint_box metal1 5.305 3.01 5.465 3.17
-paint_box metal1 5.56 2.58 5.72 2.74
-paint_box metal1 5.815 2.195 5.975 2.355
-paint_box metal1 5.815 2.58 5.975 2.74
-paint_box metal1 6.07 2.195 6.23 2.355
-paint_box metal1 6.325 0.61 6.485 0.77
-paint_box metal1 6.325 2.195 6.485 2.355
-paint_box metal1 6.58 0.61 6.74 0.77
-paint_box metal1 6.58 1.04 6.74 1.2
-paint_box metal1 6.58 1.425 6.74 1.585
-paint_box metal1 6.58 1.81 6.74 1.97
-paint_box metal1 6.58 2.195 6.74 2.355
-paint_box metal1 8.365 0.61 8.525 0.77
-paint_box metal1 10.915 0.61 11.075 0.77
-paint_box poly 14.36 2.595 14.49 2.725
-paint_box metal1 14.685 1.81 14.845 1.97
-paint_box metal1 14.685 2.195 14.845 2.355
-paint_box poly 14.7 2.21 14.83 2.34
-paint_box poly 14.7 2.595 14.83 2.725
-paint_box metal1 14.94 0.61 15.1 0.77
-paint_box metal1 14.94 1.04 15.1 1.2
-paint_box metal1 14.94 1.81 15.1 1.97
-paint_box metal1 15.195 1.04 15.355 1.2
-paint_box metal1 15.195 1.81 15.355 1.97
-paint_box metal1 15.45 1.04 15.61 1.2
-paint_box metal1 15.45 1.81 15.61 1.97
-paint_box metal1 15.705 1.04 15.865 1.2
-paint_box poly 15.72 1.055 15.85 1.185
-paint_box poly 15.72 1.44 15.85 1.57
-paint_box metal1 15.705 1.81 15.865 1.97
-paint_box poly 15.72 1.825 15.85 1.955
-paint_box metal1 17.52 0.61 17.68 0.77
+paint_box polycont 2.305 2.58 2.465 2.74
+
+# SLEEP contact
+paint_box poly 5.415 2.51 5.715 2.81
+paint_box metal1 5.435 2.58 5.695 2.74
+
+# SLEEP poly contact
+paint_box polycont 5.485 2.58 5.645 2.74
+
+# SLEEP contact
+paint_box poly 5.925 0.97 6.225 1.27
+paint_box metal1 5.945 1.04 6.205 1.2
+
+# SLEEP poly contact
+paint_box polycont 5.995 1.04 6.155 1.2
+paint_box metal1 19.41 0.61 19.57 1.2
+paint_box metal1 19.41 1.04 19.825 1.2
+paint_box metal1 19.41 3.01 19.825 3.17
+paint_box metal1 19.665 1.04 19.825 1.585
+paint_box metal1 19.665 1.425 19.825 1.97
+paint_box metal1 19.665 1.81 19.825 2.355
+paint_box metal1 19.665 2.195 19.825 2.74
+paint_box metal1 19.665 2.58 19.825 3.17
+paint_box metal1 19.41 0.61 19.57 0.77
+paint_box metal1 19.41 1.04 19.57 1.2
+paint_box metal1 19.41 3.01 19.57 3.17
+paint_box metal1 19.665 1.04 19.825 1.2
+paint_box metal1 19.665 1.425 19.825 1.585
+paint_box metal1 19.665 1.81 19.825 1.97
+paint_box metal1 19.665 2.195 19.825 2.355
+paint_box metal1 19.665 2.58 19.825 2.74
+paint_box metal1 19.665 3.01 19.825 3.17
+paint_box metal1 0.745 3.01 0.905 3.17
+paint_box metal1 1.255 3.01 1.415 3.17
+paint_box metal1 8.095 3.01 8.255 3.17
+paint_box metal1 9.37 3.01 9.53 3.17
+paint_box metal1 11.98 3.01 12.14 3.17
+paint_box metal1 16.83 3.01 16.99 3.17
+paint_box metal1 18.9 3.01 19.06 3.17
+paint_box metal1 5.995 2.195 6.155 2.74
+paint_box metal1 5.995 2.195 6.44 2.355
+paint_box metal1 5.995 2.58 6.155 3.17
+paint_box metal1 6.28 2.195 6.725 2.355
+paint_box metal1 6.565 2.195 6.98 2.355
+paint_box metal1 6.82 2.195 7.235 2.355
+paint_box metal1 7.075 0.61 7.49 0.77
+paint_box metal1 7.075 1.425 7.235 1.97
+paint_box metal1 7.075 1.425 7.49 1.585
+paint_box metal1 7.075 1.81 7.235 2.355
+paint_box metal1 7.33 0.61 7.49 1.2
+paint_box metal1 7.33 1.04 7.49 1.585
+paint_box poly 15.68 2.595 16.15 2.725
+paint_box poly 16.02 2.21 16.15 2.725
+paint_box poly 16.02 2.21 16.405 2.34
+paint_box metal1 16.26 0.61 16.42 1.2
+paint_box metal1 16.26 1.04 16.42 1.585
+paint_box metal1 16.26 1.425 16.42 1.97
+paint_box poly 16.275 1.825 16.405 2.34
+paint_box metal1 0.745 0.61 0.905 0.77
+paint_box metal1 5.995 2.195 6.155 2.355
+paint_box metal1 5.995 2.58 6.155 2.74
+paint_box metal1 5.995 3.01 6.155 3.17
+paint_box metal1 6.28 2.195 6.44 2.355
+paint_box metal1 6.565 2.195 6.725 2.355
+paint_box metal1 6.82 2.195 6.98 2.355
+paint_box metal1 7.075 0.61 7.235 0.77
+paint_box metal1 7.075 1.425 7.235 1.585
+paint_box metal1 7.075 1.81 7.235 1.97
+paint_box metal1 7.075 2.195 7.235 2.355
+paint_box metal1 7.33 0.61 7.49 0.77
+paint_box metal1 7.33 1.04 7.49 1.2
+paint_box metal1 7.33 1.425 7.49 1.585
+paint_box metal1 9.37 0.61 9.53 0.77
+paint_box metal1 11.98 0.61 12.14 0.77
+paint_box poly 15.68 2.595 15.81 2.725
+paint_box poly 16.02 2.21 16.15 2.34
+paint_box poly 16.02 2.595 16.15 2.725
+paint_box metal1 16.26 0.61 16.42 0.77
+paint_box metal1 16.26 1.04 16.42 1.2
+paint_box metal1 16.26 1.425 16.42 1.585
+paint_box metal1 16.26 1.81 16.42 1.97
+paint_box poly 16.275 1.825 16.405 1.955
+paint_box poly 16.275 2.21 16.405 2.34
+paint_box metal1 18.9 0.61 19.06 0.77
 
 # VSS contact
-paint_box poly 14.615 2.125 14.915 2.425
-paint_box metal1 14.635 2.195 14.895 2.355
+paint_box poly 16.19 1.74 16.49 2.04
+paint_box metal1 16.21 1.81 16.47 1.97
 
 # VSS poly contact
-paint_box polycont 14.685 2.195 14.845 2.355
-
-# VSS contact
-paint_box poly 15.635 0.97 15.935 1.27
-paint_box metal1 15.655 1.04 15.915 1.2
-
-# VSS poly contact
-paint_box polycont 15.705 1.04 15.865 1.2
-
-# VSS contact
-paint_box poly 15.635 1.74 15.935 2.04
-paint_box metal1 15.655 1.81 15.915 1.97
-
-# VSS poly contact
-paint_box polycont 15.705 1.81 15.865 1.97
-paint_box metal1 1.225 0.61 1.64 0.77
-paint_box metal1 1.225 3.01 1.64 3.17
-paint_box metal1 1.48 0.61 1.895 0.77
-paint_box metal1 1.48 3.01 1.895 3.17
-paint_box metal1 1.735 0.61 2.15 0.77
-paint_box metal1 1.735 3.01 2.15 3.17
-paint_box metal1 1.99 0.61 2.405 0.77
-paint_box metal1 1.99 3.01 2.405 3.17
-paint_box metal1 2.245 0.61 2.405 1.2
-paint_box metal1 2.245 1.04 2.66 1.2
-paint_box metal1 2.245 2.58 2.405 3.17
-paint_box metal1 2.245 2.58 2.66 2.74
-paint_box metal1 2.5 1.04 2.66 1.585
-paint_box metal1 2.5 1.425 2.66 1.97
-paint_box metal1 2.5 1.81 2.66 2.355
-paint_box poly 2.515 1.825 2.9 1.955
-paint_box metal1 2.5 2.195 2.66 2.74
-paint_box poly 2.77 1.825 3.155 1.955
-paint_box poly 3.025 1.825 3.41 1.955
-paint_box poly 3.28 1.825 3.665 1.955
-paint_box metal1 3.52 0.61 3.68 1.2
-paint_box metal1 3.52 0.61 3.935 0.77
-paint_box metal1 3.52 1.04 3.68 1.585
-paint_box metal1 3.52 1.425 3.68 1.97
-paint_box poly 3.535 1.825 3.92 1.955
-paint_box poly 3.79 1.825 4.175 1.955
-paint_box poly 4.045 1.825 4.43 1.955
-paint_box poly 4.3 1.825 4.685 1.955
-paint_box metal1 4.285 3.01 4.7 3.17
-paint_box metal1 4.54 1.81 4.7 2.355
-paint_box metal1 4.54 2.195 4.7 2.74
-paint_box metal1 4.54 2.58 4.7 3.17
-paint_box metal1 1.225 0.61 1.385 0.77
-paint_box metal1 1.225 3.01 1.385 3.17
-paint_box metal1 1.48 0.61 1.64 0.77
-paint_box metal1 1.48 3.01 1.64 3.17
-paint_box metal1 1.735 0.61 1.895 0.77
-paint_box metal1 1.735 3.01 1.895 3.17
-paint_box metal1 1.99 0.61 2.15 0.77
-paint_box metal1 1.99 3.01 2.15 3.17
-paint_box metal1 2.245 0.61 2.405 0.77
-paint_box metal1 2.245 1.04 2.405 1.2
-paint_box metal1 2.245 2.58 2.405 2.74
-paint_box metal1 2.245 3.01 2.405 3.17
-paint_box metal1 2.5 1.04 2.66 1.2
-paint_box metal1 2.5 1.425 2.66 1.585
-paint_box metal1 2.5 1.81 2.66 1.97
-paint_box poly 2.515 1.825 2.645 1.955
-paint_box metal1 2.5 2.195 2.66 2.355
-paint_box metal1 2.5 2.58 2.66 2.74
-paint_box poly 2.77 1.825 2.9 1.955
-paint_box poly 3.025 1.825 3.155 1.955
-paint_box poly 3.28 1.825 3.41 1.955
-paint_box metal1 3.52 0.61 3.68 0.77
-paint_box metal1 3.52 1.04 3.68 1.2
-paint_box metal1 3.52 1.425 3.68 1.585
-paint_box metal1 3.52 1.81 3.68 1.97
-paint_box poly 3.535 1.825 3.665 1.955
-paint_box metal1 3.775 0.61 3.935 0.77
-paint_box poly 3.79 1.825 3.92 1.955
-paint_box poly 4.045 1.825 4.175 1.955
-paint_box poly 4.3 1.825 4.43 1.955
-paint_box metal1 4.285 3.01 4.445 3.17
-paint_box metal1 4.54 1.81 4.7 1.97
-paint_box poly 4.555 1.825 4.685 1.955
-paint_box metal1 4.54 2.195 4.7 2.355
-paint_box metal1 4.54 2.58 4.7 2.74
-paint_box metal1 4.54 3.01 4.7 3.17
+paint_box polycont 16.26 1.81 16.42 1.97
+paint_box metal1 1.795 0.61 2.21 0.77
+paint_box metal1 1.795 3.01 2.21 3.17
+paint_box metal1 2.05 0.61 2.465 0.77
+paint_box metal1 2.05 3.01 2.465 3.17
+paint_box metal1 2.305 0.61 2.72 0.77
+paint_box metal1 2.305 3.01 2.72 3.17
+paint_box metal1 2.56 0.61 2.975 0.77
+paint_box metal1 2.56 3.01 2.975 3.17
+paint_box metal1 2.815 0.61 2.975 1.2
+paint_box metal1 2.815 1.04 2.975 1.585
+paint_box metal1 2.815 1.425 2.975 1.97
+paint_box metal1 2.815 1.81 2.975 2.355
+paint_box poly 2.83 1.825 3.245 1.955
+paint_box metal1 2.815 2.195 2.975 2.74
+paint_box metal1 2.815 2.58 2.975 3.17
+paint_box poly 3.115 1.825 3.53 1.955
+paint_box poly 3.4 1.825 3.785 1.955
+paint_box poly 3.655 1.825 4.04 1.955
+paint_box metal1 3.895 0.61 4.055 1.2
+paint_box metal1 3.895 0.61 4.31 0.77
+paint_box metal1 3.895 1.04 4.055 1.585
+paint_box metal1 3.895 1.425 4.055 1.97
+paint_box poly 3.91 1.825 4.295 1.955
+paint_box metal1 4.15 0.61 4.565 0.77
+paint_box poly 4.165 1.825 4.55 1.955
+paint_box poly 4.42 1.825 4.835 1.955
+paint_box poly 4.705 1.825 5.12 1.955
+paint_box metal1 4.975 1.81 5.135 2.355
+paint_box metal1 4.975 2.195 5.135 2.74
+paint_box metal1 4.975 2.58 5.135 3.17
+paint_box metal1 1.795 0.61 1.955 0.77
+paint_box metal1 1.795 3.01 1.955 3.17
+paint_box metal1 2.05 0.61 2.21 0.77
+paint_box metal1 2.05 3.01 2.21 3.17
+paint_box metal1 2.305 0.61 2.465 0.77
+paint_box metal1 2.305 3.01 2.465 3.17
+paint_box metal1 2.56 0.61 2.72 0.77
+paint_box metal1 2.56 3.01 2.72 3.17
+paint_box metal1 2.815 0.61 2.975 0.77
+paint_box metal1 2.815 1.04 2.975 1.2
+paint_box metal1 2.815 1.425 2.975 1.585
+paint_box metal1 2.815 1.81 2.975 1.97
+paint_box poly 2.83 1.825 2.96 1.955
+paint_box metal1 2.815 2.195 2.975 2.355
+paint_box metal1 2.815 2.58 2.975 2.74
+paint_box metal1 2.815 3.01 2.975 3.17
+paint_box poly 3.115 1.825 3.245 1.955
+paint_box poly 3.4 1.825 3.53 1.955
+paint_box poly 3.655 1.825 3.785 1.955
+paint_box metal1 3.895 0.61 4.055 0.77
+paint_box metal1 3.895 1.04 4.055 1.2
+paint_box metal1 3.895 1.425 4.055 1.585
+paint_box metal1 3.895 1.81 4.055 1.97
+paint_box poly 3.91 1.825 4.04 1.955
+paint_box metal1 4.15 0.61 4.31 0.77
+paint_box poly 4.165 1.825 4.295 1.955
+paint_box metal1 4.405 0.61 4.565 0.77
+paint_box poly 4.42 1.825 4.55 1.955
+paint_box poly 4.705 1.825 4.835 1.955
+paint_box metal1 4.975 1.81 5.135 1.97
+paint_box poly 4.99 1.825 5.12 1.955
+paint_box metal1 4.975 2.195 5.135 2.355
+paint_box metal1 4.975 2.58 5.135 2.74
+paint_box metal1 4.975 3.01 5.135 3.17
 
 # CKB contact
-paint_box poly 2.43 1.74 2.73 2.04
-paint_box metal1 2.45 1.81 2.71 1.97
+paint_box poly 2.745 1.74 3.045 2.04
+paint_box metal1 2.765 1.81 3.025 1.97
 
 # CKB poly contact
-paint_box polycont 2.5 1.81 2.66 1.97
+paint_box polycont 2.815 1.81 2.975 1.97
 
 # CKB contact
-paint_box poly 3.45 1.74 3.75 2.04
-paint_box metal1 3.47 1.81 3.73 1.97
+paint_box poly 3.825 1.74 4.125 2.04
+paint_box metal1 3.845 1.81 4.105 1.97
 
 # CKB poly contact
-paint_box polycont 3.52 1.81 3.68 1.97
+paint_box polycont 3.895 1.81 4.055 1.97
 
 # CKB contact
-paint_box poly 4.47 1.74 4.77 2.04
-paint_box metal1 4.49 1.81 4.75 1.97
+paint_box poly 4.905 1.74 5.205 2.04
+paint_box metal1 4.925 1.81 5.185 1.97
 
 # CKB poly contact
-paint_box polycont 4.54 1.81 4.7 1.97
+paint_box polycont 4.975 1.81 5.135 1.97
 paint_box metal1 0.175 0.61 0.335 1.2
-paint_box metal1 0.175 1.04 0.59 1.2
+paint_box metal1 0.175 1.04 0.335 1.585
+paint_box metal1 0.175 1.425 0.335 1.97
+paint_box metal1 0.175 1.81 0.335 2.355
+paint_box metal1 0.175 1.81 0.62 1.97
+paint_box metal1 0.175 2.195 0.335 2.74
 paint_box metal1 0.175 2.58 0.335 3.17
-paint_box metal1 0.175 2.58 0.59 2.74
-paint_box metal1 0.43 1.04 0.875 1.2
-paint_box metal1 0.43 2.58 0.875 2.74
-paint_box metal1 0.715 1.04 1.13 1.2
-paint_box metal1 0.715 2.58 1.13 2.74
-paint_box metal1 0.97 1.04 1.385 1.2
-paint_box metal1 0.97 2.58 1.385 2.74
-paint_box metal1 1.225 1.04 1.64 1.2
-paint_box metal1 1.225 2.58 1.64 2.74
-paint_box metal1 1.48 1.04 1.895 1.2
-paint_box poly 1.495 1.44 1.625 1.955
-paint_box poly 1.495 1.44 1.88 1.57
-paint_box metal1 1.48 1.81 1.64 2.355
-paint_box metal1 1.48 2.195 1.64 2.74
-paint_box poly 1.75 1.055 1.88 1.57
-paint_box poly 1.75 1.055 2.135 1.185
-paint_box poly 2.005 1.055 2.39 1.185
-paint_box poly 2.26 1.055 2.645 1.185
-paint_box poly 2.515 1.055 2.9 1.185
-paint_box poly 2.77 1.055 3.155 1.185
-paint_box poly 3.025 1.055 3.41 1.185
-paint_box poly 3.28 1.055 3.665 1.185
-paint_box poly 3.535 1.055 3.92 1.185
-paint_box poly 3.79 1.055 4.175 1.185
-paint_box poly 4.045 1.055 4.43 1.185
-paint_box poly 4.3 1.055 4.685 1.185
-paint_box poly 4.555 1.055 4.94 1.185
-paint_box metal1 4.795 1.04 5.21 1.2
-paint_box metal1 5.05 1.04 5.465 1.2
-paint_box metal1 5.305 1.04 5.465 1.585
-paint_box metal1 5.305 1.425 5.72 1.585
-paint_box metal1 5.56 1.425 5.975 1.585
-paint_box poly 5.575 2.595 5.96 2.725
-paint_box metal1 5.815 1.425 5.975 1.97
-paint_box poly 5.83 1.825 5.96 2.34
-paint_box poly 5.83 2.21 5.96 2.725
+paint_box metal1 0.46 1.81 0.905 1.97
+paint_box metal1 0.745 1.81 1.16 1.97
+paint_box poly 1.015 1.055 1.145 1.57
+paint_box poly 1.015 1.44 1.145 1.955
+paint_box metal1 1.0 1.81 1.415 1.97
+paint_box metal1 1.255 1.81 1.7 1.97
+paint_box metal1 1.54 1.81 1.955 1.97
+paint_box metal1 1.795 1.81 2.21 1.97
+paint_box metal1 2.05 1.425 2.21 1.97
+paint_box metal1 2.05 1.425 2.465 1.585
+paint_box metal1 2.305 1.04 2.465 1.585
+paint_box poly 2.32 1.055 2.705 1.185
+paint_box poly 2.575 1.055 2.96 1.185
+paint_box poly 2.83 1.055 3.245 1.185
+paint_box poly 3.115 1.055 3.53 1.185
+paint_box poly 3.4 1.055 3.785 1.185
+paint_box poly 3.655 1.055 4.04 1.185
+paint_box poly 3.91 1.055 4.295 1.185
+paint_box poly 4.165 1.055 4.55 1.185
+paint_box poly 4.42 1.055 4.835 1.185
+paint_box poly 4.705 1.055 5.12 1.185
+paint_box poly 4.99 1.055 5.375 1.185
+paint_box poly 5.245 1.055 5.63 1.185
+paint_box poly 5.5 1.055 5.63 1.57
+paint_box poly 5.5 1.44 5.63 1.955
+paint_box poly 5.5 1.825 5.885 1.955
+paint_box poly 5.755 1.825 6.14 1.955
+paint_box poly 6.01 1.825 6.14 2.34
+paint_box poly 6.01 2.21 6.14 2.725
+paint_box poly 6.01 2.595 6.425 2.725
 paint_box metal1 0.175 0.61 0.335 0.77
 paint_box metal1 0.175 1.04 0.335 1.2
+paint_box metal1 0.175 1.425 0.335 1.585
+paint_box metal1 0.175 1.81 0.335 1.97
+paint_box metal1 0.175 2.195 0.335 2.355
 paint_box metal1 0.175 2.58 0.335 2.74
 paint_box metal1 0.175 3.01 0.335 3.17
-paint_box metal1 0.43 1.04 0.59 1.2
-paint_box metal1 0.43 2.58 0.59 2.74
-paint_box metal1 0.715 1.04 0.875 1.2
-paint_box metal1 0.715 2.58 0.875 2.74
-paint_box metal1 0.97 1.04 1.13 1.2
-paint_box metal1 0.97 2.58 1.13 2.74
-paint_box metal1 1.225 1.04 1.385 1.2
-paint_box metal1 1.225 2.58 1.385 2.74
-paint_box metal1 1.48 1.04 1.64 1.2
-paint_box poly 1.495 1.44 1.625 1.57
-paint_box metal1 1.48 1.81 1.64 1.97
-paint_box poly 1.495 1.825 1.625 1.955
-paint_box metal1 1.48 2.195 1.64 2.355
-paint_box metal1 1.48 2.58 1.64 2.74
-paint_box metal1 1.735 1.04 1.895 1.2
-paint_box poly 1.75 1.055 1.88 1.185
-paint_box poly 1.75 1.44 1.88 1.57
-paint_box poly 2.005 1.055 2.135 1.185
-paint_box poly 2.26 1.055 2.39 1.185
-paint_box poly 2.515 1.055 2.645 1.185
-paint_box poly 2.77 1.055 2.9 1.185
-paint_box poly 3.025 1.055 3.155 1.185
-paint_box poly 3.28 1.055 3.41 1.185
-paint_box poly 3.535 1.055 3.665 1.185
-paint_box poly 3.79 1.055 3.92 1.185
-paint_box poly 4.045 1.055 4.175 1.185
-paint_box poly 4.3 1.055 4.43 1.185
-paint_box poly 4.555 1.055 4.685 1.185
-paint_box metal1 4.795 1.04 4.955 1.2
-paint_box poly 4.81 1.055 4.94 1.185
-paint_box metal1 5.05 1.04 5.21 1.2
-paint_box metal1 5.305 1.04 5.465 1.2
-paint_box metal1 5.305 1.425 5.465 1.585
-paint_box metal1 5.56 1.425 5.72 1.585
-paint_box poly 5.575 2.595 5.705 2.725
-paint_box metal1 5.815 1.425 5.975 1.585
-paint_box metal1 5.815 1.81 5.975 1.97
-paint_box poly 5.83 1.825 5.96 1.955
-paint_box poly 5.83 2.21 5.96 2.34
-paint_box poly 5.83 2.595 5.96 2.725
+paint_box metal1 0.46 1.81 0.62 1.97
+paint_box metal1 0.745 1.81 0.905 1.97
+paint_box poly 1.015 1.055 1.145 1.185
+paint_box poly 1.015 1.44 1.145 1.57
+paint_box metal1 1.0 1.81 1.16 1.97
+paint_box poly 1.015 1.825 1.145 1.955
+paint_box metal1 1.255 1.81 1.415 1.97
+paint_box metal1 1.54 1.81 1.7 1.97
+paint_box metal1 1.795 1.81 1.955 1.97
+paint_box metal1 2.05 1.425 2.21 1.585
+paint_box metal1 2.05 1.81 2.21 1.97
+paint_box metal1 2.305 1.04 2.465 1.2
+paint_box poly 2.32 1.055 2.45 1.185
+paint_box metal1 2.305 1.425 2.465 1.585
+paint_box poly 2.575 1.055 2.705 1.185
+paint_box poly 2.83 1.055 2.96 1.185
+paint_box poly 3.115 1.055 3.245 1.185
+paint_box poly 3.4 1.055 3.53 1.185
+paint_box poly 3.655 1.055 3.785 1.185
+paint_box poly 3.91 1.055 4.04 1.185
+paint_box poly 4.165 1.055 4.295 1.185
+paint_box poly 4.42 1.055 4.55 1.185
+paint_box poly 4.705 1.055 4.835 1.185
+paint_box poly 4.99 1.055 5.12 1.185
+paint_box poly 5.245 1.055 5.375 1.185
+paint_box poly 5.5 1.055 5.63 1.185
+paint_box poly 5.5 1.44 5.63 1.57
+paint_box poly 5.5 1.825 5.63 1.955
+paint_box poly 5.755 1.825 5.885 1.955
+paint_box poly 6.01 1.825 6.14 1.955
+paint_box poly 6.01 2.21 6.14 2.34
+paint_box poly 6.01 2.595 6.14 2.725
+paint_box poly 6.295 2.595 6.425 2.725
 
 # SLEEPB contact
-paint_box poly 1.41 1.74 1.71 2.04
-paint_box metal1 1.43 1.81 1.69 1.97
+paint_box poly 0.93 1.74 1.23 2.04
+paint_box metal1 0.95 1.81 1.21 1.97
 
 # SLEEPB poly contact
-paint_box polycont 1.48 1.81 1.64 1.97
+paint_box polycont 1.0 1.81 1.16 1.97
 
 # SLEEPB contact
-paint_box poly 1.665 0.97 1.965 1.27
-paint_box metal1 1.685 1.04 1.945 1.2
+paint_box poly 2.235 0.97 2.535 1.27
+paint_box metal1 2.255 1.04 2.515 1.2
 
 # SLEEPB poly contact
-paint_box polycont 1.735 1.04 1.895 1.2
-
-# SLEEPB contact
-paint_box poly 4.725 0.97 5.025 1.27
-paint_box metal1 4.745 1.04 5.005 1.2
-
-# SLEEPB poly contact
-paint_box polycont 4.795 1.04 4.955 1.2
-
-# SLEEPB contact
-paint_box poly 5.745 1.74 6.045 2.04
-paint_box metal1 5.765 1.81 6.025 1.97
-
-# SLEEPB poly contact
-paint_box polycont 5.815 1.81 5.975 1.97
-paint_box metal1 2.755 0.61 3.17 0.77
-paint_box metal1 2.755 3.01 3.17 3.17
-paint_box metal1 3.01 0.61 3.17 1.2
-paint_box metal1 3.01 1.04 3.17 1.585
-paint_box metal1 3.01 1.425 3.17 1.97
-paint_box metal1 3.01 1.81 3.17 2.355
-paint_box metal1 3.01 2.195 3.17 2.74
-paint_box metal1 3.01 2.58 3.17 3.17
-paint_box metal1 3.01 3.01 3.425 3.17
-paint_box metal1 3.265 3.01 3.68 3.17
-paint_box metal1 3.52 3.01 3.935 3.17
-paint_box metal1 3.775 2.58 3.935 3.17
-paint_box metal1 3.775 2.58 4.19 2.74
-paint_box metal1 4.03 1.425 4.19 1.97
-paint_box metal1 4.03 1.425 4.445 1.585
-paint_box metal1 4.03 1.81 4.19 2.355
-paint_box metal1 4.03 2.195 4.19 2.74
-paint_box metal1 4.285 0.61 4.445 1.2
-paint_box metal1 4.285 0.61 4.7 0.77
-paint_box metal1 4.285 1.04 4.445 1.585
-paint_box metal1 4.54 0.61 4.955 0.77
-paint_box metal1 4.795 0.61 5.21 0.77
-paint_box metal1 5.05 0.61 5.465 0.77
-paint_box metal1 5.305 0.61 5.72 0.77
-paint_box metal1 5.56 0.61 5.975 0.77
-paint_box metal1 5.815 0.61 5.975 1.2
-paint_box metal1 5.815 1.04 6.23 1.2
-paint_box metal1 5.815 3.01 6.23 3.17
-paint_box poly 6.085 1.055 6.47 1.185
-paint_box metal1 6.07 3.01 6.485 3.17
-paint_box poly 6.34 1.055 6.725 1.185
-paint_box metal1 6.325 2.58 6.485 3.17
-paint_box poly 6.34 2.595 6.725 2.725
-paint_box poly 6.595 1.055 6.98 1.185
-paint_box poly 6.595 2.595 6.98 2.725
-paint_box poly 6.85 1.055 7.235 1.185
-paint_box poly 6.85 2.595 7.235 2.725
-paint_box poly 7.105 1.055 7.235 1.57
-paint_box poly 7.105 1.44 7.235 1.955
-paint_box poly 7.105 1.825 7.235 2.34
-paint_box poly 7.105 2.21 7.235 2.725
-paint_box poly 7.105 2.595 7.49 2.725
-paint_box poly 7.36 2.595 7.745 2.725
-paint_box metal1 7.6 2.195 7.76 2.74
-paint_box metal1 7.6 2.195 8.015 2.355
-paint_box metal1 7.855 2.195 8.27 2.355
-paint_box metal1 8.11 2.195 8.525 2.355
-paint_box metal1 8.365 2.195 8.78 2.355
-paint_box metal1 8.62 2.195 9.035 2.355
-paint_box metal1 8.875 2.195 9.29 2.355
-paint_box poly 9.145 2.21 9.275 2.725
-paint_box poly 9.145 2.595 9.53 2.725
-paint_box poly 9.4 2.595 9.785 2.725
-paint_box poly 9.655 2.21 9.785 2.725
-paint_box poly 9.655 2.21 10.04 2.34
-paint_box poly 9.91 2.21 10.295 2.34
-paint_box metal1 10.15 1.04 10.31 1.585
-paint_box metal1 10.15 1.04 10.565 1.2
-paint_box metal1 10.15 1.425 10.31 1.97
-paint_box metal1 10.15 1.81 10.31 2.355
-paint_box metal1 10.405 1.04 10.82 1.2
-paint_box metal1 10.66 1.04 11.075 1.2
-paint_box metal1 10.915 1.04 11.33 1.2
-paint_box metal1 11.17 1.04 11.585 1.2
-paint_box metal1 11.425 1.04 11.84 1.2
-paint_box metal1 11.68 1.04 12.095 1.2
-paint_box poly 11.95 1.055 12.335 1.185
-paint_box poly 12.205 1.055 12.59 1.185
-paint_box poly 12.46 1.055 12.845 1.185
-paint_box poly 12.715 1.055 13.1 1.185
-paint_box poly 12.97 1.055 13.355 1.185
-paint_box poly 13.225 1.055 13.61 1.185
-paint_box poly 13.48 1.055 13.865 1.185
-paint_box metal1 2.755 0.61 2.915 0.77
-paint_box metal1 2.755 3.01 2.915 3.17
-paint_box metal1 3.01 0.61 3.17 0.77
-paint_box metal1 3.01 1.04 3.17 1.2
-paint_box metal1 3.01 1.425 3.17 1.585
-paint_box metal1 3.01 1.81 3.17 1.97
-paint_box metal1 3.01 2.195 3.17 2.355
-paint_box metal1 3.01 2.58 3.17 2.74
-paint_box metal1 3.01 3.01 3.17 3.17
-paint_box metal1 3.265 3.01 3.425 3.17
-paint_box metal1 3.52 3.01 3.68 3.17
-paint_box metal1 3.775 2.58 3.935 2.74
-paint_box metal1 3.775 3.01 3.935 3.17
-paint_box metal1 4.03 1.425 4.19 1.585
-paint_box metal1 4.03 1.81 4.19 1.97
-paint_box metal1 4.03 2.195 4.19 2.355
-paint_box metal1 4.03 2.58 4.19 2.74
-paint_box metal1 4.285 0.61 4.445 0.77
-paint_box metal1 4.285 1.04 4.445 1.2
-paint_box metal1 4.285 1.425 4.445 1.585
-paint_box metal1 4.54 0.61 4.7 0.77
-paint_box metal1 4.795 0.61 4.955 0.77
-paint_box metal1 5.05 0.61 5.21 0.77
-paint_box metal1 5.305 0.61 5.465 0.77
-paint_box metal1 5.56 0.61 5.72 0.77
-paint_box metal1 5.815 0.61 5.975 0.77
-paint_box metal1 5.815 1.04 5.975 1.2
-paint_box metal1 5.815 3.01 5.975 3.17
-paint_box metal1 6.07 1.04 6.23 1.2
-paint_box poly 6.085 1.055 6.215 1.185
-paint_box metal1 6.07 3.01 6.23 3.17
-paint_box poly 6.34 1.055 6.47 1.185
-paint_box metal1 6.325 2.58 6.485 2.74
-paint_box poly 6.34 2.595 6.47 2.725
-paint_box metal1 6.325 3.01 6.485 3.17
-paint_box poly 6.595 1.055 6.725 1.185
-paint_box poly 6.595 2.595 6.725 2.725
-paint_box poly 6.85 1.055 6.98 1.185
-paint_box poly 6.85 2.595 6.98 2.725
-paint_box poly 7.105 1.055 7.235 1.185
-paint_box poly 7.105 1.44 7.235 1.57
-paint_box poly 7.105 1.825 7.235 1.955
-paint_box poly 7.105 2.21 7.235 2.34
-paint_box poly 7.105 2.595 7.235 2.725
-paint_box poly 7.36 2.595 7.49 2.725
-paint_box metal1 7.6 2.195 7.76 2.355
-paint_box metal1 7.6 2.58 7.76 2.74
-paint_box poly 7.615 2.595 7.745 2.725
-paint_box metal1 7.855 2.195 8.015 2.355
-paint_box metal1 8.11 2.195 8.27 2.355
-paint_box metal1 8.365 2.195 8.525 2.355
-paint_box metal1 8.62 2.195 8.78 2.355
-paint_box metal1 8.875 2.195 9.035 2.355
-paint_box metal1 9.13 2.195 9.29 2.355
-paint_box poly 9.145 2.21 9.275 2.34
-paint_box poly 9.145 2.595 9.275 2.725
-paint_box poly 9.4 2.595 9.53 2.725
-paint_box poly 9.655 2.21 9.785 2.34
-paint_box poly 9.655 2.595 9.785 2.725
-paint_box poly 9.91 2.21 10.04 2.34
-paint_box metal1 10.15 1.04 10.31 1.2
-paint_box metal1 10.15 1.425 10.31 1.585
-paint_box metal1 10.15 1.81 10.31 1.97
-paint_box metal1 10.15 2.195 10.31 2.355
-paint_box poly 10.165 2.21 10.295 2.34
-paint_box metal1 10.405 1.04 10.565 1.2
-paint_box metal1 10.66 1.04 10.82 1.2
-paint_box metal1 10.915 1.04 11.075 1.2
-paint_box metal1 11.17 1.04 11.33 1.2
-paint_box metal1 11.425 1.04 11.585 1.2
-paint_box metal1 11.68 1.04 11.84 1.2
-paint_box metal1 11.935 1.04 12.095 1.2
-paint_box poly 11.95 1.055 12.08 1.185
-paint_box poly 12.205 1.055 12.335 1.185
-paint_box poly 12.46 1.055 12.59 1.185
-paint_box poly 12.715 1.055 12.845 1.185
-paint_box poly 12.97 1.055 13.1 1.185
-paint_box poly 13.225 1.055 13.355 1.185
-paint_box poly 13.48 1.055 13.61 1.185
-paint_box poly 13.735 1.055 13.865 1.185
+paint_box polycont 2.305 1.04 2.465 1.2
+paint_box metal1 3.385 0.61 3.545 1.2
+paint_box metal1 3.385 1.04 3.545 1.585
+paint_box metal1 3.385 1.425 3.545 1.97
+paint_box metal1 3.385 1.81 3.545 2.355
+paint_box metal1 3.385 2.195 3.545 2.74
+paint_box metal1 3.385 2.58 3.545 3.17
+paint_box metal1 3.385 3.01 3.8 3.17
+paint_box metal1 3.64 3.01 4.055 3.17
+paint_box metal1 3.895 3.01 4.31 3.17
+paint_box metal1 4.15 3.01 4.565 3.17
+paint_box metal1 4.405 1.425 4.565 1.97
+paint_box metal1 4.405 1.425 4.85 1.585
+paint_box metal1 4.405 1.81 4.565 2.355
+paint_box metal1 4.405 2.195 4.565 2.74
+paint_box metal1 4.405 2.58 4.565 3.17
+paint_box metal1 4.69 1.425 5.135 1.585
+paint_box metal1 4.975 0.61 5.135 1.2
+paint_box metal1 4.975 0.61 5.39 0.77
+paint_box metal1 4.975 1.04 5.135 1.585
+paint_box metal1 5.23 0.61 5.645 0.77
+paint_box metal1 5.485 0.61 5.9 0.77
+paint_box metal1 5.74 0.61 6.155 0.77
+paint_box metal1 5.995 0.61 6.44 0.77
+paint_box metal1 6.28 0.61 6.725 0.77
+paint_box metal1 6.565 0.61 6.725 1.2
+paint_box metal1 6.565 1.04 6.98 1.2
+paint_box metal1 6.565 3.01 6.98 3.17
+paint_box poly 6.835 1.055 7.22 1.185
+paint_box metal1 6.82 3.01 7.235 3.17
+paint_box poly 7.09 1.055 7.22 1.57
+paint_box poly 7.09 1.055 7.475 1.185
+paint_box poly 7.09 1.44 7.22 1.955
+paint_box poly 7.09 1.825 7.22 2.34
+paint_box poly 7.09 2.21 7.22 2.725
+paint_box metal1 7.075 2.58 7.235 3.17
+paint_box poly 7.345 1.055 7.73 1.185
+paint_box poly 7.6 1.055 7.985 1.185
+paint_box poly 7.855 1.055 7.985 1.57
+paint_box poly 7.855 1.44 7.985 1.955
+paint_box poly 7.855 1.825 7.985 2.34
+paint_box poly 7.855 1.825 8.24 1.955
+paint_box poly 7.855 2.21 7.985 2.725
+paint_box poly 8.11 1.825 8.495 1.955
+paint_box metal1 8.35 1.81 8.51 2.355
+paint_box metal1 8.35 2.195 8.765 2.355
+paint_box metal1 8.605 2.195 9.02 2.355
+paint_box metal1 8.86 2.195 9.275 2.355
+paint_box metal1 9.115 2.195 9.53 2.355
+paint_box metal1 9.37 2.195 9.815 2.355
+paint_box metal1 9.655 2.195 10.07 2.355
+paint_box metal1 9.91 2.195 10.325 2.355
+paint_box poly 10.18 2.21 10.31 2.725
+paint_box poly 10.18 2.595 10.565 2.725
+paint_box poly 10.435 2.595 10.82 2.725
+paint_box poly 10.69 2.595 11.105 2.725
+paint_box poly 10.975 1.44 11.105 1.955
+paint_box poly 10.975 1.44 11.36 1.57
+paint_box poly 10.975 1.825 11.105 2.34
+paint_box poly 10.975 2.21 11.105 2.725
+paint_box poly 11.23 1.055 11.36 1.57
+paint_box poly 11.23 1.055 11.615 1.185
+paint_box metal1 11.47 1.04 11.885 1.2
+paint_box metal1 11.725 1.04 12.14 1.2
+paint_box metal1 11.98 1.04 12.395 1.2
+paint_box metal1 12.235 1.04 12.65 1.2
+paint_box metal1 12.49 1.04 12.905 1.2
+paint_box metal1 12.745 1.04 13.16 1.2
+paint_box poly 13.015 1.055 13.4 1.185
+paint_box poly 13.27 1.055 13.655 1.185
+paint_box poly 13.525 1.055 13.91 1.185
+paint_box poly 13.78 1.055 14.165 1.185
+paint_box poly 14.035 1.055 14.42 1.185
+paint_box poly 14.29 1.055 14.675 1.185
+paint_box poly 14.545 1.055 14.93 1.185
+paint_box poly 14.8 1.055 15.185 1.185
+paint_box metal1 3.385 0.61 3.545 0.77
+paint_box metal1 3.385 1.04 3.545 1.2
+paint_box metal1 3.385 1.425 3.545 1.585
+paint_box metal1 3.385 1.81 3.545 1.97
+paint_box metal1 3.385 2.195 3.545 2.355
+paint_box metal1 3.385 2.58 3.545 2.74
+paint_box metal1 3.385 3.01 3.545 3.17
+paint_box metal1 3.64 3.01 3.8 3.17
+paint_box metal1 3.895 3.01 4.055 3.17
+paint_box metal1 4.15 3.01 4.31 3.17
+paint_box metal1 4.405 1.425 4.565 1.585
+paint_box metal1 4.405 1.81 4.565 1.97
+paint_box metal1 4.405 2.195 4.565 2.355
+paint_box metal1 4.405 2.58 4.565 2.74
+paint_box metal1 4.405 3.01 4.565 3.17
+paint_box metal1 4.69 1.425 4.85 1.585
+paint_box metal1 4.975 0.61 5.135 0.77
+paint_box metal1 4.975 1.04 5.135 1.2
+paint_box metal1 4.975 1.425 5.135 1.585
+paint_box metal1 5.23 0.61 5.39 0.77
+paint_box metal1 5.485 0.61 5.645 0.77
+paint_box metal1 5.74 0.61 5.9 0.77
+paint_box metal1 5.995 0.61 6.155 0.77
+paint_box metal1 6.28 0.61 6.44 0.77
+paint_box metal1 6.565 0.61 6.725 0.77
+paint_box metal1 6.565 1.04 6.725 1.2
+paint_box metal1 6.565 3.01 6.725 3.17
+paint_box metal1 6.82 1.04 6.98 1.2
+paint_box poly 6.835 1.055 6.965 1.185
+paint_box metal1 6.82 3.01 6.98 3.17
+paint_box poly 7.09 1.055 7.22 1.185
+paint_box poly 7.09 1.44 7.22 1.57
+paint_box poly 7.09 1.825 7.22 1.955
+paint_box poly 7.09 2.21 7.22 2.34
+paint_box metal1 7.075 2.58 7.235 2.74
+paint_box poly 7.09 2.595 7.22 2.725
+paint_box metal1 7.075 3.01 7.235 3.17
+paint_box poly 7.345 1.055 7.475 1.185
+paint_box poly 7.6 1.055 7.73 1.185
+paint_box poly 7.855 1.055 7.985 1.185
+paint_box poly 7.855 1.44 7.985 1.57
+paint_box poly 7.855 1.825 7.985 1.955
+paint_box poly 7.855 2.21 7.985 2.34
+paint_box poly 7.855 2.595 7.985 2.725
+paint_box poly 8.11 1.825 8.24 1.955
+paint_box metal1 8.35 1.81 8.51 1.97
+paint_box poly 8.365 1.825 8.495 1.955
+paint_box metal1 8.35 2.195 8.51 2.355
+paint_box metal1 8.605 2.195 8.765 2.355
+paint_box metal1 8.86 2.195 9.02 2.355
+paint_box metal1 9.115 2.195 9.275 2.355
+paint_box metal1 9.37 2.195 9.53 2.355
+paint_box metal1 9.655 2.195 9.815 2.355
+paint_box metal1 9.91 2.195 10.07 2.355
+paint_box metal1 10.165 2.195 10.325 2.355
+paint_box poly 10.18 2.21 10.31 2.34
+paint_box poly 10.18 2.595 10.31 2.725
+paint_box poly 10.435 2.595 10.565 2.725
+paint_box poly 10.69 2.595 10.82 2.725
+paint_box poly 10.975 1.44 11.105 1.57
+paint_box poly 10.975 1.825 11.105 1.955
+paint_box poly 10.975 2.21 11.105 2.34
+paint_box poly 10.975 2.595 11.105 2.725
+paint_box poly 11.23 1.055 11.36 1.185
+paint_box poly 11.23 1.44 11.36 1.57
+paint_box metal1 11.47 1.04 11.63 1.2
+paint_box poly 11.485 1.055 11.615 1.185
+paint_box metal1 11.725 1.04 11.885 1.2
+paint_box metal1 11.98 1.04 12.14 1.2
+paint_box metal1 12.235 1.04 12.395 1.2
+paint_box metal1 12.49 1.04 12.65 1.2
+paint_box metal1 12.745 1.04 12.905 1.2
+paint_box metal1 13.0 1.04 13.16 1.2
+paint_box poly 13.015 1.055 13.145 1.185
+paint_box poly 13.27 1.055 13.4 1.185
+paint_box poly 13.525 1.055 13.655 1.185
+paint_box poly 13.78 1.055 13.91 1.185
+paint_box poly 14.035 1.055 14.165 1.185
+paint_box poly 14.29 1.055 14.42 1.185
+paint_box poly 14.545 1.055 14.675 1.185
+paint_box poly 14.8 1.055 14.93 1.185
+paint_box poly 15.055 1.055 15.185 1.185
 
 # GCKB contact
-paint_box poly 6.0 0.97 6.3 1.27
-paint_box metal1 6.02 1.04 6.28 1.2
+paint_box poly 6.75 0.97 7.05 1.27
+paint_box metal1 6.77 1.04 7.03 1.2
 
 # GCKB poly contact
-paint_box polycont 6.07 1.04 6.23 1.2
+paint_box polycont 6.82 1.04 6.98 1.2
 
 # GCKB contact
-paint_box poly 6.255 2.51 6.555 2.81
-paint_box metal1 6.275 2.58 6.535 2.74
+paint_box poly 7.005 2.51 7.305 2.81
+paint_box metal1 7.025 2.58 7.285 2.74
 
 # GCKB poly contact
-paint_box polycont 6.325 2.58 6.485 2.74
+paint_box polycont 7.075 2.58 7.235 2.74
 
 # GCKB contact
-paint_box poly 7.53 2.51 7.83 2.81
-paint_box metal1 7.55 2.58 7.81 2.74
+paint_box poly 8.28 1.74 8.58 2.04
+paint_box metal1 8.3 1.81 8.56 1.97
 
 # GCKB poly contact
-paint_box polycont 7.6 2.58 7.76 2.74
+paint_box polycont 8.35 1.81 8.51 1.97
 
 # GCKB contact
-paint_box poly 9.06 2.125 9.36 2.425
-paint_box metal1 9.08 2.195 9.34 2.355
+paint_box poly 10.095 2.125 10.395 2.425
+paint_box metal1 10.115 2.195 10.375 2.355
 
 # GCKB poly contact
-paint_box polycont 9.13 2.195 9.29 2.355
+paint_box polycont 10.165 2.195 10.325 2.355
 
 # GCKB contact
-paint_box poly 10.08 2.125 10.38 2.425
-paint_box metal1 10.1 2.195 10.36 2.355
+paint_box poly 11.4 0.97 11.7 1.27
+paint_box metal1 11.42 1.04 11.68 1.2
 
 # GCKB poly contact
-paint_box polycont 10.15 2.195 10.31 2.355
+paint_box polycont 11.47 1.04 11.63 1.2
 
 # GCKB contact
-paint_box poly 11.865 0.97 12.165 1.27
-paint_box metal1 11.885 1.04 12.145 1.2
+paint_box poly 12.93 0.97 13.23 1.27
+paint_box metal1 12.95 1.04 13.21 1.2
 
 # GCKB poly contact
-paint_box polycont 11.935 1.04 12.095 1.2
-paint_box metal1 6.835 2.58 6.995 3.17
-paint_box metal1 6.835 2.58 7.25 2.74
-paint_box metal1 7.09 0.61 7.25 1.2
-paint_box metal1 7.09 0.61 7.505 0.77
-paint_box metal1 7.09 1.04 7.25 1.585
-paint_box metal1 7.09 1.425 7.25 1.97
-paint_box metal1 7.09 1.425 7.505 1.585
-paint_box metal1 7.09 1.81 7.25 2.355
-paint_box metal1 7.09 2.195 7.25 2.74
-paint_box metal1 7.345 1.425 7.76 1.585
-paint_box metal1 7.6 1.425 8.015 1.585
-paint_box metal1 7.855 1.425 8.27 1.585
-paint_box metal1 8.11 1.425 8.525 1.585
-paint_box metal1 8.365 1.425 8.78 1.585
-paint_box metal1 8.62 1.425 9.035 1.585
-paint_box metal1 8.875 1.425 9.29 1.585
-paint_box poly 9.145 1.055 9.275 1.57
-paint_box poly 9.145 1.055 9.53 1.185
-paint_box poly 9.4 1.055 9.785 1.185
-paint_box poly 9.655 1.055 10.04 1.185
-paint_box poly 9.91 1.055 10.295 1.185
-paint_box poly 10.165 1.055 10.55 1.185
-paint_box poly 10.42 1.055 10.55 1.57
-paint_box poly 10.42 1.44 10.805 1.57
-paint_box metal1 10.66 1.425 11.075 1.585
-paint_box metal1 10.915 1.425 11.33 1.585
-paint_box metal1 11.17 1.425 11.585 1.585
-paint_box metal1 11.425 1.425 11.84 1.585
-paint_box metal1 11.68 1.425 11.84 1.97
-paint_box poly 11.695 1.825 12.08 1.955
-paint_box poly 11.95 1.825 12.08 2.34
-paint_box poly 11.95 2.21 12.08 2.725
-paint_box poly 11.95 2.595 12.335 2.725
-paint_box poly 12.205 2.595 12.59 2.725
-paint_box poly 12.46 2.595 12.845 2.725
-paint_box poly 12.715 2.595 13.1 2.725
-paint_box poly 12.97 2.595 13.355 2.725
-paint_box poly 13.225 2.595 13.61 2.725
-paint_box poly 13.48 2.595 13.865 2.725
-paint_box metal1 6.835 2.58 6.995 2.74
-paint_box metal1 6.835 3.01 6.995 3.17
-paint_box metal1 7.09 0.61 7.25 0.77
-paint_box metal1 7.09 1.04 7.25 1.2
-paint_box metal1 7.09 1.425 7.25 1.585
-paint_box metal1 7.09 1.81 7.25 1.97
-paint_box metal1 7.09 2.195 7.25 2.355
-paint_box metal1 7.09 2.58 7.25 2.74
-paint_box metal1 7.345 0.61 7.505 0.77
-paint_box metal1 7.345 1.425 7.505 1.585
-paint_box metal1 7.6 1.425 7.76 1.585
-paint_box metal1 7.855 1.425 8.015 1.585
-paint_box metal1 8.11 1.425 8.27 1.585
-paint_box metal1 8.365 1.425 8.525 1.585
-paint_box metal1 8.62 1.425 8.78 1.585
-paint_box metal1 8.875 1.425 9.035 1.585
-paint_box poly 9.145 1.055 9.275 1.185
-paint_box metal1 9.13 1.425 9.29 1.585
-paint_box poly 9.145 1.44 9.275 1.57
-paint_box poly 9.4 1.055 9.53 1.185
-paint_box poly 9.655 1.055 9.785 1.185
-paint_box poly 9.91 1.055 10.04 1.185
-paint_box poly 10.165 1.055 10.295 1.185
-paint_box poly 10.42 1.055 10.55 1.185
-paint_box poly 10.42 1.44 10.55 1.57
-paint_box metal1 10.66 1.425 10.82 1.585
-paint_box poly 10.675 1.44 10.805 1.57
-paint_box metal1 10.915 1.425 11.075 1.585
-paint_box metal1 11.17 1.425 11.33 1.585
-paint_box metal1 11.425 1.425 11.585 1.585
-paint_box metal1 11.68 1.425 11.84 1.585
-paint_box metal1 11.68 1.81 11.84 1.97
-paint_box poly 11.695 1.825 11.825 1.955
-paint_box poly 11.95 1.825 12.08 1.955
-paint_box poly 11.95 2.21 12.08 2.34
-paint_box poly 11.95 2.595 12.08 2.725
-paint_box poly 12.205 2.595 12.335 2.725
-paint_box poly 12.46 2.595 12.59 2.725
-paint_box poly 12.715 2.595 12.845 2.725
-paint_box poly 12.97 2.595 13.1 2.725
-paint_box poly 13.225 2.595 13.355 2.725
-paint_box poly 13.48 2.595 13.61 2.725
-paint_box poly 13.735 2.595 13.865 2.725
+paint_box polycont 13.0 1.04 13.16 1.2
+paint_box metal1 7.585 2.195 7.745 2.74
+paint_box metal1 7.585 2.195 8.0 2.355
+paint_box metal1 7.585 2.58 7.745 3.17
+paint_box metal1 7.84 0.61 8.0 1.2
+paint_box metal1 7.84 0.61 8.255 0.77
+paint_box metal1 7.84 1.04 8.0 1.585
+paint_box metal1 7.84 1.425 8.0 1.97
+paint_box metal1 7.84 1.81 8.0 2.355
+paint_box metal1 8.095 0.61 8.51 0.77
+paint_box metal1 8.35 0.61 8.51 1.2
+paint_box metal1 8.35 1.04 8.765 1.2
+paint_box metal1 8.605 1.04 8.765 1.585
+paint_box metal1 8.605 1.425 9.02 1.585
+paint_box metal1 8.86 1.425 9.02 1.97
+paint_box metal1 8.86 1.81 9.275 1.97
+paint_box metal1 9.115 1.81 9.53 1.97
+paint_box metal1 9.37 1.81 9.815 1.97
+paint_box metal1 9.655 1.81 10.07 1.97
+paint_box metal1 9.91 1.81 10.325 1.97
+paint_box metal1 10.165 1.81 10.58 1.97
+paint_box poly 10.435 1.055 10.565 1.57
+paint_box poly 10.435 1.055 10.82 1.185
+paint_box metal1 10.42 1.425 10.58 1.97
+paint_box metal1 10.42 1.81 10.835 1.97
+paint_box metal1 10.675 1.81 10.835 2.355
+paint_box metal1 10.675 2.195 11.12 2.355
+paint_box metal1 10.96 2.195 11.375 2.355
+paint_box metal1 11.215 2.195 11.63 2.355
+paint_box metal1 11.47 2.195 11.885 2.355
+paint_box metal1 11.725 2.195 12.14 2.355
+paint_box metal1 11.98 2.195 12.395 2.355
+paint_box metal1 12.235 1.81 12.395 2.355
+paint_box metal1 12.235 1.81 12.65 1.97
+paint_box metal1 12.49 1.81 12.905 1.97
+paint_box poly 12.76 1.825 13.145 1.955
+paint_box poly 13.015 1.825 13.145 2.34
+paint_box poly 13.015 2.21 13.145 2.725
+paint_box poly 13.015 2.595 13.4 2.725
+paint_box poly 13.27 2.595 13.655 2.725
+paint_box poly 13.525 2.595 13.91 2.725
+paint_box poly 13.78 2.595 14.165 2.725
+paint_box poly 14.035 2.595 14.42 2.725
+paint_box poly 14.29 2.595 14.675 2.725
+paint_box poly 14.545 2.595 14.93 2.725
+paint_box poly 14.8 2.595 15.185 2.725
+paint_box metal1 7.585 2.195 7.745 2.355
+paint_box metal1 7.585 2.58 7.745 2.74
+paint_box metal1 7.585 3.01 7.745 3.17
+paint_box metal1 7.84 0.61 8.0 0.77
+paint_box metal1 7.84 1.04 8.0 1.2
+paint_box metal1 7.84 1.425 8.0 1.585
+paint_box metal1 7.84 1.81 8.0 1.97
+paint_box metal1 7.84 2.195 8.0 2.355
+paint_box metal1 8.095 0.61 8.255 0.77
+paint_box metal1 8.35 0.61 8.51 0.77
+paint_box metal1 8.35 1.04 8.51 1.2
+paint_box metal1 8.605 1.04 8.765 1.2
+paint_box metal1 8.605 1.425 8.765 1.585
+paint_box metal1 8.86 1.425 9.02 1.585
+paint_box metal1 8.86 1.81 9.02 1.97
+paint_box metal1 9.115 1.81 9.275 1.97
+paint_box metal1 9.37 1.81 9.53 1.97
+paint_box metal1 9.655 1.81 9.815 1.97
+paint_box metal1 9.91 1.81 10.07 1.97
+paint_box metal1 10.165 1.81 10.325 1.97
+paint_box poly 10.435 1.055 10.565 1.185
+paint_box metal1 10.42 1.425 10.58 1.585
+paint_box poly 10.435 1.44 10.565 1.57
+paint_box metal1 10.42 1.81 10.58 1.97
+paint_box poly 10.69 1.055 10.82 1.185
+paint_box metal1 10.675 1.81 10.835 1.97
+paint_box metal1 10.675 2.195 10.835 2.355
+paint_box metal1 10.96 2.195 11.12 2.355
+paint_box metal1 11.215 2.195 11.375 2.355
+paint_box metal1 11.47 2.195 11.63 2.355
+paint_box metal1 11.725 2.195 11.885 2.355
+paint_box metal1 11.98 2.195 12.14 2.355
+paint_box metal1 12.235 1.81 12.395 1.97
+paint_box metal1 12.235 2.195 12.395 2.355
+paint_box metal1 12.49 1.81 12.65 1.97
+paint_box metal1 12.745 1.81 12.905 1.97
+paint_box poly 12.76 1.825 12.89 1.955
+paint_box poly 13.015 1.825 13.145 1.955
+paint_box poly 13.015 2.21 13.145 2.34
+paint_box poly 13.015 2.595 13.145 2.725
+paint_box poly 13.27 2.595 13.4 2.725
+paint_box poly 13.525 2.595 13.655 2.725
+paint_box poly 13.78 2.595 13.91 2.725
+paint_box poly 14.035 2.595 14.165 2.725
+paint_box poly 14.29 2.595 14.42 2.725
+paint_box poly 14.545 2.595 14.675 2.725
+paint_box poly 14.8 2.595 14.93 2.725
+paint_box poly 15.055 2.595 15.185 2.725
 
 # GCK contact
-paint_box poly 9.06 1.355 9.36 1.655
-paint_box metal1 9.08 1.425 9.34 1.585
+paint_box poly 10.35 1.355 10.65 1.655
+paint_box metal1 10.37 1.425 10.63 1.585
 
 # GCK poly contact
-paint_box polycont 9.13 1.425 9.29 1.585
+paint_box polycont 10.42 1.425 10.58 1.585
 
 # GCK contact
-paint_box poly 10.59 1.355 10.89 1.655
-paint_box metal1 10.61 1.425 10.87 1.585
+paint_box poly 12.675 1.74 12.975 2.04
+paint_box metal1 12.695 1.81 12.955 1.97
 
 # GCK poly contact
-paint_box polycont 10.66 1.425 10.82 1.585
-
-# GCK contact
-paint_box poly 11.61 1.74 11.91 2.04
-paint_box metal1 11.63 1.81 11.89 1.97
-
-# GCK poly contact
-paint_box polycont 11.68 1.81 11.84 1.97
-paint_box metal1 8.11 1.04 8.525 1.2
-paint_box poly 8.125 1.055 8.255 1.57
-paint_box poly 8.125 1.44 8.255 1.955
-paint_box poly 8.125 1.825 8.255 2.34
-paint_box poly 8.125 2.21 8.255 2.725
-paint_box metal1 8.11 2.58 8.525 2.74
-paint_box metal1 8.365 1.04 8.78 1.2
-paint_box metal1 8.365 2.58 8.78 2.74
-paint_box metal1 8.62 1.04 9.035 1.2
-paint_box metal1 8.62 2.58 9.035 2.74
-paint_box metal1 8.875 0.61 9.035 1.2
-paint_box metal1 8.875 0.61 9.29 0.77
-paint_box metal1 8.875 2.58 9.035 3.17
-paint_box metal1 8.875 3.01 9.29 3.17
-paint_box metal1 8.11 1.04 8.27 1.2
-paint_box poly 8.125 1.055 8.255 1.185
-paint_box poly 8.125 1.44 8.255 1.57
-paint_box poly 8.125 1.825 8.255 1.955
-paint_box poly 8.125 2.21 8.255 2.34
-paint_box metal1 8.11 2.58 8.27 2.74
-paint_box poly 8.125 2.595 8.255 2.725
-paint_box metal1 8.365 1.04 8.525 1.2
-paint_box metal1 8.365 2.58 8.525 2.74
-paint_box metal1 8.62 1.04 8.78 1.2
-paint_box metal1 8.62 2.58 8.78 2.74
-paint_box metal1 8.875 0.61 9.035 0.77
-paint_box metal1 8.875 1.04 9.035 1.2
-paint_box metal1 8.875 2.58 9.035 2.74
-paint_box metal1 8.875 3.01 9.035 3.17
-paint_box metal1 9.13 0.61 9.29 0.77
-paint_box metal1 9.13 3.01 9.29 3.17
+paint_box polycont 12.745 1.81 12.905 1.97
+paint_box metal1 9.115 1.04 9.53 1.2
+paint_box poly 9.13 1.055 9.26 1.57
+paint_box poly 9.13 1.44 9.26 1.955
+paint_box poly 9.13 1.825 9.26 2.34
+paint_box poly 9.13 2.21 9.26 2.725
+paint_box metal1 9.115 2.58 9.53 2.74
+paint_box metal1 9.37 1.04 9.815 1.2
+paint_box metal1 9.37 2.58 9.815 2.74
+paint_box metal1 9.655 1.04 10.07 1.2
+paint_box metal1 9.655 2.58 10.07 2.74
+paint_box metal1 9.91 0.61 10.07 1.2
+paint_box metal1 9.91 0.61 10.325 0.77
+paint_box metal1 9.91 2.58 10.07 3.17
+paint_box metal1 9.91 3.01 10.325 3.17
+paint_box metal1 9.115 1.04 9.275 1.2
+paint_box poly 9.13 1.055 9.26 1.185
+paint_box poly 9.13 1.44 9.26 1.57
+paint_box poly 9.13 1.825 9.26 1.955
+paint_box poly 9.13 2.21 9.26 2.34
+paint_box metal1 9.115 2.58 9.275 2.74
+paint_box poly 9.13 2.595 9.26 2.725
+paint_box metal1 9.37 1.04 9.53 1.2
+paint_box metal1 9.37 2.58 9.53 2.74
+paint_box metal1 9.655 1.04 9.815 1.2
+paint_box metal1 9.655 2.58 9.815 2.74
+paint_box metal1 9.91 0.61 10.07 0.77
+paint_box metal1 9.91 1.04 10.07 1.2
+paint_box metal1 9.91 2.58 10.07 2.74
+paint_box metal1 9.91 3.01 10.07 3.17
+paint_box metal1 10.165 0.61 10.325 0.77
+paint_box metal1 10.165 3.01 10.325 3.17
 
 # DB contact
-paint_box poly 8.04 0.97 8.34 1.27
-paint_box metal1 8.06 1.04 8.32 1.2
+paint_box poly 9.045 0.97 9.345 1.27
+paint_box metal1 9.065 1.04 9.325 1.2
 
 # DB poly contact
-paint_box polycont 8.11 1.04 8.27 1.2
+paint_box polycont 9.115 1.04 9.275 1.2
 
 # DB contact
-paint_box poly 8.04 2.51 8.34 2.81
-paint_box metal1 8.06 2.58 8.32 2.74
+paint_box poly 9.045 2.51 9.345 2.81
+paint_box metal1 9.065 2.58 9.325 2.74
 
 # DB poly contact
-paint_box polycont 8.11 2.58 8.27 2.74
-paint_box metal1 9.64 0.61 9.8 1.2
-paint_box metal1 9.64 0.61 10.055 0.77
-paint_box metal1 9.64 1.04 9.8 1.585
-paint_box metal1 9.64 1.425 9.8 1.97
-paint_box metal1 9.64 1.81 9.8 2.355
-paint_box metal1 9.64 2.195 9.8 2.74
-paint_box metal1 9.64 2.58 9.8 3.17
-paint_box metal1 9.64 3.01 10.055 3.17
-paint_box metal1 9.895 3.01 10.31 3.17
-paint_box metal1 10.15 3.01 10.565 3.17
-paint_box metal1 10.405 2.58 10.565 3.17
-paint_box metal1 10.405 2.58 10.82 2.74
-paint_box metal1 10.66 2.58 11.075 2.74
-paint_box metal1 10.915 2.58 11.33 2.74
-paint_box poly 11.185 1.055 11.315 1.57
-paint_box poly 11.185 1.44 11.315 1.955
-paint_box metal1 11.17 1.81 11.33 2.355
-paint_box poly 11.185 1.825 11.315 2.34
-paint_box metal1 11.17 2.195 11.33 2.74
-paint_box poly 11.185 2.21 11.315 2.725
-paint_box metal1 9.64 0.61 9.8 0.77
-paint_box metal1 9.64 1.04 9.8 1.2
-paint_box metal1 9.64 1.425 9.8 1.585
-paint_box metal1 9.64 1.81 9.8 1.97
-paint_box metal1 9.64 2.195 9.8 2.355
-paint_box metal1 9.64 2.58 9.8 2.74
-paint_box metal1 9.64 3.01 9.8 3.17
-paint_box metal1 9.895 0.61 10.055 0.77
-paint_box metal1 9.895 3.01 10.055 3.17
-paint_box metal1 10.15 3.01 10.31 3.17
-paint_box metal1 10.405 2.58 10.565 2.74
-paint_box metal1 10.405 3.01 10.565 3.17
-paint_box metal1 10.66 2.58 10.82 2.74
-paint_box metal1 10.915 2.58 11.075 2.74
-paint_box poly 11.185 1.055 11.315 1.185
-paint_box poly 11.185 1.44 11.315 1.57
-paint_box metal1 11.17 1.81 11.33 1.97
-paint_box poly 11.185 1.825 11.315 1.955
-paint_box metal1 11.17 2.195 11.33 2.355
-paint_box poly 11.185 2.21 11.315 2.34
-paint_box metal1 11.17 2.58 11.33 2.74
-paint_box poly 11.185 2.595 11.315 2.725
+paint_box polycont 9.115 2.58 9.275 2.74
+paint_box metal1 10.96 0.61 11.12 1.2
+paint_box metal1 10.96 1.04 11.12 1.585
+paint_box metal1 10.96 1.425 11.375 1.585
+paint_box metal1 10.96 3.01 11.375 3.17
+paint_box metal1 11.215 1.425 11.63 1.585
+paint_box metal1 11.215 3.01 11.63 3.17
+paint_box metal1 11.47 1.425 11.885 1.585
+paint_box poly 11.485 1.825 11.615 2.34
+paint_box poly 11.485 1.825 11.87 1.955
+paint_box poly 11.485 2.21 11.615 2.725
+paint_box metal1 11.47 2.58 11.63 3.17
+paint_box metal1 11.725 1.425 11.885 1.97
+paint_box poly 11.74 1.825 12.125 1.955
+paint_box poly 11.995 1.825 12.38 1.955
+paint_box poly 12.25 1.055 12.38 1.57
+paint_box poly 12.25 1.44 12.38 1.955
+paint_box poly 12.25 1.825 12.38 2.34
+paint_box poly 12.25 2.21 12.38 2.725
+paint_box metal1 10.96 0.61 11.12 0.77
+paint_box metal1 10.96 1.04 11.12 1.2
+paint_box metal1 10.96 1.425 11.12 1.585
+paint_box metal1 10.96 3.01 11.12 3.17
+paint_box metal1 11.215 1.425 11.375 1.585
+paint_box metal1 11.215 3.01 11.375 3.17
+paint_box metal1 11.47 1.425 11.63 1.585
+paint_box poly 11.485 1.825 11.615 1.955
+paint_box poly 11.485 2.21 11.615 2.34
+paint_box metal1 11.47 2.58 11.63 2.74
+paint_box poly 11.485 2.595 11.615 2.725
+paint_box metal1 11.47 3.01 11.63 3.17
+paint_box metal1 11.725 1.425 11.885 1.585
+paint_box metal1 11.725 1.81 11.885 1.97
+paint_box poly 11.74 1.825 11.87 1.955
+paint_box poly 11.995 1.825 12.125 1.955
+paint_box poly 12.25 1.055 12.38 1.185
+paint_box poly 12.25 1.44 12.38 1.57
+paint_box poly 12.25 1.825 12.38 1.955
+paint_box poly 12.25 2.21 12.38 2.34
+paint_box poly 12.25 2.595 12.38 2.725
 
 # M contact
-paint_box poly 11.1 1.74 11.4 2.04
-paint_box metal1 11.12 1.81 11.38 1.97
+paint_box poly 11.4 2.51 11.7 2.81
+paint_box metal1 11.42 2.58 11.68 2.74
 
 # M poly contact
-paint_box polycont 11.17 1.81 11.33 1.97
-paint_box metal1 11.425 0.61 11.84 0.77
-paint_box metal1 11.425 3.01 11.84 3.17
-paint_box metal1 11.68 0.61 12.095 0.77
-paint_box metal1 11.68 3.01 12.095 3.17
-paint_box metal1 11.935 0.61 12.35 0.77
-paint_box metal1 11.935 2.58 12.095 3.17
-paint_box metal1 11.935 2.58 12.35 2.74
-paint_box metal1 12.19 0.61 12.605 0.77
-paint_box metal1 12.19 1.425 12.35 1.97
-paint_box metal1 12.19 1.425 12.605 1.585
-paint_box metal1 12.19 1.81 12.35 2.355
-paint_box metal1 12.19 1.81 12.605 1.97
-paint_box metal1 12.19 2.195 12.35 2.74
-paint_box metal1 12.445 0.61 12.605 1.2
-paint_box metal1 12.445 1.04 12.605 1.585
-paint_box poly 12.46 1.825 12.845 1.955
-paint_box poly 12.715 1.825 13.1 1.955
-paint_box poly 12.97 1.825 13.355 1.955
-paint_box poly 13.225 1.825 13.61 1.955
-paint_box metal1 13.21 3.01 13.625 3.17
-paint_box metal1 13.465 1.81 13.625 2.355
-paint_box poly 13.48 1.825 13.865 1.955
-paint_box metal1 13.465 2.195 13.625 2.74
-paint_box metal1 13.465 2.58 13.625 3.17
-paint_box poly 13.735 1.825 14.12 1.955
-paint_box metal1 13.975 0.61 14.505 0.77
-paint_box poly 13.99 1.44 14.12 1.955
-paint_box poly 13.99 1.44 14.49 1.57
-paint_box metal1 14.345 0.61 14.505 1.2
-paint_box poly 14.36 1.055 14.49 1.57
-paint_box metal1 11.425 0.61 11.585 0.77
-paint_box metal1 11.425 3.01 11.585 3.17
-paint_box metal1 11.68 0.61 11.84 0.77
-paint_box metal1 11.68 3.01 11.84 3.17
-paint_box metal1 11.935 0.61 12.095 0.77
-paint_box metal1 11.935 2.58 12.095 2.74
-paint_box metal1 11.935 3.01 12.095 3.17
-paint_box metal1 12.19 0.61 12.35 0.77
-paint_box metal1 12.19 1.425 12.35 1.585
-paint_box metal1 12.19 1.81 12.35 1.97
-paint_box metal1 12.19 2.195 12.35 2.355
-paint_box metal1 12.19 2.58 12.35 2.74
-paint_box metal1 12.445 0.61 12.605 0.77
-paint_box metal1 12.445 1.04 12.605 1.2
-paint_box metal1 12.445 1.425 12.605 1.585
-paint_box metal1 12.445 1.81 12.605 1.97
-paint_box poly 12.46 1.825 12.59 1.955
-paint_box poly 12.715 1.825 12.845 1.955
-paint_box poly 12.97 1.825 13.1 1.955
-paint_box poly 13.225 1.825 13.355 1.955
-paint_box metal1 13.21 3.01 13.37 3.17
-paint_box metal1 13.465 1.81 13.625 1.97
-paint_box poly 13.48 1.825 13.61 1.955
-paint_box metal1 13.465 2.195 13.625 2.355
-paint_box metal1 13.465 2.58 13.625 2.74
-paint_box metal1 13.465 3.01 13.625 3.17
-paint_box poly 13.735 1.825 13.865 1.955
-paint_box metal1 13.975 0.61 14.135 0.77
-paint_box poly 13.99 1.44 14.12 1.57
-paint_box poly 13.99 1.825 14.12 1.955
-paint_box metal1 14.345 0.61 14.505 0.77
-paint_box metal1 14.345 1.04 14.505 1.2
-paint_box poly 14.36 1.055 14.49 1.185
-paint_box poly 14.36 1.44 14.49 1.57
+paint_box polycont 11.47 2.58 11.63 2.74
+
+# M contact
+paint_box poly 11.655 1.74 11.955 2.04
+paint_box metal1 11.675 1.81 11.935 1.97
+
+# M poly contact
+paint_box polycont 11.725 1.81 11.885 1.97
+paint_box metal1 12.49 0.61 12.905 0.77
+paint_box metal1 12.49 3.01 12.905 3.17
+paint_box metal1 12.745 0.61 13.16 0.77
+paint_box metal1 12.745 3.01 13.16 3.17
+paint_box metal1 13.0 0.61 13.415 0.77
+paint_box metal1 13.0 3.01 13.415 3.17
+paint_box metal1 13.255 0.61 13.67 0.77
+paint_box metal1 13.255 1.425 13.415 1.97
+paint_box metal1 13.255 1.425 13.67 1.585
+paint_box metal1 13.255 1.81 13.415 2.355
+paint_box metal1 13.255 1.81 13.67 1.97
+paint_box metal1 13.255 2.195 13.415 2.74
+paint_box metal1 13.255 2.58 13.415 3.17
+paint_box metal1 13.51 0.61 13.67 1.2
+paint_box metal1 13.51 0.61 13.925 0.77
+paint_box metal1 13.51 1.04 13.67 1.585
+paint_box poly 13.525 1.825 13.91 1.955
+paint_box poly 13.78 1.825 14.165 1.955
+paint_box poly 14.035 1.825 14.42 1.955
+paint_box poly 14.29 1.825 14.675 1.955
+paint_box poly 14.545 1.44 14.675 1.955
+paint_box poly 14.545 1.44 14.93 1.57
+paint_box metal1 14.53 1.81 14.69 2.355
+paint_box metal1 14.53 2.195 14.69 2.74
+paint_box metal1 14.53 2.58 14.69 3.17
+paint_box poly 14.8 1.44 15.185 1.57
+paint_box poly 15.055 1.44 15.44 1.57
+paint_box metal1 15.295 0.61 15.825 0.77
+paint_box poly 15.31 1.44 15.81 1.57
+paint_box metal1 15.665 0.61 15.825 1.2
+paint_box poly 15.68 1.055 15.81 1.57
+paint_box metal1 12.49 0.61 12.65 0.77
+paint_box metal1 12.49 3.01 12.65 3.17
+paint_box metal1 12.745 0.61 12.905 0.77
+paint_box metal1 12.745 3.01 12.905 3.17
+paint_box metal1 13.0 0.61 13.16 0.77
+paint_box metal1 13.0 3.01 13.16 3.17
+paint_box metal1 13.255 0.61 13.415 0.77
+paint_box metal1 13.255 1.425 13.415 1.585
+paint_box metal1 13.255 1.81 13.415 1.97
+paint_box metal1 13.255 2.195 13.415 2.355
+paint_box metal1 13.255 2.58 13.415 2.74
+paint_box metal1 13.255 3.01 13.415 3.17
+paint_box metal1 13.51 0.61 13.67 0.77
+paint_box metal1 13.51 1.04 13.67 1.2
+paint_box metal1 13.51 1.425 13.67 1.585
+paint_box metal1 13.51 1.81 13.67 1.97
+paint_box poly 13.525 1.825 13.655 1.955
+paint_box metal1 13.765 0.61 13.925 0.77
+paint_box poly 13.78 1.825 13.91 1.955
+paint_box poly 14.035 1.825 14.165 1.955
+paint_box poly 14.29 1.825 14.42 1.955
+paint_box poly 14.545 1.44 14.675 1.57
+paint_box metal1 14.53 1.81 14.69 1.97
+paint_box poly 14.545 1.825 14.675 1.955
+paint_box metal1 14.53 2.195 14.69 2.355
+paint_box metal1 14.53 2.58 14.69 2.74
+paint_box metal1 14.53 3.01 14.69 3.17
+paint_box poly 14.8 1.44 14.93 1.57
+paint_box poly 15.055 1.44 15.185 1.57
+paint_box metal1 15.295 0.61 15.455 0.77
+paint_box poly 15.31 1.44 15.44 1.57
+paint_box metal1 15.665 0.61 15.825 0.77
+paint_box metal1 15.665 1.04 15.825 1.2
+paint_box poly 15.68 1.055 15.81 1.185
+paint_box poly 15.68 1.44 15.81 1.57
 
 # N contact
-paint_box poly 12.375 1.74 12.675 2.04
-paint_box metal1 12.395 1.81 12.655 1.97
+paint_box poly 13.44 1.74 13.74 2.04
+paint_box metal1 13.46 1.81 13.72 1.97
 
 # N poly contact
-paint_box polycont 12.445 1.81 12.605 1.97
+paint_box polycont 13.51 1.81 13.67 1.97
 
 # N contact
-paint_box poly 13.395 1.74 13.695 2.04
-paint_box metal1 13.415 1.81 13.675 1.97
+paint_box poly 14.46 1.74 14.76 2.04
+paint_box metal1 14.48 1.81 14.74 1.97
 
 # N poly contact
-paint_box polycont 13.465 1.81 13.625 1.97
+paint_box polycont 14.53 1.81 14.69 1.97
 
 # N contact
-paint_box poly 14.275 0.97 14.575 1.27
-paint_box metal1 14.295 1.04 14.555 1.2
+paint_box poly 15.595 0.97 15.895 1.27
+paint_box metal1 15.615 1.04 15.875 1.2
 
 # N poly contact
-paint_box polycont 14.345 1.04 14.505 1.2
-paint_box metal1 12.445 3.01 12.86 3.17
-paint_box metal1 12.7 2.195 12.86 2.74
-paint_box metal1 12.7 2.195 13.115 2.355
-paint_box metal1 12.7 2.58 12.86 3.17
-paint_box metal1 12.955 0.61 13.115 1.2
-paint_box metal1 12.955 0.61 13.37 0.77
-paint_box metal1 12.955 1.04 13.115 1.585
-paint_box metal1 12.955 1.425 13.115 1.97
-paint_box metal1 12.955 1.425 13.37 1.585
-paint_box metal1 12.955 1.81 13.115 2.355
-paint_box metal1 13.21 1.425 13.625 1.585
-paint_box metal1 13.465 1.425 13.88 1.585
-paint_box metal1 13.72 1.425 14.135 1.585
-paint_box metal1 13.975 1.425 14.135 1.97
-paint_box metal1 13.975 1.425 14.505 1.585
-paint_box metal1 13.975 1.81 14.135 2.355
-paint_box metal1 13.975 2.195 14.135 2.74
-paint_box metal1 13.975 2.58 14.135 3.17
-paint_box metal1 14.345 1.425 14.845 1.585
-paint_box metal1 14.685 1.425 15.1 1.585
-paint_box metal1 14.94 1.425 15.355 1.585
-paint_box metal1 15.195 1.425 15.61 1.585
-paint_box metal1 15.45 1.425 15.865 1.585
-paint_box metal1 15.705 1.425 16.12 1.585
-paint_box metal1 15.96 1.425 16.375 1.585
-paint_box metal1 16.215 1.425 16.63 1.585
-paint_box metal1 16.47 1.425 16.885 1.585
-paint_box metal1 16.725 1.425 17.14 1.585
-paint_box poly 16.995 1.44 17.38 1.57
-paint_box poly 17.25 1.055 17.38 1.57
-paint_box poly 17.25 1.44 17.38 1.955
-paint_box poly 17.25 1.825 17.38 2.34
-paint_box poly 17.25 2.21 17.38 2.725
-paint_box metal1 12.445 3.01 12.605 3.17
-paint_box metal1 12.7 2.195 12.86 2.355
-paint_box metal1 12.7 2.58 12.86 2.74
-paint_box metal1 12.7 3.01 12.86 3.17
-paint_box metal1 12.955 0.61 13.115 0.77
-paint_box metal1 12.955 1.04 13.115 1.2
-paint_box metal1 12.955 1.425 13.115 1.585
-paint_box metal1 12.955 1.81 13.115 1.97
-paint_box metal1 12.955 2.195 13.115 2.355
-paint_box metal1 13.21 0.61 13.37 0.77
-paint_box metal1 13.21 1.425 13.37 1.585
-paint_box metal1 13.465 1.425 13.625 1.585
-paint_box metal1 13.72 1.425 13.88 1.585
-paint_box metal1 13.975 1.425 14.135 1.585
-paint_box metal1 13.975 1.81 14.135 1.97
-paint_box metal1 13.975 2.195 14.135 2.355
-paint_box metal1 13.975 2.58 14.135 2.74
-paint_box metal1 13.975 3.01 14.135 3.17
-paint_box metal1 14.345 1.425 14.505 1.585
-paint_box metal1 14.685 1.425 14.845 1.585
-paint_box metal1 14.94 1.425 15.1 1.585
-paint_box metal1 15.195 1.425 15.355 1.585
-paint_box metal1 15.45 1.425 15.61 1.585
-paint_box metal1 15.705 1.425 15.865 1.585
-paint_box metal1 15.96 1.425 16.12 1.585
-paint_box metal1 16.215 1.425 16.375 1.585
-paint_box metal1 16.47 1.425 16.63 1.585
-paint_box metal1 16.725 1.425 16.885 1.585
-paint_box metal1 16.98 1.425 17.14 1.585
-paint_box poly 16.995 1.44 17.125 1.57
-paint_box poly 17.25 1.055 17.38 1.185
-paint_box poly 17.25 1.44 17.38 1.57
-paint_box poly 17.25 1.825 17.38 1.955
-paint_box poly 17.25 2.21 17.38 2.34
-paint_box poly 17.25 2.595 17.38 2.725
+paint_box polycont 15.665 1.04 15.825 1.2
+paint_box metal1 13.765 3.01 14.18 3.17
+paint_box metal1 14.02 1.04 14.18 1.585
+paint_box metal1 14.02 1.04 14.435 1.2
+paint_box metal1 14.02 1.425 14.18 1.97
+paint_box metal1 14.02 1.81 14.18 2.355
+paint_box metal1 14.02 2.195 14.18 2.74
+paint_box metal1 14.02 2.58 14.18 3.17
+paint_box metal1 14.275 0.61 14.435 1.2
+paint_box metal1 14.275 0.61 14.69 0.77
+paint_box metal1 14.53 0.61 14.945 0.77
+paint_box metal1 14.785 0.61 14.945 1.2
+paint_box metal1 14.785 1.04 15.2 1.2
+paint_box metal1 15.04 1.04 15.2 1.585
+paint_box metal1 15.04 1.425 15.455 1.585
+paint_box metal1 15.295 1.425 15.825 1.585
+paint_box metal1 15.295 3.01 15.825 3.17
+paint_box metal1 15.665 1.425 15.825 1.97
+paint_box metal1 15.665 1.81 15.825 2.355
+paint_box metal1 15.665 2.195 15.825 2.74
+paint_box metal1 15.665 2.195 16.165 2.355
+paint_box metal1 15.665 2.58 15.825 3.17
+paint_box metal1 16.005 2.195 16.42 2.355
+paint_box metal1 16.26 2.195 16.705 2.355
+paint_box metal1 16.545 2.195 16.99 2.355
+paint_box metal1 16.83 1.81 16.99 2.355
+paint_box metal1 16.83 1.81 17.245 1.97
+paint_box poly 17.1 1.825 17.485 1.955
+paint_box poly 17.355 1.825 17.74 1.955
+paint_box poly 17.61 1.825 17.995 1.955
+paint_box poly 17.865 1.825 18.25 1.955
+paint_box poly 18.12 1.825 18.505 1.955
+paint_box poly 18.375 1.825 18.76 1.955
+paint_box poly 18.63 1.055 18.76 1.57
+paint_box poly 18.63 1.44 18.76 1.955
+paint_box poly 18.63 1.825 18.76 2.34
+paint_box poly 18.63 2.21 18.76 2.725
+paint_box metal1 13.765 3.01 13.925 3.17
+paint_box metal1 14.02 1.04 14.18 1.2
+paint_box metal1 14.02 1.425 14.18 1.585
+paint_box metal1 14.02 1.81 14.18 1.97
+paint_box metal1 14.02 2.195 14.18 2.355
+paint_box metal1 14.02 2.58 14.18 2.74
+paint_box metal1 14.02 3.01 14.18 3.17
+paint_box metal1 14.275 0.61 14.435 0.77
+paint_box metal1 14.275 1.04 14.435 1.2
+paint_box metal1 14.53 0.61 14.69 0.77
+paint_box metal1 14.785 0.61 14.945 0.77
+paint_box metal1 14.785 1.04 14.945 1.2
+paint_box metal1 15.04 1.04 15.2 1.2
+paint_box metal1 15.04 1.425 15.2 1.585
+paint_box metal1 15.295 1.425 15.455 1.585
+paint_box metal1 15.295 3.01 15.455 3.17
+paint_box metal1 15.665 1.425 15.825 1.585
+paint_box metal1 15.665 1.81 15.825 1.97
+paint_box metal1 15.665 2.195 15.825 2.355
+paint_box metal1 15.665 2.58 15.825 2.74
+paint_box metal1 15.665 3.01 15.825 3.17
+paint_box metal1 16.005 2.195 16.165 2.355
+paint_box metal1 16.26 2.195 16.42 2.355
+paint_box metal1 16.545 2.195 16.705 2.355
+paint_box metal1 16.83 1.81 16.99 1.97
+paint_box metal1 16.83 2.195 16.99 2.355
+paint_box metal1 17.085 1.81 17.245 1.97
+paint_box poly 17.1 1.825 17.23 1.955
+paint_box poly 17.355 1.825 17.485 1.955
+paint_box poly 17.61 1.825 17.74 1.955
+paint_box poly 17.865 1.825 17.995 1.955
+paint_box poly 18.12 1.825 18.25 1.955
+paint_box poly 18.375 1.825 18.505 1.955
+paint_box poly 18.63 1.055 18.76 1.185
+paint_box poly 18.63 1.44 18.76 1.57
+paint_box poly 18.63 1.825 18.76 1.955
+paint_box poly 18.63 2.21 18.76 2.34
+paint_box poly 18.63 2.595 18.76 2.725
 
 # S contact
-paint_box poly 16.91 1.355 17.21 1.655
-paint_box metal1 16.93 1.425 17.19 1.585
+paint_box poly 17.015 1.74 17.315 2.04
+paint_box metal1 17.035 1.81 17.295 1.97
 
 # S poly contact
-paint_box polycont 16.98 1.425 17.14 1.585
-paint_box poly 15.21 1.055 15.34 1.57
-paint_box poly 15.21 1.44 15.34 1.955
-paint_box poly 15.21 1.825 15.34 2.34
-paint_box poly 15.21 2.21 15.34 2.725
-paint_box poly 15.21 2.595 15.595 2.725
-paint_box poly 15.465 2.595 15.85 2.725
-paint_box poly 15.72 2.595 16.105 2.725
-paint_box poly 15.975 2.595 16.36 2.725
-paint_box metal1 16.215 2.58 16.375 3.17
-paint_box metal1 16.215 3.01 16.63 3.17
-paint_box metal1 16.47 3.01 16.885 3.17
-paint_box metal1 16.725 3.01 17.14 3.17
-paint_box metal1 16.98 0.61 17.14 1.2
-paint_box metal1 16.98 1.04 17.395 1.2
-paint_box metal1 16.98 2.58 17.14 3.17
-paint_box metal1 16.98 2.58 17.395 2.74
-paint_box metal1 17.235 1.04 17.68 1.2
-paint_box metal1 17.235 2.195 17.395 2.74
-paint_box metal1 17.235 2.195 17.68 2.355
-paint_box metal1 17.52 1.04 17.68 1.585
-paint_box metal1 17.52 1.425 17.68 1.97
-paint_box metal1 17.52 1.81 17.68 2.355
-paint_box metal1 17.52 1.81 17.935 1.97
-paint_box poly 17.79 1.055 17.92 1.57
-paint_box poly 17.79 1.44 17.92 1.955
-paint_box poly 17.79 1.825 17.92 2.34
-paint_box poly 17.79 2.21 17.92 2.725
-paint_box poly 15.21 1.055 15.34 1.185
-paint_box poly 15.21 1.44 15.34 1.57
-paint_box poly 15.21 1.825 15.34 1.955
-paint_box poly 15.21 2.21 15.34 2.34
-paint_box poly 15.21 2.595 15.34 2.725
-paint_box poly 15.465 2.595 15.595 2.725
-paint_box poly 15.72 2.595 15.85 2.725
-paint_box poly 15.975 2.595 16.105 2.725
-paint_box metal1 16.215 2.58 16.375 2.74
-paint_box poly 16.23 2.595 16.36 2.725
-paint_box metal1 16.215 3.01 16.375 3.17
-paint_box metal1 16.47 3.01 16.63 3.17
-paint_box metal1 16.725 3.01 16.885 3.17
-paint_box metal1 16.98 0.61 17.14 0.77
-paint_box metal1 16.98 1.04 17.14 1.2
-paint_box metal1 16.98 2.58 17.14 2.74
-paint_box metal1 16.98 3.01 17.14 3.17
-paint_box metal1 17.235 1.04 17.395 1.2
-paint_box metal1 17.235 2.195 17.395 2.355
-paint_box metal1 17.235 2.58 17.395 2.74
-paint_box metal1 17.52 1.04 17.68 1.2
-paint_box metal1 17.52 1.425 17.68 1.585
-paint_box metal1 17.52 1.81 17.68 1.97
-paint_box metal1 17.52 2.195 17.68 2.355
-paint_box poly 17.79 1.055 17.92 1.185
-paint_box poly 17.79 1.44 17.92 1.57
-paint_box metal1 17.775 1.81 17.935 1.97
-paint_box poly 17.79 1.825 17.92 1.955
-paint_box poly 17.79 2.21 17.92 2.34
-paint_box poly 17.79 2.595 17.92 2.725
+paint_box polycont 17.085 1.81 17.245 1.97
+paint_box poly 16.56 1.055 16.975 1.185
+paint_box poly 16.56 2.595 16.975 2.725
+paint_box poly 16.845 1.055 17.23 1.185
+paint_box poly 16.845 2.595 17.23 2.725
+paint_box poly 17.1 1.055 17.485 1.185
+paint_box poly 17.1 2.595 17.485 2.725
+paint_box poly 17.355 1.055 17.74 1.185
+paint_box poly 17.355 2.595 17.74 2.725
+paint_box metal1 17.595 0.61 17.755 1.2
+paint_box metal1 17.595 0.61 18.01 0.77
+paint_box poly 17.61 2.595 17.995 2.725
+paint_box metal1 17.85 0.61 18.265 0.77
+paint_box metal1 17.85 2.58 18.01 3.17
+paint_box metal1 17.85 3.01 18.265 3.17
+paint_box metal1 18.105 0.61 18.52 0.77
+paint_box metal1 18.105 3.01 18.52 3.17
+paint_box metal1 18.36 0.61 18.52 1.2
+paint_box metal1 18.36 1.04 18.52 1.585
+paint_box metal1 18.36 1.425 18.52 1.97
+paint_box metal1 18.36 1.81 18.52 2.355
+paint_box metal1 18.36 1.81 18.775 1.97
+paint_box metal1 18.36 2.195 18.52 2.74
+paint_box metal1 18.36 2.58 18.52 3.17
+paint_box metal1 18.615 1.81 19.06 1.97
+paint_box metal1 18.9 1.81 19.315 1.97
+paint_box poly 19.17 1.055 19.3 1.57
+paint_box metal1 19.155 1.425 19.315 1.97
+paint_box poly 19.17 1.44 19.3 1.955
+paint_box poly 19.17 1.825 19.3 2.34
+paint_box poly 19.17 2.21 19.3 2.725
+paint_box poly 16.56 1.055 16.69 1.185
+paint_box poly 16.56 2.595 16.69 2.725
+paint_box poly 16.845 1.055 16.975 1.185
+paint_box poly 16.845 2.595 16.975 2.725
+paint_box poly 17.1 1.055 17.23 1.185
+paint_box poly 17.1 2.595 17.23 2.725
+paint_box poly 17.355 1.055 17.485 1.185
+paint_box poly 17.355 2.595 17.485 2.725
+paint_box metal1 17.595 0.61 17.755 0.77
+paint_box metal1 17.595 1.04 17.755 1.2
+paint_box poly 17.61 1.055 17.74 1.185
+paint_box poly 17.61 2.595 17.74 2.725
+paint_box metal1 17.85 0.61 18.01 0.77
+paint_box metal1 17.85 2.58 18.01 2.74
+paint_box poly 17.865 2.595 17.995 2.725
+paint_box metal1 17.85 3.01 18.01 3.17
+paint_box metal1 18.105 0.61 18.265 0.77
+paint_box metal1 18.105 3.01 18.265 3.17
+paint_box metal1 18.36 0.61 18.52 0.77
+paint_box metal1 18.36 1.04 18.52 1.2
+paint_box metal1 18.36 1.425 18.52 1.585
+paint_box metal1 18.36 1.81 18.52 1.97
+paint_box metal1 18.36 2.195 18.52 2.355
+paint_box metal1 18.36 2.58 18.52 2.74
+paint_box metal1 18.36 3.01 18.52 3.17
+paint_box metal1 18.615 1.81 18.775 1.97
+paint_box metal1 18.9 1.81 19.06 1.97
+paint_box poly 19.17 1.055 19.3 1.185
+paint_box metal1 19.155 1.425 19.315 1.585
+paint_box poly 19.17 1.44 19.3 1.57
+paint_box metal1 19.155 1.81 19.315 1.97
+paint_box poly 19.17 1.825 19.3 1.955
+paint_box poly 19.17 2.21 19.3 2.34
+paint_box poly 19.17 2.595 19.3 2.725
 
 # SB contact
-paint_box poly 16.145 2.51 16.445 2.81
-paint_box metal1 16.165 2.58 16.425 2.74
+paint_box poly 17.525 0.97 17.825 1.27
+paint_box metal1 17.545 1.04 17.805 1.2
 
 # SB poly contact
-paint_box polycont 16.215 2.58 16.375 2.74
+paint_box polycont 17.595 1.04 17.755 1.2
 
 # SB contact
-paint_box poly 17.705 1.74 18.005 2.04
-paint_box metal1 17.725 1.81 17.985 1.97
+paint_box poly 17.78 2.51 18.08 2.81
+paint_box metal1 17.8 2.58 18.06 2.74
 
 # SB poly contact
-paint_box polycont 17.775 1.81 17.935 1.97
-paint_box metal1 14.94 2.58 15.1 3.17
-paint_box metal1 14.94 2.58 15.355 2.74
-paint_box metal1 15.195 2.58 15.61 2.74
-paint_box metal1 15.45 0.61 15.865 0.77
-paint_box metal1 15.45 2.58 15.865 2.74
-paint_box metal1 15.705 0.61 16.12 0.77
-paint_box metal1 15.705 2.195 15.865 2.74
-paint_box metal1 15.705 2.195 16.12 2.355
-paint_box metal1 15.96 0.61 16.375 0.77
-paint_box metal1 15.96 2.195 16.375 2.355
-paint_box metal1 16.215 0.61 16.375 1.2
-paint_box poly 16.23 1.055 16.36 1.57
-paint_box poly 16.23 1.44 16.36 1.955
-paint_box metal1 16.215 1.81 16.375 2.355
-paint_box metal1 14.94 2.58 15.1 2.74
-paint_box metal1 14.94 3.01 15.1 3.17
-paint_box metal1 15.195 2.58 15.355 2.74
-paint_box metal1 15.45 0.61 15.61 0.77
-paint_box metal1 15.45 2.58 15.61 2.74
-paint_box metal1 15.705 0.61 15.865 0.77
-paint_box metal1 15.705 2.195 15.865 2.355
-paint_box metal1 15.705 2.58 15.865 2.74
-paint_box metal1 15.96 0.61 16.12 0.77
-paint_box metal1 15.96 2.195 16.12 2.355
-paint_box metal1 16.215 0.61 16.375 0.77
-paint_box metal1 16.215 1.04 16.375 1.2
-paint_box poly 16.23 1.055 16.36 1.185
-paint_box poly 16.23 1.44 16.36 1.57
-paint_box metal1 16.215 1.81 16.375 1.97
-paint_box poly 16.23 1.825 16.36 1.955
-paint_box metal1 16.215 2.195 16.375 2.355
+paint_box polycont 17.85 2.58 18.01 2.74
 
-# F contact
-paint_box poly 16.145 0.97 16.445 1.27
-paint_box metal1 16.165 1.04 16.425 1.2
+# SB contact
+paint_box poly 19.085 1.355 19.385 1.655
+paint_box metal1 19.105 1.425 19.365 1.585
 
-# F poly contact
-paint_box polycont 16.215 1.04 16.375 1.2
-
-# F contact
-paint_box poly 16.145 1.74 16.445 2.04
-paint_box metal1 16.165 1.81 16.425 1.97
-
-# F poly contact
-paint_box polycont 16.215 1.81 16.375 1.97
+# SB poly contact
+paint_box polycont 19.155 1.425 19.315 1.585
+paint_box metal1 16.26 2.58 16.42 3.17
+paint_box metal1 16.26 2.58 16.705 2.74
+paint_box metal1 16.545 2.58 16.99 2.74
+paint_box metal1 16.83 0.61 17.245 0.77
+paint_box metal1 16.83 2.58 17.245 2.74
+paint_box metal1 17.085 0.61 17.245 1.2
+paint_box metal1 17.085 1.04 17.245 1.585
+paint_box metal1 17.085 1.425 17.5 1.585
+paint_box metal1 17.085 2.58 17.5 2.74
+paint_box metal1 17.34 1.425 17.755 1.585
+paint_box metal1 17.34 2.195 17.5 2.74
+paint_box metal1 17.34 2.195 17.755 2.355
+paint_box metal1 17.595 1.425 17.755 1.97
+paint_box metal1 17.595 1.81 17.755 2.355
+paint_box metal1 16.26 2.58 16.42 2.74
+paint_box metal1 16.26 3.01 16.42 3.17
+paint_box metal1 16.545 2.58 16.705 2.74
+paint_box metal1 16.83 0.61 16.99 0.77
+paint_box metal1 16.83 2.58 16.99 2.74
+paint_box metal1 17.085 0.61 17.245 0.77
+paint_box metal1 17.085 1.04 17.245 1.2
+paint_box metal1 17.085 1.425 17.245 1.585
+paint_box metal1 17.085 2.58 17.245 2.74
+paint_box metal1 17.34 1.425 17.5 1.585
+paint_box metal1 17.34 2.195 17.5 2.355
+paint_box metal1 17.34 2.58 17.5 2.74
+paint_box metal1 17.595 1.425 17.755 1.585
+paint_box metal1 17.595 1.81 17.755 1.97
+paint_box metal1 17.595 2.195 17.755 2.355
 
 # CLK pin
-paint_box metal1 0.905 1.785 1.195 1.995
+paint_box metal1 1.475 1.4 1.765 1.61
 
 # D pin
-paint_box metal1 8.81 1.785 9.1 1.995
+paint_box metal1 9.59 1.4 9.88 1.61
 
 # Q pin
-paint_box metal1 18.22 1.015 18.51 1.225
+paint_box metal1 19.6 1.785 19.89 1.995
 
 # SLEEP pin
-paint_box metal1 1.925 1.4 2.215 1.61
-paint_box metal1 3.68 0.77 3.775 0.82
-paint_box metal1 4.445 2.96 4.54 3.01
-paint_box metal1 9.035 0.77 9.13 0.82
-paint_box metal1 9.035 2.96 9.13 3.01
-paint_box metal1 7.25 0.77 7.345 0.82
-paint_box metal1 2.915 0.77 3.01 0.82
-paint_box metal1 2.915 2.96 3.01 3.01
-paint_box metal1 9.8 0.77 9.895 0.82
-paint_box metal1 9.8 2.96 9.895 3.01
-paint_box metal1 13.37 2.96 13.465 3.01
-paint_box metal1 18.19 1.015 18.22 1.04
-paint_box metal1 13.115 0.77 13.21 0.82
-paint_box metal1 12.605 2.96 12.7 3.01
-paint_box metal1 6.485 0.77 6.58 0.82
-paint_box poly 9.275 1.185 9.36 1.355
-paint_box poly 10.55 1.355 10.59 1.44
-paint_box poly 11.91 1.955 11.95 2.04
-paint_box poly 9.275 2.425 9.36 2.595
-paint_box poly 14.275 1.27 14.36 1.44
-paint_box poly 17.21 1.355 17.25 1.44
-paint_box poly 17.21 1.57 17.25 1.655
-paint_box poly 2.135 2.425 2.22 2.595
-paint_box poly 1.665 1.27 1.75 1.44
-paint_box poly 1.625 1.57 1.71 1.74
-paint_box poly 14.615 2.425 14.7 2.595
-paint_box poly 14.275 3.15 14.575 3.3
+paint_box metal1 5.42 1.015 5.71 1.225
+paint_box metal1 10.07 0.77 10.165 0.82
+paint_box metal1 10.07 2.96 10.165 3.01
+paint_box metal1 16.99 0.77 17.085 0.82
+paint_box metal1 8.0 0.77 8.095 0.82
+paint_box metal1 8.255 0.77 8.35 0.82
+paint_box metal1 13.67 0.77 13.765 0.82
+paint_box metal1 19.57 2.96 19.665 3.01
+paint_box metal1 14.435 0.77 14.53 0.82
+paint_box metal1 14.69 0.77 14.785 0.82
+paint_box metal1 13.925 2.96 14.02 3.01
+paint_box metal1 7.235 0.77 7.33 0.82
+paint_box poly 10.565 1.185 10.65 1.355
+paint_box poly 12.975 1.955 13.015 2.04
+paint_box poly 7.05 1.185 7.09 1.27
+paint_box poly 11.36 1.185 11.4 1.27
+paint_box poly 10.31 2.425 10.395 2.595
+paint_box poly 11.615 1.955 11.655 2.04
+paint_box poly 15.595 1.27 15.68 1.44
+paint_box poly 14.675 1.57 14.76 1.74
+paint_box poly 6.225 0.97 6.295 1.055
+paint_box poly 0.605 2.51 0.675 2.595
+paint_box poly 0.605 2.725 0.675 2.81
+paint_box poly 16.19 2.04 16.275 2.21
+paint_box poly 15.595 3.15 15.895 3.3
 
 # ports
-box 0.905um 1.785um 1.195um 1.995um
+box 1.475um 1.4um 1.765um 1.61um
 label CLK c metal1
 port make 1
 port class input
 port use signal
-box 8.81um 1.785um 9.1um 1.995um
+box 9.59um 1.4um 9.88um 1.61um
 label D c metal1
 port make 2
 port class input
 port use signal
-box 1.925um 1.4um 2.215um 1.61um
+box 5.42um 1.015um 5.71um 1.225um
 label SLEEP c metal1
 port make 3
 port class input
 port use signal
-box 18.22um 1.015um 18.51um 1.225um
+box 19.6um 1.785um 19.89um 1.995um
 label Q c metal1
 port make 4
 port class output
 port use signal
-box 0.0um 3.56um 18.72um 4.0um
+box 0.0um 3.56um 20.16um 4.0um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 0.0um -0.22um 18.72um 0.22um
+box 0.0um -0.22um 20.16um 0.22um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
 
 # rail straps as further ports
-box 0.715um 2.96um 0.875um 3.78um
+box 0.745um 2.96um 0.905um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 0.715um 0.0um 0.875um 0.82um
+box 0.745um 0.0um 0.905um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 6.325um 0.0um 6.485um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 7.345um 2.96um 7.505um 3.78um
+box 1.255um 2.96um 1.415um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 8.365um 2.96um 8.525um 3.78um
+box 7.075um 0.0um 7.235um 0.82um
+label VSS c metal1
+port make 6
+port class inout
+port use ground
+box 8.095um 2.96um 8.255um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 8.365um 0.0um 8.525um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 10.915um 2.96um 11.075um 3.78um
+box 9.37um 2.96um 9.53um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 10.915um 0.0um 11.075um 0.82um
+box 9.37um 0.0um 9.53um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 14.94um 0.0um 15.1um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 15.45um 2.96um 15.61um 3.78um
+box 11.98um 2.96um 12.14um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 17.52um 2.96um 17.68um 3.78um
+box 11.98um 0.0um 12.14um 0.82um
+label VSS c metal1
+port make 6
+port class inout
+port use ground
+box 16.26um 0.0um 16.42um 0.82um
+label VSS c metal1
+port make 6
+port class inout
+port use ground
+box 16.83um 2.96um 16.99um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 17.52um 0.0um 17.68um 0.82um
+box 18.9um 2.96um 19.06um 3.78um
+label VDD c metal1
+port make 5
+port class inout
+port use power
+box 18.9um 0.0um 19.06um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 5.305um 2.58um 5.465um 3.17um
+box 5.995um 2.195um 6.155um 2.74um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 5.815um 2.195um 5.975um 2.74um
+box 5.995um 2.58um 6.155um 3.17um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 6.58um 0.61um 6.74um 1.2um
+box 7.075um 1.425um 7.235um 1.97um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 6.58um 1.04um 6.74um 1.585um
+box 7.075um 1.81um 7.235um 2.355um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 6.58um 1.425um 6.74um 1.97um
+box 7.33um 0.61um 7.49um 1.2um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 6.58um 1.81um 6.74um 2.355um
+box 7.33um 1.04um 7.49um 1.585um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 14.685um 1.81um 14.845um 2.355um
+box 16.26um 0.61um 16.42um 1.2um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 14.94um 0.61um 15.1um 1.2um
+box 16.26um 1.04um 16.42um 1.585um
+label VSS c metal1
+port make 6
+port class inout
+port use ground
+box 16.26um 1.425um 16.42um 1.97um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
 
 # abstract properties
-property FIXED_BBOX "0 0 18.72 3.78"
+property FIXED_BBOX "0 0 20.16 3.78"
 property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry "X Y"

@@ -89,18 +89,17 @@ paint_box nsc 15.04 3.7 15.2 3.86
 
 # n-well
 paint_box nwell -0.24 1.74 15.6 4.17
-paint_box pdiff 0.105 2.3 0.445 3.3
-paint_box ndiff 0.105 0.48 0.445 1.22
+paint_box pdiff 0.105 2.18 0.445 3.3
+paint_box ndiff 0.105 0.48 0.445 0.9
 
 # MP1
-paint_box pmos 0.445 2.3 0.575 3.3
+paint_box pmos 0.445 2.18 0.575 3.3
 
 # MN1
-paint_box nmos 0.445 0.48 0.575 1.22
+paint_box nmos 0.445 0.48 0.575 0.9
 paint_box pdiff 0.915 2.88 0.985 3.3
-paint_box pdiff 0.575 2.3 0.915 3.3
-paint_box ndiff 0.915 0.48 0.985 0.9
-paint_box ndiff 0.575 0.48 0.915 1.22
+paint_box pdiff 0.575 2.18 0.915 3.3
+paint_box ndiff 0.575 0.48 0.985 0.9
 
 # MP2
 paint_box pmos 0.985 2.88 1.115 3.3
@@ -220,9 +219,9 @@ paint_box metal1 0.175 2.96 0.335 3.22
 paint_box ndiffc 0.175 0.61 0.335 0.77
 paint_box metal1 0.175 0.56 0.335 0.82
 paint_box poly 0.445 3.3 0.575 3.48
-paint_box poly 0.445 1.825 0.575 2.3
+paint_box poly 0.445 1.825 0.575 2.18
 paint_box poly 0.445 0.3 0.575 0.48
-paint_box poly 0.445 1.22 0.575 1.57
+paint_box poly 0.445 0.9 0.575 1.185
 paint_box pdiffc 0.685 3.01 0.845 3.17
 paint_box metal1 0.685 2.96 0.845 3.78
 paint_box ndiffc 0.685 0.61 0.845 0.77
@@ -370,25 +369,25 @@ paint_box metal1 0.38 1.81 0.64 1.97
 
 # CLK poly contact
 paint_box polycont 0.43 1.81 0.59 1.97
-paint_box metal1 1.735 1.425 2.15 1.585
+paint_box metal1 1.735 1.81 2.15 1.97
 paint_box poly 2.005 1.055 2.135 1.57
 paint_box poly 2.005 1.44 2.135 1.955
 paint_box poly 2.005 1.825 2.135 2.34
 paint_box poly 2.005 2.21 2.135 2.725
-paint_box metal1 1.735 1.425 1.895 1.585
+paint_box metal1 1.735 1.81 1.895 1.97
 paint_box poly 2.005 1.055 2.135 1.185
-paint_box metal1 1.99 1.425 2.15 1.585
 paint_box poly 2.005 1.44 2.135 1.57
+paint_box metal1 1.99 1.81 2.15 1.97
 paint_box poly 2.005 1.825 2.135 1.955
 paint_box poly 2.005 2.21 2.135 2.34
 paint_box poly 2.005 2.595 2.135 2.725
 
 # D contact
-paint_box poly 1.92 1.355 2.22 1.655
-paint_box metal1 1.94 1.425 2.2 1.585
+paint_box poly 1.92 1.74 2.22 2.04
+paint_box metal1 1.94 1.81 2.2 1.97
 
 # D poly contact
-paint_box polycont 1.99 1.425 2.15 1.585
+paint_box polycont 1.99 1.81 2.15 1.97
 paint_box metal1 14.545 1.04 14.96 1.2
 paint_box metal1 14.8 0.61 14.96 1.2
 paint_box metal1 14.8 1.04 14.96 1.585
@@ -439,8 +438,8 @@ paint_box metal1 2.245 2.195 2.66 2.355
 paint_box poly 2.515 2.21 2.645 2.725
 paint_box poly 2.515 2.21 2.9 2.34
 paint_box poly 2.77 2.21 3.155 2.34
-paint_box poly 3.025 1.825 3.155 2.34
-paint_box poly 3.025 1.825 3.41 1.955
+paint_box poly 3.025 2.21 3.41 2.34
+paint_box poly 3.28 1.825 3.41 2.34
 paint_box poly 3.28 1.825 3.665 1.955
 paint_box poly 3.535 1.825 3.92 1.955
 paint_box poly 3.79 1.825 4.175 1.955
@@ -451,7 +450,7 @@ paint_box poly 4.3 1.055 4.685 1.185
 paint_box poly 4.555 1.055 4.94 1.185
 paint_box poly 4.81 1.055 5.195 1.185
 paint_box poly 5.065 1.055 5.45 1.185
-paint_box poly 5.32 1.055 5.705 1.185
+paint_box metal1 5.305 1.04 5.72 1.2
 paint_box metal1 5.56 1.04 5.975 1.2
 paint_box metal1 5.815 1.04 6.23 1.2
 paint_box metal1 6.07 1.04 6.515 1.2
@@ -472,13 +471,13 @@ paint_box poly 9.685 1.055 10.07 1.185
 paint_box poly 9.94 1.055 10.325 1.185
 paint_box poly 10.195 1.055 10.58 1.185
 paint_box poly 10.45 1.055 10.835 1.185
-paint_box poly 10.705 1.055 10.835 1.57
-paint_box poly 10.705 1.44 10.835 1.955
-paint_box poly 10.705 1.825 11.09 1.955
-paint_box poly 10.96 1.825 11.345 1.955
-paint_box poly 11.215 1.825 11.6 1.955
-paint_box poly 11.47 1.825 11.6 2.34
-paint_box poly 11.47 2.21 11.6 2.725
+paint_box poly 10.705 1.055 11.09 1.185
+paint_box metal1 10.945 1.04 11.105 1.585
+paint_box metal1 10.945 1.425 11.105 1.97
+paint_box metal1 10.945 1.81 11.105 2.355
+paint_box metal1 10.945 2.195 11.36 2.355
+paint_box metal1 11.2 2.195 11.36 2.74
+paint_box metal1 11.2 2.58 11.615 2.74
 paint_box poly 11.47 2.595 11.855 2.725
 paint_box metal1 0.175 0.61 0.335 0.77
 paint_box metal1 0.175 1.04 0.335 1.2
@@ -507,9 +506,9 @@ paint_box metal1 2.5 2.195 2.66 2.355
 paint_box poly 2.515 2.21 2.645 2.34
 paint_box poly 2.515 2.595 2.645 2.725
 paint_box poly 2.77 2.21 2.9 2.34
-paint_box poly 3.025 1.825 3.155 1.955
 paint_box poly 3.025 2.21 3.155 2.34
 paint_box poly 3.28 1.825 3.41 1.955
+paint_box poly 3.28 2.21 3.41 2.34
 paint_box poly 3.535 1.825 3.665 1.955
 paint_box poly 3.79 1.825 3.92 1.955
 paint_box poly 4.045 1.055 4.175 1.185
@@ -519,9 +518,9 @@ paint_box poly 4.3 1.055 4.43 1.185
 paint_box poly 4.555 1.055 4.685 1.185
 paint_box poly 4.81 1.055 4.94 1.185
 paint_box poly 5.065 1.055 5.195 1.185
+paint_box metal1 5.305 1.04 5.465 1.2
 paint_box poly 5.32 1.055 5.45 1.185
 paint_box metal1 5.56 1.04 5.72 1.2
-paint_box poly 5.575 1.055 5.705 1.185
 paint_box metal1 5.815 1.04 5.975 1.2
 paint_box metal1 6.07 1.04 6.23 1.2
 paint_box metal1 6.355 1.04 6.515 1.2
@@ -543,12 +542,14 @@ paint_box poly 9.94 1.055 10.07 1.185
 paint_box poly 10.195 1.055 10.325 1.185
 paint_box poly 10.45 1.055 10.58 1.185
 paint_box poly 10.705 1.055 10.835 1.185
-paint_box poly 10.705 1.44 10.835 1.57
-paint_box poly 10.705 1.825 10.835 1.955
-paint_box poly 10.96 1.825 11.09 1.955
-paint_box poly 11.215 1.825 11.345 1.955
-paint_box poly 11.47 1.825 11.6 1.955
-paint_box poly 11.47 2.21 11.6 2.34
+paint_box metal1 10.945 1.04 11.105 1.2
+paint_box poly 10.96 1.055 11.09 1.185
+paint_box metal1 10.945 1.425 11.105 1.585
+paint_box metal1 10.945 1.81 11.105 1.97
+paint_box metal1 10.945 2.195 11.105 2.355
+paint_box metal1 11.2 2.195 11.36 2.355
+paint_box metal1 11.2 2.58 11.36 2.74
+paint_box metal1 11.455 2.58 11.615 2.74
 paint_box poly 11.47 2.595 11.6 2.725
 paint_box poly 11.725 2.595 11.855 2.725
 
@@ -567,11 +568,11 @@ paint_box metal1 2.45 2.195 2.71 2.355
 paint_box polycont 2.5 2.195 2.66 2.355
 
 # CKB contact
-paint_box poly 5.49 0.97 5.79 1.27
-paint_box metal1 5.51 1.04 5.77 1.2
+paint_box poly 5.235 0.97 5.535 1.27
+paint_box metal1 5.255 1.04 5.515 1.2
 
 # CKB poly contact
-paint_box polycont 5.56 1.04 5.72 1.2
+paint_box polycont 5.305 1.04 5.465 1.2
 
 # CKB contact
 paint_box poly 7.305 0.97 7.605 1.27
@@ -579,21 +580,35 @@ paint_box metal1 7.325 1.04 7.585 1.2
 
 # CKB poly contact
 paint_box polycont 7.375 1.04 7.535 1.2
+
+# CKB contact
+paint_box poly 10.875 0.97 11.175 1.27
+paint_box metal1 10.895 1.04 11.155 1.2
+
+# CKB poly contact
+paint_box polycont 10.945 1.04 11.105 1.2
+
+# CKB contact
+paint_box poly 11.385 2.51 11.685 2.81
+paint_box metal1 11.405 2.58 11.665 2.74
+
+# CKB poly contact
+paint_box polycont 11.455 2.58 11.615 2.74
 paint_box metal1 1.225 0.61 1.385 1.2
 paint_box metal1 1.225 1.04 1.64 1.2
 paint_box metal1 1.225 2.58 1.385 3.17
 paint_box metal1 1.225 2.58 1.64 2.74
+paint_box metal1 1.48 1.04 1.895 1.2
 paint_box poly 1.495 1.055 1.625 1.57
 paint_box poly 1.495 1.44 1.625 1.955
-paint_box metal1 1.48 1.81 1.895 1.97
 paint_box poly 1.495 1.825 1.625 2.34
 paint_box poly 1.495 2.21 1.625 2.725
-paint_box metal1 1.735 1.81 2.15 1.97
-paint_box metal1 1.99 1.81 2.405 1.97
-paint_box metal1 2.245 1.81 2.66 1.97
+paint_box metal1 1.735 1.04 1.895 1.585
+paint_box metal1 1.735 1.425 2.15 1.585
+paint_box metal1 1.99 1.425 2.405 1.585
+paint_box metal1 2.245 1.425 2.66 1.585
 paint_box poly 2.515 1.055 2.645 1.57
 paint_box poly 2.515 1.055 2.9 1.185
-paint_box metal1 2.5 1.425 2.66 1.97
 paint_box poly 2.77 1.055 3.155 1.185
 paint_box poly 3.025 1.055 3.41 1.185
 paint_box poly 3.28 1.055 3.665 1.185
@@ -630,13 +645,13 @@ paint_box poly 9.94 2.595 10.325 2.725
 paint_box poly 10.195 2.595 10.58 2.725
 paint_box poly 10.45 2.595 10.835 2.725
 paint_box poly 10.705 2.595 11.09 2.725
-paint_box metal1 10.945 1.04 11.105 1.585
-paint_box metal1 10.945 1.04 11.36 1.2
-paint_box metal1 10.945 1.425 11.105 1.97
-paint_box metal1 10.945 1.81 11.105 2.355
-paint_box metal1 10.945 2.195 11.105 2.74
-paint_box poly 11.215 1.055 11.6 1.185
+paint_box poly 10.96 1.825 11.09 2.34
+paint_box poly 10.96 1.825 11.345 1.955
+paint_box poly 10.96 2.21 11.09 2.725
+paint_box poly 11.215 1.825 11.6 1.955
+paint_box poly 11.47 1.055 11.6 1.57
 paint_box poly 11.47 1.055 11.855 1.185
+paint_box poly 11.47 1.44 11.6 1.955
 paint_box metal1 1.225 0.61 1.385 0.77
 paint_box metal1 1.225 1.04 1.385 1.2
 paint_box metal1 1.225 2.58 1.385 2.74
@@ -644,18 +659,17 @@ paint_box metal1 1.225 3.01 1.385 3.17
 paint_box metal1 1.48 1.04 1.64 1.2
 paint_box poly 1.495 1.055 1.625 1.185
 paint_box poly 1.495 1.44 1.625 1.57
-paint_box metal1 1.48 1.81 1.64 1.97
 paint_box poly 1.495 1.825 1.625 1.955
 paint_box poly 1.495 2.21 1.625 2.34
 paint_box metal1 1.48 2.58 1.64 2.74
 paint_box poly 1.495 2.595 1.625 2.725
-paint_box metal1 1.735 1.81 1.895 1.97
-paint_box metal1 1.99 1.81 2.15 1.97
-paint_box metal1 2.245 1.81 2.405 1.97
+paint_box metal1 1.735 1.04 1.895 1.2
+paint_box metal1 1.735 1.425 1.895 1.585
+paint_box metal1 1.99 1.425 2.15 1.585
+paint_box metal1 2.245 1.425 2.405 1.585
 paint_box poly 2.515 1.055 2.645 1.185
 paint_box metal1 2.5 1.425 2.66 1.585
 paint_box poly 2.515 1.44 2.645 1.57
-paint_box metal1 2.5 1.81 2.66 1.97
 paint_box poly 2.77 1.055 2.9 1.185
 paint_box poly 3.025 1.055 3.155 1.185
 paint_box poly 3.28 1.055 3.41 1.185
@@ -696,15 +710,13 @@ paint_box poly 9.94 2.595 10.07 2.725
 paint_box poly 10.195 2.595 10.325 2.725
 paint_box poly 10.45 2.595 10.58 2.725
 paint_box poly 10.705 2.595 10.835 2.725
-paint_box metal1 10.945 1.04 11.105 1.2
-paint_box metal1 10.945 1.425 11.105 1.585
-paint_box metal1 10.945 1.81 11.105 1.97
-paint_box metal1 10.945 2.195 11.105 2.355
-paint_box metal1 10.945 2.58 11.105 2.74
+paint_box poly 10.96 1.825 11.09 1.955
+paint_box poly 10.96 2.21 11.09 2.34
 paint_box poly 10.96 2.595 11.09 2.725
-paint_box metal1 11.2 1.04 11.36 1.2
-paint_box poly 11.215 1.055 11.345 1.185
+paint_box poly 11.215 1.825 11.345 1.955
 paint_box poly 11.47 1.055 11.6 1.185
+paint_box poly 11.47 1.44 11.6 1.57
+paint_box poly 11.47 1.825 11.6 1.955
 paint_box poly 11.725 1.055 11.855 1.185
 
 # CK contact
@@ -713,13 +725,6 @@ paint_box metal1 1.43 1.04 1.69 1.2
 
 # CK poly contact
 paint_box polycont 1.48 1.04 1.64 1.2
-
-# CK contact
-paint_box poly 1.41 1.74 1.71 2.04
-paint_box metal1 1.43 1.81 1.69 1.97
-
-# CK poly contact
-paint_box polycont 1.48 1.81 1.64 1.97
 
 # CK contact
 paint_box poly 1.41 2.51 1.71 2.81
@@ -762,20 +767,6 @@ paint_box metal1 7.325 2.58 7.585 2.74
 
 # CK poly contact
 paint_box polycont 7.375 2.58 7.535 2.74
-
-# CK contact
-paint_box poly 10.875 2.51 11.175 2.81
-paint_box metal1 10.895 2.58 11.155 2.74
-
-# CK poly contact
-paint_box polycont 10.945 2.58 11.105 2.74
-
-# CK contact
-paint_box poly 11.13 0.97 11.43 1.27
-paint_box metal1 11.15 1.04 11.41 1.2
-
-# CK poly contact
-paint_box polycont 11.2 1.04 11.36 1.2
 paint_box metal1 2.245 0.61 2.405 1.2
 paint_box metal1 2.245 1.04 2.66 1.2
 paint_box metal1 2.245 2.58 2.405 3.17
@@ -824,11 +815,10 @@ paint_box poly 4.555 1.825 4.94 1.955
 paint_box poly 4.81 1.825 5.195 1.955
 paint_box poly 5.065 1.825 5.45 1.955
 paint_box poly 5.32 1.825 5.705 1.955
-paint_box metal1 5.56 1.425 5.72 1.97
-paint_box metal1 5.56 1.425 5.975 1.585
-paint_box metal1 5.815 1.425 6.23 1.585
-paint_box metal1 6.07 1.425 6.515 1.585
-paint_box metal1 6.355 1.425 6.77 1.585
+paint_box metal1 5.56 1.81 5.975 1.97
+paint_box metal1 5.815 1.81 6.23 1.97
+paint_box metal1 6.07 1.81 6.515 1.97
+paint_box metal1 6.355 1.81 6.77 1.97
 paint_box poly 6.625 1.055 6.755 1.57
 paint_box poly 6.625 1.44 6.755 1.955
 paint_box poly 6.625 1.825 6.755 2.34
@@ -857,15 +847,14 @@ paint_box poly 4.555 1.825 4.685 1.955
 paint_box poly 4.81 1.825 4.94 1.955
 paint_box poly 5.065 1.825 5.195 1.955
 paint_box poly 5.32 1.825 5.45 1.955
-paint_box metal1 5.56 1.425 5.72 1.585
 paint_box metal1 5.56 1.81 5.72 1.97
 paint_box poly 5.575 1.825 5.705 1.955
-paint_box metal1 5.815 1.425 5.975 1.585
-paint_box metal1 6.07 1.425 6.23 1.585
-paint_box metal1 6.355 1.425 6.515 1.585
+paint_box metal1 5.815 1.81 5.975 1.97
+paint_box metal1 6.07 1.81 6.23 1.97
+paint_box metal1 6.355 1.81 6.515 1.97
 paint_box poly 6.625 1.055 6.755 1.185
-paint_box metal1 6.61 1.425 6.77 1.585
 paint_box poly 6.625 1.44 6.755 1.57
+paint_box metal1 6.61 1.81 6.77 1.97
 paint_box poly 6.625 1.825 6.755 1.955
 paint_box poly 6.625 2.21 6.755 2.34
 paint_box poly 6.625 2.595 6.755 2.725
@@ -885,29 +874,29 @@ paint_box metal1 5.51 1.81 5.77 1.97
 paint_box polycont 5.56 1.81 5.72 1.97
 
 # M contact
-paint_box poly 6.54 1.355 6.84 1.655
-paint_box metal1 6.56 1.425 6.82 1.585
+paint_box poly 6.54 1.74 6.84 2.04
+paint_box metal1 6.56 1.81 6.82 1.97
 
 # M poly contact
-paint_box polycont 6.61 1.425 6.77 1.585
+paint_box polycont 6.61 1.81 6.77 1.97
 paint_box poly 6.085 1.055 6.215 1.57
+paint_box metal1 6.07 1.425 6.515 1.585
 paint_box poly 6.085 1.44 6.215 1.955
-paint_box metal1 6.07 1.81 6.515 1.97
 paint_box poly 6.085 1.825 6.215 2.34
 paint_box poly 6.085 2.21 6.215 2.725
-paint_box metal1 6.355 1.81 6.77 1.97
-paint_box metal1 6.61 1.81 7.025 1.97
+paint_box metal1 6.355 1.425 6.77 1.585
+paint_box metal1 6.61 1.425 7.025 1.585
 paint_box metal1 6.865 0.61 7.28 0.77
-paint_box metal1 6.865 1.81 7.28 1.97
+paint_box metal1 6.865 1.425 7.28 1.585
 paint_box metal1 6.865 3.01 7.28 3.17
 paint_box metal1 7.12 0.61 7.535 0.77
-paint_box metal1 7.12 1.81 7.535 1.97
+paint_box metal1 7.12 1.425 7.535 1.585
 paint_box metal1 7.12 3.01 7.535 3.17
 paint_box metal1 7.375 0.61 7.79 0.77
-paint_box metal1 7.375 1.81 7.79 1.97
+paint_box metal1 7.375 1.425 7.79 1.585
 paint_box metal1 7.375 3.01 7.79 3.17
 paint_box metal1 7.63 0.61 8.045 0.77
-paint_box metal1 7.63 1.81 8.045 1.97
+paint_box metal1 7.63 1.425 8.045 1.585
 paint_box metal1 7.63 3.01 8.045 3.17
 paint_box metal1 7.885 0.61 8.045 1.2
 paint_box metal1 7.885 1.04 8.045 1.585
@@ -923,35 +912,34 @@ paint_box metal1 8.905 0.61 9.065 1.2
 paint_box metal1 8.905 0.61 9.32 0.77
 paint_box metal1 8.905 1.04 9.065 1.585
 paint_box metal1 8.905 1.425 9.065 1.97
-paint_box poly 8.92 1.825 9.305 1.955
 paint_box metal1 9.16 0.61 9.575 0.77
-paint_box poly 9.175 1.825 9.56 1.955
 paint_box metal1 9.415 0.61 9.83 0.77
-paint_box poly 9.43 1.825 9.815 1.955
 paint_box metal1 9.67 0.61 10.085 0.77
-paint_box poly 9.685 1.825 10.07 1.955
+paint_box metal1 9.925 0.61 10.085 1.2
+paint_box metal1 9.925 1.04 10.085 1.585
+paint_box metal1 9.925 1.425 10.085 1.97
 paint_box metal1 9.925 1.81 10.085 2.355
 paint_box metal1 9.925 2.195 10.085 2.74
 paint_box metal1 9.925 2.58 10.085 3.17
 paint_box poly 6.085 1.055 6.215 1.185
+paint_box metal1 6.07 1.425 6.23 1.585
 paint_box poly 6.085 1.44 6.215 1.57
-paint_box metal1 6.07 1.81 6.23 1.97
 paint_box poly 6.085 1.825 6.215 1.955
 paint_box poly 6.085 2.21 6.215 2.34
 paint_box poly 6.085 2.595 6.215 2.725
-paint_box metal1 6.355 1.81 6.515 1.97
-paint_box metal1 6.61 1.81 6.77 1.97
+paint_box metal1 6.355 1.425 6.515 1.585
+paint_box metal1 6.61 1.425 6.77 1.585
 paint_box metal1 6.865 0.61 7.025 0.77
-paint_box metal1 6.865 1.81 7.025 1.97
+paint_box metal1 6.865 1.425 7.025 1.585
 paint_box metal1 6.865 3.01 7.025 3.17
 paint_box metal1 7.12 0.61 7.28 0.77
-paint_box metal1 7.12 1.81 7.28 1.97
+paint_box metal1 7.12 1.425 7.28 1.585
 paint_box metal1 7.12 3.01 7.28 3.17
 paint_box metal1 7.375 0.61 7.535 0.77
-paint_box metal1 7.375 1.81 7.535 1.97
+paint_box metal1 7.375 1.425 7.535 1.585
 paint_box metal1 7.375 3.01 7.535 3.17
 paint_box metal1 7.63 0.61 7.79 0.77
-paint_box metal1 7.63 1.81 7.79 1.97
+paint_box metal1 7.63 1.425 7.79 1.585
 paint_box metal1 7.63 3.01 7.79 3.17
 paint_box metal1 7.885 0.61 8.045 0.77
 paint_box metal1 7.885 1.04 8.045 1.2
@@ -970,24 +958,22 @@ paint_box metal1 8.905 1.425 9.065 1.585
 paint_box metal1 8.905 1.81 9.065 1.97
 paint_box poly 8.92 1.825 9.05 1.955
 paint_box metal1 9.16 0.61 9.32 0.77
-paint_box poly 9.175 1.825 9.305 1.955
 paint_box metal1 9.415 0.61 9.575 0.77
-paint_box poly 9.43 1.825 9.56 1.955
 paint_box metal1 9.67 0.61 9.83 0.77
-paint_box poly 9.685 1.825 9.815 1.955
 paint_box metal1 9.925 0.61 10.085 0.77
+paint_box metal1 9.925 1.04 10.085 1.2
+paint_box metal1 9.925 1.425 10.085 1.585
 paint_box metal1 9.925 1.81 10.085 1.97
-paint_box poly 9.94 1.825 10.07 1.955
 paint_box metal1 9.925 2.195 10.085 2.355
 paint_box metal1 9.925 2.58 10.085 2.74
 paint_box metal1 9.925 3.01 10.085 3.17
 
 # N contact
-paint_box poly 6.0 1.74 6.3 2.04
-paint_box metal1 6.02 1.81 6.28 1.97
+paint_box poly 6.0 1.355 6.3 1.655
+paint_box metal1 6.02 1.425 6.28 1.585
 
 # N poly contact
-paint_box polycont 6.07 1.81 6.23 1.97
+paint_box polycont 6.07 1.425 6.23 1.585
 
 # N contact
 paint_box poly 7.815 1.74 8.115 2.04
@@ -1002,18 +988,12 @@ paint_box metal1 8.855 1.81 9.115 1.97
 
 # N poly contact
 paint_box polycont 8.905 1.81 9.065 1.97
-
-# N contact
-paint_box poly 9.855 1.74 10.155 2.04
-paint_box metal1 9.875 1.81 10.135 1.97
-
-# N poly contact
-paint_box polycont 9.925 1.81 10.085 1.97
+paint_box metal1 4.795 0.61 4.955 1.2
 paint_box metal1 4.795 0.61 5.21 0.77
+paint_box metal1 4.795 1.04 4.955 1.585
+paint_box metal1 4.795 1.425 5.21 1.585
 paint_box metal1 4.795 3.01 5.21 3.17
-paint_box metal1 5.05 0.61 5.21 1.2
 paint_box metal1 5.05 0.61 5.465 0.77
-paint_box metal1 5.05 1.04 5.21 1.585
 paint_box metal1 5.05 1.425 5.21 1.97
 paint_box metal1 5.05 1.81 5.21 2.355
 paint_box metal1 5.05 2.195 5.21 2.74
@@ -1024,9 +1004,10 @@ paint_box metal1 5.305 3.01 5.72 3.17
 paint_box metal1 5.56 0.61 5.975 0.77
 paint_box metal1 5.56 3.01 5.975 3.17
 paint_box metal1 4.795 0.61 4.955 0.77
+paint_box metal1 4.795 1.04 4.955 1.2
+paint_box metal1 4.795 1.425 4.955 1.585
 paint_box metal1 4.795 3.01 4.955 3.17
 paint_box metal1 5.05 0.61 5.21 0.77
-paint_box metal1 5.05 1.04 5.21 1.2
 paint_box metal1 5.05 1.425 5.21 1.585
 paint_box metal1 5.05 1.81 5.21 1.97
 paint_box metal1 5.05 2.195 5.21 2.355
@@ -1048,12 +1029,11 @@ paint_box metal1 8.395 2.58 8.555 3.17
 paint_box metal1 8.65 2.195 9.065 2.355
 paint_box metal1 8.905 2.195 9.32 2.355
 paint_box metal1 9.16 2.195 9.575 2.355
-paint_box metal1 9.415 1.425 9.575 1.97
-paint_box metal1 9.415 1.425 9.83 1.585
 paint_box metal1 9.415 1.81 9.575 2.355
-paint_box metal1 9.67 1.425 10.085 1.585
-paint_box metal1 9.925 1.425 10.34 1.585
-paint_box metal1 10.18 1.425 10.595 1.585
+paint_box poly 9.43 1.825 9.815 1.955
+paint_box poly 9.685 1.825 10.07 1.955
+paint_box poly 9.94 1.825 10.325 1.955
+paint_box poly 10.195 1.825 10.58 1.955
 paint_box metal1 10.435 0.61 10.595 1.2
 paint_box metal1 10.435 0.61 10.85 0.77
 paint_box metal1 10.435 1.04 10.595 1.585
@@ -1068,11 +1048,9 @@ paint_box metal1 10.945 0.61 11.36 0.77
 paint_box metal1 10.945 3.01 11.36 3.17
 paint_box metal1 11.2 0.61 11.615 0.77
 paint_box metal1 11.2 3.01 11.615 3.17
-paint_box metal1 11.455 1.425 11.615 1.97
+paint_box metal1 11.455 0.61 11.615 1.2
+paint_box metal1 11.455 1.04 11.615 1.585
 paint_box metal1 11.455 1.425 11.87 1.585
-paint_box metal1 11.455 1.81 11.615 2.355
-paint_box metal1 11.455 2.195 11.615 2.74
-paint_box metal1 11.455 2.58 11.615 3.17
 paint_box metal1 11.71 1.425 12.125 1.585
 paint_box metal1 11.965 1.425 12.38 1.585
 paint_box metal1 12.22 1.425 12.665 1.585
@@ -1091,16 +1069,17 @@ paint_box metal1 8.395 3.01 8.555 3.17
 paint_box metal1 8.65 2.195 8.81 2.355
 paint_box metal1 8.905 2.195 9.065 2.355
 paint_box metal1 9.16 2.195 9.32 2.355
-paint_box metal1 9.415 1.425 9.575 1.585
 paint_box metal1 9.415 1.81 9.575 1.97
+paint_box poly 9.43 1.825 9.56 1.955
 paint_box metal1 9.415 2.195 9.575 2.355
-paint_box metal1 9.67 1.425 9.83 1.585
-paint_box metal1 9.925 1.425 10.085 1.585
-paint_box metal1 10.18 1.425 10.34 1.585
+paint_box poly 9.685 1.825 9.815 1.955
+paint_box poly 9.94 1.825 10.07 1.955
+paint_box poly 10.195 1.825 10.325 1.955
 paint_box metal1 10.435 0.61 10.595 0.77
 paint_box metal1 10.435 1.04 10.595 1.2
 paint_box metal1 10.435 1.425 10.595 1.585
 paint_box metal1 10.435 1.81 10.595 1.97
+paint_box poly 10.45 1.825 10.58 1.955
 paint_box metal1 10.435 2.195 10.595 2.355
 paint_box metal1 10.435 2.58 10.595 2.74
 paint_box metal1 10.435 3.01 10.595 3.17
@@ -1111,10 +1090,8 @@ paint_box metal1 10.945 3.01 11.105 3.17
 paint_box metal1 11.2 0.61 11.36 0.77
 paint_box metal1 11.2 3.01 11.36 3.17
 paint_box metal1 11.455 0.61 11.615 0.77
+paint_box metal1 11.455 1.04 11.615 1.2
 paint_box metal1 11.455 1.425 11.615 1.585
-paint_box metal1 11.455 1.81 11.615 1.97
-paint_box metal1 11.455 2.195 11.615 2.355
-paint_box metal1 11.455 2.58 11.615 2.74
 paint_box metal1 11.455 3.01 11.615 3.17
 paint_box metal1 11.71 1.425 11.87 1.585
 paint_box metal1 11.965 1.425 12.125 1.585
@@ -1126,6 +1103,20 @@ paint_box poly 12.775 1.44 12.905 1.57
 paint_box poly 12.775 1.825 12.905 1.955
 paint_box poly 12.775 2.21 12.905 2.34
 paint_box poly 12.775 2.595 12.905 2.725
+
+# S contact
+paint_box poly 9.345 1.74 9.645 2.04
+paint_box metal1 9.365 1.81 9.625 1.97
+
+# S poly contact
+paint_box polycont 9.415 1.81 9.575 1.97
+
+# S contact
+paint_box poly 10.365 1.74 10.665 2.04
+paint_box metal1 10.385 1.81 10.645 1.97
+
+# S poly contact
+paint_box polycont 10.435 1.81 10.595 1.97
 
 # S contact
 paint_box poly 12.69 1.355 12.99 1.655
@@ -1145,15 +1136,15 @@ paint_box metal1 13.015 1.81 13.43 1.97
 paint_box metal1 13.015 3.01 13.43 3.17
 paint_box metal1 13.27 0.61 13.685 0.77
 paint_box metal1 13.27 1.81 13.685 1.97
-paint_box metal1 13.27 2.58 13.43 3.17
-paint_box metal1 13.27 2.58 13.685 2.74
+paint_box metal1 13.27 3.01 13.685 3.17
 paint_box metal1 13.525 0.61 13.94 0.77
 paint_box metal1 13.525 1.81 13.94 1.97
-paint_box metal1 13.525 2.58 13.94 2.74
+paint_box metal1 13.525 3.01 13.94 3.17
 paint_box metal1 13.78 0.61 13.94 1.2
 paint_box metal1 13.78 1.04 13.94 1.585
 paint_box metal1 13.78 1.425 13.94 1.97
 paint_box metal1 13.78 1.81 14.195 1.97
+paint_box metal1 13.78 2.58 13.94 3.17
 paint_box metal1 13.78 2.58 14.195 2.74
 paint_box metal1 14.035 1.81 14.195 2.355
 paint_box metal1 14.035 1.81 14.45 1.97
@@ -1176,16 +1167,16 @@ paint_box metal1 13.015 1.81 13.175 1.97
 paint_box metal1 13.015 3.01 13.175 3.17
 paint_box metal1 13.27 0.61 13.43 0.77
 paint_box metal1 13.27 1.81 13.43 1.97
-paint_box metal1 13.27 2.58 13.43 2.74
 paint_box metal1 13.27 3.01 13.43 3.17
 paint_box metal1 13.525 0.61 13.685 0.77
 paint_box metal1 13.525 1.81 13.685 1.97
-paint_box metal1 13.525 2.58 13.685 2.74
+paint_box metal1 13.525 3.01 13.685 3.17
 paint_box metal1 13.78 0.61 13.94 0.77
 paint_box metal1 13.78 1.04 13.94 1.2
 paint_box metal1 13.78 1.425 13.94 1.585
 paint_box metal1 13.78 1.81 13.94 1.97
 paint_box metal1 13.78 2.58 13.94 2.74
+paint_box metal1 13.78 3.01 13.94 3.17
 paint_box metal1 14.035 1.81 14.195 1.97
 paint_box metal1 14.035 2.195 14.195 2.355
 paint_box metal1 14.035 2.58 14.195 2.74
@@ -1219,9 +1210,9 @@ paint_box metal1 12.22 2.58 12.665 2.74
 paint_box metal1 12.505 1.04 12.92 1.2
 paint_box metal1 12.505 2.58 12.92 2.74
 paint_box metal1 12.76 1.04 13.175 1.2
-paint_box metal1 12.76 2.195 12.92 2.74
-paint_box metal1 12.76 2.195 13.175 2.355
+paint_box metal1 12.76 2.58 13.175 2.74
 paint_box metal1 13.015 1.04 13.43 1.2
+paint_box metal1 13.015 2.195 13.175 2.74
 paint_box metal1 13.015 2.195 13.43 2.355
 paint_box metal1 13.27 1.04 13.43 1.585
 paint_box poly 13.285 1.44 13.415 1.955
@@ -1237,10 +1228,10 @@ paint_box metal1 12.22 2.58 12.38 2.74
 paint_box metal1 12.505 1.04 12.665 1.2
 paint_box metal1 12.505 2.58 12.665 2.74
 paint_box metal1 12.76 1.04 12.92 1.2
-paint_box metal1 12.76 2.195 12.92 2.355
 paint_box metal1 12.76 2.58 12.92 2.74
 paint_box metal1 13.015 1.04 13.175 1.2
 paint_box metal1 13.015 2.195 13.175 2.355
+paint_box metal1 13.015 2.58 13.175 2.74
 paint_box metal1 13.27 1.04 13.43 1.2
 paint_box metal1 13.27 1.425 13.43 1.585
 paint_box poly 13.285 1.44 13.415 1.57
@@ -1268,14 +1259,13 @@ paint_box polycont 13.525 2.195 13.685 2.355
 paint_box metal1 0.365 1.785 0.655 1.995
 
 # D pin
-paint_box metal1 1.925 1.4 2.215 1.61
+paint_box metal1 1.925 1.785 2.215 1.995
 
 # Q pin
 paint_box metal1 14.735 1.785 15.025 1.995
-paint_box metal1 4.955 0.77 5.05 0.82
 paint_box metal1 4.955 2.96 5.05 3.01
-paint_box metal1 13.175 2.96 13.27 3.01
 paint_box poly 2.645 1.185 2.73 1.355
+paint_box poly 11.685 2.725 11.725 2.81
 paint_box poly 14.52 1.74 14.56 1.825
 paint_box poly 14.52 1.955 14.56 2.04
 paint_box poly 13.415 1.655 13.5 1.825
@@ -1287,7 +1277,7 @@ label CLK c metal1
 port make 1
 port class input
 port use signal
-box 1.925um 1.4um 2.215um 1.61um
+box 1.925um 1.785um 2.215um 1.995um
 label D c metal1
 port make 2
 port class input
