@@ -225,7 +225,11 @@ def idle_plan():
     period = IDLE_PERIOD_NS
     start = period / 2
     cycles = IDLE_CYCLES
-    total = cycles + 2
+
+    # The first cycle stores D and the second puts the cell to sleep. The window starts one cycle
+    # later, since the footer's node charges from CKB at the first CLK high asleep.
+    settle = 2
+    total = cycles + settle + 1
     waves = static_waves()
     waves["clk"] = clock_wave([(start, period, total)])
 
@@ -235,12 +239,12 @@ def idle_plan():
         toggle.set(data_time(start, period, cycle), (cycle // 2) % 2)
     waves["toggle"] = toggle
 
-    # Asleep from the first measured cycle, after a settling cycle that stores D
     asleep = Wave("asleep", 0)
     asleep.set(sleep_time(start, period, 1), 1)
     waves["asleep"] = asleep
 
-    window = window_of("idle", start, period, cycles)
+    first = start + (settle - 1) * period
+    window = window_of("idle", first, period, cycles)
     flops = []
     for data, held in (("low", 0), ("high", 1), ("toggle", None)):
         tag = "toggle" if held is None else f"d{held}"
@@ -248,14 +252,14 @@ def idle_plan():
         def bit(cycle):
             return held if held is not None else (cycle // 2) % 2
 
-        gated_check = check_time(GATED, start, period, cycles)
-        kit_check = check_time(KIT_FLOP, start, period, cycles)
+        gated_check = check_time(GATED, first, period, cycles)
+        kit_check = check_time(KIT_FLOP, first, period, cycles)
         flops.append(Flop(f"asleep_{tag}", GATED, flop_inputs(GATED, "clk", data, "asleep"),
                           [("idle", gated_check, bit(0))]))
         flops.append(Flop(f"awake_{tag}", GATED, flop_inputs(GATED, "clk", data),
-                          [("idle", gated_check, bit(last_cycle(GATED, cycles)))]))
+                          [("idle", gated_check, bit(last_cycle(GATED, cycles) + settle - 1))]))
         flops.append(Flop(f"dfrbp_{tag}", KIT_FLOP, flop_inputs(KIT_FLOP, "clk", data),
-                          [("idle", kit_check, bit(last_cycle(KIT_FLOP, cycles)))]))
+                          [("idle", kit_check, bit(last_cycle(KIT_FLOP, cycles) + settle - 1))]))
 
     def run(name):
         return (name, "idle")

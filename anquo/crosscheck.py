@@ -20,11 +20,12 @@ CORNERS = {
     "ff_hot": ("mos_ff", 1.32, 125),
 }
 
-# Nets of ANQ_GDFF_1 that switch with CLK while D is held, and their phases against CLK
+# Nets of ANQ_GDFF_1 that switch with CLK while D is held, and their phases against CLK; asleep,
+# the footer holds CKB, so only the CLK pin switches
 AWAKE_PHASES = {"CLK": 1, "ckb": -1, "gckb": -1, "gck": 1}
-ASLEEP_PHASES = {"CLK": 1, "ckb": -1}
+ASLEEP_PHASES = {"CLK": 1}
 AWAKE_CLOCK_NETS = ("ckb", "gckb", "gck")
-ASLEEP_CLOCK_NETS = ("ckb",)
+ASLEEP_CLOCK_NETS = ()
 
 # How far a bench figure may lie from its second method
 SAME_DECK_TOLERANCE = 0.01
@@ -288,3 +289,4 @@ def asleep_leakage(folder, corner, extracted=EXTRACTED):
                                       f" CLK = {clock} holds Q at {level:.3f} V")
         leakage[bit] = -vdd * (measures[f"i_d{bit}_c0"] + measures[f"i_d{bit}_c1"]) / 2
     return leakage
+

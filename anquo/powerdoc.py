@@ -162,7 +162,80 @@ def rows_section(run):
     return lines
 
 
-def page(run):
+KEY_FIGURES = (
+    ("idle_gdff_1", "asleep_uw", "ANQ_GDFF_1 asleep, with pins (uW)"),
+    ("idle_gdff_1", "asleep_vdd_uw", "ANQ_GDFF_1 asleep, VDD alone (uW)"),
+    ("idle_gdff_1", "awake_uw", "ANQ_GDFF_1 awake, with pins (uW)"),
+    ("idle_gdff_1", "awake_vdd_uw", "ANQ_GDFF_1 awake, VDD alone (uW)"),
+    ("idle_gdff_1", "awake_clk_pin_uw", "CLK pin of ANQ_GDFF_1 awake (uW)"),
+    ("idle_gdff_1", "dfrbp_uw", "sg13g2_dfrbp_1 clocked, with pins (uW)"),
+    ("idle_gdff_1", "asleep_to_awake", "asleep over awake"),
+    ("idle_gdff_1", "asleep_to_dfrbp", "asleep over sg13g2_dfrbp_1"),
+    ("activity", "gdff_1_p1_100mhz_to_dfrbp", "pattern 0100000000000000 at 100 MHz over sg13g2_dfrbp_1"),
+    ("activity", "gdff_1_p5_100mhz_to_dfrbp", "pattern 1010101010101010 at 100 MHz over sg13g2_dfrbp_1"),
+    ("tcq", "gdff_1_rise_ps", "ANQ_GDFF_1 clock-to-Q, Q rising (ps)"),
+    ("tcq", "gdff_1_fall_ps", "ANQ_GDFF_1 clock-to-Q, Q falling (ps)"),
+    ("tcq", "dfrbp_rise_ps", "sg13g2_dfrbp_1 clock-to-Q, Q rising (ps)"),
+    ("tcq", "dfrbp_fall_ps", "sg13g2_dfrbp_1 clock-to-Q, Q falling (ps)"),
+    ("tcq", "gdff_1_to_dfrbp", "clock-to-Q over sg13g2_dfrbp_1"),
+)
+
+
+def key_figures(run):
+    """The figures at tt that the clock path change is judged by, and each row's worst value"""
+    figures = []
+    for bench, name, about in KEY_FIGURES:
+        figures.append((f"tt.{name}", run["benches"][bench]["tt"][name], about))
+    for name in ROWS:
+        values = [float(row["value"]) for row in run["rows"] if row["row"] == name]
+        if not values:
+            raise ReportError(f"the run has no value of the row {name}")
+        figures.append((f"worst.{name}", max(values), f"row {name}, worst corner"))
+    return figures
+
+
+def save_figures(run, path, sources):
+    lines = [f"# Written by python3 -m anquo.powerdoc --save-figures from the signoff run of {run['date']}"
+             f" (signoff {run['version']}) on {sources}", "figure,value,about"]
+    lines += [f"{name},{value:.6g},{about}" for name, value, about in key_figures(run)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_figures(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"{path}: cannot read the figures ({error})") from None
+    if len(lines) < 3 or not lines[0].startswith("# Written by") or lines[1] != "figure,value,about":
+        raise ReportError(f"{path}: not a figures file of anquo.powerdoc")
+    figures = {}
+    for number, line in enumerate(lines[2:], start=3):
+        fields = line.split(",", 2)
+        try:
+            figures[fields[0]] = (float(fields[1]), fields[2])
+        except (IndexError, ValueError):
+            raise ReportError(f"{path}:{number}: line not understood") from None
+    return lines[0], figures
+
+
+def change_section(run, before_path):
+    heading, before = read_figures(before_path)
+    after = {name: value for name, value, _ in key_figures(run)}
+    lines = ["Before and after the clock path change", "--------------------------------------", "",
+             "ANQ_GDFF_1 now stops its clock input inverter while asleep, with an nmos footer on SLEEPB,"
+             " and its clock path is sized for power and clock-to-Q (doc/clock_path.rst). The first"
+             f" column comes from {before_path}, whose first line names its run, and the second from"
+             " the run of this page.", ""]
+    rows = []
+    for name, (value, about) in before.items():
+        if name not in after:
+            raise ReportError(f"the run of this page has no figure {name}")
+        rows.append([about, f"{value:.4g}", f"{after[name]:.4g}"])
+    lines += table(["Figure", "Before", "After"], rows)
+    return lines
+
+
+def page(run, before=None):
     lines = [
         ".. Written by python3 -m anquo.powerdoc from the bench logs of the last signoff run; do not edit.",
         "",
@@ -193,6 +266,8 @@ def page(run):
         "",
     ]
     lines += tcq_section(run) + idle_section(run) + activity_section(run) + rows_section(run)
+    if before is not None:
+        lines += change_section(run, before)
     lines += [
         "Second methods",
         "--------------",
@@ -212,9 +287,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m anquo.powerdoc",
                                      description="Write doc/power.rst from the last signoff run.")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "power.rst", metavar="FILE")
+    parser.add_argument("--spec", type=Path, default=SPEC, metavar="DIR",
+                        help="spec folder of the signoff run (default: the last run's)")
+    parser.add_argument("--before", type=Path, metavar="FILE",
+                        help="figures of an earlier run, as --save-figures writes them, to set beside this one")
+    parser.add_argument("--save-figures", type=Path, metavar="FILE",
+                        help="write the key figures of the run to FILE instead of the page")
+    parser.add_argument("--sources", default="the sources of this commit", metavar="TEXT",
+                        help="what the run simulated, for the first line of --save-figures")
     arguments = parser.parse_args(argv)
     try:
-        text = page(read_run())
+        run = read_run(arguments.spec, arguments.spec.parent / "report.json")
+        if arguments.save_figures:
+            save_figures(run, arguments.save_figures, arguments.sources)
+            print(f"powerdoc: wrote {arguments.save_figures}")
+            return 0
+        text = page(run, arguments.before)
     except ReportError as error:
         print(f"powerdoc: {error}", file=sys.stderr)
         return 1

@@ -248,6 +248,10 @@ def main(argv=None):
     for corner, (results, overlap) in zip(corners, runs):
         for line in report(corner, source, results):
             print(line)
+        legal = [figures for case, figures in results if case.legal]
+        print(f"wake: {corner:<7} {source:<10} legal edges: lowest GCK {min(f['gck'] for f in legal):.3f} V,"
+              f" largest S change {max(f['s'] for f in legal) * 1e3:.1f} mV,"
+              f" largest Q change {max(f['q'] for f in legal) * 1e3:.1f} mV")
         print(f"wake: {corner:<7} {source:<10} rising-edge overlap, GCKB falling to GCK rising through"
               f" half VDD, {overlap * 1e12:.1f} ps")
         failed += sum(not figures["pass"] for _, figures in results)

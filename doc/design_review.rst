@@ -120,10 +120,10 @@ and names the part that will bring the check.
        sg13g2_dfrbp_1 reaches 1.17. A contacted gate needs 0.51 um, more than the 0.48 um site.
      - The widths are planned at 1.17 devices a site, 22 sites for ANQ_GDFF_1, and planned again
        once ANQ_GDFF_1 is drawn (Design review of the first plan, finding R9).
-     - ANQ_GDFF_1 is drawn at 39 sites and ANQ_TGFF_1 at 32, against the 22 and 21 planned. The
-       wide pass gates are drawn as two fingers each, so ANQ_GDFF_1 has 29 devices, and its
-       densest floorplan without free routing columns is already 26 sites. The area row of
-       ANQ_GDFF_1 fails and stays on the pending list.
+     - ANQ_GDFF_1 is drawn at 42 sites with 30 devices, since the footer of its clock input
+       inverter and two routing spaces came with the clock path change, and ANQ_TGFF_1 at 32,
+       against the 22 and 21 planned. The wide pass gates are drawn as two fingers each. The area
+       row of ANQ_GDFF_1 fails and stays on the pending list.
    * - R10
      - medium
      - At ss the counter's SLEEP path, a falling-edge clock-to-Q, two and4 levels and the latch,
@@ -202,10 +202,14 @@ and names the part that will bring the check.
        GCKB at a wake.
      - The wake glitch becomes a bound (GCK above 0.9 VDD, S within 10 % of VDD), and the device
        that meets it is used (the plan, section The gated flip-flop).
-     - In part. The tcq bench (tcq in signoff/anquo.toml) measures the clock-to-Q ratio of the
-       drawn cell at every corner, 1.247 at tt and 1.276 at ss, so it will judge the changed
-       clock path. tests/second_method/test_power_benches.py compares its tt delays with a plain
-       ngspice run of the same deck. The wake and sleep testbenches come with the clock path change.
+     - ANQ_GDFF_1 now has the nmos footer MN14 on SLEEPB (doc/clock_path.rst). The wake and
+       sleep testbench (``python3 -m anquo.wake``) holds GCK above 0.9 VDD and S and Q within
+       10 % of VDD at SLEEP edges across the high phase, and fails a wake and a sleep planted in
+       the low phase. tests/test_wake.py runs it in CI on the schematic at tt and ss, and a run
+       on the extracted cell passed at all four corners, with GCK no lower than 1.067 V at ss.
+       The tcq bench (tcq in signoff/anquo.toml) gives 1.209 at tt and 1.241 at ss against the
+       specification's 1.25, and tests/second_method/test_power_benches.py compares its delays
+       with a plain ngspice run of the same deck.
    * - R16
      - high
      - Counted with its pins, pattern 0100000000000000 at 100 MHz has a floor of about 0.37 of
@@ -213,11 +217,13 @@ and names the part that will bring the check.
      - The awake cycle is made cheaper as well, and the row stays listed with its calculation where
        that fails.
      - The activity bench (activity in signoff/anquo.toml) counts the pins as the finding does,
-       every input driven by sg13g2_buf_2 on its own supply, and gives 0.580 at tt for the drawn
-       cell (0.505 from VDD alone). The idle bench gives the parts, 0.44 uW in the CLK pin and
-       0.73 uW from VDD asleep at tt. tests/second_method/test_power_benches.py checks the awake
-       and asleep VDD power and the CLK pin power against C V^2 f from the extracted netlist. The
-       row activity_low_gdff_1 stays on the pending list.
+       every input driven by sg13g2_buf_2 on its own supply. With the footer and the clock path
+       sized for power, it gives 0.342 at tt against the specification's 0.35, where the first
+       drawing gave 0.580. The CLK pin fell from 3.03 fF to 2.60 fF (0.436 and 0.374 uW at
+       100 MHz in the idle bench) and the awake cell from 3.03 uW to 2.96 uW with its pins, so
+       the row was met although neither of the finding's two estimates was reached.
+       tests/second_method/test_power_benches.py checks the
+       awake VDD power and the CLK pin power against C V^2 f from the extracted netlist.
    * - R17
      - medium
      - The simulators here ignore specify timing checks, so a ``$nochange`` in the model reports

@@ -30,41 +30,41 @@ The tcq bench drives CLK and D of each cell with straight ramps of 100 ps from 2
      - ANQ_GDFF_1 ratio
      - ANQ_TGFF_1 ratio
    * - tt
-     - 296.0
-     - 253.8
-     - 277.9
-     - 206.3
+     - 286.6
+     - 246.5
+     - 262.5
+     - 205.9
      - 222.5
      - 218.4
-     - 1.247
-     - 1.098
+     - 1.209
+     - 1.063
    * - ss
-     - 458.2
-     - 390.2
-     - 427.2
-     - 309.8
+     - 445.4
+     - 379.8
+     - 402.6
+     - 310.7
      - 332.7
      - 332.0
-     - 1.276
-     - 1.109
+     - 1.241
+     - 1.073
    * - fs_hot
-     - 367.2
-     - 311.4
-     - 344.4
-     - 253.3
+     - 355.5
+     - 302.9
+     - 324.9
+     - 253.2
      - 271.9
      - 264.2
-     - 1.266
-     - 1.115
+     - 1.228
+     - 1.078
    * - ff_hot
-     - 201.8
-     - 176.0
-     - 194.7
-     - 149.5
+     - 193.4
+     - 169.3
+     - 181.7
+     - 147.3
      - 156.8
      - 159.7
-     - 1.194
-     - 1.088
+     - 1.146
+     - 1.040
 
 Idle power
 ----------
@@ -81,23 +81,23 @@ The idle bench runs CLK at 100 MHz. After one settling cycle that stores D, ANQ_
      - D toggling, with pins (uW)
      - D toggling, VDD alone (uW)
    * - ANQ_GDFF_1 asleep
-     - 1.163
-     - 0.728
-     - 0.435
-     - 1.665
-     - 1.159
+     - 0.260
+     - 0.001
+     - 0.259
+     - 0.726
+     - 0.405
    * - ANQ_GDFF_1 awake
-     - 3.030
-     - 2.595
-     - 0.436
-     - 4.527
-     - 4.020
+     - 2.961
+     - 2.587
+     - 0.374
+     - 4.397
+     - 3.961
    * - sg13g2_dfrbp_1 clocked
-     - 2.705
-     - 2.213
-     - 0.492
-     - 4.730
-     - 4.162
+     - 2.699
+     - 2.208
+     - 0.491
+     - 4.723
+     - 4.156
 
 The ratios below count the pins. The VDD-alone ratios are given for comparison with figures that leave the clock driver out.
 
@@ -112,33 +112,33 @@ The ratios below count the pins. The VDD-alone ratios are given for comparison w
      - asleep over awake, D toggling
      - asleep over sg13g2_dfrbp_1, D toggling
    * - tt
-     - 0.385
-     - 0.431
-     - 0.282
-     - 0.330
-     - 0.368
-     - 0.352
+     - 0.088
+     - 0.097
+     - 0.001
+     - 0.001
+     - 0.165
+     - 0.154
    * - ss
-     - 0.388
-     - 0.441
-     - 0.289
-     - 0.344
-     - 0.371
-     - 0.358
+     - 0.088
+     - 0.099
+     - 0.003
+     - 0.004
+     - 0.166
+     - 0.156
    * - fs_hot
-     - 0.385
-     - 0.432
-     - 0.285
-     - 0.335
-     - 0.374
-     - 0.357
+     - 0.092
+     - 0.101
+     - 0.009
+     - 0.010
+     - 0.172
+     - 0.160
    * - ff_hot
-     - 0.407
-     - 0.451
-     - 0.318
-     - 0.367
-     - 0.423
-     - 0.397
+     - 0.113
+     - 0.126
+     - 0.043
+     - 0.051
+     - 0.214
+     - 0.198
 
 Activity
 --------
@@ -157,29 +157,29 @@ At 100 MHz, at tt:
      - ANQ_GDFF_1, gated
    * - 0100000000000000 (p1)
      - 3.20 / 2.69
-     - 3.32 / 2.84 (1.036)
-     - 3.39 / 2.94 (1.059)
-     - 1.86 / 1.36 (0.580)
+     - 3.13 / 2.70 (0.979)
+     - 3.32 / 2.93 (1.038)
+     - 1.09 / 0.77 (0.342)
    * - 1111111111111111 (p2)
-     - 2.70 / 2.21
-     - 2.86 / 2.39 (1.058)
-     - 3.03 / 2.59 (1.121)
-     - 1.16 / 0.73 (0.430)
+     - 2.69 / 2.20
+     - 2.67 / 2.26 (0.992)
+     - 2.96 / 2.58 (1.098)
+     - 0.26 / 0.01 (0.098)
    * - 0000000000000000 (p3)
      - 2.69 / 2.20
-     - 2.85 / 2.39 (1.058)
-     - 3.02 / 2.58 (1.120)
-     - 1.16 / 0.73 (0.431)
+     - 2.67 / 2.26 (0.992)
+     - 2.96 / 2.59 (1.101)
+     - 0.26 / 0.01 (0.098)
    * - 1111010110010000 (p4)
-     - 4.72 / 4.16
-     - 4.72 / 4.19 (0.999)
-     - 4.52 / 4.01 (0.956)
-     - 3.93 / 3.25 (0.833)
+     - 4.72 / 4.15
+     - 4.52 / 4.04 (0.957)
+     - 4.39 / 3.96 (0.931)
+     - 3.59 / 3.05 (0.761)
    * - 1010101010101010 (p5)
-     - 6.75 / 6.11
-     - 6.59 / 5.99 (0.976)
-     - 6.01 / 5.43 (0.891)
-     - 6.01 / 5.43 (0.891)
+     - 6.74 / 6.10
+     - 6.37 / 5.82 (0.944)
+     - 5.83 / 5.33 (0.864)
+     - 5.83 / 5.33 (0.864)
 
 At 400 MHz, at tt:
 
@@ -192,30 +192,30 @@ At 400 MHz, at tt:
      - ANQ_GDFF_1, SLEEP low
      - ANQ_GDFF_1, gated
    * - 0100000000000000 (p1)
-     - 12.81 / 10.77
-     - 13.24 / 11.32 (1.034)
-     - 13.52 / 11.71 (1.055)
-     - 7.43 / 5.45 (0.580)
+     - 12.74 / 10.71
+     - 12.49 / 10.80 (0.980)
+     - 13.20 / 11.65 (1.036)
+     - 4.36 / 3.05 (0.342)
    * - 1111111111111111 (p2)
-     - 10.80 / 8.84
-     - 11.39 / 9.54 (1.055)
-     - 12.05 / 10.32 (1.116)
-     - 4.64 / 2.91 (0.430)
+     - 10.74 / 8.78
+     - 10.66 / 9.04 (0.993)
+     - 11.75 / 10.26 (1.095)
+     - 1.04 / 0.01 (0.097)
    * - 0000000000000000 (p3)
-     - 10.77 / 8.81
-     - 11.37 / 9.52 (1.056)
-     - 12.02 / 10.28 (1.116)
-     - 4.64 / 2.91 (0.431)
+     - 10.71 / 8.76
+     - 10.64 / 9.01 (0.994)
+     - 11.76 / 10.27 (1.098)
+     - 1.04 / 0.01 (0.097)
    * - 1111010110010000 (p4)
-     - 18.88 / 16.62
-     - 18.80 / 16.69 (0.996)
-     - 18.00 / 15.98 (0.953)
-     - 15.66 / 12.93 (0.830)
+     - 18.82 / 16.56
+     - 17.97 / 16.08 (0.955)
+     - 17.46 / 15.73 (0.928)
+     - 14.25 / 12.11 (0.757)
    * - 1010101010101010 (p5)
-     - 26.96 / 24.39
-     - 26.27 / 23.90 (0.975)
-     - 23.97 / 21.67 (0.889)
-     - 23.97 / 21.67 (0.889)
+     - 26.91 / 24.35
+     - 25.38 / 23.21 (0.943)
+     - 23.21 / 21.23 (0.862)
+     - 23.21 / 21.23 (0.862)
 
 At 1 GHz, at tt:
 
@@ -228,30 +228,30 @@ At 1 GHz, at tt:
      - ANQ_GDFF_1, SLEEP low
      - ANQ_GDFF_1, gated
    * - 0100000000000000 (p1)
-     - 31.85 / 26.79
-     - 33.11 / 28.33 (1.039)
-     - 33.89 / 29.39 (1.064)
-     - 18.49 / 13.55 (0.581)
+     - 31.80 / 26.73
+     - 31.24 / 27.00 (0.982)
+     - 33.13 / 29.26 (1.042)
+     - 11.17 / 7.96 (0.351)
    * - 1111111111111111 (p2)
-     - 26.84 / 21.97
-     - 28.49 / 23.88 (1.062)
-     - 30.23 / 25.92 (1.126)
-     - 11.51 / 7.20 (0.429)
+     - 26.80 / 21.92
+     - 26.67 / 22.61 (0.995)
+     - 29.54 / 25.83 (1.102)
+     - 2.88 / 0.40 (0.108)
    * - 0000000000000000 (p3)
-     - 26.78 / 21.91
-     - 28.44 / 23.83 (1.062)
-     - 30.14 / 25.83 (1.125)
-     - 11.51 / 7.20 (0.430)
+     - 26.73 / 21.86
+     - 26.62 / 22.55 (0.996)
+     - 29.55 / 25.83 (1.105)
+     - 2.88 / 0.40 (0.108)
    * - 1111010110010000 (p4)
-     - 47.03 / 41.39
-     - 47.15 / 41.88 (1.003)
-     - 45.17 / 40.13 (0.960)
-     - 39.34 / 32.50 (0.837)
+     - 46.91 / 41.27
+     - 45.12 / 40.37 (0.962)
+     - 43.89 / 39.56 (0.936)
+     - 35.79 / 30.39 (0.763)
    * - 1010101010101010 (p5)
-     - 67.18 / 60.77
-     - 65.85 / 59.91 (0.980)
-     - 60.17 / 54.40 (0.896)
-     - 60.17 / 54.40 (0.896)
+     - 67.04 / 60.64
+     - 63.59 / 58.16 (0.948)
+     - 58.22 / 53.27 (0.868)
+     - 58.22 / 53.27 (0.868)
 
 Specification rows
 ------------------
@@ -268,29 +268,101 @@ These are the specification's rows that the three benches bind, with the worst v
      - Status
    * - tcq_gdff_1
      - at most 1.25
-     - 1.276
+     - 1.241
      - ss
-     - not met, listed in signoff/pending
+     - met
    * - idle_ratio_gdff_1
      - at most 0.3
-     - 0.407
+     - 0.113
      - ff_hot
-     - not met, listed in signoff/pending
+     - met
    * - idle_to_kit_gdff_1
      - at most 0.25
-     - 0.451
+     - 0.126
      - ff_hot
-     - not met, listed in signoff/pending
+     - met
    * - activity_low_gdff_1
      - at most 0.35
-     - 0.580
-     - tt
-     - not met, listed in signoff/pending
-   * - activity_full_gdff_1
-     - at most 1.5
-     - 0.891
+     - 0.342
      - tt
      - met
+   * - activity_full_gdff_1
+     - at most 1.5
+     - 0.864
+     - tt
+     - met
+
+Before and after the clock path change
+--------------------------------------
+
+ANQ_GDFF_1 now stops its clock input inverter while asleep, with an nmos footer on SLEEPB, and its clock path is sized for power and clock-to-Q (doc/clock_path.rst). The first column comes from benches/power/figures_first_drawing.csv, whose first line names its run, and the second from the run of this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - ANQ_GDFF_1 asleep, with pins (uW)
+     - 1.163
+     - 0.2603
+   * - ANQ_GDFF_1 asleep, VDD alone (uW)
+     - 0.728
+     - 0.001496
+   * - ANQ_GDFF_1 awake, with pins (uW)
+     - 3.03
+     - 2.961
+   * - ANQ_GDFF_1 awake, VDD alone (uW)
+     - 2.595
+     - 2.587
+   * - CLK pin of ANQ_GDFF_1 awake (uW)
+     - 0.4355
+     - 0.3744
+   * - sg13g2_dfrbp_1 clocked, with pins (uW)
+     - 2.705
+     - 2.699
+   * - asleep over awake
+     - 0.3848
+     - 0.08795
+   * - asleep over sg13g2_dfrbp_1
+     - 0.431
+     - 0.09669
+   * - pattern 0100000000000000 at 100 MHz over sg13g2_dfrbp_1
+     - 0.5799
+     - 0.3421
+   * - pattern 1010101010101010 at 100 MHz over sg13g2_dfrbp_1
+     - 0.8907
+     - 0.8641
+   * - ANQ_GDFF_1 clock-to-Q, Q rising (ps)
+     - 296
+     - 286.6
+   * - ANQ_GDFF_1 clock-to-Q, Q falling (ps)
+     - 253.8
+     - 246.5
+   * - sg13g2_dfrbp_1 clock-to-Q, Q rising (ps)
+     - 222.5
+     - 222.5
+   * - sg13g2_dfrbp_1 clock-to-Q, Q falling (ps)
+     - 218.4
+     - 218.4
+   * - clock-to-Q over sg13g2_dfrbp_1
+     - 1.247
+     - 1.209
+   * - row tcq_gdff_1, worst corner
+     - 1.276
+     - 1.241
+   * - row idle_ratio_gdff_1, worst corner
+     - 0.4066
+     - 0.113
+   * - row idle_to_kit_gdff_1, worst corner
+     - 0.4511
+     - 0.126
+   * - row activity_low_gdff_1, worst corner
+     - 0.5799
+     - 0.3421
+   * - row activity_full_gdff_1, worst corner
+     - 0.8907
+     - 0.8641
 
 Second methods
 --------------

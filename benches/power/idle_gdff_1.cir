@@ -8,11 +8,12 @@ Vclk w_clk 0 PWL(0n 0 5n 0 5.1667n {vdd} 10n {vdd} 10.1667n 0 15n 0
 + 15.1667n {vdd} 20n {vdd} 20.1667n 0 25n 0 25.1667n {vdd} 30n {vdd}
 + 30.1667n 0 35n 0 35.1667n {vdd} 40n {vdd} 40.1667n 0 45n 0
 + 45.1667n {vdd} 50n {vdd} 50.1667n 0 55n 0 55.1667n {vdd} 60n {vdd}
-+ 60.1667n 0)
++ 60.1667n 0 65n 0 65.1667n {vdd} 70n {vdd} 70.1667n 0)
 Vlow w_low 0 0
 Vasleep w_asleep 0 PWL(0n 0 17.5n 0 17.6667n {vdd})
 Vhigh w_high 0 {vdd}
-Vtoggle w_toggle 0 PWL(0n 0 22.5n 0 22.6667n {vdd} 42.5n {vdd} 42.6667n 0)
+Vtoggle w_toggle 0 PWL(0n 0 22.5n 0 22.6667n {vdd} 42.5n {vdd} 42.6667n 0 62.5n 0
++ 62.6667n {vdd})
 
 * unloaded sg13g2_buf_2 drivers, one a waveform, each on its own supply
 Vs_ref_clk s_ref_clk 0 {vdd}
@@ -126,61 +127,61 @@ Xdfrbp_toggle q_dfrbp_toggle dfrbp_toggle_q_n_open dfrbp_toggle_clk dfrbp_toggle
 Cdfrbp_toggle q_dfrbp_toggle 0 10f
 
 .option trtol=1
-.tran 10p 65n 0 50p
+.tran 10p 75n 0 50p
 
 * mean supply currents over the idle window, negative when drawn
-.meas tran i_ref_clk_idle avg i(Vs_ref_clk) from=21.25n to=61.25n
-.meas tran i_ref_low_idle avg i(Vs_ref_low) from=21.25n to=61.25n
-.meas tran i_ref_asleep_idle avg i(Vs_ref_asleep) from=21.25n to=61.25n
-.meas tran i_ref_high_idle avg i(Vs_ref_high) from=21.25n to=61.25n
-.meas tran i_ref_toggle_idle avg i(Vs_ref_toggle) from=21.25n to=61.25n
-.meas tran i_asleep_d0_idle_vdd avg i(Vs_asleep_d0) from=21.25n to=61.25n
-.meas tran i_asleep_d0_idle_clk avg i(Vs_asleep_d0_clk) from=21.25n to=61.25n
-.meas tran i_asleep_d0_idle_d avg i(Vs_asleep_d0_d) from=21.25n to=61.25n
-.meas tran i_asleep_d0_idle_sleep avg i(Vs_asleep_d0_sleep) from=21.25n to=61.25n
-.meas tran i_awake_d0_idle_vdd avg i(Vs_awake_d0) from=21.25n to=61.25n
-.meas tran i_awake_d0_idle_clk avg i(Vs_awake_d0_clk) from=21.25n to=61.25n
-.meas tran i_awake_d0_idle_d avg i(Vs_awake_d0_d) from=21.25n to=61.25n
-.meas tran i_awake_d0_idle_sleep avg i(Vs_awake_d0_sleep) from=21.25n to=61.25n
-.meas tran i_dfrbp_d0_idle_vdd avg i(Vs_dfrbp_d0) from=21.25n to=61.25n
-.meas tran i_dfrbp_d0_idle_clk avg i(Vs_dfrbp_d0_clk) from=21.25n to=61.25n
-.meas tran i_dfrbp_d0_idle_d avg i(Vs_dfrbp_d0_d) from=21.25n to=61.25n
-.meas tran i_dfrbp_d0_idle_reset_b avg i(Vs_dfrbp_d0_reset_b) from=21.25n to=61.25n
-.meas tran i_asleep_d1_idle_vdd avg i(Vs_asleep_d1) from=21.25n to=61.25n
-.meas tran i_asleep_d1_idle_clk avg i(Vs_asleep_d1_clk) from=21.25n to=61.25n
-.meas tran i_asleep_d1_idle_d avg i(Vs_asleep_d1_d) from=21.25n to=61.25n
-.meas tran i_asleep_d1_idle_sleep avg i(Vs_asleep_d1_sleep) from=21.25n to=61.25n
-.meas tran i_awake_d1_idle_vdd avg i(Vs_awake_d1) from=21.25n to=61.25n
-.meas tran i_awake_d1_idle_clk avg i(Vs_awake_d1_clk) from=21.25n to=61.25n
-.meas tran i_awake_d1_idle_d avg i(Vs_awake_d1_d) from=21.25n to=61.25n
-.meas tran i_awake_d1_idle_sleep avg i(Vs_awake_d1_sleep) from=21.25n to=61.25n
-.meas tran i_dfrbp_d1_idle_vdd avg i(Vs_dfrbp_d1) from=21.25n to=61.25n
-.meas tran i_dfrbp_d1_idle_clk avg i(Vs_dfrbp_d1_clk) from=21.25n to=61.25n
-.meas tran i_dfrbp_d1_idle_d avg i(Vs_dfrbp_d1_d) from=21.25n to=61.25n
-.meas tran i_dfrbp_d1_idle_reset_b avg i(Vs_dfrbp_d1_reset_b) from=21.25n to=61.25n
-.meas tran i_asleep_toggle_idle_vdd avg i(Vs_asleep_toggle) from=21.25n to=61.25n
-.meas tran i_asleep_toggle_idle_clk avg i(Vs_asleep_toggle_clk) from=21.25n to=61.25n
-.meas tran i_asleep_toggle_idle_d avg i(Vs_asleep_toggle_d) from=21.25n to=61.25n
-.meas tran i_asleep_toggle_idle_sleep avg i(Vs_asleep_toggle_sleep) from=21.25n to=61.25n
-.meas tran i_awake_toggle_idle_vdd avg i(Vs_awake_toggle) from=21.25n to=61.25n
-.meas tran i_awake_toggle_idle_clk avg i(Vs_awake_toggle_clk) from=21.25n to=61.25n
-.meas tran i_awake_toggle_idle_d avg i(Vs_awake_toggle_d) from=21.25n to=61.25n
-.meas tran i_awake_toggle_idle_sleep avg i(Vs_awake_toggle_sleep) from=21.25n to=61.25n
-.meas tran i_dfrbp_toggle_idle_vdd avg i(Vs_dfrbp_toggle) from=21.25n to=61.25n
-.meas tran i_dfrbp_toggle_idle_clk avg i(Vs_dfrbp_toggle_clk) from=21.25n to=61.25n
-.meas tran i_dfrbp_toggle_idle_d avg i(Vs_dfrbp_toggle_d) from=21.25n to=61.25n
-.meas tran i_dfrbp_toggle_idle_reset_b avg i(Vs_dfrbp_toggle_reset_b) from=21.25n to=61.25n
+.meas tran i_ref_clk_idle avg i(Vs_ref_clk) from=31.25n to=71.25n
+.meas tran i_ref_low_idle avg i(Vs_ref_low) from=31.25n to=71.25n
+.meas tran i_ref_asleep_idle avg i(Vs_ref_asleep) from=31.25n to=71.25n
+.meas tran i_ref_high_idle avg i(Vs_ref_high) from=31.25n to=71.25n
+.meas tran i_ref_toggle_idle avg i(Vs_ref_toggle) from=31.25n to=71.25n
+.meas tran i_asleep_d0_idle_vdd avg i(Vs_asleep_d0) from=31.25n to=71.25n
+.meas tran i_asleep_d0_idle_clk avg i(Vs_asleep_d0_clk) from=31.25n to=71.25n
+.meas tran i_asleep_d0_idle_d avg i(Vs_asleep_d0_d) from=31.25n to=71.25n
+.meas tran i_asleep_d0_idle_sleep avg i(Vs_asleep_d0_sleep) from=31.25n to=71.25n
+.meas tran i_awake_d0_idle_vdd avg i(Vs_awake_d0) from=31.25n to=71.25n
+.meas tran i_awake_d0_idle_clk avg i(Vs_awake_d0_clk) from=31.25n to=71.25n
+.meas tran i_awake_d0_idle_d avg i(Vs_awake_d0_d) from=31.25n to=71.25n
+.meas tran i_awake_d0_idle_sleep avg i(Vs_awake_d0_sleep) from=31.25n to=71.25n
+.meas tran i_dfrbp_d0_idle_vdd avg i(Vs_dfrbp_d0) from=31.25n to=71.25n
+.meas tran i_dfrbp_d0_idle_clk avg i(Vs_dfrbp_d0_clk) from=31.25n to=71.25n
+.meas tran i_dfrbp_d0_idle_d avg i(Vs_dfrbp_d0_d) from=31.25n to=71.25n
+.meas tran i_dfrbp_d0_idle_reset_b avg i(Vs_dfrbp_d0_reset_b) from=31.25n to=71.25n
+.meas tran i_asleep_d1_idle_vdd avg i(Vs_asleep_d1) from=31.25n to=71.25n
+.meas tran i_asleep_d1_idle_clk avg i(Vs_asleep_d1_clk) from=31.25n to=71.25n
+.meas tran i_asleep_d1_idle_d avg i(Vs_asleep_d1_d) from=31.25n to=71.25n
+.meas tran i_asleep_d1_idle_sleep avg i(Vs_asleep_d1_sleep) from=31.25n to=71.25n
+.meas tran i_awake_d1_idle_vdd avg i(Vs_awake_d1) from=31.25n to=71.25n
+.meas tran i_awake_d1_idle_clk avg i(Vs_awake_d1_clk) from=31.25n to=71.25n
+.meas tran i_awake_d1_idle_d avg i(Vs_awake_d1_d) from=31.25n to=71.25n
+.meas tran i_awake_d1_idle_sleep avg i(Vs_awake_d1_sleep) from=31.25n to=71.25n
+.meas tran i_dfrbp_d1_idle_vdd avg i(Vs_dfrbp_d1) from=31.25n to=71.25n
+.meas tran i_dfrbp_d1_idle_clk avg i(Vs_dfrbp_d1_clk) from=31.25n to=71.25n
+.meas tran i_dfrbp_d1_idle_d avg i(Vs_dfrbp_d1_d) from=31.25n to=71.25n
+.meas tran i_dfrbp_d1_idle_reset_b avg i(Vs_dfrbp_d1_reset_b) from=31.25n to=71.25n
+.meas tran i_asleep_toggle_idle_vdd avg i(Vs_asleep_toggle) from=31.25n to=71.25n
+.meas tran i_asleep_toggle_idle_clk avg i(Vs_asleep_toggle_clk) from=31.25n to=71.25n
+.meas tran i_asleep_toggle_idle_d avg i(Vs_asleep_toggle_d) from=31.25n to=71.25n
+.meas tran i_asleep_toggle_idle_sleep avg i(Vs_asleep_toggle_sleep) from=31.25n to=71.25n
+.meas tran i_awake_toggle_idle_vdd avg i(Vs_awake_toggle) from=31.25n to=71.25n
+.meas tran i_awake_toggle_idle_clk avg i(Vs_awake_toggle_clk) from=31.25n to=71.25n
+.meas tran i_awake_toggle_idle_d avg i(Vs_awake_toggle_d) from=31.25n to=71.25n
+.meas tran i_awake_toggle_idle_sleep avg i(Vs_awake_toggle_sleep) from=31.25n to=71.25n
+.meas tran i_dfrbp_toggle_idle_vdd avg i(Vs_dfrbp_toggle) from=31.25n to=71.25n
+.meas tran i_dfrbp_toggle_idle_clk avg i(Vs_dfrbp_toggle_clk) from=31.25n to=71.25n
+.meas tran i_dfrbp_toggle_idle_d avg i(Vs_dfrbp_toggle_d) from=31.25n to=71.25n
+.meas tran i_dfrbp_toggle_idle_reset_b avg i(Vs_dfrbp_toggle_reset_b) from=31.25n to=71.25n
 
 * stored bits
-.meas tran q_asleep_d0_idle find v(q_asleep_d0) at=59.375n
-.meas tran q_awake_d0_idle find v(q_awake_d0) at=59.375n
-.meas tran q_dfrbp_d0_idle find v(q_dfrbp_d0) at=64.375n
-.meas tran q_asleep_d1_idle find v(q_asleep_d1) at=59.375n
-.meas tran q_awake_d1_idle find v(q_awake_d1) at=59.375n
-.meas tran q_dfrbp_d1_idle find v(q_dfrbp_d1) at=64.375n
-.meas tran q_asleep_toggle_idle find v(q_asleep_toggle) at=59.375n
-.meas tran q_awake_toggle_idle find v(q_awake_toggle) at=59.375n
-.meas tran q_dfrbp_toggle_idle find v(q_dfrbp_toggle) at=64.375n
+.meas tran q_asleep_d0_idle find v(q_asleep_d0) at=69.375n
+.meas tran q_awake_d0_idle find v(q_awake_d0) at=69.375n
+.meas tran q_dfrbp_d0_idle find v(q_dfrbp_d0) at=74.375n
+.meas tran q_asleep_d1_idle find v(q_asleep_d1) at=69.375n
+.meas tran q_awake_d1_idle find v(q_awake_d1) at=69.375n
+.meas tran q_dfrbp_d1_idle find v(q_dfrbp_d1) at=74.375n
+.meas tran q_asleep_toggle_idle find v(q_asleep_toggle) at=69.375n
+.meas tran q_awake_toggle_idle find v(q_awake_toggle) at=69.375n
+.meas tran q_dfrbp_toggle_idle find v(q_dfrbp_toggle) at=74.375n
 
 .control
 set num_threads=1

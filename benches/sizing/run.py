@@ -387,6 +387,7 @@ def main():
     parser.add_argument("--keeper", action="append", metavar="W,L",
                         help="keeper size to sweep, repeated")
     parser.add_argument("--tag", default="", help="prefix of the run folders")
+    parser.add_argument("--report", type=Path, metavar="FILE", help="also write the summary to this file")
     parser.add_argument("--wires", type=Path, metavar="SPICE",
                         help="keep the wire capacitors of this extracted ANQ_GDFF_1 in clock mode")
     parser.add_argument("--activity", action="store_true", help="add pattern p1 of the activity bench")
@@ -441,10 +442,14 @@ def main():
     reports, failed = run_jobs(jobs)
 
     # Sort the summary
+    lines = [describe(report) for report in sorted(reports, key=lambda r: (r["tag"], r["cell"], r["kind"], r["corner"]))]
+    lines.append(f"{failed} of {len(jobs)} runs failed" if failed else f"all {len(jobs)} runs passed")
     print("\nsummary")
-    for report in sorted(reports, key=lambda r: (r["tag"], r["cell"], r["kind"], r["corner"])):
-        print(describe(report))
-    print(f"\n{failed} of {len(jobs)} runs failed" if failed else f"\nall {len(jobs)} runs passed")
+    print("\n".join(lines))
+    if arguments.report:
+        command = " ".join(["python3 benches/sizing/run.py"] + sys.argv[1:])
+        arguments.report.write_text(f"Written by {command}\n" + "\n".join(lines) + "\n")
+        print(f"wrote {arguments.report}")
     return 1 if failed else 0
 
 

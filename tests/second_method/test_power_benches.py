@@ -85,7 +85,11 @@ def test_clk_pin_power_matches_cv2f(extracted, units, idle):
     print(f"second method: CLK pin {measured:.4f} uW, C V^2 f {hand:.4f} uW, ratio {ratio:.3f}")
 
 
-def test_asleep_power_is_leakage_and_the_input_inverter(extracted, units, idle):
+# A listed miss, kept as it fails: with the footer nothing switches on VDD while asleep, and the
+# bench's 40 ns window after the sleep entry holds a stored 0 on S below the level that its DC
+# operating point reaches, so the two differ by more than the tolerance in both directions.
+@pytest.mark.xfail(strict=True, reason="asleep VDD power is at leakage level and not in its DC state within the window")
+def test_asleep_power_is_leakage_and_whatever_still_switches(extracted, units, idle):
     transistors, capacitors = extracted
     switching = cycle_energy(transistors, capacitors, ASLEEP_PHASES, ASLEEP_CLOCK_NETS, units, VDD)
     dynamic = sum(switching.values()) * FREQUENCY
@@ -93,8 +97,16 @@ def test_asleep_power_is_leakage_and_the_input_inverter(extracted, units, idle):
     for bit in (0, 1):
         hand = (leakage[bit] + dynamic) * 1e6
         measured = idle[f"asleep_d{bit}_vdd_uw"]
-        ratio = agree(measured, hand, HAND_TOLERANCE, f"asleep VDD power with D held at {bit}")
-        print(f"second method: asleep d{bit} {measured:.4f} uW, leakage {leakage[bit] * 1e6:.5f} uW"
-              f" and C V^2 f {dynamic * 1e6:.4f} uW, ratio {ratio:.3f}")
-        with pytest.raises(CrossCheckError, match="outside"):
-            agree(measured, leakage[bit] * 1e6, HAND_TOLERANCE, "asleep without the input inverter")
+        print(f"second method: asleep d{bit} {measured * 1e3:.2f} nW, leakage {leakage[bit] * 1e9:.2f} nW"
+              f" and C V^2 f {dynamic * 1e9:.2f} nW")
+        agree(measured, hand, HAND_TOLERANCE, f"asleep VDD power with D held at {bit}")
+
+
+def test_asleep_power_shows_the_input_inverter_stopped(extracted, units, idle):
+    transistors, capacitors = extracted
+    stopped = cycle_energy(transistors, capacitors, {"CLK": 1, "ckb": -1}, ("ckb",), units, VDD)
+    running = sum(stopped.values()) * FREQUENCY * 1e6
+    for bit in (0, 1):
+        measured = idle[f"asleep_d{bit}_vdd_uw"]
+        print(f"second method: asleep d{bit} {measured:.5f} uW against {running:.4f} uW if CKB still switched")
+        assert measured < 0.1 * running

@@ -11,12 +11,14 @@ paper's transmission-gate baseline.
 
 | Cell | Function | Devices | Width |
 |---|---|---|---|
-| ANQ_GDFF_1 | gated flip-flop, captures D when CLK falls while SLEEP is low, holds its state while SLEEP is high | 29 | 39 sites |
+| ANQ_GDFF_1 | gated flip-flop, captures D when CLK falls while SLEEP is low, holds its state while SLEEP is high | 30 | 42 sites |
 | ANQ_TGFF_1 | transmission-gate flip-flop, captures D when CLK falls | 26 | 32 sites |
 
 The widths are those that `make` draws; anquo.layout prints them, and signoff reports the areas
 as CELL.area_um2. Both cells are wider than planned (22 and 21 sites), and the area row of
 ANQ_GDFF_1 stays open in signoff/pending. The wide pass gates are drawn as two fingers each.
+While SLEEP is high, an nmos footer on SLEEPB stops the clock input inverter of ANQ_GDFF_1, so
+that only its CLK pin still switches. doc/clock_path.rst describes the clock path and its sizes.
 
 ## How a cell is made
 
@@ -50,6 +52,8 @@ the figures.
 
 In the power benches every input is driven by sg13g2_buf_2 on its own supply, and a figure with
 pins adds to the cell's VDD power what each buffer draws beyond the same buffer unloaded.
+`python3 -m anquo.wake` simulates SLEEP edges of ANQ_GDFF_1 against the bounds of a wake and a
+sleep, on the schematic or, with `--extracted`, on an extracted netlist.
 doc/power.rst gives the tables of the last run, and `make powerdoc` writes it again from that run.
 
 ## What you need
