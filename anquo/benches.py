@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from anquo.errors import SourceError
-from anquo.patterns import PATTERN_BITS, PatternError, read_patterns
+from anquo.patterns import PATTERN_BITS, read_patterns
 
 ROOT = Path(__file__).resolve().parent.parent
 PATTERNS = ROOT / "benches" / "power" / "activity.patterns"
@@ -104,6 +104,7 @@ class Plan:
     figures: list = field(default_factory=list)
     buffered: bool = True
     max_step_ps: float = MAX_STEP_PS
+    captures: list = field(default_factory=list)
 
     def flop(self, name):
         for flop in self.flops:
@@ -215,10 +216,9 @@ def tcq_plan():
         for cycle, sense in ((2, "rise"), (3, "fall")):
             time = start + cycle * period + (period / 2 if edge == "fall" else 0)
             captures.append((flop.name, sense, edge, time))
-    plan = Plan("tcq", "the clock-to-Q plan in anquo.benches", waves, flops, [],
-                start + len(bits) * period, buffered=False, max_step_ps=TCQ_MAX_STEP_PS)
-    plan.captures = captures
-    return plan
+    return Plan("tcq", "the clock-to-Q plan in anquo.benches", waves, flops, [],
+                start + len(bits) * period, buffered=False, max_step_ps=TCQ_MAX_STEP_PS,
+                captures=captures)
 
 
 def idle_plan():
