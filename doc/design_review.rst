@@ -37,10 +37,11 @@ and names the part that will bring the check.
      - The steps built so far were timed on this machine from a fresh clone. ``make views``
        (row template, CDL, routing, Magic DRC, GDS and LEF of both cells) took 14.5 s on 8 cores
        and 15.0 s with ``taskset -c 0,1``, against the aims of 1 and 2 minutes. With the power
-       benches, the whole of .ci/run took 242 s on 8 cores and 320 s with ``taskset -c 0,1``, of
-       which signoff's spec check, which runs the three benches, took 201 s and 271 s. The
-       activity bench alone runs about 200 s in one ngspice process. Characterisation and the
-       block are not built yet, so their aims are not measured.
+       benches, the wake testbench and the second methods, the whole of .ci/run took 227 s on 8
+       cores and 305 s with ``taskset -c 0,1``, of which signoff's spec check, which runs the
+       three benches, took 163 s and 222 s. The activity bench alone runs about 160 s in one
+       ngspice process. Characterisation and the block are not built yet, so their aims are not
+       measured.
    * - R3
      - high
      - A floorplan names no connections, so a patch there that cuts the keeper's gate either stops
