@@ -39,9 +39,9 @@ and names the part that will bring the check.
        and 15.0 s with ``taskset -c 0,1``, against the aims of 1 and 2 minutes. With the power
        benches, the wake testbench and the second methods, the whole of .ci/run took 227 s on 8
        cores and 305 s with ``taskset -c 0,1``, of which signoff's spec check, which runs the
-       three benches, took 163 s and 222 s. The activity bench alone runs about 160 s in one
-       ngspice process. Characterisation and the block are not built yet, so their aims are not
-       measured.
+       three benches, took 163 s and 222 s; the activity bench is one ngspice process, and a plain
+       run of it took 195 s on this machine. Characterisation and the block are not built yet, so
+       their aims are not measured.
    * - R3
      - high
      - A floorplan names no connections, so a patch there that cuts the keeper's gate either stops
