@@ -126,7 +126,9 @@ both runs.
      - 132
 
 Q moved by at most 0.1 mV in every legal case. On the schematic the same testbench passes at all
-four corners, and CI runs it at tt and ss (tests/test_wake.py).
+four corners, and CI runs it at tt and ss (tests/test_wake.py). That test also simulates one wake
+from a separate deck, tests/cases/wake/single_wake.cir, and requires the same GCK, S and overlap
+figures within 2 mV and 2 %.
 
 Retention and the rising edge
 -----------------------------

@@ -1,11 +1,15 @@
 """Wake and sleep testbench tests"""
 
+from pathlib import Path
+
 import pytest
 
 from anquo import wake
+from anquo.crosscheck import corner_header, ngspice_folder, run_ngspice
 from anquo.wake import Case, WakeError, allowed_edge, cases, fall, judge, rise, verdicts
 
 VDD = 1.2
+CASES = Path(__file__).parent / "cases" / "wake"
 
 
 def measures_for(case, gck=1.2, s_min=0.0, s_max=0.0, q_min=0.0, q_max=0.0, s_held=0.0, q=0.0):
@@ -92,3 +96,22 @@ def test_schematic_keeps_the_bounds_and_breaks_the_planted_cases(corner, tmp_pat
     assert not failed
     assert any(not case.legal for case, _ in results)
     assert overlap > 0
+
+
+def test_a_separate_deck_gives_the_same_figures(tmp_path):
+    corner = "tt"
+    text = wake.schematic_text(wake.TOPOLOGY)
+    results, overlap = wake.run_corner(corner, text, tmp_path / "bench")
+    figures = next(figures for case, figures in results if case.name == "wake0_2")
+
+    folder = ngspice_folder(tmp_path / "hand")
+    (folder / "corner.inc").write_text("\n".join(corner_header(corner)) + "\n")
+    (folder / "cell.spice").write_text(text)
+    hand = run_ngspice(folder, (CASES / "single_wake.cir").read_text())
+    change = max(abs(hand["s_min"] - hand["s_held"]), abs(hand["s_max"] - hand["s_held"]))
+    print(f"wake: GCK {figures['gck']:.4f} and {hand['gck_min']:.4f} V, S change {figures['s'] * 1e3:.2f}"
+          f" and {change * 1e3:.2f} mV, overlap {overlap * 1e12:.2f} and {hand['overlap'] * 1e12:.2f} ps")
+    assert hand["q_held"] < 0.1 * VDD
+    assert figures["gck"] == pytest.approx(hand["gck_min"], abs=0.002)
+    assert figures["s"] == pytest.approx(change, abs=0.002)
+    assert overlap == pytest.approx(hand["overlap"], rel=0.02)
