@@ -58,3 +58,59 @@ rows (case S2).
 The clock-stop study stores a 0 and a 1, lets D arrive at the setup limit of that corner and
 reverse at its hold limit, then holds CLK low and reports the shorter time before Q is lost
 (case S3). A run with D held steady never discharges M and would overstate the time.
+
+The rising-edge race
+--------------------
+
+At the CLK rise the master opens while the slave closes. A D reversed in the low phase waits in
+DB, so it reaches N through the master as soon as GCKB falls, and the slave's pmos passes it on to
+S until GCK has risen. ``python3 -m anquo.race`` reverses D from 1 ns to 0 ns before the CLK rise,
+for a stored 0 and a stored 1, and compares S with that of a cell holding the same bit with D
+held, until the next CLK fall. A stored 0 rises on S after the slave closes in both cells, to
+where the feedback pmos holds it, so only the difference between them is the race.
+
+These are the largest departures of S on the extracted cell, from
+``python3 -m anquo.race --extracted build/extracted/ANQ_GDFF_1.spice`` at all four corners. Q
+moved by at most 0.2 mV in every case, so no bit was lost. A stored 0 still departs by more than
+the 10 % of VDD that the SLEEP limits keep (case S2), by 13 to 19 mV, and the study stays open on
+signoff/pending. On the schematic the largest departure is 12.6 mV, and tests/test_race.py keeps
+the schematic within the bound at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stored 0 (mV)
+     - Stored 1 (mV)
+     - 10 % of VDD (mV)
+     - Stored 0, first drawing (mV)
+     - Stored 1, first drawing (mV)
+   * - tt
+     - 135.5
+     - 96.1
+     - 120
+     - 161.6
+     - 113.9
+   * - ss
+     - 121.2
+     - 86.4
+     - 108
+     - 144.1
+     - 102.4
+   * - fs_hot
+     - 121.3
+     - 87.6
+     - 108
+     - 144.5
+     - 105.1
+   * - ff_hot
+     - 150.6
+     - 108.4
+     - 132
+     - 178.4
+     - 137.8
+
+The departure does not depend on when D reversed within the low phase, since DB has settled in
+every case. GCK rises 62.7 ps behind GCKB at tt on the extracted cell (doc/clock_path.rst), and a
+faster GCK or a slower master output would shorten the race, at a cost in clock-to-Q, which has
+0.7 % of margin at ss.

@@ -171,5 +171,6 @@ through half VDD. It is shorter now at every corner.
      - 48.4
      - 38.2
 
-Whether a D change near the rising edge reaches S is not measured yet, and signoff/pending keeps
-that study open.
+How far a D reversed before the rise moves S is in doc/characterisation.rst, section The
+rising-edge race. A stored 0 still departs by more than 10 % of VDD there, and signoff/pending
+keeps that study open.

@@ -53,7 +53,8 @@ the figures.
 In the power benches every input is driven by sg13g2_buf_2 on its own supply, and a figure with
 pins adds to the cell's VDD power what each buffer draws beyond the same buffer unloaded.
 `python3 -m anquo.wake` simulates SLEEP edges of ANQ_GDFF_1 against the bounds of a wake and a
-sleep, on the schematic or, with `--extracted`, on an extracted netlist.
+sleep, and `python3 -m anquo.race` a D reversed before the CLK rise, each on the schematic or,
+with `--extracted`, on an extracted netlist.
 doc/power.rst gives the tables of the last run, and `make powerdoc` writes it again from that run.
 
 ## What you need
