@@ -5,9 +5,9 @@ CELLS := ANQ_GDFF_1 ANQ_TGFF_1
 VIEWS := build/cells
 SIGNOFF ?= signoff
 
-.PHONY: all views template benches update test pytest signoff second powerdoc lock clean $(CELLS)
+.PHONY: all views template benches liberty update test pytest signoff second powerdoc lock clean $(CELLS)
 
-all: views
+all: views liberty
 
 views: template benches $(CELLS)
 
@@ -25,12 +25,17 @@ $(CELLS):
 	$(PYTHON) -m anquo.netlist --out $(VIEWS) $@
 	$(PYTHON) -m anquo.layout --out $(VIEWS) $@
 
+# Liberty at tt and ss, from the netlists that signoff extracts from the layouts
+liberty: views
+	$(PYTHON) -m anquo.characterise --out build/lib
+
 # copy generated views over the committed ones, and plant the faults again
-update: views
+update: views liberty
 	for cell in $(CELLS); do \
 	    cp $(VIEWS)/$$cell/$$cell.cdl $(VIEWS)/$$cell/$$cell.tcl $(VIEWS)/$$cell/$$cell.lef cells/$$cell/; \
 	done
 	cp build/benches/*.cir benches/power/
+	cp build/lib/*.lib lib/
 	$(PYTHON) tests/faults/make_keeper_gate_cut.py
 
 test: pytest signoff second
@@ -38,7 +43,7 @@ test: pytest signoff second
 pytest:
 	$(PYTHON) -m pytest -q tests --ignore=tests/second_method
 
-signoff: views
+signoff: views liberty
 	$(SIGNOFF) run signoff/anquo.toml
 
 # second methods, which read the bench figures of the signoff run
