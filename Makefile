@@ -5,9 +5,9 @@ CELLS := ANQ_GDFF_1 ANQ_TGFF_1
 VIEWS := build/cells
 SIGNOFF ?= signoff
 
-.PHONY: all views template benches liberty update test pytest signoff second powerdoc lock clean $(CELLS)
+.PHONY: all views template benches liberty verilog update test pytest signoff second powerdoc lock clean $(CELLS)
 
-all: views liberty
+all: views liberty verilog
 
 views: template benches $(CELLS)
 
@@ -29,10 +29,14 @@ $(CELLS):
 liberty: views
 	$(PYTHON) -m anquo.characterise --out build/lib
 
+# Verilog models, with specify values from the typical Liberty
+verilog: liberty
+	$(PYTHON) -m anquo.verilog --lib build/lib/anquo_tt_1p20V_25C.lib --out $(VIEWS)
+
 # copy generated views over the committed ones, and plant the faults again
-update: views liberty
+update: views liberty verilog
 	for cell in $(CELLS); do \
-	    cp $(VIEWS)/$$cell/$$cell.cdl $(VIEWS)/$$cell/$$cell.tcl $(VIEWS)/$$cell/$$cell.lef cells/$$cell/; \
+	    cp $(VIEWS)/$$cell/$$cell.cdl $(VIEWS)/$$cell/$$cell.tcl $(VIEWS)/$$cell/$$cell.lef $(VIEWS)/$$cell/$$cell.v cells/$$cell/; \
 	done
 	cp build/benches/*.cir benches/power/
 	cp build/lib/*.lib lib/
@@ -43,7 +47,7 @@ test: pytest signoff second
 pytest:
 	$(PYTHON) -m pytest -q tests --ignore=tests/second_method
 
-signoff: views liberty
+signoff: views liberty verilog
 	$(SIGNOFF) run signoff/anquo.toml
 
 # second methods, which read the bench figures of the signoff run

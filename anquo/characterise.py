@@ -108,7 +108,9 @@ def edge_deck(cell, clock, corner, netlist):
             transition = f"{sense}80 - {sense}20" if sense == "rise" else f"{sense}20 - {sense}80"
             lines += [f"let slew_{sense} = {transition}", f"echo \"trial {index} {sense}_transition = $&slew_{sense}\""]
         lines.append("destroy all")
-    lines += [".endc", ".end"]
+
+    # Quit at once, since batch mode would otherwise run the last transient again
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -223,12 +225,16 @@ def cell_area(cell, root=ROOT):
 def characterise_cell(cell, corner, build, netlist):
     """Every table and figure of one cell at one corner"""
     folder = Path(build) / corner / cell
-    with ThreadPoolExecutor(max_workers=len(CELLS[cell]["clocks"]) + 1) as pool:
+    with ThreadPoolExecutor(max_workers=len(CELLS[cell]["clocks"]) + 3) as pool:
         jobs = {clock: pool.submit(edge_tables, cell, clock, corner, folder / clock, netlist)
                 for clock in CELLS[cell]["clocks"]}
+        searches = {kind: pool.submit(search_constraint, cell, "CLK", corner, netlist, kind, folder / kind)
+                    for kind in ("setup", "hold")}
         capacitance = pool.submit(pin_capacitances, cell, corner, folder / "capacitance", netlist)
         arcs = {clock: job.result() for clock, job in jobs.items()}
-        return {"arcs": arcs, "capacitance": capacitance.result(), "area": cell_area(cell)}
+        constraints = {kind: job.result() for kind, job in searches.items()}
+        return {"arcs": arcs, "constraints": constraints, "capacitance": capacitance.result(),
+                "area": cell_area(cell)}
 
 
 def text_list(values):
@@ -273,6 +279,11 @@ def library_group(corner, figures):
     library = Group("library", [name], attributes=[Attribute(key, value) for key, value in attributes])
     library.groups.append(Group("operating_conditions", [name], attributes=[
         Attribute("process", 1), Attribute("temperature", temperature), Attribute("voltage", vdd)]))
+    library.groups.append(Group("lu_table_template", [CONSTRAINT_TEMPLATE], attributes=[
+        Attribute("variable_1", "constrained_pin_transition"),
+        Attribute("variable_2", "related_pin_transition"),
+        Attribute("index_1", [text_list(CONSTRAINT_SLEWS_NS)]),
+        Attribute("index_2", [text_list(CONSTRAINT_SLEWS_NS)])]))
     library.groups.append(Group("lu_table_template", [TEMPLATE], attributes=[
         Attribute("variable_1", "input_net_transition"),
         Attribute("variable_2", "total_output_net_capacitance"),
@@ -281,6 +292,21 @@ def library_group(corner, figures):
     for cell, values in figures.items():
         library.groups.append(cell_group(cell, values))
     return library
+
+
+def constraint_group(kind, limits):
+    import numpy as np
+    timing = Group("timing", [], attributes=[
+        Attribute("related_pin", EscapedString("CLK")),
+        Attribute("timing_type", f"{kind}_falling")])
+    for sense, name in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+        table = Group(name, [CONSTRAINT_TEMPLATE])
+        table.attributes += [Attribute("index_1", [text_list(CONSTRAINT_SLEWS_NS)]),
+                             Attribute("index_2", [text_list(CONSTRAINT_SLEWS_NS)])]
+        rows = [[limits[(d, c, sense)] for c in CONSTRAINT_SLEWS_NS] for d in CONSTRAINT_SLEWS_NS]
+        table.set_array("values", np.array(rows))
+        timing.groups.append(table)
+    return timing
 
 
 def cell_group(cell, values):
@@ -293,7 +319,11 @@ def cell_group(cell, values):
         if pin in CELLS[cell]["clocks"]:
             attributes.append(Attribute("clock", "true"))
         attributes.append(Attribute("capacitance", round(values["capacitance"][pin], 6)))
-        group.groups.append(Group("pin", [pin], attributes=attributes))
+        pin_group = Group("pin", [pin], attributes=attributes)
+        if pin == "D":
+            for kind, limits in values["constraints"].items():
+                pin_group.groups.append(constraint_group(kind, limits))
+        group.groups.append(pin_group)
     output = Group("pin", ["Q"], attributes=[
         Attribute("direction", EscapedString("output")),
         Attribute("function", EscapedString("IQ")),
@@ -356,6 +386,171 @@ def main(argv=None):
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+
+# Setup and hold of D, on this grid of D slews (index_1) by clock slews (index_2), in ns
+CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 2.5074)
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+
+# A constraint holds where the capture is right and clock-to-Q grows by less than this share,
+# which leaves room under the 1 % that signoff's arcs check allows at the limit
+PUSH_OUT = {"setup": 0.005, "hold": 0.005}
+SEARCH_START_NS = {"setup": (-0.5, 1.0), "hold": (-1.0, 1.0)}
+SEARCH_RESOLUTION_NS = 0.001
+SEARCH_RUNS = 14
+REFERENCE_NS = 1.5
+
+# The push-out compares delays of one step setting, so a coarser step than the delay tables' serves
+CONSTRAINT_STEP_PS = 10
+
+
+@dataclass(frozen=True)
+class ConstraintTrial:
+    d_slew: float
+    clock_slew: float
+    sense: str
+    offset: float
+
+
+def constraint_half(trial):
+    return (trial.d_slew + trial.clock_slew) * RAMP_PER_SLEW + REFERENCE_NS + 0.5
+
+
+def start_bracket(kind, d_slew):
+    """The start bracket of a search, widened by half the D ramp, which D needs to settle"""
+    low, high = SEARCH_START_NS[kind]
+    half_ramp = d_slew * RAMP_PER_SLEW / 2
+    return [low - half_ramp, high + half_ramp]
+
+
+def constraint_deck(cell, clock, corner, netlist, kind, trials):
+    """One trial a point: D changes by its setup before, or its hold after, the falling clock edge
+    at three half periods, and the trial prints the final Q and, when Q is right, clock-to-Q"""
+    vdd = CORNERS[corner][1]
+    lines = [f"{cell} {kind} of D against {clock}, written by python3 -m anquo.characterise"]
+    lines += corner_header(corner)
+    lines += [f".include {netlist}", ".param cramp=0.1n dramp=0.1n half=3n first=0 d1=1n d2=2n level=0",
+              "VSS vss 0 0", "VDD vdd 0 {vdd}"]
+    lines.append("VCK ck 0 PWL(0 {vdd} {half} {vdd} {half+cramp} 0 {2*half} 0 {2*half+cramp} {vdd}"
+                 " {3*half} {vdd} {3*half+cramp} 0 {5*half} 0)")
+    lines.append("VD d 0 PWL(0 {first*vdd} {d1} {first*vdd} {d1+dramp} {(1-first)*vdd}"
+                 " {d2} {(1-first)*vdd} {d2+dramp} {level*vdd})")
+    pins = {name: "vss" for name in CELLS[cell]["inputs"]}
+    pins[clock] = "ck"
+    pins["D"] = "d"
+    lines += [f"X1 {' '.join(pins[name] for name in CELLS[cell]['inputs'])} q vdd vss {cell}", "CQ q 0 1f"]
+
+    lines += [".control", "set num_threads=1"]
+    for index, trial in enumerate(trials):
+        half = constraint_half(trial)
+        cramp, dramp = trial.clock_slew * RAMP_PER_SLEW, trial.d_slew * RAMP_PER_SLEW
+        edge = 3 * half + cramp / 2
+        captured = 1 if trial.sense == "rise" else 0
+        if kind == "setup":
+            # D holds the other bit, then changes to the captured one by the setup before the edge
+            first, d1 = 1 - captured, edge - trial.offset - dramp / 2
+            d2, level = 5 * half, captured
+        else:
+            # D takes the captured bit soon after the first capture, so that a slow D has settled
+            # long before a hold that begins well ahead of the edge, and leaves it by the hold
+            first, d1 = 1 - captured, half + cramp + 0.5
+            d2, level = edge + trial.offset - dramp / 2, 1 - captured
+        if d2 < d1 + dramp:
+            raise CharacteriseError(f"{cell} {kind} trial at {trial.offset} ns: D would leave the"
+                                    " captured bit before it has settled there")
+        stop = edge + max(trial.offset, 0) + dramp + 1.5
+        lines += [f"alterparam cramp={cramp:.6g}n", f"alterparam dramp={dramp:.6g}n",
+                  f"alterparam half={half:.6g}n", f"alterparam first={first}",
+                  f"alterparam d1={d1:.6g}n", f"alterparam d2={d2:.6g}n",
+                  f"alterparam level={level}", "reset",
+                  f"tran 1p {stop:.6g}n 0 {CONSTRAINT_STEP_PS}p",
+                  f"meas tran qend find v(q) at={stop - 0.01:.6g}n",
+                  f"echo \"trial {index} qend = $&qend\"",
+                  f"if abs(qend - {captured * vdd}) < {0.1 * vdd}",
+                  f"  meas tran tq when v(q)={0.5 * vdd} {trial.sense}=1 td={3 * half:.6g}n",
+                  f"  let delay = tq - {edge * 1e-9:.9g}",
+                  f"  echo \"trial {index} delay = $&delay\"",
+                  "else",
+                  f"  echo \"trial {index} delay = -1\"",
+                  "end",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trial_passes(values, index, sense, vdd, reference, push_out=0.0):
+    """The right bit at the end, and clock-to-Q within the push-out of the reference"""
+    captured = 1 if sense == "rise" else 0
+    if abs(values[(index, "qend")] - captured * vdd) > 0.1 * vdd:
+        return False
+    delay = values[(index, "delay")]
+    if delay <= 0:
+        return False
+    return reference is None or delay <= reference * (1 + push_out)
+
+
+def run_trials(cell, clock, corner, netlist, kind, trials, folder):
+    folder = ngspice_folder(folder)
+    (folder / "run.sp").write_text(constraint_deck(cell, clock, corner, netlist, kind, trials))
+    log = simulate(folder)
+    return read_trials(log, len(trials), ("qend", "delay"))
+
+
+def constraint_points():
+    return [(d_slew, clock_slew, sense) for d_slew in CONSTRAINT_SLEWS_NS
+            for clock_slew in CONSTRAINT_SLEWS_NS for sense in ("rise", "fall")]
+
+
+def search_constraint(cell, clock, corner, netlist, kind, folder, runs=SEARCH_RUNS, runner=None):
+    """Bisection of every grid point at once, one ngspice process a step, to the search resolution.
+
+    A setup holds from its limit upward and a hold from its limit upward, so each point keeps a
+    bracket whose upper end passes; a point whose bracket does not close within the runs fails.
+    """
+    vdd = CORNERS[corner][1]
+    points = constraint_points()
+    run_trials_here = runner or run_trials
+
+    # Reference clock-to-Q, far from the limit
+    trials = [ConstraintTrial(d, c, sense, REFERENCE_NS + d * RAMP_PER_SLEW / 2) for d, c, sense in points]
+    values = run_trials_here(cell, clock, corner, netlist, kind, trials, Path(folder) / "reference")
+    references = []
+    for index, (d, c, sense) in enumerate(points):
+        if not trial_passes(values, index, sense, vdd, None):
+            raise CharacteriseError(f"{cell} {corner} {kind} of D against {clock}: no capture at"
+                                    f" {REFERENCE_NS} ns for D {sense} at slews {d} and {c} ns")
+        references.append(values[(index, "delay")])
+
+    # Both ends of the start bracket, of which the upper must hold and the lower must not
+    brackets = [start_bracket(kind, d) for d, _, _ in points]
+    trials = [ConstraintTrial(d, c, sense, bracket[end])
+              for end in (1, 0) for (d, c, sense), bracket in zip(points, brackets)]
+    values = run_trials_here(cell, clock, corner, netlist, kind, trials, Path(folder) / "ends")
+    for index, (d, c, sense) in enumerate(points):
+        holds = trial_passes(values, index, sense, vdd, references[index], PUSH_OUT[kind])
+        fails = not trial_passes(values, index + len(points), sense, vdd, references[index], PUSH_OUT[kind])
+        if not (holds and fails):
+            low, high = brackets[index]
+            raise CharacteriseError(f"{cell} {corner} {kind} of D against {clock}: no crossing between"
+                                    f" {low:.4g} and {high:.4g} ns for D {sense} at slews {d} and {c} ns")
+
+    for step in range(runs):
+        open_points = [index for index, (lo, hi) in enumerate(brackets) if hi - lo > SEARCH_RESOLUTION_NS]
+        if not open_points:
+            break
+        probes = [sum(bracket) / 2 for bracket in brackets]
+        trials = [ConstraintTrial(d, c, sense, probe) for (d, c, sense), probe in zip(points, probes)]
+        values = run_trials_here(cell, clock, corner, netlist, kind, trials, Path(folder) / f"step{step}")
+        for index, (d, c, sense) in enumerate(points):
+            passes = trial_passes(values, index, sense, vdd, references[index], PUSH_OUT[kind])
+            brackets[index][1 if passes else 0] = probes[index]
+    unfinished = [index for index, (lo, hi) in enumerate(brackets) if hi - lo > SEARCH_RESOLUTION_NS]
+    if unfinished:
+        d, c, sense = points[unfinished[0]]
+        raise CharacteriseError(f"{cell} {corner} {kind} of D against {clock}: the search ended after"
+                                f" {runs} runs without a crossing for D {sense} at slews {d} and {c} ns")
+    return {(d, c, sense): brackets[index][1] for index, (d, c, sense) in enumerate(points)}
 
 
 if __name__ == "__main__":

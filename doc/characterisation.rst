@@ -1,10 +1,47 @@
 Characterisation of the gated cells
 ===================================
 
-The characteriser is not built yet. This page states the rules that it and the studies must
-follow for SLEEP, beyond the plan's section Characterisation, so that the next issue starts from
-them. Each rule comes from a case of the second review in doc/design_review.rst, and each stays on
-signoff/pending until the part that keeps it is built.
+``python3 -m anquo.characterise`` writes lib/anquo_tt_1p20V_25C.lib and
+lib/anquo_ss_1p08V_125C.lib from the netlists that ``signoff extract`` writes, and
+``python3 -m anquo.verilog`` writes each cell's Verilog model from the typical Liberty. The
+characteriser covers part of the plan so far. The rest of this page states the rules that the
+remaining parts and the studies must follow for SLEEP, each from a case of the second review in
+doc/design_review.rst, and each stays on signoff/pending until the part that keeps it is built.
+
+What the Liberty holds
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Index
+     - Method
+   * - CLK to Q, and SLEEP to Q of ANQ_GDFF_1, delay and transition of both edges
+     - 5 input slews (18.6 ps to 2.51 ns) by 5 loads (1 to 300 fF)
+     - one transient a point, all points of a table in one ngspice process
+   * - setup and hold of D against the falling CLK, D rising and falling
+     - 3 D slews by 3 CLK slews (18.6 ps to 2.51 ns)
+     - bisection to 1 ps, every point in each run of one ngspice process, at most 14 runs
+   * - pin capacitance
+     - one point
+     - charge over swing, the mean of a rise and a fall, at a 96.6 ps slew
+
+The inputs are straight ramps, and delays and slews use 50 % and 20 to 80 % of VDD, as in the
+kit's Liberty. A setup or hold holds where the cell stores the right bit and its clock-to-Q is at
+most 0.5 % longer than with D 1.5 ns from the edge, which leaves room under the 1 % push-out that
+signoff's arcs check allows at the limit. The hold of ANQ_TGFF_1 with D falling grows slowly with
+push-out: at 0.5 % its limit came 43 % above where signoff finds the cell still working with
+under 1 % (169.8 against 118.9 ps at tt, at slews of 516 ps on CLK and 18.6 ps on D), which that
+check refuses as too much, and 0.8 % moved it only to 163.1 ps. That item stays on
+signoff/pending. Each search starts from a bracket of -0.5 to 1.0 ns for a
+setup and -1.0 to 1.0 ns for a hold, widened by half the D ramp, and the build stops with the cell,
+corner, kind and point named where the upper end does not hold, the lower end holds, or the
+bracket does not close.
+
+The SLEEP constraints, the minimum pulse widths, internal power and leakage are not characterised
+yet. The DC points of a cell holding a 0 on S, or a closed master with D reversed, do not hold
+their states by themselves, so leakage needs the clamp release of the retention testbench.
 
 SLEEP constraints
 -----------------

@@ -58,7 +58,11 @@ and names the part that will bring the check.
        Signoff's faults check caught it in every run of this issue. The generator deletes each
        output before Magic runs and checks that each exists and is newer than the script.
        tests/test_faults.py checks that the patch applies to the committed script and matches
-       its generator. No test covers the other faults yet; they are on the pending list.
+       its generator. The second fault, tests/faults/sleep_d_swap.patch, exchanges D and SLEEP on
+       every device of the topology table, its build remakes only the CDL and the layout, and
+       the fault entry expects signoff's logic check to fail. tests/test_faults.py checks that the
+       patch applies to the committed table. The faults of ANQ_GDFF4_1 and of the Monte Carlo
+       header are on the pending list.
    * - R4
      - high
      - On the ihp-sg13g2 platform, LIB_FILES holds only the platform's own Liberty and
@@ -182,7 +186,10 @@ and names the part that will bring the check.
      - A Verilog ``$setup(negedge SLEEP, negedge CLK)`` checks a late wake against the next CLK
        fall, so it never flags one.
      - The model flags any SLEEP change while CLK is low.
-     - No test covers it yet. The testbench of the Verilog model will bring it.
+     - cells/ANQ_GDFF_1/ANQ_GDFF_1.v, which anquo.verilog writes, reports every SLEEP change
+       while CLK is low. tests/test_verilog.py runs tests/cases/verilog/late_wake_tb.v in Icarus
+       Verilog, where a wake 0.2 ns after the CLK fall stores the D that rose 0.1 ns after it, and
+       fails when the report is missing, which it shows on a copy of the model without it.
    * - R13
      - medium
      - Tracks over the diffusion strips cannot cross the wide columns of ANQ_GDFF_1, so free
@@ -230,7 +237,8 @@ and names the part that will bring the check.
      - The simulators here ignore specify timing checks, so a ``$nochange`` in the model reports
        nothing.
      - The model reports a SLEEP change while CLK is low from procedural code.
-     - No test covers it yet. The testbench of the Verilog model will bring it.
+     - The report is an ``always @(SLEEP)`` block that leaves Q alone, and tests/test_verilog.py
+       requires it in the late-wake testbench (finding R12).
    * - R18
      - medium
      - A late-wake allowance taken from a clock-to-Q push-out lets a D reversed at its hold time be

@@ -26,6 +26,16 @@ library (anquo_ss_1p08V_125C) {
     temperature : 125;
     voltage : 1.08;
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.51636, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.51636, 2.5074" \
+    );
+  }
   lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -50,6 +60,66 @@ library (anquo_ss_1p08V_125C) {
     pin (D) {
       direction : "input";
       capacitance : 0.001618;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.044608, -0.115369, -0.347673", \
+            "0.252593, 0.092089, -0.147083", \
+            "0.746358, 0.551558, 0.284662" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.301208, 0.192999, 0.125345", \
+            "0.525480, 0.428947, 0.347686", \
+            "1.132491, 1.050689, 1.167153" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.136111, 0.301477, 0.490891", \
+            "0.100917, 0.232913, 0.390050", \
+            "0.183288, 0.202145, 0.188568" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.164870, 0.337178, 0.635679", \
+            "0.060411, 0.220342, 0.525537", \
+            "0.135769, 0.250418, 0.555145" \
+          );
+        }
+      }
     }
     pin (SLEEP) {
       direction : "input";
@@ -206,6 +276,66 @@ library (anquo_ss_1p08V_125C) {
     pin (D) {
       direction : "input";
       capacitance : 0.001769;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.126840, -0.034446, -0.228811", \
+            "0.321752, 0.159518, 0.303309", \
+            "0.713776, 0.550172, 0.354679" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.268689, 0.182346, 0.151322", \
+            "0.481968, 0.413098, 0.357195", \
+            "1.105455, 0.927293, 0.902336" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.144292, 0.303708, 0.527088", \
+            "0.006635, 0.146312, -0.182279", \
+            "-0.304726, -0.429935, -0.555899" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.084047, 0.243214, 0.458661", \
+            "0.024793, 0.159931, 0.375384", \
+            "0.199128, 0.242876, 0.486506" \
+          );
+        }
+      }
     }
     pin (Q) {
       direction : "output";

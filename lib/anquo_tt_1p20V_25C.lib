@@ -26,6 +26,16 @@ library (anquo_tt_1p20V_25C) {
     temperature : 25;
     voltage : 1.2;
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.51636, 2.5074" \
+    );
+    index_2 ( \
+      "0.0186, 0.51636, 2.5074" \
+    );
+  }
   lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -50,6 +60,66 @@ library (anquo_tt_1p20V_25C) {
     pin (D) {
       direction : "input";
       capacitance : 0.00166;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.023677, -0.096680, -0.203394", \
+            "0.192944, 0.067307, -0.049109", \
+            "0.550172, 0.348440, 0.209792" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.180851, 0.107216, 0.110580", \
+            "0.381112, 0.330108, 0.304750", \
+            "0.821228, 0.745665, 0.857276" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.085038, 0.203794, 0.246933", \
+            "0.057268, 0.136186, 0.103362", \
+            "0.119929, 0.087496, -0.018103" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.099914, 0.234785, 0.399903", \
+            "0.054824, 0.179137, 0.351290", \
+            "0.196111, 0.276818, 0.509134" \
+          );
+        }
+      }
     }
     pin (SLEEP) {
       direction : "input";
@@ -206,6 +276,66 @@ library (anquo_tt_1p20V_25C) {
     pin (D) {
       direction : "input";
       capacitance : 0.001825;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.072829, -0.043043, 0.184776", \
+            "0.230405, 0.112836, 0.270171", \
+            "0.471836, 0.355372, 0.263865" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.162909, 0.104226, 0.127027", \
+            "0.347686, 0.315412, 0.303309", \
+            "0.804590, 0.657624, 0.679807" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.084542, 0.205778, -0.021074", \
+            "-0.029682, -0.153995, -0.188216", \
+            "-0.241367, -0.346965, -0.449546" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.046114, 0.169828, 0.274701", \
+            "0.029332, 0.138979, 0.239547", \
+            "0.221756, 0.265504, 0.431444" \
+          );
+        }
+      }
     }
     pin (Q) {
       direction : "output";

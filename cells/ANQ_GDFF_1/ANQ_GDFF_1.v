@@ -1,0 +1,29 @@
+// ANQ_GDFF_1 model, written by python3 -m anquo.verilog from anquo_tt_1p20V_25C.lib; do not edit
+`timescale 1ns/1ps
+`celldefine
+module ANQ_GDFF_1 (CLK, D, SLEEP, Q);
+  input CLK, D, SLEEP;
+  output Q;
+  reg IQ;
+
+  // D is captured when CLK | SLEEP falls
+  wire gck = CLK | SLEEP;
+  always @(negedge gck)
+    IQ <= D;
+  buf (Q, IQ);
+
+  // Report SLEEP changing while CLK is low, which moves the capture to the SLEEP edge.
+  // The simulators here ignore specify timing checks, so this is procedural, and it
+  // leaves Q alone since such a capture is legal by the function.
+  always @(SLEEP)
+    if (CLK === 1'b0 && $time > 0)
+      $display("ANQ_GDFF_1 %m: SLEEP changed to %b while CLK is low at %t", SLEEP, $time);
+
+  specify
+    (negedge CLK => (Q +: D)) = (0.3206, 0.2757);
+    (negedge SLEEP => (Q +: D)) = (0.3136, 0.2688);
+    $setup(D, negedge CLK, 0.3301);
+    $hold(negedge CLK, D, 0.1791);
+  endspecify
+endmodule
+`endcelldefine

@@ -37,6 +37,12 @@ script, checks it against its own rules, and writes GDS and LEF. A KLayout step 
 implant boxes of the row template (tech/row_template.toml), which `anquo.template` reads from the
 kit's cells.
 
+`anquo.characterise` simulates the netlists that `signoff extract` writes from the layouts and
+writes the Liberty of both cells at tt and ss, lib/anquo_tt_1p20V_25C.lib and
+lib/anquo_ss_1p08V_125C.lib. `anquo.verilog` then writes cells/CELL/CELL.v, a model whose specify
+delays and limits come from the typical Liberty. doc/characterisation.rst says what the Liberty
+holds so far and how each table is measured.
+
 ## Power and delay
 
 Three signoff benches compare the cells with the kit's sg13g2_dfrbp_1 on the extracted netlists.
@@ -70,11 +76,12 @@ On a fresh machine, run these two commands from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell that exists into build/ |
+| `make` | builds every view of every cell that exists into build/, the Liberty and the Verilog models among them |
 | `make test` | runs the pytest suite, then `signoff run signoff/anquo.toml`, then the second methods of tests/second_method, which read that run's bench logs |
 
-`make update` copies the views built under build/cells over the committed ones in cells/, and the
-benches built under build/benches over benches/power/. Commit them with their sources; signoff's
+`make update` copies the views built under build/cells over the committed ones in cells/, the
+benches built under build/benches over benches/power/, and the Liberty built under build/lib over
+lib/. Commit them with their sources; signoff's
 rebuilt check fails when the two differ.
 
 ## Open items
