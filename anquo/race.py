@@ -1,9 +1,7 @@
 """Rising-edge race of ANQ_GDFF_1"""
 
 import argparse
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +9,7 @@ from anquo.benches import format_ns
 from anquo.crosscheck import CORNERS, CrossCheckError, corner_header, ngspice_folder, run_ngspice
 from anquo.power import ReportError
 from anquo.topology import TopologyError
-from anquo.wake import HELD_BOUND, LOAD_FF, TOPOLOGY, edges, fall, pwl, rise, schematic_text
+from anquo.wake import HELD_BOUND, LOAD_FF, add_netlist_arguments, edges, fall, pwl, rise, run_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "race"
@@ -102,23 +100,11 @@ def run_corner(corner, netlist_text, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m anquo.race",
                                      description="Simulate D reversed before the CLK rise of ANQ_GDFF_1.")
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="repeated; default tt and ss")
-    parser.add_argument("--topology", type=Path, default=TOPOLOGY, metavar="FILE")
-    parser.add_argument("--extracted", type=Path, metavar="SPICE",
-                        help="simulate this extracted netlist instead of the schematic")
-    parser.add_argument("--build", type=Path, default=BUILD, metavar="DIR")
+    add_netlist_arguments(parser, BUILD)
     arguments = parser.parse_args(argv)
-    corners = arguments.corner or ["tt", "ss"]
 
     try:
-        if arguments.extracted:
-            text, source = arguments.extracted.read_text(), "extracted"
-        else:
-            text, source = schematic_text(arguments.topology), "schematic"
-        print(f"race: {len(cases())} cases at {', '.join(corners)} on the {source}", flush=True)
-        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-            runs = list(pool.map(lambda corner: run_corner(corner, text, arguments.build / f"{source}_{corner}"),
-                                 corners))
+        corners, source, runs = run_corners(arguments, run_corner, "race", len(cases()))
     except (OSError, RaceError, CrossCheckError, ReportError, TopologyError) as error:
         print(f"race: {error}", file=sys.stderr)
         return 1

@@ -219,27 +219,36 @@ def report(corner, source, results):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m anquo.wake",
-                                     description="Simulate SLEEP edges of ANQ_GDFF_1 against their bounds.")
+def add_netlist_arguments(parser, build):
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="repeated; default tt and ss")
     parser.add_argument("--topology", type=Path, default=TOPOLOGY, metavar="FILE")
     parser.add_argument("--extracted", type=Path, metavar="SPICE",
                         help="simulate this extracted netlist instead of the schematic")
-    parser.add_argument("--build", type=Path, default=BUILD, metavar="DIR",
-                        help=f"run folders, one a corner (default: {BUILD.relative_to(ROOT)})")
-    arguments = parser.parse_args(argv)
+    parser.add_argument("--build", type=Path, default=build, metavar="DIR",
+                        help=f"run folders, one a corner (default: {build.relative_to(ROOT)})")
+
+
+def run_corners(arguments, run, name, count):
+    """The netlist that the arguments name, run at each corner in a folder of its own"""
     corners = arguments.corner or ["tt", "ss"]
+    if arguments.extracted:
+        text, source = arguments.extracted.read_text(), "extracted"
+    else:
+        text, source = schematic_text(arguments.topology), "schematic"
+    print(f"{name}: {count} cases at {', '.join(corners)} on the {source}", flush=True)
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        runs = list(pool.map(lambda corner: run(corner, text, arguments.build / f"{source}_{corner}"), corners))
+    return corners, source, runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m anquo.wake",
+                                     description="Simulate SLEEP edges of ANQ_GDFF_1 against their bounds.")
+    add_netlist_arguments(parser, BUILD)
+    arguments = parser.parse_args(argv)
 
     try:
-        if arguments.extracted:
-            text, source = arguments.extracted.read_text(), "extracted"
-        else:
-            text, source = schematic_text(arguments.topology), "schematic"
-        print(f"wake: {len(cases())} cases at {', '.join(corners)} on the {source}", flush=True)
-        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-            runs = list(pool.map(lambda corner: run_corner(corner, text, arguments.build / f"{source}_{corner}"),
-                                 corners))
+        corners, source, runs = run_corners(arguments, run_corner, "wake", len(cases()))
     except (OSError, WakeError, CrossCheckError, ReportError, TopologyError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1

@@ -24,8 +24,10 @@ and names the part that will bring the check.
      - Constraint tables exist only where the order of SLEEP and CLK changes the stored bit, each
        with its own criterion. The two edges without a race get no table, and the datasheet gives
        the reason (the plan, section The gated flip-flop).
-     - No test or run covers it yet. The characteriser and its tests of each criterion will bring
-       it, together with signoff's liberty and arcs checks on ANQ_GDFF_1.
+     - In part. The characteriser writes no SLEEP constraint yet, and its searches of the setup
+       and hold of D stop with the point named where the start bracket has no crossing
+       (tests/test_characterise.py plants both ends). The three SLEEP tables are on the pending
+       list.
    * - R2
      - high
      - Characterisation alone came to about 37 minutes on 2 cores against 25 minutes planned, and
