@@ -42,8 +42,11 @@ and names the part that will bring the check.
        benches, the wake testbench and the second methods, the whole of .ci/run took 227 s on 8
        cores and 305 s with ``taskset -c 0,1``, of which signoff's spec check, which runs the
        three benches, took 163 s and 222 s; the activity bench is one ngspice process, and a plain
-       run of it took 195 s on this machine. Characterisation and the block are not built yet, so
-       their aims are not measured.
+       run of it took 195 s on this machine. With the first part of the characteriser (delay
+       tables, setup and hold of D, about 2,460 ngspice trials), .ci/run took 649 s on 8 cores and
+       1573 s with ``taskset -c 0,1``. The characteriser alone took 4 min 20 s on 8 cores in a
+       separate run, 32 minutes of processor time, against the aim of 8 minutes for all of it. Its
+       searches do not start from the neighbouring point's answer yet. The block is not built yet.
    * - R3
      - high
      - A floorplan names no connections, so a patch there that cuts the keeper's gate either stops
