@@ -1,7 +1,6 @@
 """Characterisation of the drawn cells"""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -9,10 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
 from anquo.crosscheck import (CORNERS, EXTRACTED, CrossCheckError, corner_header, ngspice_folder,
-                              run_ngspice)
+                              run_deck, run_ngspice)
 from anquo.power import ReportError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -143,10 +143,7 @@ TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def edge_tables(cell, clock, corner, folder, netlist):
-    deck = edge_deck(cell, clock, corner, netlist)
-    folder = ngspice_folder(folder)
-    (folder / "run.sp").write_text(deck)
-    log = simulate(folder)
+    log = run_deck(ngspice_folder(folder), edge_deck(cell, clock, corner, netlist), timeout=3600)
     values = read_trials(log, len(points()), TABLE_NAMES)
     tables = {}
     for name in TABLE_NAMES:
@@ -162,20 +159,6 @@ def edge_tables(cell, clock, corner, folder, netlist):
             rows.append(cells)
         tables[name] = rows
     return tables
-
-
-def simulate(folder):
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=3600)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise CharacteriseError(f"ngspice failed in {folder} with exit {result.returncode}")
-    for line in log.splitlines():
-        if line.lower().startswith("error"):
-            raise CharacteriseError(f"ngspice reported '{line.strip()}' in {folder / 'run.log'}")
-    return log
 
 
 def capacitance_deck(cell, corner, netlist):
@@ -242,7 +225,6 @@ def text_list(values):
 
 
 def table_group(kind, rows):
-    import numpy as np
     group = Group(kind, [TEMPLATE])
     group.attributes += [Attribute("index_1", [text_list(SLEWS_NS)]),
                          Attribute("index_2", [text_list(LOADS_PF)])]
@@ -295,7 +277,6 @@ def library_group(corner, figures):
 
 
 def constraint_group(kind, limits):
-    import numpy as np
     timing = Group("timing", [], attributes=[
         Attribute("related_pin", EscapedString("CLK")),
         Attribute("timing_type", f"{kind}_falling")])
@@ -491,9 +472,8 @@ def trial_passes(values, index, sense, vdd, reference, push_out=0.0):
 
 
 def run_trials(cell, clock, corner, netlist, kind, trials, folder):
-    folder = ngspice_folder(folder)
-    (folder / "run.sp").write_text(constraint_deck(cell, clock, corner, netlist, kind, trials))
-    log = simulate(folder)
+    log = run_deck(ngspice_folder(folder), constraint_deck(cell, clock, corner, netlist, kind, trials),
+                   timeout=3600)
     return read_trials(log, len(trials), ("qend", "delay"))
 
 

@@ -139,8 +139,8 @@ def ngspice_folder(folder):
     return folder
 
 
-def run_ngspice(folder, deck_text):
-    """Run one deck in batch in its own folder and return its measures"""
+def run_deck(folder, deck_text, timeout=1800):
+    """Run one deck in batch in its own folder and return its log; any error line fails it"""
     folder = Path(folder)
     (folder / "run.sp").write_text(deck_text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
@@ -148,15 +148,22 @@ def run_ngspice(folder, deck_text):
     if shutil.which("ngspice") is None:
         raise CrossCheckError("ngspice is not on PATH")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True, timeout=timeout)
     log = folder / "run.log"
-    log.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    log.write_text(text)
     if result.returncode != 0:
         raise CrossCheckError(f"ngspice failed in {folder} with exit {result.returncode}; see {log}")
-    for line in log.read_text().splitlines():
+    for line in text.splitlines():
         if line.lower().startswith("error"):
             raise CrossCheckError(f"ngspice reported '{line.strip()}' in {log}")
-    return read_measures(log)
+    return text
+
+
+def run_ngspice(folder, deck_text):
+    """Run one deck in batch in its own folder and return its measures"""
+    run_deck(folder, deck_text)
+    return read_measures(Path(folder) / "run.log")
 
 
 def corner_header(corner):

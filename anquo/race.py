@@ -6,10 +6,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from anquo.benches import format_ns
-from anquo.crosscheck import CORNERS, CrossCheckError, corner_header, ngspice_folder, run_ngspice
+from anquo.crosscheck import CORNERS, CrossCheckError
 from anquo.power import ReportError
 from anquo.topology import TopologyError
-from anquo.wake import HELD_BOUND, LOAD_FF, add_netlist_arguments, edges, fall, pwl, rise, run_corners
+from anquo.wake import (HELD_BOUND, LOAD_FF, add_netlist_arguments, edges, fall, pwl, rise, run_cell_deck,
+                        run_corners)
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "race"
@@ -88,11 +89,8 @@ def judge(case, measures, vdd):
 
 
 def run_corner(corner, netlist_text, folder):
-    folder = ngspice_folder(folder)
-    (folder / "corner.inc").write_text("\n".join(corner_header(corner)) + "\n")
-    (folder / "cell.spice").write_text(netlist_text)
     all_cases = cases()
-    measures = run_ngspice(folder, deck_text(all_cases, "cell.spice"))
+    measures = run_cell_deck(corner, netlist_text, folder, deck_text(all_cases, "cell.spice"))
     vdd = CORNERS[corner][1]
     return [(case, judge(case, measures, vdd)) for case in all_cases]
 

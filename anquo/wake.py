@@ -198,12 +198,17 @@ def schematic_text(table):
     return "\n".join(lines) + "\n"
 
 
-def run_corner(corner, netlist_text, folder):
+def run_cell_deck(corner, netlist_text, folder, deck):
+    """Measures of a deck that includes corner.inc and cell.spice, written beside it"""
     folder = ngspice_folder(folder)
     (folder / "corner.inc").write_text("\n".join(corner_header(corner)) + "\n")
     (folder / "cell.spice").write_text(netlist_text)
+    return run_ngspice(folder, deck)
+
+
+def run_corner(corner, netlist_text, folder):
     all_cases = cases()
-    measures = run_ngspice(folder, deck_text(all_cases, "cell.spice"))
+    measures = run_cell_deck(corner, netlist_text, folder, deck_text(all_cases, "cell.spice"))
     if "overlap" not in measures:
         raise WakeError(f"the ngspice log at {corner} has no rising-edge overlap")
     return verdicts(all_cases, measures, CORNERS[corner][1]), measures["overlap"]

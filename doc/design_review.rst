@@ -97,8 +97,10 @@ and names the part that will bring the check.
        runs at ss and fs_hot with their mismatch sections. The margin is compared with a DC
        operating point of the slave holding a 0 (the plan, sections Corners and Studies).
      - In part. The sizing testbenches give the stored-0 margin of the ANQ_GDFF_1 schematic from
-       a DC operating point, without mismatch. It is 243 mV at fs_hot, 273 mV at ss, 338 mV at tt
-       and 364 mV at ff_hot. Nothing runs on the extracted netlist yet. The retention bench will
+       a DC operating point, without mismatch (``python3 benches/sizing/run.py verify``). With the
+       clock path of doc/clock_path.rst it is 249.6 mV at fs_hot, 280.9 mV at ss, 339.0 mV at tt and
+       364.9 mV at ff_hot, against 242.7 mV at fs_hot before. Nothing runs on the extracted netlist
+       yet. The retention bench will
        bring the 10 ms hold at every corner, and the Monte Carlo bench the mismatch at ss and
        fs_hot.
    * - R7
@@ -150,13 +152,14 @@ and names the part that will bring the check.
      - A setup_falling fall_constraint of SLEEP falling against falling CLK, searched on the
        capture of D within a 10 % clock-to-Q push-out, and ``$setup(negedge SLEEP, negedge CLK)``
        in the Verilog model.
-     - Not built yet, since there is no characteriser. The rule is written in
-       doc/characterisation.rst, the case stays on the pending list, and the characteriser and its tests will
-       bring it with signoff's liberty and arcs checks. The ``late-wake`` mode of
-       benches/sizing/run.py shows the case on the schematic at tt, where a wake 0.2 ns after the
-       CLK fall stores the D that rose 0.1 ns after that fall and Q rises 429.5 ps after the CLK
-       fall, 175.2 ps later than the 254.3 ps of a normal capture, while a wake before the CLK fall
-       keeps the old 0.
+     - Not built yet. Finding R11 replaced the Liberty table of this row by a measurement for
+       the datasheet and the block's arrival check, which the characteriser does not make yet,
+       and the case stays on the pending list. The Verilog model reports a late wake, and
+       tests/test_verilog.py shows the model storing the late D (finding R12). The ``late-wake``
+       mode of benches/sizing/run.py shows the case on the schematic of the first drawing at tt,
+       where a wake 0.2 ns after the CLK fall stores the D that rose 0.1 ns after that fall and Q
+       rises 429.5 ps after the CLK fall, 175.2 ps later than the 254.3 ps of a normal capture,
+       while a wake before the CLK fall keeps the old 0.
    * - S2
      - from a second review
      - The setup limit of SLEEP rising and the hold limit of SLEEP falling only require that D
@@ -184,8 +187,9 @@ and names the part that will bring the check.
      - No such table. The block's timing step checks the latest SLEEP fall, anquo.sleepcheck checks
        where SLEEP is launched, and the Verilog model reports a late wake (the plan, section The
        gated flip-flop).
-     - No test or run covers it yet. The characteriser, the Verilog model and the block flow will
-       bring it.
+     - In part. lib/ holds no SLEEP falling setup against falling CLK, and signoff's liberty check
+       passes on it at tt and ss. The Verilog model reports a late wake (finding R12). The
+       measurement for the datasheet and the block's arrival check are not built yet.
    * - R12
      - medium
      - A Verilog ``$setup(negedge SLEEP, negedge CLK)`` checks a late wake against the next CLK

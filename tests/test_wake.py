@@ -5,7 +5,6 @@ from pathlib import Path
 import pytest
 
 from anquo import wake
-from anquo.crosscheck import corner_header, ngspice_folder, run_ngspice
 from anquo.wake import Case, WakeError, allowed_edge, cases, fall, judge, rise, verdicts
 
 VDD = 1.2
@@ -104,10 +103,7 @@ def test_a_separate_deck_gives_the_same_figures(tmp_path):
     results, overlap = wake.run_corner(corner, text, tmp_path / "bench")
     figures = next(figures for case, figures in results if case.name == "wake0_2")
 
-    folder = ngspice_folder(tmp_path / "hand")
-    (folder / "corner.inc").write_text("\n".join(corner_header(corner)) + "\n")
-    (folder / "cell.spice").write_text(text)
-    hand = run_ngspice(folder, (CASES / "single_wake.cir").read_text())
+    hand = wake.run_cell_deck(corner, text, tmp_path / "hand", (CASES / "single_wake.cir").read_text())
     change = max(abs(hand["s_min"] - hand["s_held"]), abs(hand["s_max"] - hand["s_held"]))
     print(f"wake: GCK {figures['gck']:.4f} and {hand['gck_min']:.4f} V, S change {figures['s'] * 1e3:.2f}"
           f" and {change * 1e3:.2f} mV, overlap {overlap * 1e12:.2f} and {hand['overlap'] * 1e12:.2f} ps")

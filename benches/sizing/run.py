@@ -11,7 +11,7 @@ from pathlib import Path
 
 from anquo import topology
 from anquo.benches import IDLE_PERIOD_NS, activity_plan, deck_text, idle_plan
-from anquo.crosscheck import plain_deck, run_ngspice
+from anquo.crosscheck import CORNERS, plain_deck, run_ngspice
 from anquo.patterns import read_patterns
 from anquo.power import figures
 from anquo import wake
@@ -26,13 +26,6 @@ SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 POWER = REPOSITORY / "benches" / "power"
 EXTRACTED = REPOSITORY / "build" / "extracted"
 BENCH_CELLS = ("ANQ_GDFF_1", "ANQ_TGFF_1", "sg13g2_dfrbp_1", "sg13g2_buf_2")
-
-CORNERS = {
-    "tt": ("mos_tt", 1.20, 25),
-    "ss": ("mos_ss", 1.08, 125),
-    "fs_hot": ("mos_fs", 1.08, 125),
-    "ff_hot": ("mos_ff", 1.32, 125),
-}
 
 FUNCTION_CHECKS = {
     "ANQ_GDFF_1": {
