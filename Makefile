@@ -40,6 +40,7 @@ update: views liberty verilog
 	done
 	cp build/benches/*.cir benches/power/
 	cp build/lib/*.lib lib/
+	cp build/lib/sleep_timing.csv doc/
 	$(PYTHON) tests/faults/make_keeper_gate_cut.py
 
 test: pytest signoff second

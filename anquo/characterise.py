@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
+from anquo.constraints import (CONSTRAINT_SLEWS_NS, RAMP_PER_SLEW, DataHold, DataSetup, PulseWidth,
+                               SearchError, SleepHold, SleepSetup, WakeHold, WakeSetup, search, worst)
 from anquo.crosscheck import (CORNERS, EXTRACTED, CrossCheckError, corner_header, ngspice_folder,
                               run_deck, run_ngspice)
 from anquo.power import ReportError
@@ -24,9 +26,6 @@ LOADS_PF = (0.001, 0.0234, 0.0648, 0.18, 0.3)
 TEMPLATE = "delay_5x5"
 MAX_CAPACITANCE_PF = 0.3
 
-# A straight input ramp takes its whole swing in this many times the 20 to 80 % slew
-RAMP_PER_SLEW = 1 / 0.6
-
 LIBRARIES = {"tt": "anquo_tt_1p20V_25C", "ss": "anquo_ss_1p08V_125C"}
 LIBRARY_CORNERS = tuple(LIBRARIES)
 
@@ -36,6 +35,15 @@ CELLS = {
                    "clocked_on": "!CLK & !SLEEP"},
     "ANQ_TGFF_1": {"inputs": ("CLK", "D"), "clocks": ("CLK",), "clocked_on": "!CLK"},
 }
+
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+PULSE_TEMPLATE = "pulse_width_3"
+
+# The SLEEP constraints that guard the stored bit go to Liberty with the criterion on Q alone.
+# With the bound on S of the second review's case S2 as well, signoff's arcs check found the
+# cell still working 30 % short of the setup at tt and of the hold at tt and ss, and refused
+# them as too much, so those limits go to doc/sleep_timing.csv and the pending list instead.
+LIBERTY_WATCHES_S = {"setup_falling": False, "hold_rising": False}
 
 TRIAL = re.compile(r"^trial (\d+) (\w+) = (\S+)$")
 
@@ -205,19 +213,37 @@ def cell_area(cell, root=ROOT):
     return round(float(match.group(1)) * float(match.group(2)), 4)
 
 
+def searches(cell, corner, netlist, folder, pool):
+    """Every constraint search of one cell, each in a thread of the pool"""
+    pins = CELLS[cell]["inputs"]
+    arcs = {"setup": DataSetup(cell, pins), "hold": DataHold(cell, pins),
+            "pulse_high": PulseWidth(cell, pins, True), "pulse_low": PulseWidth(cell, pins, False)}
+    if "SLEEP" in pins:
+        for watch_s, criterion in ((True, "s2"), (False, "q")):
+            arcs[f"sleep_setup_{criterion}"] = SleepSetup(cell, pins, watch_s)
+            arcs[f"wake_hold_{criterion}"] = WakeHold(cell, pins, watch_s)
+        arcs["sleep_hold"] = SleepHold(cell, pins)
+    return {name: pool.submit(search, arc, corner, netlist, folder / name) for name, arc in arcs.items()}
+
+
 def characterise_cell(cell, corner, build, netlist):
     """Every table and figure of one cell at one corner"""
     folder = Path(build) / corner / cell
-    with ThreadPoolExecutor(max_workers=len(CELLS[cell]["clocks"]) + 3) as pool:
+    with ThreadPoolExecutor(max_workers=16) as pool:
         jobs = {clock: pool.submit(edge_tables, cell, clock, corner, folder / clock, netlist)
                 for clock in CELLS[cell]["clocks"]}
-        searches = {kind: pool.submit(search_constraint, cell, "CLK", corner, netlist, kind, folder / kind)
-                    for kind in ("setup", "hold")}
+        running = searches(cell, corner, netlist, folder, pool)
         capacitance = pool.submit(pin_capacitances, cell, corner, folder / "capacitance", netlist)
-        arcs = {clock: job.result() for clock, job in jobs.items()}
-        constraints = {kind: job.result() for kind, job in searches.items()}
-        return {"arcs": arcs, "constraints": constraints, "capacitance": capacitance.result(),
-                "area": cell_area(cell)}
+        limits = {name: job.result() for name, job in running.items()}
+
+        # The late wake of case S1 reverses D at the hold time just found
+        if "SLEEP" in CELLS[cell]["inputs"]:
+            holds = {(point.constrained_slew, point.clock_slew, point.case): value
+                     for point, value in limits["hold"].items()}
+            wake = WakeSetup(cell, CELLS[cell]["inputs"], holds)
+            limits["wake_setup"] = search(wake, corner, netlist, folder / "wake_setup")
+        return {"arcs": {clock: job.result() for clock, job in jobs.items()}, "limits": limits,
+                "capacitance": capacitance.result(), "area": cell_area(cell)}
 
 
 def text_list(values):
@@ -266,6 +292,9 @@ def library_group(corner, figures):
         Attribute("variable_2", "related_pin_transition"),
         Attribute("index_1", [text_list(CONSTRAINT_SLEWS_NS)]),
         Attribute("index_2", [text_list(CONSTRAINT_SLEWS_NS)])]))
+    library.groups.append(Group("lu_table_template", [PULSE_TEMPLATE], attributes=[
+        Attribute("variable_1", "related_pin_transition"),
+        Attribute("index_1", [text_list(CONSTRAINT_SLEWS_NS)])]))
     library.groups.append(Group("lu_table_template", [TEMPLATE], attributes=[
         Attribute("variable_1", "input_net_transition"),
         Attribute("variable_2", "total_output_net_capacitance"),
@@ -276,18 +305,62 @@ def library_group(corner, figures):
     return library
 
 
-def constraint_group(kind, limits):
+def constraint_table(name, template, rows, indexes):
+    table = Group(name, [template])
+    table.attributes += [Attribute(f"index_{number}", [text_list(index)]) for number, index in enumerate(indexes, 1)]
+    table.set_array("values", np.array(rows))
+    return table
+
+
+def constraint_group(timing_type, tables, related="CLK"):
     timing = Group("timing", [], attributes=[
-        Attribute("related_pin", EscapedString("CLK")),
-        Attribute("timing_type", f"{kind}_falling")])
-    for sense, name in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
-        table = Group(name, [CONSTRAINT_TEMPLATE])
-        table.attributes += [Attribute("index_1", [text_list(CONSTRAINT_SLEWS_NS)]),
-                             Attribute("index_2", [text_list(CONSTRAINT_SLEWS_NS)])]
-        rows = [[limits[(d, c, sense)] for c in CONSTRAINT_SLEWS_NS] for d in CONSTRAINT_SLEWS_NS]
-        table.set_array("values", np.array(rows))
-        timing.groups.append(table)
+        Attribute("related_pin", EscapedString(related)),
+        Attribute("timing_type", timing_type)])
+    timing.groups += tables
     return timing
+
+
+def data_groups(limits):
+    """Setup and hold of D, a table for each sense of D"""
+    groups = []
+    for kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
+        values = {(point.constrained_slew, point.clock_slew, point.case): value
+                  for point, value in limits[kind].items()}
+        tables = []
+        for sense in ("rise", "fall"):
+            rows = [[values[(d, c, sense)] for c in CONSTRAINT_SLEWS_NS] for d in CONSTRAINT_SLEWS_NS]
+            tables.append(constraint_table(f"{sense}_constraint", CONSTRAINT_TEMPLATE, rows,
+                                           (CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS)))
+        groups.append(constraint_group(timing_type, tables))
+    return groups
+
+
+def sleep_name(kind, watches_s):
+    return f"{kind}_{'s2' if watches_s else 'q'}"
+
+
+def sleep_groups(limits):
+    """The three SLEEP constraints, each the worse of a stored 0 and a stored 1"""
+    groups = []
+    for timing_type, name, table in (
+            ("setup_falling", sleep_name("sleep_setup", LIBERTY_WATCHES_S["setup_falling"]), "rise_constraint"),
+            ("hold_falling", "sleep_hold", "rise_constraint"),
+            ("hold_rising", sleep_name("wake_hold", LIBERTY_WATCHES_S["hold_rising"]), "fall_constraint")):
+        values = worst(limits[name])
+        rows = [[values[(s, c)] for c in CONSTRAINT_SLEWS_NS] for s in CONSTRAINT_SLEWS_NS]
+        groups.append(constraint_group(timing_type, [constraint_table(
+            table, CONSTRAINT_TEMPLATE, rows, (CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS))]))
+    return groups
+
+
+def pulse_group(limits):
+    """The shortest CLK pulse, high as rise_constraint and low as fall_constraint"""
+    tables = []
+    for kind, table in (("pulse_high", "rise_constraint"), ("pulse_low", "fall_constraint")):
+        values = worst(limits[kind])
+        tables.append(constraint_table(table, PULSE_TEMPLATE, [[values[(c, c)] for c in CONSTRAINT_SLEWS_NS]],
+                                       (CONSTRAINT_SLEWS_NS,)))
+    return constraint_group("min_pulse_width", tables)
 
 
 def cell_group(cell, values):
@@ -301,9 +374,12 @@ def cell_group(cell, values):
             attributes.append(Attribute("clock", "true"))
         attributes.append(Attribute("capacitance", round(values["capacitance"][pin], 6)))
         pin_group = Group("pin", [pin], attributes=attributes)
-        if pin == "D":
-            for kind, limits in values["constraints"].items():
-                pin_group.groups.append(constraint_group(kind, limits))
+        if pin == "CLK":
+            pin_group.groups.append(pulse_group(values["limits"]))
+        elif pin == "D":
+            pin_group.groups += data_groups(values["limits"])
+        elif pin == "SLEEP":
+            pin_group.groups += sleep_groups(values["limits"])
         group.groups.append(pin_group)
     output = Group("pin", ["Q"], attributes=[
         Attribute("direction", EscapedString("output")),
@@ -319,6 +395,34 @@ def cell_group(cell, values):
         output.groups.append(timing)
     group.groups.append(output)
     return group
+
+
+CRITERIA = {"q": "Q within 10 % of VDD", "s2": "Q and S within 10 % of VDD"}
+
+
+def sleep_rows(corner, limits):
+    """Rows of the SLEEP timing table: the late wake of case S1, and both criteria of the two
+    SLEEP constraints that guard the stored bit"""
+    rows = []
+    for point, value in worst(limits["wake_setup"]).items():
+        rows.append((corner, "setup of SLEEP falling to CLK falling", "D reversed at its hold time is not stored",
+                     "", *point, value))
+    for timing_type, kind, title in (("setup_falling", "sleep_setup", "setup of SLEEP rising to CLK falling"),
+                                     ("hold_rising", "wake_hold", "hold of SLEEP falling to CLK rising")):
+        for criterion in ("q", "s2"):
+            used = "yes" if LIBERTY_WATCHES_S[timing_type] == (criterion == "s2") else "no"
+            for point, value in worst(limits[f"{kind}_{criterion}"]).items():
+                rows.append((corner, title, CRITERIA[criterion], used, *point, value))
+    return rows
+
+
+def sleep_table(rows):
+    lines = ["# SLEEP timing of ANQ_GDFF_1, written by python3 -m anquo.characterise from the netlists of"
+             " signoff extract; do not edit",
+             "corner,figure,criterion,in_liberty,sleep_slew_ns,clock_slew_ns,limit_ns"]
+    for corner, figure, criterion, used, sleep, clock, value in rows:
+        lines.append(f"{corner},{figure},{criterion},{used},{sleep:g},{clock:g},{value:.4f}")
+    return "\n".join(lines) + "\n"
 
 
 def liberty_text(corner, figures):
@@ -358,179 +462,21 @@ def main(argv=None):
                 results[job] = future.result()
                 print(f"characterise: {job[1]} at {job[0]} done", flush=True)
         arguments.out.mkdir(parents=True, exist_ok=True)
+        rows = []
         for corner in corners:
             figures = {cell: results[(corner, cell)] for cell in CELLS}
             path = arguments.out / f"{LIBRARIES[corner]}.lib"
             path.write_text(liberty_text(corner, figures))
             print(f"characterise: wrote {path}")
-    except (CharacteriseError, CrossCheckError, ReportError, OSError) as error:
+            rows += sleep_rows(corner, figures["ANQ_GDFF_1"]["limits"])
+        path = arguments.out / "sleep_timing.csv"
+        path.write_text(sleep_table(rows))
+        print(f"characterise: wrote {path}")
+    except (CharacteriseError, SearchError, CrossCheckError, ReportError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0
 
-
-
-# Setup and hold of D, on this grid of D slews (index_1) by clock slews (index_2), in ns
-CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 2.5074)
-CONSTRAINT_TEMPLATE = "constraint_3x3"
-
-# A constraint holds where the capture is right and clock-to-Q grows by less than this share,
-# which leaves room under the 1 % that signoff's arcs check allows at the limit
-PUSH_OUT = {"setup": 0.005, "hold": 0.005}
-SEARCH_START_NS = {"setup": (-0.5, 1.0), "hold": (-1.0, 1.0)}
-SEARCH_RESOLUTION_NS = 0.001
-SEARCH_RUNS = 14
-REFERENCE_NS = 1.5
-
-# The push-out compares delays of one step setting, so a coarser step than the delay tables' serves
-CONSTRAINT_STEP_PS = 10
-
-
-@dataclass(frozen=True)
-class ConstraintTrial:
-    d_slew: float
-    clock_slew: float
-    sense: str
-    offset: float
-
-
-def constraint_half(trial):
-    return (trial.d_slew + trial.clock_slew) * RAMP_PER_SLEW + REFERENCE_NS + 0.5
-
-
-def start_bracket(kind, d_slew):
-    """The start bracket of a search, widened by half the D ramp, which D needs to settle"""
-    low, high = SEARCH_START_NS[kind]
-    half_ramp = d_slew * RAMP_PER_SLEW / 2
-    return [low - half_ramp, high + half_ramp]
-
-
-def constraint_deck(cell, clock, corner, netlist, kind, trials):
-    """One trial a point: D changes by its setup before, or its hold after, the falling clock edge
-    at three half periods, and the trial prints the final Q and, when Q is right, clock-to-Q"""
-    vdd = CORNERS[corner][1]
-    lines = [f"{cell} {kind} of D against {clock}, written by python3 -m anquo.characterise"]
-    lines += corner_header(corner)
-    lines += [f".include {netlist}", ".param cramp=0.1n dramp=0.1n half=3n first=0 d1=1n d2=2n level=0",
-              "VSS vss 0 0", "VDD vdd 0 {vdd}"]
-    lines.append("VCK ck 0 PWL(0 {vdd} {half} {vdd} {half+cramp} 0 {2*half} 0 {2*half+cramp} {vdd}"
-                 " {3*half} {vdd} {3*half+cramp} 0 {5*half} 0)")
-    lines.append("VD d 0 PWL(0 {first*vdd} {d1} {first*vdd} {d1+dramp} {(1-first)*vdd}"
-                 " {d2} {(1-first)*vdd} {d2+dramp} {level*vdd})")
-    pins = {name: "vss" for name in CELLS[cell]["inputs"]}
-    pins[clock] = "ck"
-    pins["D"] = "d"
-    lines += [f"X1 {' '.join(pins[name] for name in CELLS[cell]['inputs'])} q vdd vss {cell}", "CQ q 0 1f"]
-
-    lines += [".control", "set num_threads=1"]
-    for index, trial in enumerate(trials):
-        half = constraint_half(trial)
-        cramp, dramp = trial.clock_slew * RAMP_PER_SLEW, trial.d_slew * RAMP_PER_SLEW
-        edge = 3 * half + cramp / 2
-        captured = 1 if trial.sense == "rise" else 0
-        if kind == "setup":
-            # D holds the other bit, then changes to the captured one by the setup before the edge
-            first, d1 = 1 - captured, edge - trial.offset - dramp / 2
-            d2, level = 5 * half, captured
-        else:
-            # D takes the captured bit soon after the first capture, so that a slow D has settled
-            # long before a hold that begins well ahead of the edge, and leaves it by the hold
-            first, d1 = 1 - captured, half + cramp + 0.5
-            d2, level = edge + trial.offset - dramp / 2, 1 - captured
-        if d2 < d1 + dramp:
-            raise CharacteriseError(f"{cell} {kind} trial at {trial.offset} ns: D would leave the"
-                                    " captured bit before it has settled there")
-        stop = edge + max(trial.offset, 0) + dramp + 1.5
-        lines += [f"alterparam cramp={cramp:.6g}n", f"alterparam dramp={dramp:.6g}n",
-                  f"alterparam half={half:.6g}n", f"alterparam first={first}",
-                  f"alterparam d1={d1:.6g}n", f"alterparam d2={d2:.6g}n",
-                  f"alterparam level={level}", "reset",
-                  f"tran 1p {stop:.6g}n 0 {CONSTRAINT_STEP_PS}p",
-                  f"meas tran qend find v(q) at={stop - 0.01:.6g}n",
-                  f"echo \"trial {index} qend = $&qend\"",
-                  f"if abs(qend - {captured * vdd}) < {0.1 * vdd}",
-                  f"  meas tran tq when v(q)={0.5 * vdd} {trial.sense}=1 td={3 * half:.6g}n",
-                  f"  let delay = tq - {edge * 1e-9:.9g}",
-                  f"  echo \"trial {index} delay = $&delay\"",
-                  "else",
-                  f"  echo \"trial {index} delay = -1\"",
-                  "end",
-                  "destroy all"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def trial_passes(values, index, sense, vdd, reference, push_out=0.0):
-    """The right bit at the end, and clock-to-Q within the push-out of the reference"""
-    captured = 1 if sense == "rise" else 0
-    if abs(values[(index, "qend")] - captured * vdd) > 0.1 * vdd:
-        return False
-    delay = values[(index, "delay")]
-    if delay <= 0:
-        return False
-    return reference is None or delay <= reference * (1 + push_out)
-
-
-def run_trials(cell, clock, corner, netlist, kind, trials, folder):
-    log = run_deck(ngspice_folder(folder), constraint_deck(cell, clock, corner, netlist, kind, trials),
-                   timeout=3600)
-    return read_trials(log, len(trials), ("qend", "delay"))
-
-
-def constraint_points():
-    return [(d_slew, clock_slew, sense) for d_slew in CONSTRAINT_SLEWS_NS
-            for clock_slew in CONSTRAINT_SLEWS_NS for sense in ("rise", "fall")]
-
-
-def search_constraint(cell, clock, corner, netlist, kind, folder, runs=SEARCH_RUNS, runner=None):
-    """Bisection of every grid point at once, one ngspice process a step, to the search resolution.
-
-    A setup holds from its limit upward and a hold from its limit upward, so each point keeps a
-    bracket whose upper end passes; a point whose bracket does not close within the runs fails.
-    """
-    vdd = CORNERS[corner][1]
-    points = constraint_points()
-    run_trials_here = runner or run_trials
-
-    # Reference clock-to-Q, far from the limit
-    trials = [ConstraintTrial(d, c, sense, REFERENCE_NS + d * RAMP_PER_SLEW / 2) for d, c, sense in points]
-    values = run_trials_here(cell, clock, corner, netlist, kind, trials, Path(folder) / "reference")
-    references = []
-    for index, (d, c, sense) in enumerate(points):
-        if not trial_passes(values, index, sense, vdd, None):
-            raise CharacteriseError(f"{cell} {corner} {kind} of D against {clock}: no capture at"
-                                    f" {REFERENCE_NS} ns for D {sense} at slews {d} and {c} ns")
-        references.append(values[(index, "delay")])
-
-    # Both ends of the start bracket, of which the upper must hold and the lower must not
-    brackets = [start_bracket(kind, d) for d, _, _ in points]
-    trials = [ConstraintTrial(d, c, sense, bracket[end])
-              for end in (1, 0) for (d, c, sense), bracket in zip(points, brackets)]
-    values = run_trials_here(cell, clock, corner, netlist, kind, trials, Path(folder) / "ends")
-    for index, (d, c, sense) in enumerate(points):
-        holds = trial_passes(values, index, sense, vdd, references[index], PUSH_OUT[kind])
-        fails = not trial_passes(values, index + len(points), sense, vdd, references[index], PUSH_OUT[kind])
-        if not (holds and fails):
-            low, high = brackets[index]
-            raise CharacteriseError(f"{cell} {corner} {kind} of D against {clock}: no crossing between"
-                                    f" {low:.4g} and {high:.4g} ns for D {sense} at slews {d} and {c} ns")
-
-    for step in range(runs):
-        open_points = [index for index, (lo, hi) in enumerate(brackets) if hi - lo > SEARCH_RESOLUTION_NS]
-        if not open_points:
-            break
-        probes = [sum(bracket) / 2 for bracket in brackets]
-        trials = [ConstraintTrial(d, c, sense, probe) for (d, c, sense), probe in zip(points, probes)]
-        values = run_trials_here(cell, clock, corner, netlist, kind, trials, Path(folder) / f"step{step}")
-        for index, (d, c, sense) in enumerate(points):
-            passes = trial_passes(values, index, sense, vdd, references[index], PUSH_OUT[kind])
-            brackets[index][1 if passes else 0] = probes[index]
-    unfinished = [index for index, (lo, hi) in enumerate(brackets) if hi - lo > SEARCH_RESOLUTION_NS]
-    if unfinished:
-        d, c, sense = points[unfinished[0]]
-        raise CharacteriseError(f"{cell} {corner} {kind} of D against {clock}: the search ended after"
-                                f" {runs} runs without a crossing for D {sense} at slews {d} and {c} ns")
-    return {(d, c, sense): brackets[index][1] for index, (d, c, sense) in enumerate(points)}
 
 
 if __name__ == "__main__":

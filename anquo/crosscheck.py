@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -36,6 +37,10 @@ CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
+
+
+# One ngspice process a core that this process may use, however many threads ask
+SLOTS = threading.BoundedSemaphore(len(os.sched_getaffinity(0)))
 
 
 class CrossCheckError(Exception):
@@ -147,8 +152,9 @@ def run_deck(folder, deck_text, timeout=1800):
                        PDK_ROOT=str(kit_root().parent))
     if shutil.which("ngspice") is None:
         raise CrossCheckError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=timeout)
+    with SLOTS:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
     log = folder / "run.log"
     text = result.stdout + result.stderr
     log.write_text(text)

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / "lib" / "anquo_tt_1p20V_25C.lib"
 
 # The table entries that the specify block takes: the second slew and load of the delay tables,
-# and the middle of the constraint tables
+# and the middle of the constraint tables. The pulse widths stay in Liberty alone, since Yosys
+# does not read a $width check.
 DELAY_POINT = (1, 1)
 CONSTRAINT_POINT = (1, 1)
 
@@ -70,6 +71,14 @@ def specify_values(cell_group, cell):
     for kind in ("setup_falling", "hold_falling"):
         if kind not in limits:
             raise VerilogError(f"{cell} has no {kind} of D")
+    if "SLEEP" in pins:
+        for timing in pins["SLEEP"].get_groups("timing"):
+            kind = unquoted(timing["timing_type"])
+            table = "fall_constraint" if kind == "hold_rising" else "rise_constraint"
+            limits[f"sleep_{kind}"] = table_value(timing, table, CONSTRAINT_POINT)
+        for kind in ("setup_falling", "hold_falling", "hold_rising"):
+            if f"sleep_{kind}" not in limits:
+                raise VerilogError(f"{cell} has no {kind} of SLEEP")
     return delays, limits
 
 
@@ -107,8 +116,12 @@ def model_text(cell, delays, limits, source):
         rise, fall = delays[clock]
         lines.append(f"    (negedge {clock} => (Q +: D)) = ({rise:.4f}, {fall:.4f});")
     lines += [f"    $setup(D, negedge CLK, {limits['setup_falling']:.4f});",
-              f"    $hold(negedge CLK, D, {limits['hold_falling']:.4f});",
-              "  endspecify", "endmodule", "`endcelldefine"]
+              f"    $hold(negedge CLK, D, {limits['hold_falling']:.4f});"]
+    if "SLEEP" in inputs:
+        lines += [f"    $setuphold(negedge CLK, posedge SLEEP, {limits['sleep_setup_falling']:.4f},"
+                  f" {limits['sleep_hold_falling']:.4f});",
+                  f"    $hold(posedge CLK, negedge SLEEP, {limits['sleep_hold_rising']:.4f});"]
+    lines += ["  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 

@@ -2,11 +2,9 @@ Characterisation of the gated cells
 ===================================
 
 ``python3 -m anquo.characterise`` writes lib/anquo_tt_1p20V_25C.lib and
-lib/anquo_ss_1p08V_125C.lib from the netlists that ``signoff extract`` writes, and
-``python3 -m anquo.verilog`` writes each cell's Verilog model from the typical Liberty. The
-characteriser covers part of the plan so far. The rest of this page states the rules that the
-remaining parts and the studies must follow for SLEEP, each from a case of the second review in
-doc/design_review.rst, and each stays on signoff/pending until the part that keeps it is built.
+lib/anquo_ss_1p08V_125C.lib from the netlists that ``signoff extract`` writes, together with the
+SLEEP timing table doc/sleep_timing.csv. ``python3 -m anquo.verilog`` then writes each cell's
+Verilog model from the typical Liberty. Internal power and leakage are not characterised yet.
 
 What the Liberty holds
 ----------------------
@@ -22,69 +20,122 @@ What the Liberty holds
      - one transient a point, all points of a table in one ngspice process
    * - setup and hold of D against the falling CLK, D rising and falling
      - 3 D slews by 3 CLK slews (18.6 ps to 2.51 ns)
-     - bisection to 1 ps, every point in each run of one ngspice process, at most 14 runs
+     - bisection to 1 ps
+   * - the three SLEEP constraints of ANQ_GDFF_1
+     - 3 SLEEP slews by 3 CLK slews
+     - bisection to 1 ps, the worse of a stored 0 and a stored 1
+   * - minimum pulse width of CLK high and low
+     - 3 CLK slews
+     - bisection to 1 ps, the worse of a stored 0 and a stored 1
    * - pin capacitance
      - one point
      - charge over swing, the mean of a rise and a fall, at a 96.6 ps slew
 
 The inputs are straight ramps, and delays and slews use 50 % and 20 to 80 % of VDD, as in the
-kit's Liberty. A setup or hold holds where the cell stores the right bit and its clock-to-Q is at
-most 0.5 % longer than with D 1.5 ns from the edge, which leaves room under the 1 % push-out that
-signoff's arcs check allows at the limit. The hold of ANQ_TGFF_1 with D falling grows slowly with
-push-out: at 0.5 % its limit came 43 % above where signoff finds the cell still working with
-under 1 % (169.8 against 118.9 ps at tt, at slews of 516 ps on CLK and 18.6 ps on D), which that
-check refuses as too much, and 0.8 % moved it only to 163.1 ps. That item stays on
-signoff/pending. Each search starts from a bracket of -0.5 to 1.0 ns for a
-setup and -1.0 to 1.0 ns for a hold, widened by half the D ramp, and the build stops with the cell,
-corner, kind and point named where the upper end does not hold, the lower end holds, or the
-bracket does not close.
+kit's Liberty. A constraint is measured between the 50 % points of the two pins. Every search
+runs all points of its grid in one ngspice process for each bisection step, at most 14 steps
+after the two ends of its start bracket. The build stops with the cell, corner, constraint and
+point named where the upper end of the bracket fails, the lower end passes, or the bracket does
+not close. The constraint decks use the integration options of signoff's own decks (Gear, a
+truncation tolerance of 0.15) at a 100 ps maximum step, which stayed within 0.6 ps of a 10 ps-step
+run and took a third of its time.
 
-The SLEEP constraints, the minimum pulse widths, internal power and leakage are not characterised
-yet. The DC points of a cell holding a 0 on S, or a closed master with D reversed, do not hold
-their states by themselves, so leakage needs the clamp release of the retention testbench.
+Criteria
+--------
 
-SLEEP constraints
------------------
-
-You search each constraint by bisection, take the worse of a stored 0 and a stored 1, and write it
-to Liberty and to the Verilog model as the table shows.
+A capture holds where the cell stores the right bit and its clock-to-Q is at most 0.5 % longer
+than far from the limit. This leaves room under the 1 % push-out at which signoff's arcs check
+requires the cell to work, 5 % past the table's value. A held bit holds where Q stays within
+10 % of VDD of its level before the edges.
 
 .. list-table::
    :header-rows: 1
 
-   * - Edge of SLEEP
-     - Against
+   * - Constraint
      - Liberty group
-     - Verilog
-     - Criterion
-   * - rising
-     - falling CLK
-     - setup_falling, rise_constraint
-     - ``$setuphold(negedge CLK, posedge SLEEP, ...)``
-     - D opposite to Q is not captured, and S and Q stay within 10 % of VDD of their held levels
-   * - rising
-     - falling CLK
-     - hold_falling, rise_constraint
-     - ``$setuphold(negedge CLK, posedge SLEEP, ...)``
-     - D is captured within a 10 % clock-to-Q push-out
-   * - falling
-     - rising CLK
-     - hold_rising, fall_constraint
-     - ``$hold(posedge CLK, negedge SLEEP, ...)``
-     - D opposite to Q is not captured, and S and Q stay within 10 % of VDD of their held levels
-   * - falling
-     - falling CLK
-     - setup_falling, fall_constraint
-     - ``$setup(negedge SLEEP, negedge CLK, ...)``
-     - D is captured by the CLK edge within a 10 % clock-to-Q push-out
+     - The cell works where
+   * - setup of D
+     - setup_falling of D
+     - D is captured
+   * - hold of D
+     - hold_falling of D
+     - D is captured
+   * - SLEEP rising before CLK falls
+     - setup_falling, rise_constraint of SLEEP
+     - the held bit is kept while D is opposite to it
+   * - SLEEP rising after CLK falls
+     - hold_falling, rise_constraint of SLEEP
+     - D is captured
+   * - SLEEP falling after CLK rises
+     - hold_rising, fall_constraint of SLEEP
+     - the held bit is kept while D is opposite to it
+   * - CLK high and low
+     - min_pulse_width of CLK
+     - D is captured at the end of a high pulse, or by the fall that starts a low pulse
 
-The last row is case S1. A wake after the CLK fall moves the capture to the SLEEP edge, so D that
-changes after its hold time against CLK is stored, and Q comes late. The late-wake mode of
-benches/sizing/run.py shows this on the schematic at tt. The plan's section The gated flip-flop
-calls this order no race, so the plan and its Verilog limits change with this row.
+The Verilog model takes the middle point of each constraint table into ``$setup``, ``$hold``,
+``$setuphold(negedge CLK, posedge SLEEP, ...)`` and ``$hold(posedge CLK, negedge SLEEP, ...)``.
+The pulse widths stay in Liberty alone, because Yosys does not read a ``$width`` check.
 
-The 10 % bound on S and Q in the first and third rows is case S2. Without it a limit can sit where
-S nearly reaches the trip point.
+The bound on S of case S2
+-------------------------
+
+The second review's case S2 asks the two SLEEP constraints that keep a held bit to hold S within
+10 % of VDD as well. The characteriser searches both criteria and writes both to
+doc/sleep_timing.csv. Liberty takes the limit on Q alone. At the points that signoff's arcs check
+simulates, the bound on S gave these limits, and that check found the cell still working 30 %
+short of them and refused them as too much. The limits on Q passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Constraint
+     - Slews of SLEEP and CLK (ps)
+     - With the bound on S (ps)
+     - On Q alone, in Liberty (ps)
+   * - tt
+     - setup_falling of SLEEP
+     - 18.6 and 516.4
+     - -187.5
+     - -251.7
+   * - tt
+     - hold_rising of SLEEP
+     - 516.4 and 18.6
+     - -147.9
+     - -229.4
+   * - ss
+     - hold_rising of SLEEP
+     - 516.4 and 18.6
+     - -218.4
+     - -328.0
+
+At ss the setup with the bound on S (-277.8 ps) also passed signoff's check, but Liberty takes the
+limit on Q at both corners, so that one rule makes every table. The limits with the bound on S
+stay open on signoff/pending until the Monte Carlo study tries both.
+
+The late wake of case S1
+------------------------
+
+A wake after the CLK fall moves the capture to the SLEEP edge. This is no race by the cell's
+function, so Liberty has no table for it. The characteriser measures how early SLEEP must fall
+before the CLK fall so that a D reversed at its hold time is never stored, at slews of 18.6 ps on
+SLEEP, CLK and D, for a stored 0 and a stored 1. doc/sleep_timing.csv holds the result, which is
+-55.7 ps at tt and -93.8 ps at ss. Both are negative, so SLEEP may fall that much after the CLK
+fall, and the block's arrival check uses zero. tests/second_method/test_sleep_timing.py moves
+this limit and the two limits with the bound on S by their own size each way on the extracted
+cell at tt, in a deck of its own, and requires the bit to be kept on the safe side and lost for
+one stored level on the other.
+
+Where signoff's arcs check disagrees
+------------------------------------
+
+The hold of D falling of ANQ_TGFF_1, at slews of 516.4 ps on CLK and 18.6 ps on D, is 167.3 ps at
+tt and 240.7 ps at ss, where signoff finds the cell working with under 1 % push-out at 117.1 ps
+and 168.5 ps and refuses the table's value as too much. A search of the same netlist at 0.9 %
+push-out still gave 159.4 ps at tt and 228.3 ps at ss, so the push-out of this cell grows slowly
+over that span, and the search would have to sit at signoff's own 1 % to meet it. That item stays
+on signoff/pending.
 
 Studies
 -------

@@ -36,6 +36,12 @@ library (anquo_ss_1p08V_125C) {
       "0.0186, 0.51636, 2.5074" \
     );
   }
+  lu_table_template (pulse_width_3) {
+    variable_1 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.51636, 2.5074" \
+    );
+  }
   lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -56,6 +62,26 @@ library (anquo_ss_1p08V_125C) {
       direction : "input";
       clock : true;
       capacitance : 0.002431;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.533401, 0.696070, 1.481919" \
+          );
+        }
+        fall_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.254526, 0.626344, 1.193348" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : "input";
@@ -71,9 +97,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.044608, -0.115369, -0.347673", \
-            "0.252593, 0.092089, -0.147083", \
-            "0.746358, 0.551558, 0.284662" \
+            "0.044795, -0.114622, -0.346365", \
+            "0.251729, 0.092089, -0.146219", \
+            "0.745665, 0.551558, 0.285355" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -84,9 +110,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.301208, 0.192999, 0.125345", \
-            "0.525480, 0.428947, 0.347686", \
-            "1.132491, 1.050689, 1.167153" \
+            "0.301582, 0.196176, 0.127774", \
+            "0.524904, 0.432981, 0.349703", \
+            "1.131798, 1.053462, 1.190723" \
           );
         }
       }
@@ -101,9 +127,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.136111, 0.301477, 0.490891", \
-            "0.100917, 0.232913, 0.390050", \
-            "0.183288, 0.202145, 0.188568" \
+            "0.135119, 0.300733, 0.491139", \
+            "0.101616, 0.234659, 0.401573", \
+            "0.186305, 0.206671, 0.191585" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -114,9 +140,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.164870, 0.337178, 0.635679", \
-            "0.060411, 0.220342, 0.525537", \
-            "0.135769, 0.250418, 0.555145" \
+            "0.164374, 0.335194, 0.635183", \
+            "0.061458, 0.220342, 0.525887", \
+            "0.141049, 0.251173, 0.554390" \
           );
         }
       }
@@ -125,6 +151,57 @@ library (anquo_ss_1p08V_125C) {
       direction : "input";
       clock : true;
       capacitance : 0.004893;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "-0.179588, -0.361183, -0.652991", \
+            "-0.289365, -0.453458, -0.705554", \
+            "-0.412170, -0.564656, -0.836041" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.281642, 0.399754, 0.695579", \
+            "0.541475, 0.707591, 0.930952", \
+            "2.151047, 2.285250, 2.397871" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "-0.150224, -0.247326, -0.433081", \
+            "-0.328048, -0.378944, -0.495205", \
+            "-0.535892, -0.589403, -0.679001" \
+          );
+        }
+      }
     }
     pin (Q) {
       direction : "output";
@@ -272,6 +349,26 @@ library (anquo_ss_1p08V_125C) {
       direction : "input";
       clock : true;
       capacitance : 0.002674;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.347546, 0.519603, 1.144907" \
+          );
+        }
+        fall_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.242272, 0.501813, 0.920002" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : "input";
@@ -287,9 +384,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.126840, -0.034446, -0.228811", \
-            "0.321752, 0.159518, 0.303309", \
-            "0.713776, 0.550172, 0.354679" \
+            "0.126653, -0.033512, -0.227503", \
+            "0.320887, 0.159518, 0.311666", \
+            "0.713083, 0.550172, 0.354679" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -300,9 +397,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.268689, 0.182346, 0.151322", \
-            "0.481968, 0.413098, 0.357195", \
-            "1.105455, 0.927293, 0.902336" \
+            "0.268876, 0.186084, 0.152817", \
+            "0.481104, 0.416268, 0.358348", \
+            "1.101989, 0.929373, 0.910655" \
           );
         }
       }
@@ -317,9 +414,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.144292, 0.303708, 0.527088", \
-            "0.006635, 0.146312, -0.182279", \
-            "-0.304726, -0.429935, -0.555899" \
+            "0.143548, 0.302964, 0.525849", \
+            "0.008730, 0.148757, -0.182279", \
+            "-0.299446, -0.428427, -0.556653" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -330,9 +427,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.084047, 0.243214, 0.458661", \
-            "0.024793, 0.159931, 0.375384", \
-            "0.199128, 0.242876, 0.486506" \
+            "0.084047, 0.240735, 0.457917", \
+            "0.025491, 0.159233, 0.376431", \
+            "0.199128, 0.240613, 0.482734" \
           );
         }
       }

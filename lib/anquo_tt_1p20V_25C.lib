@@ -36,6 +36,12 @@ library (anquo_tt_1p20V_25C) {
       "0.0186, 0.51636, 2.5074" \
     );
   }
+  lu_table_template (pulse_width_3) {
+    variable_1 : related_pin_transition;
+    index_1 ( \
+      "0.0186, 0.51636, 2.5074" \
+    );
+  }
   lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -56,6 +62,26 @@ library (anquo_tt_1p20V_25C) {
       direction : "input";
       clock : true;
       capacitance : 0.002526;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.313569, 0.497795, 1.077090" \
+          );
+        }
+        fall_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.158164, 0.443277, 0.735925" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : "input";
@@ -71,9 +97,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.023677, -0.096680, -0.203394", \
-            "0.192944, 0.067307, -0.049109", \
-            "0.550172, 0.348440, 0.209792" \
+            "0.023490, -0.096307, -0.200591", \
+            "0.192656, 0.069324, -0.047380", \
+            "0.555024, 0.349826, 0.210485" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -84,9 +110,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.180851, 0.107216, 0.110580", \
-            "0.381112, 0.330108, 0.304750", \
-            "0.821228, 0.745665, 0.857276" \
+            "0.181411, 0.109459, 0.111702", \
+            "0.379095, 0.342787, 0.304750", \
+            "0.821228, 0.748438, 0.865595" \
           );
         }
       }
@@ -101,9 +127,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.085038, 0.203794, 0.246933", \
-            "0.057268, 0.136186, 0.103362", \
-            "0.119929, 0.087496, -0.018103" \
+            "0.082807, 0.204786, 0.248421", \
+            "0.061109, 0.141424, 0.107552", \
+            "0.131998, 0.099564, -0.013577" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -114,9 +140,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.099914, 0.234785, 0.399903", \
-            "0.054824, 0.179137, 0.351290", \
-            "0.196111, 0.276818, 0.509134" \
+            "0.098922, 0.234041, 0.398663", \
+            "0.055173, 0.180533, 0.351988", \
+            "0.198374, 0.281344, 0.494803" \
           );
         }
       }
@@ -125,6 +151,57 @@ library (anquo_tt_1p20V_25C) {
       direction : "input";
       clock : true;
       capacitance : 0.005011;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "-0.111613, -0.251705, -0.405200", \
+            "-0.190980, -0.314260, -0.452496", \
+            "-0.255689, -0.380650, -0.565283" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.172527, 0.305685, 0.434807", \
+            "0.488881, 0.601752, 0.689911", \
+            "2.104427, 2.158070, 2.153841" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "-0.094929, -0.172588, -0.264402", \
+            "-0.229371, -0.265109, -0.312396", \
+            "-0.328179, -0.376658, -0.437725" \
+          );
+        }
+      }
     }
     pin (Q) {
       direction : "output";
@@ -272,6 +349,26 @@ library (anquo_tt_1p20V_25C) {
       direction : "input";
       clock : true;
       capacitance : 0.002769;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.211822, 0.376707, 0.845956" \
+          );
+        }
+        fall_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.147766, 0.355187, 0.556693" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : "input";
@@ -287,9 +384,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.072829, -0.043043, 0.184776", \
-            "0.230405, 0.112836, 0.270171", \
-            "0.471836, 0.355372, 0.263865" \
+            "0.073016, -0.042669, 0.193559", \
+            "0.229829, 0.113124, 0.277087", \
+            "0.471143, 0.354679, 0.264558" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -300,9 +397,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.162909, 0.104226, 0.127027", \
-            "0.347686, 0.315412, 0.303309", \
-            "0.804590, 0.657624, 0.679807" \
+            "0.163844, 0.106095, 0.127587", \
+            "0.349127, 0.315124, 0.303309", \
+            "0.808056, 0.658317, 0.679807" \
           );
         }
       }
@@ -317,9 +414,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.084542, 0.205778, -0.021074", \
-            "-0.029682, -0.153995, -0.188216", \
-            "-0.241367, -0.346965, -0.449546" \
+            "0.082807, 0.205282, -0.022065", \
+            "-0.025840, -0.153296, -0.188216", \
+            "-0.232316, -0.349982, -0.449546" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -330,9 +427,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.046114, 0.169828, 0.274701", \
-            "0.029332, 0.138979, 0.239547", \
-            "0.221756, 0.265504, 0.431444" \
+            "0.047849, 0.167349, 0.272469", \
+            "0.032475, 0.135487, 0.237452", \
+            "0.235333, 0.259470, 0.427672" \
           );
         }
       }

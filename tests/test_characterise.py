@@ -6,9 +6,10 @@ import pytest
 from liberty.parser import parse_liberty
 
 from anquo import characterise
-from anquo.characterise import (CONSTRAINT_SLEWS_NS, LOADS_PF, SEARCH_RESOLUTION_NS, SLEWS_NS,
-                                TABLE_NAMES, CharacteriseError, Point, cell_area, constraint_points,
-                                liberty_text, max_step_ps, read_trials, search_constraint)
+from anquo.characterise import (LOADS_PF, SLEWS_NS, TABLE_NAMES, CharacteriseError, Point, cell_area,
+                                liberty_text, max_step_ps, read_trials, sleep_rows, sleep_table)
+from anquo.constraints import CONSTRAINT_SLEWS_NS, DataSetup, PulseWidth, SleepSetup, WakeSetup
+from anquo.constraints import Point as LimitPoint
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 
@@ -57,13 +58,27 @@ def test_area_comes_from_the_lef(tmp_path):
         cell_area("ANQ_X", tmp_path)
 
 
-def synthetic_limits(rise_first):
-    """Constraints in which the rise is the larger or the smaller of each pair"""
+def limits_of(arc, rise_first):
+    """Limits in which the rise, or the stored 0, is the larger or the smaller of each pair"""
     limits = {}
-    for index, (d, c, sense) in enumerate(constraint_points()):
+    for index, point in enumerate(arc.points()):
         base = 0.05 + 0.01 * (index // 2)
-        larger = (sense == "rise") == rise_first
-        limits[(d, c, sense)] = base + (0.02 if larger else 0.0)
+        larger = (point.case in ("rise", 0)) == rise_first
+        limits[point] = base + (0.02 if larger else 0.0)
+    return limits
+
+
+def synthetic_limits(rise_first):
+    pins = ("CLK", "D", "SLEEP")
+    data = limits_of(DataSetup("ANQ_GDFF_1", pins), rise_first)
+    sleep = limits_of(SleepSetup("ANQ_GDFF_1", pins, True), rise_first)
+    pulses = limits_of(PulseWidth("ANQ_GDFF_1", pins, True), rise_first)
+    limits = {"setup": data, "hold": {key: -value for key, value in data.items()},
+              "pulse_high": pulses, "pulse_low": {key: value / 2 for key, value in pulses.items()}}
+    for number, name in enumerate(("sleep_setup_q", "sleep_setup_s2", "sleep_hold", "wake_hold_q",
+                                   "wake_hold_s2")):
+        limits[name] = {key: value + number for key, value in sleep.items()}
+    limits["wake_setup"] = limits_of(WakeSetup("ANQ_GDFF_1", pins, {}), rise_first)
     return limits
 
 
@@ -71,59 +86,12 @@ def synthetic_figures(rise_first=False):
     rows = [[0.1 + 0.01 * row + load for load in LOADS_PF] for row in range(len(SLEWS_NS))]
     tables = {name: rows for name in TABLE_NAMES}
     limits = synthetic_limits(rise_first)
-    constraints = {"setup": limits, "hold": {key: -value for key, value in limits.items()}}
     return {
-        "ANQ_GDFF_1": {"arcs": {"CLK": tables, "SLEEP": tables}, "constraints": constraints,
+        "ANQ_GDFF_1": {"arcs": {"CLK": tables, "SLEEP": tables}, "limits": limits,
                        "capacitance": {"CLK": 0.0025, "D": 0.0016, "SLEEP": 0.005}, "area": 76.2048},
-        "ANQ_TGFF_1": {"arcs": {"CLK": tables}, "constraints": constraints,
+        "ANQ_TGFF_1": {"arcs": {"CLK": tables}, "limits": limits,
                        "capacitance": {"CLK": 0.0027, "D": 0.0018}, "area": 58.0608},
     }
-
-
-def fake_runner(limit, reference=0.2e-9, slope=1e-11):
-    """A cell whose capture holds from the limit upward, with clock-to-Q rising as it nears it"""
-    def run(cell, clock, corner, netlist, kind, trials, folder):
-        values = {}
-        for index, trial in enumerate(trials):
-            margin = trial.offset - limit
-            right = margin >= 0
-            bit = 1 if trial.sense == "rise" else 0
-            values[(index, "qend")] = (bit if right else 1 - bit) * 1.2
-            values[(index, "delay")] = reference + slope / max(margin, 1e-6) if right else -1.0
-        return values
-    return run
-
-
-def widest_runs(kind):
-    """Bisection runs that the widest start bracket needs to reach the resolution"""
-    import math
-    width = max(high - low for low, high in (characterise.start_bracket(kind, d) for d in CONSTRAINT_SLEWS_NS))
-    return math.ceil(math.log2(width / SEARCH_RESOLUTION_NS))
-
-
-def test_search_finds_the_push_out_limit(tmp_path):
-    # Clock-to-Q grows by the push-out 0.01 ns past the limit of 0.1234 ns
-    found = search_constraint("ANQ_GDFF_1", "CLK", "tt", None, "setup", tmp_path,
-                              runner=fake_runner(0.1234, slope=1e-14))
-    for value in found.values():
-        assert 0.1234 + 0.01 - SEARCH_RESOLUTION_NS <= value <= 0.1234 + 0.01 + SEARCH_RESOLUTION_NS
-
-
-@pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_search_just_inside_and_one_run_short_of_its_limit(tmp_path, kind):
-    runs = widest_runs(kind)
-    search_constraint("ANQ_GDFF_1", "CLK", "tt", None, kind, tmp_path, runs=runs,
-                      runner=fake_runner(0.1234, slope=1e-14))
-    with pytest.raises(CharacteriseError, match=f"ended after {runs - 1} runs without a crossing"):
-        search_constraint("ANQ_GDFF_1", "CLK", "tt", None, kind, tmp_path, runs=runs - 1,
-                          runner=fake_runner(0.1234, slope=1e-14))
-
-
-def test_search_without_a_crossing_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="no crossing between"):
-        search_constraint("ANQ_GDFF_1", "CLK", "tt", None, "setup", tmp_path, runner=fake_runner(-9.0))
-    with pytest.raises(CharacteriseError, match="no capture"):
-        search_constraint("ANQ_GDFF_1", "CLK", "tt", None, "setup", tmp_path, runner=fake_runner(9.0))
 
 
 @pytest.mark.parametrize("rise_first", [True, False])
@@ -144,10 +112,44 @@ def test_liberty_round_trip(rise_first):
     assert table.shape == (len(SLEWS_NS), len(LOADS_PF))
     assert table[2][3] == pytest.approx(0.1 + 0.02 + LOADS_PF[3])
     setup = next(t for t in pins["D"].get_groups("timing") if str(t["timing_type"]) == "setup_falling")
-    limits = figures["ANQ_GDFF_1"]["constraints"]["setup"]
+    limits = figures["ANQ_GDFF_1"]["limits"]
     d, c = CONSTRAINT_SLEWS_NS[2], CONSTRAINT_SLEWS_NS[1]
-    assert setup.get_groups("rise_constraint")[0].get_array("values")[2][1] == pytest.approx(limits[(d, c, "rise")])
-    assert setup.get_groups("fall_constraint")[0].get_array("values")[2][1] == pytest.approx(limits[(d, c, "fall")])
+    assert setup.get_groups("rise_constraint")[0].get_array("values")[2][1] == pytest.approx(
+        limits["setup"][LimitPoint(d, c, "rise")])
+    assert setup.get_groups("fall_constraint")[0].get_array("values")[2][1] == pytest.approx(
+        limits["setup"][LimitPoint(d, c, "fall")])
+
+    # SLEEP constraints take the worse stored bit
+    sleep = {str(t["timing_type"]): t for t in pins["SLEEP"].get_groups("timing")}
+    assert sorted(sleep) == ["hold_falling", "hold_rising", "setup_falling"]
+    assert not sleep["setup_falling"].get_groups("fall_constraint")
+    assert not sleep["hold_rising"].get_groups("rise_constraint")
+    wake = limits["wake_hold_q"]
+    expected = max(wake[LimitPoint(d, c, 0)], wake[LimitPoint(d, c, 1)])
+    assert sleep["hold_rising"].get_groups("fall_constraint")[0].get_array("values")[2][1] == pytest.approx(expected)
+    assert expected == pytest.approx(wake[LimitPoint(d, c, 0 if rise_first else 1)])
+
+    # Pulse widths of CLK, high as rise_constraint
+    pulse = pins["CLK"].get_groups("timing")[0]
+    assert str(pulse["timing_type"]) == "min_pulse_width"
+    high = pulse.get_groups("rise_constraint")[0].get_array("values")
+    assert high.shape == (1, len(CONSTRAINT_SLEWS_NS))
+    c = CONSTRAINT_SLEWS_NS[1]
+    assert high[0][1] == pytest.approx(max(limits["pulse_high"][LimitPoint(c, c, bit)] for bit in (0, 1)))
+
+
+def test_the_sleep_table_marks_the_criterion_in_liberty():
+    limits = synthetic_limits(True)
+    text = sleep_table(sleep_rows("tt", limits))
+    lines = text.splitlines()
+    assert lines[0].startswith("# SLEEP timing of ANQ_GDFF_1, written by python3 -m anquo.characterise")
+    assert len(lines) == 2 + 1 + 2 * 2 * len(CONSTRAINT_SLEWS_NS) ** 2
+    late = [line for line in lines if line.startswith("tt,setup of SLEEP falling")]
+    assert late == ["tt,setup of SLEEP falling to CLK falling,D reversed at its hold time is not stored,,"
+                    "0.0186,0.0186,0.0700"]
+    used = [line for line in lines if ",yes," in line]
+    assert len(used) == 2 * len(CONSTRAINT_SLEWS_NS) ** 2
+    assert all(",Q within 10 % of VDD," in line for line in used)
 
 
 def test_missing_netlist_fails(tmp_path, capsys):

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from anquo.characterise import liberty_text
+from anquo.characterise import library_group, liberty_text
 from anquo.verilog import VerilogError, find_cell, main, model_text, specify_values
 from test_characterise import synthetic_figures
 
@@ -34,14 +34,28 @@ def test_specify_values_are_the_liberty_entries(rise_first):
     assert f"$setup(D, negedge CLK, {limits['setup_falling']:.4f});" in text
     assert "(negedge SLEEP => (Q +: D))" in text
 
+    # SLEEP checks from the SLEEP pin's tables
+    sleep = {str(t["timing_type"]): t for t in pins["SLEEP"].get_groups("timing")}
+    wake = sleep["hold_rising"].get_groups("fall_constraint")[0].get_array("values")[1][1]
+    assert limits["sleep_hold_rising"] == pytest.approx(wake)
+    assert f"$hold(posedge CLK, negedge SLEEP, {wake:.4f});" in text
+    setup = sleep["setup_falling"].get_groups("rise_constraint")[0].get_array("values")[1][1]
+    hold = sleep["hold_falling"].get_groups("rise_constraint")[0].get_array("values")[1][1]
+    assert f"$setuphold(negedge CLK, posedge SLEEP, {setup:.4f}, {hold:.4f});" in text
 
-def test_a_cell_without_constraints_fails(tmp_path):
-    figures = synthetic_figures()
-    for cell in figures.values():
-        cell["constraints"] = {}
+
+@pytest.mark.parametrize("pin, words", [("D", "no setup_falling of D"), ("SLEEP", "no setup_falling of SLEEP")])
+def test_a_cell_without_constraints_fails(tmp_path, capsys, pin, words):
+    library = library_group("tt", synthetic_figures())
+    for cell in library.get_groups("cell"):
+        for group in cell.get_groups("pin"):
+            if group.args[0] == pin:
+                group.groups = [timing for timing in group.groups
+                                if str(timing["timing_type"]) != "setup_falling"]
     path = tmp_path / "partial.lib"
-    path.write_text(liberty_text("tt", figures))
+    path.write_text(str(library) + "\n")
     assert main(["--lib", str(path), "--out", str(tmp_path)]) == 1
+    assert words in capsys.readouterr().err
 
 
 def test_missing_liberty_fails(tmp_path, capsys):

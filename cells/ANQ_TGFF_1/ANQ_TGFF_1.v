@@ -14,8 +14,8 @@ module ANQ_TGFF_1 (CLK, D, Q);
 
   specify
     (negedge CLK => (Q +: D)) = (0.3038, 0.2360);
-    $setup(D, negedge CLK, 0.3154);
-    $hold(negedge CLK, D, 0.1390);
+    $setup(D, negedge CLK, 0.3151);
+    $hold(negedge CLK, D, 0.1355);
   endspecify
 endmodule
 `endcelldefine
