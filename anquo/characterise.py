@@ -13,28 +13,17 @@ from liberty.types import Attribute, EscapedString, Group
 
 from anquo.constraints import (CONSTRAINT_SLEWS_NS, RAMP_PER_SLEW, DataHold, DataSetup, PulseWidth,
                                SearchError, SleepHold, SleepSetup, WakeHold, WakeSetup, search, worst)
+from anquo import energy
 from anquo.crosscheck import (CORNERS, EXTRACTED, CrossCheckError, corner_header, ngspice_folder,
                               run_deck, run_ngspice)
+from anquo.library import (BUILD, CELLS, LIBRARIES, LIBRARY_CORNERS, LOADS_PF, SLEWS_NS,
+                           CharacteriseError, read_trials, text_list)
 from anquo.power import ReportError
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "characterise"
 
-# Index points within the kit's ranges: input slews from 20 to 80 % (ns) and loads (pF)
-SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
-LOADS_PF = (0.001, 0.0234, 0.0648, 0.18, 0.3)
 TEMPLATE = "delay_5x5"
 MAX_CAPACITANCE_PF = 0.3
-
-LIBRARIES = {"tt": "anquo_tt_1p20V_25C", "ss": "anquo_ss_1p08V_125C"}
-LIBRARY_CORNERS = tuple(LIBRARIES)
-
-# The pins of each cell, and the inputs that clock a capture on their falling edge
-CELLS = {
-    "ANQ_GDFF_1": {"inputs": ("CLK", "D", "SLEEP"), "clocks": ("CLK", "SLEEP"),
-                   "clocked_on": "!CLK & !SLEEP"},
-    "ANQ_TGFF_1": {"inputs": ("CLK", "D"), "clocks": ("CLK",), "clocked_on": "!CLK"},
-}
 
 CONSTRAINT_TEMPLATE = "constraint_3x3"
 PULSE_TEMPLATE = "pulse_width_3"
@@ -44,13 +33,6 @@ PULSE_TEMPLATE = "pulse_width_3"
 # cell still working 30 % short of the setup at tt and of the hold at tt and ss, and refused
 # them as too much, so those limits go to doc/sleep_timing.csv and the pending list instead.
 LIBERTY_WATCHES_S = {"setup_falling": False, "hold_rising": False}
-
-TRIAL = re.compile(r"^trial (\d+) (\w+) = (\S+)$")
-
-
-class CharacteriseError(Exception):
-    pass
-
 
 @dataclass(frozen=True)
 class Point:
@@ -120,31 +102,6 @@ def edge_deck(cell, clock, corner, netlist):
     # Quit at once, since batch mode would otherwise run the last transient again
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def read_trials(text, count, names):
-    """Values of every trial by name; a missing, doubled or garbled trial line is an error"""
-    values = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = TRIAL.match(line.strip())
-        if not match:
-            if line.strip().startswith("trial "):
-                raise CharacteriseError(f"line {number} of the ngspice output is not understood: {line.strip()}")
-            continue
-        index, name, word = int(match.group(1)), match.group(2), match.group(3)
-        try:
-            value = float(word)
-        except ValueError:
-            raise CharacteriseError(f"trial {index}: {name} is '{word}', not a number") from None
-        if (index, name) in values:
-            raise CharacteriseError(f"trial {index}: {name} given twice")
-        values[(index, name)] = value
-    missing = [(index, name) for index in range(count) for name in names if (index, name) not in values]
-    if missing:
-        index, name = missing[0]
-        raise CharacteriseError(f"the ngspice output has no {name} for trial {index}"
-                                f" ({len(missing)} values missing in all)")
-    return values
 
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -229,11 +186,13 @@ def searches(cell, corner, netlist, folder, pool):
 def characterise_cell(cell, corner, build, netlist):
     """Every table and figure of one cell at one corner"""
     folder = Path(build) / corner / cell
-    with ThreadPoolExecutor(max_workers=16) as pool:
+    with ThreadPoolExecutor(max_workers=18) as pool:
         jobs = {clock: pool.submit(edge_tables, cell, clock, corner, folder / clock, netlist)
                 for clock in CELLS[cell]["clocks"]}
         running = searches(cell, corner, netlist, folder, pool)
         capacitance = pool.submit(pin_capacitances, cell, corner, folder / "capacitance", netlist)
+        internal = pool.submit(energy.internal_energy, cell, corner, folder / "energy", netlist)
+        leakage = pool.submit(energy.leakage, cell, corner, folder / "leakage", netlist)
         limits = {name: job.result() for name, job in running.items()}
 
         # The late wake of case S1 reverses D at the hold time just found
@@ -243,11 +202,8 @@ def characterise_cell(cell, corner, build, netlist):
             wake = WakeSetup(cell, CELLS[cell]["inputs"], holds)
             limits["wake_setup"] = search(wake, corner, netlist, folder / "wake_setup")
         return {"arcs": {clock: job.result() for clock, job in jobs.items()}, "limits": limits,
-                "capacitance": capacitance.result(), "area": cell_area(cell)}
-
-
-def text_list(values):
-    return EscapedString(", ".join(f"{value:g}" for value in values))
+                "capacitance": capacitance.result(), "internal_power": internal.result(),
+                "leakage": leakage.result(), "area": cell_area(cell)}
 
 
 def table_group(kind, rows):
@@ -300,6 +256,7 @@ def library_group(corner, figures):
         Attribute("variable_2", "total_output_net_capacitance"),
         Attribute("index_1", [text_list(SLEWS_NS)]),
         Attribute("index_2", [text_list(LOADS_PF)])]))
+    library.groups.append(energy.power_template())
     for cell, values in figures.items():
         library.groups.append(cell_group(cell, values))
     return library
@@ -364,7 +321,10 @@ def pulse_group(limits):
 
 
 def cell_group(cell, values):
-    group = Group("cell", [cell], attributes=[Attribute("area", values["area"])])
+    leaks, cell_leakage = energy.leakage_groups(values["leakage"])
+    group = Group("cell", [cell], attributes=[Attribute("area", values["area"]),
+                                              Attribute("cell_leakage_power", cell_leakage)])
+    group.groups += leaks
     group.groups.append(Group("ff", ["IQ", "IQN"], attributes=[
         Attribute("clocked_on", EscapedString(CELLS[cell]["clocked_on"])),
         Attribute("next_state", EscapedString("D"))]))
@@ -380,6 +340,7 @@ def cell_group(cell, values):
             pin_group.groups += data_groups(values["limits"])
         elif pin == "SLEEP":
             pin_group.groups += sleep_groups(values["limits"])
+        pin_group.groups += energy.internal_power_groups(values["internal_power"][pin])
         group.groups.append(pin_group)
     output = Group("pin", ["Q"], attributes=[
         Attribute("direction", EscapedString("output")),
@@ -461,6 +422,11 @@ def main(argv=None):
             for job, future in futures.items():
                 results[job] = future.result()
                 print(f"characterise: {job[1]} at {job[0]} done", flush=True)
+                for pin, whens in results[job]["internal_power"].items():
+                    for when, entry in whens.items():
+                        spread = max(entry["rise_spread"] + entry["fall_spread"]) * 1e3
+                        print(f"characterise:   internal energy of {pin} under '{when or 'any state'}'"
+                              f" spreads by up to {spread:.3f} fJ over its states", flush=True)
         arguments.out.mkdir(parents=True, exist_ok=True)
         rows = []
         for corner in corners:

@@ -5,6 +5,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from anquo.crosscheck import CORNERS, corner_header, ngspice_folder, run_deck
+from anquo.library import read_trials
 
 # A straight input ramp takes its whole swing in this many times the 20 to 80 % slew
 RAMP_PER_SLEW = 1 / 0.6
@@ -412,7 +413,6 @@ def trials_deck(arc, corner, netlist, trials):
 
 
 def run_trials(arc, corner, netlist, trials, folder):
-    from anquo.characterise import read_trials
     log = run_deck(ngspice_folder(folder), trials_deck(arc, corner, netlist, trials), timeout=3600)
     return read_trials(log, len(trials), VALUES)
 
@@ -457,14 +457,16 @@ def search(arc, corner, netlist, folder, runs=SEARCH_RUNS, runner=None):
             raise SearchError(f"{where}: no crossing between {low:.4g} and {high:.4g} ns for"
                               f" {point_text(arc, point)}")
 
+    # Halve the open brackets only
     for step in range(runs):
-        if all(high - low <= SEARCH_RESOLUTION_NS for low, high in brackets):
+        open_points = [index for index, (low, high) in enumerate(brackets) if high - low > SEARCH_RESOLUTION_NS]
+        if not open_points:
             break
-        probes = [(low + high) / 2 for low, high in brackets]
-        values = run(arc, corner, netlist, [make(p, o) for p, o in zip(points, probes)],
+        probes = {index: sum(brackets[index]) / 2 for index in open_points}
+        values = run(arc, corner, netlist, [make(points[index], probes[index]) for index in open_points],
                      Path(folder) / f"step{step}")
-        for index, point in enumerate(points):
-            passes = judge(values, index, point, probes[index], references[index])
+        for slot, index in enumerate(open_points):
+            passes = judge(values, slot, points[index], probes[index], references[index])
             brackets[index][1 if passes else 0] = probes[index]
     unfinished = [index for index, (low, high) in enumerate(brackets) if high - low > SEARCH_RESOLUTION_NS]
     if unfinished:

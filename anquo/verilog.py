@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from anquo.characterise import CELLS
+from anquo.library import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / "lib" / "anquo_tt_1p20V_25C.lib"

@@ -4,7 +4,7 @@ Characterisation of the gated cells
 ``python3 -m anquo.characterise`` writes lib/anquo_tt_1p20V_25C.lib and
 lib/anquo_ss_1p08V_125C.lib from the netlists that ``signoff extract`` writes, together with the
 SLEEP timing table doc/sleep_timing.csv. ``python3 -m anquo.verilog`` then writes each cell's
-Verilog model from the typical Liberty. Internal power and leakage are not characterised yet.
+Verilog model from the typical Liberty.
 
 What the Liberty holds
 ----------------------
@@ -30,6 +30,12 @@ What the Liberty holds
    * - pin capacitance
      - one point
      - charge over swing, the mean of a rise and a fall, at a 96.6 ps slew
+   * - internal power of every input, by state (see below)
+     - 5 input slews
+     - supply energy of a rise and a fall, less leakage
+   * - leakage
+     - every state of the inputs and the stored bit
+     - mean supply current of the held state
 
 The inputs are straight ramps, and delays and slews use 50 % and 20 to 80 % of VDD, as in the
 kit's Liberty. A constraint is measured between the 50 % points of the two pins. Every search
@@ -126,6 +132,47 @@ fall, and the block's arrival check uses zero. tests/second_method/test_sleep_ti
 this limit and the two limits with the bound on S by their own size each way on the extracted
 cell at tt, in a deck of its own, and requires the bit to be kept on the safe side and lost for
 one stored level on the other.
+
+Internal power and leakage
+--------------------------
+
+The internal power of an input is the energy that all supplies deliver over its rise and over its
+fall, less the leakage over the same windows, with D at the stored bit so that Q does not move.
+Where a ``when`` allows several states of the other inputs and the stored bit, every state is
+simulated and the largest energy is written. A single edge may be negative, since a rising input
+returns the charge of its gate to VDD, but a rise and fall together must not be.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - ANQ_GDFF_1
+     - ANQ_TGFF_1
+   * - CLK
+     - ``SLEEP`` and ``!SLEEP``
+     - no ``when``
+   * - D
+     - ``SLEEP | CLK`` (master open) and ``!SLEEP & !CLK`` (master closed)
+     - ``CLK`` and ``!CLK``
+   * - SLEEP
+     - ``CLK``
+     -
+
+SLEEP has no table for CLK low, because SLEEP may change only while CLK is high, and a ``when``
+that names SLEEP cannot hold over SLEEP's own rise and fall.
+
+The asleep CLK energy of ANQ_GDFF_1 is that of the first CLK cycle after the cell went to sleep,
+which recharges CKB once. Later asleep cycles draw almost nothing, so a power tool that reads this
+table overstates the power of a sleeping cell's clock pin. Signoff's arcs check simulates that
+first cycle and agrees with it.
+
+Leakage is the mean current of all supplies, the inputs among them, in a held state. A stored 0
+on S creeps up to where the feedback pmos holds it, and a floating M drifts to where its leakages
+balance, for up to 5 ms at tt, so each state is held for 20 ms and measured over the last half.
+Awake with CLK low and D opposite to the stored bit, M has no keeper and Q flips after 220 to
+470 us at tt, so those states are held for 1 us instead. The state awake with CLK low, D and Q
+at 1 leaks 2.52 uW at tt, because M drifts until its inverter conducts, and it sets most of
+ANQ_GDFF_1's cell_leakage_power. This is one more reason to stop the clock by asserting SLEEP.
 
 Where signoff's arcs check disagrees
 ------------------------------------

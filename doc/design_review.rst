@@ -24,10 +24,12 @@ and names the part that will bring the check.
      - Constraint tables exist only where the order of SLEEP and CLK changes the stored bit, each
        with its own criterion. The two edges without a race get no table, and the datasheet gives
        the reason (the plan, section The gated flip-flop).
-     - In part. The characteriser writes no SLEEP constraint yet, and its searches of the setup
-       and hold of D stop with the point named where the start bracket has no crossing
-       (tests/test_characterise.py plants both ends). The three SLEEP tables are on the pending
-       list.
+     - The characteriser writes the three SLEEP tables with a race, each with its own
+       criterion (doc/characterisation.rst), and no table for the two edges without one.
+       Signoff's liberty check found no arc missing and none against the function at tt and ss,
+       and its arcs check passed all three at both corners. Every search stops with the point
+       named where its start bracket has no crossing, and tests/test_constraints.py plants both
+       ends for the SLEEP searches and the search of D.
    * - R2
      - high
      - Characterisation alone came to about 37 minutes on 2 cores against 25 minutes planned, and
@@ -121,11 +123,14 @@ and names the part that will bring the check.
      - The internal power of D and SLEEP is split by ``when : "SLEEP | CLK"`` and
        ``when : "!SLEEP & !CLK"``, and the idle study adds a run with D held (the plan, sections
        Characterisation and Studies).
-     - In part. The idle bench (idle_gdff_1 in signoff/anquo.toml) runs ANQ_GDFF_1 asleep with D
+     - The idle bench (idle_gdff_1 in signoff/anquo.toml) runs ANQ_GDFF_1 asleep with D
        held at 0 and at 1, so the sleep figures idle_ratio_gdff_1 and idle_to_kit_gdff_1 carry no
        energy of D, and a separate run with D toggling gives D's share for the datasheet (at tt,
-       1.16 uW asleep with D held against 1.67 uW with D toggling, both with pins). The split of
-       D's internal power by state waits for the characteriser and signoff's arcs check.
+       1.16 uW asleep with D held against 1.67 uW with D toggling, both with pins). The
+       characteriser splits the internal power of D by ``when : "SLEEP | CLK"`` and
+       ``when : "!SLEEP & !CLK"``, and signoff's arcs check simulated D under each and agreed
+       within 1 % (16.4 against 16.41 fJ with the master open at tt, 2.926 against 2.915 fJ with
+       it closed at ss, rise plus fall at an 18.6 ps slew).
    * - R9
      - medium
      - ANQ_GDFF_1 was planned at 25 devices in 20 sites, 1.25 devices a site, where
@@ -152,14 +157,15 @@ and names the part that will bring the check.
      - A setup_falling fall_constraint of SLEEP falling against falling CLK, searched on the
        capture of D within a 10 % clock-to-Q push-out, and ``$setup(negedge SLEEP, negedge CLK)``
        in the Verilog model.
-     - Not built yet. Finding R11 replaced the Liberty table of this row by a measurement for
-       the datasheet and the block's arrival check, which the characteriser does not make yet,
-       and the case stays on the pending list. The Verilog model reports a late wake, and
-       tests/test_verilog.py shows the model storing the late D (finding R12). The ``late-wake``
-       mode of benches/sizing/run.py shows the case on the schematic of the first drawing at tt,
-       where a wake 0.2 ns after the CLK fall stores the D that rose 0.1 ns after that fall and Q
-       rises 429.5 ps after the CLK fall, 175.2 ps later than the 254.3 ps of a normal capture,
-       while a wake before the CLK fall keeps the old 0.
+     - ``python3 -m anquo.characterise`` measures how early SLEEP must fall before the CLK
+       fall so that a D reversed at its hold time is never stored, and writes it to
+       doc/sleep_timing.csv, not to Liberty (finding R11). It is -55.7 ps at tt and -93.8 ps at
+       ss, so SLEEP may fall that much after the CLK fall at the fastest slews.
+       tests/second_method/test_sleep_timing.py moves the limit by its own size each way on the
+       extracted cell and requires the new D kept on one side and lost on the other. The
+       Verilog model reports a late wake, and tests/test_verilog.py shows the model storing the
+       late D (finding R12). The block's arrival check that uses the limit is not built yet, and
+       plan:constraint:sleep_fall_setup stays on the pending list for it.
    * - S2
      - from a second review
      - The setup limit of SLEEP rising and the hold limit of SLEEP falling only require that D
@@ -167,9 +173,14 @@ and names the part that will bring the check.
        may pulse, so the bit barely survives and mismatch then overwrites it.
      - Both searches also require S and Q to stay within 10 % of VDD of their held levels, and
        the Monte Carlo samples are run at both limits.
-     - Not built yet. The rule is written in doc/characterisation.rst and the case is on the
-       pending list. The characteriser and its tests will bring the tighter criterion, and the
-       Monte Carlo bench the samples at both limits.
+     - In part. The characteriser searches both SLEEP constraints that keep a held bit
+       with the bound on S as well, and writes both limits to doc/sleep_timing.csv. Signoff's
+       arcs check refused the limits with the bound on S as too much at three of its four points,
+       so Liberty takes the limits on Q alone and plan:constraint:sleep_disturb stays on the
+       pending list with both figures (doc/characterisation.rst). tests/test_constraints.py
+       checks the bound one step inside and one step past 10 %, and
+       tests/second_method/test_sleep_timing.py checks both limits on the extracted cell. The
+       Monte Carlo samples at both limits wait for the Monte Carlo bench.
    * - S3
      - from a second review
      - The clock-stop study holds D steady, so M never leaks and the bench can pass. Data that
@@ -187,9 +198,10 @@ and names the part that will bring the check.
      - No such table. The block's timing step checks the latest SLEEP fall, anquo.sleepcheck checks
        where SLEEP is launched, and the Verilog model reports a late wake (the plan, section The
        gated flip-flop).
-     - In part. lib/ holds no SLEEP falling setup against falling CLK, and signoff's liberty check
-       passes on it at tt and ss. The Verilog model reports a late wake (finding R12). The
-       measurement for the datasheet and the block's arrival check are not built yet.
+     - lib/ holds no SLEEP falling setup against falling CLK, and signoff's liberty
+       check passes on it at tt and ss. The characteriser writes that setup to
+       doc/sleep_timing.csv (case S1), and the Verilog model reports a late wake (finding R12).
+       The block's arrival check is not built yet.
    * - R12
      - medium
      - A Verilog ``$setup(negedge SLEEP, negedge CLK)`` checks a late wake against the next CLK
@@ -246,8 +258,11 @@ and names the part that will bring the check.
      - The simulators here ignore specify timing checks, so a ``$nochange`` in the model reports
        nothing.
      - The model reports a SLEEP change while CLK is low from procedural code.
-     - The report is an ``always @(SLEEP)`` block that leaves Q alone, and tests/test_verilog.py
-       requires it in the late-wake testbench (finding R12).
+     - The report is an ``always @(SLEEP)`` block that leaves Q alone, and
+       tests/test_verilog.py requires it in the late-wake testbench (finding R12). The model's
+       specify block carries ``$setuphold(negedge CLK, posedge SLEEP, ...)`` and ``$hold(posedge
+       CLK, negedge SLEEP, ...)`` from the typical Liberty, and tests/test_verilog.py compares
+       them with their Liberty entries.
    * - R18
      - medium
      - A late-wake allowance taken from a clock-to-Q push-out lets a D reversed at its hold time be

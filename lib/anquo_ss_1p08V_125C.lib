@@ -52,8 +52,79 @@ library (anquo_ss_1p08V_125C) {
       "0.001, 0.0234, 0.0648, 0.18, 0.3" \
     );
   }
+  power_lut_template (passive_power_5) {
+    variable_1 : input_transition_time;
+    index_1 ( \
+      "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+    );
+  }
   cell (ANQ_GDFF_1) {
     area : 76.2048;
+    cell_leakage_power : 49789.9788;
+    leakage_power () {
+      value : 2050.61;
+      when : "!CLK&!D&!SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 1416.89;
+      when : "!CLK&!D&!SLEEP&Q";
+    }
+    leakage_power () {
+      value : 11145.3;
+      when : "!CLK&!D&SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 2211.96;
+      when : "!CLK&!D&SLEEP&Q";
+    }
+    leakage_power () {
+      value : 3162.65;
+      when : "!CLK&D&!SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 600871.0;
+      when : "!CLK&D&!SLEEP&Q";
+    }
+    leakage_power () {
+      value : 48173.9;
+      when : "!CLK&D&SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 1617.89;
+      when : "!CLK&D&SLEEP&Q";
+    }
+    leakage_power () {
+      value : 11272.9;
+      when : "CLK&!D&!SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 2339.82;
+      when : "CLK&!D&!SLEEP&Q";
+    }
+    leakage_power () {
+      value : 10940.5;
+      when : "CLK&!D&SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 2006.98;
+      when : "CLK&!D&SLEEP&Q";
+    }
+    leakage_power () {
+      value : 48301.7;
+      when : "CLK&D&!SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 1745.75;
+      when : "CLK&D&!SLEEP&Q";
+    }
+    leakage_power () {
+      value : 47968.9;
+      when : "CLK&D&SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 1412.91;
+      when : "CLK&D&SLEEP&Q";
+    }
     ff (IQ, IQN) {
       clocked_on : "!CLK & !SLEEP";
       next_state : "D";
@@ -70,7 +141,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.533401, 0.696070, 1.481919" \
+            "0.533586, 0.696357, 1.481919" \
           );
         }
         fall_constraint (pulse_width_3) {
@@ -78,7 +149,45 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.254526, 0.626344, 1.193348" \
+            "0.255083, 0.626344, 1.193348" \
+          );
+        }
+      }
+      internal_power () {
+        when : "SLEEP";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "-0.000824, -0.000919, -0.000965, -0.001048, -0.001092" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.005589, 0.005682, 0.005790, 0.005911, 0.005967" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!SLEEP";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.008435, 0.008335, 0.008320, 0.008956, 0.010145" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.012578, 0.012536, 0.012482, 0.012968, 0.014058" \
           );
         }
       }
@@ -97,8 +206,8 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.044795, -0.114622, -0.346365", \
-            "0.251729, 0.092089, -0.146219", \
+            "0.045169, -0.114061, -0.345804", \
+            "0.251729, 0.092089, -0.145931", \
             "0.745665, 0.551558, 0.285355" \
           );
         }
@@ -110,8 +219,8 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.301582, 0.196176, 0.127774", \
-            "0.524904, 0.432981, 0.349703", \
+            "0.301582, 0.196176, 0.128148", \
+            "0.524904, 0.433269, 0.349703", \
             "1.131798, 1.053462, 1.190723" \
           );
         }
@@ -127,8 +236,8 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.135119, 0.300733, 0.491139", \
-            "0.101616, 0.234659, 0.401573", \
+            "0.135863, 0.301477, 0.491883", \
+            "0.101965, 0.234659, 0.401573", \
             "0.186305, 0.206671, 0.191585" \
           );
         }
@@ -140,9 +249,47 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.164374, 0.335194, 0.635183", \
-            "0.061458, 0.220342, 0.525887", \
+            "0.164622, 0.335194, 0.635679", \
+            "0.061458, 0.220691, 0.525887", \
             "0.141049, 0.251173, 0.554390" \
+          );
+        }
+      }
+      internal_power () {
+        when : "SLEEP | CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.005703, 0.005658, 0.005622, 0.005877, 0.006425" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.007728, 0.007665, 0.007631, 0.007963, 0.008580" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!SLEEP & !CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.000676, 0.000599, 0.000585, 0.000827, 0.001267" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.002250, 0.002160, 0.002155, 0.002384, 0.002799" \
           );
         }
       }
@@ -162,9 +309,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.179588, -0.361183, -0.652991", \
-            "-0.289365, -0.453458, -0.705554", \
-            "-0.412170, -0.564656, -0.836041" \
+            "-0.179397, -0.360746, -0.652643", \
+            "-0.288927, -0.453065, -0.705554", \
+            "-0.412170, -0.564257, -0.836041" \
           );
         }
       }
@@ -179,9 +326,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.281642, 0.399754, 0.695579", \
-            "0.541475, 0.707591, 0.930952", \
-            "2.151047, 2.285250, 2.397871" \
+            "0.282020, 0.399754, 0.695579", \
+            "0.541651, 0.708046, 0.931382", \
+            "2.151047, 2.285680, 2.397871" \
           );
         }
       }
@@ -196,9 +343,28 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.150224, -0.247326, -0.433081", \
-            "-0.328048, -0.378944, -0.495205", \
-            "-0.535892, -0.589403, -0.679001" \
+            "-0.149652, -0.246888, -0.433081", \
+            "-0.328048, -0.378354, -0.494806", \
+            "-0.535543, -0.589004, -0.679001" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "-0.000326, -0.000406, -0.000489, -0.000349, 0.000014" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.005374, 0.005257, 0.005266, 0.005500, 0.005890" \
           );
         }
       }
@@ -341,6 +507,39 @@ library (anquo_ss_1p08V_125C) {
   }
   cell (ANQ_TGFF_1) {
     area : 58.0608;
+    cell_leakage_power : 1929.4375;
+    leakage_power () {
+      value : 1772.49;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 1525.39;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 2104.44;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 1496.58;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 2072.84;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 2204.26;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 2464.08;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 1795.42;
+      when : "CLK&D&Q";
+    }
     ff (IQ, IQN) {
       clocked_on : "!CLK";
       next_state : "D";
@@ -357,7 +556,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.347546, 0.519603, 1.144907" \
+            "0.347917, 0.519603, 1.144907" \
           );
         }
         fall_constraint (pulse_width_3) {
@@ -365,7 +564,25 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.242272, 0.501813, 0.920002" \
+            "0.242458, 0.501813, 0.920002" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.007460, 0.007265, 0.007180, 0.007801, 0.008999" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.011820, 0.011675, 0.011573, 0.012133, 0.013296" \
           );
         }
       }
@@ -384,7 +601,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.126653, -0.033512, -0.227503", \
+            "0.126653, -0.033325, -0.226942", \
             "0.320887, 0.159518, 0.311666", \
             "0.713083, 0.550172, 0.354679" \
           );
@@ -397,8 +614,8 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.268876, 0.186084, 0.152817", \
-            "0.481104, 0.416268, 0.358348", \
+            "0.269437, 0.186458, 0.152817", \
+            "0.481104, 0.416556, 0.358348", \
             "1.101989, 0.929373, 0.910655" \
           );
         }
@@ -414,8 +631,8 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.143548, 0.302964, 0.525849", \
-            "0.008730, 0.148757, -0.182279", \
+            "0.143796, 0.303460, 0.526592", \
+            "0.009079, 0.148757, -0.182279", \
             "-0.299446, -0.428427, -0.556653" \
           );
         }
@@ -427,9 +644,47 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.084047, 0.240735, 0.457917", \
-            "0.025491, 0.159233, 0.376431", \
+            "0.084294, 0.240983, 0.458165", \
+            "0.025840, 0.159233, 0.376431", \
             "0.199128, 0.240613, 0.482734" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.009932, 0.009900, 0.009891, 0.010237, 0.010969" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.011090, 0.011039, 0.011032, 0.011428, 0.012187" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.000256, 0.000207, 0.000246, 0.000718, 0.001480" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.002458, 0.002397, 0.002449, 0.002891, 0.003616" \
           );
         }
       }

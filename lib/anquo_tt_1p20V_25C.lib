@@ -52,8 +52,79 @@ library (anquo_tt_1p20V_25C) {
       "0.001, 0.0234, 0.0648, 0.18, 0.3" \
     );
   }
+  power_lut_template (passive_power_5) {
+    variable_1 : input_transition_time;
+    index_1 ( \
+      "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+    );
+  }
   cell (ANQ_GDFF_1) {
     area : 76.2048;
+    cell_leakage_power : 163981.8293;
+    leakage_power () {
+      value : 14404.5;
+      when : "!CLK&!D&!SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 326.753;
+      when : "!CLK&!D&!SLEEP&Q";
+    }
+    leakage_power () {
+      value : 3420.95;
+      when : "!CLK&!D&SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 407.415;
+      when : "!CLK&!D&SLEEP&Q";
+    }
+    leakage_power () {
+      value : 626.874;
+      when : "!CLK&D&!SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 2519870.0;
+      when : "!CLK&D&!SLEEP&Q";
+    }
+    leakage_power () {
+      value : 25439.8;
+      when : "!CLK&D&SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 321.974;
+      when : "!CLK&D&SLEEP&Q";
+    }
+    leakage_power () {
+      value : 3411.84;
+      when : "CLK&!D&!SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 398.303;
+      when : "CLK&!D&!SLEEP&Q";
+    }
+    leakage_power () {
+      value : 3357.74;
+      when : "CLK&!D&SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 344.2;
+      when : "CLK&!D&SLEEP&Q";
+    }
+    leakage_power () {
+      value : 25430.7;
+      when : "CLK&D&!SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 312.862;
+      when : "CLK&D&!SLEEP&Q";
+    }
+    leakage_power () {
+      value : 25376.6;
+      when : "CLK&D&SLEEP&!Q";
+    }
+    leakage_power () {
+      value : 258.758;
+      when : "CLK&D&SLEEP&Q";
+    }
     ff (IQ, IQN) {
       clocked_on : "!CLK & !SLEEP";
       next_state : "D";
@@ -70,7 +141,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.313569, 0.497795, 1.077090" \
+            "0.313754, 0.497795, 1.077090" \
           );
         }
         fall_constraint (pulse_width_3) {
@@ -78,7 +149,45 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.158164, 0.443277, 0.735925" \
+            "0.158535, 0.443277, 0.735925" \
+          );
+        }
+      }
+      internal_power () {
+        when : "SLEEP";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "-0.001127, -0.001229, -0.001315, -0.001419, -0.001466" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.006950, 0.007180, 0.007296, 0.007429, 0.007487" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!SLEEP";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.010220, 0.010115, 0.010312, 0.012299, 0.015532" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.015561, 0.015544, 0.015664, 0.017559, 0.020850" \
           );
         }
       }
@@ -97,8 +206,8 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.023490, -0.096307, -0.200591", \
-            "0.192656, 0.069324, -0.047380", \
+            "0.023490, -0.096120, -0.200030", \
+            "0.192944, 0.069612, -0.047380", \
             "0.555024, 0.349826, 0.210485" \
           );
         }
@@ -110,7 +219,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.181411, 0.109459, 0.111702", \
+            "0.181972, 0.109459, 0.111702", \
             "0.379095, 0.342787, 0.304750", \
             "0.821228, 0.748438, 0.865595" \
           );
@@ -127,8 +236,8 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.082807, 0.204786, 0.248421", \
-            "0.061109, 0.141424, 0.107552", \
+            "0.083303, 0.205282, 0.248917", \
+            "0.061458, 0.141773, 0.107552", \
             "0.131998, 0.099564, -0.013577" \
           );
         }
@@ -140,9 +249,47 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.098922, 0.234041, 0.398663", \
-            "0.055173, 0.180533, 0.351988", \
+            "0.099170, 0.234041, 0.398663", \
+            "0.055173, 0.180883, 0.351988", \
             "0.198374, 0.281344, 0.494803" \
+          );
+        }
+      }
+      internal_power () {
+        when : "SLEEP | CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.006929, 0.006885, 0.006956, 0.007942, 0.009604" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.009466, 0.009390, 0.009499, 0.010667, 0.012436" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!SLEEP & !CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.000716, 0.000654, 0.000741, 0.001589, 0.002932" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.002684, 0.002610, 0.002729, 0.003562, 0.004873" \
           );
         }
       }
@@ -162,9 +309,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.111613, -0.251705, -0.405200", \
-            "-0.190980, -0.314260, -0.452496", \
-            "-0.255689, -0.380650, -0.565283" \
+            "-0.111518, -0.251559, -0.405200", \
+            "-0.190834, -0.313867, -0.452496", \
+            "-0.255341, -0.380650, -0.565283" \
           );
         }
       }
@@ -179,9 +326,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.172527, 0.305685, 0.434807", \
-            "0.488881, 0.601752, 0.689911", \
-            "2.104427, 2.158070, 2.153841" \
+            "0.172778, 0.305862, 0.434807", \
+            "0.489411, 0.601752, 0.689911", \
+            "2.104806, 2.158500, 2.153841" \
           );
         }
       }
@@ -196,9 +343,28 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.094929, -0.172588, -0.264402", \
-            "-0.229371, -0.265109, -0.312396", \
-            "-0.328179, -0.376658, -0.437725" \
+            "-0.094738, -0.172150, -0.264402", \
+            "-0.229371, -0.265109, -0.311997", \
+            "-0.327831, -0.376658, -0.437725" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "-0.000485, -0.000607, -0.000617, 0.000038, 0.001232" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.006694, 0.006590, 0.006727, 0.007512, 0.008738" \
           );
         }
       }
@@ -341,6 +507,39 @@ library (anquo_tt_1p20V_25C) {
   }
   cell (ANQ_TGFF_1) {
     area : 58.0608;
+    cell_leakage_power : 351.8411;
+    leakage_power () {
+      value : 329.51;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 324.089;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 381.51;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 311.298;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 341.889;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 386.509;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 418.303;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 321.621;
+      when : "CLK&D&Q";
+    }
     ff (IQ, IQN) {
       clocked_on : "!CLK";
       next_state : "D";
@@ -357,7 +556,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.211822, 0.376707, 0.845956" \
+            "0.212008, 0.376707, 0.845956" \
           );
         }
         fall_constraint (pulse_width_3) {
@@ -365,7 +564,25 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.147766, 0.355187, 0.556693" \
+            "0.148138, 0.355474, 0.556693" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.009096, 0.008853, 0.009000, 0.011006, 0.014348" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.014723, 0.014535, 0.014691, 0.016748, 0.020189" \
           );
         }
       }
@@ -384,8 +601,8 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.073016, -0.042669, 0.193559", \
-            "0.229829, 0.113124, 0.277087", \
+            "0.073576, -0.042295, 0.193933", \
+            "0.229829, 0.113413, 0.277087", \
             "0.471143, 0.354679, 0.264558" \
           );
         }
@@ -397,8 +614,8 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.163844, 0.106095, 0.127587", \
-            "0.349127, 0.315124, 0.303309", \
+            "0.164031, 0.106469, 0.128148", \
+            "0.349127, 0.315124, 0.303598", \
             "0.808056, 0.658317, 0.679807" \
           );
         }
@@ -414,8 +631,8 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.082807, 0.205282, -0.022065", \
-            "-0.025840, -0.153296, -0.188216", \
+            "0.083303, 0.205282, -0.021817", \
+            "-0.025840, -0.152947, -0.187867", \
             "-0.232316, -0.349982, -0.449546" \
           );
         }
@@ -427,9 +644,47 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.047849, 0.167349, 0.272469", \
-            "0.032475, 0.135487, 0.237452", \
+            "0.048593, 0.167597, 0.272717", \
+            "0.032824, 0.135487, 0.237452", \
             "0.235333, 0.259470, 0.427672" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.012151, 0.012149, 0.012266, 0.013504, 0.015649" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.013608, 0.013560, 0.013722, 0.015098, 0.017304" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.000199, 0.000207, 0.000426, 0.001812, 0.003893" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.002991, 0.002999, 0.003227, 0.004589, 0.006644" \
           );
         }
       }

@@ -82,15 +82,28 @@ def synthetic_limits(rise_first):
     return limits
 
 
+def synthetic_power(whens):
+    energy = {"rise": [0.01 + 0.001 * index for index in range(len(SLEWS_NS))],
+              "fall": [0.02 + 0.001 * index for index in range(len(SLEWS_NS))]}
+    return {pin: {when: energy for when in pin_whens} for pin, pin_whens in whens.items()}
+
+
 def synthetic_figures(rise_first=False):
     rows = [[0.1 + 0.01 * row + load for load in LOADS_PF] for row in range(len(SLEWS_NS))]
     tables = {name: rows for name in TABLE_NAMES}
     limits = synthetic_limits(rise_first)
     return {
         "ANQ_GDFF_1": {"arcs": {"CLK": tables, "SLEEP": tables}, "limits": limits,
-                       "capacitance": {"CLK": 0.0025, "D": 0.0016, "SLEEP": 0.005}, "area": 76.2048},
+                       "capacitance": {"CLK": 0.0025, "D": 0.0016, "SLEEP": 0.005}, "area": 76.2048,
+                       "internal_power": synthetic_power({"CLK": ("SLEEP", "!SLEEP"),
+                                                          "D": ("SLEEP | CLK", "!SLEEP & !CLK"),
+                                                          "SLEEP": ("CLK",)}),
+                       "leakage": {"states": {"CLK&D&SLEEP&Q": 258.8, "!CLK&!D&!SLEEP&!Q": 512.0},
+                                   "mean": 385.4}},
         "ANQ_TGFF_1": {"arcs": {"CLK": tables}, "limits": limits,
-                       "capacitance": {"CLK": 0.0027, "D": 0.0018}, "area": 58.0608},
+                       "capacitance": {"CLK": 0.0027, "D": 0.0018}, "area": 58.0608,
+                       "internal_power": synthetic_power({"CLK": ("",), "D": ("CLK", "!CLK")}),
+                       "leakage": {"states": {"CLK&D&Q": 311.3}, "mean": 311.3}},
     }
 
 
@@ -128,6 +141,12 @@ def test_liberty_round_trip(rise_first):
     expected = max(wake[LimitPoint(d, c, 0)], wake[LimitPoint(d, c, 1)])
     assert sleep["hold_rising"].get_groups("fall_constraint")[0].get_array("values")[2][1] == pytest.approx(expected)
     assert expected == pytest.approx(wake[LimitPoint(d, c, 0 if rise_first else 1)])
+
+    # Leakage and internal power by state
+    assert float(cell["cell_leakage_power"]) == pytest.approx(385.4)
+    assert len(cell.get_groups("leakage_power")) == 2
+    whens = [str(group["when"]).strip('"') for group in pins["D"].get_groups("internal_power")]
+    assert whens == ["SLEEP | CLK", "!SLEEP & !CLK"]
 
     # Pulse widths of CLK, high as rise_constraint
     pulse = pins["CLK"].get_groups("timing")[0]

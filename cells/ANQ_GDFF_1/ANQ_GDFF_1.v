@@ -23,8 +23,8 @@ module ANQ_GDFF_1 (CLK, D, SLEEP, Q);
     (negedge CLK => (Q +: D)) = (0.3206, 0.2757);
     (negedge SLEEP => (Q +: D)) = (0.3136, 0.2688);
     $setup(D, negedge CLK, 0.3428);
-    $hold(negedge CLK, D, 0.1805);
-    $setuphold(negedge CLK, posedge SLEEP, -0.3143, 0.6018);
+    $hold(negedge CLK, D, 0.1809);
+    $setuphold(negedge CLK, posedge SLEEP, -0.3139, 0.6018);
     $hold(posedge CLK, negedge SLEEP, -0.2651);
   endspecify
 endmodule

@@ -1,0 +1,515 @@
+"""Internal power and leakage of the drawn cells"""
+
+import argparse
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+from liberty.types import Attribute, EscapedString, Group
+
+from anquo.constraints import RAMP_PER_SLEW
+from anquo.crosscheck import CORNERS, EXTRACTED, CrossCheckError, corner_header, ngspice_folder, run_deck
+from anquo.library import BUILD, CELLS, LIBRARY_CORNERS, SLEWS_NS, CharacteriseError, read_trials, text_list
+
+POWER_TEMPLATE = "passive_power_5"
+
+# The when of each input's internal power; "" is a group without when
+WHENS = {
+    "ANQ_GDFF_1": {"CLK": ("SLEEP", "!SLEEP"), "D": ("SLEEP | CLK", "!SLEEP & !CLK"), "SLEEP": ("CLK",)},
+    "ANQ_TGFF_1": {"CLK": ("",), "D": ("CLK", "!CLK")},
+}
+
+# Where an input starts its two edges; D starts at the stored bit, and SLEEP rises first,
+# since it may change only while CLK is high
+FIRST_LEVEL = {"CLK": 1, "SLEEP": 0}
+
+# States in which a node floats and drifts until the bit is lost: awake with CLK low, the
+# master node M of ANQ_GDFF_1 has no keeper, and with D opposite the stored bit Q flips after
+# 30 to 130 us at ss and 220 to 470 us at tt, so these states have no settled leakage
+DYNAMIC = {"ANQ_GDFF_1": "!CLK & !SLEEP & (D & !Q | !D & Q)", "ANQ_TGFF_1": None}
+
+# Setting steps and measured edges, in ns
+STEP_NS = 1.5
+SETTING_RAMP_NS = 0.05
+BEFORE_NS = 0.05
+SETTLE_NS = 2.0
+QUIET_NS = 0.5
+ENERGY_STEP_PS = 5
+LOAD_FF = 1
+
+# A stored 0 on S creeps up to where the feedback pmos holds it, and a floating M to where its
+# leakages balance, for up to 5 ms at tt, and the leakage grows by up to a factor of 10000 on
+# the way; it is the mean over the last half of a 20 ms hold, which must agree with the quarter
+# before it. A dynamic state is held for ten times the clock-stop bound of the plan instead
+STATIC_HOLD_NS = 2e7
+DYNAMIC_HOLD_NS = 1000.0
+SETTLED = 0.02
+
+# Q may move by this share of VDD in a state
+Q_BOUND = 0.1
+
+# Leakage currents are below the default abstol of 1 pA, and trapezoidal steps ring on them
+OPTIONS = ".option abstol=1e-15 reltol=1e-4 method=gear"
+
+TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[!&|()])")
+
+
+@dataclass(frozen=True)
+class State:
+    """The inputs and the stored bit of a cell"""
+    levels: tuple
+    stored: int
+
+    def level(self, pin):
+        return dict(self.levels)[pin]
+
+    def values(self):
+        return {**dict(self.levels), "Q": self.stored}
+
+    def label(self):
+        return " ".join(f"{pin}={level}" for pin, level in self.values().items())
+
+    def when(self):
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.values().items())
+
+
+@dataclass(frozen=True)
+class Edge:
+    """A rise and a fall of one input, out of a state and back, under one when"""
+    pin: str
+    when: str
+    state: State
+
+    def senses(self):
+        return ("fall", "rise") if self.state.level(self.pin) else ("rise", "fall")
+
+    def subject(self):
+        when = f" under '{self.when}'" if self.when else ""
+        return f"{self.pin}{when} in state {self.state.label()}"
+
+
+def holds(when, values):
+    """Whether a when of pin names, !, &, | and parentheses holds for pins at 0 or 1"""
+    if not when.strip():
+        return True
+    tokens = TOKEN.findall(when)
+    if "".join(tokens) != re.sub(r"\s", "", when):
+        raise CharacteriseError(f"when '{when}' is not understood")
+    tokens.append(None)
+    position = 0
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def factor():
+        token = take()
+        if token == "!":
+            return not factor()
+        if token == "(":
+            result = either()
+            if take() != ")":
+                raise CharacteriseError(f"when '{when}' has an unclosed parenthesis")
+            return result
+        if token is None:
+            raise CharacteriseError(f"when '{when}' ends early")
+        if token not in values:
+            raise CharacteriseError(f"when '{when}' names '{token}', which is no pin of the state")
+        return bool(values[token])
+
+    def both():
+        result = factor()
+        while tokens[position] == "&":
+            take()
+            right = factor()
+            result = result and right
+        return result
+
+    def either():
+        result = both()
+        while tokens[position] == "|":
+            take()
+            right = both()
+            result = result or right
+        return result
+
+    result = either()
+    if tokens[position] is not None:
+        raise CharacteriseError(f"when '{when}' is not understood at '{tokens[position]}'")
+    return result
+
+
+def edge_states(cell, pin, when):
+    """Every state that a when allows for the edges of a pin, with D at the stored bit"""
+    inputs = CELLS[cell]["inputs"]
+    sides = [name for name in inputs if name not in (pin, "D")]
+    states = []
+    for values in product((0, 1), repeat=len(sides) + 1):
+        levels = dict(zip(sides, values))
+        levels["D"] = values[-1]
+        if pin != "D":
+            levels[pin] = FIRST_LEVEL[pin]
+        state = State(tuple((name, levels[name]) for name in inputs), values[-1])
+        if not holds(when, state.values()):
+            continue
+        if pin == "SLEEP" and not levels["CLK"]:
+            raise CharacteriseError(f"{cell} SLEEP under '{when}' would change while CLK is low")
+        states.append(state)
+    if not states:
+        raise CharacteriseError(f"{cell} {pin}: no state satisfies '{when}'")
+    return states
+
+
+def cell_edges(cell):
+    return [Edge(pin, when, state) for pin, whens in WHENS[cell].items() for when in whens
+            for state in edge_states(cell, pin, when)]
+
+
+def leakage_states(cell):
+    inputs = CELLS[cell]["inputs"]
+    return [State(tuple(zip(inputs, values[:-1])), values[-1])
+            for values in product((0, 1), repeat=len(inputs) + 1)]
+
+
+def setting_events(cell, state):
+    """The start levels, and the input changes by time in ns that store the bit awake and then
+    bring the inputs to the state, SLEEP only while CLK is high"""
+    inputs = CELLS[cell]["inputs"]
+    start = {"CLK": 1, "D": state.stored, "SLEEP": 0}
+    steps = [("CLK", 0), ("CLK", 1), ("SLEEP", None), ("CLK", None), ("D", None)]
+    events = []
+    for number, (pin, level) in enumerate(steps, start=1):
+        if pin in inputs:
+            events.append((number * STEP_NS, pin, state.level(pin) if level is None else level))
+    return {pin: start[pin] for pin in inputs}, events
+
+
+def level_text(level):
+    return "{vdd}" if level else "0"
+
+
+def wave(start, events, pin, edges=None):
+    """The PWL of one input: its setting steps, then optionally two edges of the ramp parameter,
+    the first at a time in ns and the second after a hold in ns at the other level"""
+    level = start[pin]
+    points = [f"0 {level_text(level)}"]
+    for moment, name, new in events:
+        if name != pin or new == level:
+            continue
+        points += [f"{moment:.6g}n {level_text(level)}", f"{moment + SETTING_RAMP_NS:.6g}n {level_text(new)}"]
+        level = new
+    if edges:
+        first, hold = edges
+        other = level_text(1 - level)
+        points += [f"{first:.6g}n {level_text(level)}", f"{{{first * 1e-9:.6g}+ramp}} {other}",
+                   f"{{{(first + hold) * 1e-9:.6g}+ramp}} {other}",
+                   f"{{{(first + hold) * 1e-9:.6g}+2*ramp}} {level_text(level)}"]
+    return f"PWL({' '.join(points)})"
+
+
+def instance_lines(cell, index, state, edge=None, edges=None):
+    """One cell with its own supply and input sources"""
+    inputs = CELLS[cell]["inputs"]
+    start, events = setting_events(cell, state)
+    lines = [f"VDD{index} vdd{index} 0 {{vdd}}"]
+    for pin in inputs:
+        source = wave(start, events, pin, edges if pin == edge else None)
+        lines.append(f"V{pin}{index} {pin.lower()}{index} 0 {source}")
+    ports = " ".join(f"{pin.lower()}{index}" for pin in inputs)
+    lines += [f"X{index} {ports} q{index} vdd{index} vss {cell}", f"CQ{index} q{index} 0 {LOAD_FF}f"]
+    return lines
+
+
+@dataclass(frozen=True)
+class EdgeTimes:
+    """Times in ns of the two measured edges of one slew"""
+    first: float
+    window: float
+    hold: float
+    second: float
+    stop: float
+
+    def windows(self):
+        return {"quiet0": (self.first - BEFORE_NS - QUIET_NS, self.first - BEFORE_NS),
+                "edge1": (self.first - BEFORE_NS, self.first - BEFORE_NS + self.window),
+                "quiet1": (self.first - BEFORE_NS + self.window, self.second - BEFORE_NS),
+                "edge2": (self.second - BEFORE_NS, self.second - BEFORE_NS + self.window),
+                "quiet2": (self.second - BEFORE_NS + self.window, self.stop)}
+
+
+def edge_times(slew):
+    """The first edge comes a step and a quiet window after the last setting step; each edge's
+    window runs from just before its ramp to a settling time after it, between quiet windows"""
+    ramp = slew * RAMP_PER_SLEW
+    first = 6 * STEP_NS + QUIET_NS + BEFORE_NS
+    hold = SETTLE_NS + QUIET_NS + BEFORE_NS
+    second = first + ramp + hold
+    return EdgeTimes(first, BEFORE_NS + ramp + SETTLE_NS, hold, second, second + ramp + SETTLE_NS + QUIET_NS)
+
+
+ENERGY_NAMES = ("quiet0", "edge1", "quiet1", "edge2", "quiet2", "qlow", "qhigh")
+
+
+def energy_deck(cell, corner, netlist, edges):
+    """Both edges of an input in each state, one cell a state, one trial a slew, which prints the
+    supply charge of each edge's window and of the quiet windows around them"""
+    lines = [f"{cell} internal energy, written by python3 -m anquo.energy"] + corner_header(corner)
+    lines += [f".include {netlist}", ".param ramp=0.1n", "VSS vss 0 0"]
+    times = edge_times(SLEWS_NS[0])
+    for index, edge in enumerate(edges):
+        lines += instance_lines(cell, index, edge.state, edge.pin, (times.first, times.hold))
+
+    # One trial a slew
+    lines += [OPTIONS, ".control", "set num_threads=1"]
+    for trial, slew in enumerate(SLEWS_NS):
+        times = edge_times(slew)
+        windows = times.windows()
+        lines += [f"alterparam ramp={slew * RAMP_PER_SLEW:.6g}n", "reset",
+                  f"tran 1p {times.stop:.6g}n 0 {ENERGY_STEP_PS}p"]
+        for index in range(len(edges)):
+            measures = [f"integ i(vdd{index}) from={begin:.6g}n to={end:.6g}n" for begin, end in windows.values()]
+            measures += [f"{kind} v(q{index}) from={windows['quiet0'][0]:.6g}n to={times.stop:.6g}n"
+                         for kind in ("min", "max")]
+            for name, measure in zip(ENERGY_NAMES, measures):
+                lines += [f"meas tran s{index}_{name} {measure}",
+                          f"echo \"trial {trial} s{index}_{name} = $&s{index}_{name}\""]
+        lines.append("destroy all")
+
+    # Quit at once, since batch mode would otherwise run the last transient again
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_values(text, cell, corner, count, names, subjects):
+    """Trial values of a run whose names begin with s and the number of a subject; a garbled
+    line or a missing value fails with the subject named"""
+    try:
+        values = read_trials(text, 0, ())
+    except CharacteriseError as error:
+        match = re.search(r"\bs(\d+)_", str(error))
+        number = int(match.group(1)) if match else len(subjects)
+        subject = subjects[number] if number < len(subjects) else "; ".join(subjects)
+        raise CharacteriseError(f"{cell} {corner} {subject}: {error}") from None
+    missing = [(trial, index, name) for trial in range(count) for index in range(len(subjects))
+               for name in names if (trial, f"s{index}_{name}") not in values]
+    if missing:
+        trial, index, name = missing[0]
+        raise CharacteriseError(f"{cell} {corner} {subjects[index]}: the ngspice output has no {name} for"
+                                f" trial {trial} ({len(missing)} values missing in all)")
+    return values
+
+
+def edge_energies(values, vdd, trial, index, slew):
+    """Supply energy in pJ of both edges of one state, each less the mean current of the quiet
+    windows on either side of it over its window"""
+    times = edge_times(slew)
+
+    def charge(name):
+        return -values[(trial, f"s{index}_{name}")]
+
+    currents = [charge(f"quiet{part}") / (QUIET_NS * 1e-9) for part in range(3)]
+    first = charge("edge1") - (currents[0] + currents[1]) / 2 * times.window * 1e-9
+    second = charge("edge2") - (currents[1] + currents[2]) / 2 * times.window * 1e-9
+    return first * vdd * 1e12, second * vdd * 1e12
+
+
+def energy_tables(cell, corner, vdd, edges, values):
+    """Each state's energies, and for each pin and when the largest over its states and the
+    spread between its largest and smallest, by sense and slew"""
+    figures = {}
+    for index, edge in enumerate(edges):
+        stored = edge.state.stored * vdd
+        tables = {"rise": [], "fall": []}
+        for trial, slew in enumerate(SLEWS_NS):
+
+            # Check that Q held
+            low, high = values[(trial, f"s{index}_qlow")], values[(trial, f"s{index}_qhigh")]
+            if max(abs(low - stored), abs(high - stored)) > Q_BOUND * vdd:
+                raise CharacteriseError(f"{cell} {corner} {edge.subject()}: Q moved between {low:.3f} and"
+                                        f" {high:.3f} V at slew {slew} ns, where it holds {stored:.2f} V")
+            energies = edge_energies(values, vdd, trial, index, slew)
+
+            # A rising input returns the charge of its capacitance to VDD, so one edge may be
+            # below zero, but the cycle must not be
+            if sum(energies) < 0:
+                raise CharacteriseError(f"{cell} {corner} {edge.subject()}: a rise and a fall at slew {slew} ns"
+                                        f" take {sum(energies) * 1e3:.4g} fJ, below zero; the window or the"
+                                        " leakage taken off is wrong")
+            for sense, energy in zip(edge.senses(), energies):
+                tables[sense].append(energy)
+        entry = figures.setdefault(edge.pin, {}).setdefault(edge.when, {"states": {}})
+        entry["states"][edge.state.label()] = {sense: tuple(table) for sense, table in tables.items()}
+    # Take the largest state of each when
+    for whens in figures.values():
+        for entry in whens.values():
+            for sense in ("rise", "fall"):
+                tables = np.array([state[sense] for state in entry["states"].values()])
+                entry[sense] = tuple(float(value) for value in tables.max(axis=0))
+                entry[f"{sense}_spread"] = tuple(float(value) for value in tables.max(axis=0) - tables.min(axis=0))
+    return figures
+
+
+def run_in_folder(folder, deck):
+    return run_deck(ngspice_folder(folder), deck, timeout=3600)
+
+
+def check_netlist(cell, corner, netlist):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"{cell} {corner}: the netlist {netlist} does not exist")
+    return netlist
+
+
+def internal_energy(cell, corner, folder, netlist, pins=None, runner=run_in_folder):
+    """Internal energy in pJ of the rise and fall of every input, or of the given pins, by pin and
+    when, at each slew: the largest over the states that the when allows, with the spread and
+    each state's figures"""
+    netlist = check_netlist(cell, corner, netlist)
+    edges = [edge for edge in cell_edges(cell) if pins is None or edge.pin in pins]
+    log = runner(folder, energy_deck(cell, corner, netlist, edges))
+    values = read_values(log, cell, corner, len(SLEWS_NS), ENERGY_NAMES, [edge.subject() for edge in edges])
+    return energy_tables(cell, corner, CORNERS[corner][1], edges, values)
+
+
+def dynamic(cell, state):
+    return DYNAMIC[cell] is not None and holds(DYNAMIC[cell], state.values())
+
+
+LEAKAGE_NAMES = ("early", "late", "qlow", "qhigh")
+
+
+def leakage_deck(cell, corner, netlist, states):
+    """Every state set by its sequence and held, one cell a state; each prints the mean power of
+    all its sources over two windows at the end of its hold, and the range of Q in the later.
+    A short transient with fine steps serves the dynamic states, and a long one the others."""
+    vdd = CORNERS[corner][1]
+    lines = [f"{cell} leakage, written by python3 -m anquo.energy"] + corner_header(corner)
+    lines += [f".include {netlist}", "VSS vss 0 0"]
+    for index, state in enumerate(states):
+        lines += instance_lines(cell, index, state)
+
+    lines += [OPTIONS, ".control", "set num_threads=1"]
+    for hold, kind in ((DYNAMIC_HOLD_NS, True), (STATIC_HOLD_NS, False)):
+        chosen = [(index, state) for index, state in enumerate(states) if dynamic(cell, state) == kind]
+        if not chosen:
+            continue
+        lines.append(f"tran {hold * 1e-12:.6g} {hold * 1.01e-9:.6g} 0 {hold * 1e-11:.6g}")
+        quarter, half, end = (f"{hold * share * 1e-9:.6g}" for share in (0.25, 0.5, 1.0))
+        # Add the inputs at VDD, which supply the gate leakage
+        for index, state in chosen:
+            sources = [f"vdd{index}"] + [f"v{pin.lower()}{index}" for pin, level in state.levels if level]
+            lines.append(f"let power{index} = -{vdd} * ({' + '.join(f'i({source})' for source in sources)})")
+            measures = [f"avg power{index} from={quarter} to={half}", f"avg power{index} from={half} to={end}",
+                        f"min v(q{index}) from={half} to={end}", f"max v(q{index}) from={half} to={end}"]
+            for name, measure in zip(LEAKAGE_NAMES, measures):
+                lines += [f"meas tran s{index}_{name} {measure}",
+                          f"echo \"trial 0 s{index}_{name} = $&s{index}_{name}\""]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage(cell, corner, folder, netlist, runner=run_in_folder):
+    """Leakage in pW of every state, by its when in the kit's style, and their mean"""
+    netlist = check_netlist(cell, corner, netlist)
+    vdd = CORNERS[corner][1]
+    states = leakage_states(cell)
+    log = runner(folder, leakage_deck(cell, corner, netlist, states))
+    subjects = [f"leakage in state {state.label()}" for state in states]
+    values = read_values(log, cell, corner, 1, LEAKAGE_NAMES, subjects)
+    figures = {}
+    for index, state in enumerate(states):
+        low, high = values[(0, f"s{index}_qlow")], values[(0, f"s{index}_qhigh")]
+        if max(abs(low - state.stored * vdd), abs(high - state.stored * vdd)) > Q_BOUND * vdd:
+            raise CharacteriseError(f"{cell} {corner} {subjects[index]}: Q lies between {low:.3f} and {high:.3f} V"
+                                    " at the end of the hold")
+        early, late = (values[(0, f"s{index}_{name}")] * 1e12 for name in ("early", "late"))
+        if not late > 0:
+            raise CharacteriseError(f"{cell} {corner} {subjects[index]}: {late:.4g} pW, not above zero")
+        if not dynamic(cell, state) and abs(early - late) > SETTLED * late:
+            raise CharacteriseError(f"{cell} {corner} {subjects[index]}: not settled, {early:.4g} pW and then"
+                                    f" {late:.4g} pW at the end of the hold")
+        figures[state.when()] = late
+    return {"states": figures, "mean": sum(figures.values()) / len(figures)}
+
+
+def cell_power(cell, corner, folder, netlist):
+    """Internal energy and leakage of one cell at one corner, one ngspice run each"""
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        internal = pool.submit(internal_energy, cell, corner, folder / "energy", netlist)
+        leaks = pool.submit(leakage, cell, corner, folder / "leakage", netlist)
+        return {"internal": internal.result(), "leakage": leaks.result()}
+
+
+def power_template():
+    """The power_lut_template of the internal power tables, for the library header"""
+    return Group("power_lut_template", [POWER_TEMPLATE], attributes=[
+        Attribute("variable_1", "input_transition_time"),
+        Attribute("index_1", [text_list(SLEWS_NS)])])
+
+
+def internal_power_groups(pin_figures):
+    """The internal_power groups of one input pin, from its entry of internal_energy"""
+    groups = []
+    for when, entry in pin_figures.items():
+        group = Group("internal_power", [])
+        if when:
+            group.attributes.append(Attribute("when", EscapedString(when)))
+        for sense in ("rise", "fall"):
+            table = Group(f"{sense}_power", [POWER_TEMPLATE])
+            table.attributes.append(Attribute("index_1", [text_list(SLEWS_NS)]))
+            table.set_array("values", np.array(entry[sense]))
+            group.groups.append(table)
+        groups.append(group)
+    return groups
+
+
+def leakage_groups(figures):
+    """The leakage_power groups of a cell and its cell_leakage_power, from leakage"""
+    groups = [Group("leakage_power", [], attributes=[Attribute("value", round(value, 4)),
+                                                     Attribute("when", EscapedString(when))])
+              for when, value in figures["states"].items()]
+    return groups, round(figures["mean"], 4)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m anquo.energy",
+                                     description="Print the internal energy and leakage of the drawn cells.")
+    parser.add_argument("--corner", action="append", choices=LIBRARY_CORNERS, help="repeated; default both")
+    parser.add_argument("--cell", action="append", choices=list(CELLS), help="repeated; default every cell")
+    parser.add_argument("--build", type=Path, default=BUILD, metavar="DIR")
+    parser.add_argument("--netlists", type=Path, default=EXTRACTED, metavar="DIR")
+    arguments = parser.parse_args(argv)
+    jobs = [(corner, cell) for corner in arguments.corner or LIBRARY_CORNERS for cell in arguments.cell or CELLS]
+
+    start = time.monotonic()
+    try:
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            futures = {job: pool.submit(cell_power, job[1], job[0], arguments.build / job[0] / job[1] / "power",
+                                        arguments.netlists / f"{job[1]}.spice") for job in jobs}
+            for (corner, cell), future in futures.items():
+                figures = future.result()
+                print(f"energy: {cell} at {corner}, {time.monotonic() - start:.0f} s", flush=True)
+                for pin, whens in figures["internal"].items():
+                    for when, entry in whens.items():
+                        for sense in ("rise", "fall"):
+                            values = " ".join(f"{value * 1e3:7.3f}" for value in entry[sense])
+                            spread = max(entry[f"{sense}_spread"]) * 1e3
+                            print(f"  {pin:5} {when or '(any)':14} {sense} fJ {values}  spread up to {spread:.3f} fJ")
+                leaks = figures["leakage"]["states"]
+                print(f"  leakage {min(leaks.values()):.4g} to {max(leaks.values()):.4g} pW,"
+                      f" mean {figures['leakage']['mean']:.4g} pW")
+    except (CharacteriseError, CrossCheckError, OSError) as error:
+        print(f"energy: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,240 @@
+"""Internal power and leakage tests"""
+
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, Group
+
+from anquo.library import SLEWS_NS, CharacteriseError
+from anquo.crosscheck import CORNERS
+from anquo.energy import (LEAKAGE_NAMES, POWER_TEMPLATE, QUIET_NS, cell_edges, dynamic, edge_states,
+                          edge_times, energy_tables, holds, internal_energy, internal_power_groups, leakage,
+                          leakage_groups, leakage_states, power_template, setting_events)
+
+CASES = Path(__file__).parent / "cases" / "energy"
+VDD = CORNERS["tt"][1]
+
+
+def replay(name):
+    """A runner that gives the trial lines of a case instead of running ngspice"""
+    text = (CASES / name).read_text()
+    return lambda folder, deck: text
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "ANQ_TGFF_1.spice"
+    path.write_text("* stands in for the extracted netlist, which a replayed run does not read\n")
+    return path
+
+
+def test_whens_allow_their_states():
+    counts = {(edge.pin, edge.when): 0 for edge in cell_edges("ANQ_GDFF_1")}
+    for edge in cell_edges("ANQ_GDFF_1"):
+        counts[(edge.pin, edge.when)] += 1
+        assert edge.state.level("D") == edge.state.stored
+    assert counts == {("CLK", "SLEEP"): 2, ("CLK", "!SLEEP"): 2, ("D", "SLEEP | CLK"): 6,
+                      ("D", "!SLEEP & !CLK"): 2, ("SLEEP", "CLK"): 2}
+    assert all(state.level("CLK") for state in edge_states("ANQ_GDFF_1", "SLEEP", "CLK"))
+    assert len(edge_states("ANQ_TGFF_1", "CLK", "")) == 2
+
+
+@pytest.mark.parametrize("when, expected", [
+    ("!CLK & !SLEEP & (D & !Q | !D & Q)", True),
+    ("SLEEP | CLK", False),
+    ("!SLEEP & !CLK", True),
+    ("!(SLEEP | D)", False),
+    ("", True),
+])
+def test_when_is_evaluated_with_liberty_precedence(when, expected):
+    assert holds(when, {"CLK": 0, "D": 1, "SLEEP": 0, "Q": 0}) == expected
+
+
+@pytest.mark.parametrize("when, words", [
+    ("CLK &", "ends early"),
+    ("(CLK", "unclosed parenthesis"),
+    ("CLK + D", "not understood"),
+    ("RESET", "no pin of the state"),
+])
+def test_bad_when_fails(when, words):
+    with pytest.raises(CharacteriseError, match=words):
+        holds(when, {"CLK": 0, "D": 1, "SLEEP": 0, "Q": 0})
+
+
+def test_leakage_states_in_the_kits_style():
+    whens = [state.when() for state in leakage_states("ANQ_GDFF_1")]
+    assert len(whens) == 16 and len(set(whens)) == 16
+    assert whens[0] == "!CLK&!D&!SLEEP&!Q" and "!CLK&D&!SLEEP&!Q" in whens
+    assert [state.when() for state in leakage_states("ANQ_TGFF_1")][-1] == "CLK&D&Q"
+    floating = [state.when() for state in leakage_states("ANQ_GDFF_1") if dynamic("ANQ_GDFF_1", state)]
+    assert floating == ["!CLK&!D&!SLEEP&Q", "!CLK&D&!SLEEP&!Q"]
+    assert not any(dynamic("ANQ_TGFF_1", state) for state in leakage_states("ANQ_TGFF_1"))
+
+
+def test_setting_stores_the_bit_and_moves_sleep_only_while_clk_is_high():
+    print("energy: walking the setting sequence of every state")
+    states = leakage_states("ANQ_GDFF_1") + [edge.state for edge in cell_edges("ANQ_GDFF_1")]
+    for state in states:
+        levels, events = setting_events("ANQ_GDFF_1", state)
+        captured = None
+        for _, pin, level in sorted(events):
+            if pin == "SLEEP" and level != levels["SLEEP"]:
+                assert levels["CLK"] == 1, state.label()
+            if pin == "CLK" and levels["CLK"] == 1 and level == 0 and not levels["SLEEP"]:
+                captured = levels["D"]
+            levels[pin] = level
+        assert captured == state.stored, state.label()
+        assert levels == dict(state.levels), state.label()
+
+
+def test_energy_is_read_from_a_run(netlist):
+    figures = internal_energy("ANQ_TGFF_1", "tt", None, netlist, runner=replay("tgff_tt.out"))
+    assert sorted(figures) == ["CLK", "D"] and sorted(figures["D"]) == ["!CLK", "CLK"]
+    clock = figures["CLK"][""]
+    for sense in ("rise", "fall"):
+        states = [state[sense] for state in clock["states"].values()]
+        assert clock[sense] == pytest.approx([max(pair) for pair in zip(*states)])
+        assert clock[f"{sense}_spread"] == pytest.approx([max(pair) - min(pair) for pair in zip(*states)])
+    assert 0.005 < clock["fall"][1] < 0.03
+    print(f"energy: CLK of ANQ_TGFF_1 at tt takes {clock['rise'][1] * 1e3:.2f} fJ rising and"
+          f" {clock['fall'][1] * 1e3:.2f} fJ falling at {SLEWS_NS[1]} ns")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("garbled.out", r"ANQ_TGFF_1 tt D under 'CLK' in state CLK=1 D=1 Q=1: line 107 .* is not understood"),
+    ("truncated.out", r"ANQ_TGFF_1 tt CLK in state CLK=1 D=1 Q=1: the ngspice output has no quiet1 for trial 3"),
+])
+def test_bad_ngspice_output_names_cell_corner_and_pin(case, words, netlist):
+    with pytest.raises(CharacteriseError, match=words):
+        internal_energy("ANQ_TGFF_1", "tt", None, netlist, runner=replay(case))
+
+
+def test_missing_netlist_fails(tmp_path):
+    missing = tmp_path / "ANQ_GDFF_1.spice"
+    for measure in (internal_energy, leakage):
+        with pytest.raises(CharacteriseError, match="ANQ_GDFF_1 ss: the netlist .* does not exist"):
+            measure("ANQ_GDFF_1", "ss", tmp_path / "run", missing, runner=replay("tgff_tt.out"))
+
+
+def synthetic_values(edges, energies, quiet_current=0.0, q_offset=0.0):
+    """Trial values of a run in which each state's first and second edges take the given
+    energies in pJ, over a leakage current in A"""
+    values = {}
+    for trial, slew in enumerate(SLEWS_NS):
+        window = edge_times(slew).window * 1e-9
+        for index, (edge, (first, second)) in enumerate(zip(edges, energies)):
+            for part in range(3):
+                values[(trial, f"s{index}_quiet{part}")] = -quiet_current * QUIET_NS * 1e-9
+            values[(trial, f"s{index}_edge1")] = -(first * 1e-12 / VDD + quiet_current * window)
+            values[(trial, f"s{index}_edge2")] = -(second * 1e-12 / VDD + quiet_current * window)
+            for name in ("qlow", "qhigh"):
+                values[(trial, f"s{index}_{name}")] = edge.state.stored * VDD + q_offset
+    return values
+
+
+def master_edges():
+    return [edge for edge in cell_edges("ANQ_TGFF_1") if edge.pin == "D" and edge.when == "CLK"]
+
+
+@pytest.mark.parametrize("order", ["first larger", "second larger"])
+def test_largest_state_is_written(order):
+    edges = master_edges()
+    assert [edge.senses() for edge in edges] == [("rise", "fall"), ("fall", "rise")]
+
+    # One state rises dearer and the other falls dearer, so each table takes from both
+    rise, fall = (0.012, 0.009), (0.011, 0.013)
+    energies = [(rise[0], fall[0]), (fall[1], rise[1])]
+    if order == "second larger":
+        energies = [(rise[1], fall[1]), (fall[0], rise[0])]
+    entry = energy_tables("ANQ_TGFF_1", "tt", VDD, edges, synthetic_values(edges, energies))["D"]["CLK"]
+    assert entry["rise"] == pytest.approx([0.012] * len(SLEWS_NS))
+    assert entry["fall"] == pytest.approx([0.013] * len(SLEWS_NS))
+    assert entry["rise_spread"] == pytest.approx([0.003] * len(SLEWS_NS))
+    assert entry["fall_spread"] == pytest.approx([0.002] * len(SLEWS_NS))
+
+
+def test_leakage_is_taken_off_the_edges():
+    edges = master_edges()
+    values = synthetic_values(edges, [(0.004, 0.006), (0.005, 0.007)], quiet_current=1e-7)
+    entry = energy_tables("ANQ_TGFF_1", "tt", VDD, edges, values)["D"]["CLK"]
+    assert entry["rise"] == pytest.approx([0.007] * len(SLEWS_NS))
+    assert entry["fall"] == pytest.approx([0.006] * len(SLEWS_NS))
+
+
+def test_a_negative_cycle_after_the_leakage_fails():
+    edges = master_edges()
+
+    # The second state's edges take 1 fJ less than its quiet windows say it leaks
+    values = synthetic_values(edges, [(0.004, 0.006), (-0.0015, 0.0005)])
+    with pytest.raises(CharacteriseError, match=r"ANQ_TGFF_1 tt D under 'CLK' in state CLK=1 D=1 Q=1: a rise and"
+                                                r" a fall at slew 0.0186 ns take -1 fJ, below zero"):
+        energy_tables("ANQ_TGFF_1", "tt", VDD, edges, values)
+
+
+def test_one_edge_below_zero_is_kept():
+    edges = master_edges()
+    values = synthetic_values(edges, [(-0.001, 0.006), (0.004, 0.002)])
+    entry = energy_tables("ANQ_TGFF_1", "tt", VDD, edges, values)["D"]["CLK"]
+    assert entry["states"]["CLK=1 D=0 Q=0"]["rise"][0] == pytest.approx(-0.001)
+
+
+def test_q_moving_during_the_edges_fails():
+    edges = master_edges()
+    values = synthetic_values(edges, [(0.004, 0.006), (0.005, 0.007)], q_offset=-0.2)
+    with pytest.raises(CharacteriseError, match="D under 'CLK' in state CLK=1 D=0 Q=0: Q moved"):
+        energy_tables("ANQ_TGFF_1", "tt", VDD, edges, values)
+
+
+def leakage_output(cell, powers, q_offset=0.0):
+    """Trial lines of a leakage run, with each state's early and late power in pW"""
+    lines = []
+    for index, (state, (early, late)) in enumerate(zip(leakage_states(cell), powers)):
+        level = state.stored * VDD + q_offset
+        for name, value in zip(LEAKAGE_NAMES, (early * 1e-12, late * 1e-12, level, level)):
+            lines.append(f"trial 0 s{index}_{name} = {value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_leakage_is_read_in_every_state(netlist):
+    text = leakage_output("ANQ_TGFF_1", [(300.0 + index, 300.0 + index) for index in range(8)])
+    figures = leakage("ANQ_TGFF_1", "tt", None, netlist, runner=lambda folder, deck: text)
+    assert figures["states"]["!CLK&!D&!Q"] == pytest.approx(300.0)
+    assert figures["states"]["CLK&D&Q"] == pytest.approx(307.0)
+    assert figures["mean"] == pytest.approx(303.5)
+
+
+@pytest.mark.parametrize("early, q_offset, words", [
+    (290.0, 0.0, r"leakage in state CLK=0 D=0 Q=0: not settled, 290 pW and then 300 pW"),
+    (300.0, 0.5, r"leakage in state CLK=0 D=0 Q=0: Q lies between"),
+])
+def test_unsettled_or_lost_state_fails(netlist, early, q_offset, words):
+    powers = [(early, 300.0)] * 8
+    text = leakage_output("ANQ_TGFF_1", powers, q_offset)
+    with pytest.raises(CharacteriseError, match=words):
+        leakage("ANQ_TGFF_1", "tt", None, netlist, runner=lambda folder, deck: text)
+
+
+def test_liberty_groups_round_trip(netlist):
+    figures = internal_energy("ANQ_TGFF_1", "tt", None, netlist, runner=replay("tgff_tt.out"))
+    leaks = {"states": {"!CLK&D&Q": 300.25, "CLK&D&Q": 400.5}, "mean": 350.375}
+    groups, mean = leakage_groups(leaks)
+    cell = Group("cell", ["ANQ_TGFF_1"], attributes=[Attribute("cell_leakage_power", mean)])
+    cell.groups += groups
+    pin = Group("pin", ["D"], attributes=[Attribute("direction", "input")])
+    pin.groups += internal_power_groups(figures["D"])
+    cell.groups.append(pin)
+    library = Group("library", ["case"], groups=[power_template(), cell])
+
+    parsed = parse_liberty(str(library))
+    template = parsed.get_groups("power_lut_template")[0]
+    assert template.args[0] == POWER_TEMPLATE and str(template["variable_1"]) == "input_transition_time"
+    cell = parsed.get_groups("cell")[0]
+    assert float(cell["cell_leakage_power"]) == pytest.approx(350.375)
+    assert {str(group["when"]).strip('"'): float(group["value"]) for group in cell.get_groups("leakage_power")} \
+        == leaks["states"]
+    powers = cell.get_groups("pin")[0].get_groups("internal_power")
+    assert [str(group["when"]).strip('"') for group in powers] == ["CLK", "!CLK"]
+    rise = powers[1].get_groups("rise_power")[0]
+    assert rise.args[0] == POWER_TEMPLATE
+    assert list(rise.get_array("values")[0]) == pytest.approx(figures["D"]["!CLK"]["rise"], abs=1e-6)
