@@ -103,21 +103,23 @@ short of them and refused them as too much. The limits on Q passed.
    * - tt
      - setup_falling of SLEEP
      - 18.6 and 516.4
-     - -187.5
-     - -251.7
+     - -187.3
+     - -251.6
    * - tt
      - hold_rising of SLEEP
      - 516.4 and 18.6
-     - -147.9
+     - -147.6
      - -229.4
    * - ss
      - hold_rising of SLEEP
      - 516.4 and 18.6
-     - -218.4
+     - -218.3
      - -328.0
 
-At ss the setup with the bound on S (-277.8 ps) also passed signoff's check, but Liberty takes the
-limit on Q at both corners, so that one rule makes every table. The limits with the bound on S
+The check that refused them ran on a Liberty written from the bound on S by an earlier run of the
+characteriser, whose limits lay within 0.5 ps of these. At ss the setup with the bound on S
+(-277.8 ps) passed that check, but Liberty takes the limit on Q at both corners, so that one rule
+makes every table. The limits with the bound on S
 stay open on signoff/pending until the Monte Carlo study tries both.
 
 The late wake of case S1
@@ -127,7 +129,7 @@ A wake after the CLK fall moves the capture to the SLEEP edge. This is no race b
 function, so Liberty has no table for it. The characteriser measures how early SLEEP must fall
 before the CLK fall so that a D reversed at its hold time is never stored, at slews of 18.6 ps on
 SLEEP, CLK and D, for a stored 0 and a stored 1. doc/sleep_timing.csv holds the result, which is
--55.7 ps at tt and -93.8 ps at ss. Both are negative, so SLEEP may fall that much after the CLK
+-56.6 ps at tt and -94.7 ps at ss. Both are negative, so SLEEP may fall that much after the CLK
 fall, and the block's arrival check uses zero. tests/second_method/test_sleep_timing.py moves
 this limit and the two limits with the bound on S by their own size each way on the extracted
 cell at tt, in a deck of its own, and requires the bit to be kept on the safe side and lost for
@@ -177,9 +179,9 @@ ANQ_GDFF_1's cell_leakage_power. This is one more reason to stop the clock by as
 Where signoff's arcs check disagrees
 ------------------------------------
 
-The hold of D falling of ANQ_TGFF_1, at slews of 516.4 ps on CLK and 18.6 ps on D, is 167.3 ps at
-tt and 240.7 ps at ss, where signoff finds the cell working with under 1 % push-out at 117.1 ps
-and 168.5 ps and refuses the table's value as too much. A search of the same netlist at 0.9 %
+The hold of D falling of ANQ_TGFF_1, at slews of 516.4 ps on CLK and 18.6 ps on D, is 167.6 ps at
+tt and 241.0 ps at ss, where signoff finds the cell working with under 1 % push-out at 117.3 ps
+and 168.7 ps and refuses the table's value as too much. A search of the same netlist at 0.9 %
 push-out still gave 159.4 ps at tt and 228.3 ps at ss, so the push-out of this cell grows slowly
 over that span, and the search would have to sit at signoff's own 1 % to meet it. That item stays
 on signoff/pending.
