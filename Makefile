@@ -5,7 +5,7 @@ CELLS := ANQ_GDFF_1 ANQ_TGFF_1
 VIEWS := build/cells
 SIGNOFF ?= signoff
 
-.PHONY: all views template benches liberty verilog update test pytest signoff second powerdoc lock clean $(CELLS)
+.PHONY: all views template benches liberty verilog update test pytest signoff second powerdoc floorplans lock clean $(CELLS)
 
 all: views liberty verilog
 
@@ -55,9 +55,17 @@ signoff: views liberty verilog
 second: signoff
 	$(PYTHON) -m pytest -q -s tests/second_method
 
+# narrowest floorplans that route, written over the committed ones; never run by CI
+FLOORPLAN_TRIES ?= 84
+FLOORPLAN_WORKERS ?= 7
+floorplans:
+	for cell in $(CELLS); do \
+	    $(PYTHON) -m anquo.floorplans $$cell --tries $(FLOORPLAN_TRIES) --workers $(FLOORPLAN_WORKERS) || exit 1; \
+	done
+
 # the power page, from the last signoff run
 powerdoc:
-	$(PYTHON) -m anquo.powerdoc
+	$(PYTHON) -m anquo.powerdoc --before benches/power/figures_first_drawing.csv
 
 # for developers only: copy the specification from the shared folder
 lock:

@@ -15,8 +15,9 @@ KIT = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
 CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1")
 
-# Where the cells differ, the flip-flop's value is the one the generated flip-flops follow
-REFERENCE = "sg13g2_dfrbp_1"
+# A filler can stand between any two cells, so the NWell and pSD edges that meet at a cell's side
+# come from the fillers, where the cells differ
+FILLERS = ("sg13g2_fill_1", "sg13g2_fill_2")
 
 LEF = Path("libs.ref", LIBRARY, "lef", LIBRARY + ".lef")
 GDS = Path("libs.ref", LIBRARY, "gds", LIBRARY + ".gds")
@@ -186,7 +187,7 @@ def read_lef(path):
 
     # Macros
     macros = {}
-    for name in CELLS:
+    for name in CELLS + FILLERS:
         match = re.search(r"^MACRO\s+" + re.escape(name) + r"\s*\n(.*?)^END\s+" + re.escape(name) + r"\b",
                           text, re.M | re.S)
         if not match:
@@ -353,7 +354,28 @@ def read_gds(path, layers, macros):
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         indexes[(info.layer, info.datatype)] = index
-    return [read_cell(path, layout, indexes, layers, macros[name]) for name in CELLS]
+    return [read_cell(path, layout, indexes, layers, macros[name]) for name in CELLS], read_edges(
+        path, layout, indexes, layers, [macros[name] for name in FILLERS])
+
+
+def read_edges(path, layout, indexes, layers, fillers):
+    """The NWell box and the pmos pSD box of each filler"""
+    result = []
+    for macro in fillers:
+        cell = layout.cell(macro.name)
+        if cell is None:
+            raise TemplateError(f"{path}: cell {macro.name} not found")
+        boxes = {}
+        for key in ("nwell", "psd"):
+            index = indexes.get(layers[key])
+            region = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+            boxes[key] = [polygon.bbox() for polygon in region.merged().each()]
+        pmos = [box for box in boxes["psd"] if box.bottom > 0]
+        if len(boxes["nwell"]) != 1 or len(pmos) != 1:
+            raise TemplateError(f"{path}: {macro.name} has {len(boxes['nwell'])} NWell and {len(pmos)}"
+                                " pmos pSD shapes, expected one of each")
+        result.append((macro.name, boxes["nwell"][0], pmos[0]))
+    return result
 
 
 # Agreement between cells
@@ -431,8 +453,7 @@ def generate(pdk_root):
     layers = read_layer_map(kit / LAYER_PROPERTIES)
     site, (site_width, site_height), macros = read_lef(kit / LEF)
     gds = kit / GDS
-    cells = read_gds(gds, layers, macros)
-    reference = cells[CELLS.index(REFERENCE)]
+    cells, fillers = read_gds(gds, layers, macros)
 
     grid = round(rules["grid"] * 1000)
     if grid <= 0 or abs(rules["grid"] * 1000 - grid) > 1e-6:
@@ -477,7 +498,7 @@ def generate(pdk_root):
     writer.table("layers", [(key, list(value)) for key, value in layers.items()])
     writer.table("rail", [("width", Length(rail_width)), ("vss_y", Length(vss_y)), ("vdd_y", Length(vdd_y))])
 
-    nwell = [("bottom", Length(reference.nwell.bottom))]
+    nwell = [("bottom", Length(same(gds, "filler NWell bottom", [nwell.bottom for _, nwell, _ in fillers])))]
     if len(set(nwell_bottoms)) > 1:
         nwell.append(("bottom_seen", lengths(*nwell_bottoms)))
     nwell.append(("top", Length(nwell_top)))
@@ -491,7 +512,7 @@ def generate(pdk_root):
     if len({side for pair in psd_overhangs for side in pair}) > 1:
         psd.append(("overhang_seen", [lengths(*pair) for pair in psd_overhangs]))
     psd.append(("tap", lengths(*psd_tap)))
-    psd.append(("pmos", lengths(reference.psd_pmos.bottom, reference.psd_pmos.top)))
+    psd.append(("pmos", lengths(*same(gds, "filler pmos pSD", [(pmos.bottom, pmos.top) for _, _, pmos in fillers]))))
     if len(set(psd_pmos)) > 1:
         psd.append(("pmos_seen", [lengths(*pair) for pair in psd_pmos]))
     writer.table("psd", psd)

@@ -103,24 +103,26 @@ short of them and refused them as too much. The limits on Q passed.
    * - tt
      - setup_falling of SLEEP
      - 18.6 and 516.4
-     - -187.3
-     - -251.6
+     - -185.0
+     - -246.9
    * - tt
      - hold_rising of SLEEP
      - 516.4 and 18.6
-     - -147.6
-     - -229.4
+     - -129.5
+     - -208.4
    * - ss
      - hold_rising of SLEEP
      - 516.4 and 18.6
-     - -218.3
-     - -328.0
+     - -193.8
+     - -301.2
 
-The check that refused them ran on a Liberty written from the bound on S by an earlier run of the
-characteriser, whose limits lay within 0.5 ps of these. At ss the setup with the bound on S
-(-277.8 ps) passed that check, but Liberty takes the limit on Q at both corners, so that one rule
-makes every table. The limits with the bound on S
-stay open on signoff/pending until the Monte Carlo study tries both.
+The check that refused them ran on the 42-site drawing of ANQ_GDFF_1, on a Liberty written from
+the bound on S by an earlier run of the characteriser. It was not run again on the 38-site
+drawing, where the limit on Q still lies beyond 1.3 times each of these three limits, the point
+at which the check requires the cell to be disturbed. At ss the setup with the bound on S
+(-274.9 ps now) passed that check, but Liberty takes the limit on Q at both corners, so that one
+rule makes every table. The limits with the bound on S stay open on signoff/pending until the
+Monte Carlo study tries both.
 
 The late wake of case S1
 ------------------------
@@ -129,7 +131,7 @@ A wake after the CLK fall moves the capture to the SLEEP edge. This is no race b
 function, so Liberty has no table for it. The characteriser measures how early SLEEP must fall
 before the CLK fall so that a D reversed at its hold time is never stored, at slews of 18.6 ps on
 SLEEP, CLK and D, for a stored 0 and a stored 1. doc/sleep_timing.csv holds the result, which is
--56.6 ps at tt and -94.7 ps at ss. Both are negative, so SLEEP may fall that much after the CLK
+-92.8 ps at tt and -159.2 ps at ss. Both are negative, so SLEEP may fall that much after the CLK
 fall, and the block's arrival check uses zero. tests/second_method/test_sleep_timing.py moves
 this limit and the two limits with the bound on S by their own size each way on the extracted
 cell at tt, in a deck of its own, and requires the bit to be kept on the safe side and lost for

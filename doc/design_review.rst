@@ -46,9 +46,12 @@ and names the part that will bring the check.
        three benches, took 163 s and 222 s; the activity bench is one ngspice process, and a plain
        run of it took 195 s on this machine. With the first part of the characteriser (delay
        tables, setup and hold of D, about 2,460 ngspice trials), .ci/run took 649 s on 8 cores and
-       1573 s with ``taskset -c 0,1``. The characteriser alone took 4 min 20 s on 8 cores in a
-       separate run, 32 minutes of processor time, against the aim of 8 minutes for all of it. Its
-       searches do not start from the neighbouring point's answer yet. The block is not built yet.
+       1573 s with ``taskset -c 0,1``. With the whole characteriser (5,772 ngspice transients in
+       434 processes, the SLEEP constraints, pulse widths, internal power and leakage among them),
+       .ci/run took 868 s on 8 cores and 1973 s on 2 cores (``taskset -c 2,3``). The characteriser
+       alone took 7 min 43 s on 8 cores, 56 minutes of processor time, and 25 min 45 s with
+       ``taskset -c 0,1``, against the aim of 8 minutes on 2 cores. Its searches do not start from
+       the neighbouring point's answer yet. The block is not built yet.
    * - R3
      - high
      - A floorplan names no connections, so a patch there that cuts the keeper's gate either stops
@@ -137,10 +140,10 @@ and names the part that will bring the check.
        sg13g2_dfrbp_1 reaches 1.17. A contacted gate needs 0.51 um, more than the 0.48 um site.
      - The widths are planned at 1.17 devices a site, 22 sites for ANQ_GDFF_1, and planned again
        once ANQ_GDFF_1 is drawn (Design review of the first plan, finding R9).
-     - ANQ_GDFF_1 is drawn at 42 sites with 30 devices, since the footer of its clock input
-       inverter and two routing spaces came with the clock path change, and ANQ_TGFF_1 at 32,
-       against the 22 and 21 planned. The wide pass gates are drawn as two fingers each. The area
-       row of ANQ_GDFF_1 fails and stays on the pending list.
+     - ANQ_GDFF_1 is drawn at 38 sites with 30 devices and ANQ_TGFF_1 at 32, against the
+       22 and 21 planned. The floorplan search (``make floorplans``) took ANQ_GDFF_1 from 42
+       sites; it found nothing narrower for ANQ_TGFF_1. The wide pass gates are drawn as two
+       fingers each. The area row of ANQ_GDFF_1 fails and stays on the pending list.
    * - R10
      - medium
      - At ss the counter's SLEEP path, a falling-edge clock-to-Q, two and4 levels and the latch,
@@ -159,7 +162,7 @@ and names the part that will bring the check.
        in the Verilog model.
      - ``python3 -m anquo.characterise`` measures how early SLEEP must fall before the CLK
        fall so that a D reversed at its hold time is never stored, and writes it to
-       doc/sleep_timing.csv, not to Liberty (finding R11). It is -56.6 ps at tt and -94.7 ps at
+       doc/sleep_timing.csv, not to Liberty (finding R11). It is -92.8 ps at tt and -159.2 ps at
        ss, so SLEEP may fall that much after the CLK fall at the fastest slews.
        tests/second_method/test_sleep_timing.py moves the limit by its own size each way on the
        extracted cell and requires the new D kept on one side and lost on the other. The
@@ -217,13 +220,24 @@ and names the part that will bring the check.
        routing columns widen the cell.
      - The generator counts each column's track budget from the rule values, sizes devices no wider
        than their timing needs and bends poly in the channel.
-     - No test covers it yet. The dense layout issue will bring a generator test of the track
-       budget.
+     - In part. anquo.layout counts each device column's track budget from the rule
+       values, the channel tracks on which a gate contact keeps its spacing from both strips, and
+       prints it: in ANQ_GDFF_1 7 of 16 device columns take a gate contact on all five channel
+       tracks and the others on as few as one. tests/test_layout.py checks the budget at the
+       widest nmos whose column still takes one on the lowest track and a grid step wider, and
+       that Metal1 over a wide diffusion keeps the contact spacing. The router does not yet run
+       Metal1 over a strip beside narrow devices or bend poly in the channel, so free columns
+       remain.
    * - R14
      - medium
      - A floorplan search inside CI would spend most of the 2-minute aim of the layout step.
      - The search runs by ``make floorplans`` outside CI and its result is committed.
-     - No run covers it yet. The dense layout issue will bring the search.
+     - ``make floorplans`` runs ``python3 -m anquo.floorplans`` outside CI with a fixed seed,
+       a count of tries and a cap of 1000 router passes a try, and writes the floorplan it found
+       with a first line that gives its command. Both committed floorplans come from it, and CI
+       only rebuilds from them. On this machine it took ANQ_GDFF_1 from 42 to 38 sites in 71
+       tries (19.6 minutes on 8 cores) and found nothing narrower for ANQ_TGFF_1 in 20 tries (7.8
+       minutes). tests/test_floorplans.py covers its choices and its failures.
    * - R15
      - high
      - A pmos header on SLEEP in the clock input inverter raises the clock-to-Q of ANQ_GDFF_1 past
@@ -236,9 +250,10 @@ and names the part that will bring the check.
        10 % of VDD at SLEEP edges across the high phase, and fails a wake and a sleep planted in
        the low phase. tests/test_wake.py runs it in CI on the schematic at tt and ss, and a run
        on the extracted cell passed at all four corners, with GCK no lower than 1.067 V at ss.
-       The tcq bench (tcq in signoff/anquo.toml) gives 1.209 at tt and 1.241 at ss against the
-       specification's 1.25, and tests/second_method/test_power_benches.py compares its delays
-       with a plain ngspice run of the same deck.
+       The tcq bench (tcq in signoff/anquo.toml) gave 1.209 at tt and 1.241 at ss, and 1.179
+       and 1.208 on the 38-site drawing, against the specification's 1.25, and
+       tests/second_method/test_power_benches.py compares its delays with a plain ngspice run of
+       the same deck.
    * - R16
      - high
      - Counted with its pins, pattern 0100000000000000 at 100 MHz has a floor of about 0.37 of
@@ -247,12 +262,12 @@ and names the part that will bring the check.
        that fails.
      - The activity bench (activity in signoff/anquo.toml) counts the pins as the finding does,
        every input driven by sg13g2_buf_2 on its own supply. With the footer and the clock path
-       sized for power, it gives 0.342 at tt against the specification's 0.35, where the first
-       drawing gave 0.580. The CLK pin fell from 3.03 fF to 2.60 fF (0.436 and 0.374 uW at
-       100 MHz in the idle bench) and the awake cell from 3.03 uW to 2.96 uW with its pins, so
-       the row was met although neither of the finding's two estimates was reached.
-       tests/second_method/test_power_benches.py checks the
-       awake VDD power and the CLK pin power against C V^2 f from the extracted netlist.
+       sized for power, it gave 0.342 at tt, and 0.331 on the 38-site drawing, against the
+       specification's 0.35, where the first drawing gave 0.580. The CLK pin fell from 3.03 fF to
+       2.60 fF (0.436 and 0.374 uW at 100 MHz in the idle bench) and the awake cell from 3.03 uW
+       to 2.96 uW with its pins, so the row was met although neither of the finding's two
+       estimates was reached. tests/second_method/test_power_benches.py checks the awake VDD power
+       and the CLK pin power against C V^2 f from the extracted netlist.
    * - R17
      - medium
      - The simulators here ignore specify timing checks, so a ``$nochange`` in the model reports
@@ -270,3 +285,14 @@ and names the part that will bring the check.
      - The block's timing step makes SLEEP fall before CLK falls, by the characterised setup or
        zero, tested just inside and just outside the limit.
      - No test covers it yet. The block's timing step and its tests will bring it.
+
+Limits of the checks
+--------------------
+
+Signoff's abutment check judges cells in pairs, so a row that puts a kit filler between two of the
+library's cells is judged only by the DRC of a routed block. The issue on the dense layout reports
+a block whose row held ANQ_TGFF_1, sg13g2_fill_2 and ANQ_TGFF_1 and left an NWell notch (NW.b,
+0.48 by 0.01 um). The row template had taken the NWell edge (1.74 um) and the pSD split (1.66 um)
+from sg13g2_dfrbp_1, where the fillers have 1.75 and 1.76 um. The template now takes both edges
+from sg13g2_fill_1 and sg13g2_fill_2, and tests/test_template.py compares them with both fillers.
+The demo block's routed DRC is the only check of such rows.

@@ -30,40 +30,40 @@ The tcq bench drives CLK and D of each cell with straight ramps of 100 ps from 2
      - ANQ_GDFF_1 ratio
      - ANQ_TGFF_1 ratio
    * - tt
-     - 286.6
-     - 246.5
+     - 277.2
+     - 242.5
      - 262.5
      - 205.9
      - 222.5
      - 218.4
-     - 1.209
+     - 1.179
      - 1.063
    * - ss
-     - 445.4
-     - 379.8
+     - 429.4
+     - 373.5
      - 402.6
      - 310.7
      - 332.7
      - 332.0
-     - 1.241
+     - 1.208
      - 1.073
    * - fs_hot
-     - 355.5
-     - 302.9
+     - 343.8
+     - 297.6
      - 324.9
      - 253.2
      - 271.9
      - 264.2
-     - 1.228
+     - 1.196
      - 1.078
    * - ff_hot
-     - 193.4
-     - 169.3
+     - 187.8
+     - 166.2
      - 181.7
      - 147.3
      - 156.8
      - 159.7
-     - 1.146
+     - 1.118
      - 1.040
 
 Idle power
@@ -81,23 +81,23 @@ The idle bench runs CLK at 100 MHz. After one settling cycle that stores D, ANQ_
      - D toggling, with pins (uW)
      - D toggling, VDD alone (uW)
    * - ANQ_GDFF_1 asleep
-     - 0.260
-     - 0.001
-     - 0.259
-     - 0.726
-     - 0.405
+     - 0.249
+     - 0.002
+     - 0.248
+     - 0.695
+     - 0.384
    * - ANQ_GDFF_1 awake
-     - 2.961
-     - 2.587
-     - 0.374
-     - 4.397
-     - 3.961
+     - 2.795
+     - 2.430
+     - 0.364
+     - 4.221
+     - 3.793
    * - sg13g2_dfrbp_1 clocked
-     - 2.699
-     - 2.208
+     - 2.702
+     - 2.211
      - 0.491
-     - 4.723
-     - 4.156
+     - 4.727
+     - 4.161
 
 The ratios below count the pins. The VDD-alone ratios are given for comparison with figures that leave the clock driver out.
 
@@ -112,33 +112,33 @@ The ratios below count the pins. The VDD-alone ratios are given for comparison w
      - asleep over awake, D toggling
      - asleep over sg13g2_dfrbp_1, D toggling
    * - tt
-     - 0.088
-     - 0.097
+     - 0.089
+     - 0.093
      - 0.001
      - 0.001
      - 0.165
-     - 0.154
+     - 0.147
    * - ss
-     - 0.088
-     - 0.099
-     - 0.003
+     - 0.090
+     - 0.095
      - 0.004
-     - 0.166
-     - 0.156
+     - 0.004
+     - 0.165
+     - 0.149
    * - fs_hot
-     - 0.092
-     - 0.101
+     - 0.093
+     - 0.097
      - 0.009
      - 0.010
-     - 0.172
-     - 0.160
+     - 0.173
+     - 0.155
    * - ff_hot
-     - 0.113
-     - 0.126
-     - 0.043
-     - 0.051
-     - 0.214
-     - 0.198
+     - 0.112
+     - 0.122
+     - 0.042
+     - 0.050
+     - 0.222
+     - 0.206
 
 Activity
 --------
@@ -156,30 +156,30 @@ At 100 MHz, at tt:
      - ANQ_GDFF_1, SLEEP low
      - ANQ_GDFF_1, gated
    * - 0100000000000000 (p1)
-     - 3.20 / 2.69
+     - 3.19 / 2.69
      - 3.13 / 2.70 (0.979)
-     - 3.32 / 2.93 (1.038)
-     - 1.09 / 0.77 (0.342)
+     - 3.15 / 2.77 (0.985)
+     - 1.06 / 0.75 (0.331)
    * - 1111111111111111 (p2)
      - 2.69 / 2.20
      - 2.67 / 2.26 (0.992)
-     - 2.96 / 2.58 (1.098)
-     - 0.26 / 0.01 (0.098)
+     - 2.79 / 2.43 (1.035)
+     - 0.25 / 0.01 (0.094)
    * - 0000000000000000 (p3)
      - 2.69 / 2.20
-     - 2.67 / 2.26 (0.992)
-     - 2.96 / 2.59 (1.101)
-     - 0.26 / 0.01 (0.098)
+     - 2.67 / 2.26 (0.993)
+     - 2.79 / 2.43 (1.039)
+     - 0.25 / 0.01 (0.094)
    * - 1111010110010000 (p4)
      - 4.72 / 4.15
-     - 4.52 / 4.04 (0.957)
-     - 4.39 / 3.96 (0.931)
-     - 3.59 / 3.05 (0.761)
+     - 4.52 / 4.04 (0.958)
+     - 4.21 / 3.79 (0.893)
+     - 3.48 / 2.97 (0.738)
    * - 1010101010101010 (p5)
      - 6.74 / 6.10
      - 6.37 / 5.82 (0.944)
-     - 5.83 / 5.33 (0.864)
-     - 5.83 / 5.33 (0.864)
+     - 5.64 / 5.15 (0.836)
+     - 5.64 / 5.15 (0.836)
 
 At 400 MHz, at tt:
 
@@ -192,30 +192,30 @@ At 400 MHz, at tt:
      - ANQ_GDFF_1, SLEEP low
      - ANQ_GDFF_1, gated
    * - 0100000000000000 (p1)
-     - 12.74 / 10.71
-     - 12.49 / 10.80 (0.980)
-     - 13.20 / 11.65 (1.036)
-     - 4.36 / 3.05 (0.342)
+     - 12.78 / 10.75
+     - 12.51 / 10.81 (0.979)
+     - 12.54 / 11.03 (0.981)
+     - 4.23 / 2.98 (0.331)
    * - 1111111111111111 (p2)
-     - 10.74 / 8.78
-     - 10.66 / 9.04 (0.993)
-     - 11.75 / 10.26 (1.095)
-     - 1.04 / 0.01 (0.097)
+     - 10.77 / 8.81
+     - 10.68 / 9.05 (0.992)
+     - 11.10 / 9.65 (1.031)
+     - 1.00 / 0.02 (0.093)
    * - 0000000000000000 (p3)
-     - 10.71 / 8.76
-     - 10.64 / 9.01 (0.994)
-     - 11.76 / 10.27 (1.098)
-     - 1.04 / 0.01 (0.097)
+     - 10.74 / 8.79
+     - 10.66 / 9.03 (0.992)
+     - 11.12 / 9.66 (1.035)
+     - 1.00 / 0.02 (0.093)
    * - 1111010110010000 (p4)
-     - 18.82 / 16.56
-     - 17.97 / 16.08 (0.955)
-     - 17.46 / 15.73 (0.928)
-     - 14.25 / 12.11 (0.757)
+     - 18.85 / 16.59
+     - 17.98 / 16.08 (0.954)
+     - 16.75 / 15.05 (0.889)
+     - 13.83 / 11.76 (0.734)
    * - 1010101010101010 (p5)
-     - 26.91 / 24.35
-     - 25.38 / 23.21 (0.943)
-     - 23.21 / 21.23 (0.862)
-     - 23.21 / 21.23 (0.862)
+     - 26.94 / 24.38
+     - 25.39 / 23.22 (0.942)
+     - 22.45 / 20.49 (0.833)
+     - 22.45 / 20.49 (0.833)
 
 At 1 GHz, at tt:
 
@@ -228,30 +228,30 @@ At 1 GHz, at tt:
      - ANQ_GDFF_1, SLEEP low
      - ANQ_GDFF_1, gated
    * - 0100000000000000 (p1)
-     - 31.80 / 26.73
-     - 31.24 / 27.00 (0.982)
-     - 33.13 / 29.26 (1.042)
-     - 11.17 / 7.96 (0.351)
+     - 31.79 / 26.74
+     - 31.25 / 27.03 (0.983)
+     - 31.43 / 27.66 (0.989)
+     - 10.82 / 7.77 (0.340)
    * - 1111111111111111 (p2)
-     - 26.80 / 21.92
-     - 26.67 / 22.61 (0.995)
-     - 29.54 / 25.83 (1.102)
-     - 2.88 / 0.40 (0.108)
+     - 26.79 / 21.93
+     - 26.69 / 22.63 (0.996)
+     - 27.87 / 24.26 (1.040)
+     - 2.78 / 0.40 (0.104)
    * - 0000000000000000 (p3)
-     - 26.73 / 21.86
-     - 26.62 / 22.55 (0.996)
-     - 29.55 / 25.83 (1.105)
-     - 2.88 / 0.40 (0.108)
+     - 26.73 / 21.87
+     - 26.63 / 22.58 (0.997)
+     - 27.88 / 24.27 (1.043)
+     - 2.78 / 0.40 (0.104)
    * - 1111010110010000 (p4)
-     - 46.91 / 41.27
-     - 45.12 / 40.37 (0.962)
-     - 43.89 / 39.56 (0.936)
-     - 35.79 / 30.39 (0.763)
+     - 46.90 / 41.27
+     - 45.11 / 40.38 (0.962)
+     - 42.08 / 37.83 (0.897)
+     - 34.69 / 29.51 (0.740)
    * - 1010101010101010 (p5)
-     - 67.04 / 60.64
-     - 63.59 / 58.16 (0.948)
-     - 58.22 / 53.27 (0.868)
-     - 58.22 / 53.27 (0.868)
+     - 67.00 / 60.61
+     - 63.58 / 58.16 (0.949)
+     - 56.26 / 51.38 (0.840)
+     - 56.26 / 51.38 (0.840)
 
 Specification rows
 ------------------
@@ -268,27 +268,27 @@ These are the specification's rows that the three benches bind, with the worst v
      - Status
    * - tcq_gdff_1
      - at most 1.25
-     - 1.241
+     - 1.208
      - ss
      - met
    * - idle_ratio_gdff_1
      - at most 0.3
-     - 0.113
+     - 0.112
      - ff_hot
      - met
    * - idle_to_kit_gdff_1
      - at most 0.25
-     - 0.126
+     - 0.122
      - ff_hot
      - met
    * - activity_low_gdff_1
      - at most 0.35
-     - 0.342
+     - 0.331
      - tt
      - met
    * - activity_full_gdff_1
      - at most 1.5
-     - 0.864
+     - 0.836
      - tt
      - met
 
@@ -305,40 +305,40 @@ ANQ_GDFF_1 now stops its clock input inverter while asleep, with an nmos footer 
      - After
    * - ANQ_GDFF_1 asleep, with pins (uW)
      - 1.163
-     - 0.2603
+     - 0.2493
    * - ANQ_GDFF_1 asleep, VDD alone (uW)
      - 0.728
-     - 0.001496
+     - 0.00164
    * - ANQ_GDFF_1 awake, with pins (uW)
      - 3.03
-     - 2.961
+     - 2.795
    * - ANQ_GDFF_1 awake, VDD alone (uW)
      - 2.595
-     - 2.587
+     - 2.43
    * - CLK pin of ANQ_GDFF_1 awake (uW)
      - 0.4355
-     - 0.3744
+     - 0.3643
    * - sg13g2_dfrbp_1 clocked, with pins (uW)
      - 2.705
-     - 2.699
+     - 2.702
    * - asleep over awake
      - 0.3848
-     - 0.08795
+     - 0.08927
    * - asleep over sg13g2_dfrbp_1
      - 0.431
-     - 0.09669
+     - 0.09251
    * - pattern 0100000000000000 at 100 MHz over sg13g2_dfrbp_1
      - 0.5799
-     - 0.3421
+     - 0.331
    * - pattern 1010101010101010 at 100 MHz over sg13g2_dfrbp_1
      - 0.8907
-     - 0.8641
+     - 0.8362
    * - ANQ_GDFF_1 clock-to-Q, Q rising (ps)
      - 296
-     - 286.6
+     - 277.2
    * - ANQ_GDFF_1 clock-to-Q, Q falling (ps)
      - 253.8
-     - 246.5
+     - 242.5
    * - sg13g2_dfrbp_1 clock-to-Q, Q rising (ps)
      - 222.5
      - 222.5
@@ -347,22 +347,22 @@ ANQ_GDFF_1 now stops its clock input inverter while asleep, with an nmos footer 
      - 218.4
    * - clock-to-Q over sg13g2_dfrbp_1
      - 1.247
-     - 1.209
+     - 1.179
    * - row tcq_gdff_1, worst corner
      - 1.276
-     - 1.241
+     - 1.208
    * - row idle_ratio_gdff_1, worst corner
      - 0.4066
-     - 0.113
+     - 0.1123
    * - row idle_to_kit_gdff_1, worst corner
      - 0.4511
-     - 0.126
+     - 0.1218
    * - row activity_low_gdff_1, worst corner
      - 0.5799
-     - 0.3421
+     - 0.331
    * - row activity_full_gdff_1, worst corner
      - 0.8907
-     - 0.8641
+     - 0.8362
 
 Second methods
 --------------

@@ -59,26 +59,26 @@ library (anquo_ss_1p08V_125C) {
     );
   }
   cell (ANQ_GDFF_1) {
-    area : 76.2048;
-    cell_leakage_power : 49789.9788;
+    area : 68.9472;
+    cell_leakage_power : 51690.8881;
     leakage_power () {
-      value : 2050.61;
+      value : 2050.6;
       when : "!CLK&!D&!SLEEP&!Q";
     }
     leakage_power () {
-      value : 1416.89;
+      value : 1421.61;
       when : "!CLK&!D&!SLEEP&Q";
     }
     leakage_power () {
-      value : 11145.3;
+      value : 11149.8;
       when : "!CLK&!D&SLEEP&!Q";
     }
     leakage_power () {
-      value : 2211.96;
+      value : 2211.89;
       when : "!CLK&!D&SLEEP&Q";
     }
     leakage_power () {
-      value : 3162.65;
+      value : 33545.9;
       when : "!CLK&D&!SLEEP&!Q";
     }
     leakage_power () {
@@ -86,43 +86,43 @@ library (anquo_ss_1p08V_125C) {
       when : "!CLK&D&!SLEEP&Q";
     }
     leakage_power () {
-      value : 48173.9;
+      value : 48178.3;
       when : "!CLK&D&SLEEP&!Q";
     }
     leakage_power () {
-      value : 1617.89;
+      value : 1617.82;
       when : "!CLK&D&SLEEP&Q";
     }
     leakage_power () {
-      value : 11272.9;
+      value : 11277.5;
       when : "CLK&!D&!SLEEP&!Q";
     }
     leakage_power () {
-      value : 2339.82;
+      value : 2339.75;
       when : "CLK&!D&!SLEEP&Q";
     }
     leakage_power () {
-      value : 10940.5;
+      value : 10945.0;
       when : "CLK&!D&SLEEP&!Q";
     }
     leakage_power () {
-      value : 2006.98;
+      value : 2006.91;
       when : "CLK&!D&SLEEP&Q";
     }
     leakage_power () {
-      value : 48301.7;
+      value : 48306.2;
       when : "CLK&D&!SLEEP&!Q";
     }
     leakage_power () {
-      value : 1745.75;
+      value : 1745.68;
       when : "CLK&D&!SLEEP&Q";
     }
     leakage_power () {
-      value : 47968.9;
+      value : 47973.4;
       when : "CLK&D&SLEEP&!Q";
     }
     leakage_power () {
-      value : 1412.91;
+      value : 1412.85;
       when : "CLK&D&SLEEP&Q";
     }
     ff (IQ, IQN) {
@@ -132,7 +132,7 @@ library (anquo_ss_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.002431;
+      capacitance : 0.002367;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -141,7 +141,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.533586, 0.696357, 1.481919" \
+            "0.523932, 0.682010, 1.448703" \
           );
         }
         fall_constraint (pulse_width_3) {
@@ -149,7 +149,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.255083, 0.626344, 1.193348" \
+            "0.240229, 0.609701, 1.157364" \
           );
         }
       }
@@ -160,7 +160,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "-0.000824, -0.000919, -0.000965, -0.001048, -0.001092" \
+            "-0.000847, -0.000942, -0.000989, -0.001074, -0.001119" \
           );
         }
         fall_power (passive_power_5) {
@@ -168,7 +168,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.005589, 0.005682, 0.005790, 0.005911, 0.005967" \
+            "0.005576, 0.005672, 0.005782, 0.005904, 0.005960" \
           );
         }
       }
@@ -179,7 +179,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.008435, 0.008335, 0.008320, 0.008956, 0.010145" \
+            "0.007966, 0.007868, 0.007861, 0.008500, 0.009707" \
           );
         }
         fall_power (passive_power_5) {
@@ -187,14 +187,14 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.012578, 0.012536, 0.012482, 0.012968, 0.014058" \
+            "0.011726, 0.011685, 0.011652, 0.012161, 0.013256" \
           );
         }
       }
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.001618;
+      capacitance : 0.001666;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -206,9 +206,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.045169, -0.114061, -0.345804", \
-            "0.251729, 0.092089, -0.145931", \
-            "0.745665, 0.551558, 0.285355" \
+            "0.033208, -0.136488, -0.380939", \
+            "0.233287, 0.063273, -0.189731", \
+            "0.674954, 0.485701, 0.218804" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -219,9 +219,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.301582, 0.196176, 0.128148", \
-            "0.524904, 0.433269, 0.349703", \
-            "1.131798, 1.053462, 1.190723" \
+            "0.294854, 0.290368, 0.601353", \
+            "0.512801, 0.512801, 0.816521", \
+            "1.114467, 1.045143, 1.321052" \
           );
         }
       }
@@ -236,9 +236,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.135863, 0.301477, 0.491883", \
-            "0.101965, 0.234659, 0.401573", \
-            "0.186305, 0.206671, 0.191585" \
+            "0.202307, 0.371887, 0.651546", \
+            "0.106155, 0.277260, 0.628550", \
+            "0.075427, 0.156889, 0.322074" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -249,9 +249,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.164622, 0.335194, 0.635679", \
-            "0.061458, 0.220691, 0.525887", \
-            "0.141049, 0.251173, 0.554390" \
+            "0.144788, 0.310402, 0.558327", \
+            "0.068442, 0.215104, 0.453953", \
+            "0.212705, 0.306989, 0.515168" \
           );
         }
       }
@@ -262,7 +262,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.005703, 0.005658, 0.005622, 0.005877, 0.006425" \
+            "0.005659, 0.005612, 0.005580, 0.005848, 0.006404" \
           );
         }
         fall_power (passive_power_5) {
@@ -270,7 +270,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.007728, 0.007665, 0.007631, 0.007963, 0.008580" \
+            "0.007086, 0.007023, 0.006993, 0.007326, 0.007940" \
           );
         }
       }
@@ -281,7 +281,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.000676, 0.000599, 0.000585, 0.000827, 0.001267" \
+            "0.000180, 0.000100, 0.000097, 0.000361, 0.000820" \
           );
         }
         fall_power (passive_power_5) {
@@ -289,7 +289,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.002250, 0.002160, 0.002155, 0.002384, 0.002799" \
+            "0.002249, 0.002164, 0.002170, 0.002421, 0.002856" \
           );
         }
       }
@@ -297,7 +297,7 @@ library (anquo_ss_1p08V_125C) {
     pin (SLEEP) {
       direction : "input";
       clock : true;
-      capacitance : 0.004893;
+      capacitance : 0.004305;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -309,9 +309,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.179397, -0.360746, -0.652643", \
-            "-0.288927, -0.453065, -0.705554", \
-            "-0.412170, -0.564257, -0.836041" \
+            "-0.174821, -0.354907, -0.636611", \
+            "-0.276666, -0.441268, -0.689589", \
+            "-0.376622, -0.534720, -0.808363" \
           );
         }
       }
@@ -326,9 +326,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.282020, 0.399754, 0.695579", \
-            "0.541651, 0.708046, 0.931382", \
-            "2.151047, 2.285680, 2.397871" \
+            "0.269938, 0.439288, 0.680417", \
+            "0.538828, 0.703503, 0.926226", \
+            "2.147257, 2.280524, 2.406722" \
           );
         }
       }
@@ -343,9 +343,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.149652, -0.246888, -0.433081", \
-            "-0.328048, -0.378354, -0.494806", \
-            "-0.535543, -0.589004, -0.679001" \
+            "-0.131348, -0.222948, -0.373137", \
+            "-0.301189, -0.347684, -0.429346", \
+            "-0.465841, -0.533922, -0.598977" \
           );
         }
       }
@@ -356,7 +356,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "-0.000326, -0.000406, -0.000489, -0.000349, 0.000014" \
+            "-0.000374, -0.000442, -0.000515, -0.000372, -0.000010" \
           );
         }
         fall_power (passive_power_5) {
@@ -364,7 +364,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.005374, 0.005257, 0.005266, 0.005500, 0.005890" \
+            "0.005510, 0.005410, 0.005424, 0.005659, 0.006046" \
           );
         }
       }
@@ -385,11 +385,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.367222, 0.466001, 0.633483, 1.098360, 1.582460", \
-            "0.400577, 0.499347, 0.666826, 1.131700, 1.615800", \
-            "0.490556, 0.589540, 0.757110, 1.221970, 1.706070", \
-            "0.703110, 0.802050, 0.970440, 1.437910, 1.921910", \
-            "0.847170, 0.946100, 1.114310, 1.584590, 2.074870" \
+            "0.350655, 0.450121, 0.617644, 1.082530, 1.566630", \
+            "0.384221, 0.483684, 0.651203, 1.116090, 1.600190", \
+            "0.474083, 0.573762, 0.741381, 1.206250, 1.690360", \
+            "0.680690, 0.780350, 0.948790, 1.417330, 1.901360", \
+            "0.817970, 0.917610, 1.085880, 1.556170, 2.051220" \
           );
         }
         rise_transition (delay_5x5) {
@@ -400,11 +400,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.028163, 0.150475, 0.388187, 1.053700, 1.747030", \
-            "0.028157, 0.150476, 0.388201, 1.053710, 1.747030", \
-            "0.028161, 0.150588, 0.388119, 1.053640, 1.747000", \
-            "0.028150, 0.150540, 0.388290, 1.053850, 1.746650", \
-            "0.028160, 0.150560, 0.388400, 1.054040, 1.747410" \
+            "0.028363, 0.151199, 0.388475, 1.053980, 1.747300", \
+            "0.028382, 0.151192, 0.388474, 1.053980, 1.747300", \
+            "0.028390, 0.151310, 0.388503, 1.053930, 1.747260", \
+            "0.028360, 0.151300, 0.388550, 1.054220, 1.746850", \
+            "0.028400, 0.151300, 0.388550, 1.054390, 1.747750" \
           );
         }
         cell_fall (delay_5x5) {
@@ -415,11 +415,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.300953, 0.394663, 0.547576, 0.970260, 1.409910", \
-            "0.334884, 0.428469, 0.581176, 1.003740, 1.443430", \
-            "0.426164, 0.519586, 0.672070, 1.094470, 1.534210", \
-            "0.639740, 0.733160, 0.885940, 1.310050, 1.749760", \
-            "0.786660, 0.880310, 1.032940, 1.456640, 1.897930" \
+            "0.293675, 0.388528, 0.541460, 0.964140, 1.403790", \
+            "0.327807, 0.422528, 0.575250, 0.997810, 1.437500", \
+            "0.418784, 0.513363, 0.665850, 1.088260, 1.528010", \
+            "0.627130, 0.721710, 0.874490, 1.298050, 1.737790", \
+            "0.768430, 0.863230, 1.015860, 1.440360, 1.884790" \
           );
         }
         fall_transition (delay_5x5) {
@@ -430,11 +430,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.026605, 0.130503, 0.332684, 0.899720, 1.490480", \
-            "0.026653, 0.130508, 0.332686, 0.899730, 1.490480", \
-            "0.026697, 0.130637, 0.332710, 0.899690, 1.490460", \
-            "0.027110, 0.130670, 0.332770, 0.900030, 1.490460", \
-            "0.027960, 0.130760, 0.332960, 0.900230, 1.490980" \
+            "0.027466, 0.131342, 0.333007, 0.900040, 1.490790", \
+            "0.027460, 0.131353, 0.333019, 0.900040, 1.490790", \
+            "0.027448, 0.131488, 0.333080, 0.900000, 1.490770", \
+            "0.027930, 0.131490, 0.333080, 0.900220, 1.490640", \
+            "0.028700, 0.131620, 0.333260, 0.900400, 1.491600" \
           );
         }
       }
@@ -450,11 +450,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.357518, 0.456276, 0.623754, 1.088630, 1.572730", \
-            "0.387394, 0.486157, 0.653634, 1.118510, 1.602610", \
-            "0.480280, 0.579240, 0.746806, 1.211670, 1.695770", \
-            "0.702440, 0.801360, 0.969700, 1.436950, 1.920950", \
-            "0.847050, 0.945940, 1.114110, 1.583820, 2.074230" \
+            "0.334386, 0.433833, 0.601355, 1.066250, 1.550350", \
+            "0.364959, 0.464408, 0.631929, 1.096820, 1.580930", \
+            "0.457541, 0.557210, 0.724831, 1.189700, 1.673810", \
+            "0.668620, 0.768250, 0.936620, 1.404090, 1.888140", \
+            "0.802590, 0.902150, 1.070380, 1.541550, 2.029090" \
           );
         }
         rise_transition (delay_5x5) {
@@ -465,11 +465,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.028158, 0.150478, 0.388188, 1.053710, 1.747030", \
-            "0.028170, 0.150478, 0.388195, 1.053710, 1.747020", \
-            "0.028172, 0.150557, 0.388085, 1.053650, 1.747000", \
-            "0.028160, 0.150510, 0.388270, 1.053870, 1.746660", \
-            "0.028150, 0.150560, 0.388390, 1.054020, 1.747460" \
+            "0.028386, 0.151189, 0.388471, 1.053970, 1.747290", \
+            "0.028365, 0.151189, 0.388468, 1.053980, 1.747300", \
+            "0.028392, 0.151306, 0.388372, 1.053920, 1.747270", \
+            "0.028370, 0.151270, 0.388710, 1.054020, 1.746840", \
+            "0.028400, 0.151290, 0.388640, 1.054310, 1.747940" \
           );
         }
         cell_fall (delay_5x5) {
@@ -480,11 +480,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.291067, 0.384885, 0.537817, 0.960510, 1.400160", \
-            "0.321561, 0.415211, 0.567938, 0.990510, 1.430200", \
-            "0.416101, 0.509500, 0.661980, 1.084390, 1.524130", \
-            "0.641730, 0.735160, 0.887890, 1.311810, 1.751530", \
-            "0.792540, 0.886340, 1.038940, 1.462440, 1.902630" \
+            "0.277233, 0.372161, 0.525123, 0.947820, 1.387480", \
+            "0.308419, 0.403194, 0.555944, 0.978520, 1.418210", \
+            "0.402491, 0.497057, 0.649570, 1.071970, 1.511720", \
+            "0.618050, 0.712630, 0.865360, 1.289090, 1.728880", \
+            "0.759650, 0.854530, 1.007190, 1.431890, 1.876140" \
           );
         }
         fall_transition (delay_5x5) {
@@ -495,11 +495,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.026618, 0.130498, 0.332676, 0.899720, 1.490480", \
-            "0.026608, 0.130501, 0.332685, 0.899720, 1.490480", \
-            "0.026603, 0.130609, 0.332730, 0.899690, 1.490450", \
-            "0.027310, 0.130710, 0.332780, 0.900070, 1.490430", \
-            "0.028490, 0.130780, 0.332900, 0.900340, 1.490830" \
+            "0.027391, 0.131337, 0.333007, 0.900040, 1.490790", \
+            "0.027371, 0.131353, 0.333015, 0.900040, 1.490790", \
+            "0.027451, 0.131469, 0.333030, 0.900000, 1.490770", \
+            "0.028050, 0.131520, 0.333160, 0.900390, 1.490750", \
+            "0.029130, 0.131670, 0.333270, 0.900590, 1.491700" \
           );
         }
       }
@@ -564,7 +564,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.242458, 0.501813, 0.920002" \
+            "0.242458, 0.501239, 0.920002" \
           );
         }
       }
@@ -574,7 +574,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.007460, 0.007265, 0.007180, 0.007801, 0.008999" \
+            "0.007459, 0.007264, 0.007179, 0.007800, 0.008998" \
           );
         }
         fall_power (passive_power_5) {
@@ -582,14 +582,14 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.011820, 0.011675, 0.011573, 0.012133, 0.013296" \
+            "0.011821, 0.011675, 0.011574, 0.012133, 0.013296" \
           );
         }
       }
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.001769;
+      capacitance : 0.001768;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -601,8 +601,8 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.126653, -0.033325, -0.226942", \
-            "0.320887, 0.159518, 0.311666", \
+            "0.127400, -0.033325, -0.226942", \
+            "0.320887, 0.159518, 0.312819", \
             "0.713083, 0.550172, 0.354679" \
           );
         }
@@ -614,9 +614,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.269437, 0.186458, 0.152817", \
-            "0.481104, 0.416556, 0.358348", \
-            "1.101989, 0.929373, 0.910655" \
+            "0.269437, 0.185710, 0.152817", \
+            "0.481104, 0.415980, 0.358348", \
+            "1.102682, 0.929373, 0.910655" \
           );
         }
       }
@@ -632,8 +632,8 @@ library (anquo_ss_1p08V_125C) {
           );
           values ( \
             "0.143796, 0.303460, 0.526592", \
-            "0.009079, 0.148757, -0.182279", \
-            "-0.299446, -0.428427, -0.556653" \
+            "0.008381, 0.150154, -0.182279", \
+            "-0.300955, -0.427672, -0.556653" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -645,8 +645,8 @@ library (anquo_ss_1p08V_125C) {
           );
           values ( \
             "0.084294, 0.240983, 0.458165", \
-            "0.025840, 0.159233, 0.376431", \
-            "0.199128, 0.240613, 0.482734" \
+            "0.025142, 0.159931, 0.376431", \
+            "0.199882, 0.241367, 0.483489" \
           );
         }
       }
@@ -657,7 +657,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.009932, 0.009900, 0.009891, 0.010237, 0.010969" \
+            "0.009932, 0.009900, 0.009891, 0.010237, 0.010970" \
           );
         }
         fall_power (passive_power_5) {
@@ -665,7 +665,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.011090, 0.011039, 0.011032, 0.011428, 0.012187" \
+            "0.011090, 0.011039, 0.011031, 0.011428, 0.012186" \
           );
         }
       }
@@ -676,7 +676,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.000256, 0.000207, 0.000246, 0.000718, 0.001480" \
+            "0.000256, 0.000207, 0.000247, 0.000718, 0.001480" \
           );
         }
         fall_power (passive_power_5) {
@@ -684,7 +684,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.002458, 0.002397, 0.002449, 0.002891, 0.003616" \
+            "0.002457, 0.002397, 0.002449, 0.002890, 0.003616" \
           );
         }
       }
@@ -705,11 +705,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.314578, 0.433368, 0.633339, 1.188270, 1.766120", \
-            "0.349185, 0.467969, 0.667941, 1.222870, 1.800720", \
-            "0.438502, 0.557475, 0.757550, 1.312450, 1.890300", \
-            "0.611120, 0.730080, 0.930880, 1.488970, 2.066760", \
-            "0.715170, 0.834090, 1.034730, 1.593980, 2.175870" \
+            "0.314577, 0.433366, 0.633338, 1.188270, 1.766120", \
+            "0.349184, 0.467967, 0.667939, 1.222870, 1.800720", \
+            "0.438501, 0.557474, 0.757548, 1.312450, 1.890300", \
+            "0.611120, 0.730070, 0.930880, 1.488970, 2.066760", \
+            "0.715170, 0.834080, 1.034730, 1.593980, 2.175860" \
           );
         }
         rise_transition (delay_5x5) {
@@ -720,11 +720,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.030432, 0.178541, 0.461399, 1.255540, 2.082830", \
-            "0.030401, 0.178548, 0.461408, 1.255530, 2.082830", \
+            "0.030431, 0.178540, 0.461399, 1.255530, 2.082830", \
+            "0.030401, 0.178549, 0.461407, 1.255530, 2.082830", \
             "0.030425, 0.178642, 0.461439, 1.255490, 2.082810", \
             "0.030380, 0.178640, 0.461530, 1.255490, 2.082530", \
-            "0.030370, 0.178620, 0.461590, 1.256100, 2.083190" \
+            "0.030380, 0.178620, 0.461600, 1.256110, 2.083190" \
           );
         }
         cell_fall (delay_5x5) {
@@ -735,11 +735,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.228296, 0.326118, 0.478439, 0.900600, 1.339520", \
-            "0.263368, 0.361096, 0.513366, 0.935580, 1.374700", \
-            "0.352356, 0.450110, 0.602390, 1.024640, 1.464140", \
-            "0.525270, 0.623190, 0.775900, 1.200180, 1.639960", \
-            "0.629080, 0.727270, 0.879980, 1.304960, 1.745180" \
+            "0.228295, 0.326116, 0.478438, 0.900600, 1.339520", \
+            "0.263367, 0.361094, 0.513364, 0.935580, 1.374700", \
+            "0.352354, 0.450108, 0.602390, 1.024640, 1.464140", \
+            "0.525260, 0.623190, 0.775890, 1.200180, 1.639960", \
+            "0.629080, 0.727270, 0.879970, 1.304960, 1.745170" \
           );
         }
         fall_transition (delay_5x5) {
@@ -750,11 +750,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.026654, 0.131578, 0.331812, 0.898780, 1.489540", \
+            "0.026654, 0.131577, 0.331812, 0.898780, 1.489540", \
             "0.026656, 0.131584, 0.331815, 0.898780, 1.489540", \
             "0.026705, 0.131716, 0.331870, 0.898750, 1.489500", \
-            "0.027170, 0.131780, 0.332070, 0.899190, 1.489460", \
-            "0.028010, 0.131840, 0.332020, 0.899440, 1.489810" \
+            "0.027170, 0.131780, 0.332060, 0.899190, 1.489470", \
+            "0.028010, 0.131830, 0.332020, 0.899430, 1.489810" \
           );
         }
       }

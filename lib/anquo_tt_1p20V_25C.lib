@@ -59,18 +59,18 @@ library (anquo_tt_1p20V_25C) {
     );
   }
   cell (ANQ_GDFF_1) {
-    area : 76.2048;
-    cell_leakage_power : 163981.8293;
+    area : 68.9472;
+    cell_leakage_power : 165358.5593;
     leakage_power () {
       value : 14404.5;
       when : "!CLK&!D&!SLEEP&!Q";
     }
     leakage_power () {
-      value : 326.753;
+      value : 328.488;
       when : "!CLK&!D&!SLEEP&Q";
     }
     leakage_power () {
-      value : 3420.95;
+      value : 3420.96;
       when : "!CLK&!D&SLEEP&!Q";
     }
     leakage_power () {
@@ -78,7 +78,7 @@ library (anquo_tt_1p20V_25C) {
       when : "!CLK&!D&SLEEP&Q";
     }
     leakage_power () {
-      value : 626.874;
+      value : 22652.8;
       when : "!CLK&D&!SLEEP&!Q";
     }
     leakage_power () {
@@ -102,7 +102,7 @@ library (anquo_tt_1p20V_25C) {
       when : "CLK&!D&!SLEEP&Q";
     }
     leakage_power () {
-      value : 3357.74;
+      value : 3357.75;
       when : "CLK&!D&SLEEP&!Q";
     }
     leakage_power () {
@@ -114,7 +114,7 @@ library (anquo_tt_1p20V_25C) {
       when : "CLK&D&!SLEEP&!Q";
     }
     leakage_power () {
-      value : 312.862;
+      value : 312.861;
       when : "CLK&D&!SLEEP&Q";
     }
     leakage_power () {
@@ -132,7 +132,7 @@ library (anquo_tt_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.002526;
+      capacitance : 0.002462;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -141,7 +141,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.313754, 0.497795, 1.077090" \
+            "0.309298, 0.486892, 1.052177" \
           );
         }
         fall_constraint (pulse_width_3) {
@@ -149,7 +149,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.158535, 0.443277, 0.735925" \
+            "0.149623, 0.431226, 0.710321" \
           );
         }
       }
@@ -160,7 +160,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "-0.001127, -0.001229, -0.001315, -0.001419, -0.001466" \
+            "-0.001156, -0.001258, -0.001346, -0.001452, -0.001500" \
           );
         }
         fall_power (passive_power_5) {
@@ -168,7 +168,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.006950, 0.007180, 0.007296, 0.007429, 0.007487" \
+            "0.006935, 0.007167, 0.007286, 0.007421, 0.007479" \
           );
         }
       }
@@ -179,7 +179,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.010220, 0.010115, 0.010312, 0.012299, 0.015532" \
+            "0.009637, 0.009539, 0.009743, 0.011759, 0.015018" \
           );
         }
         fall_power (passive_power_5) {
@@ -187,14 +187,14 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.015561, 0.015544, 0.015664, 0.017559, 0.020850" \
+            "0.014492, 0.014482, 0.014632, 0.016566, 0.019894" \
           );
         }
       }
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00166;
+      capacitance : 0.001707;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -206,9 +206,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.023490, -0.096120, -0.200030", \
-            "0.192944, 0.069612, -0.047380", \
-            "0.555024, 0.349826, 0.210485" \
+            "0.016762, -0.111818, -0.228437", \
+            "0.177384, 0.046560, -0.080807", \
+            "0.461437, 0.299220, 0.163345" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -219,9 +219,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.181972, 0.109459, 0.111702", \
-            "0.379095, 0.342787, 0.304750", \
-            "0.821228, 0.748438, 0.865595" \
+            "0.177487, 0.208137, 0.468287", \
+            "0.372179, 0.398690, 0.655728", \
+            "0.811522, 0.742892, 0.952249" \
           );
         }
       }
@@ -236,9 +236,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.083303, 0.205282, 0.248917", \
-            "0.061458, 0.141773, 0.107552", \
-            "0.131998, 0.099564, -0.013577" \
+            "0.120987, 0.252883, 0.402630", \
+            "0.055173, 0.179486, 0.483983", \
+            "0.049028, 0.079199, 0.113141" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -249,9 +249,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.099170, 0.234041, 0.398663", \
-            "0.055173, 0.180883, 0.351988", \
-            "0.198374, 0.281344, 0.494803" \
+            "0.080328, 0.207265, 0.334203", \
+            "0.061458, 0.168312, 0.289831", \
+            "0.259470, 0.315286, 0.441249" \
           );
         }
       }
@@ -262,7 +262,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.006929, 0.006885, 0.006956, 0.007942, 0.009604" \
+            "0.006872, 0.006834, 0.006913, 0.007922, 0.009594" \
           );
         }
         fall_power (passive_power_5) {
@@ -270,7 +270,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.009466, 0.009390, 0.009499, 0.010667, 0.012436" \
+            "0.008687, 0.008613, 0.008730, 0.009889, 0.011653" \
           );
         }
       }
@@ -281,7 +281,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.000716, 0.000654, 0.000741, 0.001589, 0.002932" \
+            "0.000098, 0.000042, 0.000155, 0.001048, 0.002424" \
           );
         }
         fall_power (passive_power_5) {
@@ -289,7 +289,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.002684, 0.002610, 0.002729, 0.003562, 0.004873" \
+            "0.002687, 0.002635, 0.002769, 0.003642, 0.004991" \
           );
         }
       }
@@ -297,7 +297,7 @@ library (anquo_tt_1p20V_25C) {
     pin (SLEEP) {
       direction : "input";
       clock : true;
-      capacitance : 0.005011;
+      capacitance : 0.004423;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -309,9 +309,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.111518, -0.251559, -0.405200", \
-            "-0.190834, -0.313867, -0.452496", \
-            "-0.255341, -0.380650, -0.565283" \
+            "-0.108467, -0.246888, -0.393351", \
+            "-0.179741, -0.304430, -0.440522", \
+            "-0.230248, -0.361491, -0.547834" \
           );
         }
       }
@@ -326,9 +326,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.172778, 0.305862, 0.434807", \
-            "0.489411, 0.601752, 0.689911", \
-            "2.104806, 2.158500, 2.153841" \
+            "0.165730, 0.297390, 0.421920", \
+            "0.487293, 0.599935, 0.692489", \
+            "2.101774, 2.155922, 2.176600" \
           );
         }
       }
@@ -343,9 +343,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.094738, -0.172150, -0.264402", \
-            "-0.229371, -0.265109, -0.311997", \
-            "-0.327831, -0.376658, -0.437725" \
+            "-0.083298, -0.153466, -0.219095", \
+            "-0.208351, -0.239943, -0.260108", \
+            "-0.284615, -0.334349, -0.375752" \
           );
         }
       }
@@ -356,7 +356,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "-0.000485, -0.000607, -0.000617, 0.000038, 0.001232" \
+            "-0.000540, -0.000645, -0.000646, 0.000007, 0.001195" \
           );
         }
         fall_power (passive_power_5) {
@@ -364,7 +364,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.006694, 0.006590, 0.006727, 0.007512, 0.008738" \
+            "0.006871, 0.006785, 0.006923, 0.007704, 0.008924" \
           );
         }
       }
@@ -385,11 +385,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.226354, 0.289450, 0.396274, 0.692708, 1.001390", \
-            "0.257475, 0.320575, 0.427402, 0.723833, 1.032510", \
-            "0.329029, 0.392449, 0.499369, 0.795790, 1.104460", \
-            "0.458670, 0.522020, 0.630040, 0.932540, 1.240950", \
-            "0.526330, 0.589620, 0.697510, 1.000440, 1.305820" \
+            "0.216618, 0.280129, 0.386976, 0.683417, 0.992100", \
+            "0.247898, 0.311412, 0.418261, 0.714700, 1.023380", \
+            "0.318459, 0.382292, 0.489319, 0.785730, 1.094420", \
+            "0.442910, 0.506680, 0.614900, 0.913430, 1.221990", \
+            "0.505480, 0.569240, 0.677090, 0.982560, 1.295230" \
           );
         }
         rise_transition (delay_5x5) {
@@ -400,11 +400,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.018033, 0.096890, 0.250671, 0.681059, 1.129450", \
-            "0.018091, 0.096891, 0.250690, 0.681058, 1.129440", \
-            "0.018067, 0.097027, 0.250681, 0.680990, 1.129400", \
-            "0.018050, 0.097030, 0.250870, 0.681270, 1.129520", \
-            "0.018140, 0.097040, 0.250970, 0.681650, 1.129960" \
+            "0.018226, 0.097308, 0.250836, 0.681227, 1.129600", \
+            "0.018214, 0.097322, 0.250860, 0.681229, 1.129610", \
+            "0.018170, 0.097475, 0.250879, 0.681150, 1.129560", \
+            "0.018090, 0.097360, 0.251040, 0.681830, 1.129530", \
+            "0.018270, 0.097360, 0.251130, 0.681720, 1.130360" \
           );
         }
         cell_fall (delay_5x5) {
@@ -415,11 +415,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.187410, 0.244349, 0.335556, 0.588090, 0.851000", \
-            "0.218823, 0.275701, 0.366869, 0.619390, 0.882300", \
-            "0.290616, 0.347603, 0.438810, 0.691300, 0.954200", \
-            "0.421250, 0.478400, 0.570120, 0.825210, 1.088070", \
-            "0.491780, 0.549250, 0.640760, 0.893640, 1.158490" \
+            "0.182778, 0.240432, 0.331657, 0.584190, 0.847100", \
+            "0.214313, 0.271899, 0.363088, 0.615610, 0.878520", \
+            "0.285124, 0.342841, 0.434000, 0.686510, 0.949420", \
+            "0.411370, 0.469210, 0.560970, 0.814530, 1.077360", \
+            "0.477740, 0.535910, 0.627410, 0.882740, 1.145100" \
           );
         }
         fall_transition (delay_5x5) {
@@ -430,11 +430,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.016679, 0.078960, 0.200589, 0.542430, 0.898590", \
-            "0.016716, 0.078972, 0.200604, 0.542430, 0.898580", \
-            "0.016756, 0.079108, 0.200720, 0.542390, 0.898530", \
-            "0.017350, 0.079220, 0.201040, 0.542840, 0.898680", \
-            "0.018250, 0.079360, 0.201050, 0.543540, 0.899830" \
+            "0.017116, 0.079487, 0.200810, 0.542620, 0.898780", \
+            "0.017123, 0.079489, 0.200818, 0.542620, 0.898780", \
+            "0.017196, 0.079737, 0.200860, 0.542550, 0.898750", \
+            "0.017790, 0.079740, 0.200950, 0.543030, 0.899120", \
+            "0.018600, 0.079910, 0.201140, 0.543890, 0.899260" \
           );
         }
       }
@@ -450,11 +450,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.221322, 0.284411, 0.391238, 0.687674, 0.996350", \
-            "0.250511, 0.313608, 0.420434, 0.716867, 1.025550", \
-            "0.327704, 0.391092, 0.498028, 0.794440, 1.103120", \
-            "0.464810, 0.528110, 0.636210, 0.938500, 1.247000", \
-            "0.539080, 0.602390, 0.710250, 1.009520, 1.318660" \
+            "0.207571, 0.271078, 0.377931, 0.674375, 0.983060", \
+            "0.237277, 0.300794, 0.407644, 0.704088, 1.012770", \
+            "0.312228, 0.376101, 0.483168, 0.779570, 1.088260", \
+            "0.440820, 0.504570, 0.612650, 0.911030, 1.219640", \
+            "0.508260, 0.571960, 0.679780, 0.985300, 1.295940" \
           );
         }
         rise_transition (delay_5x5) {
@@ -465,11 +465,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.018002, 0.096898, 0.250666, 0.681061, 1.129440", \
-            "0.018031, 0.096892, 0.250690, 0.681053, 1.129440", \
-            "0.018053, 0.097056, 0.250730, 0.680980, 1.129410", \
-            "0.018060, 0.097050, 0.250880, 0.681210, 1.129580", \
-            "0.018120, 0.096970, 0.250980, 0.681690, 1.129640" \
+            "0.018227, 0.097302, 0.250835, 0.681227, 1.129600", \
+            "0.018178, 0.097310, 0.250862, 0.681221, 1.129610", \
+            "0.018136, 0.097414, 0.250948, 0.681150, 1.129550", \
+            "0.018210, 0.097450, 0.250930, 0.681830, 1.129580", \
+            "0.018280, 0.097460, 0.251050, 0.681610, 1.130350" \
           );
         }
         cell_fall (delay_5x5) {
@@ -480,11 +480,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.182448, 0.239375, 0.330583, 0.583110, 0.846030", \
-            "0.211960, 0.268826, 0.359995, 0.612520, 0.875430", \
-            "0.289777, 0.346743, 0.437940, 0.690430, 0.953340", \
-            "0.430340, 0.487570, 0.579200, 0.834090, 1.096920", \
-            "0.509520, 0.567220, 0.658590, 0.911190, 1.179350" \
+            "0.173793, 0.231443, 0.322668, 0.575210, 0.838120", \
+            "0.203818, 0.261407, 0.352591, 0.605120, 0.868030", \
+            "0.279473, 0.337171, 0.428370, 0.680870, 0.943780", \
+            "0.412540, 0.470440, 0.562080, 0.815380, 1.078200", \
+            "0.485910, 0.544220, 0.635620, 0.889180, 1.152000" \
           );
         }
         fall_transition (delay_5x5) {
@@ -495,11 +495,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.016648, 0.078958, 0.200597, 0.542430, 0.898590", \
-            "0.016631, 0.078964, 0.200606, 0.542430, 0.898580", \
-            "0.016802, 0.079107, 0.200720, 0.542380, 0.898540", \
-            "0.017590, 0.079260, 0.200880, 0.543020, 0.898900", \
-            "0.018830, 0.079450, 0.200980, 0.543040, 0.900180" \
+            "0.017086, 0.079483, 0.200796, 0.542630, 0.898780", \
+            "0.017160, 0.079481, 0.200808, 0.542620, 0.898780", \
+            "0.017175, 0.079694, 0.200930, 0.542580, 0.898730", \
+            "0.017970, 0.079790, 0.200890, 0.542990, 0.899090", \
+            "0.019090, 0.079980, 0.201080, 0.543840, 0.899720" \
           );
         }
       }
@@ -574,7 +574,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.009096, 0.008853, 0.009000, 0.011006, 0.014348" \
+            "0.009095, 0.008852, 0.008999, 0.011005, 0.014347" \
           );
         }
         fall_power (passive_power_5) {
@@ -582,7 +582,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.014723, 0.014535, 0.014691, 0.016748, 0.020189" \
+            "0.014724, 0.014536, 0.014692, 0.016749, 0.020189" \
           );
         }
       }
@@ -603,7 +603,7 @@ library (anquo_tt_1p20V_25C) {
           values ( \
             "0.073576, -0.042295, 0.193933", \
             "0.229829, 0.113413, 0.277087", \
-            "0.471143, 0.354679, 0.264558" \
+            "0.471143, 0.355372, 0.264558" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -616,7 +616,7 @@ library (anquo_tt_1p20V_25C) {
           values ( \
             "0.164031, 0.106469, 0.128148", \
             "0.349127, 0.315124, 0.303598", \
-            "0.808056, 0.658317, 0.679807" \
+            "0.808749, 0.658317, 0.679807" \
           );
         }
       }
@@ -631,9 +631,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.083303, 0.205282, -0.021817", \
+            "0.083303, 0.206273, -0.021817", \
             "-0.025840, -0.152947, -0.187867", \
-            "-0.232316, -0.349982, -0.449546" \
+            "-0.231562, -0.349982, -0.449546" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -645,8 +645,8 @@ library (anquo_tt_1p20V_25C) {
           );
           values ( \
             "0.048593, 0.167597, 0.272717", \
-            "0.032824, 0.135487, 0.237452", \
-            "0.235333, 0.259470, 0.427672" \
+            "0.032824, 0.135487, 0.238151", \
+            "0.236087, 0.259470, 0.428427" \
           );
         }
       }
@@ -657,7 +657,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.012151, 0.012149, 0.012266, 0.013504, 0.015649" \
+            "0.012152, 0.012149, 0.012267, 0.013504, 0.015649" \
           );
         }
         fall_power (passive_power_5) {
@@ -665,7 +665,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.013608, 0.013560, 0.013722, 0.015098, 0.017304" \
+            "0.013607, 0.013559, 0.013722, 0.015098, 0.017304" \
           );
         }
       }
@@ -676,7 +676,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.000199, 0.000207, 0.000426, 0.001812, 0.003893" \
+            "0.000199, 0.000208, 0.000426, 0.001812, 0.003894" \
           );
         }
         fall_power (passive_power_5) {
@@ -684,7 +684,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.002991, 0.002999, 0.003227, 0.004589, 0.006644" \
+            "0.002990, 0.002998, 0.003227, 0.004588, 0.006643" \
           );
         }
       }
@@ -705,9 +705,9 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.195392, 0.271262, 0.399058, 0.753588, 1.122740", \
-            "0.227919, 0.303795, 0.431595, 0.786120, 1.155270", \
-            "0.292945, 0.369076, 0.496978, 0.851450, 1.220610", \
+            "0.195391, 0.271261, 0.399057, 0.753587, 1.122740", \
+            "0.227918, 0.303794, 0.431594, 0.786119, 1.155270", \
+            "0.292944, 0.369075, 0.496977, 0.851450, 1.220610", \
             "0.393410, 0.469510, 0.598560, 0.956890, 1.325820", \
             "0.437560, 0.513580, 0.642450, 1.000980, 1.374000" \
           );
@@ -721,10 +721,10 @@ library (anquo_tt_1p20V_25C) {
           );
           values ( \
             "0.019409, 0.115072, 0.298273, 0.812347, 1.347880", \
-            "0.019385, 0.115062, 0.298298, 0.812351, 1.347890", \
-            "0.019375, 0.115182, 0.298352, 0.812280, 1.347850", \
+            "0.019384, 0.115062, 0.298298, 0.812342, 1.347880", \
+            "0.019375, 0.115182, 0.298352, 0.812270, 1.347860", \
             "0.019360, 0.115170, 0.298540, 0.812670, 1.347400", \
-            "0.019280, 0.115180, 0.298570, 0.813400, 1.348730" \
+            "0.019280, 0.115180, 0.298570, 0.813400, 1.348740" \
           );
         }
         cell_fall (delay_5x5) {
@@ -735,11 +735,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.143579, 0.203343, 0.294465, 0.546940, 0.809840", \
-            "0.176223, 0.235995, 0.327114, 0.579590, 0.842490", \
-            "0.240643, 0.300652, 0.391880, 0.644340, 0.907230", \
+            "0.143579, 0.203342, 0.294464, 0.546940, 0.809840", \
+            "0.176223, 0.235994, 0.327113, 0.579590, 0.842490", \
+            "0.240643, 0.300651, 0.391880, 0.644330, 0.907230", \
             "0.340070, 0.400230, 0.492130, 0.747780, 1.010630", \
-            "0.382570, 0.443120, 0.534770, 0.788780, 1.057890" \
+            "0.382570, 0.443110, 0.534770, 0.788780, 1.057880" \
           );
         }
         fall_transition (delay_5x5) {
@@ -751,10 +751,10 @@ library (anquo_tt_1p20V_25C) {
           );
           values ( \
             "0.016653, 0.079778, 0.200122, 0.541880, 0.898040", \
-            "0.016694, 0.079777, 0.200123, 0.541890, 0.898040", \
-            "0.016747, 0.080072, 0.200190, 0.541880, 0.898020", \
-            "0.017340, 0.080000, 0.200480, 0.542180, 0.898250", \
-            "0.018300, 0.080160, 0.200520, 0.542900, 0.898260" \
+            "0.016693, 0.079776, 0.200123, 0.541890, 0.898040", \
+            "0.016747, 0.080073, 0.200190, 0.541880, 0.898020", \
+            "0.017330, 0.080010, 0.200490, 0.542170, 0.898250", \
+            "0.018300, 0.080160, 0.200520, 0.542900, 0.898270" \
           );
         }
       }

@@ -8,7 +8,9 @@ import klayout.db as db
 import pytest
 
 from anquo.floorplan import read_floorplan
-from anquo.layout import Box, CellLayout, LayoutError, Template, best_orientation, main, nm
+from anquo.geometry import Box, LayoutError, Template, nm
+from anquo.layout import CellLayout, main
+from anquo.placement import best_orientation
 from anquo.topology import read_topology
 
 CASES = Path(__file__).parent / "cases" / "layout"
@@ -247,3 +249,55 @@ def test_five_tracks_fail_one_grid_step_lower(tmp_path):
     with pytest.raises(LayoutError, match="too little room for five tracks"):
         CellLayout(inverter, read_floorplan(cell_files(CASES, "ANQ_INV")[1], inverter),
                    shifted_template(tmp_path, 3.545))
+
+
+# track budget
+def inverter_with_nmos(tmp_path, width_nm):
+    root = tmp_path / f"nmos_{width_nm}"
+    shutil.rmtree(root, ignore_errors=True)
+    topology, floorplan = copy_cell(root, "ANQ_INV")
+    text = topology.read_text()
+    topology.write_text(text.replace("VSS     VSS   0.42", f"VSS     VSS   {width_nm / 1000:.3f}"))
+    cell = read_topology(topology)
+    return cell, read_floorplan(floorplan, cell)
+
+
+def test_budget_takes_track_1_at_its_widest_nmos_and_not_a_grid_step_wider(tmp_path, template):
+    cell, plan = inverter_with_nmos(tmp_path, 420)
+    layout = CellLayout(cell, plan, template)
+    layout.place()
+    rules = template.rules
+    y = layout.levels_y[1]
+    half = layout.contact // 2
+
+    # The gate contact's cut keeps Cnt_e and its pad Gat_d from the top of the nmos diffusion
+    widest = min(y - half - rules["Cnt_e"], y - 150 - rules["Gat_d"]) - layout.y_nmos
+    widest -= widest % template.grid
+    found = {}
+    for width in (widest, widest + template.grid):
+        cell, plan = inverter_with_nmos(tmp_path, width)
+        layout = CellLayout(cell, plan, template)
+        layout.place()
+        found[width] = next(iter(layout.track_budget().values()))
+        print(f"budget: nmos {width} nm takes gate contacts on tracks {found[width]}")
+    assert 1 in found[widest]
+    assert 1 not in found[widest + template.grid]
+
+
+def test_metal1_over_a_wide_diffusion_keeps_the_contact_spacing(tmp_path, template):
+    cell, plan = inverter_with_nmos(tmp_path, 740)
+    layout = CellLayout(cell, plan, template)
+    layout.place()
+    layout.wire()
+    layout.finish()
+    spacing = template.rules["M1_b"]
+    metal = [(box, net) for _, box, net in shapes_on(layout, "metal1")]
+    contacts = [box for _, box, _ in shapes_on(layout, "ndiffc")]
+    over = [(box, net) for box, net in metal
+            if box.y1 < layout.y_nmos + 740 and box.y2 > layout.y_nmos + layout.contact]
+    assert over, "no Metal1 runs over the wide nmos diffusion, so the test judges nothing"
+    for box, net in over:
+        for cut in contacts:
+            pad = cut.grown(template.rules["M1_c1"])
+            if box.distance(pad) > 0:
+                assert box.distance(pad) >= spacing, f"{net} Metal1 {box} is {box.distance(pad)} nm from {pad}"

@@ -93,6 +93,40 @@ def test_template_values_match_kit_cells(generated):
     assert values["psd"]["overhang"] == 0.07
 
 
+@pytest.mark.parametrize("filler", template.FILLERS)
+def test_side_edges_match_the_fillers(kit, filler):
+    # A filler stands between any two cells, so a cell's NWell and pSD must meet a filler's edges
+    values = tomllib.loads(COMMITTED.read_text(encoding="utf-8"))
+    layout = db.Layout()
+    layout.read(str(kit / template.GDS))
+    cell = layout.cell(filler)
+
+    def boxes(key):
+        layer, datatype = values["layers"][key]
+        index = layout.find_layer(layer, datatype)
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        return [tuple(round(value * layout.dbu, 3) for value in (box.bottom, box.top))
+                for box in (polygon.bbox() for polygon in region.each())]
+
+    assert boxes("nwell") == [(values["nwell"]["bottom"], values["nwell"]["top"])]
+    assert tuple(values["psd"]["pmos"]) in boxes("psd")
+    assert tuple(values["psd"]["tap"]) in boxes("psd")
+    print(f"template: {filler} NWell from {values['nwell']['bottom']} um and pmos pSD from"
+          f" {values['psd']['pmos'][0]} um, as the template")
+
+
+def test_a_filler_with_two_nwell_shapes_fails(kit, tmp_path, capsys):
+    def split_nwell(source, target):
+        layout = db.Layout()
+        layout.read(str(source))
+        cell = layout.cell("sg13g2_fill_2")
+        cell.shapes(layout.layer(31, 0)).insert(db.Box(0, 2500, 100, 2600).moved(0, 2000))
+        layout.write(str(target))
+    root = fake_pdk(tmp_path / "pdk", kit, replace={template.GDS: split_nwell})
+    assert template.main(["--pdk-root", str(root), "--output", str(tmp_path / "row_template.toml")]) == 1
+    assert "sg13g2_fill_2 has 2 NWell and 1 pmos pSD shapes" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("setup, message", [
     pytest.param({"leave_out": template.GDS}, "sg13g2_stdcell.gds: file not found", id="missing GDS"),
     pytest.param({"leave_out": template.LEF}, "sg13g2_stdcell.lef: file not found", id="missing LEF"),

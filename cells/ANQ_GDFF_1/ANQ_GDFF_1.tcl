@@ -12,16 +12,16 @@ proc paint_box {type x1 y1 x2 y2} {
 
 
 # VSS rail
-paint_box metal1 0.0 -0.22 20.16 0.22
+paint_box metal1 0.0 -0.22 18.24 0.22
 
 # VDD rail
-paint_box metal1 0.0 3.56 20.16 4.0
+paint_box metal1 0.0 3.56 18.24 4.0
 
 # substrate tap
-paint_box psd 0.0 -0.15 20.16 0.15
+paint_box psd 0.0 -0.15 18.24 0.15
 
 # well tap
-paint_box nsd 0.0 3.63 20.16 3.93
+paint_box nsd 0.0 3.63 18.24 3.93
 paint_box psc 0.16 -0.08 0.32 0.08
 paint_box nsc 0.16 3.7 0.32 3.86
 paint_box psc 0.64 -0.08 0.8 0.08
@@ -98,17 +98,9 @@ paint_box psc 17.44 -0.08 17.6 0.08
 paint_box nsc 17.44 3.7 17.6 3.86
 paint_box psc 17.92 -0.08 18.08 0.08
 paint_box nsc 17.92 3.7 18.08 3.86
-paint_box psc 18.4 -0.08 18.56 0.08
-paint_box nsc 18.4 3.7 18.56 3.86
-paint_box psc 18.88 -0.08 19.04 0.08
-paint_box nsc 18.88 3.7 19.04 3.86
-paint_box psc 19.36 -0.08 19.52 0.08
-paint_box nsc 19.36 3.7 19.52 3.86
-paint_box psc 19.84 -0.08 20.0 0.08
-paint_box nsc 19.84 3.7 20.0 3.86
 
 # n-well
-paint_box nwell -0.24 1.74 20.4 4.17
+paint_box nwell -0.24 1.75 18.48 4.17
 paint_box pdiff 0.405 3.0 0.475 3.3
 paint_box pdiff 0.105 2.94 0.405 3.3
 paint_box ndiff 0.405 0.48 0.475 0.78
@@ -174,109 +166,109 @@ paint_box nmos 6.295 0.48 6.425 0.78
 paint_box pdiff 6.425 3.0 6.495 3.3
 paint_box pdiff 6.495 2.94 6.795 3.3
 paint_box ndiff 6.425 0.48 6.495 0.78
-paint_box ndiff 6.495 0.48 7.855 0.9
-paint_box pdiff 7.515 2.4 7.855 3.3
-
-# MP5
-paint_box pmos 7.855 2.4 7.985 3.3
-
-# MN5
-paint_box nmos 7.855 0.48 7.985 0.9
-paint_box pdiff 7.985 2.4 8.325 3.3
-paint_box ndiff 7.985 0.48 8.325 0.9
-paint_box pdiff 9.6 3.0 9.67 3.3
-paint_box pdiff 9.3 2.94 9.6 3.3
-paint_box ndiff 9.6 0.48 9.67 0.78
-paint_box ndiff 9.3 0.48 9.6 0.84
+paint_box ndiff 8.07 0.48 8.14 0.78
+paint_box ndiff 6.495 0.48 8.07 0.84
+paint_box pdiff 8.07 3.0 8.14 3.3
+paint_box pdiff 7.77 2.94 8.07 3.3
 
 # MP6
-paint_box pmos 9.67 3.0 9.8 3.3
+paint_box pmos 8.14 3.0 8.27 3.3
 
 # MN6
-paint_box nmos 9.67 0.48 9.8 0.78
-paint_box pdiff 9.8 3.0 9.87 3.3
-paint_box pdiff 10.62 3.0 10.69 3.3
-paint_box pdiff 9.87 2.94 10.62 3.3
-paint_box ndiff 9.8 0.48 9.87 0.78
-paint_box ndiff 10.62 0.48 10.69 0.78
-paint_box ndiff 9.87 0.48 10.62 0.84
+paint_box nmos 8.14 0.48 8.27 0.78
+paint_box pdiff 8.27 3.0 8.34 3.3
+paint_box pdiff 9.09 3.0 9.16 3.3
+paint_box pdiff 8.34 2.94 9.09 3.3
+paint_box ndiff 8.27 0.48 8.34 0.78
+paint_box ndiff 9.09 0.48 9.16 0.78
+paint_box ndiff 8.34 0.48 9.09 0.84
 
 # MP7
-paint_box pmos 10.69 3.0 10.82 3.3
+paint_box pmos 9.16 3.0 9.29 3.3
 
 # MN7
-paint_box nmos 10.69 0.48 10.82 0.78
-paint_box pdiff 10.82 3.0 10.89 3.3
-paint_box pdiff 10.89 2.94 11.19 3.3
-paint_box ndiff 10.82 0.48 10.89 0.78
-paint_box ndiff 10.89 0.48 11.19 0.84
-paint_box pdiff 11.91 2.3 12.25 3.3
-paint_box ndiff 11.91 0.48 12.25 1.22
+paint_box nmos 9.16 0.48 9.29 0.78
+paint_box pdiff 9.29 3.0 9.36 3.3
+paint_box pdiff 9.36 2.94 9.66 3.3
+paint_box ndiff 9.29 0.48 9.36 0.78
+paint_box ndiff 9.36 0.48 9.66 0.84
+paint_box pdiff 10.38 2.4 10.72 3.3
+paint_box ndiff 10.38 0.48 10.72 0.9
+
+# MP5
+paint_box pmos 10.72 2.4 10.85 3.3
+
+# MN5
+paint_box nmos 10.72 0.48 10.85 0.9
+paint_box pdiff 10.85 2.4 10.92 3.3
+paint_box pdiff 10.92 2.3 11.26 3.3
+paint_box ndiff 10.85 0.48 10.92 0.9
+paint_box ndiff 10.92 0.48 11.26 1.22
 
 # MP8
-paint_box pmos 12.25 2.3 12.38 3.3
+paint_box pmos 11.26 2.3 11.39 3.3
 
 # MN8
-paint_box nmos 12.25 0.48 12.38 1.22
-paint_box pdiff 12.38 2.3 12.72 3.3
-paint_box ndiff 12.38 0.48 12.72 1.22
-paint_box pdiff 13.695 2.88 14.035 3.3
-paint_box ndiff 13.695 0.48 14.035 0.85
+paint_box nmos 11.26 0.48 11.39 1.22
+paint_box pdiff 11.39 2.3 11.73 3.3
+paint_box ndiff 11.39 0.48 11.73 1.22
+paint_box pdiff 12.705 2.88 13.045 3.3
+paint_box ndiff 12.705 0.48 13.045 0.85
 
 # MP9A
-paint_box pmos 14.035 2.88 14.165 3.3
+paint_box pmos 13.045 2.88 13.175 3.3
 
 # MN9A
-paint_box nmos 14.035 0.48 14.165 0.85
-paint_box pdiff 14.165 2.88 15.055 3.3
-paint_box ndiff 14.165 0.48 15.055 0.85
+paint_box nmos 13.045 0.48 13.175 0.85
+paint_box pdiff 13.175 2.88 13.81 3.3
+paint_box ndiff 13.175 0.48 13.81 0.85
 
 # MP9B
-paint_box pmos 15.055 2.88 15.185 3.3
+paint_box pmos 13.81 2.88 13.94 3.3
 
 # MN9B
-paint_box nmos 15.055 0.48 15.185 0.85
-paint_box pdiff 15.525 3.15 15.595 3.3
-paint_box pdiff 15.185 2.88 15.525 3.3
-paint_box ndiff 15.185 0.48 15.525 0.85
+paint_box nmos 13.81 0.48 13.94 0.85
+paint_box pdiff 14.28 3.15 14.35 3.3
+paint_box pdiff 13.94 2.88 14.28 3.3
+paint_box ndiff 13.94 0.48 14.28 0.85
 
 # MP12
-paint_box pmos 15.595 3.15 15.895 3.3
-paint_box pdiff 15.895 3.15 15.965 3.3
-paint_box pdiff 16.49 3.0 16.56 3.3
-paint_box pdiff 15.965 2.94 16.49 3.3
-paint_box ndiff 16.49 0.48 16.56 0.78
-paint_box ndiff 16.19 0.48 16.49 0.84
+paint_box pmos 14.35 3.15 14.65 3.3
+paint_box pdiff 14.65 3.15 14.72 3.3
+paint_box pdiff 15.245 3.0 15.315 3.3
+paint_box pdiff 14.72 2.94 15.245 3.3
+paint_box ndiff 15.245 0.48 15.315 0.78
+paint_box ndiff 14.945 0.48 15.245 0.84
 
 # MP11
-paint_box pmos 16.56 3.0 16.69 3.3
+paint_box pmos 15.315 3.0 15.445 3.3
 
 # MN11
-paint_box nmos 16.56 0.48 16.69 0.78
-paint_box pdiff 16.69 3.0 16.76 3.3
-paint_box pdiff 16.76 2.94 17.06 3.3
-paint_box ndiff 16.69 0.48 16.76 0.78
-paint_box ndiff 16.76 0.48 17.06 0.84
-paint_box pdiff 18.29 2.3 18.63 3.3
-paint_box ndiff 18.29 0.48 18.63 1.08
+paint_box nmos 15.315 0.48 15.445 0.78
+paint_box pdiff 15.445 3.0 15.515 3.3
+paint_box pdiff 15.515 2.94 15.815 3.3
+paint_box ndiff 15.445 0.48 15.515 0.78
+paint_box ndiff 15.515 0.48 15.815 0.84
+paint_box pdiff 16.535 2.3 16.875 3.3
+paint_box ndiff 16.535 0.48 16.875 1.08
 
 # MP10
-paint_box pmos 18.63 2.3 18.76 3.3
+paint_box pmos 16.875 2.3 17.005 3.3
 
 # MN10
-paint_box nmos 18.63 0.48 18.76 1.08
-paint_box pdiff 18.76 2.3 18.83 3.3
-paint_box pdiff 18.83 2.1 19.17 3.3
-paint_box ndiff 18.76 0.48 18.83 1.08
-paint_box ndiff 18.83 0.48 19.17 1.22
+paint_box nmos 16.875 0.48 17.005 1.08
+paint_box pdiff 17.005 2.3 17.075 3.3
+paint_box pdiff 17.075 2.1 17.415 3.3
+paint_box ndiff 17.005 0.48 17.075 1.08
+paint_box ndiff 17.075 0.48 17.415 1.22
 
 # MP13
-paint_box pmos 19.17 2.1 19.3 3.3
+paint_box pmos 17.415 2.1 17.545 3.3
 
 # MN13
-paint_box nmos 19.17 0.48 19.3 1.22
-paint_box pdiff 19.3 2.1 19.64 3.3
-paint_box ndiff 19.3 0.48 19.64 1.22
+paint_box nmos 17.415 0.48 17.545 1.22
+paint_box pdiff 17.545 2.1 17.885 3.3
+paint_box ndiff 17.545 0.48 17.885 1.22
 paint_box pdiffc 0.175 3.01 0.335 3.17
 paint_box metal1 0.175 2.96 0.335 3.22
 paint_box ndiffc 0.175 0.61 0.335 0.77
@@ -335,142 +327,146 @@ paint_box poly 6.295 0.3 6.425 0.48
 paint_box poly 6.295 0.78 6.425 1.185
 paint_box pdiffc 6.565 3.01 6.725 3.17
 paint_box metal1 6.565 2.96 6.725 3.22
-paint_box ndiffc 7.075 0.61 7.235 0.77
-paint_box metal1 7.075 0.0 7.235 0.82
-paint_box pdiffc 7.585 3.01 7.745 3.17
-paint_box metal1 7.585 2.96 7.745 3.22
-paint_box poly 7.855 3.3 7.985 3.48
-paint_box poly 7.855 1.825 7.985 2.4
-paint_box poly 7.855 0.3 7.985 0.48
-paint_box poly 7.855 0.9 7.985 1.185
-paint_box pdiffc 8.095 3.01 8.255 3.17
-paint_box metal1 8.095 2.96 8.255 3.78
-paint_box ndiffc 8.095 0.61 8.255 0.77
-paint_box metal1 8.095 0.56 8.255 0.82
-paint_box pdiffc 9.37 3.01 9.53 3.17
-paint_box metal1 9.37 2.96 9.53 3.78
-paint_box ndiffc 9.37 0.61 9.53 0.77
-paint_box metal1 9.37 0.0 9.53 0.82
-paint_box poly 9.67 3.3 9.8 3.48
-paint_box poly 9.67 2.595 9.8 3.0
-paint_box poly 9.67 0.3 9.8 0.48
-paint_box poly 9.67 0.78 9.8 1.185
-paint_box pdiffc 10.165 3.01 10.325 3.17
-paint_box metal1 10.165 2.96 10.325 3.22
-paint_box ndiffc 10.165 0.61 10.325 0.77
-paint_box metal1 10.165 0.56 10.325 0.82
-paint_box poly 10.69 3.3 10.82 3.48
-paint_box poly 10.69 2.595 10.82 3.0
-paint_box poly 10.69 0.3 10.82 0.48
-paint_box poly 10.69 0.78 10.82 1.185
-paint_box pdiffc 10.96 3.01 11.12 3.17
-paint_box metal1 10.96 2.96 11.12 3.22
-paint_box ndiffc 10.96 0.61 11.12 0.77
-paint_box metal1 10.96 0.56 11.12 0.82
-paint_box pdiffc 11.98 3.01 12.14 3.17
-paint_box metal1 11.98 2.96 12.14 3.78
-paint_box ndiffc 11.98 0.61 12.14 0.77
-paint_box metal1 11.98 0.0 12.14 0.82
-paint_box poly 12.25 3.3 12.38 3.48
-paint_box poly 12.25 1.825 12.38 2.3
-paint_box poly 12.25 0.3 12.38 0.48
-paint_box poly 12.25 1.22 12.38 1.57
-paint_box pdiffc 12.49 3.01 12.65 3.17
-paint_box metal1 12.49 2.96 12.65 3.22
-paint_box ndiffc 12.49 0.61 12.65 0.77
-paint_box metal1 12.49 0.56 12.65 0.82
-paint_box pdiffc 13.765 3.01 13.925 3.17
-paint_box metal1 13.765 2.96 13.925 3.22
-paint_box ndiffc 13.765 0.61 13.925 0.77
-paint_box metal1 13.765 0.56 13.925 0.82
-paint_box poly 14.035 3.3 14.165 3.48
-paint_box poly 14.035 2.595 14.165 2.88
-paint_box poly 14.035 0.3 14.165 0.48
-paint_box poly 14.035 0.85 14.165 1.185
-paint_box pdiffc 14.53 3.01 14.69 3.17
-paint_box metal1 14.53 2.96 14.69 3.22
-paint_box ndiffc 14.53 0.61 14.69 0.77
-paint_box metal1 14.53 0.56 14.69 0.82
-paint_box poly 15.055 3.3 15.185 3.48
-paint_box poly 15.055 2.595 15.185 2.88
-paint_box poly 15.055 0.3 15.185 0.48
-paint_box poly 15.055 0.85 15.185 1.185
-paint_box pdiffc 15.295 3.01 15.455 3.17
-paint_box metal1 15.295 2.96 15.455 3.22
-paint_box ndiffc 15.295 0.61 15.455 0.77
-paint_box metal1 15.295 0.56 15.455 0.82
-paint_box poly 15.595 3.3 15.895 3.48
-paint_box poly 15.595 2.595 15.895 3.15
-paint_box pdiffc 16.26 3.01 16.42 3.17
-paint_box metal1 16.26 2.96 16.42 3.22
-paint_box ndiffc 16.26 0.61 16.42 0.77
-paint_box metal1 16.26 0.0 16.42 0.82
-paint_box poly 16.56 3.3 16.69 3.48
-paint_box poly 16.56 2.595 16.69 3.0
-paint_box poly 16.56 0.3 16.69 0.48
-paint_box poly 16.56 0.78 16.69 1.185
-paint_box pdiffc 16.83 3.01 16.99 3.17
-paint_box metal1 16.83 2.96 16.99 3.78
-paint_box ndiffc 16.83 0.61 16.99 0.77
-paint_box metal1 16.83 0.56 16.99 0.82
-paint_box pdiffc 18.36 3.01 18.52 3.17
-paint_box metal1 18.36 2.96 18.52 3.22
-paint_box ndiffc 18.36 0.61 18.52 0.77
-paint_box metal1 18.36 0.56 18.52 0.82
-paint_box poly 18.63 3.3 18.76 3.48
-paint_box poly 18.63 1.825 18.76 2.3
-paint_box poly 18.63 0.3 18.76 0.48
-paint_box poly 18.63 1.08 18.76 1.57
-paint_box pdiffc 18.9 3.01 19.06 3.17
-paint_box metal1 18.9 2.96 19.06 3.78
-paint_box ndiffc 18.9 0.61 19.06 0.77
-paint_box metal1 18.9 0.0 19.06 0.82
-paint_box poly 19.17 3.3 19.3 3.48
-paint_box poly 19.17 1.825 19.3 2.1
-paint_box poly 19.17 0.3 19.3 0.48
-paint_box poly 19.17 1.22 19.3 1.57
-paint_box pdiffc 19.41 3.01 19.57 3.17
-paint_box metal1 19.41 2.96 19.57 3.22
-paint_box ndiffc 19.41 0.61 19.57 0.77
-paint_box metal1 19.41 0.56 19.57 0.82
-paint_box metal1 1.255 1.425 1.7 1.585
+paint_box ndiffc 7.33 0.61 7.49 0.77
+paint_box metal1 7.33 0.0 7.49 0.82
+paint_box pdiffc 7.84 3.01 8.0 3.17
+paint_box metal1 7.84 2.96 8.0 3.78
+paint_box poly 8.14 3.3 8.27 3.48
+paint_box poly 8.14 2.595 8.27 3.0
+paint_box poly 8.14 0.3 8.27 0.48
+paint_box poly 8.14 0.78 8.27 1.185
+paint_box pdiffc 8.635 3.01 8.795 3.17
+paint_box metal1 8.635 2.96 8.795 3.22
+paint_box ndiffc 8.635 0.61 8.795 0.77
+paint_box metal1 8.635 0.56 8.795 0.82
+paint_box poly 9.16 3.3 9.29 3.48
+paint_box poly 9.16 2.595 9.29 3.0
+paint_box poly 9.16 0.3 9.29 0.48
+paint_box poly 9.16 0.78 9.29 1.185
+paint_box pdiffc 9.43 3.01 9.59 3.17
+paint_box metal1 9.43 2.96 9.59 3.22
+paint_box ndiffc 9.43 0.61 9.59 0.77
+paint_box metal1 9.43 0.56 9.59 0.82
+paint_box pdiffc 10.45 3.01 10.61 3.17
+paint_box metal1 10.45 2.96 10.61 3.22
+paint_box ndiffc 10.45 0.61 10.61 0.77
+paint_box metal1 10.45 0.56 10.61 0.82
+paint_box poly 10.72 3.3 10.85 3.48
+paint_box poly 10.72 1.825 10.85 2.4
+paint_box poly 10.72 0.3 10.85 0.48
+paint_box poly 10.72 0.9 10.85 1.185
+paint_box pdiffc 10.99 3.01 11.15 3.17
+paint_box metal1 10.99 2.96 11.15 3.78
+paint_box ndiffc 10.99 0.61 11.15 0.77
+paint_box metal1 10.99 0.0 11.15 0.82
+paint_box poly 11.26 3.3 11.39 3.48
+paint_box poly 11.26 1.825 11.39 2.3
+paint_box poly 11.26 0.3 11.39 0.48
+paint_box poly 11.26 1.22 11.39 1.57
+paint_box pdiffc 11.5 3.01 11.66 3.17
+paint_box metal1 11.5 2.96 11.66 3.22
+paint_box ndiffc 11.5 0.61 11.66 0.77
+paint_box metal1 11.5 0.56 11.66 0.82
+paint_box pdiffc 12.775 3.01 12.935 3.17
+paint_box metal1 12.775 2.96 12.935 3.22
+paint_box ndiffc 12.775 0.61 12.935 0.77
+paint_box metal1 12.775 0.56 12.935 0.82
+paint_box poly 13.045 3.3 13.175 3.48
+paint_box poly 13.045 2.595 13.175 2.88
+paint_box poly 13.045 0.3 13.175 0.48
+paint_box poly 13.045 0.85 13.175 1.185
+paint_box pdiffc 13.54 3.01 13.7 3.17
+paint_box metal1 13.54 2.96 13.7 3.22
+paint_box ndiffc 13.54 0.61 13.7 0.77
+paint_box metal1 13.54 0.56 13.7 0.82
+paint_box poly 13.81 3.3 13.94 3.48
+paint_box poly 13.81 2.595 13.94 2.88
+paint_box poly 13.81 0.3 13.94 0.48
+paint_box poly 13.81 0.85 13.94 1.185
+paint_box pdiffc 14.05 3.01 14.21 3.17
+paint_box metal1 14.05 2.96 14.21 3.22
+paint_box ndiffc 14.05 0.61 14.21 0.77
+paint_box metal1 14.05 0.56 14.21 0.82
+paint_box poly 14.35 3.3 14.65 3.48
+paint_box poly 14.35 2.595 14.65 3.15
+paint_box pdiffc 15.015 3.01 15.175 3.17
+paint_box metal1 15.015 2.96 15.175 3.22
+paint_box ndiffc 15.015 0.61 15.175 0.77
+paint_box metal1 15.015 0.0 15.175 0.82
+paint_box poly 15.315 3.3 15.445 3.48
+paint_box poly 15.315 2.595 15.445 3.0
+paint_box poly 15.315 0.3 15.445 0.48
+paint_box poly 15.315 0.78 15.445 1.185
+paint_box pdiffc 15.585 3.01 15.745 3.17
+paint_box metal1 15.585 2.96 15.745 3.78
+paint_box ndiffc 15.585 0.61 15.745 0.77
+paint_box metal1 15.585 0.56 15.745 0.82
+paint_box pdiffc 16.605 3.01 16.765 3.17
+paint_box metal1 16.605 2.96 16.765 3.22
+paint_box ndiffc 16.605 0.61 16.765 0.77
+paint_box metal1 16.605 0.56 16.765 0.82
+paint_box poly 16.875 3.3 17.005 3.48
+paint_box poly 16.875 1.825 17.005 2.3
+paint_box poly 16.875 0.3 17.005 0.48
+paint_box poly 16.875 1.08 17.005 1.57
+paint_box pdiffc 17.145 3.01 17.305 3.17
+paint_box metal1 17.145 2.96 17.305 3.78
+paint_box ndiffc 17.145 0.61 17.305 0.77
+paint_box metal1 17.145 0.0 17.305 0.82
+paint_box poly 17.415 3.3 17.545 3.48
+paint_box poly 17.415 1.825 17.545 2.1
+paint_box poly 17.415 0.3 17.545 0.48
+paint_box poly 17.415 1.22 17.545 1.57
+paint_box pdiffc 17.655 3.01 17.815 3.17
+paint_box metal1 17.655 2.96 17.815 3.22
+paint_box ndiffc 17.655 0.61 17.815 0.77
+paint_box metal1 17.655 0.56 17.815 0.82
+paint_box metal1 1.255 1.81 1.7 1.97
 paint_box poly 1.555 1.055 1.685 1.57
 paint_box poly 1.555 1.44 1.685 1.955
 paint_box poly 1.555 1.825 1.685 2.34
 paint_box poly 1.555 2.21 1.685 2.725
-paint_box metal1 1.255 1.425 1.415 1.585
+paint_box metal1 1.255 1.81 1.415 1.97
 paint_box poly 1.555 1.055 1.685 1.185
-paint_box metal1 1.54 1.425 1.7 1.585
 paint_box poly 1.555 1.44 1.685 1.57
+paint_box metal1 1.54 1.81 1.7 1.97
 paint_box poly 1.555 1.825 1.685 1.955
 paint_box poly 1.555 2.21 1.685 2.34
 paint_box poly 1.555 2.595 1.685 2.725
 
 # CLK contact
-paint_box poly 1.47 1.355 1.77 1.655
-paint_box metal1 1.49 1.425 1.75 1.585
+paint_box poly 1.47 1.74 1.77 2.04
+paint_box metal1 1.49 1.81 1.75 1.97
 
 # CLK poly contact
-paint_box polycont 1.54 1.425 1.7 1.585
-paint_box metal1 9.37 1.425 9.815 1.585
-paint_box poly 9.67 1.055 9.8 1.57
-paint_box poly 9.67 1.44 9.8 1.955
-paint_box poly 9.67 1.825 9.8 2.34
-paint_box poly 9.67 2.21 9.8 2.725
-paint_box metal1 9.37 1.425 9.53 1.585
-paint_box poly 9.67 1.055 9.8 1.185
-paint_box metal1 9.655 1.425 9.815 1.585
-paint_box poly 9.67 1.44 9.8 1.57
-paint_box poly 9.67 1.825 9.8 1.955
-paint_box poly 9.67 2.21 9.8 2.34
-paint_box poly 9.67 2.595 9.8 2.725
+paint_box polycont 1.54 1.81 1.7 1.97
+paint_box metal1 7.84 1.04 8.285 1.2
+paint_box metal1 8.125 1.04 8.285 1.585
+paint_box metal1 8.125 1.425 8.285 1.97
+paint_box metal1 8.125 1.81 8.285 2.355
+paint_box metal1 8.125 2.195 8.285 2.74
+paint_box metal1 7.84 1.04 8.0 1.2
+paint_box metal1 8.125 1.04 8.285 1.2
+paint_box poly 8.14 1.055 8.27 1.185
+paint_box metal1 8.125 1.425 8.285 1.585
+paint_box metal1 8.125 1.81 8.285 1.97
+paint_box metal1 8.125 2.195 8.285 2.355
+paint_box metal1 8.125 2.58 8.285 2.74
+paint_box poly 8.14 2.595 8.27 2.725
 
 # D contact
-paint_box poly 9.585 1.355 9.885 1.655
-paint_box metal1 9.605 1.425 9.865 1.585
+paint_box poly 8.055 0.97 8.355 1.27
+paint_box metal1 8.075 1.04 8.335 1.2
 
 # D poly contact
-paint_box polycont 9.655 1.425 9.815 1.585
+paint_box polycont 8.125 1.04 8.285 1.2
+
+# D contact
+paint_box poly 8.055 2.51 8.355 2.81
+paint_box metal1 8.075 2.58 8.335 2.74
+
+# D poly contact
+paint_box polycont 8.125 2.58 8.285 2.74
 paint_box poly 0.475 1.055 0.605 1.57
 paint_box poly 0.475 1.44 0.605 1.955
 paint_box poly 0.475 1.825 0.605 2.34
@@ -494,13 +490,13 @@ paint_box poly 4.42 2.595 4.835 2.725
 paint_box poly 4.705 2.595 5.12 2.725
 paint_box poly 4.99 2.595 5.375 2.725
 paint_box poly 5.245 2.595 5.63 2.725
-paint_box metal1 5.485 1.04 5.645 1.585
-paint_box metal1 5.485 1.04 5.9 1.2
-paint_box metal1 5.485 1.425 5.645 1.97
-paint_box metal1 5.485 1.81 5.645 2.355
-paint_box metal1 5.485 2.195 5.645 2.74
-paint_box metal1 5.74 1.04 6.155 1.2
+paint_box poly 5.5 2.595 5.885 2.725
+paint_box poly 5.755 1.825 5.885 2.34
+paint_box poly 5.755 1.825 6.14 1.955
+paint_box poly 5.755 2.21 5.885 2.725
+paint_box poly 6.01 1.055 6.14 1.57
 paint_box poly 6.01 1.055 6.425 1.185
+paint_box poly 6.01 1.44 6.14 1.955
 paint_box poly 0.475 1.055 0.605 1.185
 paint_box poly 0.475 1.44 0.605 1.57
 paint_box poly 0.475 1.825 0.605 1.955
@@ -526,15 +522,13 @@ paint_box poly 4.42 2.595 4.55 2.725
 paint_box poly 4.705 2.595 4.835 2.725
 paint_box poly 4.99 2.595 5.12 2.725
 paint_box poly 5.245 2.595 5.375 2.725
-paint_box metal1 5.485 1.04 5.645 1.2
-paint_box metal1 5.485 1.425 5.645 1.585
-paint_box metal1 5.485 1.81 5.645 1.97
-paint_box metal1 5.485 2.195 5.645 2.355
-paint_box metal1 5.485 2.58 5.645 2.74
 paint_box poly 5.5 2.595 5.63 2.725
-paint_box metal1 5.74 1.04 5.9 1.2
-paint_box metal1 5.995 1.04 6.155 1.2
+paint_box poly 5.755 1.825 5.885 1.955
+paint_box poly 5.755 2.21 5.885 2.34
+paint_box poly 5.755 2.595 5.885 2.725
 paint_box poly 6.01 1.055 6.14 1.185
+paint_box poly 6.01 1.44 6.14 1.57
+paint_box poly 6.01 1.825 6.14 1.955
 paint_box poly 6.295 1.055 6.425 1.185
 
 # SLEEP contact
@@ -550,96 +544,94 @@ paint_box metal1 2.255 2.58 2.515 2.74
 
 # SLEEP poly contact
 paint_box polycont 2.305 2.58 2.465 2.74
-
-# SLEEP contact
-paint_box poly 5.415 2.51 5.715 2.81
-paint_box metal1 5.435 2.58 5.695 2.74
-
-# SLEEP poly contact
-paint_box polycont 5.485 2.58 5.645 2.74
-
-# SLEEP contact
-paint_box poly 5.925 0.97 6.225 1.27
-paint_box metal1 5.945 1.04 6.205 1.2
-
-# SLEEP poly contact
-paint_box polycont 5.995 1.04 6.155 1.2
-paint_box metal1 19.41 0.61 19.57 1.2
-paint_box metal1 19.41 1.04 19.825 1.2
-paint_box metal1 19.41 3.01 19.825 3.17
-paint_box metal1 19.665 1.04 19.825 1.585
-paint_box metal1 19.665 1.425 19.825 1.97
-paint_box metal1 19.665 1.81 19.825 2.355
-paint_box metal1 19.665 2.195 19.825 2.74
-paint_box metal1 19.665 2.58 19.825 3.17
-paint_box metal1 19.41 0.61 19.57 0.77
-paint_box metal1 19.41 1.04 19.57 1.2
-paint_box metal1 19.41 3.01 19.57 3.17
-paint_box metal1 19.665 1.04 19.825 1.2
-paint_box metal1 19.665 1.425 19.825 1.585
-paint_box metal1 19.665 1.81 19.825 1.97
-paint_box metal1 19.665 2.195 19.825 2.355
-paint_box metal1 19.665 2.58 19.825 2.74
-paint_box metal1 19.665 3.01 19.825 3.17
+paint_box metal1 17.655 0.61 17.815 1.2
+paint_box metal1 17.655 1.04 18.07 1.2
+paint_box metal1 17.655 3.01 18.07 3.17
+paint_box metal1 17.91 1.04 18.07 1.585
+paint_box metal1 17.91 1.425 18.07 1.97
+paint_box metal1 17.91 1.81 18.07 2.355
+paint_box metal1 17.91 2.195 18.07 2.74
+paint_box metal1 17.91 2.58 18.07 3.17
+paint_box metal1 17.655 0.61 17.815 0.77
+paint_box metal1 17.655 1.04 17.815 1.2
+paint_box metal1 17.655 3.01 17.815 3.17
+paint_box metal1 17.91 1.04 18.07 1.2
+paint_box metal1 17.91 1.425 18.07 1.585
+paint_box metal1 17.91 1.81 18.07 1.97
+paint_box metal1 17.91 2.195 18.07 2.355
+paint_box metal1 17.91 2.58 18.07 2.74
+paint_box metal1 17.91 3.01 18.07 3.17
 paint_box metal1 0.745 3.01 0.905 3.17
 paint_box metal1 1.255 3.01 1.415 3.17
-paint_box metal1 8.095 3.01 8.255 3.17
-paint_box metal1 9.37 3.01 9.53 3.17
-paint_box metal1 11.98 3.01 12.14 3.17
-paint_box metal1 16.83 3.01 16.99 3.17
-paint_box metal1 18.9 3.01 19.06 3.17
-paint_box metal1 5.995 2.195 6.155 2.74
-paint_box metal1 5.995 2.195 6.44 2.355
+paint_box metal1 7.84 3.01 8.0 3.17
+paint_box metal1 10.99 3.01 11.15 3.17
+paint_box metal1 15.585 3.01 15.745 3.17
+paint_box metal1 17.145 3.01 17.305 3.17
 paint_box metal1 5.995 2.58 6.155 3.17
-paint_box metal1 6.28 2.195 6.725 2.355
-paint_box metal1 6.565 2.195 6.98 2.355
+paint_box metal1 5.995 2.58 6.44 2.74
+paint_box metal1 6.28 2.58 6.725 2.74
+paint_box metal1 6.565 2.58 6.98 2.74
+paint_box metal1 6.82 2.195 6.98 2.74
 paint_box metal1 6.82 2.195 7.235 2.355
+paint_box metal1 7.075 0.61 7.235 1.2
 paint_box metal1 7.075 0.61 7.49 0.77
-paint_box metal1 7.075 1.425 7.235 1.97
-paint_box metal1 7.075 1.425 7.49 1.585
+paint_box poly 7.09 1.055 7.22 1.57
+paint_box poly 7.09 1.44 7.22 1.955
 paint_box metal1 7.075 1.81 7.235 2.355
-paint_box metal1 7.33 0.61 7.49 1.2
-paint_box metal1 7.33 1.04 7.49 1.585
-paint_box poly 15.68 2.595 16.15 2.725
-paint_box poly 16.02 2.21 16.15 2.725
-paint_box poly 16.02 2.21 16.405 2.34
-paint_box metal1 16.26 0.61 16.42 1.2
-paint_box metal1 16.26 1.04 16.42 1.585
-paint_box metal1 16.26 1.425 16.42 1.97
-paint_box poly 16.275 1.825 16.405 2.34
+paint_box poly 14.435 2.595 14.905 2.725
+paint_box poly 14.775 2.21 14.905 2.725
+paint_box poly 14.775 2.21 15.16 2.34
+paint_box metal1 15.015 0.61 15.175 1.2
+paint_box metal1 15.015 1.04 15.175 1.585
+paint_box metal1 15.015 1.425 15.175 1.97
+paint_box poly 15.03 1.825 15.16 2.34
 paint_box metal1 0.745 0.61 0.905 0.77
-paint_box metal1 5.995 2.195 6.155 2.355
 paint_box metal1 5.995 2.58 6.155 2.74
 paint_box metal1 5.995 3.01 6.155 3.17
-paint_box metal1 6.28 2.195 6.44 2.355
-paint_box metal1 6.565 2.195 6.725 2.355
+paint_box metal1 6.28 2.58 6.44 2.74
+paint_box metal1 6.565 2.58 6.725 2.74
 paint_box metal1 6.82 2.195 6.98 2.355
+paint_box metal1 6.82 2.58 6.98 2.74
 paint_box metal1 7.075 0.61 7.235 0.77
-paint_box metal1 7.075 1.425 7.235 1.585
+paint_box metal1 7.075 1.04 7.235 1.2
+paint_box poly 7.09 1.055 7.22 1.185
+paint_box poly 7.09 1.44 7.22 1.57
 paint_box metal1 7.075 1.81 7.235 1.97
+paint_box poly 7.09 1.825 7.22 1.955
 paint_box metal1 7.075 2.195 7.235 2.355
 paint_box metal1 7.33 0.61 7.49 0.77
-paint_box metal1 7.33 1.04 7.49 1.2
-paint_box metal1 7.33 1.425 7.49 1.585
-paint_box metal1 9.37 0.61 9.53 0.77
-paint_box metal1 11.98 0.61 12.14 0.77
-paint_box poly 15.68 2.595 15.81 2.725
-paint_box poly 16.02 2.21 16.15 2.34
-paint_box poly 16.02 2.595 16.15 2.725
-paint_box metal1 16.26 0.61 16.42 0.77
-paint_box metal1 16.26 1.04 16.42 1.2
-paint_box metal1 16.26 1.425 16.42 1.585
-paint_box metal1 16.26 1.81 16.42 1.97
-paint_box poly 16.275 1.825 16.405 1.955
-paint_box poly 16.275 2.21 16.405 2.34
-paint_box metal1 18.9 0.61 19.06 0.77
+paint_box metal1 10.99 0.61 11.15 0.77
+paint_box poly 14.435 2.595 14.565 2.725
+paint_box poly 14.775 2.21 14.905 2.34
+paint_box poly 14.775 2.595 14.905 2.725
+paint_box metal1 15.015 0.61 15.175 0.77
+paint_box metal1 15.015 1.04 15.175 1.2
+paint_box metal1 15.015 1.425 15.175 1.585
+paint_box metal1 15.015 1.81 15.175 1.97
+paint_box poly 15.03 1.825 15.16 1.955
+paint_box poly 15.03 2.21 15.16 2.34
+paint_box metal1 17.145 0.61 17.305 0.77
 
 # VSS contact
-paint_box poly 16.19 1.74 16.49 2.04
-paint_box metal1 16.21 1.81 16.47 1.97
+paint_box poly 7.005 0.97 7.305 1.27
+paint_box metal1 7.025 1.04 7.285 1.2
 
 # VSS poly contact
-paint_box polycont 16.26 1.81 16.42 1.97
+paint_box polycont 7.075 1.04 7.235 1.2
+
+# VSS contact
+paint_box poly 7.005 1.74 7.305 2.04
+paint_box metal1 7.025 1.81 7.285 1.97
+
+# VSS poly contact
+paint_box polycont 7.075 1.81 7.235 1.97
+
+# VSS contact
+paint_box poly 14.945 1.74 15.245 2.04
+paint_box metal1 14.965 1.81 15.225 1.97
+
+# VSS poly contact
+paint_box polycont 15.015 1.81 15.175 1.97
 paint_box metal1 1.795 0.61 2.21 0.77
 paint_box metal1 1.795 3.01 2.21 3.17
 paint_box metal1 2.05 0.61 2.465 0.77
@@ -728,21 +720,19 @@ paint_box polycont 4.975 1.81 5.135 1.97
 paint_box metal1 0.175 0.61 0.335 1.2
 paint_box metal1 0.175 1.04 0.335 1.585
 paint_box metal1 0.175 1.425 0.335 1.97
+paint_box metal1 0.175 1.425 0.62 1.585
 paint_box metal1 0.175 1.81 0.335 2.355
-paint_box metal1 0.175 1.81 0.62 1.97
 paint_box metal1 0.175 2.195 0.335 2.74
 paint_box metal1 0.175 2.58 0.335 3.17
-paint_box metal1 0.46 1.81 0.905 1.97
-paint_box metal1 0.745 1.81 1.16 1.97
+paint_box metal1 0.46 1.425 0.905 1.585
+paint_box metal1 0.745 1.425 1.16 1.585
+paint_box metal1 1.0 1.04 1.16 1.585
+paint_box metal1 1.0 1.04 1.415 1.2
 paint_box poly 1.015 1.055 1.145 1.57
-paint_box poly 1.015 1.44 1.145 1.955
-paint_box metal1 1.0 1.81 1.415 1.97
-paint_box metal1 1.255 1.81 1.7 1.97
-paint_box metal1 1.54 1.81 1.955 1.97
-paint_box metal1 1.795 1.81 2.21 1.97
-paint_box metal1 2.05 1.425 2.21 1.97
-paint_box metal1 2.05 1.425 2.465 1.585
-paint_box metal1 2.305 1.04 2.465 1.585
+paint_box metal1 1.255 1.04 1.7 1.2
+paint_box metal1 1.54 1.04 1.955 1.2
+paint_box metal1 1.795 1.04 2.21 1.2
+paint_box metal1 2.05 1.04 2.465 1.2
 paint_box poly 2.32 1.055 2.705 1.185
 paint_box poly 2.575 1.055 2.96 1.185
 paint_box poly 2.83 1.055 3.245 1.185
@@ -755,13 +745,15 @@ paint_box poly 4.42 1.055 4.835 1.185
 paint_box poly 4.705 1.055 5.12 1.185
 paint_box poly 4.99 1.055 5.375 1.185
 paint_box poly 5.245 1.055 5.63 1.185
-paint_box poly 5.5 1.055 5.63 1.57
-paint_box poly 5.5 1.44 5.63 1.955
-paint_box poly 5.5 1.825 5.885 1.955
-paint_box poly 5.755 1.825 6.14 1.955
-paint_box poly 6.01 1.825 6.14 2.34
-paint_box poly 6.01 2.21 6.14 2.725
-paint_box poly 6.01 2.595 6.425 2.725
+paint_box metal1 5.485 1.04 5.645 1.585
+paint_box metal1 5.485 1.425 5.645 1.97
+paint_box metal1 5.485 1.81 5.9 1.97
+paint_box metal1 5.74 1.81 6.155 1.97
+paint_box metal1 5.995 1.81 6.44 1.97
+paint_box metal1 6.28 1.81 6.725 1.97
+paint_box poly 6.295 2.595 6.71 2.725
+paint_box poly 6.58 1.825 6.71 2.34
+paint_box poly 6.58 2.21 6.71 2.725
 paint_box metal1 0.175 0.61 0.335 0.77
 paint_box metal1 0.175 1.04 0.335 1.2
 paint_box metal1 0.175 1.425 0.335 1.585
@@ -769,20 +761,18 @@ paint_box metal1 0.175 1.81 0.335 1.97
 paint_box metal1 0.175 2.195 0.335 2.355
 paint_box metal1 0.175 2.58 0.335 2.74
 paint_box metal1 0.175 3.01 0.335 3.17
-paint_box metal1 0.46 1.81 0.62 1.97
-paint_box metal1 0.745 1.81 0.905 1.97
+paint_box metal1 0.46 1.425 0.62 1.585
+paint_box metal1 0.745 1.425 0.905 1.585
+paint_box metal1 1.0 1.04 1.16 1.2
 paint_box poly 1.015 1.055 1.145 1.185
+paint_box metal1 1.0 1.425 1.16 1.585
 paint_box poly 1.015 1.44 1.145 1.57
-paint_box metal1 1.0 1.81 1.16 1.97
-paint_box poly 1.015 1.825 1.145 1.955
-paint_box metal1 1.255 1.81 1.415 1.97
-paint_box metal1 1.54 1.81 1.7 1.97
-paint_box metal1 1.795 1.81 1.955 1.97
-paint_box metal1 2.05 1.425 2.21 1.585
-paint_box metal1 2.05 1.81 2.21 1.97
+paint_box metal1 1.255 1.04 1.415 1.2
+paint_box metal1 1.54 1.04 1.7 1.2
+paint_box metal1 1.795 1.04 1.955 1.2
+paint_box metal1 2.05 1.04 2.21 1.2
 paint_box metal1 2.305 1.04 2.465 1.2
 paint_box poly 2.32 1.055 2.45 1.185
-paint_box metal1 2.305 1.425 2.465 1.585
 paint_box poly 2.575 1.055 2.705 1.185
 paint_box poly 2.83 1.055 2.96 1.185
 paint_box poly 3.115 1.055 3.245 1.185
@@ -794,21 +784,25 @@ paint_box poly 4.42 1.055 4.55 1.185
 paint_box poly 4.705 1.055 4.835 1.185
 paint_box poly 4.99 1.055 5.12 1.185
 paint_box poly 5.245 1.055 5.375 1.185
+paint_box metal1 5.485 1.04 5.645 1.2
 paint_box poly 5.5 1.055 5.63 1.185
-paint_box poly 5.5 1.44 5.63 1.57
-paint_box poly 5.5 1.825 5.63 1.955
-paint_box poly 5.755 1.825 5.885 1.955
-paint_box poly 6.01 1.825 6.14 1.955
-paint_box poly 6.01 2.21 6.14 2.34
-paint_box poly 6.01 2.595 6.14 2.725
+paint_box metal1 5.485 1.425 5.645 1.585
+paint_box metal1 5.485 1.81 5.645 1.97
+paint_box metal1 5.74 1.81 5.9 1.97
+paint_box metal1 5.995 1.81 6.155 1.97
+paint_box metal1 6.28 1.81 6.44 1.97
 paint_box poly 6.295 2.595 6.425 2.725
+paint_box metal1 6.565 1.81 6.725 1.97
+paint_box poly 6.58 1.825 6.71 1.955
+paint_box poly 6.58 2.21 6.71 2.34
+paint_box poly 6.58 2.595 6.71 2.725
 
 # SLEEPB contact
-paint_box poly 0.93 1.74 1.23 2.04
-paint_box metal1 0.95 1.81 1.21 1.97
+paint_box poly 0.93 1.355 1.23 1.655
+paint_box metal1 0.95 1.425 1.21 1.585
 
 # SLEEPB poly contact
-paint_box polycont 1.0 1.81 1.16 1.97
+paint_box polycont 1.0 1.425 1.16 1.585
 
 # SLEEPB contact
 paint_box poly 2.235 0.97 2.535 1.27
@@ -816,6 +810,20 @@ paint_box metal1 2.255 1.04 2.515 1.2
 
 # SLEEPB poly contact
 paint_box polycont 2.305 1.04 2.465 1.2
+
+# SLEEPB contact
+paint_box poly 5.415 0.97 5.715 1.27
+paint_box metal1 5.435 1.04 5.695 1.2
+
+# SLEEPB poly contact
+paint_box polycont 5.485 1.04 5.645 1.2
+
+# SLEEPB contact
+paint_box poly 6.495 1.74 6.795 2.04
+paint_box metal1 6.515 1.81 6.775 1.97
+
+# SLEEPB poly contact
+paint_box polycont 6.565 1.81 6.725 1.97
 paint_box metal1 3.385 0.61 3.545 1.2
 paint_box metal1 3.385 1.04 3.545 1.585
 paint_box metal1 3.385 1.425 3.545 1.97
@@ -839,58 +847,55 @@ paint_box metal1 5.23 0.61 5.645 0.77
 paint_box metal1 5.485 0.61 5.9 0.77
 paint_box metal1 5.74 0.61 6.155 0.77
 paint_box metal1 5.995 0.61 6.44 0.77
-paint_box metal1 6.28 0.61 6.725 0.77
-paint_box metal1 6.565 0.61 6.725 1.2
-paint_box metal1 6.565 1.04 6.98 1.2
+paint_box metal1 6.28 0.61 6.44 1.2
+paint_box metal1 6.28 1.04 6.725 1.2
+paint_box metal1 6.565 1.04 6.725 1.585
+paint_box metal1 6.565 1.425 6.98 1.585
 paint_box metal1 6.565 3.01 6.98 3.17
-paint_box poly 6.835 1.055 7.22 1.185
+paint_box metal1 6.82 1.425 7.235 1.585
 paint_box metal1 6.82 3.01 7.235 3.17
-paint_box poly 7.09 1.055 7.22 1.57
-paint_box poly 7.09 1.055 7.475 1.185
-paint_box poly 7.09 1.44 7.22 1.955
-paint_box poly 7.09 1.825 7.22 2.34
-paint_box poly 7.09 2.21 7.22 2.725
-paint_box metal1 7.075 2.58 7.235 3.17
-paint_box poly 7.345 1.055 7.73 1.185
-paint_box poly 7.6 1.055 7.985 1.185
-paint_box poly 7.855 1.055 7.985 1.57
-paint_box poly 7.855 1.44 7.985 1.955
-paint_box poly 7.855 1.825 7.985 2.34
-paint_box poly 7.855 1.825 8.24 1.955
-paint_box poly 7.855 2.21 7.985 2.725
-paint_box poly 8.11 1.825 8.495 1.955
-paint_box metal1 8.35 1.81 8.51 2.355
-paint_box metal1 8.35 2.195 8.765 2.355
-paint_box metal1 8.605 2.195 9.02 2.355
-paint_box metal1 8.86 2.195 9.275 2.355
-paint_box metal1 9.115 2.195 9.53 2.355
-paint_box metal1 9.37 2.195 9.815 2.355
-paint_box metal1 9.655 2.195 10.07 2.355
-paint_box metal1 9.91 2.195 10.325 2.355
-paint_box poly 10.18 2.21 10.31 2.725
-paint_box poly 10.18 2.595 10.565 2.725
-paint_box poly 10.435 2.595 10.82 2.725
-paint_box poly 10.69 2.595 11.105 2.725
-paint_box poly 10.975 1.44 11.105 1.955
-paint_box poly 10.975 1.44 11.36 1.57
-paint_box poly 10.975 1.825 11.105 2.34
-paint_box poly 10.975 2.21 11.105 2.725
-paint_box poly 11.23 1.055 11.36 1.57
-paint_box poly 11.23 1.055 11.615 1.185
-paint_box metal1 11.47 1.04 11.885 1.2
-paint_box metal1 11.725 1.04 12.14 1.2
-paint_box metal1 11.98 1.04 12.395 1.2
-paint_box metal1 12.235 1.04 12.65 1.2
-paint_box metal1 12.49 1.04 12.905 1.2
-paint_box metal1 12.745 1.04 13.16 1.2
-paint_box poly 13.015 1.055 13.4 1.185
-paint_box poly 13.27 1.055 13.655 1.185
-paint_box poly 13.525 1.055 13.91 1.185
-paint_box poly 13.78 1.055 14.165 1.185
-paint_box poly 14.035 1.055 14.42 1.185
-paint_box poly 14.29 1.055 14.675 1.185
-paint_box poly 14.545 1.055 14.93 1.185
-paint_box poly 14.8 1.055 15.185 1.185
+paint_box metal1 7.075 1.425 7.49 1.585
+paint_box metal1 7.075 3.01 7.49 3.17
+paint_box metal1 7.33 1.425 7.745 1.585
+paint_box metal1 7.33 2.58 7.49 3.17
+paint_box metal1 7.33 2.58 7.745 2.74
+paint_box metal1 7.585 1.425 7.745 1.97
+paint_box metal1 7.585 1.81 7.745 2.355
+paint_box poly 7.6 1.825 7.985 1.955
+paint_box metal1 7.585 2.195 7.745 2.74
+paint_box poly 7.855 1.825 8.27 1.955
+paint_box poly 8.14 1.825 8.525 1.955
+paint_box poly 8.395 1.825 8.78 1.955
+paint_box poly 8.65 1.825 8.78 2.34
+paint_box poly 8.65 2.21 8.78 2.725
+paint_box poly 8.65 2.595 9.035 2.725
+paint_box poly 8.905 2.595 9.29 2.725
+paint_box poly 9.16 2.595 9.575 2.725
+paint_box poly 9.445 2.595 9.83 2.725
+paint_box poly 9.7 2.595 10.085 2.725
+paint_box poly 9.955 2.21 10.085 2.725
+paint_box poly 9.955 2.21 10.34 2.34
+paint_box poly 10.21 1.825 10.34 2.34
+paint_box poly 10.21 1.825 10.595 1.955
+paint_box metal1 10.45 1.04 10.865 1.2
+paint_box poly 10.465 1.055 10.85 1.185
+paint_box poly 10.465 1.825 10.85 1.955
+paint_box metal1 10.705 1.04 11.15 1.2
+paint_box poly 10.72 1.055 10.85 1.57
+paint_box poly 10.72 1.44 10.85 1.955
+paint_box poly 10.72 1.825 10.85 2.34
+paint_box poly 10.72 2.21 10.85 2.725
+paint_box metal1 10.99 1.04 11.405 1.2
+paint_box metal1 11.245 1.04 11.66 1.2
+paint_box metal1 11.5 1.04 11.915 1.2
+paint_box metal1 11.755 1.04 12.17 1.2
+paint_box poly 12.025 1.055 12.41 1.185
+paint_box poly 12.28 1.055 12.665 1.185
+paint_box poly 12.535 1.055 12.92 1.185
+paint_box poly 12.79 1.055 13.175 1.185
+paint_box poly 13.045 1.055 13.43 1.185
+paint_box poly 13.3 1.055 13.685 1.185
+paint_box poly 13.555 1.055 13.94 1.185
 paint_box metal1 3.385 0.61 3.545 0.77
 paint_box metal1 3.385 1.04 3.545 1.2
 paint_box metal1 3.385 1.425 3.545 1.585
@@ -915,657 +920,543 @@ paint_box metal1 5.485 0.61 5.645 0.77
 paint_box metal1 5.74 0.61 5.9 0.77
 paint_box metal1 5.995 0.61 6.155 0.77
 paint_box metal1 6.28 0.61 6.44 0.77
-paint_box metal1 6.565 0.61 6.725 0.77
+paint_box metal1 6.28 1.04 6.44 1.2
 paint_box metal1 6.565 1.04 6.725 1.2
+paint_box metal1 6.565 1.425 6.725 1.585
 paint_box metal1 6.565 3.01 6.725 3.17
-paint_box metal1 6.82 1.04 6.98 1.2
-paint_box poly 6.835 1.055 6.965 1.185
+paint_box metal1 6.82 1.425 6.98 1.585
 paint_box metal1 6.82 3.01 6.98 3.17
-paint_box poly 7.09 1.055 7.22 1.185
-paint_box poly 7.09 1.44 7.22 1.57
-paint_box poly 7.09 1.825 7.22 1.955
-paint_box poly 7.09 2.21 7.22 2.34
-paint_box metal1 7.075 2.58 7.235 2.74
-paint_box poly 7.09 2.595 7.22 2.725
+paint_box metal1 7.075 1.425 7.235 1.585
 paint_box metal1 7.075 3.01 7.235 3.17
-paint_box poly 7.345 1.055 7.475 1.185
-paint_box poly 7.6 1.055 7.73 1.185
-paint_box poly 7.855 1.055 7.985 1.185
-paint_box poly 7.855 1.44 7.985 1.57
-paint_box poly 7.855 1.825 7.985 1.955
-paint_box poly 7.855 2.21 7.985 2.34
-paint_box poly 7.855 2.595 7.985 2.725
-paint_box poly 8.11 1.825 8.24 1.955
-paint_box metal1 8.35 1.81 8.51 1.97
-paint_box poly 8.365 1.825 8.495 1.955
-paint_box metal1 8.35 2.195 8.51 2.355
-paint_box metal1 8.605 2.195 8.765 2.355
-paint_box metal1 8.86 2.195 9.02 2.355
-paint_box metal1 9.115 2.195 9.275 2.355
-paint_box metal1 9.37 2.195 9.53 2.355
-paint_box metal1 9.655 2.195 9.815 2.355
-paint_box metal1 9.91 2.195 10.07 2.355
-paint_box metal1 10.165 2.195 10.325 2.355
-paint_box poly 10.18 2.21 10.31 2.34
-paint_box poly 10.18 2.595 10.31 2.725
-paint_box poly 10.435 2.595 10.565 2.725
-paint_box poly 10.69 2.595 10.82 2.725
-paint_box poly 10.975 1.44 11.105 1.57
-paint_box poly 10.975 1.825 11.105 1.955
-paint_box poly 10.975 2.21 11.105 2.34
-paint_box poly 10.975 2.595 11.105 2.725
-paint_box poly 11.23 1.055 11.36 1.185
-paint_box poly 11.23 1.44 11.36 1.57
-paint_box metal1 11.47 1.04 11.63 1.2
-paint_box poly 11.485 1.055 11.615 1.185
-paint_box metal1 11.725 1.04 11.885 1.2
-paint_box metal1 11.98 1.04 12.14 1.2
-paint_box metal1 12.235 1.04 12.395 1.2
-paint_box metal1 12.49 1.04 12.65 1.2
-paint_box metal1 12.745 1.04 12.905 1.2
-paint_box metal1 13.0 1.04 13.16 1.2
-paint_box poly 13.015 1.055 13.145 1.185
-paint_box poly 13.27 1.055 13.4 1.185
-paint_box poly 13.525 1.055 13.655 1.185
-paint_box poly 13.78 1.055 13.91 1.185
-paint_box poly 14.035 1.055 14.165 1.185
-paint_box poly 14.29 1.055 14.42 1.185
-paint_box poly 14.545 1.055 14.675 1.185
-paint_box poly 14.8 1.055 14.93 1.185
-paint_box poly 15.055 1.055 15.185 1.185
-
-# GCKB contact
-paint_box poly 6.75 0.97 7.05 1.27
-paint_box metal1 6.77 1.04 7.03 1.2
-
-# GCKB poly contact
-paint_box polycont 6.82 1.04 6.98 1.2
-
-# GCKB contact
-paint_box poly 7.005 2.51 7.305 2.81
-paint_box metal1 7.025 2.58 7.285 2.74
-
-# GCKB poly contact
-paint_box polycont 7.075 2.58 7.235 2.74
-
-# GCKB contact
-paint_box poly 8.28 1.74 8.58 2.04
-paint_box metal1 8.3 1.81 8.56 1.97
-
-# GCKB poly contact
-paint_box polycont 8.35 1.81 8.51 1.97
-
-# GCKB contact
-paint_box poly 10.095 2.125 10.395 2.425
-paint_box metal1 10.115 2.195 10.375 2.355
-
-# GCKB poly contact
-paint_box polycont 10.165 2.195 10.325 2.355
-
-# GCKB contact
-paint_box poly 11.4 0.97 11.7 1.27
-paint_box metal1 11.42 1.04 11.68 1.2
-
-# GCKB poly contact
-paint_box polycont 11.47 1.04 11.63 1.2
-
-# GCKB contact
-paint_box poly 12.93 0.97 13.23 1.27
-paint_box metal1 12.95 1.04 13.21 1.2
-
-# GCKB poly contact
-paint_box polycont 13.0 1.04 13.16 1.2
-paint_box metal1 7.585 2.195 7.745 2.74
-paint_box metal1 7.585 2.195 8.0 2.355
-paint_box metal1 7.585 2.58 7.745 3.17
-paint_box metal1 7.84 0.61 8.0 1.2
-paint_box metal1 7.84 0.61 8.255 0.77
-paint_box metal1 7.84 1.04 8.0 1.585
-paint_box metal1 7.84 1.425 8.0 1.97
-paint_box metal1 7.84 1.81 8.0 2.355
-paint_box metal1 8.095 0.61 8.51 0.77
-paint_box metal1 8.35 0.61 8.51 1.2
-paint_box metal1 8.35 1.04 8.765 1.2
-paint_box metal1 8.605 1.04 8.765 1.585
-paint_box metal1 8.605 1.425 9.02 1.585
-paint_box metal1 8.86 1.425 9.02 1.97
-paint_box metal1 8.86 1.81 9.275 1.97
-paint_box metal1 9.115 1.81 9.53 1.97
-paint_box metal1 9.37 1.81 9.815 1.97
-paint_box metal1 9.655 1.81 10.07 1.97
-paint_box metal1 9.91 1.81 10.325 1.97
-paint_box metal1 10.165 1.81 10.58 1.97
-paint_box poly 10.435 1.055 10.565 1.57
-paint_box poly 10.435 1.055 10.82 1.185
-paint_box metal1 10.42 1.425 10.58 1.97
-paint_box metal1 10.42 1.81 10.835 1.97
-paint_box metal1 10.675 1.81 10.835 2.355
-paint_box metal1 10.675 2.195 11.12 2.355
-paint_box metal1 10.96 2.195 11.375 2.355
-paint_box metal1 11.215 2.195 11.63 2.355
-paint_box metal1 11.47 2.195 11.885 2.355
-paint_box metal1 11.725 2.195 12.14 2.355
-paint_box metal1 11.98 2.195 12.395 2.355
-paint_box metal1 12.235 1.81 12.395 2.355
-paint_box metal1 12.235 1.81 12.65 1.97
-paint_box metal1 12.49 1.81 12.905 1.97
-paint_box poly 12.76 1.825 13.145 1.955
-paint_box poly 13.015 1.825 13.145 2.34
-paint_box poly 13.015 2.21 13.145 2.725
-paint_box poly 13.015 2.595 13.4 2.725
-paint_box poly 13.27 2.595 13.655 2.725
-paint_box poly 13.525 2.595 13.91 2.725
-paint_box poly 13.78 2.595 14.165 2.725
-paint_box poly 14.035 2.595 14.42 2.725
-paint_box poly 14.29 2.595 14.675 2.725
-paint_box poly 14.545 2.595 14.93 2.725
-paint_box poly 14.8 2.595 15.185 2.725
+paint_box metal1 7.33 1.425 7.49 1.585
+paint_box metal1 7.33 2.58 7.49 2.74
+paint_box metal1 7.33 3.01 7.49 3.17
+paint_box metal1 7.585 1.425 7.745 1.585
+paint_box metal1 7.585 1.81 7.745 1.97
+paint_box poly 7.6 1.825 7.73 1.955
 paint_box metal1 7.585 2.195 7.745 2.355
 paint_box metal1 7.585 2.58 7.745 2.74
-paint_box metal1 7.585 3.01 7.745 3.17
-paint_box metal1 7.84 0.61 8.0 0.77
-paint_box metal1 7.84 1.04 8.0 1.2
-paint_box metal1 7.84 1.425 8.0 1.585
-paint_box metal1 7.84 1.81 8.0 1.97
-paint_box metal1 7.84 2.195 8.0 2.355
-paint_box metal1 8.095 0.61 8.255 0.77
-paint_box metal1 8.35 0.61 8.51 0.77
-paint_box metal1 8.35 1.04 8.51 1.2
-paint_box metal1 8.605 1.04 8.765 1.2
-paint_box metal1 8.605 1.425 8.765 1.585
-paint_box metal1 8.86 1.425 9.02 1.585
-paint_box metal1 8.86 1.81 9.02 1.97
-paint_box metal1 9.115 1.81 9.275 1.97
-paint_box metal1 9.37 1.81 9.53 1.97
-paint_box metal1 9.655 1.81 9.815 1.97
-paint_box metal1 9.91 1.81 10.07 1.97
-paint_box metal1 10.165 1.81 10.325 1.97
-paint_box poly 10.435 1.055 10.565 1.185
-paint_box metal1 10.42 1.425 10.58 1.585
-paint_box poly 10.435 1.44 10.565 1.57
-paint_box metal1 10.42 1.81 10.58 1.97
-paint_box poly 10.69 1.055 10.82 1.185
-paint_box metal1 10.675 1.81 10.835 1.97
-paint_box metal1 10.675 2.195 10.835 2.355
-paint_box metal1 10.96 2.195 11.12 2.355
-paint_box metal1 11.215 2.195 11.375 2.355
-paint_box metal1 11.47 2.195 11.63 2.355
-paint_box metal1 11.725 2.195 11.885 2.355
-paint_box metal1 11.98 2.195 12.14 2.355
-paint_box metal1 12.235 1.81 12.395 1.97
-paint_box metal1 12.235 2.195 12.395 2.355
-paint_box metal1 12.49 1.81 12.65 1.97
-paint_box metal1 12.745 1.81 12.905 1.97
-paint_box poly 12.76 1.825 12.89 1.955
-paint_box poly 13.015 1.825 13.145 1.955
-paint_box poly 13.015 2.21 13.145 2.34
-paint_box poly 13.015 2.595 13.145 2.725
-paint_box poly 13.27 2.595 13.4 2.725
-paint_box poly 13.525 2.595 13.655 2.725
-paint_box poly 13.78 2.595 13.91 2.725
-paint_box poly 14.035 2.595 14.165 2.725
-paint_box poly 14.29 2.595 14.42 2.725
-paint_box poly 14.545 2.595 14.675 2.725
-paint_box poly 14.8 2.595 14.93 2.725
-paint_box poly 15.055 2.595 15.185 2.725
+paint_box poly 7.855 1.825 7.985 1.955
+paint_box poly 8.14 1.825 8.27 1.955
+paint_box poly 8.395 1.825 8.525 1.955
+paint_box poly 8.65 1.825 8.78 1.955
+paint_box poly 8.65 2.21 8.78 2.34
+paint_box poly 8.65 2.595 8.78 2.725
+paint_box poly 8.905 2.595 9.035 2.725
+paint_box poly 9.16 2.595 9.29 2.725
+paint_box poly 9.445 2.595 9.575 2.725
+paint_box poly 9.7 2.595 9.83 2.725
+paint_box poly 9.955 2.21 10.085 2.34
+paint_box poly 9.955 2.595 10.085 2.725
+paint_box poly 10.21 1.825 10.34 1.955
+paint_box poly 10.21 2.21 10.34 2.34
+paint_box metal1 10.45 1.04 10.61 1.2
+paint_box poly 10.465 1.055 10.595 1.185
+paint_box poly 10.465 1.825 10.595 1.955
+paint_box metal1 10.705 1.04 10.865 1.2
+paint_box poly 10.72 1.055 10.85 1.185
+paint_box poly 10.72 1.44 10.85 1.57
+paint_box poly 10.72 1.825 10.85 1.955
+paint_box poly 10.72 2.21 10.85 2.34
+paint_box poly 10.72 2.595 10.85 2.725
+paint_box metal1 10.99 1.04 11.15 1.2
+paint_box metal1 11.245 1.04 11.405 1.2
+paint_box metal1 11.5 1.04 11.66 1.2
+paint_box metal1 11.755 1.04 11.915 1.2
+paint_box metal1 12.01 1.04 12.17 1.2
+paint_box poly 12.025 1.055 12.155 1.185
+paint_box poly 12.28 1.055 12.41 1.185
+paint_box poly 12.535 1.055 12.665 1.185
+paint_box poly 12.79 1.055 12.92 1.185
+paint_box poly 13.045 1.055 13.175 1.185
+paint_box poly 13.3 1.055 13.43 1.185
+paint_box poly 13.555 1.055 13.685 1.185
+paint_box poly 13.81 1.055 13.94 1.185
+
+# GCKB contact
+paint_box poly 7.515 1.74 7.815 2.04
+paint_box metal1 7.535 1.81 7.795 1.97
+
+# GCKB poly contact
+paint_box polycont 7.585 1.81 7.745 1.97
+
+# GCKB contact
+paint_box poly 10.38 0.97 10.68 1.27
+paint_box metal1 10.4 1.04 10.66 1.2
+
+# GCKB poly contact
+paint_box polycont 10.45 1.04 10.61 1.2
+
+# GCKB contact
+paint_box poly 11.94 0.97 12.24 1.27
+paint_box metal1 11.96 1.04 12.22 1.2
+
+# GCKB poly contact
+paint_box polycont 12.01 1.04 12.17 1.2
+paint_box poly 9.16 1.055 9.575 1.185
+paint_box poly 9.445 1.055 9.83 1.185
+paint_box metal1 9.685 1.04 10.1 1.2
+paint_box metal1 9.94 0.61 10.1 1.2
+paint_box metal1 9.94 0.61 10.355 0.77
+paint_box metal1 9.94 1.04 10.1 1.585
+paint_box metal1 9.94 1.425 10.355 1.585
+paint_box metal1 10.195 0.61 10.61 0.77
+paint_box metal1 10.195 1.425 10.61 1.585
+paint_box metal1 10.45 1.425 10.865 1.585
+paint_box metal1 10.45 2.58 10.61 3.17
+paint_box metal1 10.45 2.58 10.865 2.74
+paint_box metal1 10.705 1.425 11.15 1.585
+paint_box metal1 10.705 2.58 11.15 2.74
+paint_box metal1 10.99 1.425 11.405 1.585
+paint_box metal1 10.99 2.58 11.405 2.74
+paint_box metal1 11.245 1.425 11.66 1.585
+paint_box metal1 11.245 2.58 11.66 2.74
+paint_box metal1 11.5 1.425 11.915 1.585
+paint_box metal1 11.5 2.58 11.915 2.74
+paint_box metal1 11.755 1.425 11.915 1.97
+paint_box metal1 11.755 1.81 11.915 2.355
+paint_box poly 11.77 1.825 12.155 1.955
+paint_box metal1 11.755 2.195 11.915 2.74
+paint_box poly 12.025 1.825 12.155 2.34
+paint_box poly 12.025 2.21 12.155 2.725
+paint_box poly 12.025 2.595 12.41 2.725
+paint_box poly 12.28 2.595 12.665 2.725
+paint_box poly 12.535 2.595 12.92 2.725
+paint_box poly 12.79 2.595 13.175 2.725
+paint_box poly 13.045 2.595 13.43 2.725
+paint_box poly 13.3 2.595 13.685 2.725
+paint_box poly 13.555 2.595 13.94 2.725
+paint_box poly 9.16 1.055 9.29 1.185
+paint_box poly 9.445 1.055 9.575 1.185
+paint_box metal1 9.685 1.04 9.845 1.2
+paint_box poly 9.7 1.055 9.83 1.185
+paint_box metal1 9.94 0.61 10.1 0.77
+paint_box metal1 9.94 1.04 10.1 1.2
+paint_box metal1 9.94 1.425 10.1 1.585
+paint_box metal1 10.195 0.61 10.355 0.77
+paint_box metal1 10.195 1.425 10.355 1.585
+paint_box metal1 10.45 0.61 10.61 0.77
+paint_box metal1 10.45 1.425 10.61 1.585
+paint_box metal1 10.45 2.58 10.61 2.74
+paint_box metal1 10.45 3.01 10.61 3.17
+paint_box metal1 10.705 1.425 10.865 1.585
+paint_box metal1 10.705 2.58 10.865 2.74
+paint_box metal1 10.99 1.425 11.15 1.585
+paint_box metal1 10.99 2.58 11.15 2.74
+paint_box metal1 11.245 1.425 11.405 1.585
+paint_box metal1 11.245 2.58 11.405 2.74
+paint_box metal1 11.5 1.425 11.66 1.585
+paint_box metal1 11.5 2.58 11.66 2.74
+paint_box metal1 11.755 1.425 11.915 1.585
+paint_box metal1 11.755 1.81 11.915 1.97
+paint_box poly 11.77 1.825 11.9 1.955
+paint_box metal1 11.755 2.195 11.915 2.355
+paint_box metal1 11.755 2.58 11.915 2.74
+paint_box poly 12.025 1.825 12.155 1.955
+paint_box poly 12.025 2.21 12.155 2.34
+paint_box poly 12.025 2.595 12.155 2.725
+paint_box poly 12.28 2.595 12.41 2.725
+paint_box poly 12.535 2.595 12.665 2.725
+paint_box poly 12.79 2.595 12.92 2.725
+paint_box poly 13.045 2.595 13.175 2.725
+paint_box poly 13.3 2.595 13.43 2.725
+paint_box poly 13.555 2.595 13.685 2.725
+paint_box poly 13.81 2.595 13.94 2.725
 
 # GCK contact
-paint_box poly 10.35 1.355 10.65 1.655
-paint_box metal1 10.37 1.425 10.63 1.585
+paint_box poly 9.615 0.97 9.915 1.27
+paint_box metal1 9.635 1.04 9.895 1.2
 
 # GCK poly contact
-paint_box polycont 10.42 1.425 10.58 1.585
+paint_box polycont 9.685 1.04 9.845 1.2
 
 # GCK contact
-paint_box poly 12.675 1.74 12.975 2.04
-paint_box metal1 12.695 1.81 12.955 1.97
+paint_box poly 11.685 1.74 11.985 2.04
+paint_box metal1 11.705 1.81 11.965 1.97
 
 # GCK poly contact
-paint_box polycont 12.745 1.81 12.905 1.97
-paint_box metal1 9.115 1.04 9.53 1.2
-paint_box poly 9.13 1.055 9.26 1.57
-paint_box poly 9.13 1.44 9.26 1.955
-paint_box poly 9.13 1.825 9.26 2.34
-paint_box poly 9.13 2.21 9.26 2.725
-paint_box metal1 9.115 2.58 9.53 2.74
-paint_box metal1 9.37 1.04 9.815 1.2
-paint_box metal1 9.37 2.58 9.815 2.74
-paint_box metal1 9.655 1.04 10.07 1.2
-paint_box metal1 9.655 2.58 10.07 2.74
-paint_box metal1 9.91 0.61 10.07 1.2
-paint_box metal1 9.91 0.61 10.325 0.77
-paint_box metal1 9.91 2.58 10.07 3.17
-paint_box metal1 9.91 3.01 10.325 3.17
-paint_box metal1 9.115 1.04 9.275 1.2
-paint_box poly 9.13 1.055 9.26 1.185
-paint_box poly 9.13 1.44 9.26 1.57
-paint_box poly 9.13 1.825 9.26 1.955
-paint_box poly 9.13 2.21 9.26 2.34
-paint_box metal1 9.115 2.58 9.275 2.74
-paint_box poly 9.13 2.595 9.26 2.725
-paint_box metal1 9.37 1.04 9.53 1.2
-paint_box metal1 9.37 2.58 9.53 2.74
-paint_box metal1 9.655 1.04 9.815 1.2
-paint_box metal1 9.655 2.58 9.815 2.74
-paint_box metal1 9.91 0.61 10.07 0.77
-paint_box metal1 9.91 1.04 10.07 1.2
-paint_box metal1 9.91 2.58 10.07 2.74
-paint_box metal1 9.91 3.01 10.07 3.17
-paint_box metal1 10.165 0.61 10.325 0.77
-paint_box metal1 10.165 3.01 10.325 3.17
-
-# DB contact
-paint_box poly 9.045 0.97 9.345 1.27
-paint_box metal1 9.065 1.04 9.325 1.2
-
-# DB poly contact
-paint_box polycont 9.115 1.04 9.275 1.2
-
-# DB contact
-paint_box poly 9.045 2.51 9.345 2.81
-paint_box metal1 9.065 2.58 9.325 2.74
-
-# DB poly contact
-paint_box polycont 9.115 2.58 9.275 2.74
-paint_box metal1 10.96 0.61 11.12 1.2
-paint_box metal1 10.96 1.04 11.12 1.585
-paint_box metal1 10.96 1.425 11.375 1.585
-paint_box metal1 10.96 3.01 11.375 3.17
-paint_box metal1 11.215 1.425 11.63 1.585
-paint_box metal1 11.215 3.01 11.63 3.17
-paint_box metal1 11.47 1.425 11.885 1.585
-paint_box poly 11.485 1.825 11.615 2.34
-paint_box poly 11.485 1.825 11.87 1.955
-paint_box poly 11.485 2.21 11.615 2.725
-paint_box metal1 11.47 2.58 11.63 3.17
-paint_box metal1 11.725 1.425 11.885 1.97
-paint_box poly 11.74 1.825 12.125 1.955
-paint_box poly 11.995 1.825 12.38 1.955
-paint_box poly 12.25 1.055 12.38 1.57
-paint_box poly 12.25 1.44 12.38 1.955
-paint_box poly 12.25 1.825 12.38 2.34
-paint_box poly 12.25 2.21 12.38 2.725
-paint_box metal1 10.96 0.61 11.12 0.77
-paint_box metal1 10.96 1.04 11.12 1.2
-paint_box metal1 10.96 1.425 11.12 1.585
-paint_box metal1 10.96 3.01 11.12 3.17
-paint_box metal1 11.215 1.425 11.375 1.585
-paint_box metal1 11.215 3.01 11.375 3.17
-paint_box metal1 11.47 1.425 11.63 1.585
-paint_box poly 11.485 1.825 11.615 1.955
-paint_box poly 11.485 2.21 11.615 2.34
-paint_box metal1 11.47 2.58 11.63 2.74
-paint_box poly 11.485 2.595 11.615 2.725
-paint_box metal1 11.47 3.01 11.63 3.17
-paint_box metal1 11.725 1.425 11.885 1.585
-paint_box metal1 11.725 1.81 11.885 1.97
-paint_box poly 11.74 1.825 11.87 1.955
-paint_box poly 11.995 1.825 12.125 1.955
-paint_box poly 12.25 1.055 12.38 1.185
-paint_box poly 12.25 1.44 12.38 1.57
-paint_box poly 12.25 1.825 12.38 1.955
-paint_box poly 12.25 2.21 12.38 2.34
-paint_box poly 12.25 2.595 12.38 2.725
+paint_box polycont 11.755 1.81 11.915 1.97
+paint_box metal1 8.635 0.61 8.795 1.2
+paint_box metal1 8.635 1.04 8.795 1.585
+paint_box metal1 8.635 1.425 8.795 1.97
+paint_box metal1 8.635 1.81 8.795 2.355
+paint_box metal1 8.635 2.195 8.795 2.74
+paint_box metal1 8.635 2.58 8.795 3.17
+paint_box metal1 8.635 0.61 8.795 0.77
+paint_box metal1 8.635 1.04 8.795 1.2
+paint_box metal1 8.635 1.425 8.795 1.585
+paint_box metal1 8.635 1.81 8.795 1.97
+paint_box metal1 8.635 2.195 8.795 2.355
+paint_box metal1 8.635 2.58 8.795 2.74
+paint_box metal1 8.635 3.01 8.795 3.17
+paint_box metal1 9.145 0.61 9.305 1.2
+paint_box metal1 9.145 0.61 9.59 0.77
+paint_box metal1 9.145 1.04 9.305 1.585
+paint_box metal1 9.145 1.425 9.305 1.97
+paint_box metal1 9.145 1.81 9.305 2.355
+paint_box metal1 9.145 2.195 9.305 2.74
+paint_box metal1 9.145 2.195 9.59 2.355
+paint_box metal1 9.145 2.58 9.305 3.17
+paint_box metal1 9.145 3.01 9.59 3.17
+paint_box metal1 9.43 2.195 9.845 2.355
+paint_box metal1 9.685 2.195 10.1 2.355
+paint_box metal1 9.94 2.195 10.355 2.355
+paint_box metal1 10.195 2.195 10.61 2.355
+paint_box metal1 10.45 2.195 10.865 2.355
+paint_box metal1 10.705 2.195 11.15 2.355
+paint_box metal1 10.99 2.195 11.405 2.355
+paint_box poly 11.26 1.055 11.39 1.57
+paint_box poly 11.26 1.44 11.39 1.955
+paint_box metal1 11.245 1.81 11.405 2.355
+paint_box poly 11.26 1.825 11.39 2.34
+paint_box poly 11.26 2.21 11.39 2.725
+paint_box metal1 9.145 0.61 9.305 0.77
+paint_box metal1 9.145 1.04 9.305 1.2
+paint_box metal1 9.145 1.425 9.305 1.585
+paint_box metal1 9.145 1.81 9.305 1.97
+paint_box metal1 9.145 2.195 9.305 2.355
+paint_box metal1 9.145 2.58 9.305 2.74
+paint_box metal1 9.145 3.01 9.305 3.17
+paint_box metal1 9.43 0.61 9.59 0.77
+paint_box metal1 9.43 2.195 9.59 2.355
+paint_box metal1 9.43 3.01 9.59 3.17
+paint_box metal1 9.685 2.195 9.845 2.355
+paint_box metal1 9.94 2.195 10.1 2.355
+paint_box metal1 10.195 2.195 10.355 2.355
+paint_box metal1 10.45 2.195 10.61 2.355
+paint_box metal1 10.705 2.195 10.865 2.355
+paint_box metal1 10.99 2.195 11.15 2.355
+paint_box poly 11.26 1.055 11.39 1.185
+paint_box poly 11.26 1.44 11.39 1.57
+paint_box metal1 11.245 1.81 11.405 1.97
+paint_box poly 11.26 1.825 11.39 1.955
+paint_box metal1 11.245 2.195 11.405 2.355
+paint_box poly 11.26 2.21 11.39 2.34
+paint_box poly 11.26 2.595 11.39 2.725
 
 # M contact
-paint_box poly 11.4 2.51 11.7 2.81
-paint_box metal1 11.42 2.58 11.68 2.74
+paint_box poly 11.175 1.74 11.475 2.04
+paint_box metal1 11.195 1.81 11.455 1.97
 
 # M poly contact
-paint_box polycont 11.47 2.58 11.63 2.74
-
-# M contact
-paint_box poly 11.655 1.74 11.955 2.04
-paint_box metal1 11.675 1.81 11.935 1.97
-
-# M poly contact
-paint_box polycont 11.725 1.81 11.885 1.97
-paint_box metal1 12.49 0.61 12.905 0.77
-paint_box metal1 12.49 3.01 12.905 3.17
-paint_box metal1 12.745 0.61 13.16 0.77
-paint_box metal1 12.745 3.01 13.16 3.17
-paint_box metal1 13.0 0.61 13.415 0.77
-paint_box metal1 13.0 3.01 13.415 3.17
-paint_box metal1 13.255 0.61 13.67 0.77
-paint_box metal1 13.255 1.425 13.415 1.97
-paint_box metal1 13.255 1.425 13.67 1.585
-paint_box metal1 13.255 1.81 13.415 2.355
-paint_box metal1 13.255 1.81 13.67 1.97
-paint_box metal1 13.255 2.195 13.415 2.74
-paint_box metal1 13.255 2.58 13.415 3.17
-paint_box metal1 13.51 0.61 13.67 1.2
-paint_box metal1 13.51 0.61 13.925 0.77
-paint_box metal1 13.51 1.04 13.67 1.585
-paint_box poly 13.525 1.825 13.91 1.955
-paint_box poly 13.78 1.825 14.165 1.955
-paint_box poly 14.035 1.825 14.42 1.955
-paint_box poly 14.29 1.825 14.675 1.955
-paint_box poly 14.545 1.44 14.675 1.955
-paint_box poly 14.545 1.44 14.93 1.57
-paint_box metal1 14.53 1.81 14.69 2.355
-paint_box metal1 14.53 2.195 14.69 2.74
-paint_box metal1 14.53 2.58 14.69 3.17
-paint_box poly 14.8 1.44 15.185 1.57
-paint_box poly 15.055 1.44 15.44 1.57
-paint_box metal1 15.295 0.61 15.825 0.77
-paint_box poly 15.31 1.44 15.81 1.57
-paint_box metal1 15.665 0.61 15.825 1.2
-paint_box poly 15.68 1.055 15.81 1.57
-paint_box metal1 12.49 0.61 12.65 0.77
-paint_box metal1 12.49 3.01 12.65 3.17
-paint_box metal1 12.745 0.61 12.905 0.77
-paint_box metal1 12.745 3.01 12.905 3.17
-paint_box metal1 13.0 0.61 13.16 0.77
-paint_box metal1 13.0 3.01 13.16 3.17
-paint_box metal1 13.255 0.61 13.415 0.77
-paint_box metal1 13.255 1.425 13.415 1.585
-paint_box metal1 13.255 1.81 13.415 1.97
-paint_box metal1 13.255 2.195 13.415 2.355
-paint_box metal1 13.255 2.58 13.415 2.74
-paint_box metal1 13.255 3.01 13.415 3.17
-paint_box metal1 13.51 0.61 13.67 0.77
-paint_box metal1 13.51 1.04 13.67 1.2
-paint_box metal1 13.51 1.425 13.67 1.585
-paint_box metal1 13.51 1.81 13.67 1.97
-paint_box poly 13.525 1.825 13.655 1.955
-paint_box metal1 13.765 0.61 13.925 0.77
-paint_box poly 13.78 1.825 13.91 1.955
-paint_box poly 14.035 1.825 14.165 1.955
-paint_box poly 14.29 1.825 14.42 1.955
-paint_box poly 14.545 1.44 14.675 1.57
-paint_box metal1 14.53 1.81 14.69 1.97
-paint_box poly 14.545 1.825 14.675 1.955
-paint_box metal1 14.53 2.195 14.69 2.355
-paint_box metal1 14.53 2.58 14.69 2.74
-paint_box metal1 14.53 3.01 14.69 3.17
-paint_box poly 14.8 1.44 14.93 1.57
-paint_box poly 15.055 1.44 15.185 1.57
-paint_box metal1 15.295 0.61 15.455 0.77
-paint_box poly 15.31 1.44 15.44 1.57
-paint_box metal1 15.665 0.61 15.825 0.77
-paint_box metal1 15.665 1.04 15.825 1.2
-paint_box poly 15.68 1.055 15.81 1.185
-paint_box poly 15.68 1.44 15.81 1.57
+paint_box polycont 11.245 1.81 11.405 1.97
+paint_box metal1 11.5 0.61 11.915 0.77
+paint_box metal1 11.5 3.01 11.915 3.17
+paint_box metal1 11.755 0.61 12.17 0.77
+paint_box metal1 11.755 3.01 12.17 3.17
+paint_box metal1 12.01 0.61 12.425 0.77
+paint_box metal1 12.01 3.01 12.425 3.17
+paint_box metal1 12.265 0.61 12.68 0.77
+paint_box metal1 12.265 1.425 12.425 1.97
+paint_box metal1 12.265 1.425 12.68 1.585
+paint_box metal1 12.265 1.81 12.425 2.355
+paint_box metal1 12.265 1.81 12.68 1.97
+paint_box metal1 12.265 2.195 12.425 2.74
+paint_box metal1 12.265 2.58 12.425 3.17
+paint_box metal1 12.52 0.61 12.68 1.2
+paint_box metal1 12.52 0.61 12.935 0.77
+paint_box metal1 12.52 1.04 12.68 1.585
+paint_box poly 12.535 1.825 12.92 1.955
+paint_box poly 12.79 1.825 13.175 1.955
+paint_box poly 13.045 1.825 13.43 1.955
+paint_box poly 13.3 1.825 13.685 1.955
+paint_box metal1 13.54 1.81 13.7 2.355
+paint_box poly 13.555 1.825 13.94 1.955
+paint_box metal1 13.54 2.195 13.7 2.74
+paint_box metal1 13.54 2.58 13.7 3.17
+paint_box poly 13.81 1.825 14.195 1.955
+paint_box metal1 14.05 0.61 14.58 0.77
+paint_box poly 14.065 1.825 14.565 1.955
+paint_box metal1 14.42 0.61 14.58 1.2
+paint_box poly 14.435 1.055 14.565 1.57
+paint_box poly 14.435 1.44 14.565 1.955
+paint_box metal1 11.5 0.61 11.66 0.77
+paint_box metal1 11.5 3.01 11.66 3.17
+paint_box metal1 11.755 0.61 11.915 0.77
+paint_box metal1 11.755 3.01 11.915 3.17
+paint_box metal1 12.01 0.61 12.17 0.77
+paint_box metal1 12.01 3.01 12.17 3.17
+paint_box metal1 12.265 0.61 12.425 0.77
+paint_box metal1 12.265 1.425 12.425 1.585
+paint_box metal1 12.265 1.81 12.425 1.97
+paint_box metal1 12.265 2.195 12.425 2.355
+paint_box metal1 12.265 2.58 12.425 2.74
+paint_box metal1 12.265 3.01 12.425 3.17
+paint_box metal1 12.52 0.61 12.68 0.77
+paint_box metal1 12.52 1.04 12.68 1.2
+paint_box metal1 12.52 1.425 12.68 1.585
+paint_box metal1 12.52 1.81 12.68 1.97
+paint_box poly 12.535 1.825 12.665 1.955
+paint_box metal1 12.775 0.61 12.935 0.77
+paint_box poly 12.79 1.825 12.92 1.955
+paint_box poly 13.045 1.825 13.175 1.955
+paint_box poly 13.3 1.825 13.43 1.955
+paint_box metal1 13.54 1.81 13.7 1.97
+paint_box poly 13.555 1.825 13.685 1.955
+paint_box metal1 13.54 2.195 13.7 2.355
+paint_box metal1 13.54 2.58 13.7 2.74
+paint_box metal1 13.54 3.01 13.7 3.17
+paint_box poly 13.81 1.825 13.94 1.955
+paint_box metal1 14.05 0.61 14.21 0.77
+paint_box poly 14.065 1.825 14.195 1.955
+paint_box metal1 14.42 0.61 14.58 0.77
+paint_box metal1 14.42 1.04 14.58 1.2
+paint_box poly 14.435 1.055 14.565 1.185
+paint_box poly 14.435 1.44 14.565 1.57
+paint_box poly 14.435 1.825 14.565 1.955
 
 # N contact
-paint_box poly 13.44 1.74 13.74 2.04
-paint_box metal1 13.46 1.81 13.72 1.97
+paint_box poly 12.45 1.74 12.75 2.04
+paint_box metal1 12.47 1.81 12.73 1.97
 
 # N poly contact
-paint_box polycont 13.51 1.81 13.67 1.97
+paint_box polycont 12.52 1.81 12.68 1.97
 
 # N contact
-paint_box poly 14.46 1.74 14.76 2.04
-paint_box metal1 14.48 1.81 14.74 1.97
+paint_box poly 13.47 1.74 13.77 2.04
+paint_box metal1 13.49 1.81 13.75 1.97
 
 # N poly contact
-paint_box polycont 14.53 1.81 14.69 1.97
+paint_box polycont 13.54 1.81 13.7 1.97
 
 # N contact
-paint_box poly 15.595 0.97 15.895 1.27
-paint_box metal1 15.615 1.04 15.875 1.2
+paint_box poly 14.35 0.97 14.65 1.27
+paint_box metal1 14.37 1.04 14.63 1.2
 
 # N poly contact
-paint_box polycont 15.665 1.04 15.825 1.2
-paint_box metal1 13.765 3.01 14.18 3.17
-paint_box metal1 14.02 1.04 14.18 1.585
-paint_box metal1 14.02 1.04 14.435 1.2
-paint_box metal1 14.02 1.425 14.18 1.97
-paint_box metal1 14.02 1.81 14.18 2.355
-paint_box metal1 14.02 2.195 14.18 2.74
-paint_box metal1 14.02 2.58 14.18 3.17
-paint_box metal1 14.275 0.61 14.435 1.2
-paint_box metal1 14.275 0.61 14.69 0.77
-paint_box metal1 14.53 0.61 14.945 0.77
-paint_box metal1 14.785 0.61 14.945 1.2
-paint_box metal1 14.785 1.04 15.2 1.2
-paint_box metal1 15.04 1.04 15.2 1.585
-paint_box metal1 15.04 1.425 15.455 1.585
-paint_box metal1 15.295 1.425 15.825 1.585
-paint_box metal1 15.295 3.01 15.825 3.17
-paint_box metal1 15.665 1.425 15.825 1.97
-paint_box metal1 15.665 1.81 15.825 2.355
-paint_box metal1 15.665 2.195 15.825 2.74
-paint_box metal1 15.665 2.195 16.165 2.355
-paint_box metal1 15.665 2.58 15.825 3.17
-paint_box metal1 16.005 2.195 16.42 2.355
-paint_box metal1 16.26 2.195 16.705 2.355
-paint_box metal1 16.545 2.195 16.99 2.355
-paint_box metal1 16.83 1.81 16.99 2.355
-paint_box metal1 16.83 1.81 17.245 1.97
-paint_box poly 17.1 1.825 17.485 1.955
-paint_box poly 17.355 1.825 17.74 1.955
-paint_box poly 17.61 1.825 17.995 1.955
-paint_box poly 17.865 1.825 18.25 1.955
-paint_box poly 18.12 1.825 18.505 1.955
-paint_box poly 18.375 1.825 18.76 1.955
-paint_box poly 18.63 1.055 18.76 1.57
-paint_box poly 18.63 1.44 18.76 1.955
-paint_box poly 18.63 1.825 18.76 2.34
-paint_box poly 18.63 2.21 18.76 2.725
-paint_box metal1 13.765 3.01 13.925 3.17
-paint_box metal1 14.02 1.04 14.18 1.2
-paint_box metal1 14.02 1.425 14.18 1.585
-paint_box metal1 14.02 1.81 14.18 1.97
-paint_box metal1 14.02 2.195 14.18 2.355
-paint_box metal1 14.02 2.58 14.18 2.74
-paint_box metal1 14.02 3.01 14.18 3.17
-paint_box metal1 14.275 0.61 14.435 0.77
-paint_box metal1 14.275 1.04 14.435 1.2
-paint_box metal1 14.53 0.61 14.69 0.77
-paint_box metal1 14.785 0.61 14.945 0.77
-paint_box metal1 14.785 1.04 14.945 1.2
-paint_box metal1 15.04 1.04 15.2 1.2
-paint_box metal1 15.04 1.425 15.2 1.585
-paint_box metal1 15.295 1.425 15.455 1.585
-paint_box metal1 15.295 3.01 15.455 3.17
-paint_box metal1 15.665 1.425 15.825 1.585
-paint_box metal1 15.665 1.81 15.825 1.97
-paint_box metal1 15.665 2.195 15.825 2.355
-paint_box metal1 15.665 2.58 15.825 2.74
-paint_box metal1 15.665 3.01 15.825 3.17
-paint_box metal1 16.005 2.195 16.165 2.355
-paint_box metal1 16.26 2.195 16.42 2.355
-paint_box metal1 16.545 2.195 16.705 2.355
-paint_box metal1 16.83 1.81 16.99 1.97
-paint_box metal1 16.83 2.195 16.99 2.355
-paint_box metal1 17.085 1.81 17.245 1.97
-paint_box poly 17.1 1.825 17.23 1.955
-paint_box poly 17.355 1.825 17.485 1.955
-paint_box poly 17.61 1.825 17.74 1.955
-paint_box poly 17.865 1.825 17.995 1.955
-paint_box poly 18.12 1.825 18.25 1.955
-paint_box poly 18.375 1.825 18.505 1.955
-paint_box poly 18.63 1.055 18.76 1.185
-paint_box poly 18.63 1.44 18.76 1.57
-paint_box poly 18.63 1.825 18.76 1.955
-paint_box poly 18.63 2.21 18.76 2.34
-paint_box poly 18.63 2.595 18.76 2.725
+paint_box polycont 14.42 1.04 14.58 1.2
+paint_box metal1 12.775 3.01 13.19 3.17
+paint_box metal1 13.03 1.04 13.19 1.585
+paint_box metal1 13.03 1.04 13.445 1.2
+paint_box metal1 13.03 1.425 13.19 1.97
+paint_box metal1 13.03 1.81 13.19 2.355
+paint_box metal1 13.03 2.195 13.19 2.74
+paint_box metal1 13.03 2.58 13.19 3.17
+paint_box metal1 13.285 0.61 13.445 1.2
+paint_box metal1 13.285 0.61 13.7 0.77
+paint_box metal1 13.285 1.04 13.7 1.2
+paint_box metal1 13.54 1.04 13.955 1.2
+paint_box metal1 13.795 1.04 13.955 1.585
+paint_box metal1 13.795 1.425 14.21 1.585
+paint_box metal1 14.05 1.425 14.21 1.97
+paint_box metal1 14.05 1.81 14.21 2.355
+paint_box metal1 14.05 2.195 14.21 2.74
+paint_box metal1 14.05 2.195 14.58 2.355
+paint_box metal1 14.05 2.58 14.21 3.17
+paint_box metal1 14.42 2.195 14.92 2.355
+paint_box metal1 14.76 2.195 15.175 2.355
+paint_box metal1 15.015 2.195 15.46 2.355
+paint_box metal1 15.3 2.195 15.745 2.355
+paint_box metal1 15.585 1.81 15.745 2.355
+paint_box metal1 15.585 1.81 16.0 1.97
+paint_box metal1 15.84 1.81 16.255 1.97
+paint_box poly 16.11 1.825 16.495 1.955
+paint_box poly 16.365 1.825 16.75 1.955
+paint_box poly 16.62 1.825 17.005 1.955
+paint_box poly 16.875 1.055 17.005 1.57
+paint_box poly 16.875 1.44 17.005 1.955
+paint_box poly 16.875 1.825 17.005 2.34
+paint_box poly 16.875 2.21 17.005 2.725
+paint_box metal1 12.775 3.01 12.935 3.17
+paint_box metal1 13.03 1.04 13.19 1.2
+paint_box metal1 13.03 1.425 13.19 1.585
+paint_box metal1 13.03 1.81 13.19 1.97
+paint_box metal1 13.03 2.195 13.19 2.355
+paint_box metal1 13.03 2.58 13.19 2.74
+paint_box metal1 13.03 3.01 13.19 3.17
+paint_box metal1 13.285 0.61 13.445 0.77
+paint_box metal1 13.285 1.04 13.445 1.2
+paint_box metal1 13.54 0.61 13.7 0.77
+paint_box metal1 13.54 1.04 13.7 1.2
+paint_box metal1 13.795 1.04 13.955 1.2
+paint_box metal1 13.795 1.425 13.955 1.585
+paint_box metal1 14.05 1.425 14.21 1.585
+paint_box metal1 14.05 1.81 14.21 1.97
+paint_box metal1 14.05 2.195 14.21 2.355
+paint_box metal1 14.05 2.58 14.21 2.74
+paint_box metal1 14.05 3.01 14.21 3.17
+paint_box metal1 14.42 2.195 14.58 2.355
+paint_box metal1 14.76 2.195 14.92 2.355
+paint_box metal1 15.015 2.195 15.175 2.355
+paint_box metal1 15.3 2.195 15.46 2.355
+paint_box metal1 15.585 1.81 15.745 1.97
+paint_box metal1 15.585 2.195 15.745 2.355
+paint_box metal1 15.84 1.81 16.0 1.97
+paint_box metal1 16.095 1.81 16.255 1.97
+paint_box poly 16.11 1.825 16.24 1.955
+paint_box poly 16.365 1.825 16.495 1.955
+paint_box poly 16.62 1.825 16.75 1.955
+paint_box poly 16.875 1.055 17.005 1.185
+paint_box poly 16.875 1.44 17.005 1.57
+paint_box poly 16.875 1.825 17.005 1.955
+paint_box poly 16.875 2.21 17.005 2.34
+paint_box poly 16.875 2.595 17.005 2.725
 
 # S contact
-paint_box poly 17.015 1.74 17.315 2.04
-paint_box metal1 17.035 1.81 17.295 1.97
+paint_box poly 16.025 1.74 16.325 2.04
+paint_box metal1 16.045 1.81 16.305 1.97
 
 # S poly contact
-paint_box polycont 17.085 1.81 17.245 1.97
-paint_box poly 16.56 1.055 16.975 1.185
-paint_box poly 16.56 2.595 16.975 2.725
-paint_box poly 16.845 1.055 17.23 1.185
-paint_box poly 16.845 2.595 17.23 2.725
-paint_box poly 17.1 1.055 17.485 1.185
-paint_box poly 17.1 2.595 17.485 2.725
-paint_box poly 17.355 1.055 17.74 1.185
-paint_box poly 17.355 2.595 17.74 2.725
-paint_box metal1 17.595 0.61 17.755 1.2
-paint_box metal1 17.595 0.61 18.01 0.77
-paint_box poly 17.61 2.595 17.995 2.725
-paint_box metal1 17.85 0.61 18.265 0.77
-paint_box metal1 17.85 2.58 18.01 3.17
-paint_box metal1 17.85 3.01 18.265 3.17
-paint_box metal1 18.105 0.61 18.52 0.77
-paint_box metal1 18.105 3.01 18.52 3.17
-paint_box metal1 18.36 0.61 18.52 1.2
-paint_box metal1 18.36 1.04 18.52 1.585
-paint_box metal1 18.36 1.425 18.52 1.97
-paint_box metal1 18.36 1.81 18.52 2.355
-paint_box metal1 18.36 1.81 18.775 1.97
-paint_box metal1 18.36 2.195 18.52 2.74
-paint_box metal1 18.36 2.58 18.52 3.17
-paint_box metal1 18.615 1.81 19.06 1.97
-paint_box metal1 18.9 1.81 19.315 1.97
-paint_box poly 19.17 1.055 19.3 1.57
-paint_box metal1 19.155 1.425 19.315 1.97
-paint_box poly 19.17 1.44 19.3 1.955
-paint_box poly 19.17 1.825 19.3 2.34
-paint_box poly 19.17 2.21 19.3 2.725
-paint_box poly 16.56 1.055 16.69 1.185
-paint_box poly 16.56 2.595 16.69 2.725
-paint_box poly 16.845 1.055 16.975 1.185
-paint_box poly 16.845 2.595 16.975 2.725
-paint_box poly 17.1 1.055 17.23 1.185
-paint_box poly 17.1 2.595 17.23 2.725
-paint_box poly 17.355 1.055 17.485 1.185
-paint_box poly 17.355 2.595 17.485 2.725
-paint_box metal1 17.595 0.61 17.755 0.77
-paint_box metal1 17.595 1.04 17.755 1.2
-paint_box poly 17.61 1.055 17.74 1.185
-paint_box poly 17.61 2.595 17.74 2.725
-paint_box metal1 17.85 0.61 18.01 0.77
-paint_box metal1 17.85 2.58 18.01 2.74
-paint_box poly 17.865 2.595 17.995 2.725
-paint_box metal1 17.85 3.01 18.01 3.17
-paint_box metal1 18.105 0.61 18.265 0.77
-paint_box metal1 18.105 3.01 18.265 3.17
-paint_box metal1 18.36 0.61 18.52 0.77
-paint_box metal1 18.36 1.04 18.52 1.2
-paint_box metal1 18.36 1.425 18.52 1.585
-paint_box metal1 18.36 1.81 18.52 1.97
-paint_box metal1 18.36 2.195 18.52 2.355
-paint_box metal1 18.36 2.58 18.52 2.74
-paint_box metal1 18.36 3.01 18.52 3.17
-paint_box metal1 18.615 1.81 18.775 1.97
-paint_box metal1 18.9 1.81 19.06 1.97
-paint_box poly 19.17 1.055 19.3 1.185
-paint_box metal1 19.155 1.425 19.315 1.585
-paint_box poly 19.17 1.44 19.3 1.57
-paint_box metal1 19.155 1.81 19.315 1.97
-paint_box poly 19.17 1.825 19.3 1.955
-paint_box poly 19.17 2.21 19.3 2.34
-paint_box poly 19.17 2.595 19.3 2.725
+paint_box polycont 16.095 1.81 16.255 1.97
+paint_box poly 15.315 1.055 15.73 1.185
+paint_box poly 15.315 2.595 15.73 2.725
+paint_box poly 15.6 1.055 15.73 1.57
+paint_box poly 15.6 1.055 15.985 1.185
+paint_box poly 15.6 1.44 15.73 1.955
+paint_box poly 15.6 1.825 15.73 2.34
+paint_box poly 15.6 2.21 15.73 2.725
+paint_box poly 15.855 1.055 16.24 1.185
+paint_box metal1 16.095 1.04 16.51 1.2
+paint_box metal1 16.35 1.04 16.765 1.2
+paint_box metal1 16.605 0.61 16.765 1.2
+paint_box metal1 16.605 1.04 17.02 1.2
+paint_box metal1 16.605 2.58 16.765 3.17
+paint_box metal1 16.605 2.58 17.02 2.74
+paint_box metal1 16.86 1.04 17.305 1.2
+paint_box metal1 16.86 2.58 17.305 2.74
+paint_box metal1 17.145 1.04 17.305 1.585
+paint_box metal1 17.145 1.425 17.305 1.97
+paint_box metal1 17.145 1.425 17.56 1.585
+paint_box metal1 17.145 1.81 17.305 2.355
+paint_box metal1 17.145 1.81 17.56 1.97
+paint_box metal1 17.145 2.195 17.305 2.74
+paint_box poly 17.415 1.055 17.545 1.57
+paint_box metal1 17.4 1.425 17.56 1.97
+paint_box poly 17.415 1.44 17.545 1.955
+paint_box poly 17.415 1.825 17.545 2.34
+paint_box poly 17.415 2.21 17.545 2.725
+paint_box poly 15.315 1.055 15.445 1.185
+paint_box poly 15.315 2.595 15.445 2.725
+paint_box poly 15.6 1.055 15.73 1.185
+paint_box poly 15.6 1.44 15.73 1.57
+paint_box poly 15.6 1.825 15.73 1.955
+paint_box poly 15.6 2.21 15.73 2.34
+paint_box poly 15.6 2.595 15.73 2.725
+paint_box poly 15.855 1.055 15.985 1.185
+paint_box metal1 16.095 1.04 16.255 1.2
+paint_box poly 16.11 1.055 16.24 1.185
+paint_box metal1 16.35 1.04 16.51 1.2
+paint_box metal1 16.605 0.61 16.765 0.77
+paint_box metal1 16.605 1.04 16.765 1.2
+paint_box metal1 16.605 2.58 16.765 2.74
+paint_box metal1 16.605 3.01 16.765 3.17
+paint_box metal1 16.86 1.04 17.02 1.2
+paint_box metal1 16.86 2.58 17.02 2.74
+paint_box metal1 17.145 1.04 17.305 1.2
+paint_box metal1 17.145 1.425 17.305 1.585
+paint_box metal1 17.145 1.81 17.305 1.97
+paint_box metal1 17.145 2.195 17.305 2.355
+paint_box metal1 17.145 2.58 17.305 2.74
+paint_box poly 17.415 1.055 17.545 1.185
+paint_box metal1 17.4 1.425 17.56 1.585
+paint_box poly 17.415 1.44 17.545 1.57
+paint_box metal1 17.4 1.81 17.56 1.97
+paint_box poly 17.415 1.825 17.545 1.955
+paint_box poly 17.415 2.21 17.545 2.34
+paint_box poly 17.415 2.595 17.545 2.725
 
 # SB contact
-paint_box poly 17.525 0.97 17.825 1.27
-paint_box metal1 17.545 1.04 17.805 1.2
+paint_box poly 16.025 0.97 16.325 1.27
+paint_box metal1 16.045 1.04 16.305 1.2
 
 # SB poly contact
-paint_box polycont 17.595 1.04 17.755 1.2
+paint_box polycont 16.095 1.04 16.255 1.2
 
 # SB contact
-paint_box poly 17.78 2.51 18.08 2.81
-paint_box metal1 17.8 2.58 18.06 2.74
+paint_box poly 17.33 1.355 17.63 1.655
+paint_box metal1 17.35 1.425 17.61 1.585
 
 # SB poly contact
-paint_box polycont 17.85 2.58 18.01 2.74
-
-# SB contact
-paint_box poly 19.085 1.355 19.385 1.655
-paint_box metal1 19.105 1.425 19.365 1.585
-
-# SB poly contact
-paint_box polycont 19.155 1.425 19.315 1.585
-paint_box metal1 16.26 2.58 16.42 3.17
-paint_box metal1 16.26 2.58 16.705 2.74
-paint_box metal1 16.545 2.58 16.99 2.74
-paint_box metal1 16.83 0.61 17.245 0.77
-paint_box metal1 16.83 2.58 17.245 2.74
-paint_box metal1 17.085 0.61 17.245 1.2
-paint_box metal1 17.085 1.04 17.245 1.585
-paint_box metal1 17.085 1.425 17.5 1.585
-paint_box metal1 17.085 2.58 17.5 2.74
-paint_box metal1 17.34 1.425 17.755 1.585
-paint_box metal1 17.34 2.195 17.5 2.74
-paint_box metal1 17.34 2.195 17.755 2.355
-paint_box metal1 17.595 1.425 17.755 1.97
-paint_box metal1 17.595 1.81 17.755 2.355
-paint_box metal1 16.26 2.58 16.42 2.74
-paint_box metal1 16.26 3.01 16.42 3.17
-paint_box metal1 16.545 2.58 16.705 2.74
-paint_box metal1 16.83 0.61 16.99 0.77
-paint_box metal1 16.83 2.58 16.99 2.74
-paint_box metal1 17.085 0.61 17.245 0.77
-paint_box metal1 17.085 1.04 17.245 1.2
-paint_box metal1 17.085 1.425 17.245 1.585
-paint_box metal1 17.085 2.58 17.245 2.74
-paint_box metal1 17.34 1.425 17.5 1.585
-paint_box metal1 17.34 2.195 17.5 2.355
-paint_box metal1 17.34 2.58 17.5 2.74
-paint_box metal1 17.595 1.425 17.755 1.585
-paint_box metal1 17.595 1.81 17.755 1.97
-paint_box metal1 17.595 2.195 17.755 2.355
+paint_box polycont 17.4 1.425 17.56 1.585
+paint_box metal1 15.015 2.58 15.175 3.17
+paint_box metal1 15.015 2.58 15.46 2.74
+paint_box metal1 15.3 2.58 15.745 2.74
+paint_box metal1 15.585 0.61 15.745 1.2
+paint_box metal1 15.585 1.04 15.745 1.585
+paint_box metal1 15.585 1.425 16.0 1.585
+paint_box metal1 15.585 2.58 16.0 2.74
+paint_box metal1 15.84 1.425 16.255 1.585
+paint_box metal1 15.84 2.58 16.255 2.74
+paint_box metal1 16.095 1.425 16.51 1.585
+paint_box metal1 16.095 2.195 16.255 2.74
+paint_box metal1 16.095 2.195 16.51 2.355
+paint_box metal1 16.35 1.425 16.765 1.585
+paint_box metal1 16.35 2.195 16.765 2.355
+paint_box metal1 16.605 1.425 16.765 1.97
+paint_box metal1 16.605 1.81 16.765 2.355
+paint_box metal1 15.015 2.58 15.175 2.74
+paint_box metal1 15.015 3.01 15.175 3.17
+paint_box metal1 15.3 2.58 15.46 2.74
+paint_box metal1 15.585 0.61 15.745 0.77
+paint_box metal1 15.585 1.04 15.745 1.2
+paint_box metal1 15.585 1.425 15.745 1.585
+paint_box metal1 15.585 2.58 15.745 2.74
+paint_box metal1 15.84 1.425 16.0 1.585
+paint_box metal1 15.84 2.58 16.0 2.74
+paint_box metal1 16.095 1.425 16.255 1.585
+paint_box metal1 16.095 2.195 16.255 2.355
+paint_box metal1 16.095 2.58 16.255 2.74
+paint_box metal1 16.35 1.425 16.51 1.585
+paint_box metal1 16.35 2.195 16.51 2.355
+paint_box metal1 16.605 1.425 16.765 1.585
+paint_box metal1 16.605 1.81 16.765 1.97
+paint_box metal1 16.605 2.195 16.765 2.355
 
 # CLK pin
-paint_box metal1 1.475 1.4 1.765 1.61
+paint_box metal1 1.475 1.785 1.765 1.995
 
 # D pin
-paint_box metal1 9.59 1.4 9.88 1.61
+paint_box metal1 8.06 1.785 8.35 1.995
 
 # Q pin
-paint_box metal1 19.6 1.785 19.89 1.995
+paint_box metal1 17.845 1.785 18.135 1.995
 
 # SLEEP pin
-paint_box metal1 5.42 1.015 5.71 1.225
-paint_box metal1 10.07 0.77 10.165 0.82
-paint_box metal1 10.07 2.96 10.165 3.01
-paint_box metal1 16.99 0.77 17.085 0.82
-paint_box metal1 8.0 0.77 8.095 0.82
-paint_box metal1 8.255 0.77 8.35 0.82
-paint_box metal1 13.67 0.77 13.765 0.82
-paint_box metal1 19.57 2.96 19.665 3.01
-paint_box metal1 14.435 0.77 14.53 0.82
-paint_box metal1 14.69 0.77 14.785 0.82
-paint_box metal1 13.925 2.96 14.02 3.01
+paint_box metal1 1.475 2.555 1.765 2.765
+paint_box metal1 6.155 0.77 6.28 0.82
+paint_box metal1 9.305 0.77 9.43 0.82
+paint_box metal1 9.305 2.96 9.43 3.01
+paint_box metal1 12.68 0.77 12.775 0.82
+paint_box metal1 17.815 2.96 17.91 3.01
+paint_box metal1 13.445 0.77 13.54 0.82
+paint_box metal1 12.935 2.96 13.03 3.01
+paint_box metal1 17.305 1.585 17.4 1.81
 paint_box metal1 7.235 0.77 7.33 0.82
-paint_box poly 10.565 1.185 10.65 1.355
-paint_box poly 12.975 1.955 13.015 2.04
-paint_box poly 7.05 1.185 7.09 1.27
-paint_box poly 11.36 1.185 11.4 1.27
-paint_box poly 10.31 2.425 10.395 2.595
-paint_box poly 11.615 1.955 11.655 2.04
-paint_box poly 15.595 1.27 15.68 1.44
-paint_box poly 14.675 1.57 14.76 1.74
-paint_box poly 6.225 0.97 6.295 1.055
+paint_box poly 11.985 1.955 12.025 2.04
+paint_box poly 10.68 0.97 10.72 1.055
+paint_box poly 10.68 1.185 10.72 1.27
 paint_box poly 0.605 2.51 0.675 2.595
 paint_box poly 0.605 2.725 0.675 2.81
-paint_box poly 16.19 2.04 16.275 2.21
-paint_box poly 15.595 3.15 15.895 3.3
+paint_box poly 14.945 2.04 15.03 2.21
+paint_box poly 14.35 3.15 14.65 3.3
 
 # ports
-box 1.475um 1.4um 1.765um 1.61um
+box 1.475um 1.785um 1.765um 1.995um
 label CLK c metal1
 port make 1
 port class input
 port use signal
-box 9.59um 1.4um 9.88um 1.61um
+box 8.06um 1.785um 8.35um 1.995um
 label D c metal1
 port make 2
 port class input
 port use signal
-box 5.42um 1.015um 5.71um 1.225um
+box 1.475um 2.555um 1.765um 2.765um
 label SLEEP c metal1
 port make 3
 port class input
 port use signal
-box 19.6um 1.785um 19.89um 1.995um
+box 17.845um 1.785um 18.135um 1.995um
 label Q c metal1
 port make 4
 port class output
 port use signal
-box 0.0um 3.56um 20.16um 4.0um
+box 0.0um 3.56um 18.24um 4.0um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 0.0um -0.22um 20.16um 0.22um
+box 0.0um -0.22um 18.24um 0.22um
 label VSS c metal1
 port make 6
 port class inout
@@ -1587,57 +1478,42 @@ label VDD c metal1
 port make 5
 port class inout
 port use power
-box 7.075um 0.0um 7.235um 0.82um
+box 7.33um 0.0um 7.49um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 8.095um 2.96um 8.255um 3.78um
+box 7.84um 2.96um 8.0um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 9.37um 2.96um 9.53um 3.78um
+box 10.99um 2.96um 11.15um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 9.37um 0.0um 9.53um 0.82um
+box 10.99um 0.0um 11.15um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 11.98um 2.96um 12.14um 3.78um
-label VDD c metal1
-port make 5
-port class inout
-port use power
-box 11.98um 0.0um 12.14um 0.82um
+box 15.015um 0.0um 15.175um 0.82um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 16.26um 0.0um 16.42um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 16.83um 2.96um 16.99um 3.78um
+box 15.585um 2.96um 15.745um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 18.9um 2.96um 19.06um 3.78um
+box 17.145um 2.96um 17.305um 3.78um
 label VDD c metal1
 port make 5
 port class inout
 port use power
-box 18.9um 0.0um 19.06um 0.82um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 5.995um 2.195um 6.155um 2.74um
+box 17.145um 0.0um 17.305um 0.82um
 label VSS c metal1
 port make 6
 port class inout
@@ -1647,7 +1523,12 @@ label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 7.075um 1.425um 7.235um 1.97um
+box 6.82um 2.195um 6.98um 2.74um
+label VSS c metal1
+port make 6
+port class inout
+port use ground
+box 7.075um 0.61um 7.235um 1.2um
 label VSS c metal1
 port make 6
 port class inout
@@ -1657,34 +1538,24 @@ label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 7.33um 0.61um 7.49um 1.2um
+box 15.015um 0.61um 15.175um 1.2um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 7.33um 1.04um 7.49um 1.585um
+box 15.015um 1.04um 15.175um 1.585um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
-box 16.26um 0.61um 16.42um 1.2um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 16.26um 1.04um 16.42um 1.585um
-label VSS c metal1
-port make 6
-port class inout
-port use ground
-box 16.26um 1.425um 16.42um 1.97um
+box 15.015um 1.425um 15.175um 1.97um
 label VSS c metal1
 port make 6
 port class inout
 port use ground
 
 # abstract properties
-property FIXED_BBOX "0 0 20.16 3.78"
+property FIXED_BBOX "0 0 18.24 3.78"
 property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry "X Y"

@@ -20,12 +20,12 @@ module ANQ_GDFF_1 (CLK, D, SLEEP, Q);
       $display("ANQ_GDFF_1 %m: SLEEP changed to %b while CLK is low at %t", SLEEP, $time);
 
   specify
-    (negedge CLK => (Q +: D)) = (0.3206, 0.2757);
-    (negedge SLEEP => (Q +: D)) = (0.3136, 0.2688);
-    $setup(D, negedge CLK, 0.3428);
-    $hold(negedge CLK, D, 0.1809);
-    $setuphold(negedge CLK, posedge SLEEP, -0.3139, 0.6018);
-    $hold(posedge CLK, negedge SLEEP, -0.2651);
+    (negedge CLK => (Q +: D)) = (0.3114, 0.2719);
+    (negedge SLEEP => (Q +: D)) = (0.3008, 0.2614);
+    $setup(D, negedge CLK, 0.3987);
+    $hold(negedge CLK, D, 0.1795);
+    $setuphold(negedge CLK, posedge SLEEP, -0.3044, 0.5999);
+    $hold(posedge CLK, negedge SLEEP, -0.2399);
   endspecify
 endmodule
 `endcelldefine

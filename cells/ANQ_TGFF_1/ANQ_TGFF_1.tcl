@@ -88,7 +88,7 @@ paint_box psc 15.04 -0.08 15.2 0.08
 paint_box nsc 15.04 3.7 15.2 3.86
 
 # n-well
-paint_box nwell -0.24 1.74 15.6 4.17
+paint_box nwell -0.24 1.75 15.6 4.17
 paint_box pdiff 0.105 2.18 0.445 3.3
 paint_box ndiff 0.105 0.48 0.445 0.9
 

@@ -11,12 +11,13 @@ paper's transmission-gate baseline.
 
 | Cell | Function | Devices | Width |
 |---|---|---|---|
-| ANQ_GDFF_1 | gated flip-flop, captures D when CLK falls while SLEEP is low, holds its state while SLEEP is high | 30 | 42 sites |
+| ANQ_GDFF_1 | gated flip-flop, captures D when CLK falls while SLEEP is low, holds its state while SLEEP is high | 30 | 38 sites |
 | ANQ_TGFF_1 | transmission-gate flip-flop, captures D when CLK falls | 26 | 32 sites |
 
-The widths are those that `make` draws; anquo.layout prints them, and signoff reports the areas
-as CELL.area_um2. Both cells are wider than planned (22 and 21 sites), and the area row of
-ANQ_GDFF_1 stays open in signoff/pending. The wide pass gates are drawn as two fingers each.
+The widths are those that `make` draws from the floorplans that `make floorplans` found;
+anquo.layout prints them, and signoff reports the areas as CELL.area_um2. Both cells are wider
+than planned (22 and 21 sites) and than the 27 and 24 sites that the dense layout aims at, and
+their width rows stay open in signoff/pending. The wide pass gates are drawn as two fingers each.
 While SLEEP is high, an nmos footer on SLEEPB stops the clock input inverter of ANQ_GDFF_1, so
 that only its CLK pin still switches. doc/clock_path.rst describes the clock path and its sizes.
 
@@ -35,13 +36,23 @@ A floorplan lists device columns from left to right, pmos over nmos; `gap` adds 
 columns and `space` one, where wires must cross an inverter. Magic draws the cell from that
 script, checks it against its own rules, and writes GDS and LEF. A KLayout step then adds the
 implant boxes of the row template (tech/row_template.toml), which `anquo.template` reads from the
-kit's cells.
+kit's cells. The NWell edge and the pSD split that meet at a cell's side come from the kit's
+fillers, since a filler can stand between any two cells.
+
+`make floorplans` searches, for each cell, the narrowest floorplan that routes from the committed
+one, and writes it over the committed file. It takes a fixed seed, a count of tries and a cap on
+the router's passes for each try, and CI never runs it. anquo.layout prints each cell's track
+budget, the channel tracks of each device column on which the rule values allow a gate contact.
+`python3 -m anquo.pins` counts the Metal2 track crossings of every pin in the committed LEF at
+every placement on the rows, against the tracks of the ihp-sg13g2 platform of
+OpenROAD-flow-scripts.
 
 `anquo.characterise` simulates the netlists that `signoff extract` writes from the layouts and
 writes the Liberty of both cells at tt and ss, lib/anquo_tt_1p20V_25C.lib and
 lib/anquo_ss_1p08V_125C.lib. `anquo.verilog` then writes cells/CELL/CELL.v, a model whose specify
 delays and limits come from the typical Liberty. doc/characterisation.rst says what the Liberty
-holds so far and how each table is measured.
+holds and how each table is measured. The setup of a late wake, which has no Liberty table, and
+both criteria of the SLEEP limits go to doc/sleep_timing.csv.
 
 ## Power and delay
 
@@ -80,9 +91,9 @@ On a fresh machine, run these two commands from the project's root.
 | `make test` | runs the pytest suite, then `signoff run signoff/anquo.toml`, then the second methods of tests/second_method, which read that run's bench logs |
 
 `make update` copies the views built under build/cells over the committed ones in cells/, the
-benches built under build/benches over benches/power/, and the Liberty built under build/lib over
-lib/. Commit them with their sources; signoff's
-rebuilt check fails when the two differ.
+benches built under build/benches over benches/power/, the Liberty built under build/lib over
+lib/, and the SLEEP timing table over doc/sleep_timing.csv. Commit them with their sources;
+signoff's rebuilt check fails when the two differ.
 
 ## Open items
 
