@@ -27,6 +27,12 @@ STEP_PS = 100
 # leaves room under the 1 % that signoff's arcs check allows at the limit
 PUSH_OUT = 0.005
 
+# The push-out of a hold of D is not monotonic: D leaving the bit while the slave closes slows
+# Q by up to 0.93 % on ANQ_TGFF_1 at a slow CLK before the capture fails at a shorter hold, so a
+# search at 0.5 % stops on that bump, far above where signoff's arcs check, which allows 1 %,
+# finds the cell working. The hold searches therefore take signoff's own bound.
+HOLD_PUSH_OUT = 0.01
+
 # A held bit keeps Q, and for the bound of the second review's case S2 also S, within this share
 # of VDD of their levels before the edges
 HELD_BOUND = 0.1
@@ -92,6 +98,7 @@ def pulse(start, first, width, edge_ramp, vdd):
 
 class Arc:
     """One kind of search; a subclass gives the waves of a trial and how it is judged"""
+    push_out = PUSH_OUT
     pin = "D"
     related = "CLK"
     timing_type = ""
@@ -127,7 +134,7 @@ class Arc:
             return False
         if self.capture:
             delay = values[(index, "delay")]
-            return delay > 0 and (reference is None or delay <= reference * (1 + PUSH_OUT))
+            return delay > 0 and (reference is None or delay <= reference * (1 + self.push_out))
         moved = max(abs(values[(index, "qmin")] - values[(index, "qheld")]),
                     abs(values[(index, "qmax")] - values[(index, "qheld")]))
         if self.watch_s:
@@ -174,9 +181,10 @@ class DataSetup(Arc):
 
 class DataHold(DataSetup):
     """D takes the captured bit soon after the first capture and leaves it by its hold after the
-    falling CLK"""
+    falling CLK; the case names the edge of D at the hold time, as Liberty does"""
     timing_type = "hold_falling"
     title = "hold of D"
+    push_out = HOLD_PUSH_OUT
 
     def bracket(self, point):
         return [-1.0 - ramp(point.constrained_slew) / 2, 1.0 + ramp(point.constrained_slew) / 2]
@@ -184,7 +192,7 @@ class DataHold(DataSetup):
     def trial(self, point, offset, vdd):
         half = self.half(point)
         edge = 3 * half
-        captured = 1 if point.case == "rise" else 0
+        captured = 0 if point.case == "rise" else 1
         dramp = ramp(point.constrained_slew)
         arrive = half + ramp(point.clock_slew) / 2 + 0.5 + dramp / 2
         leave = edge + offset
@@ -194,7 +202,7 @@ class DataHold(DataSetup):
         data = wave(1 - captured, [(arrive, captured, dramp), (leave, 1 - captured, dramp)], vdd)
         stop = edge + ramp(point.clock_slew) / 2 + max(offset, 0) + dramp + REFERENCE_NS
         return Trial({"CLK": self.clock(point, half, vdd), "D": data}, stop, edge - half / 2, edge,
-                     captured, point.case)
+                     captured, "rise" if captured else "fall")
 
 
 class SleepArc(Arc):

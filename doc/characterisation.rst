@@ -51,8 +51,12 @@ Criteria
 
 A capture holds where the cell stores the right bit and its clock-to-Q is at most 0.5 % longer
 than far from the limit. This leaves room under the 1 % push-out at which signoff's arcs check
-requires the cell to work, 5 % past the table's value. A held bit holds where Q stays within
-10 % of VDD of its level before the edges.
+requires the cell to work, 5 % past the table's value. The hold of D takes 1 %, signoff's own
+bound, because its push-out is not monotonic. On ANQ_TGFF_1 at tt, with a CLK slew of 516 ps and
+D falling after the edge, Q is 0.32 % late at a hold of 80 ps, 0.93 % at 160 ps and 0.5 % at
+205 ps (benches/characterise/hold_push_out.py, whose output is hold_push_out.txt beside it), so a
+search at 0.5 % stopped at 205 ps where signoff found the cell working at 117 ps. A held bit holds where Q stays within 10 % of VDD of its level before the edges. A hold table's
+rise_constraint is D rising after the CLK edge, as in the kit's Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +135,7 @@ A wake after the CLK fall moves the capture to the SLEEP edge. This is no race b
 function, so Liberty has no table for it. The characteriser measures how early SLEEP must fall
 before the CLK fall so that a D reversed at its hold time is never stored, at slews of 18.6 ps on
 SLEEP, CLK and D, for a stored 0 and a stored 1. doc/sleep_timing.csv holds the result, which is
--92.8 ps at tt and -159.2 ps at ss. Both are negative, so SLEEP may fall that much after the CLK
+-44.9 ps at tt and -84.0 ps at ss. Both are negative, so SLEEP may fall that much after the CLK
 fall, and the block's arrival check uses zero. tests/second_method/test_sleep_timing.py moves
 this limit and the two limits with the bound on S by their own size each way on the extracted
 cell at tt, in a deck of its own, and requires the bit to be kept on the safe side and lost for
@@ -177,16 +181,6 @@ Awake with CLK low and D opposite to the stored bit, M has no keeper and Q flips
 470 us at tt, so those states are held for 1 us instead. The state awake with CLK low, D and Q
 at 1 leaks 2.52 uW at tt, because M drifts until its inverter conducts, and it sets most of
 ANQ_GDFF_1's cell_leakage_power. This is one more reason to stop the clock by asserting SLEEP.
-
-Where signoff's arcs check disagrees
-------------------------------------
-
-The hold of D falling of ANQ_TGFF_1, at slews of 516.4 ps on CLK and 18.6 ps on D, is 167.6 ps at
-tt and 241.0 ps at ss, where signoff finds the cell working with under 1 % push-out at 117.3 ps
-and 168.7 ps and refuses the table's value as too much. A search of the same netlist at 0.9 %
-push-out still gave 159.4 ps at tt and 228.3 ps at ss, so the push-out of this cell grows slowly
-over that span, and the search would have to sit at signoff's own 1 % to meet it. That item stays
-on signoff/pending.
 
 Studies
 -------

@@ -162,7 +162,7 @@ and names the part that will bring the check.
        in the Verilog model.
      - ``python3 -m anquo.characterise`` measures how early SLEEP must fall before the CLK
        fall so that a D reversed at its hold time is never stored, and writes it to
-       doc/sleep_timing.csv, not to Liberty (finding R11). It is -92.8 ps at tt and -159.2 ps at
+       doc/sleep_timing.csv, not to Liberty (finding R11). It is -44.9 ps at tt and -84.0 ps at
        ss, so SLEEP may fall that much after the CLK fall at the fastest slews.
        tests/second_method/test_sleep_timing.py moves the limit by its own size each way on the
        extracted cell and requires the new D kept on one side and lost on the other. The

@@ -236,9 +236,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.202307, 0.371887, 0.651546", \
-            "0.106155, 0.277260, 0.628550", \
-            "0.075427, 0.156889, 0.322074" \
+            "0.124954, 0.290568, 0.540476", \
+            "0.043998, 0.185771, 0.409256", \
+            "0.119929, 0.210442, 0.413341" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -249,9 +249,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.144788, 0.310402, 0.558327", \
-            "0.068442, 0.215104, 0.453953", \
-            "0.212705, 0.306989, 0.515168" \
+            "0.174539, 0.333211, 0.608903", \
+            "0.055173, 0.208120, 0.493062", \
+            "-0.053553, 0.018857, 0.147837" \
           );
         }
       }
@@ -631,9 +631,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.143796, 0.303460, 0.526592", \
-            "0.008381, 0.150154, -0.182279", \
-            "-0.300955, -0.427672, -0.556653" \
+            "0.067436, 0.226107, 0.433373", \
+            "-0.001397, 0.127805, 0.345004", \
+            "0.094284, 0.138032, 0.374119" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -644,9 +644,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.084294, 0.240983, 0.458165", \
-            "0.025142, 0.159931, 0.376431", \
-            "0.199882, 0.241367, 0.483489" \
+            "0.099170, 0.001983, 0.015867", \
+            "-0.049586, -0.201136, -0.187867", \
+            "-0.432952, -0.531762, -0.566459" \
           );
         }
       }

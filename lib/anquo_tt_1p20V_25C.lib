@@ -236,9 +236,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.120987, 0.252883, 0.402630", \
-            "0.055173, 0.179486, 0.483983", \
-            "0.049028, 0.079199, 0.113141" \
+            "0.071402, 0.199332, 0.325277", \
+            "0.038411, 0.142471, 0.261896", \
+            "0.165940, 0.221002, 0.347720" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -249,9 +249,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.080328, 0.207265, 0.334203", \
-            "0.061458, 0.168312, 0.289831", \
-            "0.259470, 0.315286, 0.441249" \
+            "0.104128, 0.232058, 0.381804", \
+            "0.017460, 0.122218, 0.303101", \
+            "-0.049782, -0.018857, -0.003017" \
           );
         }
       }
@@ -631,9 +631,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.083303, 0.206273, -0.021817", \
-            "-0.025840, -0.152947, -0.187867", \
-            "-0.231562, -0.349982, -0.449546" \
+            "0.039668, 0.158672, 0.258833", \
+            "0.006984, 0.108949, 0.218596", \
+            "0.132752, 0.157643, 0.330371" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -644,9 +644,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.048593, 0.167597, 0.272717", \
-            "0.032824, 0.135487, 0.238151", \
-            "0.236087, 0.259470, 0.428427" \
+            "0.059502, -0.000992, -0.024792", \
+            "-0.075426, -0.162026, -0.190660", \
+            "-0.322829, -0.391467, -0.455581" \
           );
         }
       }

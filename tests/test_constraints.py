@@ -161,3 +161,15 @@ def test_a_deck_names_every_value_of_every_trial():
             assert f'echo "trial {index} {name} = ' in text
     assert text.rstrip().endswith(".end")
     assert "quit" in text
+
+
+@pytest.mark.parametrize("case, before, after", [("rise", 0, 1), ("fall", 1, 0)])
+def test_a_hold_is_named_by_the_edge_of_d_after_the_clock(case, before, after):
+    # Liberty's rise_constraint of a hold is D rising at the hold time, so the captured bit is 0
+    arc = DataHold(*GDFF)
+    trial = arc.trial(Point(0.0186, 0.0186, case), 0.1, VDD)
+    data = trial.waves["D"]
+    assert trial.captured == before
+    assert crossings(data, VDD / 2)[-1] == pytest.approx(trial.edge + 0.1)
+    assert data[-1][1] == after * VDD
+    assert trial.sense == ("rise" if before else "fall")

@@ -23,7 +23,7 @@ module ANQ_GDFF_1 (CLK, D, SLEEP, Q);
     (negedge CLK => (Q +: D)) = (0.3114, 0.2719);
     (negedge SLEEP => (Q +: D)) = (0.3008, 0.2614);
     $setup(D, negedge CLK, 0.3987);
-    $hold(negedge CLK, D, 0.1795);
+    $hold(negedge CLK, D, 0.1425);
     $setuphold(negedge CLK, posedge SLEEP, -0.3044, 0.5999);
     $hold(posedge CLK, negedge SLEEP, -0.2399);
   endspecify

@@ -15,7 +15,7 @@ module ANQ_TGFF_1 (CLK, D, Q);
   specify
     (negedge CLK => (Q +: D)) = (0.3038, 0.2360);
     $setup(D, negedge CLK, 0.3151);
-    $hold(negedge CLK, D, 0.1355);
+    $hold(negedge CLK, D, 0.1089);
   endspecify
 endmodule
 `endcelldefine
