@@ -50,8 +50,13 @@ and names the part that will bring the check.
        434 processes, the SLEEP constraints, pulse widths, internal power and leakage among them),
        .ci/run took 868 s on 8 cores and 1973 s on 2 cores (``taskset -c 2,3``). The characteriser
        alone took 7 min 43 s on 8 cores, 56 minutes of processor time, and 25 min 45 s with
-       ``taskset -c 0,1``, against the aim of 8 minutes on 2 cores. Its searches do not start from
-       the neighbouring point's answer yet. The block is not built yet.
+       ``taskset -c 0,1``, against the aim of 8 minutes on 2 cores. Its searches start every
+       point from the wide bracket. benches/characterise/neighbour_brackets.py tried brackets from
+       the neighbouring point's answer (8 ps either side, moved outward by doubling until they hold
+       a crossing) on the setup of D of ANQ_GDFF_1 at tt. It found the same limits within 0.54 ps
+       in 262 trials and 67 ngspice processes, against 270 trials and 15 processes from the wide
+       bracket, because neighbouring points of the 3 by 3 grid lie 30 to 440 ps apart, so the
+       characteriser keeps the wide bracket. The block is not built yet.
    * - R3
      - high
      - A floorplan names no connections, so a patch there that cuts the keeper's gate either stops
