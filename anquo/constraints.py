@@ -17,9 +17,9 @@ SEARCH_RUNS = 14
 REFERENCE_NS = 1.5
 
 # Gear integration with a tight truncation error, the options of signoff's own decks, stays within
-# 0.6 ps of a 10 ps-step trapezoidal run at a 300 ps maximum step and costs a third of its time.
-# The larger current tolerance also stops ngspice finding its step too small at the start of a
-# slow SLEEP ramp.
+# 0.6 ps of a 10 ps-step trapezoidal run at a 100 ps maximum step and costs 40 % of its time. The
+# larger current tolerance also stops ngspice finding its step too small at the start of a slow
+# SLEEP ramp.
 OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-9"
 STEP_PS = 100
 

@@ -43,8 +43,10 @@ runs all points of its grid in one ngspice process for each bisection step, at m
 after the two ends of its start bracket. The build stops with the cell, corner, constraint and
 point named where the upper end of the bracket fails, the lower end passes, or the bracket does
 not close. The constraint decks use the integration options of signoff's own decks (Gear, a
-truncation tolerance of 0.15) at a 100 ps maximum step, which stayed within 0.6 ps of a 10 ps-step
-run and took a third of its time.
+truncation tolerance of 0.15) at a 100 ps maximum step. On the 18 reference trials of the hold of
+SLEEP rising at tt, these options stayed within 0.6 ps of ngspice's default options at a 10 ps
+step and took 40 % of the time. That comparison was a one-off ngspice run whose decks are not
+kept.
 
 Criteria
 --------
@@ -55,7 +57,8 @@ requires the cell to work, 5 % past the table's value. The hold of D takes 1 %, 
 bound, because its push-out is not monotonic. On ANQ_TGFF_1 at tt, with a CLK slew of 516 ps and
 D falling after the edge, Q is 0.32 % late at a hold of 80 ps, 0.93 % at 160 ps and 0.5 % at
 205 ps (benches/characterise/hold_push_out.py, whose output is hold_push_out.txt beside it), so a
-search at 0.5 % stopped at 205 ps where signoff found the cell working at 117 ps. A held bit holds where Q stays within 10 % of VDD of its level before the edges. A hold table's
+search at 0.5 % stopped at 205 ps where signoff found the cell working at 117 ps. A held bit
+holds where Q stays within 10 % of VDD of its level before the edges. A hold table's
 rise_constraint is D rising after the CLK edge, as in the kit's Liberty.
 
 .. list-table::
