@@ -48,7 +48,9 @@ and names the part that will bring the check.
        tables, setup and hold of D, about 2,460 ngspice trials), .ci/run took 649 s on 8 cores and
        1573 s with ``taskset -c 0,1``. With the whole characteriser (5,772 ngspice transients in
        434 processes, the SLEEP constraints, pulse widths, internal power and leakage among them),
-       .ci/run took 868 s on 8 cores and 1973 s on 2 cores (``taskset -c 2,3``). The characteriser
+       .ci/run took 868 s on 8 cores and 1973 s on 2 cores (``taskset -c 2,3``), and with the
+       38-site ANQ_GDFF_1 and the hold of D at 1 % push-out 964 s and 2153 s (``taskset -c
+       0,1``). The characteriser
        alone took 7 min 43 s on 8 cores, 56 minutes of processor time, and 25 min 45 s with
        ``taskset -c 0,1``, against the aim of 8 minutes on 2 cores. Its searches start every
        point from the wide bracket. benches/characterise/neighbour_brackets.py tried brackets from
