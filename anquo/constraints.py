@@ -221,12 +221,9 @@ class SleepArc(Arc):
         return {"CLK": clock, "D": data, "SLEEP": sleep}
 
 
-class SleepSetup(SleepArc):
-    """SLEEP rises by its setup before the falling CLK, so that D opposite to Q is not stored"""
-    timing_type = "setup_falling"
-    table = "rise_constraint"
+class HeldArc(SleepArc):
+    """A SLEEP edge that must leave the held bit alone, judged on Q and, for case S2, also on S"""
     capture = False
-    title = "setup of SLEEP rising"
 
     def __init__(self, cell, pins, watch_s):
         super().__init__(cell, pins)
@@ -235,6 +232,13 @@ class SleepSetup(SleepArc):
     def bracket(self, point):
         width = (ramp(point.constrained_slew) + ramp(point.clock_slew)) / 2
         return [-0.5 - width, 1.0 + width]
+
+
+class SleepSetup(HeldArc):
+    """SLEEP rises by its setup before the falling CLK, so that D opposite to Q is not stored"""
+    timing_type = "setup_falling"
+    table = "rise_constraint"
+    title = "setup of SLEEP rising"
 
     def trial(self, point, offset, vdd):
         half = self.half(point)
@@ -269,21 +273,12 @@ class SleepHold(SleepArc):
         return Trial(waves, stop, edge - half / 2, edge, 1 - point.case, sense)
 
 
-class WakeHold(SleepArc):
+class WakeHold(HeldArc):
     """SLEEP falls by its hold after the rising CLK, so that the waking cell does not store D
     opposite to Q at the end of the low phase"""
     timing_type = "hold_rising"
     table = "fall_constraint"
-    capture = False
     title = "hold of SLEEP falling"
-
-    def __init__(self, cell, pins, watch_s):
-        super().__init__(cell, pins)
-        self.watch_s = watch_s
-
-    def bracket(self, point):
-        width = (ramp(point.constrained_slew) + ramp(point.clock_slew)) / 2
-        return [-0.5 - width, 1.0 + width]
 
     def trial(self, point, offset, vdd):
         half = self.half(point)
