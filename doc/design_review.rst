@@ -232,9 +232,14 @@ and names the part that will bring the check.
        prints it: in ANQ_GDFF_1 7 of 16 device columns take a gate contact on all five channel
        tracks and the others on as few as one. tests/test_layout.py checks the budget at the
        widest nmos whose column still takes one on the lowest track and a grid step wider, and
-       that Metal1 over a wide diffusion keeps the contact spacing. The router does not yet run
-       Metal1 over a strip beside narrow devices or bend poly in the channel, so free columns
-       remain.
+       that Metal1 over a wide diffusion keeps the contact spacing. The router bends poly in the
+       channel (83 horizontal poly steps in ANQ_GDFF_1) and runs channel tracks 1 and 5 over the
+       strips of wide devices, but it has no rail-side track over a pass gate, and it still needs
+       free columns where nets cross inverters. benches/layout/free_columns.py takes every free
+       column out of the committed floorplans. ANQ_GDFF_1 then takes 34 sites and ANQ_TGFF_1 31,
+       both above their rows, and neither routes in 1000 passes. Most of the width is diffusion
+       breaks (59 slots for 16 gate columns in ANQ_GDFF_1, where shared diffusion needs 33), so
+       the area rows need a device order with fewer breaks, which the search has not found.
    * - R14
      - medium
      - A floorplan search inside CI would spend most of the 2-minute aim of the layout step.
