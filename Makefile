@@ -5,9 +5,9 @@ CELLS := ANQ_GDFF_1 ANQ_TGFF_1
 VIEWS := build/cells
 SIGNOFF ?= signoff
 
-.PHONY: all views template benches liberty verilog update test pytest signoff second powerdoc floorplans lock clean $(CELLS)
+.PHONY: all views template benches liberty verilog block block-sim update test pytest signoff second powerdoc floorplans lock clean $(CELLS)
 
-all: views liberty verilog
+all: views liberty verilog block
 
 views: template benches $(CELLS)
 
@@ -33,6 +33,33 @@ liberty: views
 verilog: liberty
 	$(PYTHON) -m anquo.verilog --lib build/lib/anquo_tt_1p20V_25C.lib --out $(VIEWS)
 
+# demo block, placed and routed by OpenROAD-flow-scripts among kit cells
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/demo/base
+BLOCK_LIBERTY := lib/anquo_tt_1p20V_25C.lib $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/demo/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/work
+
+block: views
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	@echo "block: synthesis"
+	$(ORFS) synth > $(BLOCK)/synth.log 2>&1 || { tail -n 30 $(BLOCK)/synth.log; exit 1; }
+	@echo "block: checking that every SLEEP is launched while CLK is high"
+	$(PYTHON) -m anquo.sleepcheck $(BLOCK_RESULTS)/1_2_yosys.v $(addprefix --liberty ,$(BLOCK_LIBERTY))
+	@echo "block: floorplan, placement, clock tree, routing and GDS (log in $(BLOCK)/flow.log)"
+	$(ORFS) > $(BLOCK)/flow.log 2>&1 || { tail -n 30 $(BLOCK)/flow.log; exit 1; }
+	grep "Number of violations" $(BLOCK)/work/logs/ihp-sg13g2/demo/base/5_2_route.log
+	cp $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds v spef sdc) $(BLOCK)/
+	@echo "block: timing"
+	$(PYTHON) -m anquo.timing --corner ss
+	$(PYTHON) -m anquo.timing --corner tt
+	$(PYTHON) -m anquo.timing --corner tt --search
+
+# demo block's count testbench in Icarus Verilog
+block-sim:
+	bash blocks/demo/run_tb.sh build/sim
+
 # copy generated views over the committed ones, and plant the faults again
 update: views liberty verilog
 	for cell in $(CELLS); do \
@@ -43,12 +70,12 @@ update: views liberty verilog
 	cp build/lib/sleep_timing.csv doc/
 	$(PYTHON) tests/faults/make_keeper_gate_cut.py
 
-test: pytest signoff second
+test: pytest block-sim signoff second
 
 pytest:
 	$(PYTHON) -m pytest -q tests --ignore=tests/second_method
 
-signoff: views liberty verilog
+signoff: views liberty verilog block
 	$(SIGNOFF) run signoff/anquo.toml
 
 # second methods, which read the bench figures of the signoff run
