@@ -70,7 +70,7 @@ update: views liberty verilog
 	cp build/lib/sleep_timing.csv doc/
 	$(PYTHON) tests/faults/make_keeper_gate_cut.py
 
-test: pytest block-sim signoff second
+test: pytest signoff second
 
 pytest:
 	$(PYTHON) -m pytest -q tests --ignore=tests/second_method

@@ -238,13 +238,15 @@ def flow_home():
     return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
 
-def run_sta(block, corner, report_path, period=None):
+def run_sta(block, corner, report_path, period=None, more_constraints=None, script=SCRIPT):
     """Time the routed block at one corner with OpenSTA, and return the report's text"""
     if corner not in LIBRARIES:
         raise TimingError(f"no corner {corner}; the corners are {', '.join(LIBRARIES)}")
     kit = flow_home() / "platforms" / "ihp-sg13g2" / "lib" / KIT_LIBRARIES[corner]
     libraries = [kit, ROOT / "lib" / LIBRARIES[corner]]
-    inputs = libraries + [block / "6_final.v", block / "6_final.spef", CONSTRAINTS, SCRIPT]
+    inputs = libraries + [block / "6_final.v", block / "6_final.spef", CONSTRAINTS, script]
+    if more_constraints is not None:
+        inputs.append(more_constraints)
     for path in inputs:
         if not path.is_file():
             raise TimingError(f"{path}: not found")
@@ -256,7 +258,9 @@ def run_sta(block, corner, report_path, period=None):
              f"set gated_cell {GATED_CELL}"]
     if period is not None:
         lines.append(f"set search_period {period:.6f}")
-    lines.append(f"source {SCRIPT}")
+    if more_constraints is not None:
+        lines.append(f"set more_constraints {more_constraints}")
+    lines.append(f"source {script}")
     driver.write_text("\n".join(lines) + "\n")
     try:
         done = subprocess.run(["sta", "-no_init", "-exit", str(driver)], capture_output=True, text=True,

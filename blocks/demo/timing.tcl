@@ -7,6 +7,9 @@ foreach library $libraries {
 read_verilog $netlist
 link_design demo
 read_sdc $constraints
+if {[info exists more_constraints]} {
+    read_sdc $more_constraints
+}
 set_propagated_clock [all_clocks]
 read_spef $parasitics
 

@@ -74,10 +74,38 @@ sleep, and `python3 -m anquo.race` a D reversed before the CLK rise, each on the
 with `--extracted`, on an extracted netlist.
 doc/power.rst gives the tables of the last run, and `make powerdoc` writes it again from that run.
 
+## Using the library in a block
+
+You add the library to an OpenROAD-flow-scripts design on the ihp-sg13g2 platform through the
+platform's ADDITIONAL variables in the design's config.mk. The platform builds its Liberty lists
+from its own files and these variables only, so a Liberty given any other way is not read by
+Yosys or OpenROAD.
+
+| Variable | What you give it |
+|---|---|
+| ADDITIONAL_LEFS | cells/CELL/CELL.lef of each cell, read after the kit's sg13g2_stdcell.lef, which defines CoreSite |
+| ADDITIONAL_GDS | build/gds/CELL.gds of each cell, made by `make` |
+| ADDITIONAL_TYP_LIBS | lib/anquo_tt_1p20V_25C.lib |
+| ADDITIONAL_SLOW_LIBS | lib/anquo_ss_1p08V_125C.lib |
+| ADDITIONAL_FAST_LIBS | lib/anquo_tt_1p20V_25C.lib, which stands in because the library has no fast corner yet |
+
+Your RTL instantiates the library's cells by name, and Yosys synthesises kit cells around them.
+Launch every SLEEP while CLK is high, from a latch such as sg13g2_dlhq_1 with its GATE on CLK or
+from a rising-edge register, and make it fall before CLK falls. `python3 -m anquo.sleepcheck`
+checks the first rule on a synthesised netlist, and `python3 -m anquo.timing` the second on a
+routed block.
+
+blocks/demo is such a block, a 16-bit gated counter and a register bank among kit cells.
+`make block` synthesises, places and routes it into build/block, checks its SLEEP launches and
+times it, and `make block-sim` runs its count testbench in Icarus Verilog. signoff's routed check
+runs the kit's DRC and an LVS on the routed block. blocks/demo/README.md gives its results.
+
 ## What you need
 
 You need a machine with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Magic, KLayout,
-ngspice and Python 3.11 with the packages in requirements.txt. The sign-off tool `signoff` must be
+ngspice and Python 3.11 with the packages in requirements.txt. The demo block also needs
+OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with Yosys, OpenROAD and
+OpenSTA on your `PATH`, and Icarus Verilog for its testbench. The sign-off tool `signoff` must be
 on your `PATH`. It is the project's sign-off, configured in signoff/anquo.toml. Only a run whose
 last line is `SIGNOFF PASS` is signed off.
 
@@ -87,8 +115,8 @@ On a fresh machine, run these two commands from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell that exists into build/, the Liberty and the Verilog models among them |
-| `make test` | runs the pytest suite, then `signoff run signoff/anquo.toml`, then the second methods of tests/second_method, which read that run's bench logs |
+| `make` | builds every view of every cell that exists into build/, the Liberty and the Verilog models among them, and the demo block |
+| `make test` | runs the pytest suite, the demo block's testbench among it, builds the demo block, then runs `signoff run signoff/anquo.toml` and the second methods of tests/second_method, which read that run's bench logs |
 
 `make update` copies the views built under build/cells over the committed ones in cells/, the
 benches built under build/benches over benches/power/, the Liberty built under build/lib over
