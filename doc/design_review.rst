@@ -88,7 +88,10 @@ and names the part that will bring the check.
      - The library's Liberty goes in ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
        ADDITIONAL_FAST_LIBS, and its LEF follows the kit's sg13g2_stdcell.lef, which defines
        CoreSite (the plan, section Block).
-     - No run covers it yet. The block flow in CI and signoff's routed check will bring it.
+     - blocks/demo/config.mk gives the library's Liberty in all three variables, the typical one
+       standing in at the fast corner, and its LEF in ADDITIONAL_LEFS. ``make block`` synthesises,
+       places and routes the demo block with 24 ANQ_GDFF_1 and 8 ANQ_TGFF_1 in CI, and signoff's
+       routed check passes on it.
    * - R5
      - medium
      - A SLEEP launched by a falling CLK edge can fall inside the same low phase and still pass
@@ -97,7 +100,11 @@ and names the part that will bring the check.
      - Every SLEEP is launched while CLK is high, from a latch that is transparent while CLK is
        high or from a rising-edge register. anquo.sleepcheck checks the rule on the block's
        netlist, and the datasheet states it (the plan, section The gated flip-flop).
-     - No test covers it yet. The block flow and anquo.sleepcheck will bring it, with a test
+     - anquo.sleepcheck runs in ``make block`` on the synthesised netlist and passes on the demo
+       block's 24 gated instances. tests/test_sleepcheck.py fails it on a SLEEP from a falling-edge
+       flip-flop, from a primary input, from a latch on the inverted clock, and from two launch
+       points of which one is illegal, in both orders. It does not trace the asynchronous clear or
+       preset of a launching register. The datasheet is not written yet.
        block whose SLEEP comes from a falling-edge flip-flop and must fail the check.
    * - R6
      - medium
@@ -157,7 +164,9 @@ and names the part that will bring the check.
        takes about 1.4 ns, which misses the 1.0 ns period of 1 GHz.
      - The block is timed at 400 MHz at ss and reports its highest frequency at tt (the plan,
        section Block).
-     - No run covers it yet. The timing step of the block flow will bring it.
+     - ``make block`` times the routed demo block with OpenSTA at ss at 400 MHz (worst setup
+       slack 0.0154 ns, hold 0.1118 ns) and searches its highest frequency at tt, 890.4 MHz, which
+       the SLEEP fall of counter bit 15 sets (blocks/demo/README.md).
    * - S1
      - from a second review
      - No check requires SLEEP to fall before CLK falls. A wake late in the low phase captures D
@@ -211,7 +220,8 @@ and names the part that will bring the check.
      - lib/ holds no SLEEP falling setup against falling CLK, and signoff's liberty
        check passes on it at tt and ss. The characteriser writes that setup to
        doc/sleep_timing.csv (case S1), and the Verilog model reports a late wake (finding R12).
-       The block's arrival check is not built yet.
+       anquo.timing checks the latest SLEEP fall of every gated instance in ``make block``, and
+       anquo.sleepcheck where each SLEEP is launched.
    * - R12
      - medium
      - A Verilog ``$setup(negedge SLEEP, negedge CLK)`` checks a late wake against the next CLK
@@ -296,7 +306,13 @@ and names the part that will bring the check.
        stored while every check passes.
      - The block's timing step makes SLEEP fall before CLK falls, by the characterised setup or
        zero, tested just inside and just outside the limit.
-     - No test covers it yet. The block's timing step and its tests will bring it.
+     - anquo.timing requires each gated instance's latest SLEEP fall to come before its CLK fall
+       by the S1 setup, or by zero where that is negative. It takes the fall from ``report_checks
+       -unconstrained``, since ``report_arrival`` can miss a fall through an open latch.
+       tests/test_timing.py checks a fall 1 ps inside and 1 ps outside the limit, both orders of
+       two instances and reports that do not parse, and
+       tests/second_method/test_block_arrivals.py finds the same margins within 0.1 ps with
+       OpenSTA data checks.
 
 Limits of the checks
 --------------------
