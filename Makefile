@@ -38,7 +38,8 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/demo/base
 BLOCK_LIBERTY := lib/anquo_tt_1p20V_25C.lib $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/demo/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/work
+# Run the flow's make serially: its stages write several files a recipe, which race under -j.
+ORFS = $(MAKE) -j1 --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/demo/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/work
 
 block: views
 	rm -rf $(BLOCK)

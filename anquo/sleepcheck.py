@@ -307,6 +307,8 @@ class State:
     kind: str
     text: str
     expression: tuple
+    clear: tuple = None
+    preset: tuple = None
 
 
 @dataclass(eq=False)
@@ -392,7 +394,12 @@ def read_cell(group, path):
             if key in child.attributes:
                 text, line = child.attributes[key]
                 expression = parse_function(text, path, line)
-            states.append(State(child.kind, text, expression))
+            controls = {}
+            for control in ("clear", "preset"):
+                if control in child.attributes:
+                    control_text, line = child.attributes[control]
+                    controls[control] = parse_function(control_text, path, line)
+            states.append(State(child.kind, text, expression, **controls))
     cell = Cell(group.args[0], pins, states)
 
     # Check that combinational functions name only the cell's pins
@@ -1007,6 +1014,63 @@ def judge_launch(design, instance, clock):
     return None, kind
 
 
+def judge_source(design, source, clock):
+    """The fault of one source of a net, or None, and the kind of source"""
+    if source[0] == "port":
+        return f"primary input {source[1]}", None
+    if source[0] == "undriven":
+        return f"net {design.label(source[1])} has no driver", None
+    if source[0] == "undefined":
+        return f"net {design.label(source[1])} is tied to an undefined constant", None
+    if source[0] == "open":
+        return f"input {source[2]} of {source[1].title()} is not connected", None
+    if source[0] == "loop":
+        return f"combinational loop at net {design.label(source[1])}", None
+    if source[0] == "launch":
+        return judge_launch(design, source[1], clock)
+    return None, "constant"
+
+
+def judge_controls(design, instance, clock, traced):
+    """The faults of the sources of a legal launch point's asynchronous clear and preset"""
+    state = instance.cell.states[0]
+    kind = "flip-flop" if state.kind == "ff" else "latch"
+    roles = defaultdict(list)
+    for role, expression in (("clear", state.clear), ("preset", state.preset)):
+        for pin in sorted(variables(expression)):
+            roles[pin].append(role)
+    faults = []
+    for pin, names in roles.items():
+        name = f"{kind} {instance.title()} {' and '.join(names)} pin {pin}"
+        if pin not in instance.pins:
+            faults.append(f"{name}: not connected")
+            continue
+        found, _ = trace(design, instance.pins[pin], f"{pin} of {instance.name}", clock, traced)
+        faults.extend(f"{name}: {fault}" for fault in found)
+    return faults
+
+
+def trace(design, net, pin, clock, traced):
+    """The faults of the sources of a net reached from a pin, and the kinds of its legal sources"""
+    faults, kinds = [], []
+    for source in sorted(design.sources(net), key=source_key):
+        fault, kind = judge_source(design, source, clock)
+        found = [fault] if fault else []
+        # Trace a launch point's clear and preset once for each gated instance:
+        # that ends the loops of registers that clear themselves or each other
+        if fault is None and source[0] == "launch" and source[1] not in traced:
+            traced.add(source[1])
+            found = judge_controls(design, source[1], clock, traced)
+        if not found:
+            if fault is None:
+                kinds.append(kind)
+            continue
+        chain = design.chain(net, source)
+        through = f"; from {pin} back through {', '.join(part.title() for part in chain)}" if chain else ""
+        faults.extend(f"{part}{through}" for part in found)
+    return faults, kinds
+
+
 def check_instance(design, instance):
     finding = Finding(instance)
     if "CLK" not in instance.cell.pins:
@@ -1019,27 +1083,10 @@ def check_instance(design, instance):
         finding.faults.append(f"{instance.title()} SLEEP: not connected")
         return finding
     finding.clock = design.clock(instance.pins["CLK"])
-    sleep = instance.pins["SLEEP"]
-    for source in sorted(design.sources(sleep), key=source_key):
-        fault, kind = None, "constant"
-        if source[0] == "port":
-            fault = f"primary input {source[1]}"
-        elif source[0] == "undriven":
-            fault = f"net {design.label(source[1])} has no driver"
-        elif source[0] == "undefined":
-            fault = f"net {design.label(source[1])} is tied to an undefined constant"
-        elif source[0] == "open":
-            fault = f"input {source[2]} of {source[1].title()} is not connected"
-        elif source[0] == "loop":
-            fault = f"combinational loop at net {design.label(source[1])}"
-        elif source[0] == "launch":
-            fault, kind = judge_launch(design, source[1], finding.clock)
-        if fault is None:
-            finding.counts[kind] += 1
-            continue
-        chain = design.chain(sleep, source)
-        through = f"; from SLEEP back through {', '.join(part.title() for part in chain)}" if chain else ""
-        finding.faults.append(f"{instance.title()} SLEEP: {fault}{through}")
+    faults, kinds = trace(design, instance.pins["SLEEP"], "SLEEP", finding.clock, set())
+    finding.faults.extend(f"{instance.title()} SLEEP: {fault}" for fault in faults)
+    for kind in kinds:
+        finding.counts[kind] += 1
     return finding
 
 

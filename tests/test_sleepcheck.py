@@ -37,6 +37,8 @@ def test_the_two_liberty_files_are_read(library):
     assert not library.cells["ANQ_TGFF_1"].gated()
     assert library.cells["sg13g2_inv_1"].sense() == 1 and library.cells["sg13g2_buf_1"].sense() == 0
     assert library.cells["sg13g2_tielo"].constant("L_LO") and not library.cells["sg13g2_dlhq_1"].constant("Q")
+    assert library.cells["sg13g2_dfrbpq_1"].states[0].clear == ("not", ("pin", "RESET_B"))
+    assert library.cells["sg13g2_sdfbbp_1"].states[0].preset == ("not", ("pin", "SET_B"))
 
 
 @pytest.mark.parametrize("case", ["passing", "tie", "hierarchy"])
@@ -68,6 +70,47 @@ def test_an_illegal_launch_fails(library, case, words):
     found = faults(library, case)
     assert len(found) == 1
     assert found[0].startswith("g0 (ANQ_GDFF_1) SLEEP: ") and words in found[0]
+
+
+@pytest.mark.parametrize("case", ["reset_tie", "reset_latch", "reset_self"])
+def test_a_legal_clear_passes(library, case):
+    assert faults(library, case) == []
+
+
+MIXED = ("flip-flop _1_ (sg13g2_dfrbpq_1) clear pin RESET_B: primary input rst_n;"
+         " from RESET_B of _1_ back through _3_ (sg13g2_and2_1)")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("reset_input", "flip-flop _0_ (sg13g2_dfrbpq_1) clear pin RESET_B: primary input rst_n"),
+    ("reset_mixed_first", MIXED),
+    ("reset_mixed_second", MIXED),
+    ("reset_falling", "flip-flop _2_ (sg13g2_dfrbpq_1) clear pin RESET_B: flip-flop _4_ (sg13g2_dfrbpq_1) launches"
+                      " on the falling edge of CLK (clk)"),
+    ("reset_preset", "flip-flop _2_ (sg13g2_sdfbbp_1) preset pin SET_B: primary input set_n"),
+])
+def test_an_illegal_clear_fails(library, case, words):
+    assert faults(library, case) == [f"g0 (ANQ_GDFF_1) SLEEP: {words}"]
+
+
+def test_an_open_clear_fails(library, tmp_path):
+    text = (CASES / "reset_tie.v").read_text()
+    old = "    .Q(sleep),\n    .RESET_B(_0_)\n"
+    assert old in text
+    path = tmp_path / "reset_open.v"
+    path.write_text(text.replace(old, "    .Q(sleep)\n"))
+    found = [fault for finding in check(Design(path, read_netlist(path), library)) for fault in finding.faults]
+    print("\n".join(found))
+    assert found == ["g0 (ANQ_GDFF_1) SLEEP: flip-flop _1_ (sg13g2_dfrbpq_1) clear pin RESET_B: not connected"]
+
+
+def test_registers_that_clear_each_other_fail_once_each(library):
+    assert faults(library, "reset_loop") == [
+        "g0 (ANQ_GDFF_1) SLEEP: flip-flop _1_ (sg13g2_dfrbpq_1) clear pin RESET_B: primary input rst_n;"
+        " from RESET_B of _1_ back through _2_ (sg13g2_and2_1)",
+        "g1 (ANQ_GDFF_1) SLEEP: flip-flop _3_ (sg13g2_dfrbpq_1) clear pin RESET_B: flip-flop _1_ (sg13g2_dfrbpq_1)"
+        " clear pin RESET_B: primary input rst_n; from RESET_B of _1_ back through _2_ (sg13g2_and2_1)",
+    ]
 
 
 def test_the_command_fails_naming_the_instance_and_pin(capsys):
@@ -157,13 +200,12 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("edge, result", [("posedge", 0), ("negedge", 1)])
-def test_a_yosys_netlist_is_read(capsys, tmp_path, edge, result):
+def synthesise(tmp_path, rtl):
     # Synthesise as OpenROAD-flow-scripts does, with attributes on and its writer options
     yosys = shutil.which("yosys")
     if not yosys:
         pytest.fail("yosys is not on PATH, so no netlist can be synthesised")
-    (tmp_path / "block.v").write_text(RTL.replace("EDGE", edge))
+    (tmp_path / "block.v").write_text(rtl)
     reads = " ".join(f"read_liberty -lib {path};" for path in LIBERTY)
     script = (f"read_verilog block.v; {reads} synth -top block; dfflibmap -liberty {KIT_LIBERTY};"
               f" abc -liberty {KIT_LIBERTY}; setundef -zero; splitnets; opt_clean -purge;"
@@ -171,14 +213,41 @@ def test_a_yosys_netlist_is_read(capsys, tmp_path, edge, result):
               " write_verilog -nohex -nodec block_synth.v")
     run = subprocess.run([yosys, "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
+    return tmp_path / "block_synth.v"
 
-    assert main([str(tmp_path / "block_synth.v"), *OPTIONS]) == result
+
+@pytest.mark.parametrize("edge, result", [("posedge", 0), ("negedge", 1)])
+def test_a_yosys_netlist_is_read(capsys, tmp_path, edge, result):
+    netlist = synthesise(tmp_path, RTL.replace("EDGE", edge))
+    assert main([str(netlist), *OPTIONS]) == result
     output = capsys.readouterr()
     print(output.out + output.err, end="")
     if result:
         assert "g1 (ANQ_GDFF_1) SLEEP: flip-flop" in output.err and "falling edge of CLK (clk)" in output.err
     else:
         assert "g1 (ANQ_GDFF_1): SLEEP from 1 latch, 1 flip-flop" in output.out
+
+
+RESET_RTL = """
+module block(input clk, input en, input rst_in, input rst_n, input d, output q);
+  reg held, launched;
+  always @* if (clk) held = rst_in;
+  always @(posedge clk or negedge RESET) if (!RESET) launched <= 1'b0; else launched <= en;
+  ANQ_GDFF_1 g0 (.CLK(clk), .D(d), .SLEEP(launched), .Q(q));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("reset, result", [("held", 0), ("rst_n", 1)])
+def test_a_yosys_netlist_with_a_clear_is_read(capsys, tmp_path, reset, result):
+    netlist = synthesise(tmp_path, RESET_RTL.replace("RESET", reset))
+    assert main([str(netlist), *OPTIONS]) == result
+    output = capsys.readouterr()
+    print(output.out + output.err, end="")
+    if result:
+        assert "(sg13g2_dfrbpq_1) clear pin RESET_B: primary input rst_n" in output.err
+    else:
+        assert "g0 (ANQ_GDFF_1): SLEEP from 1 flip-flop" in output.out
 
 
 def test_the_module_runs_from_the_command_line():
