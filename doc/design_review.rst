@@ -103,8 +103,8 @@ and names the part that will bring the check.
      - anquo.sleepcheck runs in ``make block`` on the synthesised netlist and passes on the demo
        block's 24 gated instances. tests/test_sleepcheck.py fails it on a SLEEP from a falling-edge
        flip-flop, from a primary input, from a latch on the inverted clock, and from two launch
-       points of which one is illegal, in both orders. It does not trace the asynchronous clear or
-       preset of a launching register. The datasheet is not written yet.
+       points of which one is illegal, in both orders, and on a launching register whose
+       asynchronous clear comes from a primary input. The datasheet is not written yet.
        block whose SLEEP comes from a falling-edge flip-flop and must fail the check.
    * - R6
      - medium

@@ -110,4 +110,4 @@ For that last reason the timing step takes the SLEEP fall from `report_checks` a
 The flow extracts one set of parasitics with the platform's rules, and the timing step uses it at
 both corners. The library has no fast Liberty, so the typical one stands in at the flow's fast
 corner. The testbench runs the RTL with the cells' models, which carry no delays in Icarus
-Verilog. anquo.sleepcheck does not trace the asynchronous clear or preset of a launching register.
+Verilog.
