@@ -58,7 +58,9 @@ and names the part that will bring the check.
        a crossing) on the setup of D of ANQ_GDFF_1 at tt. It found the same limits within 0.54 ps
        in 262 trials and 67 ngspice processes, against 270 trials and 15 processes from the wide
        bracket, because neighbouring points of the 3 by 3 grid lie 30 to 440 ps apart, so the
-       characteriser keeps the wide bracket. The block is not built yet.
+       characteriser keeps the wide bracket. The demo block's flow from synthesis to GDS took
+       73 s on 8 cores and 173 s with ``taskset -c 0,1``, against the aims of 3 and 6 minutes.
+       With the block, .ci/run took 855 s on 8 cores and 2071 s with ``taskset -c 0,1``.
    * - R3
      - high
      - A floorplan names no connections, so a patch there that cuts the keeper's gate either stops
