@@ -1,17 +1,7 @@
 # SLEEP fall rule by OpenSTA data checks
 
 # read the routed block
-foreach library $libraries {
-    read_liberty $library
-}
-read_verilog $netlist
-link_design demo
-read_sdc $constraints
-if {[info exists more_constraints]} {
-    read_sdc $more_constraints
-}
-set_propagated_clock [all_clocks]
-read_spef $parasitics
+source [file join [file dirname [info script]] read_block.tcl]
 
 # A data check pairs the SLEEP fall with the CLK fall one period early, and the explicit multicycle
 # of 1 moves it to the CLK fall of the same cycle.

@@ -2,14 +2,7 @@
 
 # read the routed block
 puts "step: read the block"
-foreach library $libraries {
-    read_liberty $library
-}
-read_verilog $netlist
-link_design demo
-read_sdc $constraints
-set_propagated_clock [all_clocks]
-read_spef $parasitics
+source [file join [file dirname [info script]] read_block.tcl]
 
 if {![info exists legal_instance]} {
     set legal_instance {counter[0].bit_register}

@@ -1,17 +1,7 @@
 # Demo block timing
 
 # read the routed block
-foreach library $libraries {
-    read_liberty $library
-}
-read_verilog $netlist
-link_design demo
-read_sdc $constraints
-if {[info exists more_constraints]} {
-    read_sdc $more_constraints
-}
-set_propagated_clock [all_clocks]
-read_spef $parasitics
+source [file join [file dirname [info script]] read_block.tcl]
 
 # worst slacks
 puts "summary: clock period $clk_period"
