@@ -4,26 +4,31 @@ import argparse
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from anquo.constraints import (CONSTRAINT_SLEWS_NS, RAMP_PER_SLEW, DataHold, DataSetup, PulseWidth,
-                               SearchError, SleepHold, SleepSetup, WakeHold, WakeSetup, search, worst)
+from anquo.constraints import (CONSTRAINT_SLEWS_NS, RAMP_PER_SLEW, DataHold, DataSetup, PulseWidth, Runner,
+                               SleepHold, SleepSetup, WakeHold, WakeSetup, search, worst)
 from anquo import energy
-from anquo.crosscheck import (CORNERS, EXTRACTED, CrossCheckError, corner_header, ngspice_folder,
-                              run_deck, run_ngspice)
+from anquo.crosscheck import CORNERS, EXTRACTED, CrossCheckError, corner_header
 from anquo.library import (BUILD, CELLS, LIBRARIES, LIBRARY_CORNERS, LOADS_PF, SLEWS_NS,
                            CharacteriseError, read_trials, text_list)
-from anquo.power import ReportError
+from anquo.ngspice import Ledger, RunError, Session, ngspice_folder, run_deck
+from anquo.power import ReportError, read_measures
+from anquo.topology import TopologyError, read_topology
 
 ROOT = Path(__file__).resolve().parent.parent
 
 TEMPLATE = "delay_5x5"
 MAX_CAPACITANCE_PF = 0.3
+
+# Transients that one cell at one corner may take, for each of its devices; the build stops at
+# the first run past it (doc/characterisation.rst, section Cost)
+TRANSIENTS_PER_DEVICE = 100
 
 CONSTRAINT_TEMPLATE = "constraint_3x3"
 PULSE_TEMPLATE = "pulse_width_3"
@@ -107,8 +112,9 @@ def edge_deck(cell, clock, corner, netlist):
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
-def edge_tables(cell, clock, corner, folder, netlist):
-    log = run_deck(ngspice_folder(folder), edge_deck(cell, clock, corner, netlist), timeout=3600)
+def edge_tables(cell, clock, corner, folder, netlist, ledger=None):
+    log = run_deck(ngspice_folder(folder), edge_deck(cell, clock, corner, netlist), timeout=3600, ledger=ledger,
+                   task=f"{clock} to Q")
     values = read_trials(log, len(points()), TABLE_NAMES)
     tables = {}
     for name in TABLE_NAMES:
@@ -146,10 +152,11 @@ def capacitance_deck(cell, corner, netlist):
     return "\n".join(lines) + "\n"
 
 
-def pin_capacitances(cell, corner, folder, netlist):
+def pin_capacitances(cell, corner, folder, netlist, ledger=None):
     """Capacitance of each input in pF, the mean of the charges of a rise and a fall over VDD"""
     vdd = CORNERS[corner][1]
-    measures = run_ngspice(ngspice_folder(folder), capacitance_deck(cell, corner, netlist))
+    run_deck(ngspice_folder(folder), capacitance_deck(cell, corner, netlist), ledger=ledger, task="pin capacitance")
+    measures = read_measures(Path(folder) / "run.log")
     result = {}
     for pin in CELLS[cell]["inputs"]:
         charges = [abs(measures[f"q_{pin.lower()}_{sense}"]) for sense in ("rise", "fall")]
@@ -170,8 +177,20 @@ def cell_area(cell, root=ROOT):
     return round(float(match.group(1)) * float(match.group(2)), 4)
 
 
-def searches(cell, corner, netlist, folder, pool):
-    """Every constraint search of one cell, each in a thread of the pool"""
+def device_count(cell, root=ROOT):
+    """Transistors of a cell's topology table, which weight its budget"""
+    try:
+        return len(read_topology(Path(root) / "cells" / cell / f"{cell}.topology").devices)
+    except TopologyError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+def budget(cell, root=ROOT):
+    return TRANSIENTS_PER_DEVICE * device_count(cell, root)
+
+
+def arcs_of(cell):
+    """Every constraint search of one cell but the late wake, which needs the hold of D"""
     pins = CELLS[cell]["inputs"]
     arcs = {"setup": DataSetup(cell, pins), "hold": DataHold(cell, pins),
             "pulse_high": PulseWidth(cell, pins, True), "pulse_low": PulseWidth(cell, pins, False)}
@@ -180,30 +199,53 @@ def searches(cell, corner, netlist, folder, pool):
             arcs[f"sleep_setup_{criterion}"] = SleepSetup(cell, pins, watch_s)
             arcs[f"wake_hold_{criterion}"] = WakeHold(cell, pins, watch_s)
         arcs["sleep_hold"] = SleepHold(cell, pins)
-    return {name: pool.submit(search, arc, corner, netlist, folder / name) for name, arc in arcs.items()}
+    return arcs
 
 
-def characterise_cell(cell, corner, build, netlist):
-    """Every table and figure of one cell at one corner"""
+def constraint_limits(cell, corner, netlist, folder, ledger, pool):
+    """The limits of every constraint of one cell, and then the late wake of case S1, which
+    reverses D at the hold time just found"""
+    pins = CELLS[cell]["inputs"]
+
+    def report(line):
+        print(f"characterise: {line}", flush=True)
+
+    runner = Runner(cell, pins, corner, netlist, folder / "searches", ledger=ledger, pool=pool)
+    limits = search(arcs_of(cell), corner, netlist, folder, runner=runner, report=report)
+    if "SLEEP" in pins:
+        holds = {(point.constrained_slew, point.clock_slew, point.case): value
+                 for point, value in limits["hold"].items()}
+        runner = Runner(cell, pins, corner, netlist, folder / "wake_setup", ledger=ledger, pool=pool)
+        limits.update(search({"wake_setup": WakeSetup(cell, pins, holds)}, corner, netlist, folder,
+                             runner=runner, report=report))
+    return limits
+
+
+def characterise_cell(cell, corner, build, netlist, session=None):
+    """Every table and figure of one cell at one corner, and the ledger of its ngspice runs"""
     folder = Path(build) / corner / cell
-    with ThreadPoolExecutor(max_workers=18) as pool:
-        jobs = {clock: pool.submit(edge_tables, cell, clock, corner, folder / clock, netlist)
-                for clock in CELLS[cell]["clocks"]}
-        running = searches(cell, corner, netlist, folder, pool)
-        capacitance = pool.submit(pin_capacitances, cell, corner, folder / "capacitance", netlist)
-        internal = pool.submit(energy.internal_energy, cell, corner, folder / "energy", netlist)
-        leakage = pool.submit(energy.leakage, cell, corner, folder / "leakage", netlist)
-        limits = {name: job.result() for name, job in running.items()}
+    ledger = Ledger(cell, corner, budget(cell), session)
 
-        # The late wake of case S1 reverses D at the hold time just found
-        if "SLEEP" in CELLS[cell]["inputs"]:
-            holds = {(point.constrained_slew, point.clock_slew, point.case): value
-                     for point, value in limits["hold"].items()}
-            wake = WakeSetup(cell, CELLS[cell]["inputs"], holds)
-            limits["wake_setup"] = search(wake, corner, netlist, folder / "wake_setup")
-        return {"arcs": {clock: job.result() for clock, job in jobs.items()}, "limits": limits,
-                "capacitance": capacitance.result(), "internal_power": internal.result(),
-                "leakage": leakage.result(), "area": cell_area(cell)}
+    def runner(task):
+        return lambda where, deck: run_deck(ngspice_folder(where), deck, timeout=3600, ledger=ledger, task=task)
+
+    with ThreadPoolExecutor(max_workers=16) as pool:
+        try:
+            jobs = {clock: pool.submit(edge_tables, cell, clock, corner, folder / clock, netlist, ledger)
+                    for clock in CELLS[cell]["clocks"]}
+            capacitance = pool.submit(pin_capacitances, cell, corner, folder / "capacitance", netlist, ledger)
+            internal = pool.submit(energy.internal_energy, cell, corner, folder / "energy", netlist,
+                                   runner=runner("internal energy"))
+            leakage = pool.submit(energy.leakage, cell, corner, folder / "leakage", netlist, runner=runner("leakage"))
+            limits = constraint_limits(cell, corner, netlist, folder, ledger, pool)
+            figures = {"arcs": {clock: job.result() for clock, job in jobs.items()}, "limits": limits,
+                       "capacitance": capacitance.result(), "internal_power": internal.result(),
+                       "leakage": leakage.result(), "area": cell_area(cell)}
+        except Exception as error:
+            # Stop the runs of every cell, so that the pool does not wait for them
+            ledger.session.fail(f"{cell} {corner}: {error}")
+            raise
+    return figures, ledger
 
 
 def table_group(kind, rows):
@@ -403,6 +445,7 @@ def main(argv=None):
     parser.add_argument("--no-extract", action="store_true", help="use the netlists as they are")
     arguments = parser.parse_args(argv)
     corners = arguments.corner or list(LIBRARY_CORNERS)
+    session = Session()
 
     try:
         if not arguments.no_extract:
@@ -415,18 +458,29 @@ def main(argv=None):
             if not (arguments.netlists / f"{cell}.spice").is_file():
                 raise CharacteriseError(f"{arguments.netlists / f'{cell}.spice'} does not exist")
         jobs = [(corner, cell) for corner in corners for cell in CELLS]
+        results = {}
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            futures = {job: pool.submit(characterise_cell, job[1], job[0], arguments.build,
-                                        arguments.netlists / f"{job[1]}.spice") for job in jobs}
-            results = {}
-            for job, future in futures.items():
-                results[job] = future.result()
-                print(f"characterise: {job[1]} at {job[0]} done", flush=True)
-                for pin, whens in results[job]["internal_power"].items():
-                    for when, entry in whens.items():
-                        spread = max(entry["rise_spread"] + entry["fall_spread"]) * 1e3
-                        print(f"characterise:   internal energy of {pin} under '{when or 'any state'}'"
-                              f" spreads by up to {spread:.3f} fJ over its states", flush=True)
+            futures = {pool.submit(characterise_cell, cell, corner, arguments.build,
+                                   arguments.netlists / f"{cell}.spice", session): (corner, cell)
+                       for corner, cell in jobs}
+
+            # Stop every run at the first failure, and report that one
+            try:
+                for future in as_completed(futures):
+                    corner, cell = futures[future]
+                    results[(corner, cell)], ledger = future.result()
+                    print(f"characterise: {ledger.summary()}", flush=True)
+                    for task, count in ledger.by_task.items():
+                        print(f"characterise:   {task}: {count} transients", flush=True)
+            except Exception as error:
+                session.fail(str(error))
+                raise
+        for corner, cell in jobs:
+            for pin, whens in results[(corner, cell)]["internal_power"].items():
+                for when, entry in whens.items():
+                    spread = max(entry["rise_spread"] + entry["fall_spread"]) * 1e3
+                    print(f"characterise: {cell} at {corner}, internal energy of {pin} under"
+                          f" '{when or 'any state'}' spreads by up to {spread:.3f} fJ over its states", flush=True)
         arguments.out.mkdir(parents=True, exist_ok=True)
         rows = []
         for corner in corners:
@@ -438,8 +492,9 @@ def main(argv=None):
         path = arguments.out / "sleep_timing.csv"
         path.write_text(sleep_table(rows))
         print(f"characterise: wrote {path}")
-    except (CharacteriseError, SearchError, CrossCheckError, ReportError, OSError) as error:
-        print(f"characterise: {error}", file=sys.stderr)
+    except (CharacteriseError, CrossCheckError, RunError, ReportError, OSError) as error:
+        # Name the first failure, which stopped the others
+        print(f"characterise: {session.failure or error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,11 +1,13 @@
 """Constraint searches of the drawn cells"""
 
 import math
-from dataclasses import dataclass, replace
+from collections import Counter
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from anquo.crosscheck import CORNERS, corner_header, ngspice_folder, run_deck
-from anquo.library import read_trials
+from anquo.crosscheck import CORNERS, corner_header
+from anquo.library import CharacteriseError, read_trials
+from anquo.ngspice import ngspice_folder, run_deck
 
 # A straight input ramp takes its whole swing in this many times the 20 to 80 % slew
 RAMP_PER_SLEW = 1 / 0.6
@@ -13,15 +15,20 @@ RAMP_PER_SLEW = 1 / 0.6
 # Setup and hold tables, on this grid of constrained slews (index_1) by clock slews (index_2), in ns
 CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 2.5074)
 SEARCH_RESOLUTION_NS = 0.001
-SEARCH_RUNS = 14
+SEARCH_ROUNDS = 100
 REFERENCE_NS = 1.5
 
-# Gear integration with a tight truncation error, the options of signoff's own decks, stays within
-# 0.6 ps of a 10 ps-step trapezoidal run at a 100 ps maximum step and costs 40 % of its time. The
-# larger current tolerance also stops ngspice finding its step too small at the start of a slow
-# SLEEP ramp.
-OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-9"
+# Gear integration with the truncation tolerance of signoff's own decks at a 100 ps maximum step.
+# A tolerance of 1 took two thirds of the iterations, but it moved limits where the push-out
+# grows slowly by tens of picoseconds (benches/characterise/transient_cost.txt). The larger
+# current tolerance stops ngspice finding its step too small at the start of a slow SLEEP ramp.
+TRUNCATION = 0.15
 STEP_PS = 100
+
+
+def options(truncation=TRUNCATION):
+    return f".option method=gear reltol=1e-3 chgtol=1e-16 trtol={truncation:g} abstol=1.2e-9"
+
 
 # A capture holds where the bit is right and clock-to-Q grows by less than this share, which
 # leaves room under the 1 % that signoff's arcs check allows at the limit
@@ -30,21 +37,53 @@ PUSH_OUT = 0.005
 # The push-out of a hold of D is not monotonic: D leaving the bit while the slave closes slows
 # Q by up to 0.93 % on ANQ_TGFF_1 at a slow CLK before the capture fails at a shorter hold, so a
 # search at 0.5 % stops on that bump, far above where signoff's arcs check, which allows 1 %,
-# finds the cell working. The hold searches therefore take signoff's own bound.
+# finds the cell working. The hold searches therefore take signoff's own bound, and start from
+# the failing side.
 HOLD_PUSH_OUT = 0.01
 
 # A held bit keeps Q, and for the bound of the second review's case S2 also S, within this share
 # of VDD of their levels before the edges
 HELD_BOUND = 0.1
 
+# The share of VDD by which S has crossed the trip point
+TRIP = 0.5
+
+# A held trial whose S ends between its bound and VDD/2, still moving towards VDD/2 by more than
+# DRIFT of VDD over its last LATE_NS, has not decided the bit yet; it runs again with its window
+# longer by EXTEND_NS, doubled each time, up to a count. A stored 0 asleep creeps up for
+# milliseconds to where the feedback pmos holds it, past the bound but far slower than the drift.
+EXTEND_NS = 2.0
+EXTENSIONS = 3
+LATE_NS = 0.5
+DRIFT = 0.01
+
+# The push-out of the hold of D must resolve a tenth of the 0.07 % between its bump and signoff's
+# 1 %. Steps of 5 ps or more gave the bump as 0.927 %, and 2 ps and finer as 0.944 % to 0.946 %
+# (benches/characterise/hold_push_out.txt), so the hold's trials take a breakpoint every FINE_PS
+# from half to 1.2 times the reference clock-to-Q after the edge, where the slave switches.
+FINE_PS = 2
+FINE_WINDOW = (0.5, 1.2)
+
+# A bracket wider than NARROW_NS keeps its next probe END_SHARE of its width from either end
+NARROW_NS = 0.008
+END_SHARE = 0.1
+
+# Start brackets: half widths around an estimate, and their growth with the ramps
+FIRST_WIDTH_NS = 0.05
+NEIGHBOUR_WIDTH_NS = 0.015
+RAMP_WIDTH = 0.1
+
 # D edges that only set up a trial, and the slews at which the late wake of case S1 is measured
 SETUP_RAMP_NS = 0.0186 * RAMP_PER_SLEW
 WAKE_SLEW_NS = CONSTRAINT_SLEWS_NS[0]
 
-VALUES = ("qend", "qheld", "qmin", "qmax", "sheld", "smin", "smax", "delay")
+# Trials of one ngspice process
+CHUNK = 12
+
+VALUES = ("qend", "qheld", "qmin", "qmax", "sheld", "smin", "smax", "slate", "send", "delay", "master")
 
 
-class SearchError(Exception):
+class SearchError(CharacteriseError):
     pass
 
 
@@ -68,6 +107,10 @@ class Trial:
     sense: str
     point: Point = None
     offset: float = None
+    capture: bool = True
+    master: bool = False
+    fine: tuple = None
+    title: str = ""
 
 
 def ramp(slew):
@@ -96,8 +139,26 @@ def pulse(start, first, width, edge_ramp, vdd):
             (first + width + edge_ramp / 2, start * vdd)]
 
 
+@dataclass(frozen=True)
+class Outcome:
+    """How a trial did under one criterion: whether it holds, and the margin to the criterion
+    where there is a figure; a failed capture has none. The finder interpolates on the guide,
+    which is the margin unless a criterion's figure moves too late to steer by."""
+    holds: bool
+    margin: float = None
+    figure: float = None
+
+    @property
+    def guide(self):
+        return self.margin if self.figure is None else self.figure
+
+
 class Arc:
-    """One kind of search; a subclass gives the waves of a trial and how it is judged"""
+    """One kind of search; a subclass gives the waves of a trial and how it is judged.
+
+    Every trial starts from the DC point with CLK low, where the open slave stores the level of D,
+    so that no capture is spent on setting the stored bit.
+    """
     push_out = PUSH_OUT
     pin = "D"
     related = "CLK"
@@ -105,6 +166,9 @@ class Arc:
     table = ""
     capture = True
     watch_s = False
+    from_failing_side = False
+    measures_master = False
+    fine_edge = False
     title = ""
 
     def __init__(self, cell, pins):
@@ -118,29 +182,57 @@ class Arc:
     def half(self, point):
         return 2 * (ramp(point.constrained_slew) + ramp(point.clock_slew)) + 4.0
 
-    def bracket(self, point):
-        raise NotImplementedError
-
     def reference(self, point):
         return None
+
+    def estimate(self, point, known):
+        """The first point's start: zero, or what a subclass knows better"""
+        return 0.0
 
     def trial(self, point, offset, vdd):
         raise NotImplementedError
 
-    def passes(self, values, index, trial, vdd, reference):
+    def shares(self):
+        """Arcs with the same key run the same trials and judge them each by its own criterion"""
+        return type(self).__name__
+
+    def judge(self, values, index, trial, vdd, reference):
         """The right bit at the end, clock-to-Q within the push-out of the reference, or a held
-        bit that stays within its bound"""
-        if abs(values[(index, "qend")] - trial.captured * vdd) > HELD_BOUND * vdd:
-            return False
+        bit that stays within its bound; the margin is the push-out, or the share of VDD, left"""
+        right = abs(values[(index, "qend")] - trial.captured * vdd) < HELD_BOUND * vdd
         if self.capture:
             delay = values[(index, "delay")]
-            return delay > 0 and (reference is None or delay <= reference * (1 + self.push_out))
+            if not right or not delay > 0:
+                return Outcome(False)
+            if reference is None:
+                return Outcome(True)
+            margin = self.push_out - (delay / reference - 1)
+            return Outcome(margin >= 0, margin)
         moved = max(abs(values[(index, "qmin")] - values[(index, "qheld")]),
                     abs(values[(index, "qmax")] - values[(index, "qheld")]))
         if self.watch_s:
             moved = max(moved, abs(values[(index, "smin")] - values[(index, "sheld")]),
                         abs(values[(index, "smax")] - values[(index, "sheld")]))
-        return moved <= HELD_BOUND * vdd
+        margin = HELD_BOUND - moved / vdd
+        if self.watch_s:
+            return Outcome(right and margin >= 0, margin)
+
+        # Q barely moves until S crosses the trip point and then flips, so on Q alone the finder
+        # steers by how far S has moved towards VDD/2
+        reach = max(abs(values[(index, "smin")] - values[(index, "sheld")]),
+                    abs(values[(index, "smax")] - values[(index, "sheld")]))
+        return Outcome(right and margin >= 0, margin, TRIP - reach / vdd)
+
+    def undecided(self, values, index, vdd):
+        """A held bit whose S has left its bound without reaching VDD/2 and still moves towards it"""
+        if self.capture:
+            return False
+        held, late, end = (values[(index, name)] for name in ("sheld", "slate", "send"))
+        moving = (end - late) * math.copysign(1, end - held) > DRIFT * vdd
+        return HELD_BOUND * vdd < abs(end - held) < vdd / 2 and moving
+
+    def passes(self, values, index, trial, vdd, reference):
+        return self.judge(values, index, trial, vdd, reference).holds
 
     def name(self):
         return f"{self.title} of {self.cell}"
@@ -150,6 +242,7 @@ class DataSetup(Arc):
     """D changes to the captured bit by its setup before the falling CLK"""
     timing_type = "setup_falling"
     title = "setup of D"
+    measures_master = True
 
     def points(self):
         return [Point(d, c, sense) for d in CONSTRAINT_SLEWS_NS for c in CONSTRAINT_SLEWS_NS
@@ -158,19 +251,19 @@ class DataSetup(Arc):
     def half(self, point):
         return (point.constrained_slew + point.clock_slew) * RAMP_PER_SLEW + REFERENCE_NS + 0.5
 
-    def bracket(self, point):
-        return [-0.5 - ramp(point.constrained_slew) / 2, 1.0 + ramp(point.constrained_slew) / 2]
-
     def reference(self, point):
         return REFERENCE_NS + ramp(point.constrained_slew) / 2
 
+    def estimate(self, point, known):
+        return known.get(("master", point.constrained_slew, point.clock_slew, point.case), 0.0)
+
     def clock(self, point, half, vdd):
         edge = ramp(point.clock_slew)
-        return wave(1, [(half, 0, edge), (2 * half, 1, edge), (3 * half, 0, edge)], vdd)
+        return wave(0, [(half, 1, edge), (2 * half, 0, edge)], vdd)
 
     def trial(self, point, offset, vdd):
         half = self.half(point)
-        edge = 3 * half
+        edge = 2 * half
         captured = 1 if point.case == "rise" else 0
         dramp = ramp(point.constrained_slew)
         data = wave(1 - captured, [(edge - offset, captured, dramp)], vdd)
@@ -180,21 +273,21 @@ class DataSetup(Arc):
 
 
 class DataHold(DataSetup):
-    """D takes the captured bit soon after the first capture and leaves it by its hold after the
+    """D takes the captured bit soon after the CLK rise and leaves it by its hold after the
     falling CLK; the case names the edge of D at the hold time, as Liberty does"""
     timing_type = "hold_falling"
     title = "hold of D"
     push_out = HOLD_PUSH_OUT
-
-    def bracket(self, point):
-        return [-1.0 - ramp(point.constrained_slew) / 2, 1.0 + ramp(point.constrained_slew) / 2]
+    from_failing_side = True
+    measures_master = False
+    fine_edge = True
 
     def trial(self, point, offset, vdd):
         half = self.half(point)
-        edge = 3 * half
+        edge = 2 * half
         captured = 0 if point.case == "rise" else 1
         dramp = ramp(point.constrained_slew)
-        arrive = half + ramp(point.clock_slew) / 2 + 0.5 + dramp / 2
+        arrive = ramp(point.clock_slew) + 0.5 + dramp / 2
         leave = edge + offset
         if leave - dramp / 2 < arrive + dramp / 2:
             raise SearchError(f"{self.name()} trial at {offset} ns: D would leave the captured bit"
@@ -214,7 +307,7 @@ class SleepArc(Arc):
 
     def waves(self, point, half, vdd, clock_changes, sleep_changes, data_time):
         bit = point.case
-        clock = wave(1, [(time, level, ramp(point.clock_slew)) for time, level in clock_changes], vdd)
+        clock = wave(0, [(time, level, ramp(point.clock_slew)) for time, level in clock_changes], vdd)
         sleep = wave(0, [(time, level, ramp(point.constrained_slew) if slewed else SETUP_RAMP_NS)
                          for time, level, slewed in sleep_changes], vdd)
         data = wave(bit, [(data_time, 1 - bit, SETUP_RAMP_NS)], vdd)
@@ -229,10 +322,6 @@ class HeldArc(SleepArc):
         super().__init__(cell, pins)
         self.watch_s = watch_s
 
-    def bracket(self, point):
-        width = (ramp(point.constrained_slew) + ramp(point.clock_slew)) / 2
-        return [-0.5 - width, 1.0 + width]
-
 
 class SleepSetup(HeldArc):
     """SLEEP rises by its setup before the falling CLK, so that D opposite to Q is not stored"""
@@ -242,12 +331,12 @@ class SleepSetup(HeldArc):
 
     def trial(self, point, offset, vdd):
         half = self.half(point)
-        edge = 3 * half
-        changes = [(half, 0), (2 * half, 1), (edge, 0)]
-        waves = self.waves(point, half, vdd, changes, [(edge - offset, 1, True)], 2.5 * half)
+        edge = 2 * half
+        changes = [(half, 1), (edge, 0)]
+        waves = self.waves(point, half, vdd, changes, [(edge - offset, 1, True)], 1.5 * half)
         held = min(edge - ramp(point.clock_slew) / 2, edge - offset - ramp(point.constrained_slew) / 2) - 0.05
         stop = edge + ramp(point.clock_slew) / 2 + REFERENCE_NS
-        return Trial(waves, stop, held, edge, point.case, self.sense(point))
+        return Trial(waves, stop, held, edge, point.case, self.sense(point), capture=False)
 
 
 class SleepHold(SleepArc):
@@ -256,18 +345,14 @@ class SleepHold(SleepArc):
     table = "rise_constraint"
     title = "hold of SLEEP rising"
 
-    def bracket(self, point):
-        width = (ramp(point.constrained_slew) + ramp(point.clock_slew)) / 2
-        return [-0.5 - width, 1.5 + width]
-
     def reference(self, point):
-        return self.bracket(point)[1] + 0.5
+        return 2.0 + (ramp(point.constrained_slew) + ramp(point.clock_slew)) / 2
 
     def trial(self, point, offset, vdd):
         half = self.half(point)
-        edge = 3 * half
-        changes = [(half, 0), (2 * half, 1), (edge, 0)]
-        waves = self.waves(point, half, vdd, changes, [(edge + offset, 1, True)], 2.5 * half)
+        edge = 2 * half
+        changes = [(half, 1), (edge, 0)]
+        waves = self.waves(point, half, vdd, changes, [(edge + offset, 1, True)], 1.5 * half)
         stop = edge + max(offset, 0) + (ramp(point.constrained_slew) + ramp(point.clock_slew)) / 2 + REFERENCE_NS
         sense = "rise" if point.case == 0 else "fall"
         return Trial(waves, stop, edge - half / 2, edge, 1 - point.case, sense)
@@ -282,18 +367,19 @@ class WakeHold(HeldArc):
 
     def trial(self, point, offset, vdd):
         half = self.half(point)
-        edge = 4 * half
-        changes = [(half, 0), (2 * half, 1), (3 * half, 0), (edge, 1)]
-        waves = self.waves(point, half, vdd, changes, [(2.5 * half, 1, False), (edge + offset, 0, True)],
-                           2.75 * half)
+        edge = 3 * half
+        changes = [(half, 1), (2 * half, 0), (edge, 1)]
+        waves = self.waves(point, half, vdd, changes, [(1.5 * half, 1, False), (edge + offset, 0, True)],
+                           1.75 * half)
         held = min(edge - ramp(point.clock_slew) / 2, edge + offset - ramp(point.constrained_slew) / 2) - 0.05
         stop = edge + max(offset, 0) + (ramp(point.constrained_slew) + ramp(point.clock_slew)) / 2 + REFERENCE_NS
-        return Trial(waves, stop, held, edge, point.case, self.sense(point))
+        return Trial(waves, stop, held, edge, point.case, self.sense(point), capture=False)
 
 
 class WakeSetup(SleepArc):
     """SLEEP falls by this setup before the falling CLK, early enough that D reversed at its hold
-    time is never stored (second review, case S1); one point, not a Liberty table"""
+    time is never stored (second review, case S1); one point, not a Liberty table, and judged on
+    the final level alone, so that its search bisects"""
     title = "setup of SLEEP falling"
     capture = False
 
@@ -304,26 +390,26 @@ class WakeSetup(SleepArc):
     def points(self):
         return [Point(WAKE_SLEW_NS, WAKE_SLEW_NS, bit) for bit in (0, 1)]
 
-    def bracket(self, point):
-        return [-1.0, 1.0]
+    def judge(self, values, index, trial, vdd, reference):
+        return Outcome(abs(values[(index, "qend")] - trial.captured * vdd) < HELD_BOUND * vdd)
 
-    def passes(self, values, index, trial, vdd, reference):
-        return abs(values[(index, "qend")] - trial.captured * vdd) <= HELD_BOUND * vdd
+    def undecided(self, values, index, vdd):
+        return False
 
     def trial(self, point, offset, vdd):
         half = self.half(point)
-        edge = 3 * half
+        edge = 2 * half
         bit = point.case
-        changes = [(half, 0), (2 * half, 1), (edge, 0)]
-        waves = self.waves(point, half, vdd, changes, [(2.25 * half, 1, False), (edge - offset, 0, True)],
-                           2.5 * half)
+        changes = [(half, 1), (edge, 0)]
+        waves = self.waves(point, half, vdd, changes, [(1.25 * half, 1, False), (edge - offset, 0, True)],
+                           1.5 * half)
 
         # D takes the new bit before the edge and reverses to the stored one at its hold time
         hold = self.holds[(WAKE_SLEW_NS, WAKE_SLEW_NS, "fall" if bit == 0 else "rise")]
         dramp = ramp(WAKE_SLEW_NS)
-        waves["D"] = wave(bit, [(2.5 * half, 1 - bit, SETUP_RAMP_NS), (edge + hold, bit, dramp)], vdd)
+        waves["D"] = wave(bit, [(1.5 * half, 1 - bit, SETUP_RAMP_NS), (edge + hold, bit, dramp)], vdd)
         stop = edge + max(-offset, 0) + ramp(WAKE_SLEW_NS) + REFERENCE_NS
-        return Trial(waves, stop, edge - half / 2, edge, 1 - bit, "rise" if bit == 0 else "fall")
+        return Trial(waves, stop, edge - half / 2, edge, 1 - bit, "rise" if bit == 0 else "fall", capture=False)
 
 
 class PulseWidth(Arc):
@@ -343,25 +429,27 @@ class PulseWidth(Arc):
     def half(self, point):
         return 2 * ramp(point.clock_slew) + 4.0
 
-    def bracket(self, point):
-        return [0.01, 1.5 + ramp(point.clock_slew)]
-
     def reference(self, point):
         return self.half(point)
 
+    def estimate(self, point, known):
+        return known.get(("delay", self.shares(), point), 0.0)
+
+    def shares(self):
+        return f"{type(self).__name__} {'high' if self.high else 'low'}"
+
     def trial(self, point, offset, vdd):
         half = self.half(point)
-        edge = 3 * half
+        edge = 2 * half
         bit = point.case
         edge_ramp = ramp(point.clock_slew)
         if self.high:
-            clock = wave(1, [(half, 0, edge_ramp)], vdd) + pulse(0, edge - offset, offset, edge_ramp, vdd)[1:]
-            data = wave(bit, [(1.5 * half, 1 - bit, SETUP_RAMP_NS)], vdd)
+            clock = pulse(0, edge - offset, offset, edge_ramp, vdd)
+            data = wave(bit, [(half, 1 - bit, SETUP_RAMP_NS)], vdd)
             stop = edge + edge_ramp / 2 + REFERENCE_NS
         else:
-            clock = wave(1, [(half, 0, edge_ramp), (2 * half, 1, edge_ramp)], vdd)
-            clock += pulse(1, edge, offset, edge_ramp, vdd)[1:]
-            data = wave(bit, [(2.5 * half, 1 - bit, SETUP_RAMP_NS)], vdd)
+            clock = wave(0, [(half, 1, edge_ramp)], vdd) + pulse(1, edge, offset, edge_ramp, vdd)[1:]
+            data = wave(bit, [(1.5 * half, 1 - bit, SETUP_RAMP_NS)], vdd)
             stop = edge + max(offset, edge_ramp) + REFERENCE_NS
         waves = {"CLK": clock, "D": data}
         return Trial(waves, stop, edge - half / 2, edge, 1 - bit, "rise" if bit == 0 else "fall")
@@ -371,34 +459,59 @@ def pwl_vector(points):
     return "[ " + " ".join(f"{time * 1e-9:.9g} {level:.6g}" for time, level in points) + " ]"
 
 
-def trials_deck(arc, corner, netlist, trials):
-    """Every trial in one ngspice process; each prints Q at the end, Q and S around the held levels,
-    and clock-to-Q where it captures"""
+def breakpoints(trial):
+    """A flat wave with a corner every FINE_PS over a trial's fine window, which bounds the step"""
+    if trial.fine is None:
+        return [(0.0, 0.0), (1.0, 0.0)]
+    begin, end = trial.fine
+    count = max(int(math.ceil((end - begin) * 1e3 / FINE_PS)), 1)
+    return [(0.0, 0.0)] + [(begin + (end - begin) * step / count, 0.0) for step in range(count + 1)]
+
+
+def starting_data(trial):
+    return trial.waves["D"][0][1] if "D" in trial.waves else 0.0
+
+
+def trials_deck(cell, pins, corner, netlist, trials, truncation=TRUNCATION, step=STEP_PS):
+    """Every trial in one ngspice process, all starting from the same level of D; each prints Q at
+    the end, Q and S around the held levels and S at the end, and where it captures clock-to-Q and
+    the delay from D to the master"""
     vdd = CORNERS[corner][1]
-    lines = [f"{arc.name()}, written by python3 -m anquo.characterise"] + corner_header(corner)
+    levels = {starting_data(trial) for trial in trials}
+    if len(levels) != 1:
+        raise SearchError(f"{cell}: the trials of one deck start from D at {sorted(levels)} V")
+
+    # The master of ANQ_TGFF_1 has a keeper, so with CLK low at the DC point it would hold either
+    # level; the node set puts it where D drives it, as it is in ANQ_GDFF_1 without a keeper
+    lines = [f"{cell} constraint trials, written by python3 -m anquo.characterise"] + corner_header(corner)
     lines += [f".include {netlist}", "VSS vss 0 0", "VDD vdd 0 {vdd}"]
-    for pin in arc.pins:
+    for pin in pins:
         lines.append(f"V{pin} in_{pin.lower()} 0 PWL(0 0 1n 0)")
-    lines += [f"X1 {' '.join(f'in_{pin.lower()}' for pin in arc.pins)} q vdd vss {arc.cell}", "CQ q 0 1f", OPTIONS]
+    lines += [f"X1 {' '.join(f'in_{pin.lower()}' for pin in pins)} q vdd vss {cell}", "CQ q 0 1f",
+              f".nodeset v(x1.m)={vdd - levels.pop():.6g}", "VFINE fine 0 PWL(0 0 1n 0)", "RFINE fine 0 1k",
+              options(truncation)]
 
     lines += [".control", "set num_threads=1"]
     for index, trial in enumerate(trials):
-        for pin in arc.pins:
+        for pin in pins:
             points = trial.waves.get(pin, [(0.0, 0.0), (1.0, 0.0)])
             if any(later[0] < earlier[0] for earlier, later in zip(points, points[1:])):
-                raise SearchError(f"{arc.name()} trial {index}: the wave of {pin} goes back in time")
+                raise SearchError(f"{cell} trial {index}: the wave of {pin} goes back in time")
             lines.append(f"alter @v{pin.lower()}[pwl] = {pwl_vector(points)}")
+        lines.append(f"alter @vfine[pwl] = {pwl_vector(breakpoints(trial))}")
         window = f"from={trial.held:.6g}n to={trial.stop:.6g}n"
-        lines += [f"tran 1p {trial.stop:.6g}n 0 {STEP_PS}p",
+        lines += [f"tran 1p {trial.stop:.6g}n 0 {step:g}p",
                   f"meas tran qend find v(q) at={trial.stop - 0.01:.6g}n",
                   f"meas tran qheld find v(q) at={trial.held:.6g}n",
                   f"meas tran qmin min v(q) {window}",
                   f"meas tran qmax max v(q) {window}",
                   f"meas tran sheld find v(x1.s) at={trial.held:.6g}n",
                   f"meas tran smin min v(x1.s) {window}",
-                  f"meas tran smax max v(x1.s) {window}"]
-        lines += [f"echo \"trial {index} {name} = $&{name}\"" for name in VALUES[:-1]]
-        if arc.capture:
+                  f"meas tran smax max v(x1.s) {window}",
+                  f"meas tran slate find v(x1.s) at={trial.stop - 0.01 - LATE_NS:.6g}n",
+                  f"meas tran send find v(x1.s) at={trial.stop - 0.01:.6g}n"]
+        lines += [f"echo \"trial {index} {name} = $&{name}\"" for name in VALUES[:-2]]
+        if trial.capture:
             lines += [f"if abs(qend - {trial.captured * vdd}) < {HELD_BOUND * vdd}",
                       f"  meas tran tq when v(q)={0.5 * vdd} {trial.sense}=1 td={trial.held:.6g}n",
                       f"  let delay = tq - {trial.edge * 1e-9:.9g}",
@@ -408,6 +521,11 @@ def trials_deck(arc, corner, netlist, trials):
                       "end"]
         else:
             lines.append(f"echo \"trial {index} delay = 0\"")
+        if trial.master:
+            lines += [f"meas tran master trig v(in_d) val={0.5 * vdd} cross=1 targ v(x1.m) val={0.5 * vdd} cross=1",
+                      f"echo \"trial {index} master = $&master\""]
+        else:
+            lines.append(f"echo \"trial {index} master = 0\"")
         lines.append("destroy all")
 
     # Quit at once, since batch mode would otherwise run the last transient again
@@ -415,67 +533,327 @@ def trials_deck(arc, corner, netlist, trials):
     return "\n".join(lines) + "\n"
 
 
-def run_trials(arc, corner, netlist, trials, folder):
-    log = run_deck(ngspice_folder(folder), trials_deck(arc, corner, netlist, trials), timeout=3600)
-    return read_trials(log, len(trials), VALUES)
+class Runner:
+    """Runs the trials of one cell at one corner in chunks, each chunk an ngspice process in its
+    own folder; a ledger counts them"""
+
+    def __init__(self, cell, pins, corner, netlist, folder, ledger=None, pool=None, truncation=TRUNCATION,
+                 step=STEP_PS):
+        self.cell = cell
+        self.pins = pins
+        self.corner = corner
+        self.netlist = netlist
+        self.folder = Path(folder)
+        self.ledger = ledger
+        self.pool = pool
+        self.truncation = truncation
+        self.step = step
+
+    def chunk(self, task, trials, folder):
+        deck = trials_deck(self.cell, self.pins, self.corner, self.netlist, trials, self.truncation, self.step)
+        shares = Counter(trial.title or task for trial in trials)
+        log = run_deck(ngspice_folder(folder), deck, timeout=3600, ledger=self.ledger, task=task, shares=shares)
+        return read_trials(log, len(trials), VALUES)
+
+    def __call__(self, task, trials, name):
+        groups = {}
+        for index, trial in enumerate(trials):
+            groups.setdefault(starting_data(trial), []).append(index)
+        chunks = [indexes[start:start + CHUNK] for indexes in groups.values()
+                  for start in range(0, len(indexes), CHUNK)]
+        folders = [self.folder / f"{name}_{number}" for number in range(len(chunks))]
+        parts = [[trials[index] for index in chunk] for chunk in chunks]
+        if self.pool is None or len(chunks) == 1:
+            results = [self.chunk(task, part, folder) for part, folder in zip(parts, folders)]
+        else:
+            jobs = [self.pool.submit(self.chunk, task, part, folder) for part, folder in zip(parts, folders)]
+            results = [job.result() for job in jobs]
+        values = {}
+        for chunk, result in zip(chunks, results):
+            for (index, key), value in result.items():
+                values[(chunk[index], key)] = value
+        return values
 
 
-def search(arc, corner, netlist, folder, runs=SEARCH_RUNS, runner=None):
-    """Bisection of every grid point at once, one ngspice process a step, to the search resolution.
+@dataclass(eq=False)
+class Subject:
+    """One limit to find: a point of an arc, with its bracket of a failing and a holding offset"""
+    name: str
+    arc: Arc
+    point: Point
+    parent: object = None
+    reference: float = None
+    low: tuple = None
+    high: tuple = None
+    centre: float = None
+    width: float = None
+    previous: tuple = None
+    widths: list = field(default_factory=list)
+    asked: list = field(default_factory=list)
+    taken: list = field(default_factory=list)
+    retry: bool = False
+    interpolate: bool = True
+    limit: float = None
+    trials: int = 0
 
-    Every limit holds from itself upward, so each point keeps a bracket whose upper end passes; a
-    point whose bracket does not close within the runs fails.
-    """
+
+def grid_index(point):
+    return CONSTRAINT_SLEWS_NS.index(point.constrained_slew), CONSTRAINT_SLEWS_NS.index(point.clock_slew)
+
+
+def neighbours(subjects):
+    """Each subject waits for the one at the previous clock slew, or in the first column for the one
+    at the previous constrained slew, of the same arc and case"""
+    found = {(subject.name, subject.point): subject for subject in subjects}
+    for subject in subjects:
+        row, column = grid_index(subject.point)
+        if column > 0:
+            before = (CONSTRAINT_SLEWS_NS[row], CONSTRAINT_SLEWS_NS[column - 1])
+        elif row > 0:
+            before = (CONSTRAINT_SLEWS_NS[row - 1], CONSTRAINT_SLEWS_NS[0])
+        else:
+            continue
+        key = (subject.name, Point(*before, subject.point.case))
+        subject.parent = found.get(key)
+
+
+def start(subject, known):
+    """The centre and half width of the start bracket: from the solved neighbours, shifted as the
+    neighbours of the row before moved, or for the first point from what the arc knows"""
+    point = subject.point
+    if subject.parent is None:
+        width = FIRST_WIDTH_NS + RAMP_WIDTH * (ramp(point.constrained_slew) + ramp(point.clock_slew)) / 2
+        return subject.arc.estimate(point, known), width
+    row, column = grid_index(point)
+    parent = subject.parent.point
+    centre = subject.parent.limit
+    if column > 0 and row > 0:
+        above = known.get(("limit", subject.name, Point(CONSTRAINT_SLEWS_NS[row - 1], point.clock_slew, point.case)))
+        corner = known.get(("limit", subject.name, Point(CONSTRAINT_SLEWS_NS[row - 1], parent.clock_slew,
+                                                         point.case)))
+        if above is not None and corner is not None:
+            return centre + above - corner, NEIGHBOUR_WIDTH_NS
+    moved = abs(ramp(point.constrained_slew) - ramp(parent.constrained_slew)) + abs(
+        ramp(point.clock_slew) - ramp(parent.clock_slew))
+    return centre, NEIGHBOUR_WIDTH_NS + RAMP_WIDTH * moved
+
+
+def next_offsets(subject):
+    """The offsets that a subject asks for in this round; a bracket without a crossing moves
+    outward by its width, which doubles each time"""
+    if subject.low is None and subject.high is None:
+        if subject.arc.from_failing_side:
+            return [subject.centre - subject.width]
+        return [subject.centre - subject.width, subject.centre + subject.width]
+    if subject.low is None or subject.high is None:
+        subject.width *= 2
+        if subject.low is None:
+            return [subject.high[0] - subject.width]
+        return [subject.low[0] + subject.width]
+    low, low_margin = subject.low
+    high, high_margin = subject.high
+    middle = (low + high) / 2
+    if not subject.interpolate or low_margin is None or high_margin is None or not low_margin < 0 <= high_margin:
+        return [middle]
+
+    # Bisect where interpolation has not halved the bracket over the last two trials, which
+    # bounds the trials at twice those of bisection, as in Brent's method
+    widths = subject.widths
+    if len(widths) >= 3 and widths[-1] > widths[-3] / 2:
+        return [middle]
+
+    # Inverse quadratic interpolation through both ends and the end replaced last, else the
+    # secant, kept half the resolution inside the bracket so that a good estimate closes it
+    # from both sides in one more trial
+    points = [(low, low_margin), (high, high_margin)]
+    previous = subject.previous
+    if previous is not None and previous[1] is not None and len({low_margin, high_margin, previous[1]}) == 3:
+        points.append(previous)
+        offset = 0.0
+        for index, (x, g) in enumerate(points):
+            others = [other for number, other in enumerate(points) if number != index]
+            offset += x * others[0][1] * others[1][1] / ((g - others[0][1]) * (g - others[1][1]))
+    else:
+        offset = high - high_margin * (high - low) / (high_margin - low_margin)
+    # Keep a wide bracket's probe off its ends, where a figure that turns late would hold it
+    width = high - low
+    guard = SEARCH_RESOLUTION_NS / 2 if width < NARROW_NS else width * END_SHARE
+    if not low < offset < high:
+        return [middle]
+    return [min(max(offset, low + guard), high - guard)]
+
+
+def update(subject, offset, outcome):
+    """Take a trial into a subject's bracket"""
+    subject.trials += 1
+    entry = (offset, outcome.guide)
+    subject.taken.append((offset, outcome.margin))
+    if subject.low is not None and subject.high is not None:
+        if not subject.low[0] < offset < subject.high[0]:
+            return
+        side = "high" if outcome.holds else "low"
+        subject.previous = getattr(subject, side)
+        setattr(subject, side, entry)
+        subject.widths.append(subject.high[0] - subject.low[0])
+        return
+
+    # Keep the lowest offset that holds and the highest that fails
+    if outcome.holds and (subject.high is None or offset < subject.high[0]):
+        subject.high = entry
+    if not outcome.holds and (subject.low is None or offset > subject.low[0]):
+        subject.low = entry
+    if subject.low is not None and subject.high is not None:
+        subject.widths.append(subject.high[0] - subject.low[0])
+
+
+def search(arcs, corner, netlist, folder, rounds=SEARCH_ROUNDS, runner=None, known=None, report=None,
+           interpolate=True):
+    """Every point of every arc of one cell, each by a root finder on its margin inside a bracket
+    that starts from what is known; arcs that share trials run each trial once. All subjects step
+    together, one batch of ngspice processes a round. Without interpolation the finder bisects."""
     vdd = CORNERS[corner][1]
-    points = arc.points()
-    run = runner or run_trials
-    where = f"{arc.cell} {corner} {arc.title}"
+    first = next(iter(arcs.values()))
+    run = runner or Runner(first.cell, first.pins, corner, netlist, folder)
+    known = dict(known or {})
+    subjects = [Subject(name, arc, point, interpolate=interpolate) for name, arc in arcs.items()
+                for point in arc.points()]
+    neighbours(subjects)
+    where = f"{first.cell} {corner}"
+    seen = {}
 
-    def make(point, offset):
-        return replace(arc.trial(point, offset, vdd), point=point, offset=offset)
+    def make(subject, offset):
+        try:
+            trial = subject.arc.trial(subject.point, offset, vdd)
+        except SearchError as error:
+            raise SearchError(f"{where} {subject.arc.title}: no crossing found before {error}, for"
+                              f" {point_text(subject.arc, subject.point)}") from None
+        trial = replace(trial, point=subject.point, offset=offset, capture=subject.arc.capture,
+                        title=subject.arc.title)
+        if subject.arc.fine_edge and subject.reference is not None:
+            trial = replace(trial, fine=tuple(trial.edge + share * subject.reference * 1e9 for share in FINE_WINDOW))
+        return trial
 
-    def judge(values, index, point, offset, reference):
-        return arc.passes(values, index, make(point, offset), vdd, reference)
+    def references(chosen, name):
+        trials = [replace(make(subject, subject.arc.reference(subject.point)), master=subject.arc.measures_master)
+                  for subject in chosen]
+        values = run("references", trials, name)
+        for index, subject in enumerate(chosen):
+            if not subject.arc.judge(values, index, trials[index], vdd, None).holds:
+                raise SearchError(f"{where} {subject.arc.title}: no capture at {trials[index].offset:.4g} ns for"
+                                  f" {point_text(subject.arc, subject.point)}")
+            subject.reference = values[(index, "delay")]
+        return values
 
-    # Reference clock-to-Q, far from the limit
-    references = [None] * len(points)
-    if arc.capture:
-        offsets = [arc.reference(point) for point in points]
-        values = run(arc, corner, netlist, [make(p, o) for p, o in zip(points, offsets)],
-                     Path(folder) / "reference")
-        for index, (point, offset) in enumerate(zip(points, offsets)):
-            if not judge(values, index, point, offset, None):
-                raise SearchError(f"{where}: no capture at {offset:.4g} ns for {point_text(arc, point)}")
-            references[index] = values[(index, "delay")]
+    # Reference clock-to-Q, far from the limit, and the delay from D to the master
+    capturing = [subject for subject in subjects if subject.arc.capture and subject.arc.reference(subject.point)]
+    if capturing:
+        values = references(capturing, "reference")
+        for index, subject in enumerate(capturing):
+            point = subject.point
+            known.setdefault(("delay", subject.arc.shares(), point), subject.reference * 1e9)
+            if subject.arc.measures_master:
+                known.setdefault(("master", point.constrained_slew, point.clock_slew, point.case),
+                                 values[(index, "master")] * 1e9)
 
-    # Both ends of the start bracket, of which the upper must hold and the lower must not
-    brackets = [arc.bracket(point) for point in points]
-    trials = [make(point, bracket[end]) for end in (1, 0) for point, bracket in zip(points, brackets)]
-    values = run(arc, corner, netlist, trials, Path(folder) / "ends")
-    for index, point in enumerate(points):
-        low, high = brackets[index]
-        holds = judge(values, index, point, high, references[index])
-        fails = not judge(values, index + len(points), point, low, references[index])
-        if not (holds and fails):
-            raise SearchError(f"{where}: no crossing between {low:.4g} and {high:.4g} ns for"
-                              f" {point_text(arc, point)}")
+    # Run the references again with the breakpoints that their trials will have
+    fine = [subject for subject in capturing if subject.arc.fine_edge]
+    if fine:
+        references(fine, "fine_reference")
 
-    # Halve the open brackets only
-    for step in range(runs):
-        open_points = [index for index, (low, high) in enumerate(brackets) if high - low > SEARCH_RESOLUTION_NS]
-        if not open_points:
+    extensions = {}
+    for number in range(rounds):
+        open_subjects = [subject for subject in subjects if subject.limit is None]
+        if not open_subjects:
             break
-        probes = {index: sum(brackets[index]) / 2 for index in open_points}
-        values = run(arc, corner, netlist, [make(points[index], probes[index]) for index in open_points],
-                     Path(folder) / f"step{step}")
-        for slot, index in enumerate(open_points):
-            passes = judge(values, slot, points[index], probes[index], references[index])
-            brackets[index][1 if passes else 0] = probes[index]
-    unfinished = [index for index, (low, high) in enumerate(brackets) if high - low > SEARCH_RESOLUTION_NS]
+
+        # Start the subjects whose neighbour is solved, with the trials that sharing arcs ran there
+        for subject in open_subjects:
+            if subject.width is None and (subject.parent is None or subject.parent.limit is not None):
+                subject.centre, subject.width = start(subject, known)
+                for offset, trial, row in seen.get((subject.arc.shares(), subject.point), []):
+                    update(subject, offset, subject.arc.judge(row, 0, trial, vdd, subject.reference))
+
+        # Gather the offsets, one trial for arcs that share them
+        requests = {}
+        for subject in open_subjects:
+            if subject.width is None or (subject.low is not None and subject.high is not None
+                                         and subject.high[0] - subject.low[0] <= SEARCH_RESOLUTION_NS):
+                continue
+            if not subject.retry:
+                subject.asked = next_offsets(subject)
+            subject.retry = False
+            for offset in subject.asked:
+                key = (subject.arc.shares(), subject.point, round(offset, 7))
+                requests.setdefault(key, (subject, offset))
+        if not requests:
+            raise SearchError(f"{where}: no subject can start")
+        keys = list(requests)
+        trials = [make(*requests[key]) for key in keys]
+        for index, key in enumerate(keys):
+            count = extensions.get(key, 0)
+            if count:
+                trials[index] = replace(trials[index], stop=trials[index].stop + EXTEND_NS * 2 ** (count - 1))
+        values = run("searches", trials, f"round{number}")
+
+        # Judge each trial under every arc that shares it
+        for index, key in enumerate(keys):
+            subject, offset = requests[key]
+            if subject.arc.undecided(values, index, vdd):
+                count = extensions.get(key, 0) + 1
+                if count > EXTENSIONS:
+                    raise SearchError(f"{where} {subject.arc.title}: S is still between its bound and VDD/2"
+                                      f" after {EXTENSIONS} longer windows at {offset:.4g} ns for"
+                                      f" {point_text(subject.arc, subject.point)}")
+                extensions[key] = count
+                for other in open_subjects:
+                    if other.arc.shares() == key[0] and other.point == key[1] and offset in other.asked:
+                        other.retry = True
+                continue
+            row = {(0, name): values[(index, name)] for name in VALUES}
+            seen.setdefault(key[:2], []).append((offset, trials[index], row))
+            for other in open_subjects:
+                if other.width is None or other.arc.shares() != key[0] or other.point != key[1]:
+                    continue
+                update(other, offset, other.arc.judge(values, index, trials[index], vdd, other.reference))
+
+        # Close the brackets at the resolution
+        for subject in open_subjects:
+            if subject.low is not None and subject.high is not None:
+                if subject.low[0] > subject.high[0]:
+                    raise SearchError(f"{where} {subject.arc.title}: holds at {subject.high[0]:.4g} ns but fails at"
+                                      f" {subject.low[0]:.4g} ns above it for {point_text(subject.arc, subject.point)}")
+                if subject.high[0] - subject.low[0] <= SEARCH_RESOLUTION_NS:
+                    subject.limit = subject.high[0]
+                    known[("limit", subject.name, subject.point)] = subject.limit
+        if report:
+            report(f"{where}: round {number}, {len(trials)} trials, {sum(s.limit is None for s in subjects)}"
+                   " limits open")
+
+    write_trials(Path(folder) / "subjects.txt", subjects)
+    unfinished = [subject for subject in subjects if subject.limit is None]
     if unfinished:
-        raise SearchError(f"{where}: the search ended after {runs} runs without a crossing for"
-                          f" {point_text(arc, points[unfinished[0]])}")
-    return {point: bracket[1] for point, bracket in zip(points, brackets)}
+        subject = unfinished[0]
+        bracket = "no crossing yet" if subject.low is None or subject.high is None else (
+            f"the bracket {subject.low[0]:.4g} to {subject.high[0]:.4g} ns")
+        raise SearchError(f"{where} {subject.arc.title}: the search ended after {rounds} rounds with {bracket} for"
+                          f" {point_text(subject.arc, subject.point)}")
+    results = {name: {} for name in arcs}
+    for subject in subjects:
+        results[subject.name][subject.point] = subject.limit
+    return results
+
+
+def write_trials(path, subjects):
+    """Each subject's trials in the order they came, as offset in ps and margin, for reading a
+    search that took long"""
+    lines = []
+    for subject in subjects:
+        trials = " ".join(f"{offset * 1e3:.2f}:{'none' if margin is None else f'{margin:.5f}'}"
+                          for offset, margin in subject.taken)
+        lines.append(f"{subject.name} {point_text(subject.arc, subject.point)}: {len(subject.taken)} trials,"
+                     f" limit {subject.limit}; {trials}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
 
 
 def point_text(arc, point):

@@ -1,13 +1,10 @@
 """Second methods for the figures of the power and delay benches"""
 
-import os
 import re
-import shutil
-import subprocess
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 
+from anquo.ngspice import kit_root, ngspice_folder, run_deck
 from anquo.power import ReportError, read_measures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,10 +36,6 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
 
 
-# One ngspice process a core that this process may use, however many threads ask
-SLOTS = threading.BoundedSemaphore(len(os.sched_getaffinity(0)))
-
-
 class CrossCheckError(Exception):
     pass
 
@@ -65,10 +58,6 @@ def bench_figures(bench, corner, post=False, spec=SPEC):
     if post:
         figures.update(read_measures(folder / "post.log"))
     return figures
-
-
-def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
 def spice_number(text):
@@ -132,38 +121,6 @@ def read_extracted(path, cell):
     if not transistors:
         raise CrossCheckError(f"{path}: no transistors of {cell}")
     return transistors, capacitors
-
-
-def ngspice_folder(folder):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    return folder
-
-
-def run_deck(folder, deck_text, timeout=1800):
-    """Run one deck in batch in its own folder and return its log; any error line fails it"""
-    folder = Path(folder)
-    (folder / "run.sp").write_text(deck_text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
-                       PDK_ROOT=str(kit_root().parent))
-    if shutil.which("ngspice") is None:
-        raise CrossCheckError("ngspice is not on PATH")
-    with SLOTS:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    log = folder / "run.log"
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0:
-        raise CrossCheckError(f"ngspice failed in {folder} with exit {result.returncode}; see {log}")
-    for line in text.splitlines():
-        if line.lower().startswith("error"):
-            raise CrossCheckError(f"ngspice reported '{line.strip()}' in {log}")
-    return text
 
 
 def run_ngspice(folder, deck_text):

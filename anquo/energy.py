@@ -13,7 +13,7 @@ import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
 from anquo.constraints import RAMP_PER_SLEW
-from anquo.crosscheck import CORNERS, EXTRACTED, CrossCheckError, corner_header, ngspice_folder, run_deck
+from anquo.crosscheck import CORNERS, EXTRACTED, CrossCheckError, agree, corner_header, ngspice_folder, run_deck
 from anquo.library import BUILD, CELLS, LIBRARY_CORNERS, SLEWS_NS, CharacteriseError, read_trials, text_list
 
 POWER_TEMPLATE = "passive_power_5"
@@ -28,10 +28,28 @@ WHENS = {
 # since it may change only while CLK is high
 FIRST_LEVEL = {"CLK": 1, "SLEEP": 0}
 
+# SLEEP's trial cycles CLK at this fixed slew of the grid rather than at SLEEP's own, so that its
+# table varies with SLEEP's slew alone, as its index says; the footer is off while CKB recharges,
+# so the CLK slew moves that energy by only a few per cent over the grid
+CLOCK_SLEW_NS = SLEWS_NS[1]
+
 # States in which a node floats and drifts until the bit is lost: awake with CLK low, the
 # master node M of ANQ_GDFF_1 has no keeper, and with D opposite the stored bit Q flips after
 # 30 to 130 us at ss and 220 to 470 us at tt, so these states have no settled leakage
 DYNAMIC = {"ANQ_GDFF_1": "!CLK & !SLEEP & (D & !Q | !D & Q)", "ANQ_TGFF_1": None}
+
+# Asleep CLK cycles before the two measured CLK edges under SLEEP. The first fall recharges CKB,
+# and after it the footer's node ckf charges from CKB through the CLK nmos in subthreshold, so the
+# energy of a cycle falls roughly as one over its number (at 100 MHz, 0.47 fJ in the second
+# cycle, 0.018 fJ in the third and 0.004 fJ in the tenth). The fifth cycle lies at the mean of
+# cycles 3 to 10. The cycles take the trial's own ramp, since the CLK slew sets how far CKB is
+# kicked above VDD at each rise
+ASLEEP_CYCLES = 4
+
+# A fast CLK rise kicks the floating CKB above VDD, and the pmos returns that charge, so an asleep
+# CLK cycle may take slightly less than nothing (-0.018 fJ a cycle at 18.6 ps in a run of ten
+# cycles); it may fall below zero by this share of its larger edge
+ASLEEP_RETURN = 0.02
 
 # Setting steps and measured edges, in ns
 STEP_NS = 1.5
@@ -39,7 +57,10 @@ SETTING_RAMP_NS = 0.05
 BEFORE_NS = 0.05
 SETTLE_NS = 2.0
 QUIET_NS = 0.5
+FIRST_NS = 6 * STEP_NS + QUIET_NS + BEFORE_NS
+HOLD_NS = SETTLE_NS + QUIET_NS + BEFORE_NS
 ENERGY_STEP_PS = 5
+ASLEEP_STEP_PS = 5
 LOAD_FF = 1
 
 # A stored 0 on S creeps up to where the feedback pmos holds it, and a floating M to where its
@@ -55,6 +76,11 @@ Q_BOUND = 0.1
 
 # Leakage currents are below the default abstol of 1 pA, and trapezoidal steps ring on them
 OPTIONS = ".option abstol=1e-15 reltol=1e-4 method=gear"
+
+# How far the second simulation of a sleeping cell may lie from the characteriser's figures,
+# tight enough to catch a factor of 2 in either the asleep CLK cycle or SLEEP's rise
+ASLEEP_TOLERANCE = 0.3
+ENTRY_TOLERANCE = 0.2
 
 TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[!&|()])")
 
@@ -194,9 +220,37 @@ def level_text(level):
     return "{vdd}" if level else "0"
 
 
-def wave(start, events, pin, edges=None):
-    """The PWL of one input: its setting steps, then optionally two edges of the ramp parameter,
-    the first at a time in ns and the second after a hold in ns at the other level"""
+def asleep_clock(edge):
+    return edge.pin == "CLK" and dict(edge.state.levels).get("SLEEP") == 1
+
+
+def trial_edges(edge):
+    """The pin and ramp parameter of each edge of an input's trial. SLEEP's trial takes CLK
+    through an asleep fall and rise between SLEEP's rise and fall, and an asleep CLK trial runs
+    its asleep cycles before the two measured edges"""
+    if edge.pin == "SLEEP":
+        return (("SLEEP", "ramp"), ("CLK", "clockramp"), ("CLK", "clockramp"), ("SLEEP", "ramp"))
+    if asleep_clock(edge):
+        return (("CLK", "ramp"),) * (2 * ASLEEP_CYCLES + 2)
+    return ((edge.pin, "ramp"), (edge.pin, "ramp"))
+
+
+def measured_edges(edge):
+    """The numbers of the measured edges of a trial, from 1"""
+    count = len(trial_edges(edge))
+    return (count - 1, count) if asleep_clock(edge) else tuple(range(1, count + 1))
+
+
+def start_expressions(ramps):
+    """Each edge's start in a trial as a deck expression of the ramp parameters, where edge_times
+    places it"""
+    return ["+".join([f"{(FIRST_NS + number * HOLD_NS) * 1e-9:.6g}", *ramps[:number]])
+            for number in range(len(ramps))]
+
+
+def wave(start, events, pin, edges=()):
+    """The PWL of one input: its setting steps, then its own edges among the edges of a trial,
+    given as pins and ramp parameters"""
     level = start[pin]
     points = [f"0 {level_text(level)}"]
     for moment, name, new in events:
@@ -204,22 +258,21 @@ def wave(start, events, pin, edges=None):
             continue
         points += [f"{moment:.6g}n {level_text(level)}", f"{moment + SETTING_RAMP_NS:.6g}n {level_text(new)}"]
         level = new
-    if edges:
-        first, hold = edges
-        other = level_text(1 - level)
-        points += [f"{first:.6g}n {level_text(level)}", f"{{{first * 1e-9:.6g}+ramp}} {other}",
-                   f"{{{(first + hold) * 1e-9:.6g}+ramp}} {other}",
-                   f"{{{(first + hold) * 1e-9:.6g}+2*ramp}} {level_text(level)}"]
+    for moment, (name, ramp) in zip(start_expressions([ramp for _, ramp in edges]), edges):
+        if name != pin:
+            continue
+        points += [f"{{{moment}}} {level_text(level)}", f"{{{moment}+{ramp}}} {level_text(1 - level)}"]
+        level = 1 - level
     return f"PWL({' '.join(points)})"
 
 
-def instance_lines(cell, index, state, edge=None, edges=None):
+def instance_lines(cell, index, state, edges=()):
     """One cell with its own supply and input sources"""
     inputs = CELLS[cell]["inputs"]
     start, events = setting_events(cell, state)
     lines = [f"VDD{index} vdd{index} 0 {{vdd}}"]
     for pin in inputs:
-        source = wave(start, events, pin, edges if pin == edge else None)
+        source = wave(start, events, pin, edges)
         lines.append(f"V{pin}{index} {pin.lower()}{index} 0 {source}")
     ports = " ".join(f"{pin.lower()}{index}" for pin in inputs)
     lines += [f"X{index} {ports} q{index} vdd{index} vss {cell}", f"CQ{index} q{index} 0 {LOAD_FF}f"]
@@ -228,55 +281,80 @@ def instance_lines(cell, index, state, edge=None, edges=None):
 
 @dataclass(frozen=True)
 class EdgeTimes:
-    """Times in ns of the two measured edges of one slew"""
-    first: float
-    window: float
-    hold: float
-    second: float
-    stop: float
+    """Start and ramp in ns of each measured edge of one trial"""
+    edges: tuple
+
+    @property
+    def window(self):
+        return BEFORE_NS + self.edges[0][1] + SETTLE_NS
+
+    @property
+    def stop(self):
+        start, ramp = self.edges[-1]
+        return start + ramp + SETTLE_NS + QUIET_NS
 
     def windows(self):
-        return {"quiet0": (self.first - BEFORE_NS - QUIET_NS, self.first - BEFORE_NS),
-                "edge1": (self.first - BEFORE_NS, self.first - BEFORE_NS + self.window),
-                "quiet1": (self.first - BEFORE_NS + self.window, self.second - BEFORE_NS),
-                "edge2": (self.second - BEFORE_NS, self.second - BEFORE_NS + self.window),
-                "quiet2": (self.second - BEFORE_NS + self.window, self.stop)}
+        """Each edge's window, from just before its ramp to a settling time after it, and the
+        quiet windows before the first edge and after each edge"""
+        first = self.edges[0][0] - BEFORE_NS
+        windows = {"quiet0": (first - QUIET_NS, first)}
+        for number, (start, ramp) in enumerate(self.edges, start=1):
+            end = start + ramp + SETTLE_NS
+            windows[f"edge{number}"] = (start - BEFORE_NS, end)
+            windows[f"quiet{number}"] = (end, end + QUIET_NS)
+        return windows
 
 
-def edge_times(slew):
-    """The first edge comes a step and a quiet window after the last setting step; each edge's
-    window runs from just before its ramp to a settling time after it, between quiet windows"""
-    ramp = slew * RAMP_PER_SLEW
-    first = 6 * STEP_NS + QUIET_NS + BEFORE_NS
-    hold = SETTLE_NS + QUIET_NS + BEFORE_NS
-    second = first + ramp + hold
-    return EdgeTimes(first, BEFORE_NS + ramp + SETTLE_NS, hold, second, second + ramp + SETTLE_NS + QUIET_NS)
+def edge_times(slew, ramps=("ramp", "ramp")):
+    """The measured edges of a trial at one slew, one a ramp parameter. The first comes a step and
+    a quiet window after the last setting step, and each later one a quiet window and a short
+    lead after the window of the one before it"""
+    values = {"ramp": slew * RAMP_PER_SLEW, "clockramp": CLOCK_SLEW_NS * RAMP_PER_SLEW}
+    edges = []
+    start = FIRST_NS
+    for ramp in ramps:
+        edges.append((start, values[ramp]))
+        start += values[ramp] + HOLD_NS
+    return EdgeTimes(tuple(edges))
 
 
-ENERGY_NAMES = ("quiet0", "edge1", "quiet1", "edge2", "quiet2", "qlow", "qhigh")
+def trial_times(edge, slew):
+    return edge_times(slew, [ramp for _, ramp in trial_edges(edge)])
 
 
-def energy_deck(cell, corner, netlist, edges):
+def energy_names(edge):
+    names = []
+    for number in measured_edges(edge):
+        names += [name for name in (f"quiet{number - 1}", f"edge{number}", f"quiet{number}") if name not in names]
+    return (*names, "qlow", "qhigh")
+
+
+def energy_deck(cell, corner, netlist, edges, slews=SLEWS_NS, indices=None, step=None):
     """Both edges of an input in each state, one cell a state, one trial a slew, which prints the
-    supply charge of each edge's window and of the quiet windows around them"""
-    lines = [f"{cell} internal energy, written by python3 -m anquo.energy"] + corner_header(corner)
-    lines += [f".include {netlist}", ".param ramp=0.1n", "VSS vss 0 0"]
-    times = edge_times(SLEWS_NS[0])
-    for index, edge in enumerate(edges):
-        lines += instance_lines(cell, index, edge.state, edge.pin, (times.first, times.hold))
+    supply charge of each measured edge's window and of the quiet windows around them; the
+    instances are those of the given indices into the edges, numbered by them"""
+    indices = range(len(edges)) if indices is None else indices
+    title = "asleep CLK energy" if all(asleep_clock(edges[index]) for index in indices) else "internal energy"
+    lines = [f"{cell} {title}, written by python3 -m anquo.energy"] + corner_header(corner)
+    lines += [f".include {netlist}", ".param ramp=0.1n", f".param clockramp={CLOCK_SLEW_NS * RAMP_PER_SLEW:.6g}n",
+              "VSS vss 0 0"]
+    for index in indices:
+        lines += instance_lines(cell, index, edges[index].state, trial_edges(edges[index]))
 
     # One trial a slew
     lines += [OPTIONS, ".control", "set num_threads=1"]
-    for trial, slew in enumerate(SLEWS_NS):
-        times = edge_times(slew)
-        windows = times.windows()
+    for trial, slew in enumerate(slews):
+        timelines = {index: trial_times(edges[index], slew) for index in indices}
         lines += [f"alterparam ramp={slew * RAMP_PER_SLEW:.6g}n", "reset",
-                  f"tran 1p {times.stop:.6g}n 0 {ENERGY_STEP_PS}p"]
-        for index in range(len(edges)):
-            measures = [f"integ i(vdd{index}) from={begin:.6g}n to={end:.6g}n" for begin, end in windows.values()]
+                  f"tran 1p {max(times.stop for times in timelines.values()):.6g}n 0 {step or ENERGY_STEP_PS}p"]
+        for index, times in timelines.items():
+            windows = times.windows()
+            names = energy_names(edges[index])
+            measures = [f"integ i(vdd{index}) from={windows[name][0]:.6g}n to={windows[name][1]:.6g}n"
+                        for name in names[:-2]]
             measures += [f"{kind} v(q{index}) from={windows['quiet0'][0]:.6g}n to={times.stop:.6g}n"
                          for kind in ("min", "max")]
-            for name, measure in zip(ENERGY_NAMES, measures):
+            for name, measure in zip(names, measures):
                 lines += [f"meas tran s{index}_{name} {measure}",
                           f"echo \"trial {trial} s{index}_{name} = $&s{index}_{name}\""]
         lines.append("destroy all")
@@ -287,8 +365,8 @@ def energy_deck(cell, corner, netlist, edges):
 
 
 def read_values(text, cell, corner, count, names, subjects):
-    """Trial values of a run whose names begin with s and the number of a subject; a garbled
-    line or a missing value fails with the subject named"""
+    """Trial values of a run whose names begin with s and the number of a subject, given the names
+    of each subject; a garbled line or a missing value fails with the subject named"""
     try:
         values = read_trials(text, 0, ())
     except CharacteriseError as error:
@@ -297,7 +375,7 @@ def read_values(text, cell, corner, count, names, subjects):
         subject = subjects[number] if number < len(subjects) else "; ".join(subjects)
         raise CharacteriseError(f"{cell} {corner} {subject}: {error}") from None
     missing = [(trial, index, name) for trial in range(count) for index in range(len(subjects))
-               for name in names if (trial, f"s{index}_{name}") not in values]
+               for name in names[index] if (trial, f"s{index}_{name}") not in values]
     if missing:
         trial, index, name = missing[0]
         raise CharacteriseError(f"{cell} {corner} {subjects[index]}: the ngspice output has no {name} for"
@@ -305,46 +383,81 @@ def read_values(text, cell, corner, count, names, subjects):
     return values
 
 
-def edge_energies(values, vdd, trial, index, slew):
-    """Supply energy in pJ of both edges of one state, each less the mean current of the quiet
-    windows on either side of it over its window"""
-    times = edge_times(slew)
-
+def edge_energies(values, vdd, trial, index, times, numbers):
+    """Supply energy in pJ of the measured edges of one state, given by number, each less the mean
+    current of the quiet windows on either side of it over its window"""
     def charge(name):
         return -values[(trial, f"s{index}_{name}")]
 
-    currents = [charge(f"quiet{part}") / (QUIET_NS * 1e-9) for part in range(3)]
-    first = charge("edge1") - (currents[0] + currents[1]) / 2 * times.window * 1e-9
-    second = charge("edge2") - (currents[1] + currents[2]) / 2 * times.window * 1e-9
-    return first * vdd * 1e12, second * vdd * 1e12
+    windows = times.windows()
+    energies = []
+    for number in numbers:
+        begin, end = windows[f"edge{number}"]
+        currents = [charge(f"quiet{part}") / (QUIET_NS * 1e-9) for part in (number - 1, number)]
+        energy = charge(f"edge{number}") - sum(currents) / 2 * (end - begin) * 1e-9
+        energies.append(energy * vdd * 1e12)
+    return energies
 
 
-def energy_tables(cell, corner, vdd, edges, values):
+def asleep_twin(edges, edge):
+    """The index of the asleep CLK trial whose steady fall is taken off a SLEEP trial's rise: the
+    same state with SLEEP asserted"""
+    levels = tuple((pin, 1 if pin == "SLEEP" else level) for pin, level in edge.state.levels)
+    for index, other in enumerate(edges):
+        if other.pin == "CLK" and other.state == State(levels, edge.state.stored):
+            return index
+    raise CharacteriseError(f"{edge.subject()} has no asleep CLK trial in the same state")
+
+
+def pin_energies(edges, index, raw, slews):
+    """The rise and fall of the input of one state at each slew, in its senses' order. SLEEP's
+    rise carries the CKB recharge of the following asleep CLK fall, less that CLK fall's steady
+    energy, and its fall is the last measured edge"""
+    edge = edges[index]
+    if edge.pin != "SLEEP":
+        return [tuple(energies) for energies in raw[index]]
+    if CLOCK_SLEW_NS not in slews:
+        raise CharacteriseError(f"{edge.subject()}: the slews {slews} leave out the CLK slew {CLOCK_SLEW_NS} ns"
+                                " of its trial")
+    twin = raw[asleep_twin(edges, edge)][slews.index(CLOCK_SLEW_NS)][0]
+    return [(rise + fall - twin, sleep_fall) for rise, fall, _, sleep_fall in raw[index]]
+
+
+def energy_tables(cell, corner, vdd, edges, values, slews=SLEWS_NS):
     """Each state's energies, and for each pin and when the largest over its states and the
     spread between its largest and smallest, by sense and slew"""
-    figures = {}
+    raw = []
     for index, edge in enumerate(edges):
         stored = edge.state.stored * vdd
-        tables = {"rise": [], "fall": []}
-        for trial, slew in enumerate(SLEWS_NS):
+        raw.append([])
+        for trial, slew in enumerate(slews):
 
             # Check that Q held
             low, high = values[(trial, f"s{index}_qlow")], values[(trial, f"s{index}_qhigh")]
             if max(abs(low - stored), abs(high - stored)) > Q_BOUND * vdd:
                 raise CharacteriseError(f"{cell} {corner} {edge.subject()}: Q moved between {low:.3f} and"
                                         f" {high:.3f} V at slew {slew} ns, where it holds {stored:.2f} V")
-            energies = edge_energies(values, vdd, trial, index, slew)
+            raw[index].append(edge_energies(values, vdd, trial, index, trial_times(edge, slew),
+                                            measured_edges(edge)))
+
+    figures = {}
+    for index, edge in enumerate(edges):
+        tables = {"rise": [], "fall": []}
+        for slew, energies in zip(slews, pin_energies(edges, index, raw, slews)):
 
             # A rising input returns the charge of its capacitance to VDD, so one edge may be
             # below zero, but the cycle must not be
-            if sum(energies) < 0:
+            floor = -ASLEEP_RETURN * max(abs(energy) for energy in energies) if asleep_clock(edge) else 0.0
+            if sum(energies) < floor:
+                bound = f"{floor * 1e3:.4g} fJ" if floor else "zero"
                 raise CharacteriseError(f"{cell} {corner} {edge.subject()}: a rise and a fall at slew {slew} ns"
-                                        f" take {sum(energies) * 1e3:.4g} fJ, below zero; the window or the"
+                                        f" take {sum(energies) * 1e3:.4g} fJ, below {bound}; the window or the"
                                         " leakage taken off is wrong")
             for sense, energy in zip(edge.senses(), energies):
                 tables[sense].append(energy)
         entry = figures.setdefault(edge.pin, {}).setdefault(edge.when, {"states": {}})
         entry["states"][edge.state.label()] = {sense: tuple(table) for sense, table in tables.items()}
+
     # Take the largest state of each when
     for whens in figures.values():
         for entry in whens.values():
@@ -353,6 +466,18 @@ def energy_tables(cell, corner, vdd, edges, values):
                 entry[sense] = tuple(float(value) for value in tables.max(axis=0))
                 entry[f"{sense}_spread"] = tuple(float(value) for value in tables.max(axis=0) - tables.min(axis=0))
     return figures
+
+
+def asleep_cycle_agrees(measured, characterised):
+    """The ratio of an asleep CLK cycle of a long run to the characteriser's CLK rise and fall
+    under SLEEP, in the same unit"""
+    return agree(measured, characterised, ASLEEP_TOLERANCE, "asleep CLK cycle")
+
+
+def sleep_entry_agrees(pair, awake, asleep, sleep_fall, sleep_rise):
+    """The ratio to SLEEP's rise of what an awake and an asleep cycle with a sleep entry and a
+    wake draw beyond the CLK cycles and SLEEP's fall, in the same unit"""
+    return agree(pair - awake - asleep - sleep_fall, sleep_rise, ENTRY_TOLERANCE, "sleep entry")
 
 
 def run_in_folder(folder, deck):
@@ -366,15 +491,33 @@ def check_netlist(cell, corner, netlist):
     return netlist
 
 
-def internal_energy(cell, corner, folder, netlist, pins=None, runner=run_in_folder):
+def internal_energy(cell, corner, folder, netlist, pins=None, runner=run_in_folder, slews=SLEWS_NS):
     """Internal energy in pJ of the rise and fall of every input, or of the given pins, by pin and
-    when, at each slew: the largest over the states that the when allows, with the spread and
-    each state's figures"""
+    when, at each slew of the grid or of those given: the largest over the states that the when
+    allows, with the spread and each state's figures"""
     netlist = check_netlist(cell, corner, netlist)
-    edges = [edge for edge in cell_edges(cell) if pins is None or edge.pin in pins]
-    log = runner(folder, energy_deck(cell, corner, netlist, edges))
-    values = read_values(log, cell, corner, len(SLEWS_NS), ENERGY_NAMES, [edge.subject() for edge in edges])
-    return energy_tables(cell, corner, CORNERS[corner][1], edges, values)
+    edges = cell_edges(cell)
+    if pins is not None:
+
+        # Keep the asleep CLK trials that SLEEP's rise is taken from
+        twins = {asleep_twin(edges, edge) for edge in edges if edge.pin == "SLEEP" and edge.pin in pins}
+        edges = [edge for index, edge in enumerate(edges) if edge.pin in pins or index in twins]
+    slews = tuple(slews)
+
+    # Run the asleep CLK trials in a deck of their own, since their asleep cycles would lengthen
+    # every trial of the other deck
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = []
+        for part, asleep in (("main", False), ("asleep", True)):
+            indices = [index for index, edge in enumerate(edges) if asleep_clock(edge) == asleep]
+            if indices:
+                step = ASLEEP_STEP_PS if asleep else ENERGY_STEP_PS
+                jobs.append(pool.submit(runner, None if folder is None else Path(folder) / part,
+                                        energy_deck(cell, corner, netlist, edges, slews, indices, step)))
+        log = "".join(job.result() for job in jobs)
+    values = read_values(log, cell, corner, len(slews), [energy_names(edge) for edge in edges],
+                         [edge.subject() for edge in edges])
+    return energy_tables(cell, corner, CORNERS[corner][1], edges, values, slews)
 
 
 def dynamic(cell, state):
@@ -421,7 +564,7 @@ def leakage(cell, corner, folder, netlist, runner=run_in_folder):
     states = leakage_states(cell)
     log = runner(folder, leakage_deck(cell, corner, netlist, states))
     subjects = [f"leakage in state {state.label()}" for state in states]
-    values = read_values(log, cell, corner, 1, LEAKAGE_NAMES, subjects)
+    values = read_values(log, cell, corner, 1, [LEAKAGE_NAMES] * len(states), subjects)
     figures = {}
     for index, state in enumerate(states):
         low, high = values[(0, f"s{index}_qlow")], values[(0, f"s{index}_qhigh")]

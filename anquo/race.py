@@ -7,6 +7,7 @@ from pathlib import Path
 
 from anquo.benches import format_ns
 from anquo.crosscheck import CORNERS, CrossCheckError
+from anquo.ngspice import RunError
 from anquo.power import ReportError
 from anquo.topology import TopologyError
 from anquo.wake import (HELD_BOUND, LOAD_FF, add_netlist_arguments, edges, fall, pwl, rise, run_cell_deck,
@@ -103,7 +104,7 @@ def main(argv=None):
 
     try:
         corners, source, runs = run_corners(arguments, run_corner, "race", len(cases()))
-    except (OSError, RaceError, CrossCheckError, ReportError, TopologyError) as error:
+    except (OSError, RaceError, CrossCheckError, RunError, ReportError, TopologyError) as error:
         print(f"race: {error}", file=sys.stderr)
         return 1
 

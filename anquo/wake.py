@@ -9,6 +9,7 @@ from pathlib import Path
 
 from anquo.benches import RAMP_PS, format_ns
 from anquo.crosscheck import CORNERS, CrossCheckError, corner_header, ngspice_folder, run_ngspice
+from anquo.ngspice import RunError
 from anquo.power import ReportError
 from anquo.topology import TopologyError, read_topology
 
@@ -254,7 +255,7 @@ def main(argv=None):
 
     try:
         corners, source, runs = run_corners(arguments, run_corner, "wake", len(cases()))
-    except (OSError, WakeError, CrossCheckError, ReportError, TopologyError) as error:
+    except (OSError, WakeError, CrossCheckError, RunError, ReportError, TopologyError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
 

@@ -20,13 +20,14 @@ What the Liberty holds
      - one transient a point, all points of a table in one ngspice process
    * - setup and hold of D against the falling CLK, D rising and falling
      - 3 D slews by 3 CLK slews (18.6 ps to 2.51 ns)
-     - bisection to 1 ps
+     - root finding to 1 ps on the clock-to-Q push-out
    * - the three SLEEP constraints of ANQ_GDFF_1
      - 3 SLEEP slews by 3 CLK slews
-     - bisection to 1 ps, the worse of a stored 0 and a stored 1
+     - root finding to 1 ps on the push-out or on the peak distance of Q from its held level, the
+       worse of a stored 0 and a stored 1
    * - minimum pulse width of CLK high and low
      - 3 CLK slews
-     - bisection to 1 ps, the worse of a stored 0 and a stored 1
+     - root finding to 1 ps on the push-out, the worse of a stored 0 and a stored 1
    * - pin capacitance
      - one point
      - charge over swing, the mean of a rise and a fall, at a 96.6 ps slew
@@ -38,15 +39,58 @@ What the Liberty holds
      - mean supply current of the held state
 
 The inputs are straight ramps, and delays and slews use 50 % and 20 to 80 % of VDD, as in the
-kit's Liberty. A constraint is measured between the 50 % points of the two pins. Every search
-runs all points of its grid in one ngspice process for each bisection step, at most 14 steps
-after the two ends of its start bracket. The build stops with the cell, corner, constraint and
-point named where the upper end of the bracket fails, the lower end passes, or the bracket does
-not close. The constraint decks use the integration options of signoff's own decks (Gear, a
-truncation tolerance of 0.15) at a 100 ps maximum step. On the 18 reference trials of the hold of
-SLEEP rising at tt, these options stayed within 0.6 ps of ngspice's default options at a 10 ps
-step and took 40 % of the time. That comparison was a one-off ngspice run whose decks are not
-kept.
+kit's Liberty. A constraint is measured between the 50 % points of the two pins.
+
+How a constraint is searched
+----------------------------
+
+Every trial starts from the DC point with CLK low, where the open slave stores the level of D, so
+that no capture is spent on setting the stored bit. The master of ANQ_TGFF_1 has a keeper, which
+would hold either level at that point, so each deck sets the node M to where D drives it. The
+trial then raises CLK and plays the edges of its constraint.
+
+Each point of a table is a search of its own. It judges a trial by a figure, not by pass or fail
+alone. A capture gives its clock-to-Q push-out against a reference run of the same point with
+the same window and step, far from the limit. A held bit gives the peak distance of Q, and for
+the bound of case S2 also of S, from its level before the edges, over the whole window. The
+search keeps a bracket of a failing and a working offset and closes it to 1 ps by inverse
+quadratic interpolation on that figure, with the secant and bisection as fallbacks, as in
+Brent's method, and bisects wherever interpolation has not halved the bracket in two trials. A
+failed capture has no push-out, so the search bisects wherever one end of its bracket is such a
+failure. On Q alone a held bit gives no useful figure, since Q barely moves until S crosses the
+trip point and then flips, so that search steers by how far S has moved towards VDD/2, while Q
+alone still decides whether the bit is kept. A probe stays a tenth of the bracket's width from
+either end until the bracket is narrower than 8 ps, so that a figure which turns late cannot hold
+the search at one end.
+
+A bracket starts from what is already known. The first point of a table starts around the delay
+from D to the master node, taken from the reference run of the setup of D, or around zero for
+SLEEP, or around the reference clock-to-Q for a pulse width. Every other point starts around the
+answer of its neighbour at the next smaller slew, moved as the neighbours one row up moved where
+both are known. A bracket that holds no crossing moves outward by its width, which doubles each
+time. The hold of D starts from the failing side and steps upward, so that it finds the crossing
+of 1 % nearest the failure and passes over the bump of its push-out.
+
+The two SLEEP criteria of a held bit, on Q alone and on Q and S, judge the same trials, and each
+trial that one of them runs also moves the bracket of the other. Where S has left its bound at the
+end of a trial without reaching VDD/2, and still moves towards VDD/2 by more than 1 % of VDD over
+the last 0.5 ns, the trial runs again with a window longer by 2, 4 and then 8 ns. A stored 0 that
+creeps up for milliseconds to where the feedback pmos holds it moves far slower than that and
+counts as kept.
+
+All points of all constraints of one cell and corner step together, and each step runs its trials
+in ngspice processes of at most 12 trials. The build stops with the cell, corner, constraint and
+point named where a bracket has not closed after 100 steps, where S stays undecided after its
+longer windows, or where a cell holds at one offset and fails above it.
+
+The constraint decks use the integration options of signoff's own decks, Gear with a truncation
+tolerance of 0.15, at a 100 ps maximum step. A tolerance of 1 took two thirds of the iterations,
+but it moved the setup of D by up to 43 ps where the push-out grows slowly, as
+benches/characterise/transient_cost.txt shows. The trials of the hold of D also take a breakpoint
+every 2 ps from 0.5 to 1.2 times the reference clock-to-Q after the CLK edge, where the slave
+switches. Without them the bump of the push-out read 0.927 % against 0.944 % at a 2 ps maximum
+step, a difference of a quarter of the 0.07 % that separates the bump from signoff's 1 %. With
+them the two agree within 0.004 % over the bump (benches/characterise/hold_push_out.txt).
 
 Criteria
 --------
@@ -55,7 +99,7 @@ A capture holds where the cell stores the right bit and its clock-to-Q is at mos
 than far from the limit. This leaves room under the 1 % push-out at which signoff's arcs check
 requires the cell to work, 5 % past the table's value. The hold of D takes 1 %, signoff's own
 bound, because its push-out is not monotonic. On ANQ_TGFF_1 at tt, with a CLK slew of 516 ps and
-D falling after the edge, Q is 0.32 % late at a hold of 80 ps, 0.93 % at 160 ps and 0.5 % at
+D falling after the edge, Q is 0.32 % late at a hold of 80 ps, 0.95 % at 160 ps and 0.53 % at
 205 ps (benches/characterise/hold_push_out.py, whose output is hold_push_out.txt beside it), so a
 search at 0.5 % stopped at 205 ps where signoff found the cell working at 117 ps. A held bit
 holds where Q stays within 10 % of VDD of its level before the edges. A hold table's
@@ -172,10 +216,59 @@ returns the charge of its gate to VDD, but a rise and fall together must not be.
 SLEEP has no table for CLK low, because SLEEP may change only while CLK is high, and a ``when``
 that names SLEEP cannot hold over SLEEP's own rise and fall.
 
-The asleep CLK energy of ANQ_GDFF_1 is that of the first CLK cycle after the cell went to sleep,
-which recharges CKB once. Later asleep cycles draw almost nothing, so a power tool that reads this
-table overstates the power of a sleeping cell's clock pin. Signoff's arcs check simulates that
-first cycle and agrees with it.
+While ANQ_GDFF_1 sleeps, the footer leaves CKB floating high, so the energy of a CLK cycle
+depends on how long the cell has slept. The first CLK fall after SLEEP rises recharges CKB. The
+first asleep rise shares that charge with the footer's node, and the second fall refills it. After
+that, a cycle draws only what the footer's node still takes through the CLK nmos in subthreshold,
+which falls roughly as one over the number of the cycle.
+
+The tables split these energies between the two pins. CLK's energy under ``SLEEP`` is that of
+the fifth asleep cycle, after four asleep cycles at the trial's own slew, which lies at the mean of
+cycles 3 to 10. SLEEP's rise carries the sleep entry. It is the supply energy over the SLEEP rise
+and over the following CLK fall, less leakage and less CLK's own asleep fall, with CLK at a fixed
+slew of 96.6 ps in every trial, so that the table varies with SLEEP's slew alone. SLEEP's fall
+comes after that asleep cycle, and so includes the charge that CKB shares with GCKB at the wake.
+A sleep entry and the asleep cycles after it then add up to what VDD delivers. At fast CLK slews
+an asleep cycle may take slightly less than nothing, because each rise kicks CKB above VDD and
+the pmos returns that charge, so that one cycle may fall below zero by up to 2 % of its larger
+edge. The refill at the second asleep fall (0.47 fJ at tt and 100 MHz) is in no table, since a
+cell that sleeps for a single cycle never draws it.
+
+These are the figures at a 96.6 ps slew, from ``python3 -m anquo.energy --cell ANQ_GDFF_1
+--corner tt --corner ss``. The last column is the first asleep cycle, which the earlier Liberty
+gave to every asleep CLK cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK rise and fall under ``SLEEP`` (fJ)
+     - SLEEP rise (fJ)
+     - SLEEP fall (fJ)
+     - First asleep CLK cycle (fJ)
+   * - tt
+     - 0.005
+     - 4.890
+     - 9.587
+     - 5.909
+   * - ss
+     - 0.013
+     - 4.032
+     - 7.785
+     - 4.730
+
+An asleep cycle draws more the longer CLK stays high, 0.008 fJ at tt and 100 MHz against 0.005 fJ
+at the characteriser's spacing of about 5.4 ns. tests/second_method/test_energy.py checks both
+energies on the extracted cell at tt, with a cell storing a 1 and CLK at a 5.4 ns period. A cell
+asleep for ten cycles, less a twin with CLK held high, draws 0.0052 fJ a cycle over cycles 3 to
+10, 1.061 times the characteriser's asleep cycle, where the test allows 30 %. A cell alternating
+one awake and one asleep cycle draws 38.78 fJ a pair of cycles over the same cycles. Less the CLK
+cycles awake and asleep and SLEEP's fall, 5.19 fJ remain for the sleep entry, 1.062 times SLEEP's
+rise, where the test allows 20 %. Both bounds fail a factor of 2 in either energy.
+
+Signoff's arcs check starts each energy run from a DC point and simulates the first cycle, so it
+judges these two energies against the earlier definition. Their items stay on signoff/pending with
+a reason that starts with 'tool:'.
 
 Leakage is the mean current of all supplies, the inputs among them, in a held state. A stored 0
 on S creeps up to where the feedback pmos holds it, and a floating M drifts to where its leakages

@@ -6,10 +6,11 @@ import pytest
 from liberty.parser import parse_liberty
 
 from anquo import characterise
-from anquo.characterise import (LOADS_PF, SLEWS_NS, TABLE_NAMES, CharacteriseError, Point, cell_area,
-                                liberty_text, max_step_ps, read_trials, sleep_rows, sleep_table)
+from anquo.characterise import (TABLE_NAMES, Point, arcs_of, cell_area, liberty_text, max_step_ps, sleep_rows,
+                                sleep_table)
 from anquo.constraints import CONSTRAINT_SLEWS_NS, DataSetup, PulseWidth, SleepSetup, WakeSetup
 from anquo.constraints import Point as LimitPoint
+from anquo.library import LOADS_PF, SLEWS_NS, CharacteriseError, read_trials
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 
@@ -56,6 +57,15 @@ def test_area_comes_from_the_lef(tmp_path):
     (folder / "ANQ_X.lef").write_text("MACRO ANQ_X\nEND ANQ_X\n")
     with pytest.raises(CharacteriseError, match="no SIZE line"):
         cell_area("ANQ_X", tmp_path)
+
+
+def test_both_criteria_of_a_sleep_constraint_share_their_trials():
+    arcs = arcs_of("ANQ_GDFF_1")
+    for kind in ("sleep_setup", "wake_hold"):
+        assert not arcs[f"{kind}_q"].watch_s and arcs[f"{kind}_s2"].watch_s
+        assert arcs[f"{kind}_q"].shares() == arcs[f"{kind}_s2"].shares()
+    assert len({arc.shares() for arc in arcs.values()}) == len(arcs) - 2
+    assert sorted(arcs_of("ANQ_TGFF_1")) == ["hold", "pulse_high", "pulse_low", "setup"]
 
 
 def limits_of(arc, rise_first):

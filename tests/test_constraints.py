@@ -1,166 +1,536 @@
 """Constraint search tests"""
 
 import math
+from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
-from anquo.constraints import (CONSTRAINT_SLEWS_NS, HELD_BOUND, PUSH_OUT, SEARCH_RESOLUTION_NS, VALUES,
-                               DataHold, DataSetup, Point, PulseWidth, SearchError, SleepHold, SleepSetup,
-                               Trial, WakeHold, WakeSetup, pulse, search, trials_deck, worst)
+from anquo.constraints import (CONSTRAINT_SLEWS_NS, DRIFT, EXTEND_NS, EXTENSIONS, HELD_BOUND, HOLD_PUSH_OUT, PUSH_OUT,
+                               SEARCH_RESOLUTION_NS, SEARCH_ROUNDS, VALUES, DataHold, DataSetup, Outcome, Point,
+                               PulseWidth, SearchError, SleepHold, SleepSetup, Trial, WakeHold, WakeSetup,
+                               point_text, pulse, search, trials_deck, worst)
+from anquo.crosscheck import CORNERS
+from anquo.library import read_trials
 
+CASES = Path(__file__).parent / "cases" / "constraints"
 GDFF = ("ANQ_GDFF_1", ("CLK", "D", "SLEEP"))
-VDD = 1.2
+VDD = CORNERS["tt"][1]
+REFERENCE_S = 300e-12
+HOLDS = {(CONSTRAINT_SLEWS_NS[0], CONSTRAINT_SLEWS_NS[0], "fall"): 0.040,
+         (CONSTRAINT_SLEWS_NS[0], CONSTRAINT_SLEWS_NS[0], "rise"): -0.020}
+
+# The bisection before the root finder took this many trials a point
+BISECTION_TRIALS = 14
 
 
-def fake_runner(limit, reference=0.2e-9, slope=1e-14):
-    """A cell that works from the limit upward, with clock-to-Q rising as a capture nears it; the
-    limit may depend on the trial's point"""
-    def run(arc, corner, netlist, trials, folder):
+class FakeCell:
+    """Stands in for the runner of trials; the values of each trial are a function of the trial,
+    and every batch is kept"""
+
+    def __init__(self, behaviour):
+        self.behaviour = behaviour
+        self.batches = []
+
+    def __call__(self, task, trials, name):
+        self.batches.append((task, name, list(trials)))
         values = {}
         for index, trial in enumerate(trials):
-            margin = trial.offset - (limit(trial.point) if callable(limit) else limit)
-            works = margin >= 0
-            held = (1 - trial.captured) * VDD if arc.capture else trial.captured * VDD
-            end = trial.captured * VDD if works else held if arc.capture else (1 - trial.captured) * VDD
-            row = {"qend": end, "qheld": held, "qmin": min(held, end), "qmax": max(held, end),
-                   "sheld": held, "smin": min(held, end), "smax": max(held, end),
-                   "delay": reference + slope / max(margin, 1e-6) if works else -1.0}
-            values.update({(index, name): row[name] for name in VALUES})
+            row = self.behaviour(trial)
+            values.update({(index, key): row[key] for key in VALUES})
         return values
-    return run
+
+    def searched(self):
+        return [trial for task, _, trials in self.batches if task == "searches" for trial in trials]
 
 
-def runs_needed(arc):
-    width = max(high - low for low, high in (arc.bracket(point) for point in arc.points()))
-    return math.ceil(math.log2(width / SEARCH_RESOLUTION_NS))
+def level(bit, share):
+    """A level a share of VDD away from a bit, toward the other rail"""
+    return abs(bit - share) * VDD
 
 
-def test_a_capture_search_finds_the_push_out_limit(tmp_path):
-    # Clock-to-Q grows by the push-out 2 ps past the limit of 0.1234 ns
-    slope = PUSH_OUT * 0.2e-9 * 0.002
-    found = search(DataSetup(*GDFF), "tt", None, tmp_path, runner=fake_runner(0.1234, slope=slope))
-    for value in found.values():
-        assert 0.1254 - SEARCH_RESOLUTION_NS <= value <= 0.1254 + SEARCH_RESOLUTION_NS
+def captures(trial, push_out=0.0, master=0.0):
+    """Q takes the captured bit with clock-to-Q longer than the reference by a share"""
+    bit = trial.captured
+    return {"qend": level(bit, 0), "qheld": level(bit, 1), "qmin": 0.0, "qmax": VDD, "sheld": level(bit, 1),
+            "smin": 0.0, "smax": VDD, "slate": level(bit, 0), "send": level(bit, 0),
+            "delay": REFERENCE_S * (1 + push_out),
+            "master": master}
 
 
-@pytest.mark.parametrize("arc", [DataSetup(*GDFF), DataHold(*GDFF), SleepSetup(*GDFF, True),
-                                 SleepHold(*GDFF), WakeHold(*GDFF, False), PulseWidth(*GDFF, True)],
-                         ids=lambda arc: arc.title)
-def test_a_search_just_inside_and_one_run_short_of_its_limit(tmp_path, arc):
-    runs = runs_needed(arc)
-    search(arc, "tt", None, tmp_path, runs=runs, runner=fake_runner(0.1234))
-    with pytest.raises(SearchError, match=f"ended after {runs - 1} runs without a crossing"):
-        search(arc, "tt", None, tmp_path, runs=runs - 1, runner=fake_runner(0.1234))
+def misses(trial):
+    row = captures(trial)
+    row.update(qend=level(trial.captured, 1), slate=level(trial.captured, 1), send=level(trial.captured, 1),
+               delay=-1.0)
+    return row
 
 
-def test_a_search_without_a_crossing_fails(tmp_path):
-    with pytest.raises(SearchError, match="no crossing between"):
-        search(SleepSetup(*GDFF, True), "tt", None, tmp_path, runner=fake_runner(-9.0))
-    with pytest.raises(SearchError, match="no crossing between"):
-        search(WakeHold(*GDFF, True), "tt", None, tmp_path, runner=fake_runner(9.0))
-    with pytest.raises(SearchError, match="no capture"):
-        search(SleepHold(*GDFF), "tt", None, tmp_path, runner=fake_runner(9.0))
+def keeps(trial, q_move=0.0, s_move=0.0, s_end=None, s_late=None):
+    """A held bit whose Q and S move toward the other rail by shares of VDD; each ends back at
+    its level unless it moved past VDD/2, and S ends where given, having come from s_late"""
+    bit = trial.captured
+    q_end = 1.0 if q_move > 0.5 else 0.0
+    if s_end is None:
+        s_end = 1.0 if s_move > 0.5 else 0.0
+    if s_late is None:
+        s_late = s_end
+    return {"qend": level(bit, q_end), "qheld": level(bit, 0), "qmin": min(level(bit, 0), level(bit, q_move)),
+            "qmax": max(level(bit, 0), level(bit, q_move)), "sheld": level(bit, 0),
+            "smin": min(level(bit, 0), level(bit, s_move)), "smax": max(level(bit, 0), level(bit, s_move)),
+            "slate": level(bit, s_late), "send": level(bit, s_end), "delay": 0.0, "master": 0.0}
 
 
-@pytest.mark.parametrize("larger", [0, 1])
-def test_the_worse_stored_bit_is_taken(tmp_path, larger):
-    def limit(point):
-        return 0.150 if point.case == larger else 0.050
-    found = search(WakeHold(*GDFF, True), "tt", None, tmp_path, runner=fake_runner(limit))
-    for key, value in worst(found).items():
-        assert value == pytest.approx(0.150, abs=SEARCH_RESOLUTION_NS)
-    assert len(worst(found)) == len(CONSTRAINT_SLEWS_NS) ** 2
+def ramped(limit, offset, slope=5.0):
+    """The share of VDD that a held bit moves by: the bound at the limit, more below it"""
+    return min(max(HELD_BOUND + slope * (limit - offset), 0.0), 1.0)
 
 
-def held_values(q_move, s_move):
-    names = {"qend": VDD + q_move, "qheld": VDD, "qmin": VDD, "qmax": VDD + q_move,
-             "sheld": VDD, "smin": VDD - s_move, "smax": VDD, "delay": 0.0}
-    return {(0, name): value for name, value in names.items()}
+def held_cell(limit):
+    """A held bit that moves further the earlier the edge comes; the limit is a function of the point"""
+    return FakeCell(lambda trial: keeps(trial, q_move=ramped(limit(trial.point), trial.offset)))
 
 
-def held_trial():
-    return Trial({}, 10.0, 5.0, 6.0, 1, "fall")
+def within(found, limit):
+    """A limit is the holding end of a bracket no wider than the resolution"""
+    return limit - 1e-9 <= found <= limit + SEARCH_RESOLUTION_NS + 1e-9
 
 
-@pytest.mark.parametrize("watch_s", [True, False])
-def test_the_bound_on_s_one_step_inside_and_past(watch_s):
+def read_curve(name):
+    """Offsets in ns and push-out shares of a curve file, after its title and column names"""
+    lines = (CASES / name).read_text().splitlines()
+    assert lines[0].startswith("# ") and lines[1].split() == ["offset_ps", "push_out_percent"]
+    curve = []
+    for line in lines[2:]:
+        offset, share = line.split()
+        curve.append((float(offset) * 1e-3, float(share) / 100))
+    assert len(curve) >= 2
+    return curve
+
+
+def push_out_at(curve, offset):
+    """Linear between the rows; no capture before the first, none past the last"""
+    if offset < curve[0][0]:
+        return None
+    for (x0, y0), (x1, y1) in zip(curve, curve[1:]):
+        if offset <= x1:
+            return y0 + (y1 - y0) * (offset - x0) / (x1 - x0)
+    return 0.0
+
+
+def first_crossing(curve, bound):
+    for (x0, y0), (x1, y1) in zip(curve, curve[1:]):
+        if y0 > bound >= y1:
+            return x0 + (x1 - x0) * (y0 - bound) / (y0 - y1)
+    raise AssertionError(f"the curve never falls to {bound}")
+
+
+class StartedHold(DataHold):
+    """A hold of D whose first point starts its bracket at a given offset"""
+
+    def __init__(self, cell, pins, centre):
+        super().__init__(cell, pins)
+        self.centre = centre
+
+    def estimate(self, point, known):
+        return self.centre
+
+
+@pytest.mark.parametrize("centre", [0.0, 0.1, 0.25, 0.5], ids=lambda centre: f"from {centre} ns")
+def test_the_hold_search_finds_the_crossing_nearest_the_failure(tmp_path, centre):
+    curve = read_curve("hold_push_out.txt")
+    crossing = first_crossing(curve, HOLD_PUSH_OUT)
+    bump = max(share for offset, share in curve if offset > crossing)
+    assert PUSH_OUT < bump < HOLD_PUSH_OUT
+    assert crossing < min(offset for offset, share in curve if share < PUSH_OUT)
+
+    def behaviour(trial):
+        share = push_out_at(curve, trial.offset)
+        return misses(trial) if share is None else captures(trial, share)
+
+    cell = FakeCell(behaviour)
+    found = search({"hold": StartedHold(*GDFF, centre)}, "tt", None, tmp_path, runner=cell)
+    for point, limit in found["hold"].items():
+        assert within(limit, crossing), f"{point_text(DataHold(*GDFF), point)}: {limit} ns, not {crossing:.5f} ns"
+
+
+@pytest.fixture
+def dip_values():
+    return read_trials((CASES / "dip_recovers.out").read_text(), 3, VALUES)
+
+
+@pytest.mark.parametrize("arc", [SleepSetup(*GDFF, False), SleepSetup(*GDFF, True), WakeHold(*GDFF, False),
+                                 WakeHold(*GDFF, True)], ids=lambda arc: f"{arc.title}, S {arc.watch_s}")
+def test_a_dip_of_q_that_recovers_fails(dip_values, arc):
+    for index, bit in ((0, 1), (1, 0)):
+        trial = arc.trial(Point(0.0186, 0.0186, bit), 0.1, VDD)
+        assert abs(dip_values[(index, "qend")] - trial.captured * VDD) < 1e-9
+        outcome = arc.judge(dip_values, index, trial, VDD, None)
+        assert not outcome.holds
+        assert outcome.margin == pytest.approx(HELD_BOUND - 0.12)
+
+
+@pytest.mark.parametrize("watch_s", [False, True])
+def test_a_dip_of_s_that_recovers_fails_where_s_is_watched(dip_values, watch_s):
     arc = SleepSetup(*GDFF, watch_s)
-    step = 1e-4
-    assert arc.passes(held_values(0.0, HELD_BOUND * VDD - step), 0, held_trial(), VDD, None)
-    assert arc.passes(held_values(0.0, HELD_BOUND * VDD + step), 0, held_trial(), VDD, None) is not watch_s
-    assert arc.passes(held_values(-HELD_BOUND * VDD + step, 0.0), 0, held_trial(), VDD, None)
-    assert not arc.passes(held_values(-HELD_BOUND * VDD - step, 0.0), 0, held_trial(), VDD, None)
+    trial = arc.trial(Point(0.0186, 0.0186, 1), 0.1, VDD)
+    assert arc.judge(dip_values, 2, trial, VDD, None).holds is not watch_s
 
 
-def test_a_capture_within_the_push_out_passes_and_one_past_fails():
-    arc = SleepHold(*GDFF)
+def dipping(clean):
+    """A held bit that flips below 50 ps and from there dips by 12 % of VDD and recovers, up to
+    the clean offset"""
+    def behaviour(trial):
+        if trial.offset < 0.050:
+            return keeps(trial, q_move=ramped(0.050, trial.offset))
+        return keeps(trial, q_move=0.12 if trial.offset < clean else 0.0)
+    return FakeCell(behaviour)
+
+
+@pytest.mark.parametrize("arc", [SleepSetup(*GDFF, False), WakeHold(*GDFF, False)], ids=lambda arc: arc.title)
+def test_offsets_where_q_dips_and_recovers_are_not_accepted(tmp_path, arc):
+    found = search({"arc": arc}, "tt", None, tmp_path, runner=dipping(0.090))
+    for point, limit in found["arc"].items():
+        assert within(limit, 0.090), point_text(arc, point)
+
+
+def test_a_search_where_q_always_dips_fails(tmp_path):
+    arc = SleepSetup(*GDFF, False)
+    with pytest.raises(SearchError, match=f"{arc.title}: the search ended after {SEARCH_ROUNDS} rounds with no"
+                       " crossing yet for a stored"):
+        search({"setup": arc}, "tt", None, tmp_path, runner=dipping(math.inf))
+
+
+def all_arcs():
+    return [DataSetup(*GDFF), DataHold(*GDFF), SleepSetup(*GDFF, False), SleepSetup(*GDFF, True), SleepHold(*GDFF),
+            WakeHold(*GDFF, False), WakeHold(*GDFF, True), PulseWidth(*GDFF, True), PulseWidth(*GDFF, False),
+            WakeSetup(*GDFF, HOLDS)]
+
+
+def always(works):
+    def behaviour(trial):
+        if trial.capture:
+            return captures(trial) if works else misses(trial)
+        return keeps(trial) if works else keeps(trial, q_move=1.0)
+    return FakeCell(behaviour)
+
+
+def without_crossing():
+    cases = []
+    for works in (False, True):
+        for arc in all_arcs():
+            cases.append(pytest.param(arc, works, id=f"{arc.title}{', S' if arc.watch_s else ''} always"
+                                         f" {'holds' if works else 'fails'}"))
+    return cases
+
+
+@pytest.mark.parametrize("arc, works", without_crossing())
+def test_a_bracket_without_a_crossing_fails_naming_the_point(tmp_path, arc, works):
+    rounds = 20
+    cell = always(works)
+    with pytest.raises(SearchError) as raised:
+        search({"arc": arc}, "tt", None, tmp_path, rounds=rounds, runner=cell)
+    message = str(raised.value)
+    assert arc.title in message
+    assert any(point_text(arc, point) in message for point in arc.points()), message
+    assert len([batch for batch in cell.batches if batch[0] == "searches"]) <= rounds
+
+
+def stored_limits(larger):
+    """Limits of a stored bit that differ with the slews, larger for one bit"""
+    def limit(point):
+        base = 0.040 + 0.020 * CONSTRAINT_SLEWS_NS.index(point.constrained_slew) + 0.007 * CONSTRAINT_SLEWS_NS.index(
+            point.clock_slew)
+        return base + (0.033 if point.case == larger else 0.0)
+    return limit
+
+
+@pytest.mark.parametrize("arc", [SleepSetup(*GDFF, False), WakeHold(*GDFF, True)], ids=lambda arc: arc.title)
+@pytest.mark.parametrize("larger", [0, 1], ids=["stored 0 larger", "stored 1 larger"])
+def test_the_worse_stored_bit_is_taken(tmp_path, arc, larger):
+    limit = stored_limits(larger)
+    found = search({"sleep": arc}, "tt", None, tmp_path, runner=held_cell(limit))["sleep"]
+    assert set(found) == set(arc.points())
+    for point, value in found.items():
+        assert within(value, limit(point))
+    taken = worst(found)
+    assert len(taken) == len(CONSTRAINT_SLEWS_NS) ** 2
+    for (sleep, clock), value in taken.items():
+        assert value == found[Point(sleep, clock, larger)]
+        assert value > found[Point(sleep, clock, 1 - larger)]
+
+
+def shared_search(folder):
+    """Both criteria of the setup of SLEEP on a cell whose S leaves its bound below 80 ps and Q below 50 ps"""
+    def behaviour(trial):
+        return keeps(trial, q_move=ramped(0.050, trial.offset), s_move=min(ramped(0.080, trial.offset), 0.45))
+
+    cell = FakeCell(behaviour)
+    arcs = {"q": SleepSetup(*GDFF, False), "s2": SleepSetup(*GDFF, True)}
+    assert arcs["q"].shares() == arcs["s2"].shares()
+    return arcs, search(arcs, "tt", None, folder, runner=cell), cell
+
+
+def test_arcs_that_share_trials_judge_them_by_their_own_criterion(tmp_path):
+    arcs, found, _ = shared_search(tmp_path)
+    for point in arcs["q"].points():
+        assert within(found["q"][point], 0.050)
+        assert within(found["s2"][point], 0.080)
+
+
+def test_arcs_that_share_trials_run_each_once(tmp_path):
+    _, _, cell = shared_search(tmp_path)
+    runs = [(trial.point, round(trial.offset, 7)) for trial in cell.searched()]
+    again = sorted({run for run in runs if runs.count(run) > 1}, key=str)
+    assert not again, f"{len(again)} offsets ran twice, the first {again[0]}"
+
+
+def capture_values(delay, end=0.0):
+    """Values of a capture of a 1 whose Q ends a share of VDD short of it"""
+    return {(0, "qend"): VDD * (1 - end), (0, "delay"): delay}
+
+
+@pytest.mark.parametrize("arc, push_out", [(DataSetup(*GDFF), PUSH_OUT), (DataHold(*GDFF), HOLD_PUSH_OUT),
+                                           (SleepHold(*GDFF), PUSH_OUT), (PulseWidth(*GDFF, True), PUSH_OUT)],
+                         ids=lambda value: getattr(value, "title", str(value)))
+def test_push_out_one_step_inside_and_past_its_bound(arc, push_out):
     trial = Trial({}, 10.0, 5.0, 6.0, 1, "rise")
-    reference = 0.3e-9
-    values = {(0, "qend"): VDD, (0, "delay"): reference * (1 + PUSH_OUT) - 1e-15}
-    assert arc.passes(values, 0, trial, VDD, reference)
-    values[(0, "delay")] = reference * (1 + PUSH_OUT) + 1e-15
-    assert not arc.passes(values, 0, trial, VDD, reference)
-    values[(0, "qend")] = 0.0
-    assert not arc.passes(values, 0, trial, VDD, None)
+    step = 1e-6
+    inside = arc.judge(capture_values(REFERENCE_S * (1 + push_out - step)), 0, trial, VDD, REFERENCE_S)
+    past = arc.judge(capture_values(REFERENCE_S * (1 + push_out + step)), 0, trial, VDD, REFERENCE_S)
+    assert inside.holds and inside.margin == pytest.approx(step, rel=1e-3)
+    assert not past.holds and past.margin == pytest.approx(-step, rel=1e-3)
+    assert arc.judge(capture_values(REFERENCE_S, HELD_BOUND - step), 0, trial, VDD, REFERENCE_S).holds
+    assert not arc.judge(capture_values(REFERENCE_S, HELD_BOUND + step), 0, trial, VDD, REFERENCE_S).holds
+    assert arc.judge(capture_values(-1.0), 0, trial, VDD, REFERENCE_S) == Outcome(False, None)
+
+
+def test_a_hold_of_d_takes_signoffs_bound_and_a_setup_does_not():
+    trial = Trial({}, 10.0, 5.0, 6.0, 1, "rise")
+    values = capture_values(REFERENCE_S * (1 + 0.0093))
+    assert DataHold(*GDFF).judge(values, 0, trial, VDD, REFERENCE_S).holds
+    assert not DataSetup(*GDFF).judge(values, 0, trial, VDD, REFERENCE_S).holds
+
+
+@pytest.mark.parametrize("kind", [SleepSetup, WakeHold], ids=lambda kind: kind.title)
+@pytest.mark.parametrize("watch_s", [False, True], ids=["Q", "Q and S"])
+@pytest.mark.parametrize("bit", [0, 1])
+def test_the_held_bound_one_step_inside_and_past(kind, watch_s, bit):
+    arc = kind(*GDFF, watch_s)
+    trial = arc.trial(Point(0.0186, 0.0186, bit), 0.1, VDD)
+    step = 1e-6
+    for q_move, s_move, holds in ((HELD_BOUND - step, 0.0, True), (HELD_BOUND + step, 0.0, False),
+                                  (0.0, HELD_BOUND - step, True), (0.0, HELD_BOUND + step, not watch_s)):
+        outcome = arc.judge({(0, key): value for key, value in keeps(trial, q_move, s_move).items()}, 0, trial,
+                            VDD, None)
+        assert outcome.holds is holds, (q_move, s_move)
+
+
+def slow_s(settles, limit=0.050):
+    """A held bit whose S ends 30 % of VDD from its level near the limit, in the first window, or
+    in every window; where it settles, Q and S keep the bit above the limit and take the other below"""
+    def behaviour(trial):
+        move = ramped(limit, trial.offset)
+        if abs(trial.offset - limit) < 0.010:
+            base = SleepSetup(*GDFF, True).trial(trial.point, trial.offset, VDD).stop
+            if not settles or trial.stop < base + EXTEND_NS / 2:
+                return keeps(trial, q_move=min(move, 0.45), s_move=0.3, s_end=0.3, s_late=0.2)
+        return keeps(trial, q_move=move, s_move=move)
+    return FakeCell(behaviour)
+
+
+def test_an_undecided_s_fails_after_its_longer_windows(tmp_path):
+    arc = SleepSetup(*GDFF, True)
+    cell = slow_s(settles=False)
+    with pytest.raises(SearchError, match=f"after {EXTENSIONS} longer windows") as raised:
+        search({"setup": arc}, "tt", None, tmp_path, runner=cell)
+
+    # The named offset ran in the first window and then in each longer one
+    windows = {}
+    for trial in cell.searched():
+        base = arc.trial(trial.point, trial.offset, VDD).stop
+        windows.setdefault((trial.point, trial.offset), []).append(trial.stop - base)
+    named = [(point, offset) for point, offset in windows
+             if f"at {offset:.4g} ns for {point_text(arc, point)}" in str(raised.value)]
+    assert len(named) == 1, str(raised.value)
+    assert windows[named[0]] == pytest.approx([0.0] + [EXTEND_NS * 2 ** count for count in range(EXTENSIONS)])
+
+
+def test_an_s_that_settles_in_the_second_window_passes(tmp_path):
+    arc = SleepSetup(*GDFF, True)
+    cell = slow_s(settles=True)
+    found = search({"setup": arc}, "tt", None, tmp_path, runner=cell)
+    for limit in found["setup"].values():
+        assert within(limit, 0.050)
+
+    # Every undecided offset ran again in a longer window
+    searched = cell.searched()
+    for trial in searched:
+        base = arc.trial(trial.point, trial.offset, VDD).stop
+        if abs(trial.offset - 0.050) < 0.010 and trial.stop < base + EXTEND_NS / 2:
+            assert any(other.point == trial.point and other.offset == trial.offset
+                       and other.stop == pytest.approx(base + EXTEND_NS) for other in searched), trial.offset
+
+
+@pytest.mark.parametrize("drift", [DRIFT * 0.9, DRIFT * 1.1])
+def test_an_s_past_its_bound_is_undecided_only_while_it_still_moves(drift):
+    # A stored 0 asleep creeps up past the bound for milliseconds; that is a kept bit, not an open one
+    arc = SleepSetup(*GDFF, False)
+    trial = arc.trial(arc.points()[0], 0.1, VDD)
+    row = keeps(trial, s_move=0.3, s_end=0.3, s_late=0.3 - drift)
+    values = {(0, name): value for name, value in row.items()}
+    assert arc.undecided(values, 0, VDD) is (drift > DRIFT)
+    row = keeps(trial, s_move=0.3, s_end=0.3, s_late=0.3 + drift)
+    values = {(0, name): value for name, value in row.items()}
+    assert not arc.undecided(values, 0, VDD)
+
+
+def test_an_undecided_s_while_the_bracket_widens_runs_again(tmp_path):
+    arc = SleepSetup(*GDFF, True)
+    first = arc.points()[0]
+    seen = []
+
+    # S of the first point stays undecided in the first window of the third offset it sees, the
+    # first that widens the bracket, since the two start offsets fail far below the limit of 1 ns
+    def behaviour(trial):
+        if trial.point == first and trial.offset not in seen:
+            seen.append(trial.offset)
+        base = arc.trial(trial.point, trial.offset, VDD).stop
+        if trial.point == first and seen.index(trial.offset) == 2 and trial.stop < base + EXTEND_NS / 2:
+            return keeps(trial, q_move=0.45, s_move=0.3, s_end=0.3, s_late=0.2)
+        move = ramped(1.0, trial.offset)
+        return keeps(trial, q_move=move, s_move=move)
+
+    cell = FakeCell(behaviour)
+    found = search({"setup": arc}, "tt", None, tmp_path, runner=cell)
+    assert within(found["setup"][first], 1.0)
+    assert seen[2] > max(seen[:2])
+    base = arc.trial(first, seen[2], VDD).stop
+    again = [trial.stop for trial in cell.searched() if trial.point == first and trial.offset == seen[2]]
+    assert again == pytest.approx([base, base + EXTEND_NS])
+
+
+def test_the_first_setup_point_starts_from_the_delay_to_the_master(tmp_path):
+    master = 0.200e-9
+    arc = DataSetup(*GDFF)
+    cell = FakeCell(lambda trial: captures(trial, master=master))
+    with pytest.raises(SearchError, match="after 1 rounds"):
+        search({"setup": arc}, "tt", None, tmp_path, rounds=1, runner=cell)
+    first = [trial.offset for trial in cell.searched() if trial.point == arc.points()[0]]
+    assert len(first) == 2
+    assert sum(first) / 2 == pytest.approx(master * 1e9, abs=1e-6)
+
+
+def setup_failure(point):
+    return 0.030 + 0.040 * point.constrained_slew + 0.020 * point.clock_slew + (0.005 if point.case == "rise" else 0)
+
+
+def test_a_smooth_setup_curve_takes_few_trials_a_point(tmp_path):
+    # Clock-to-Q grows as 1/x from where the capture fails
+    scale = 0.0002
+
+    def behaviour(trial):
+        gap = trial.offset - setup_failure(trial.point)
+        return captures(trial, scale / gap) if gap > 0 else misses(trial)
+
+    arc = DataSetup(*GDFF)
+    cell = FakeCell(behaviour)
+    found = search({"setup": arc}, "tt", None, tmp_path, runner=cell)
+    for point, limit in found["setup"].items():
+        reference = 1 + scale / (arc.reference(point) - setup_failure(point))
+        crossing = setup_failure(point) + scale / (reference * (1 + PUSH_OUT) - 1)
+        assert within(limit, crossing), point_text(arc, point)
+    points = len(arc.points())
+    mean = len(cell.searched()) / points
+    total = sum(len(trials) for _, _, trials in cell.batches) / points
+    assert total < BISECTION_TRIALS, (f"{mean:.2f} search trials a point, {total:.2f} with the reference,"
+                                      f" against {BISECTION_TRIALS} of the bisection")
 
 
 def crossings(points, level):
-    """Times at which a PWL wave passes a level"""
+    """Times at which a PWL wave passes a level, and whether it rises there"""
     times = []
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if (v0 - level) * (v1 - level) < 0:
-            times.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+            times.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), v1 > v0))
     return times
+
+
+def times(points, level):
+    return [time for time, _ in crossings(points, level)]
 
 
 @pytest.mark.parametrize("width", [0.5, 2.0])
 def test_a_pulse_is_its_width_apart_at_half_swing_as_trapezoid_and_triangle(width):
     points = pulse(1, 10.0, width, 1.0, VDD)
-    assert crossings(points, VDD / 2) == pytest.approx([10.0, 10.0 + width])
+    assert times(points, VDD / 2) == pytest.approx([10.0, 10.0 + width])
     assert all(later[0] >= earlier[0] for earlier, later in zip(points, points[1:]))
 
 
+@pytest.mark.parametrize("arc", all_arcs(), ids=lambda arc: f"{arc.title}{', S' if arc.watch_s else ''}")
+def test_every_trial_starts_from_clk_low_and_its_edge_is_a_clk_edge(arc):
+    for point in arc.points():
+        trial = arc.trial(point, 0.1, VDD)
+        clock = trial.waves["CLK"]
+        assert clock[0] == (0.0, 0.0)
+        edges = [time for time, rising in crossings(clock, VDD / 2) if rising == isinstance(arc, WakeHold)]
+        assert any(time == pytest.approx(trial.edge) for time in edges), point
+        assert trial.held < trial.edge < trial.stop
+
+
 @pytest.mark.parametrize("arc, offset, clock, sleep, edge", [
-    (SleepSetup(*GDFF, True), 0.2, "fall", "rise", -0.2),
-    (SleepHold(*GDFF), 0.2, "fall", "rise", 0.2),
-    (WakeHold(*GDFF, True), 0.2, "rise", "fall", 0.2),
+    (SleepSetup(*GDFF, True), 0.2, False, True, -0.2),
+    (SleepHold(*GDFF), 0.2, False, True, 0.2),
+    (WakeHold(*GDFF, True), 0.2, True, False, 0.2),
 ], ids=["setup", "hold", "wake hold"])
 def test_sleep_edges_sit_their_offset_from_the_clock_edge(arc, offset, clock, sleep, edge):
     point = Point(0.0186, 0.51636, 0)
     trial = arc.trial(point, offset, VDD)
-    clock_times = crossings(trial.waves["CLK"], VDD / 2)
-    sleep_times = crossings(trial.waves["SLEEP"], VDD / 2)
-    assert trial.edge in [pytest.approx(time) for time in clock_times]
-    assert sleep_times[-1] == pytest.approx(trial.edge + edge)
+    clock_edges = crossings(trial.waves["CLK"], VDD / 2)
+    sleep_edges = crossings(trial.waves["SLEEP"], VDD / 2)
+    assert any(time == pytest.approx(trial.edge) and rising == clock for time, rising in clock_edges)
+    assert sleep_edges[-1][0] == pytest.approx(trial.edge + edge)
+    assert sleep_edges[-1][1] == sleep
 
 
 def test_the_late_wake_reverses_d_at_its_hold_time():
-    holds = {(0.0186, 0.0186, "fall"): 0.040, (0.0186, 0.0186, "rise"): -0.020}
-    arc = WakeSetup(*GDFF, holds)
+    arc = WakeSetup(*GDFF, HOLDS)
     for point in arc.points():
         trial = arc.trial(point, 0.1, VDD)
-        hold = holds[(0.0186, 0.0186, "fall" if point.case == 0 else "rise")]
-        assert crossings(trial.waves["D"], VDD / 2)[-1] == pytest.approx(trial.edge + hold)
-        assert crossings(trial.waves["SLEEP"], VDD / 2)[-1] == pytest.approx(trial.edge - 0.1)
+        hold = HOLDS[(0.0186, 0.0186, "fall" if point.case == 0 else "rise")]
+        assert times(trial.waves["D"], VDD / 2)[-1] == pytest.approx(trial.edge + hold)
+        assert times(trial.waves["SLEEP"], VDD / 2)[-1] == pytest.approx(trial.edge - 0.1)
         assert trial.captured == 1 - point.case
 
 
 def test_a_wave_that_goes_back_in_time_is_refused():
-    arc = DataSetup(*GDFF)
     trial = Trial({"CLK": [(0.0, 0.0), (2.0, 1.2), (1.0, 0.0)]}, 10.0, 5.0, 6.0, 1, "rise")
-    with pytest.raises(SearchError, match="goes back in time"):
-        trials_deck(arc, "tt", "cell.spice", [trial])
+    with pytest.raises(SearchError, match="the wave of CLK goes back in time"):
+        trials_deck(*GDFF, "tt", "cell.spice", [trial])
 
 
 def test_a_deck_names_every_value_of_every_trial():
-    arc = SleepSetup(*GDFF, True)
-    trials = [arc.trial(point, 0.1, VDD) for point in arc.points()[:2]]
-    text = trials_deck(arc, "tt", "cell.spice", trials)
-    for index in range(2):
+    setup, held = DataSetup(*GDFF), SleepSetup(*GDFF, True)
+    point = setup.points()[1]
+    trials = [replace(setup.trial(point, 0.1, VDD), point=point, offset=0.1, master=True),
+              replace(setup.trial(point, 0.2, VDD), point=point, offset=0.2)]
+    point = held.points()[1]
+    trials.append(replace(held.trial(point, 0.1, VDD), point=point, offset=0.1, capture=False))
+    text = trials_deck(*GDFF, "tt", "cell.spice", trials)
+    assert ".nodeset v(x1.m)=0" in text
+    for index in range(len(trials)):
         for name in VALUES:
-            assert f'echo "trial {index} {name} = ' in text
+            assert f'echo "trial {index} {name} = ' in text, (index, name)
+    assert text.count("\ntran ") == len(trials)
+    assert ".include cell.spice" in text
     assert text.rstrip().endswith(".end")
     assert "quit" in text
+
+
+def test_a_deck_of_trials_from_both_levels_of_d_is_refused():
+    setup = DataSetup(*GDFF)
+    trials = [replace(setup.trial(point, 0.1, VDD), point=point, offset=0.1) for point in setup.points()[:2]]
+    with pytest.raises(SearchError, match="start from D at"):
+        trials_deck(*GDFF, "tt", "cell.spice", trials)
 
 
 @pytest.mark.parametrize("case, before, after", [("rise", 0, 1), ("fall", 1, 0)])
@@ -170,6 +540,6 @@ def test_a_hold_is_named_by_the_edge_of_d_after_the_clock(case, before, after):
     trial = arc.trial(Point(0.0186, 0.0186, case), 0.1, VDD)
     data = trial.waves["D"]
     assert trial.captured == before
-    assert crossings(data, VDD / 2)[-1] == pytest.approx(trial.edge + 0.1)
+    assert times(data, VDD / 2)[-1] == pytest.approx(trial.edge + 0.1)
     assert data[-1][1] == after * VDD
     assert trial.sense == ("rise" if before else "fall")

@@ -6,11 +6,13 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, Group
 
-from anquo.library import SLEWS_NS, CharacteriseError
-from anquo.crosscheck import CORNERS
-from anquo.energy import (LEAKAGE_NAMES, POWER_TEMPLATE, QUIET_NS, cell_edges, dynamic, edge_states,
+from anquo.library import SLEWS_NS, CharacteriseError, read_trials
+from anquo.crosscheck import CORNERS, CrossCheckError
+from anquo.energy import (ASLEEP_TOLERANCE, CLOCK_SLEW_NS, ENTRY_TOLERANCE, LEAKAGE_NAMES, POWER_TEMPLATE, QUIET_NS,
+                          asleep_cycle_agrees, asleep_twin, cell_edges, dynamic, edge_energies, edge_states,
                           edge_times, energy_tables, holds, internal_energy, internal_power_groups, leakage,
-                          leakage_groups, leakage_states, power_template, setting_events)
+                          leakage_groups, leakage_states, measured_edges, power_template, setting_events,
+                          sleep_entry_agrees, trial_times)
 
 CASES = Path(__file__).parent / "cases" / "energy"
 VDD = CORNERS["tt"][1]
@@ -108,6 +110,44 @@ def test_energy_is_read_from_a_run(netlist):
 def test_bad_ngspice_output_names_cell_corner_and_pin(case, words, netlist):
     with pytest.raises(CharacteriseError, match=words):
         internal_energy("ANQ_TGFF_1", "tt", None, netlist, runner=replay(case))
+
+
+def replay_gdff(main):
+    """A runner that gives the trial lines of ANQ_GDFF_1's two decks at tt"""
+    texts = {"internal": (CASES / main).read_text(), "asleep": (CASES / "gdff_tt_asleep.out").read_text()}
+    return lambda folder, deck: texts[deck.split()[1]]
+
+
+def test_sleep_rise_carries_the_ckb_recharge(netlist):
+    print("energy: replaying one run of ANQ_GDFF_1 at tt")
+    figures = internal_energy("ANQ_GDFF_1", "tt", None, netlist, runner=replay_gdff("gdff_tt.out"))
+    edges = cell_edges("ANQ_GDFF_1")
+    values = read_trials((CASES / "gdff_tt.out").read_text() + (CASES / "gdff_tt_asleep.out").read_text(), 0, ())
+    clock = SLEWS_NS.index(CLOCK_SLEW_NS)
+    for index, edge in enumerate(edges):
+        if edge.pin != "SLEEP":
+            continue
+        twin = asleep_twin(edges, edge)
+        steady = edge_energies(values, VDD, clock, twin, trial_times(edges[twin], CLOCK_SLEW_NS),
+                               measured_edges(edges[twin]))[0]
+        state = figures["SLEEP"]["CLK"]["states"][edge.state.label()]
+        for trial, slew in enumerate(SLEWS_NS):
+            sleep_rise, clock_fall, _, sleep_fall = edge_energies(values, VDD, trial, index, trial_times(edge, slew),
+                                                                  (1, 2, 3, 4))
+            assert state["rise"][trial] == pytest.approx(sleep_rise + clock_fall - steady)
+            assert state["fall"][trial] == pytest.approx(sleep_fall)
+    asleep = figures["CLK"]["SLEEP"]
+    cycles = [rise + fall for rise, fall in zip(asleep["rise"], asleep["fall"])]
+    assert all(abs(cycle) < 0.0001 for cycle in cycles)
+    assert 0.004 < figures["SLEEP"]["CLK"]["rise"][clock] < 0.006
+    print(f"energy: SLEEP rise {figures['SLEEP']['CLK']['rise'][clock] * 1e3:.3f} fJ, asleep CLK cycle"
+          f" {cycles[clock] * 1e3:.4f} fJ at {CLOCK_SLEW_NS} ns")
+
+
+def test_a_failed_measure_of_the_sleep_trial_names_it(netlist):
+    with pytest.raises(CharacteriseError, match=r"ANQ_GDFF_1 tt SLEEP under 'CLK' in state CLK=1 D=1 SLEEP=0 Q=1:"
+                                                r" line \d+ of the ngspice output is not understood: trial 2 s13_edge4 ="):
+        internal_energy("ANQ_GDFF_1", "tt", None, netlist, runner=replay_gdff("gdff_missing.out"))
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -238,3 +278,33 @@ def test_liberty_groups_round_trip(netlist):
     rise = powers[1].get_groups("rise_power")[0]
     assert rise.args[0] == POWER_TEMPLATE
     assert list(rise.get_array("values")[0]) == pytest.approx(figures["D"]["!CLK"]["rise"], abs=1e-6)
+
+
+# A step inside and outside each tolerance, as a share of the expected figure
+STEP = 0.005
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["measured above", "measured below"])
+def test_asleep_cycle_comparison_holds_its_tolerance(side):
+    expected = 0.0049e-15
+    for offset, passes in ((ASLEEP_TOLERANCE - STEP, True), (ASLEEP_TOLERANCE + STEP, False)):
+        measured = expected * (1 + side * offset)
+        print(f"energy: asleep cycle at {measured / expected:.3f} of the characteriser's")
+        if passes:
+            assert asleep_cycle_agrees(measured, expected) == pytest.approx(1 + side * offset)
+        else:
+            with pytest.raises(CrossCheckError, match="asleep CLK cycle: .* outside"):
+                asleep_cycle_agrees(measured, expected)
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["measured above", "measured below"])
+def test_sleep_entry_comparison_holds_its_tolerance(side):
+    awake, asleep, sleep_rise, sleep_fall = 24.0e-15, 0.0049e-15, 4.89e-15, 9.59e-15
+    for offset, passes in ((ENTRY_TOLERANCE - STEP, True), (ENTRY_TOLERANCE + STEP, False)):
+        pair = awake + asleep + sleep_fall + sleep_rise * (1 + side * offset)
+        print(f"energy: sleep entry at {1 + side * offset:.3f} of SLEEP's rise")
+        if passes:
+            assert sleep_entry_agrees(pair, awake, asleep, sleep_fall, sleep_rise) == pytest.approx(1 + side * offset)
+        else:
+            with pytest.raises(CrossCheckError, match="sleep entry: .* outside"):
+                sleep_entry_agrees(pair, awake, asleep, sleep_fall, sleep_rise)

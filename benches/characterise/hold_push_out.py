@@ -8,7 +8,12 @@ from anquo import constraints
 from anquo.crosscheck import CORNERS, EXTRACTED
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-OFFSETS_NS = (0.08, 0.117, 0.14, 0.16, 0.18, 0.205, 0.3, 1.5)
+REPORT = Path(__file__).with_suffix(".txt")
+OFFSETS_NS = (0.08, 0.117, 0.14, 0.15, 0.155, 0.16, 0.165, 0.17, 0.18, 0.205, 0.3, 1.5)
+
+# The characteriser's maximum step without and with its breakpoints near the judged edge, and a
+# fine maximum step that the second must agree with at the bump
+VARIANTS = (("plain", constraints.STEP_PS, False), ("breakpoints", constraints.STEP_PS, True), ("fine", 2, False))
 
 
 def main(argv=None):
@@ -24,18 +29,43 @@ def main(argv=None):
     arc = constraints.DataHold(arguments.cell, pins)
     vdd = CORNERS[arguments.corner][1]
     netlist = EXTRACTED / f"{arguments.cell}.spice"
+    lines = [f"Written by python3 benches/characterise/hold_push_out.py: the hold of D of {arguments.cell} at"
+             f" {arguments.corner}, D slew {arguments.d_slew} ns, CLK slew {arguments.clock_slew} ns, push-out"
+             f" against the last offset at a {constraints.STEP_PS} ps maximum step, plain and with a breakpoint"
+             f" every {constraints.FINE_PS} ps from {constraints.FINE_WINDOW[0]} to {constraints.FINE_WINDOW[1]}"
+             f" times clock-to-Q after the edge, and at a 2 ps maximum step",
+             "case, offset ps, then clock-to-Q ps and push-out % plain, with breakpoints and fine,"
+             " then the push-out with breakpoints less the fine one in %"]
     for case in ("rise", "fall"):
         point = constraints.Point(arguments.d_slew, arguments.clock_slew, case)
         trials = [replace(arc.trial(point, offset, vdd), point=point, offset=offset) for offset in OFFSETS_NS]
         print(f"hold: {arguments.cell} {arguments.corner}, D {case} after CLK, {len(trials)} offsets", flush=True)
-        values = constraints.run_trials(arc, arguments.corner, netlist, trials, arguments.build / case)
+        columns = []
+        reference = None
+        for name, step, breakpoints in VARIANTS:
+            chosen = trials
+            if breakpoints:
+                chosen = [replace(trial, fine=tuple(trial.edge + share * reference * 1e9
+                                                    for share in constraints.FINE_WINDOW)) for trial in trials]
+            runner = constraints.Runner(arguments.cell, pins, arguments.corner, netlist,
+                                        arguments.build / f"{case}_{name}", step=step)
+            values = runner("hold of D", chosen, "offsets")
 
-        # The last offset is the reference, far from the limit
-        reference = values[(len(trials) - 1, "delay")]
-        for index, offset in enumerate(OFFSETS_NS):
-            delay = values[(index, "delay")]
-            state = f"{(delay / reference - 1) * 100:6.2f} %" if delay > 0 else "  not captured"
-            print(f"hold: {offset * 1e3:6.1f} ps  clock-to-Q {max(delay, 0) * 1e12:7.2f} ps  {state}")
+            # The last offset is the reference, far from the limit
+            last = values[(len(trials) - 1, "delay")]
+            reference = reference or last
+            delays = [values[(index, "delay")] for index in range(len(trials))]
+            columns.append([(delay, (delay / last - 1) * 100 if delay > 0 else None) for delay in delays])
+        for offset, row in zip(OFFSETS_NS, zip(*columns)):
+            cells = [case, f"{offset * 1e3:.1f}"]
+            for delay, push_out in row:
+                cells += [f"{delay * 1e12:.2f}", f"{push_out:.3f}"] if push_out is not None else ["", "not captured"]
+            both = row[1][1] is not None and row[2][1] is not None
+            cells.append(f"{row[1][1] - row[2][1]:.4f}" if both else "")
+            lines.append(", ".join(cells))
+            print(f"hold: {', '.join(cells)}", flush=True)
+    REPORT.write_text("\n".join(lines) + "\n")
+    print(f"hold: wrote {REPORT}")
 
 
 if __name__ == "__main__":

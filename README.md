@@ -49,7 +49,9 @@ OpenROAD-flow-scripts.
 
 `anquo.characterise` simulates the netlists that `signoff extract` writes from the layouts and
 writes the Liberty of both cells at tt and ss, lib/anquo_tt_1p20V_25C.lib and
-lib/anquo_ss_1p08V_125C.lib. `anquo.verilog` then writes cells/CELL/CELL.v, a model whose specify
+lib/anquo_ss_1p08V_125C.lib. It prints the transients, ngspice processes and processor time of
+each cell and corner, and it stops with the cell, corner and search named where a cell and corner
+would need more transients than its budget, or at the first error that ngspice reports. `anquo.verilog` then writes cells/CELL/CELL.v, a model whose specify
 delays and limits come from the typical Liberty. doc/characterisation.rst says what the Liberty
 holds and how each table is measured. The setup of a late wake, which has no Liberty table, and
 both criteria of the SLEEP limits go to doc/sleep_timing.csv.
