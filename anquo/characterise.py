@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,8 +12,8 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from anquo.constraints import (CONSTRAINT_SLEWS_NS, RAMP_PER_SLEW, DataHold, DataSetup, PulseWidth, Runner,
-                               SleepHold, SleepSetup, WakeHold, WakeSetup, search, worst)
+from anquo.constraints import (CONSTRAINT_SLEWS_NS, RAMP_PER_SLEW, TRUNCATION, DataHold, DataSetup, PulseWidth,
+                               Runner, SleepHold, SleepSetup, WakeHold, WakeSetup, options, search, worst)
 from anquo import energy
 from anquo.crosscheck import CORNERS, EXTRACTED, CrossCheckError, corner_header
 from anquo.library import (BUILD, CELLS, LIBRARIES, LIBRARY_CORNERS, LOADS_PF, SLEWS_NS,
@@ -28,7 +29,7 @@ MAX_CAPACITANCE_PF = 0.3
 
 # Transients that one cell at one corner may take, for each of its devices; the build stops at
 # the first run past it (doc/characterisation.rst, section Cost)
-TRANSIENTS_PER_DEVICE = 100
+TRANSIENTS_PER_DEVICE = 50
 
 CONSTRAINT_TEMPLATE = "constraint_3x3"
 PULSE_TEMPLATE = "pulse_width_3"
@@ -55,14 +56,14 @@ def half_period(point):
 
 
 def max_step_ps(point):
-    """A tenth of the fastest output edge that the load allows, and no more than a fiftieth of
-    the input ramp. At 2 ps ngspice stopped with a time step too small at the start of a slow
-    rising CLK ramp, so the step is at least 3 ps."""
+    """One output edge that the load allows, and no more than a fifth of the input ramp, at least
+    30 ps. With Gear and the constraint decks' truncation tolerance this stayed closer to a run at
+    a thirtieth of it than ngspice's defaults at a tenth of it (benches/characterise/edge_step.txt)."""
     output = 15 + 3 * point.load * 1e3
-    return max(3.0, min(point.slew * RAMP_PER_SLEW * 1e3 / 50, output / 10))
+    return max(30.0, min(point.slew * RAMP_PER_SLEW * 1e3 / 5, output))
 
 
-def edge_deck(cell, clock, corner, netlist):
+def edge_deck(cell, clock, corner, netlist, truncation=TRUNCATION, step=max_step_ps):
     """Captures of a 1 and then a 0 on falling edges of one clock input, one trial a point.
 
     The other clock input is held low. Each trial sets its ramp and half period by alterparam,
@@ -84,6 +85,8 @@ def edge_deck(cell, clock, corner, netlist):
     lines += [f"VCK ck 0 {clock_wave}", f"VD d 0 {data_wave}"]
     ports = [pins[name] for name in CELLS[cell]["inputs"]]
     lines += [f"X1 {' '.join(ports)} q vdd vss {cell}", "CQ q 0 {load}"]
+    if truncation is not None:
+        lines.append(options(truncation))
 
     lines += [".control", "set num_threads=1"]
     for index, point in enumerate(points()):
@@ -91,7 +94,7 @@ def edge_deck(cell, clock, corner, netlist):
         half = half_period(point)
         lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam half={half:.6g}n",
                   f"alterparam load={point.load * 1e3:.6g}f", "reset",
-                  f"tran 1p {6 * half:.6g}n 0 {max_step_ps(point):.3g}p"]
+                  f"tran 1p {6 * half:.6g}n 0 {step(point):.3g}p"]
         for sense, edge in (("rise", 3), ("fall", 5)):
             start = edge * half
             level = 0.5 * vdd
@@ -211,12 +214,12 @@ def constraint_limits(cell, corner, netlist, folder, ledger, pool):
         print(f"characterise: {line}", flush=True)
 
     runner = Runner(cell, pins, corner, netlist, folder / "searches", ledger=ledger, pool=pool)
-    limits = search(arcs_of(cell), corner, netlist, folder, runner=runner, report=report)
+    limits = search(arcs_of(cell), corner, netlist, folder / "searches", runner=runner, report=report)
     if "SLEEP" in pins:
         holds = {(point.constrained_slew, point.clock_slew, point.case): value
                  for point, value in limits["hold"].items()}
         runner = Runner(cell, pins, corner, netlist, folder / "wake_setup", ledger=ledger, pool=pool)
-        limits.update(search({"wake_setup": WakeSetup(cell, pins, holds)}, corner, netlist, folder,
+        limits.update(search({"wake_setup": WakeSetup(cell, pins, holds)}, corner, netlist, folder / "wake_setup",
                              runner=runner, report=report))
     return limits
 
@@ -446,6 +449,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     corners = arguments.corner or list(LIBRARY_CORNERS)
     session = Session()
+    start = time.monotonic()
 
     try:
         if not arguments.no_extract:
@@ -459,6 +463,7 @@ def main(argv=None):
                 raise CharacteriseError(f"{arguments.netlists / f'{cell}.spice'} does not exist")
         jobs = [(corner, cell) for corner in corners for cell in CELLS]
         results = {}
+        ledgers = []
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
             futures = {pool.submit(characterise_cell, cell, corner, arguments.build,
                                    arguments.netlists / f"{cell}.spice", session): (corner, cell)
@@ -469,6 +474,7 @@ def main(argv=None):
                 for future in as_completed(futures):
                     corner, cell = futures[future]
                     results[(corner, cell)], ledger = future.result()
+                    ledgers.append(ledger)
                     print(f"characterise: {ledger.summary()}", flush=True)
                     for task, count in ledger.by_task.items():
                         print(f"characterise:   {task}: {count} transients", flush=True)
@@ -492,6 +498,10 @@ def main(argv=None):
         path = arguments.out / "sleep_timing.csv"
         path.write_text(sleep_table(rows))
         print(f"characterise: wrote {path}")
+        print(f"characterise: {sum(ledger.transients for ledger in ledgers)} transients in"
+              f" {sum(ledger.processes for ledger in ledgers)} ngspice processes,"
+              f" {sum(ledger.seconds for ledger in ledgers) / 60:.1f} processor-minutes of ngspice,"
+              f" {time.monotonic() - start:.0f} s in all", flush=True)
     except (CharacteriseError, CrossCheckError, RunError, ReportError, OSError) as error:
         # Name the first failure, which stopped the others
         print(f"characterise: {session.failure or error}", file=sys.stderr)

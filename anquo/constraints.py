@@ -19,8 +19,8 @@ SEARCH_ROUNDS = 100
 REFERENCE_NS = 1.5
 
 # Gear integration with the truncation tolerance of signoff's own decks at a 100 ps maximum step.
-# A tolerance of 1 took two thirds of the iterations, but it moved limits where the push-out
-# grows slowly by tens of picoseconds (benches/characterise/transient_cost.txt). The larger
+# A tolerance of 1 took 28 % less processor time, but it moved limits where the push-out grows
+# slowly by tens of picoseconds (benches/characterise/transient_cost.txt). The larger
 # current tolerance stops ngspice finding its step too small at the start of a slow SLEEP ramp.
 TRUNCATION = 0.15
 STEP_PS = 100
@@ -58,7 +58,7 @@ LATE_NS = 0.5
 DRIFT = 0.01
 
 # The push-out of the hold of D must resolve a tenth of the 0.07 % between its bump and signoff's
-# 1 %. Steps of 5 ps or more gave the bump as 0.927 %, and 2 ps and finer as 0.944 % to 0.946 %
+# 1 %. At the 100 ps maximum step the bump read 0.926 %, against 0.944 % at a 2 ps maximum step
 # (benches/characterise/hold_push_out.txt), so the hold's trials take a breakpoint every FINE_PS
 # from half to 1.2 times the reference clock-to-Q after the edge, where the slave switches.
 FINE_PS = 2
@@ -67,6 +67,12 @@ FINE_WINDOW = (0.5, 1.2)
 # A bracket wider than NARROW_NS keeps its next probe END_SHARE of its width from either end
 NARROW_NS = 0.008
 END_SHARE = 0.1
+
+# Signoff's arcs check wants the cell working a twentieth past a limit. A push-out that is not
+# monotonic can fail again above the crossing found, so a capture's limit is tried once more that
+# far above it, and the search goes on upward where it fails there; the hold of D, which the plan
+# takes nearest the failure, is not
+CONFIRM = 0.05
 
 # Start brackets: half widths around an estimate, and their growth with the ramps
 FIRST_WIDTH_NS = 0.05
@@ -156,8 +162,8 @@ class Outcome:
 class Arc:
     """One kind of search; a subclass gives the waves of a trial and how it is judged.
 
-    Every trial starts from the DC point with CLK low, where the open slave stores the level of D,
-    so that no capture is spent on setting the stored bit.
+    A trial starts from the DC point with CLK low, where the open slave stores the level of D, so
+    that no capture is spent on setting the stored bit, unless its subclass says otherwise.
     """
     push_out = PUSH_OUT
     pin = "D"
@@ -169,6 +175,7 @@ class Arc:
     from_failing_side = False
     measures_master = False
     fine_edge = False
+    confirms = True
     title = ""
 
     def __init__(self, cell, pins):
@@ -281,6 +288,7 @@ class DataHold(DataSetup):
     from_failing_side = True
     measures_master = False
     fine_edge = True
+    confirms = False
 
     def trial(self, point, offset, vdd):
         half = self.half(point)
@@ -317,6 +325,7 @@ class SleepArc(Arc):
 class HeldArc(SleepArc):
     """A SLEEP edge that must leave the held bit alone, judged on Q and, for case S2, also on S"""
     capture = False
+    confirms = False
 
     def __init__(self, cell, pins, watch_s):
         super().__init__(cell, pins)
@@ -382,6 +391,7 @@ class WakeSetup(SleepArc):
     the final level alone, so that its search bisects"""
     title = "setup of SLEEP falling"
     capture = False
+    confirms = False
 
     def __init__(self, cell, pins, holds):
         super().__init__(cell, pins)
@@ -413,7 +423,10 @@ class WakeSetup(SleepArc):
 
 
 class PulseWidth(Arc):
-    """The shortest CLK pulse, high or low, around which the cell still captures D in time"""
+    """The shortest CLK pulse, high or low, around which the cell still captures D in time. Its
+    trials start with CLK high and store their bit on a first fall, as signoff's arcs check does:
+    from the DC point with CLK low, ANQ_GDFF_1 captured at ss after a high pulse of 374 ps, where
+    after a first capture it needs 524 ps (benches/characterise/pulse_start.txt)."""
     pin = "CLK"
     timing_type = "min_pulse_width"
 
@@ -440,16 +453,17 @@ class PulseWidth(Arc):
 
     def trial(self, point, offset, vdd):
         half = self.half(point)
-        edge = 2 * half
+        edge = 3 * half
         bit = point.case
         edge_ramp = ramp(point.clock_slew)
         if self.high:
-            clock = pulse(0, edge - offset, offset, edge_ramp, vdd)
-            data = wave(bit, [(half, 1 - bit, SETUP_RAMP_NS)], vdd)
+            clock = wave(1, [(half, 0, edge_ramp)], vdd) + pulse(0, edge - offset, offset, edge_ramp, vdd)[1:]
+            data = wave(bit, [(1.5 * half, 1 - bit, SETUP_RAMP_NS)], vdd)
             stop = edge + edge_ramp / 2 + REFERENCE_NS
         else:
-            clock = wave(0, [(half, 1, edge_ramp)], vdd) + pulse(1, edge, offset, edge_ramp, vdd)[1:]
-            data = wave(bit, [(1.5 * half, 1 - bit, SETUP_RAMP_NS)], vdd)
+            clock = wave(1, [(half, 0, edge_ramp), (2 * half, 1, edge_ramp)], vdd)
+            clock += pulse(1, edge, offset, edge_ramp, vdd)[1:]
+            data = wave(bit, [(2.5 * half, 1 - bit, SETUP_RAMP_NS)], vdd)
             stop = edge + max(offset, edge_ramp) + REFERENCE_NS
         waves = {"CLK": clock, "D": data}
         return Trial(waves, stop, edge - half / 2, edge, 1 - bit, "rise" if bit == 0 else "fall")
@@ -588,6 +602,8 @@ class Subject:
     centre: float = None
     width: float = None
     previous: tuple = None
+    confirm: float = None
+    tried: list = field(default_factory=list)
     widths: list = field(default_factory=list)
     asked: list = field(default_factory=list)
     taken: list = field(default_factory=list)
@@ -646,7 +662,11 @@ def next_offsets(subject):
             return [subject.centre - subject.width]
         return [subject.centre - subject.width, subject.centre + subject.width]
     if subject.low is None or subject.high is None:
-        subject.width *= 2
+
+        # Step up from a failure without doubling where the crossing nearest the failure counts,
+        # so that a working band above it is not stepped over
+        if subject.high is not None or not subject.arc.from_failing_side:
+            subject.width *= 2
         if subject.low is None:
             return [subject.high[0] - subject.width]
         return [subject.low[0] + subject.width]
@@ -697,13 +717,49 @@ def update(subject, offset, outcome):
         subject.widths.append(subject.high[0] - subject.low[0])
         return
 
-    # Keep the lowest offset that holds and the highest that fails
-    if outcome.holds and (subject.high is None or offset < subject.high[0]):
-        subject.high = entry
-    if not outcome.holds and (subject.low is None or offset > subject.low[0]):
-        subject.low = entry
+    # Bracket the crossing that counts among every offset tried so far
+    subject.tried.append((offset, outcome.guide, outcome.holds))
+    subject.low, subject.high = start_bracket(subject.arc, subject.tried)
     if subject.low is not None and subject.high is not None:
         subject.widths.append(subject.high[0] - subject.low[0])
+
+
+def start_bracket(arc, tried):
+    """The failing and the working end of a bracket from the offsets tried. A limit that must
+    hold above itself takes the highest failure and the lowest working offset above it; the hold
+    of D, whose crossing nearest the failure counts, takes the lowest working offset and the
+    highest failure below it; any other takes both extremes and is reported if they cross."""
+    holding = [(offset, guide) for offset, guide, holds in tried if holds]
+    failing = [(offset, guide) for offset, guide, holds in tried if not holds]
+    if arc.confirms and failing:
+        low = max(failing)
+        above = [entry for entry in holding if entry[0] > low[0]]
+        return low, min(above) if above else None
+    if arc.from_failing_side and holding:
+        high = min(holding)
+        below = [entry for entry in failing if entry[0] < high[0]]
+        return max(below) if below else None, high
+    return max(failing) if failing else None, min(holding) if holding else None
+
+
+def close(subject, known):
+    subject.limit = subject.high[0]
+    known[("limit", subject.name, subject.point)] = subject.limit
+
+
+def confirmed(subject, outcome, known):
+    """Close a subject whose limit also holds a twentieth above it, or go on upward from there"""
+    subject.taken.append((subject.confirm, outcome.margin))
+    if outcome.holds:
+        close(subject, known)
+        return
+    subject.width = max(subject.confirm - subject.high[0], NEIGHBOUR_WIDTH_NS)
+    subject.tried = [(subject.confirm, outcome.guide, False)]
+    subject.low = (subject.confirm, outcome.guide)
+    subject.high = None
+    subject.previous = None
+    subject.widths = []
+    subject.confirm = None
 
 
 def search(arcs, corner, netlist, folder, rounds=SEARCH_ROUNDS, runner=None, known=None, report=None,
@@ -776,10 +832,13 @@ def search(arcs, corner, netlist, folder, rounds=SEARCH_ROUNDS, runner=None, kno
         # Gather the offsets, one trial for arcs that share them
         requests = {}
         for subject in open_subjects:
-            if subject.width is None or (subject.low is not None and subject.high is not None
-                                         and subject.high[0] - subject.low[0] <= SEARCH_RESOLUTION_NS):
+            closed = (subject.low is not None and subject.high is not None
+                      and subject.high[0] - subject.low[0] <= SEARCH_RESOLUTION_NS)
+            if subject.width is None or (closed and subject.confirm is None):
                 continue
-            if not subject.retry:
+            if subject.confirm is not None:
+                subject.asked = [subject.confirm]
+            elif not subject.retry:
                 subject.asked = next_offsets(subject)
             subject.retry = False
             for offset in subject.asked:
@@ -814,7 +873,11 @@ def search(arcs, corner, netlist, folder, rounds=SEARCH_ROUNDS, runner=None, kno
             for other in open_subjects:
                 if other.width is None or other.arc.shares() != key[0] or other.point != key[1]:
                     continue
-                update(other, offset, other.arc.judge(values, index, trials[index], vdd, other.reference))
+                outcome = other.arc.judge(values, index, trials[index], vdd, other.reference)
+                if other.confirm is not None and offset == other.confirm:
+                    confirmed(other, outcome, known)
+                else:
+                    update(other, offset, outcome)
 
         # Close the brackets at the resolution
         for subject in open_subjects:
@@ -822,9 +885,12 @@ def search(arcs, corner, netlist, folder, rounds=SEARCH_ROUNDS, runner=None, kno
                 if subject.low[0] > subject.high[0]:
                     raise SearchError(f"{where} {subject.arc.title}: holds at {subject.high[0]:.4g} ns but fails at"
                                       f" {subject.low[0]:.4g} ns above it for {point_text(subject.arc, subject.point)}")
-                if subject.high[0] - subject.low[0] <= SEARCH_RESOLUTION_NS:
-                    subject.limit = subject.high[0]
-                    known[("limit", subject.name, subject.point)] = subject.limit
+                if subject.high[0] - subject.low[0] <= SEARCH_RESOLUTION_NS and subject.confirm is None:
+                    if subject.arc.confirms:
+                        limit = subject.high[0]
+                        subject.confirm = limit + max(CONFIRM * abs(limit), SEARCH_RESOLUTION_NS)
+                    else:
+                        close(subject, known)
         if report:
             report(f"{where}: round {number}, {len(trials)} trials, {sum(s.limit is None for s in subjects)}"
                    " limits open")

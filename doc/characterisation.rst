@@ -44,10 +44,14 @@ kit's Liberty. A constraint is measured between the 50 % points of the two pins.
 How a constraint is searched
 ----------------------------
 
-Every trial starts from the DC point with CLK low, where the open slave stores the level of D, so
+A trial starts from the DC point with CLK low, where the open slave stores the level of D, so
 that no capture is spent on setting the stored bit. The master of ANQ_TGFF_1 has a keeper, which
 would hold either level at that point, so each deck sets the node M to where D drives it. The
-trial then raises CLK and plays the edges of its constraint.
+trial then raises CLK and plays the edges of its constraint. The trials of the pulse widths start
+with CLK high instead and store their bit on a first fall, as signoff's arcs check does. From the
+DC point ANQ_GDFF_1 at ss captured after a high pulse of 374 ps with a push-out of 0.47 %, where
+after a first capture it failed at 374 and 392 ps and needed 524 ps for a push-out under 0.5 %
+(benches/characterise/pulse_start.txt).
 
 Each point of a table is a search of its own. It judges a trial by a figure, not by pass or fail
 alone. A capture gives its clock-to-Q push-out against a reference run of the same point with
@@ -68,8 +72,17 @@ from D to the master node, taken from the reference run of the setup of D, or ar
 SLEEP, or around the reference clock-to-Q for a pulse width. Every other point starts around the
 answer of its neighbour at the next smaller slew, moved as the neighbours one row up moved where
 both are known. A bracket that holds no crossing moves outward by its width, which doubles each
-time. The hold of D starts from the failing side and steps upward, so that it finds the crossing
-of 1 % nearest the failure and passes over the bump of its push-out.
+time.
+
+The push-out is not always monotonic, so two rules choose the crossing. The hold of D starts from
+the failing side and steps upward by its start width without doubling, so that it finds the
+crossing of 1 % nearest the failure and passes over the bump of its push-out. At ss that bump
+even rises past 1 %, to 1.048 % at a hold of 205 ps on ANQ_TGFF_1 with a CLK slew of 516 ps,
+while the crossing nearest the failure lies near 2 ps
+(benches/characterise/hold_push_out_ss.txt). Every other capture must hold above its limit, so a
+failure above a working offset moves its search upward, and its limit is tried once more a
+twentieth above itself, where signoff's arcs check wants the cell working. Where that trial
+fails, the search goes on upward from it.
 
 The two SLEEP criteria of a held bit, on Q alone and on Q and S, judge the same trials, and each
 trial that one of them runs also moves the bracket of the other. Where S has left its bound at the
@@ -83,14 +96,23 @@ in ngspice processes of at most 12 trials. The build stops with the cell, corner
 point named where a bracket has not closed after 100 steps, where S stays undecided after its
 longer windows, or where a cell holds at one offset and fails above it.
 
-The constraint decks use the integration options of signoff's own decks, Gear with a truncation
-tolerance of 0.15, at a 100 ps maximum step. A tolerance of 1 took two thirds of the iterations,
-but it moved the setup of D by up to 43 ps where the push-out grows slowly, as
-benches/characterise/transient_cost.txt shows. The trials of the hold of D also take a breakpoint
-every 2 ps from 0.5 to 1.2 times the reference clock-to-Q after the CLK edge, where the slave
-switches. Without them the bump of the push-out read 0.927 % against 0.944 % at a 2 ps maximum
-step, a difference of a quarter of the 0.07 % that separates the bump from signoff's 1 %. With
-them the two agree within 0.004 % over the bump (benches/characterise/hold_push_out.txt).
+The constraint decks and the CLK to Q decks use the integration options of signoff's own decks,
+Gear with a truncation tolerance of 0.15, the constraint decks at a 100 ps maximum step. A
+tolerance of 1 took 28 % less processor time, but it moved the setup of D by up to 42 ps where the
+push-out grows slowly, as benches/characterise/transient_cost.txt shows. The trials of the hold of
+D also take a breakpoint every 2 ps from 0.5 to 1.2 times the reference clock-to-Q after the CLK
+edge, where the slave switches. Without them the bump of the push-out read 0.926 % against 0.944 %
+at a 2 ps maximum step, a difference of a quarter of the 0.07 % that separates the bump from
+signoff's 1 %. With them the two agree within 0.004 % over the bump
+(benches/characterise/hold_push_out.txt).
+
+The CLK to Q decks step at most one output edge that the load allows, and no more than a fifth
+of the input ramp, at least 30 ps. Against a run at a thirtieth of that step they stayed within
+0.63 %, where ngspice's default options at the step of the last release, ten times finer, were
+1.13 % off and took 1.6 to 2 times the processor time (benches/characterise/edge_step.txt). The
+internal energy decks keep their 5 ps maximum step. At 10 ps the main deck saved a third of its
+time but moved the awake CLK fall by 0.13 fJ, and the asleep CLK deck failed its check below zero
+(benches/characterise/energy_step.txt).
 
 Criteria
 --------
@@ -277,6 +299,55 @@ Awake with CLK low and D opposite to the stored bit, M has no keeper and Q flips
 470 us at tt, so those states are held for 1 us instead. The state awake with CLK low, D and Q
 at 1 leaks 2.52 uW at tt, because M drifts until its inverter conducts, and it sets most of
 ANQ_GDFF_1's cell_leakage_power. This is one more reason to stop the clock by asserting SLEEP.
+
+Cost and budget
+---------------
+
+The characteriser prints, for each cell and corner, its transients, ngspice processes and the
+processor time of those processes, with the transients of each search. A cell and corner may run
+at most 50 transients for each device of its topology table, 1500 for ANQ_GDFF_1 and 1300 for
+ANQ_TGFF_1. The build stops with the cell, corner and search named before the run that would
+exceed that budget, and at the first error that ngspice reports, with the cell, corner and deck
+named. The budget is a count, so it does not move with the load on the machine.
+
+These are the runs of both cells at both corners on this machine, on 8 cores, by
+``python3 -m anquo.characterise``. The first column is the characteriser of the last release,
+run from its own tree on the same extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and corner
+     - Transients, processes, processor s, last release
+     - Transients, processes, processor s, now
+   * - ANQ_GDFF_1 at tt
+     - 2134, 153, 2018
+     - 1410, 190, 1401
+   * - ANQ_GDFF_1 at ss
+     - 2134, 153, 2066
+     - 1398, 196, 1447
+   * - ANQ_TGFF_1 at tt
+     - 752, 64, 546
+     - 567, 102, 440
+   * - ANQ_TGFF_1 at ss
+     - 752, 64, 527
+     - 551, 99, 438
+   * - all
+     - 5772, 434, 86.0 minutes
+     - 3926, 587, 62.1 minutes
+
+A search of a capture now takes about ten trials a point with its references, where the
+bisection took fifteen, and the two criteria of a held bit share about seventeen trials a point,
+where the bisection ran twenty-nine. A trial costs a little less, because most trials do not
+capture their stored bit first. The energy and delay decks
+and the references do not shrink with the searches, and ANQ_GDFF_1 spends about a fifth of its
+time in its energy decks. A second run of the same code took 52.9 processor-minutes, so these
+figures move by about a sixth with the load of the shared machine.
+
+Weighted by device count from ANQ_GDFF_1 at ss, 48.2 processor-seconds a device, the ten cells of
+the plan with their 264 devices would take about 424 processor-minutes at two corners, against the
+plan's 40. The plan cannot close at this cost, and plan:budget:characterisation stays on the
+pending list with these figures (doc/design_review.rst, finding R21).
 
 Studies
 -------

@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 This table lists the findings of the plan's design review, R1 to R10, three cases raised by a
-second review, S1 to S3, the review of the density change, R11 to R14, and the review of the power
-change, R15 to R18. For each one you find the case that fails, the fix the project made or
-plans, and the test or run that covers it. Where nothing covers a finding yet, the table says so
+second review, S1 to S3, the review of the density change, R11 to R14, the review of the power
+change, R15 to R18, and the third review, of the cost of characterisation, R19 to R23. For each
+one you find the case that fails, the fix the project made or plans, and the test or run that
+covers it. Where nothing covers a finding yet, the table says so
 and names the part that will bring the check.
 
 .. list-table::
@@ -315,6 +316,91 @@ and names the part that will bring the check.
        two instances and reports that do not parse, and
        tests/second_method/test_block_arrivals.py finds the same margins within 0.1 ps with
        OpenSTA data checks.
+   * - R19
+     - high
+     - The final level of a held bit is one rail up to the trip point and the other past it, so a
+       root finder on it settles where half the mismatch samples flip, and a wake that lifts S
+       from 0.3 V to 0.5 V and recovers still reads as held.
+     - A held bit is judged by the peak distance of Q, and for case S2 of S, from its held level
+       over the window, and a trial whose S ends between its bound and VDD/2 runs longer.
+     - The characteriser judges every held trial by the peak distance over its whole window
+       (doc/characterisation.rst, section How a constraint is searched). tests/test_constraints.py
+       fails a dip of Q or S of 12 % of VDD that recovers, from tests/cases/constraints/dip_recovers.out,
+       and a search whose trials dip 12 % at every offset. A trial whose S ends between the bound
+       and VDD/2 and still moves towards VDD/2 runs again with windows longer by 2, 4 and 8 ns,
+       and the tests fail a search where S stays there and pass one where it settles in the
+       second window. A stored 0 creeps up past the bound for milliseconds after the master
+       drives VDD into the slave, which the plan's rule would call undecided for ever, so S counts
+       as undecided only while it moves towards VDD/2 by more than 1 % of VDD in the last 0.5 ns,
+       and a test checks that rule 10 % either side of the drift. On Q alone the finder steers by
+       S, because Q does not move until the bit flips.
+   * - R20
+     - high
+     - The bump of 0.93 % in the push-out of the hold of D on ANQ_TGFF_1 lies under 1 ps from
+       signoff's 1 %, so a bracket can hold three crossings or none, and a failed capture gives no
+       push-out to interpolate on.
+     - A failed capture is a sign, and the finder bisects there. The hold is bracketed from the
+       failing side, and the step near the judged edge resolves a tenth of the gap.
+     - The search of the hold of D starts below its estimate and steps upward from the failure.
+       tests/test_constraints.py runs it on the synthetic curve of
+       tests/cases/constraints/hold_push_out.txt, with no capture below 70 ps and a bump of
+       0.93 % at 160 ps, from four starts on both sides of the bump, and requires the crossing
+       nearest the failure within 1 ps. benches/characterise/hold_push_out.txt shows that at the
+       characteriser's 100 ps maximum step the bump read 0.926 % against 0.944 % at a 2 ps step,
+       a quarter of the gap, so the hold's trials take a breakpoint every 2 ps from 0.5 to 1.2
+       times clock-to-Q after the edge. With them the bump agrees with the 2 ps step within
+       0.004 %, under the tenth of the gap, 0.007 %.
+   * - R21
+     - high
+     - ANQ_GDFF_1 at one corner needed about 550 transients even after the planned savings, and
+       the ten cells came to about 80 processor-minutes, with no bound that stops the build.
+     - A budget of transients for each cell and corner, weighted by device count, stops the
+       build where it is exceeded, and a cheaper transient is sought.
+     - In part, and the budget does not close. ``python3 -m anquo.characterise`` counts the
+       transients of every run, prints them with the processes and processor time for each cell
+       and corner, and stops before a run that would take a cell and corner past 50 transients a
+       device, naming the cell, corner and search. tests/test_ngspice.py stops a deck and a search
+       one transient past the budget, and checks that an ngspice error stops every run at once. On this machine the last release's characteriser took 86.0
+       processor-minutes for both cells at both corners (5,772 transients), not the 56 that the
+       plan quotes, and this one 62.1 (3,926 transients; 52.9 in a second run of the same code),
+       so the aim of a quarter, 14 minutes, is missed by about four times. Brackets from the
+       neighbouring answers and the shared trials of the two held-bit criteria cut the trials a
+       point from fifteen to about ten. The root finder itself saves little: on the setup of D and
+       of SLEEP rising of ANQ_GDFF_1 at tt it took 472 transients where bisection from the same
+       brackets took 535 (benches/characterise/transient_cost.txt), because the push-out stays
+       flat far from the limit and then rises steeply. A cheaper transient was found only for the
+       CLK to Q decks (benches/characterise/edge_step.txt). A truncation tolerance of 1 saved 28 %
+       of the processor time but moved setups by up to 42 ps, a coarser energy step failed its
+       asleep CLK cycle, and the hold of D needs breakpoints near its judged edge, which add steps
+       to each of its trials. By device count the ten cells would take about 424
+       processor-minutes against the plan's 40 (doc/characterisation.rst, section Cost and
+       budget), so plan:budget:characterisation stays on the pending list and the plan must
+       change before the remaining cells are characterised.
+   * - R22
+     - medium
+     - Monte Carlo samples as instances of one deck still evaluate every device at every step,
+       so they save little, and the global statistical section needs a run a sample.
+     - Each sample runs capture, SLEEP limits and hold in one transient, and the study is costed
+       on ANQ_GDFF4_1 at ss before its sample count in CI is fixed.
+     - No run covers it yet. The Monte Carlo bench and ANQ_GDFF4_1 are not built, and
+       plan:study:montecarlo stays on the pending list.
+   * - R23
+     - medium
+     - A steady-state asleep CLK energy alone leaves out the recharge of CKB at each sleep entry,
+       which is about 19 % of a counter bit's sleep power for short sleeps and about 3 % of the
+       block's, too little for the block's 20 % comparison to see.
+     - The recharge is SLEEP's rising internal energy, measured over the following CLK fall, and
+       a one-cell bench that alternates awake and asleep cycles is compared with OpenSTA's
+       ``report_power`` within 10 %.
+     - In part. The characteriser gives CLK under ``SLEEP`` the energy of the fifth asleep cycle
+       and SLEEP's rise the sleep entry (doc/characterisation.rst, section Internal power and
+       leakage). tests/second_method/test_energy.py simulates the extracted cell at tt for ten
+       cycles asleep and for ten cycles alternating awake and asleep, and agreed within 6.1 % and
+       6.2 % of the characteriser, where its bounds of 30 % and 20 % fail a factor of 2, which
+       tests/test_energy.py checks one step inside and outside each bound. Signoff's arcs check
+       simulates the first cycle from a DC point, so its items for these two energies are on the
+       pending list with reasons that start with 'tool:'. The bench compared with
+       ``report_power`` is not built, and plan:study:sleep_entry_power stays on the pending list.
 
 Limits of the checks
 --------------------

@@ -141,7 +141,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.523932, 0.682010, 1.448703" \
+            "0.523328, 0.681703, 1.448280" \
           );
         }
         fall_constraint (pulse_width_3) {
@@ -149,7 +149,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.240229, 0.609701, 1.157364" \
+            "0.240280, 0.609753, 1.157901" \
           );
         }
       }
@@ -160,7 +160,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "-0.000847, -0.000942, -0.000989, -0.001074, -0.001119" \
+            "-0.001047, -0.001172, -0.001241, -0.001291, -0.001311" \
           );
         }
         fall_power (passive_power_5) {
@@ -168,7 +168,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.005576, 0.005672, 0.005782, 0.005904, 0.005960" \
+            "0.001061, 0.001185, 0.001252, 0.001301, 0.001320" \
           );
         }
       }
@@ -206,9 +206,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.033208, -0.136488, -0.380939", \
-            "0.233287, 0.063273, -0.189731", \
-            "0.674954, 0.485701, 0.218804" \
+            "0.032612, -0.136270, -0.380856", \
+            "0.233616, 0.062778, -0.190164", \
+            "0.674805, 0.485967, 0.218846" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -219,9 +219,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.294854, 0.290368, 0.601353", \
-            "0.512801, 0.512801, 0.816521", \
-            "1.114467, 1.045143, 1.321052" \
+            "0.294706, 0.290321, 0.600048", \
+            "0.513122, 0.514466, 0.817931", \
+            "1.114270, 1.045390, 1.319851" \
           );
         }
       }
@@ -236,9 +236,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.124954, 0.290568, 0.540476", \
-            "0.043998, 0.185771, 0.409256", \
-            "0.119929, 0.210442, 0.413341" \
+            "0.124558, 0.290493, 0.540019", \
+            "0.043372, 0.185243, 0.408624", \
+            "0.119895, 0.209806, 0.413134" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -249,9 +249,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.174539, 0.333211, 0.608903", \
-            "0.055173, 0.208120, 0.493062", \
-            "-0.053553, 0.018857, 0.147837" \
+            "0.174368, 0.333074, 0.608716", \
+            "0.054881, 0.208124, 0.492397", \
+            "-0.054683, 0.019191, 0.145760" \
           );
         }
       }
@@ -309,9 +309,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.174821, -0.354907, -0.636611", \
-            "-0.276666, -0.441268, -0.689589", \
-            "-0.376622, -0.534720, -0.808363" \
+            "-0.174455, -0.354806, -0.637073", \
+            "-0.276668, -0.441595, -0.690049", \
+            "-0.376360, -0.535133, -0.808642" \
           );
         }
       }
@@ -326,9 +326,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.269938, 0.439288, 0.680417", \
-            "0.538828, 0.703503, 0.926226", \
-            "2.147257, 2.280524, 2.406722" \
+            "0.269974, 0.438850, 0.680065", \
+            "0.538673, 0.702885, 0.926496", \
+            "2.147205, 2.280876, 2.406661" \
           );
         }
       }
@@ -343,9 +343,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.131348, -0.222948, -0.373137", \
-            "-0.301189, -0.347684, -0.429346", \
-            "-0.465841, -0.533922, -0.598977" \
+            "-0.131326, -0.222910, -0.373174", \
+            "-0.301545, -0.347642, -0.429832", \
+            "-0.465733, -0.533781, -0.598297" \
           );
         }
       }
@@ -356,7 +356,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "-0.000374, -0.000442, -0.000515, -0.000372, -0.000010" \
+            "0.004115, 0.004032, 0.003844, 0.003872, 0.004187" \
           );
         }
         fall_power (passive_power_5) {
@@ -364,7 +364,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.005510, 0.005410, 0.005424, 0.005659, 0.006046" \
+            "0.007890, 0.007785, 0.007747, 0.007924, 0.008280" \
           );
         }
       }
@@ -385,11 +385,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.350655, 0.450121, 0.617644, 1.082530, 1.566630", \
-            "0.384221, 0.483684, 0.651203, 1.116090, 1.600190", \
-            "0.474083, 0.573762, 0.741381, 1.206250, 1.690360", \
-            "0.680690, 0.780350, 0.948790, 1.417330, 1.901360", \
-            "0.817970, 0.917610, 1.085880, 1.556170, 2.051220" \
+            "0.350803, 0.450304, 0.617945, 1.082650, 1.566740", \
+            "0.384309, 0.483809, 0.651398, 1.116170, 1.600260", \
+            "0.474202, 0.573684, 0.741558, 1.207120, 1.690660", \
+            "0.680650, 0.780120, 0.947970, 1.413590, 1.897960", \
+            "0.817910, 0.917170, 1.085030, 1.550740, 2.036440" \
           );
         }
         rise_transition (delay_5x5) {
@@ -400,11 +400,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.028363, 0.151199, 0.388475, 1.053980, 1.747300", \
-            "0.028382, 0.151192, 0.388474, 1.053980, 1.747300", \
-            "0.028390, 0.151310, 0.388503, 1.053930, 1.747260", \
-            "0.028360, 0.151300, 0.388550, 1.054220, 1.746850", \
-            "0.028400, 0.151300, 0.388550, 1.054390, 1.747750" \
+            "0.028403, 0.151727, 0.389374, 1.053780, 1.747150", \
+            "0.028412, 0.151555, 0.389294, 1.053640, 1.747120", \
+            "0.028416, 0.151558, 0.390107, 1.057720, 1.749640", \
+            "0.028410, 0.151540, 0.389170, 1.058870, 1.755660", \
+            "0.028430, 0.151780, 0.389890, 1.056760, 1.754480" \
           );
         }
         cell_fall (delay_5x5) {
@@ -415,11 +415,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.293675, 0.388528, 0.541460, 0.964140, 1.403790", \
-            "0.327807, 0.422528, 0.575250, 0.997810, 1.437500", \
-            "0.418784, 0.513363, 0.665850, 1.088260, 1.528010", \
-            "0.627130, 0.721710, 0.874490, 1.298050, 1.737790", \
-            "0.768430, 0.863230, 1.015860, 1.440360, 1.884790" \
+            "0.293736, 0.388624, 0.541642, 0.964220, 1.403830", \
+            "0.327827, 0.422569, 0.575382, 0.997840, 1.437490", \
+            "0.418822, 0.513278, 0.665790, 1.088720, 1.528280", \
+            "0.627010, 0.721480, 0.873850, 1.296430, 1.737840", \
+            "0.768330, 0.862860, 1.015280, 1.438040, 1.880600" \
           );
         }
         fall_transition (delay_5x5) {
@@ -430,11 +430,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.027466, 0.131342, 0.333007, 0.900040, 1.490790", \
-            "0.027460, 0.131353, 0.333019, 0.900040, 1.490790", \
-            "0.027448, 0.131488, 0.333080, 0.900000, 1.490770", \
-            "0.027930, 0.131490, 0.333080, 0.900220, 1.490640", \
-            "0.028700, 0.131620, 0.333260, 0.900400, 1.491600" \
+            "0.027467, 0.131728, 0.333993, 0.900210, 1.490660", \
+            "0.027462, 0.131679, 0.333918, 0.900290, 1.490710", \
+            "0.027504, 0.131731, 0.334120, 0.903210, 1.493880", \
+            "0.027960, 0.131730, 0.333790, 0.903140, 1.496370", \
+            "0.028740, 0.131920, 0.334060, 0.903160, 1.493930" \
           );
         }
       }
@@ -450,11 +450,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.334386, 0.433833, 0.601355, 1.066250, 1.550350", \
-            "0.364959, 0.464408, 0.631929, 1.096820, 1.580930", \
-            "0.457541, 0.557210, 0.724831, 1.189700, 1.673810", \
-            "0.668620, 0.768250, 0.936620, 1.404090, 1.888140", \
-            "0.802590, 0.902150, 1.070380, 1.541550, 2.029090" \
+            "0.334604, 0.434109, 0.601724, 1.066420, 1.550540", \
+            "0.365087, 0.464550, 0.632187, 1.096920, 1.581000", \
+            "0.457619, 0.557106, 0.724751, 1.190580, 1.674070", \
+            "0.668450, 0.767940, 0.935820, 1.400820, 1.886080", \
+            "0.802430, 0.901680, 1.069330, 1.534840, 2.021380" \
           );
         }
         rise_transition (delay_5x5) {
@@ -465,11 +465,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.028386, 0.151189, 0.388471, 1.053970, 1.747290", \
-            "0.028365, 0.151189, 0.388468, 1.053980, 1.747300", \
-            "0.028392, 0.151306, 0.388372, 1.053920, 1.747270", \
-            "0.028370, 0.151270, 0.388710, 1.054020, 1.746840", \
-            "0.028400, 0.151290, 0.388640, 1.054310, 1.747940" \
+            "0.028401, 0.151502, 0.389227, 1.053720, 1.747150", \
+            "0.028402, 0.151545, 0.389378, 1.053670, 1.747160", \
+            "0.028407, 0.151544, 0.389882, 1.057450, 1.749570", \
+            "0.028430, 0.151540, 0.389550, 1.056460, 1.756960", \
+            "0.028430, 0.151700, 0.390040, 1.056640, 1.751810" \
           );
         }
         cell_fall (delay_5x5) {
@@ -480,11 +480,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.277233, 0.372161, 0.525123, 0.947820, 1.387480", \
-            "0.308419, 0.403194, 0.555944, 0.978520, 1.418210", \
-            "0.402491, 0.497057, 0.649570, 1.071970, 1.511720", \
-            "0.618050, 0.712630, 0.865360, 1.289090, 1.728880", \
-            "0.759650, 0.854530, 1.007190, 1.431890, 1.876140" \
+            "0.277349, 0.372306, 0.525364, 0.947960, 1.387570", \
+            "0.308444, 0.403230, 0.556069, 0.978560, 1.418200", \
+            "0.402418, 0.496878, 0.649540, 1.072340, 1.511760", \
+            "0.617800, 0.712310, 0.864810, 1.287240, 1.728140", \
+            "0.759410, 0.854110, 1.006590, 1.429190, 1.869550" \
           );
         }
         fall_transition (delay_5x5) {
@@ -495,11 +495,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.027391, 0.131337, 0.333007, 0.900040, 1.490790", \
-            "0.027371, 0.131353, 0.333015, 0.900040, 1.490790", \
-            "0.027451, 0.131469, 0.333030, 0.900000, 1.490770", \
-            "0.028050, 0.131520, 0.333160, 0.900390, 1.490750", \
-            "0.029130, 0.131670, 0.333270, 0.900590, 1.491700" \
+            "0.027407, 0.131689, 0.333948, 0.900200, 1.490660", \
+            "0.027411, 0.131763, 0.334155, 0.900300, 1.490630", \
+            "0.027444, 0.131661, 0.334250, 0.903670, 1.493890", \
+            "0.028070, 0.131750, 0.334000, 0.903100, 1.496040", \
+            "0.029210, 0.131940, 0.333860, 0.903470, 1.495100" \
           );
         }
       }
@@ -556,7 +556,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.347917, 0.519603, 1.144907" \
+            "0.347610, 0.519972, 1.144633" \
           );
         }
         fall_constraint (pulse_width_3) {
@@ -564,7 +564,7 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.242458, 0.501239, 0.920002" \
+            "0.242208, 0.502061, 0.920144" \
           );
         }
       }
@@ -601,9 +601,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.127400, -0.033325, -0.226942", \
-            "0.320887, 0.159518, 0.312819", \
-            "0.713083, 0.550172, 0.354679" \
+            "0.126892, -0.033593, -0.227336", \
+            "0.320878, 0.159700, 0.312703", \
+            "0.712701, 0.549934, 0.354843" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -614,9 +614,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.269437, 0.185710, 0.152817", \
-            "0.481104, 0.415980, 0.358348", \
-            "1.102682, 0.929373, 0.910655" \
+            "0.269138, 0.186183, 0.153206", \
+            "0.481307, 0.417946, 0.358416", \
+            "1.102636, 0.928617, 0.910538" \
           );
         }
       }
@@ -631,9 +631,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.067436, 0.226107, 0.433373", \
-            "-0.001397, 0.127805, 0.345004", \
-            "0.094284, 0.138032, 0.374119" \
+            "0.067284, 0.227601, 0.433313", \
+            "-0.000881, 0.128494, 0.344552", \
+            "0.095453, 0.137468, 0.374770" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -644,9 +644,9 @@ library (anquo_ss_1p08V_125C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.099170, 0.001983, 0.015867", \
-            "-0.049586, -0.201136, -0.187867", \
-            "-0.432952, -0.531762, -0.566459" \
+            "0.098471, 0.002470, 0.016077", \
+            "-0.048641, -0.200721, -0.187722", \
+            "-0.431169, -0.530211, -0.566263" \
           );
         }
       }
@@ -705,11 +705,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.314577, 0.433366, 0.633338, 1.188270, 1.766120", \
-            "0.349184, 0.467967, 0.667939, 1.222870, 1.800720", \
-            "0.438501, 0.557474, 0.757548, 1.312450, 1.890300", \
-            "0.611120, 0.730070, 0.930880, 1.488970, 2.066760", \
-            "0.715170, 0.834080, 1.034730, 1.593980, 2.175860" \
+            "0.314769, 0.433597, 0.633661, 1.188440, 1.766280", \
+            "0.349317, 0.468141, 0.668266, 1.222980, 1.800830", \
+            "0.438628, 0.557463, 0.757926, 1.313280, 1.890320", \
+            "0.611150, 0.729950, 0.930420, 1.486520, 2.068500", \
+            "0.715120, 0.833820, 1.033920, 1.592160, 2.168030" \
           );
         }
         rise_transition (delay_5x5) {
@@ -720,11 +720,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.030431, 0.178540, 0.461399, 1.255530, 2.082830", \
-            "0.030401, 0.178549, 0.461407, 1.255530, 2.082830", \
-            "0.030425, 0.178642, 0.461439, 1.255490, 2.082810", \
-            "0.030380, 0.178640, 0.461530, 1.255490, 2.082530", \
-            "0.030380, 0.178620, 0.461600, 1.256110, 2.083190" \
+            "0.030479, 0.179093, 0.461967, 1.255370, 2.082740", \
+            "0.030481, 0.179079, 0.462149, 1.255360, 2.082640", \
+            "0.030488, 0.179110, 0.463688, 1.258400, 2.084420", \
+            "0.030440, 0.179090, 0.463030, 1.261980, 2.101830", \
+            "0.030410, 0.179070, 0.463230, 1.260880, 2.090490" \
           );
         }
         cell_fall (delay_5x5) {
@@ -735,11 +735,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.228295, 0.326116, 0.478438, 0.900600, 1.339520", \
-            "0.263367, 0.361094, 0.513364, 0.935580, 1.374700", \
-            "0.352354, 0.450108, 0.602390, 1.024640, 1.464140", \
-            "0.525260, 0.623190, 0.775890, 1.200180, 1.639960", \
-            "0.629080, 0.727270, 0.879970, 1.304960, 1.745170" \
+            "0.228415, 0.326262, 0.478679, 0.900710, 1.339610", \
+            "0.263415, 0.361165, 0.513541, 0.935630, 1.374710", \
+            "0.352371, 0.450033, 0.602630, 1.024800, 1.464300", \
+            "0.525090, 0.622960, 0.775330, 1.197600, 1.638920", \
+            "0.628910, 0.726960, 0.879310, 1.302500, 1.742670" \
           );
         }
         fall_transition (delay_5x5) {
@@ -750,11 +750,11 @@ library (anquo_ss_1p08V_125C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.026654, 0.131577, 0.331812, 0.898780, 1.489540", \
-            "0.026656, 0.131584, 0.331815, 0.898780, 1.489540", \
-            "0.026705, 0.131716, 0.331870, 0.898750, 1.489500", \
-            "0.027170, 0.131780, 0.332060, 0.899190, 1.489470", \
-            "0.028010, 0.131830, 0.332020, 0.899430, 1.489810" \
+            "0.026692, 0.131977, 0.332785, 0.898950, 1.489400", \
+            "0.026701, 0.131922, 0.332531, 0.899030, 1.489390", \
+            "0.026731, 0.132024, 0.332980, 0.902740, 1.492460", \
+            "0.027200, 0.132020, 0.333070, 0.901000, 1.494860", \
+            "0.028070, 0.132100, 0.332650, 0.901640, 1.494670" \
           );
         }
       }

@@ -141,7 +141,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.309298, 0.486892, 1.052177" \
+            "0.308920, 0.486919, 1.051747" \
           );
         }
         fall_constraint (pulse_width_3) {
@@ -149,7 +149,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.149623, 0.431226, 0.710321" \
+            "0.150273, 0.431351, 0.709831" \
           );
         }
       }
@@ -160,7 +160,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "-0.001156, -0.001258, -0.001346, -0.001452, -0.001500" \
+            "-0.001390, -0.001550, -0.001624, -0.001678, -0.001699" \
           );
         }
         fall_power (passive_power_5) {
@@ -168,7 +168,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.006935, 0.007167, 0.007286, 0.007421, 0.007479" \
+            "0.001374, 0.001555, 0.001631, 0.001683, 0.001703" \
           );
         }
       }
@@ -179,7 +179,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.009637, 0.009539, 0.009743, 0.011759, 0.015018" \
+            "0.009635, 0.009539, 0.009742, 0.011759, 0.015019" \
           );
         }
         fall_power (passive_power_5) {
@@ -206,9 +206,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.016762, -0.111818, -0.228437", \
-            "0.177384, 0.046560, -0.080807", \
-            "0.461437, 0.299220, 0.163345" \
+            "0.016796, -0.112205, -0.228699", \
+            "0.177472, 0.046178, -0.080875", \
+            "0.461381, 0.299050, 0.163499" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -219,9 +219,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.177487, 0.208137, 0.468287", \
-            "0.372179, 0.398690, 0.655728", \
-            "0.811522, 0.742892, 0.952249" \
+            "0.177548, 0.208182, 0.467834", \
+            "0.371985, 0.398556, 0.655577", \
+            "0.811250, 0.742905, 0.952312" \
           );
         }
       }
@@ -236,9 +236,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.071402, 0.199332, 0.325277", \
-            "0.038411, 0.142471, 0.261896", \
-            "0.165940, 0.221002, 0.347720" \
+            "0.071994, 0.199470, 0.324595", \
+            "0.038328, 0.142461, 0.262299", \
+            "0.166927, 0.220647, 0.348350" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -249,9 +249,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.104128, 0.232058, 0.381804", \
-            "0.017460, 0.122218, 0.303101", \
-            "-0.049782, -0.018857, -0.003017" \
+            "0.104289, 0.231617, 0.380601", \
+            "0.017181, 0.121991, 0.302406", \
+            "-0.050861, -0.020138, -0.004453" \
           );
         }
       }
@@ -309,9 +309,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.108467, -0.246888, -0.393351", \
-            "-0.179741, -0.304430, -0.440522", \
-            "-0.230248, -0.361491, -0.547834" \
+            "-0.108160, -0.246638, -0.393303", \
+            "-0.179454, -0.304079, -0.440967", \
+            "-0.230696, -0.361206, -0.547652" \
           );
         }
       }
@@ -326,9 +326,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.165730, 0.297390, 0.421920", \
-            "0.487293, 0.599935, 0.692489", \
-            "2.101774, 2.155922, 2.176600" \
+            "0.165597, 0.297065, 0.421717", \
+            "0.487173, 0.600094, 0.692735", \
+            "2.102186, 2.157030, 2.176603" \
           );
         }
       }
@@ -343,9 +343,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "-0.083298, -0.153466, -0.219095", \
-            "-0.208351, -0.239943, -0.260108", \
-            "-0.284615, -0.334349, -0.375752" \
+            "-0.083257, -0.153462, -0.219134", \
+            "-0.208382, -0.239812, -0.260218", \
+            "-0.284611, -0.334519, -0.375398" \
           );
         }
       }
@@ -356,7 +356,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "-0.000540, -0.000645, -0.000646, 0.000007, 0.001195" \
+            "0.005075, 0.004890, 0.004726, 0.005247, 0.006383" \
           );
         }
         fall_power (passive_power_5) {
@@ -364,7 +364,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
           );
           values ( \
-            "0.006871, 0.006785, 0.006923, 0.007704, 0.008924" \
+            "0.009706, 0.009587, 0.009652, 0.010362, 0.011535" \
           );
         }
       }
@@ -385,11 +385,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.216618, 0.280129, 0.386976, 0.683417, 0.992100", \
-            "0.247898, 0.311412, 0.418261, 0.714700, 1.023380", \
-            "0.318459, 0.382292, 0.489319, 0.785730, 1.094420", \
-            "0.442910, 0.506680, 0.614900, 0.913430, 1.221990", \
-            "0.505480, 0.569240, 0.677090, 0.982560, 1.295230" \
+            "0.216676, 0.280204, 0.387151, 0.683449, 0.992140", \
+            "0.247930, 0.311466, 0.418473, 0.714688, 1.023400", \
+            "0.318470, 0.382008, 0.489008, 0.786140, 1.095150", \
+            "0.442720, 0.506270, 0.613190, 0.910540, 1.218470", \
+            "0.505260, 0.568730, 0.675750, 0.972550, 1.282100" \
           );
         }
         rise_transition (delay_5x5) {
@@ -400,11 +400,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.018226, 0.097308, 0.250836, 0.681227, 1.129600", \
-            "0.018214, 0.097322, 0.250860, 0.681229, 1.129610", \
-            "0.018170, 0.097475, 0.250879, 0.681150, 1.129560", \
-            "0.018090, 0.097360, 0.251040, 0.681830, 1.129530", \
-            "0.018270, 0.097360, 0.251130, 0.681720, 1.130360" \
+            "0.018104, 0.097464, 0.251494, 0.681480, 1.129400", \
+            "0.018093, 0.097690, 0.251952, 0.681430, 1.129390", \
+            "0.018097, 0.097553, 0.251958, 0.684200, 1.133250", \
+            "0.018100, 0.097640, 0.251590, 0.684130, 1.134280", \
+            "0.018140, 0.097720, 0.251930, 0.683230, 1.136470" \
           );
         }
         cell_fall (delay_5x5) {
@@ -415,11 +415,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.182778, 0.240432, 0.331657, 0.584190, 0.847100", \
-            "0.214313, 0.271899, 0.363088, 0.615610, 0.878520", \
-            "0.285124, 0.342841, 0.434000, 0.686510, 0.949420", \
-            "0.411370, 0.469210, 0.560970, 0.814530, 1.077360", \
-            "0.477740, 0.535910, 0.627410, 0.882740, 1.145100" \
+            "0.182819, 0.240487, 0.331810, 0.584320, 0.847120", \
+            "0.214327, 0.271928, 0.363218, 0.615720, 0.878570", \
+            "0.285106, 0.342666, 0.433890, 0.687050, 0.949850", \
+            "0.411170, 0.468960, 0.560190, 0.812760, 1.075770", \
+            "0.477570, 0.535560, 0.626830, 0.879430, 1.143110" \
           );
         }
         fall_transition (delay_5x5) {
@@ -430,11 +430,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.017116, 0.079487, 0.200810, 0.542620, 0.898780", \
-            "0.017123, 0.079489, 0.200818, 0.542620, 0.898780", \
-            "0.017196, 0.079737, 0.200860, 0.542550, 0.898750", \
-            "0.017790, 0.079740, 0.200950, 0.543030, 0.899120", \
-            "0.018600, 0.079910, 0.201140, 0.543890, 0.899260" \
+            "0.017075, 0.079665, 0.201507, 0.543080, 0.898960", \
+            "0.017085, 0.079747, 0.201551, 0.543140, 0.899010", \
+            "0.017159, 0.079751, 0.201590, 0.544480, 0.902830", \
+            "0.017690, 0.079820, 0.201250, 0.544130, 0.901460", \
+            "0.018580, 0.079840, 0.201470, 0.544180, 0.902240" \
           );
         }
       }
@@ -450,11 +450,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.207571, 0.271078, 0.377931, 0.674375, 0.983060", \
-            "0.237277, 0.300794, 0.407644, 0.704088, 1.012770", \
-            "0.312228, 0.376101, 0.483168, 0.779570, 1.088260", \
-            "0.440820, 0.504570, 0.612650, 0.911030, 1.219640", \
-            "0.508260, 0.571960, 0.679780, 0.985300, 1.295940" \
+            "0.207671, 0.271207, 0.378162, 0.674452, 0.983130", \
+            "0.237322, 0.300855, 0.407916, 0.704080, 1.012810", \
+            "0.312230, 0.375754, 0.482799, 0.779840, 1.088700", \
+            "0.440680, 0.504170, 0.611110, 0.908480, 1.216370", \
+            "0.508010, 0.571510, 0.678480, 0.975130, 1.285090" \
           );
         }
         rise_transition (delay_5x5) {
@@ -465,11 +465,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.018227, 0.097302, 0.250835, 0.681227, 1.129600", \
-            "0.018178, 0.097310, 0.250862, 0.681221, 1.129610", \
-            "0.018136, 0.097414, 0.250948, 0.681150, 1.129550", \
-            "0.018210, 0.097450, 0.250930, 0.681830, 1.129580", \
-            "0.018280, 0.097460, 0.251050, 0.681610, 1.130350" \
+            "0.018104, 0.097492, 0.251498, 0.681463, 1.129420", \
+            "0.018103, 0.097560, 0.252120, 0.681436, 1.129390", \
+            "0.018091, 0.097472, 0.251960, 0.684980, 1.133300", \
+            "0.018090, 0.097530, 0.251800, 0.684030, 1.134670", \
+            "0.018150, 0.097670, 0.251760, 0.684250, 1.134910" \
           );
         }
         cell_fall (delay_5x5) {
@@ -480,11 +480,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.173793, 0.231443, 0.322668, 0.575210, 0.838120", \
-            "0.203818, 0.261407, 0.352591, 0.605120, 0.868030", \
-            "0.279473, 0.337171, 0.428370, 0.680870, 0.943780", \
-            "0.412540, 0.470440, 0.562080, 0.815380, 1.078200", \
-            "0.485910, 0.544220, 0.635620, 0.889180, 1.152000" \
+            "0.173862, 0.231534, 0.322844, 0.575340, 0.838180", \
+            "0.203816, 0.261410, 0.352680, 0.605240, 0.868040", \
+            "0.279412, 0.336988, 0.428220, 0.680980, 0.943990", \
+            "0.412330, 0.470170, 0.561420, 0.814160, 1.077170", \
+            "0.485670, 0.543870, 0.635150, 0.887810, 1.151140" \
           );
         }
         fall_transition (delay_5x5) {
@@ -495,11 +495,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.017086, 0.079483, 0.200796, 0.542630, 0.898780", \
-            "0.017160, 0.079481, 0.200808, 0.542620, 0.898780", \
-            "0.017175, 0.079694, 0.200930, 0.542580, 0.898730", \
-            "0.017970, 0.079790, 0.200890, 0.542990, 0.899090", \
-            "0.019090, 0.079980, 0.201080, 0.543840, 0.899720" \
+            "0.017047, 0.079695, 0.201418, 0.543090, 0.898950", \
+            "0.017051, 0.079730, 0.201409, 0.543300, 0.898880", \
+            "0.017144, 0.079760, 0.201380, 0.545050, 0.903500", \
+            "0.017890, 0.079790, 0.201530, 0.543830, 0.901720", \
+            "0.019060, 0.079910, 0.201430, 0.543980, 0.902260" \
           );
         }
       }
@@ -556,7 +556,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.212008, 0.376707, 0.845956" \
+            "0.211884, 0.376557, 0.845977" \
           );
         }
         fall_constraint (pulse_width_3) {
@@ -564,7 +564,7 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.148138, 0.355474, 0.556693" \
+            "0.148166, 0.355291, 0.556308" \
           );
         }
       }
@@ -601,9 +601,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.073576, -0.042295, 0.193933", \
-            "0.229829, 0.113413, 0.277087", \
-            "0.471143, 0.355372, 0.264558" \
+            "0.073283, -0.042630, -0.128840", \
+            "0.229630, 0.113337, 0.277621", \
+            "0.471151, 0.355093, 0.264047" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -614,9 +614,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.164031, 0.106469, 0.128148", \
-            "0.349127, 0.315124, 0.303598", \
-            "0.808749, 0.658317, 0.679807" \
+            "0.163842, 0.105957, 0.127626", \
+            "0.349131, 0.314931, 0.303398", \
+            "0.808712, 0.658012, 0.679734" \
           );
         }
       }
@@ -631,9 +631,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.039668, 0.158672, 0.258833", \
-            "0.006984, 0.108949, 0.218596", \
-            "0.132752, 0.157643, 0.330371" \
+            "0.038864, 0.158446, 0.258418", \
+            "0.006990, 0.108696, 0.218420", \
+            "0.132458, 0.157374, 0.329554" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -644,9 +644,9 @@ library (anquo_tt_1p20V_25C) {
             "0.0186, 0.51636, 2.5074" \
           );
           values ( \
-            "0.059502, -0.000992, -0.024792", \
-            "-0.075426, -0.162026, -0.190660", \
-            "-0.322829, -0.391467, -0.455581" \
+            "0.058796, -0.001396, -0.024158", \
+            "-0.075252, -0.161817, -0.190593", \
+            "-0.322478, -0.391076, -0.455262" \
           );
         }
       }
@@ -705,11 +705,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.195391, 0.271261, 0.399057, 0.753587, 1.122740", \
-            "0.227918, 0.303794, 0.431594, 0.786119, 1.155270", \
-            "0.292944, 0.369075, 0.496977, 0.851450, 1.220610", \
-            "0.393410, 0.469510, 0.598560, 0.956890, 1.325820", \
-            "0.437560, 0.513580, 0.642450, 1.000980, 1.374000" \
+            "0.195491, 0.271394, 0.399275, 0.753655, 1.122830", \
+            "0.227956, 0.303862, 0.431944, 0.786153, 1.155260", \
+            "0.292986, 0.368907, 0.496988, 0.851930, 1.221010", \
+            "0.393330, 0.469230, 0.597180, 0.952750, 1.322040", \
+            "0.437370, 0.513200, 0.641150, 0.996880, 1.367710" \
           );
         }
         rise_transition (delay_5x5) {
@@ -720,11 +720,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.019409, 0.115072, 0.298273, 0.812347, 1.347880", \
-            "0.019384, 0.115062, 0.298298, 0.812342, 1.347880", \
-            "0.019375, 0.115182, 0.298352, 0.812270, 1.347860", \
-            "0.019360, 0.115170, 0.298540, 0.812670, 1.347400", \
-            "0.019280, 0.115180, 0.298570, 0.813400, 1.348740" \
+            "0.019322, 0.115347, 0.299279, 0.812461, 1.347680", \
+            "0.019339, 0.115266, 0.299281, 0.812448, 1.347640", \
+            "0.019311, 0.115449, 0.299609, 0.817450, 1.350060", \
+            "0.019270, 0.115390, 0.299640, 0.815660, 1.353210", \
+            "0.019230, 0.115400, 0.299210, 0.815180, 1.352490" \
           );
         }
         cell_fall (delay_5x5) {
@@ -735,11 +735,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.143579, 0.203342, 0.294464, 0.546940, 0.809840", \
-            "0.176223, 0.235994, 0.327113, 0.579590, 0.842490", \
-            "0.240643, 0.300651, 0.391880, 0.644330, 0.907230", \
-            "0.340070, 0.400230, 0.492130, 0.747780, 1.010630", \
-            "0.382570, 0.443110, 0.534770, 0.788780, 1.057880" \
+            "0.143620, 0.203408, 0.294701, 0.547100, 0.809900", \
+            "0.176199, 0.235984, 0.327182, 0.579660, 0.842480", \
+            "0.240629, 0.300452, 0.391760, 0.644930, 0.907490", \
+            "0.339940, 0.399960, 0.491180, 0.744330, 1.007820", \
+            "0.382370, 0.442800, 0.534050, 0.786880, 1.050240" \
           );
         }
         fall_transition (delay_5x5) {
@@ -750,11 +750,11 @@ library (anquo_tt_1p20V_25C) {
             "0.001, 0.0234, 0.0648, 0.18, 0.3" \
           );
           values ( \
-            "0.016653, 0.079778, 0.200122, 0.541880, 0.898040", \
-            "0.016693, 0.079776, 0.200123, 0.541890, 0.898040", \
-            "0.016747, 0.080073, 0.200190, 0.541880, 0.898020", \
-            "0.017330, 0.080010, 0.200490, 0.542170, 0.898250", \
-            "0.018300, 0.080160, 0.200520, 0.542900, 0.898270" \
+            "0.016601, 0.080030, 0.200930, 0.542530, 0.898120", \
+            "0.016621, 0.080025, 0.200968, 0.542590, 0.898250", \
+            "0.016706, 0.079960, 0.200690, 0.544690, 0.902030", \
+            "0.017240, 0.080100, 0.200680, 0.543770, 0.901180", \
+            "0.018210, 0.080150, 0.200790, 0.543630, 0.902230" \
           );
         }
       }

@@ -44,9 +44,10 @@ def test_a_value_that_is_no_number_fails():
 
 
 def test_max_step_follows_the_faster_edge_within_its_floor():
-    assert max_step_ps(Point(0.0186, 0.001)) == 3.0
-    assert max_step_ps(Point(2.5074, 0.3)) == pytest.approx(min(2.5074 / 0.6 * 1e3 / 50, (15 + 900) / 10))
-    assert max_step_ps(Point(1.263, 0.001)) == 3.0
+    assert max_step_ps(Point(0.0186, 0.001)) == 30.0
+    assert max_step_ps(Point(2.5074, 0.3)) == pytest.approx(min(2.5074 / 0.6 * 1e3 / 5, 15 + 900))
+    assert max_step_ps(Point(1.263, 0.001)) == 30.0
+    assert max_step_ps(Point(0.3294, 0.18)) == pytest.approx(min(0.3294 / 0.6 * 1e3 / 5, 15 + 540))
 
 
 def test_area_comes_from_the_lef(tmp_path):

@@ -467,11 +467,13 @@ def test_a_pulse_is_its_width_apart_at_half_swing_as_trapezoid_and_triangle(widt
 
 
 @pytest.mark.parametrize("arc", all_arcs(), ids=lambda arc: f"{arc.title}{', S' if arc.watch_s else ''}")
-def test_every_trial_starts_from_clk_low_and_its_edge_is_a_clk_edge(arc):
+def test_each_trial_starts_from_its_clk_level_and_its_edge_is_a_clk_edge(arc):
+    # A pulse width starts with CLK high and a first capture, as signoff's arcs check does
+    start = VDD if isinstance(arc, PulseWidth) else 0.0
     for point in arc.points():
         trial = arc.trial(point, 0.1, VDD)
         clock = trial.waves["CLK"]
-        assert clock[0] == (0.0, 0.0)
+        assert clock[0] == (0.0, start)
         edges = [time for time, rising in crossings(clock, VDD / 2) if rising == isinstance(arc, WakeHold)]
         assert any(time == pytest.approx(trial.edge) for time in edges), point
         assert trial.held < trial.edge < trial.stop
@@ -543,3 +545,33 @@ def test_a_hold_is_named_by_the_edge_of_d_after_the_clock(case, before, after):
     assert times(data, VDD / 2)[-1] == pytest.approx(trial.edge + 0.1)
     assert data[-1][1] == after * VDD
     assert trial.sense == ("rise" if before else "fall")
+
+
+@pytest.mark.parametrize("gap", [0.080, 0.160])
+def test_a_pulse_that_fails_again_above_its_first_crossing_takes_the_upper_one(tmp_path, gap):
+    # Captures from 0.2 ns, fails again between 0.3 ns and 0.3 ns plus the gap, and works above
+    lower, upper = 0.200, 0.300 + gap
+
+    def behaviour(trial):
+        if trial.offset < lower or 0.300 <= trial.offset < upper:
+            return misses(trial)
+        return captures(trial)
+
+    arc = PulseWidth(*GDFF, True)
+    found = search({"pulse_high": arc}, "tt", None, tmp_path, runner=FakeCell(behaviour))
+    for point, limit in found["pulse_high"].items():
+        assert within(limit, upper), (point_text(arc, point), limit)
+
+
+def test_the_hold_of_d_keeps_the_crossing_nearest_the_failure_without_trying_above_it(tmp_path):
+    # A second failing band above the first crossing, which the hold passes over as the plan asks
+    def behaviour(trial):
+        if trial.offset < 0.070 or 0.150 <= trial.offset < 0.200:
+            return misses(trial)
+        return captures(trial)
+
+    arc = DataHold(*GDFF)
+    cell = FakeCell(behaviour)
+    found = search({"hold": arc}, "tt", None, tmp_path, runner=cell)
+    for point, limit in found["hold"].items():
+        assert within(limit, 0.070), (point_text(arc, point), limit)

@@ -9,7 +9,7 @@ from anquo.crosscheck import CORNERS, EXTRACTED
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 REPORT = Path(__file__).with_suffix(".txt")
-OFFSETS_NS = (0.08, 0.117, 0.14, 0.15, 0.155, 0.16, 0.165, 0.17, 0.18, 0.205, 0.3, 1.5)
+OFFSETS_NS = (0.0, 0.02, 0.08, 0.117, 0.14, 0.15, 0.155, 0.16, 0.1623, 0.165, 0.17, 0.18, 0.205, 0.232, 0.3, 1.5)
 
 # The characteriser's maximum step without and with its breakpoints near the judged edge, and a
 # fine maximum step that the second must agree with at the bump
@@ -23,6 +23,7 @@ def main(argv=None):
     parser.add_argument("--d-slew", type=float, default=0.0186)
     parser.add_argument("--clock-slew", type=float, default=0.51636)
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "hold_push_out")
+    parser.add_argument("--report", type=Path, default=REPORT)
     arguments = parser.parse_args(argv)
 
     pins = ("CLK", "D", "SLEEP") if arguments.cell == "ANQ_GDFF_1" else ("CLK", "D")
@@ -64,8 +65,8 @@ def main(argv=None):
             cells.append(f"{row[1][1] - row[2][1]:.4f}" if both else "")
             lines.append(", ".join(cells))
             print(f"hold: {', '.join(cells)}", flush=True)
-    REPORT.write_text("\n".join(lines) + "\n")
-    print(f"hold: wrote {REPORT}")
+    arguments.report.write_text("\n".join(lines) + "\n")
+    print(f"hold: wrote {arguments.report}")
 
 
 if __name__ == "__main__":

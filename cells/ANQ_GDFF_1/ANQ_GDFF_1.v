@@ -20,12 +20,12 @@ module ANQ_GDFF_1 (CLK, D, SLEEP, Q);
       $display("ANQ_GDFF_1 %m: SLEEP changed to %b while CLK is low at %t", SLEEP, $time);
 
   specify
-    (negedge CLK => (Q +: D)) = (0.3114, 0.2719);
-    (negedge SLEEP => (Q +: D)) = (0.3008, 0.2614);
-    $setup(D, negedge CLK, 0.3987);
+    (negedge CLK => (Q +: D)) = (0.3115, 0.2719);
+    (negedge SLEEP => (Q +: D)) = (0.3009, 0.2614);
+    $setup(D, negedge CLK, 0.3986);
     $hold(negedge CLK, D, 0.1425);
-    $setuphold(negedge CLK, posedge SLEEP, -0.3044, 0.5999);
-    $hold(posedge CLK, negedge SLEEP, -0.2399);
+    $setuphold(negedge CLK, posedge SLEEP, -0.3041, 0.6001);
+    $hold(posedge CLK, negedge SLEEP, -0.2398);
   endspecify
 endmodule
 `endcelldefine

@@ -13,9 +13,9 @@ module ANQ_TGFF_1 (CLK, D, Q);
   buf (Q, IQ);
 
   specify
-    (negedge CLK => (Q +: D)) = (0.3038, 0.2360);
-    $setup(D, negedge CLK, 0.3151);
-    $hold(negedge CLK, D, 0.1089);
+    (negedge CLK => (Q +: D)) = (0.3039, 0.2360);
+    $setup(D, negedge CLK, 0.3149);
+    $hold(negedge CLK, D, 0.1087);
   endspecify
 endmodule
 `endcelldefine
