@@ -610,7 +610,6 @@ class Subject:
     retry: bool = False
     interpolate: bool = True
     limit: float = None
-    trials: int = 0
 
 
 def grid_index(point):
@@ -682,9 +681,7 @@ def next_offsets(subject):
     if len(widths) >= 3 and widths[-1] > widths[-3] / 2:
         return [middle]
 
-    # Inverse quadratic interpolation through both ends and the end replaced last, else the
-    # secant, kept half the resolution inside the bracket so that a good estimate closes it
-    # from both sides in one more trial
+    # Interpolate inversely through both ends and the end replaced last, else take the secant
     points = [(low, low_margin), (high, high_margin)]
     previous = subject.previous
     if previous is not None and previous[1] is not None and len({low_margin, high_margin, previous[1]}) == 3:
@@ -695,7 +692,9 @@ def next_offsets(subject):
             offset += x * others[0][1] * others[1][1] / ((g - others[0][1]) * (g - others[1][1]))
     else:
         offset = high - high_margin * (high - low) / (high_margin - low_margin)
-    # Keep a wide bracket's probe off its ends, where a figure that turns late would hold it
+
+    # Keep a wide bracket's probe off its ends, where a figure that turns late would hold it, and
+    # a narrow one's half the resolution inside, so that a good estimate closes it in one more trial
     width = high - low
     guard = SEARCH_RESOLUTION_NS / 2 if width < NARROW_NS else width * END_SHARE
     if not low < offset < high:
@@ -705,7 +704,6 @@ def next_offsets(subject):
 
 def update(subject, offset, outcome):
     """Take a trial into a subject's bracket"""
-    subject.trials += 1
     entry = (offset, outcome.guide)
     subject.taken.append((offset, outcome.margin))
     if subject.low is not None and subject.high is not None:

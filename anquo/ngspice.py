@@ -20,16 +20,16 @@ class RunError(Exception):
     pass
 
 
+class BudgetError(RunError):
+    pass
+
+
 def kill(process):
     """Kill a run with whatever it started, which might hold its output open"""
     try:
         os.killpg(process.pid, signal.SIGKILL)
     except ProcessLookupError:
         pass
-
-
-class BudgetError(RunError):
-    pass
 
 
 def kit_root():
