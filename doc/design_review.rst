@@ -53,15 +53,13 @@ and names the part that will bring the check.
        38-site ANQ_GDFF_1 and the hold of D at 1 % push-out 964 s and 2153 s (``taskset -c
        0,1``). The characteriser
        alone took 7 min 43 s on 8 cores, 56 minutes of processor time, and 25 min 45 s with
-       ``taskset -c 0,1``, against the aim of 8 minutes on 2 cores. Its searches start every
-       point from the wide bracket. benches/characterise/neighbour_brackets.py tried brackets from
-       the neighbouring point's answer (8 ps either side, moved outward by doubling until they hold
-       a crossing) on the setup of D of ANQ_GDFF_1 at tt. It found the same limits within 0.54 ps
-       in 262 trials and 67 ngspice processes, against 270 trials and 15 processes from the wide
-       bracket, because neighbouring points of the 3 by 3 grid lie 30 to 440 ps apart, so the
-       characteriser keeps the wide bracket. The demo block's flow from synthesis to GDS took
+       ``taskset -c 0,1``, against the aim of 8 minutes on 2 cores. Its searches then started every
+       point from the wide bracket. The cost issue brought brackets from the neighbouring point's
+       answer, a root finder and a budget of transients (finding R21). The demo block's flow from synthesis to GDS took
        73 s on 8 cores and 173 s with ``taskset -c 0,1``, against the aims of 3 and 6 minutes.
-       With the block, .ci/run took 855 s on 8 cores and 2071 s with ``taskset -c 0,1``.
+       With the block, .ci/run took 855 s on 8 cores and 2071 s with ``taskset -c 0,1``. With the
+       characteriser of the cost issue it took 1241 s on 8 cores (commit 250d877) and 3040 s with
+       ``taskset -c 0,1`` (commit 250f665), in which the characteriser took 620 s and 2257 s.
    * - R3
      - high
      - A floorplan names no connections, so a patch there that cuts the keeper's gate either stops
@@ -375,7 +373,11 @@ and names the part that will bring the check.
        to each of its trials. By device count the ten cells would take about 424
        processor-minutes against the plan's 40 (doc/characterisation.rst, section Cost and
        budget), so plan:budget:characterisation stays on the pending list and the plan must
-       change before the remaining cells are characterised.
+       change before the remaining cells are characterised. .ci/run took 3040 s with ``taskset
+       -c 0,1`` against the aim of 20 minutes, 2257 s of it in the characteriser, whose
+       64.4 processor-minutes there set the time on two cores. On 8 cores it took 1241 s, longer
+       than the 855 s before, because the searches of ANQ_GDFF_1 run in 61 rounds one after
+       another, where the bisection ran about 30, and each round waits for its slowest process.
    * - R22
      - medium
      - Monte Carlo samples as instances of one deck still evaluate every device at every step,
