@@ -28,7 +28,7 @@ TEMPLATE = "delay_5x5"
 MAX_CAPACITANCE_PF = 0.3
 
 # Transients that one cell at one corner may take, for each of its devices; the build stops at
-# the first run past it (doc/characterisation.rst, section Cost)
+# the first run past it (the characterisation guide, section Cost and budget)
 TRANSIENTS_PER_DEVICE = 50
 
 CONSTRAINT_TEMPLATE = "constraint_3x3"
