@@ -19,7 +19,7 @@ SEARCH_ROUNDS = 100
 REFERENCE_NS = 1.5
 
 # Gear integration with the truncation tolerance of signoff's own decks at a 100 ps maximum step.
-# A tolerance of 1 took 28 % less processor time, but it moved limits where the push-out grows
+# A tolerance of 1 took 30 % less processor time, but it moved limits where the push-out grows
 # slowly by tens of picoseconds (benches/characterise/transient_cost.txt). The larger
 # current tolerance stops ngspice finding its step too small at the start of a slow SLEEP ramp.
 TRUNCATION = 0.15

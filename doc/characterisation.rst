@@ -98,7 +98,7 @@ longer windows, or where a cell holds at one offset and fails above it.
 
 The constraint decks and the CLK to Q decks use the integration options of signoff's own decks,
 Gear with a truncation tolerance of 0.15, the constraint decks at a 100 ps maximum step. A
-tolerance of 1 took 28 % less processor time, but it moved the setup of D by up to 42 ps where the
+tolerance of 1 took 30 % less processor time, but it moved the setup of D by up to 42 ps where the
 push-out grows slowly, as benches/characterise/transient_cost.txt shows. The trials of the hold of
 D also take a breakpoint every 2 ps from 0.5 to 1.2 times the reference clock-to-Q after the CLK
 edge, where the slave switches. Without them the bump of the push-out read 0.926 % against 0.944 %

@@ -364,10 +364,10 @@ and names the part that will bring the check.
        so the aim of a quarter, 14 minutes, is missed by about four times. Brackets from the
        neighbouring answers and the shared trials of the two held-bit criteria cut the trials a
        point from fifteen to about ten. The root finder itself saves little: on the setup of D and
-       of SLEEP rising of ANQ_GDFF_1 at tt it took 472 transients where bisection from the same
-       brackets took 535 (benches/characterise/transient_cost.txt), because the push-out stays
+       of SLEEP rising of ANQ_GDFF_1 at tt it took 490 transients where bisection from the same
+       brackets took 553 (benches/characterise/transient_cost.txt), because the push-out stays
        flat far from the limit and then rises steeply. A cheaper transient was found only for the
-       CLK to Q decks (benches/characterise/edge_step.txt). A truncation tolerance of 1 saved 28 %
+       CLK to Q decks (benches/characterise/edge_step.txt). A truncation tolerance of 1 saved 30 %
        of the processor time but moved setups by up to 42 ps, a coarser energy step failed its
        asleep CLK cycle, and the hold of D needs breakpoints near its judged edge, which add steps
        to each of its trials. By device count the ten cells would take about 424
