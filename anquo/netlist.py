@@ -36,17 +36,22 @@ def cdl_text(cell):
 
 
 def write_cdl(cell, path):
-    Path(path).write_text(cdl_text(cell), encoding="utf-8")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(cdl_text(cell), encoding="utf-8")
+    partial.replace(path)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m anquo.netlist",
-                                     description="Write cells/CELL/CELL.cdl from CELL.topology.")
+                                     description="Write the CDL netlist of each cell from its topology table.")
     parser.add_argument("cells", nargs="+", metavar="CELL", help="cell name")
     parser.add_argument("--root", default=".", type=Path, metavar="DIR",
                         help="project root (default: current folder)")
     parser.add_argument("--out", type=Path, metavar="DIR",
-                        help="write DIR/CELL/CELL.cdl instead of the cell's own folder")
+                        help="write DIR/CELL/CELL.cdl (default: build/cells under the root);"
+                             " make update copies the built views over the committed ones")
     arguments = parser.parse_args(argv)
 
     for name in arguments.cells:
@@ -61,10 +66,8 @@ def main(argv=None):
                   f" but the folder is {name}", file=sys.stderr)
             return 1
 
-        output = folder / f"{name}.cdl"
-        if arguments.out is not None:
-            output = arguments.out / name / f"{name}.cdl"
-            output.parent.mkdir(parents=True, exist_ok=True)
+        out = arguments.out if arguments.out is not None else arguments.root / "build" / "cells"
+        output = out / name / f"{name}.cdl"
         write_cdl(cell, output)
         print(f"wrote {output} ({len(cell.devices)} devices)")
     return 0

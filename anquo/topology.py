@@ -235,6 +235,15 @@ class _Reader:
                 if port not in used:
                     self.fail(self.header_lines[keyword], f"port {port} is on no device terminal")
 
+        # Check that every gate is driven
+        driven = set(self.headers["inputs"]) | set(self.headers["outputs"]) | {power, ground}
+        for device in self.devices:
+            driven.update((device.drain, device.source))
+        for device in self.devices:
+            if device.gate not in driven:
+                self.fail(device.line, f"{device.name} has its gate on {device.gate},"
+                                       " which no port, drain or source drives")
+
         return Cell(self.headers["cell"][0], inputs, self.headers["outputs"], power, ground,
                     tuple(self.devices), self.path, self.header_lines["cell"])
 

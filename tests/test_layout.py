@@ -1,5 +1,6 @@
 """Layout generator tests"""
 
+import os
 import re
 import shutil
 from pathlib import Path
@@ -186,18 +187,83 @@ def test_garbled_floorplan_exits_1(tmp_path, capsys):
 
 
 def test_from_script_without_fixed_bbox_exits_1(tmp_path, capsys):
-    code, _, _ = run(["--root", CASES, "--out", tmp_path, "--script-only", "ANQ_INV"], capsys)
+    copy_cell(tmp_path, "ANQ_INV")
+    code, _, _ = run(["--root", tmp_path, "--out", tmp_path / "cells", "--script-only", "ANQ_INV"], capsys)
     assert code == 0
-    script = tmp_path / "ANQ_INV" / "ANQ_INV.tcl"
+    script = tmp_path / "cells" / "ANQ_INV" / "ANQ_INV.tcl"
     lines = script.read_text().splitlines(keepends=True)
     kept = [line for line in lines if not line.startswith("property FIXED_BBOX")]
     assert len(kept) == len(lines) - 1
     script.write_text("".join(kept))
 
-    code, out, err = run(["--root", CASES, "--out", tmp_path, "--from-script", "ANQ_INV"], capsys)
+    code, out, err = run(["--root", tmp_path, "--from-script", "ANQ_INV"], capsys)
     assert code == 1
     assert "FIXED_BBOX" in err and err.startswith("layout: ")
     assert "layout: magic" not in out
+
+
+def test_default_output_leaves_the_committed_views_alone(tmp_path, capsys):
+    copy_cell(tmp_path, "ANQ_INV")
+    committed = tmp_path / "cells" / "ANQ_INV" / "ANQ_INV.tcl"
+    committed.write_text("# committed script\n")
+    code, _, _ = run(["--root", tmp_path, "--script-only", "ANQ_INV"], capsys)
+    assert code == 0
+    assert committed.read_text() == "# committed script\n"
+    assert (tmp_path / "build" / "cells" / "ANQ_INV" / "ANQ_INV.tcl").is_file()
+
+
+def earlier_views(root):
+    views = [root / "build" / "gds" / "ANQ_INV.gds", root / "build" / "magic" / "ANQ_INV.gds",
+             root / "build" / "cells" / "ANQ_INV" / "ANQ_INV.lef"]
+    for path in views:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("earlier build\n")
+    return views
+
+
+def test_an_empty_pdk_root_stops_before_routing_and_keeps_the_views(tmp_path, capsys, monkeypatch):
+    root = tmp_path / "project"
+    copy_cell(root, "ANQ_INV")
+    views = earlier_views(root)
+    empty = tmp_path / "empty_pdk"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    code, out, err = run(["--root", root, "ANQ_INV"], capsys)
+    assert code == 1
+    assert str(empty) in err
+    assert "wired in" not in out and "layout: magic" not in out
+    assert [path.read_text() for path in views] == ["earlier build\n"] * 3
+    assert not (root / "build" / "cells" / "ANQ_INV" / "ANQ_INV.tcl").exists()
+
+
+def test_magic_missing_from_path_stops_before_routing(tmp_path, capsys, monkeypatch):
+    root = tmp_path / "project"
+    copy_cell(root, "ANQ_INV")
+    views = earlier_views(root)
+    monkeypatch.setenv("PATH", str(tmp_path / "no_tools"))
+    code, out, err = run(["--root", root, "ANQ_INV"], capsys)
+    assert code == 1
+    assert "magic not found on PATH" in err
+    assert "wired in" not in out
+    assert [path.read_text() for path in views] == ["earlier build\n"] * 3
+
+
+def test_a_failed_rebuild_leaves_no_earlier_layout_to_judge(tmp_path, capsys, monkeypatch):
+    root = tmp_path / "project"
+    copy_cell(root, "ANQ_INV")
+    code, _, _ = run(["--root", root, "--out", root / "cells", "--script-only", "ANQ_INV"], capsys)
+    assert code == 0
+    views = earlier_views(root)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "magic").symlink_to(CASES / "magic" / "drc_errors.sh")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    code, _, err = run(["--root", root, "--from-script", "ANQ_INV"], capsys)
+    assert code == 1
+    assert "Magic finds 3 DRC errors" in err
+    assert "removed the earlier views" in err
+    assert not any(path.exists() for path in views)
+    assert not list((root / "build").rglob("*.partial"))
 
 
 # floorplan width limit

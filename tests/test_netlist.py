@@ -39,10 +39,46 @@ def kit_subcircuit(name):
 
 
 def test_inverter_round_trip_gives_exact_cdl(tmp_path, capsys):
-    folder = place_cell(tmp_path, "ANQ_EXAMPLE", "inverter.topology")
+    place_cell(tmp_path, "ANQ_EXAMPLE", "inverter.topology")
     assert main(["--root", str(tmp_path), "ANQ_EXAMPLE"]) == 0
     print(capsys.readouterr().out)
-    assert (folder / "ANQ_EXAMPLE.cdl").read_text() == INVERTER_CDL
+    assert (tmp_path / "build" / "cells" / "ANQ_EXAMPLE" / "ANQ_EXAMPLE.cdl").read_text() == INVERTER_CDL
+
+
+def test_an_edited_table_leaves_the_committed_view_alone(tmp_path, capsys):
+    folder = place_cell(tmp_path, "ANQ_EXAMPLE", "inverter.topology")
+    committed = folder / "ANQ_EXAMPLE.cdl"
+    committed.write_text(INVERTER_CDL)
+    table = folder / "ANQ_EXAMPLE.topology"
+    table.write_text(table.read_text().replace("0.84", "1.00"))
+    assert main(["--root", str(tmp_path), "ANQ_EXAMPLE"]) == 0
+    print(capsys.readouterr().out)
+    assert committed.read_text() == INVERTER_CDL
+    built = (tmp_path / "build" / "cells" / "ANQ_EXAMPLE" / "ANQ_EXAMPLE.cdl").read_text()
+    assert "w=1.000u" in built
+
+
+def test_a_gate_on_a_net_that_nothing_drives_stops_the_netlist(tmp_path, capsys):
+    place_cell(tmp_path, "ANQ_EXAMPLE", "undriven_gate.topology")
+    assert main(["--root", str(tmp_path), "ANQ_EXAMPLE"]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert ":10: MN2 has its gate on ABX, which no port, drain or source drives" in error
+    assert not (tmp_path / "build").exists()
+
+
+def test_the_gated_flip_flop_with_one_gate_renamed_stops(tmp_path, capsys):
+    root = Path(__file__).resolve().parent.parent
+    folder = tmp_path / "cells" / "ANQ_GDFF_1"
+    folder.mkdir(parents=True)
+    lines = (root / "cells" / "ANQ_GDFF_1" / "ANQ_GDFF_1.topology").read_text().splitlines()
+    edited = [line.replace(" SB  ", " SBX ") if line.startswith("MN13 ") else line for line in lines]
+    assert edited != lines
+    (folder / "ANQ_GDFF_1.topology").write_text("\n".join(edited) + "\n")
+    assert main(["--root", str(tmp_path), "ANQ_GDFF_1"]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "MN13 has its gate on SBX" in error
 
 
 @pytest.mark.parametrize("nm, text", [
@@ -73,6 +109,7 @@ def test_bad_table_stops_with_file_and_line(tmp_path, capsys):
     print(error)
     assert error.startswith(f"{folder / 'ANQ_EXAMPLE.topology'}:7: ")
     assert not (folder / "ANQ_EXAMPLE.cdl").exists()
+    assert not (tmp_path / "build").exists()
 
 
 def test_missing_table_stops_with_path(tmp_path, capsys):
