@@ -494,7 +494,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m anquo.benches",
                                      description="Write the power and delay benches.")
     parser.add_argument("benches", nargs="*", default=list(BENCHES), metavar="BENCH")
-    parser.add_argument("--out", type=Path, default=ROOT / "benches" / "power", metavar="DIR")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "benches", metavar="DIR")
     parser.add_argument("--patterns", type=Path, default=PATTERNS, metavar="FILE")
     arguments = parser.parse_args(argv)
 

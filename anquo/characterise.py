@@ -441,7 +441,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m anquo.characterise",
                                      description="Characterise the drawn cells and write their Liberty.")
     parser.add_argument("--corner", action="append", choices=LIBRARY_CORNERS, help="repeated; default both")
-    parser.add_argument("--out", type=Path, default=ROOT / "lib", metavar="DIR")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "lib", metavar="DIR")
     parser.add_argument("--build", type=Path, default=BUILD, metavar="DIR")
     parser.add_argument("--netlists", type=Path, default=EXTRACTED, metavar="DIR",
                         help="folder of CELL.spice; without --no-extract, signoff extract writes it first")
