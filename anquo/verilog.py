@@ -11,6 +11,9 @@ from anquo.library import CELLS
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / "lib" / "anquo_tt_1p20V_25C.lib"
 
+# Write under build/ by default, so that the committed views change only through make update.
+OUT = ROOT / "build" / "cells"
+
 # The table entries that the specify block takes: the second slew and load of the delay tables,
 # and the middle of the constraint tables. The pulse widths stay in Liberty alone, since Yosys
 # does not read a $width check.
@@ -82,6 +85,17 @@ def specify_values(cell_group, cell):
     return delays, limits
 
 
+def capture_lines(data, store):
+    """One bit's capture at the fall of gck"""
+    return [
+        "  always @(negedge gck)",
+        "    if (gck_before === 1'b1 && gck === 1'b0)",
+        f"      {store} <= {data};",
+        f"    else if ({data} !== {store})",
+        f"      {store} <= 1'bx;",
+    ]
+
+
 def model_text(cell, delays, limits, source):
     inputs = CELLS[cell]["inputs"]
     clocks = CELLS[cell]["clocks"]
@@ -97,8 +111,17 @@ def model_text(cell, delays, limits, source):
         "",
         f"  // D is captured when {capture} falls",
         f"  wire gck = {capture};",
-        "  always @(negedge gck)",
-        "    IQ <= D;",
+        "",
+        "  // Keep the level of gck before each change. The nonblocking update lets every capture woken",
+        "  // by the change still read the old level, and the initial sample covers inputs set in their",
+        "  // declarations, which Icarus Verilog -g2012 applies before any process waits.",
+        "  reg gck_before;",
+        "  initial gck_before = gck;",
+        "  always @(gck)",
+        "    gck_before <= gck;",
+        "",
+        "  // A fall from or to X may capture or not, so Q keeps its value only where D equals it.",
+        *capture_lines("D", "IQ"),
         "  buf (Q, IQ);",
     ]
     if "SLEEP" in clocks:
@@ -125,13 +148,17 @@ def model_text(cell, delays, limits, source):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
+def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m anquo.verilog",
-                                     description="Write cells/CELL/CELL.v from the typical Liberty.")
+                                     description="Write OUT/CELL/CELL.v from the typical Liberty.")
     parser.add_argument("cells", nargs="*", default=list(CELLS), metavar="CELL")
     parser.add_argument("--lib", type=Path, default=TYPICAL, metavar="FILE")
-    parser.add_argument("--out", type=Path, default=ROOT / "cells", metavar="DIR")
-    arguments = parser.parse_args(argv)
+    parser.add_argument("--out", type=Path, default=OUT, metavar="DIR")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
     try:
         library = read_library(arguments.lib)
         for cell in arguments.cells:

@@ -8,8 +8,21 @@ module ANQ_TGFF_1 (CLK, D, Q);
 
   // D is captured when CLK falls
   wire gck = CLK;
+
+  // Keep the level of gck before each change. The nonblocking update lets every capture woken
+  // by the change still read the old level, and the initial sample covers inputs set in their
+  // declarations, which Icarus Verilog -g2012 applies before any process waits.
+  reg gck_before;
+  initial gck_before = gck;
+  always @(gck)
+    gck_before <= gck;
+
+  // A fall from or to X may capture or not, so Q keeps its value only where D equals it.
   always @(negedge gck)
-    IQ <= D;
+    if (gck_before === 1'b1 && gck === 1'b0)
+      IQ <= D;
+    else if (D !== IQ)
+      IQ <= 1'bx;
   buf (Q, IQ);
 
   specify
