@@ -8,9 +8,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from anquo import template
+from anquo import layout, template
+from anquo.geometry import LayoutError, Template
 
 COMMITTED = template.DEFAULT_OUTPUT
+CASES = Path(__file__).parent / "cases" / "template"
 INPUTS = (template.LEF, template.GDS, template.RULE_VALUES, template.LAYER_PROPERTIES)
 
 
@@ -160,3 +162,90 @@ def test_check_fails_on_rail_width_5_nm_off(generated, tmp_path, capsys):
     assert template.main(["--check", "--output", str(output)]) == 1
     line = generated.splitlines().index("width = 0.44") + 1
     assert f"at line {line} (file has 'width = 0.445', kit gives 'width = 0.44')" in capsys.readouterr().err
+
+
+def test_a_pdk_root_that_is_the_kit_itself_stops_with_message(kit, tmp_path, capsys):
+    root = fake_pdk(tmp_path / "pdk", kit)
+    assert template.main(["--pdk-root", str(root / template.KIT), "--output", str(tmp_path / "row_template.toml")]) == 1
+    assert "no ihp-sg13g2 kit in this PDK root (found: libs.ref, libs.tech)" in capsys.readouterr().err
+    assert not (tmp_path / "row_template.toml").exists()
+
+
+# Reading the template for the layout generator
+
+def line_of(text, part):
+    return text[:text.index(part)].count("\n") + 1
+
+
+def variant(tmp_path, old, new):
+    text = COMMITTED.read_text(encoding="utf-8")
+    assert text.count(old) == 1, old
+    path = tmp_path / "row_template.toml"
+    path.write_text(text.replace(old, new), encoding="utf-8")
+    return path, line_of(text, old)
+
+
+def fails_at(path, line, reason):
+    with pytest.raises(LayoutError) as caught:
+        Template(path)
+    print(f"template: {caught.value}")
+    located = f"{path}:{line}: " if line else f"{path}: "
+    assert str(caught.value) == located + reason
+
+
+def test_the_committed_template_is_read(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    read = Template(COMMITTED)
+    print(f"template: {read.site} {read.site_width} by {read.height} nm, {len(read.rules)} rules, kit under /opt/pdk")
+    assert (read.site_width, read.height, read.grid) == (480, 3780, 5)
+    assert read.layers["psd"] == (14, 0)
+
+
+@pytest.mark.parametrize("case, line, reason", [
+    ("nokit", 4, "kit nokit is not ihp-sg13g2, the kit the layout generator draws for"),
+    ("other_library", 5, "library sg13g2_io is not sg13g2_stdcell, the library the template is read from"),
+    ("kit_without_name", 3, "[kit] has no key name"),
+    ("garbled_value", 5, "Invalid value"),
+])
+def test_a_bad_kit_table_fails_at_its_line(case, line, reason):
+    fails_at(CASES / f"{case}.toml", line, reason)
+
+
+def test_the_committed_template_under_nokit_fails(tmp_path):
+    path, line = variant(tmp_path, 'name = "ihp-sg13g2"', 'name = "nokit"')
+    fails_at(path, line, "kit nokit is not ihp-sg13g2, the kit the layout generator draws for")
+
+
+def test_the_layout_generator_refuses_a_nokit_template(tmp_path, capsys):
+    path = CASES / "nokit.toml"
+    assert layout.main(["--template", str(path), "--out", str(tmp_path), "--script-only", "ANQ_GDFF_1"]) == 1
+    error = capsys.readouterr().err
+    assert error == f"layout: {path}:4: kit nokit is not ihp-sg13g2, the kit the layout generator draws for\n"
+    assert not any(tmp_path.iterdir())
+
+
+def test_a_pdk_root_without_the_kit_or_its_library_fails(tmp_path, monkeypatch):
+    text = COMMITTED.read_text(encoding="utf-8")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    fails_at(COMMITTED, line_of(text, "name = "), f"kit ihp-sg13g2 not found under the PDK root {tmp_path}")
+    (tmp_path / template.KIT / "libs.ref" / "sg13g2_io").mkdir(parents=True)
+    fails_at(COMMITTED, line_of(text, "library = "),
+             f"library sg13g2_stdcell not found in {tmp_path / template.KIT}")
+    (tmp_path / template.KIT / "libs.ref" / template.LIBRARY).mkdir()
+    assert Template(COMMITTED).site == "CoreSite"
+
+
+@pytest.mark.parametrize("old, new, at, reason", [
+    pytest.param("contact_pitch = 0.48\n", "", "[tap]", "[tap] has no key contact_pitch", id="missing key"),
+    pytest.param("[edge]\n", "", None, "no [edge] table", id="missing table"),
+    pytest.param("[site]\nname = \"CoreSite\"\nwidth = 0.48", "[site]\nname = \"CoreSite\"\nwidth = \"0.48\"",
+                 'width = "0.48"', "[site] width is not a length in um ('0.48')", id="quoted length"),
+    pytest.param("vss = [-0.15, 0.15]", "vss = [-0.15]", "vss = [-0.15]", "[tap] vss is not a pair of lengths in um ([-0.15])",
+                 id="single value pair"),
+    pytest.param("psd = [14, 0]", "psd = [14]", "psd = [14]", "[layers] psd is not a GDS layer and datatype ([14])",
+                 id="layer without datatype"),
+    pytest.param("top = 4.17\n", "top = 4.17\ntop = 4.2\n", "top = 4.2", "Cannot overwrite a value", id="key twice"),
+])
+def test_a_bad_template_value_fails_at_its_line(tmp_path, old, new, at, reason):
+    path, _ = variant(tmp_path, old, new)
+    fails_at(path, at and line_of(path.read_text(encoding="utf-8"), at), reason)

@@ -1,0 +1,4 @@
+# Library without a macro
+VERSION 5.7 ;
+  BUSBITCHARS "[]" ;
+END LIBRARY

@@ -1,0 +1,21 @@
+# Macro whose only pin is VDD
+VERSION 5.7 ;
+  BUSBITCHARS "[]" ;
+MACRO ANQ_CASE
+  CLASS CORE ;
+  SIZE 1.920 BY 3.780 ;
+  SITE CoreSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 1.920 4.000 ;
+    END
+  END VDD
+  OBS
+      LAYER Metal1 ;
+        RECT 0.800 0.500 0.960 1.200 ;
+  END
+END ANQ_CASE
+END LIBRARY

@@ -1,0 +1,21 @@
+# File cut off inside the port of Q
+VERSION 5.7 ;
+  BUSBITCHARS "[]" ;
+MACRO ANQ_CASE
+  CLASS CORE ;
+  SIZE 1.920 BY 3.780 ;
+  SITE CoreSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.300 1.785 0.590 1.995 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.330 1.785 1.620 1.995 ;

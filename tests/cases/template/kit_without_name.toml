@@ -1,0 +1,5 @@
+# Row template whose kit table has no name
+
+[kit]
+library = "sg13g2_stdcell"
+cells = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1"]
