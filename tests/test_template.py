@@ -11,7 +11,7 @@ import pytest
 from anquo import layout, template
 from anquo.geometry import LayoutError, Template
 
-COMMITTED = template.DEFAULT_OUTPUT
+COMMITTED = template.COMMITTED
 CASES = Path(__file__).parent / "cases" / "template"
 INPUTS = (template.LEF, template.GDS, template.RULE_VALUES, template.LAYER_PROPERTIES)
 
