@@ -1,6 +1,7 @@
 """Launch check of the SLEEP pins in a block's netlist"""
 
 import argparse
+import os
 import re
 import sys
 from collections import defaultdict, deque
@@ -9,6 +10,10 @@ from itertools import product
 from pathlib import Path
 
 from anquo.errors import SourceError
+
+ROOT = Path(__file__).resolve().parent.parent
+DEMO_NETLIST = ROOT / "build" / "block" / "work" / "results" / "ihp-sg13g2" / "demo" / "base" / "1_2_yosys.v"
+DEMO_LIBERTY = ("lib/anquo_tt_1p20V_25C.lib", "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 
 # Functions of more inputs are not searched for a constant output
 TRUTH_TABLE_INPUTS = 16
@@ -419,13 +424,29 @@ class Library:
 
 
 def read_libraries(paths):
-    cells = {}
+    """The cells of Liberty files of one corner"""
+    cells, places, voltages = {}, {}, []
     for path in paths:
         library = read_liberty_groups(path)
+        if "nom_voltage" in library.attributes:
+            text, line = library.attributes["nom_voltage"]
+            try:
+                voltages.append((float(text), path))
+            except ValueError:
+                raise SleepCheckError(path, line, f"nom_voltage '{text}' is not a number") from None
         for group in library.groups:
             if group.kind == "cell":
                 cell = read_cell(group, path)
-                cells.setdefault(cell.name, cell)
+                if cell.name in places:
+                    first, line = places[cell.name]
+                    raise SleepCheckError(path, group.line, f"cell {cell.name} is defined again, first in"
+                                                            f" {first}:{line}; give the Liberty files of one corner")
+                places[cell.name] = (path, group.line)
+                cells[cell.name] = cell
+    for voltage, path in voltages[1:]:
+        if voltage != voltages[0][0]:
+            raise SleepCheckError(path, None, f"the library is at {voltage:g} V, but {voltages[0][1]} is at"
+                                              f" {voltages[0][0]:g} V; give the Liberty files of one corner")
     return Library(cells)
 
 
@@ -1112,14 +1133,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m anquo.sleepcheck",
                                      description="Check that every SLEEP of a gated flip-flop is launched while"
                                                  " its CLK is high.")
-    parser.add_argument("netlist", type=Path)
-    parser.add_argument("--liberty", type=Path, action="append", required=True)
-    parser.add_argument("--top")
+    parser.add_argument("netlist", type=Path, nargs="?", default=DEMO_NETLIST,
+                        help="synthesised or routed netlist (default the demo block's synthesised netlist)")
+    parser.add_argument("--liberty", type=Path, action="append",
+                        help="Liberty file of one corner, given once for each file (default the library's and the"
+                             " kit's at tt)")
+    parser.add_argument("--top", help="top module (default the one module that no other module places)")
     arguments = parser.parse_args(argv)
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    liberty = arguments.liberty or [ROOT / DEMO_LIBERTY[0], flow_home / DEMO_LIBERTY[1]]
 
     try:
-        library = read_libraries(arguments.liberty)
-        print(f"sleepcheck: {len(library.cells)} cells from {', '.join(str(path) for path in arguments.liberty)}")
+        # Check every input before the long Liberty read
+        for path, what in [(arguments.netlist, "netlist")] + [(path, "Liberty") for path in liberty]:
+            if not Path(path).is_file():
+                raise SleepCheckError(path, None, f"cannot read the {what} (no such file)")
+        library = read_libraries(liberty)
+        print(f"sleepcheck: {len(library.cells)} cells from {', '.join(str(path) for path in liberty)}")
         design = Design(arguments.netlist, read_netlist(arguments.netlist), library, arguments.top)
         print(f"sleepcheck: {arguments.netlist}: module {design.top}, {plural(len(design.instances), 'cell instance')}")
         findings = check(design)

@@ -1,5 +1,6 @@
 """SLEEP launch check tests"""
 
+import os
 import shutil
 import subprocess
 import sys
@@ -7,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from anquo import sleepcheck
 from anquo.crosscheck import kit_root
 from anquo.sleepcheck import Design, SleepCheckError, check, main, read_libraries, read_netlist
 
@@ -256,3 +258,76 @@ def test_the_module_runs_from_the_command_line():
     print(run.stdout + run.stderr, end="")
     assert run.returncode == 1
     assert "sleepcheck: g0 (ANQ_GDFF_1) SLEEP: primary input sleep_in" in run.stderr
+
+
+# The gated register of tests/cases
+
+BLOCK = Path(__file__).parent / "cases" / "gated_register"
+FLOW_KIT = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "lib"
+TYPICAL = [FLOW_KIT / "sg13g2_stdcell_typ_1p20V_25C.lib", ROOT / "lib" / "anquo_tt_1p20V_25C.lib"]
+SLOW = [FLOW_KIT / "sg13g2_stdcell_slow_1p08V_125C.lib", ROOT / "lib" / "anquo_ss_1p08V_125C.lib"]
+BLOCK_OPTIONS = [option for path in TYPICAL for option in ("--liberty", path)]
+
+
+def command(capsys, arguments):
+    with capsys.disabled():
+        print(f"sleepcheck: running {' '.join(str(argument) for argument in arguments)}", flush=True)
+    result = main([str(argument) for argument in arguments])
+    output = capsys.readouterr()
+    with capsys.disabled():
+        print(output.out + output.err, end="", flush=True)
+    return result, output.out, output.err
+
+
+@pytest.mark.parametrize("case, libraries", [("gated_register", TYPICAL), ("gated_register", SLOW),
+                                              ("late_sleep", TYPICAL)])
+def test_the_gated_register_passes(capsys, case, libraries):
+    # A SLEEP that falls late is the timing step's to find
+    options = [option for path in libraries for option in ("--liberty", path)]
+    result, out, _ = command(capsys, [BLOCK / f"{case}.v", *options])
+    assert result == 0
+    assert out.splitlines()[-1] == ("sleepcheck: 4 gated instances in gated_register, every SLEEP launched while"
+                                    " CLK is high")
+
+
+def test_a_latch_open_while_clk_is_low_fails_for_every_instance(capsys):
+    result, _, error = command(capsys, [BLOCK / "low_phase_latch.v", *BLOCK_OPTIONS])
+    assert result == 1
+    faults = [line for line in error.splitlines() if "is transparent while CLK" in line]
+    assert faults == [f"sleepcheck: bit{index} (ANQ_GDFF_1) SLEEP: latch sleep_latch (sg13g2_dlhq_1) is transparent"
+                      " while CLK (CLK) is low" for index in range(4)]
+
+
+@pytest.mark.parametrize("libraries, words", [
+    (TYPICAL + SLOW[1:], "{ss}:61: cell ANQ_GDFF_1 is defined again, first in {tt}:61"),
+    (TYPICAL[:1] + SLOW[1:] + TYPICAL[1:], "{tt}:61: cell ANQ_GDFF_1 is defined again, first in {ss}:61"),
+    (TYPICAL[:1] + SLOW[1:], "{ss}: the library is at 1.08 V, but {kit} is at 1.2 V"),
+])
+def test_liberty_files_of_two_corners_are_refused(capsys, libraries, words):
+    options = [option for path in libraries for option in ("--liberty", path)]
+    result, out, error = command(capsys, [BLOCK / "gated_register.v", *options])
+    names = dict(tt=TYPICAL[1], ss=SLOW[1], kit=TYPICAL[0])
+    assert result == 1 and out == ""
+    assert error == f"sleepcheck: {words.format(**names)}; give the Liberty files of one corner\n"
+
+
+def test_a_missing_netlist_fails_before_the_liberty_is_read(capsys, tmp_path):
+    result, out, error = command(capsys, [tmp_path / "missing.v", *BLOCK_OPTIONS])
+    assert result == 1 and out == ""
+    assert error == f"sleepcheck: {tmp_path / 'missing.v'}: cannot read the netlist (no such file)\n"
+
+
+def test_the_demo_block_is_the_default(capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(sleepcheck, "DEMO_NETLIST", tmp_path / "1_2_yosys.v")
+    result, _, error = command(capsys, [])
+    assert result == 1 and f"sleepcheck: {tmp_path / '1_2_yosys.v'}: cannot read the netlist" in error
+
+    # The default Liberty files are those of the demo at tt
+    monkeypatch.setattr(sleepcheck, "DEMO_NETLIST", BLOCK / "gated_register.v")
+    result, out, _ = command(capsys, [])
+    assert result == 0 and out.startswith(f"sleepcheck: 86 cells from {TYPICAL[1]}, {TYPICAL[0]}\n")
+
+
+def test_a_top_module_absent_from_the_netlist_fails(capsys):
+    result, _, error = command(capsys, [BLOCK / "gated_register.v", "--top", "demo", *BLOCK_OPTIONS])
+    assert result == 1 and error == f"sleepcheck: {BLOCK / 'gated_register.v'}: no module demo\n"

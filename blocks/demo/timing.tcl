@@ -1,17 +1,21 @@
-# Demo block timing
+# Block timing
 
 # read the routed block
 source [file join [file dirname [info script]] read_block.tcl]
 
-# worst slacks
-puts "summary: clock period $clk_period"
+# clocks and worst slacks
+foreach clock [all_clocks] {
+    puts "summary: clock [get_name $clock] period [format %.6f [get_property $clock period]]"
+}
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
-# gated instances by name
+# gated instances, of the cells with a SLEEP pin that the caller lists
 set gated {}
-foreach cell [get_cells * -filter "ref_name == $gated_cell"] {
-    lappend gated [get_full_name $cell]
+foreach cell_name $gated_cells {
+    foreach cell [get_cells -hierarchical * -filter "ref_name == $cell_name"] {
+        lappend gated [get_full_name $cell]
+    }
 }
 set gated [lsort $gated]
 puts "summary: [llength $gated] gated instances"
@@ -22,7 +26,9 @@ foreach name $gated {
     lappend sleep_pins [get_pins -of_objects [get_cells $name] -filter "lib_pin_name == SLEEP"]
 }
 puts "section: sleep checks"
-report_checks -to $sleep_pins -path_delay min_max -group_path_count [expr 2 * [llength $gated]] -endpoint_path_count 1 -format end -digits 4
+if {[llength $gated]} {
+    report_checks -to $sleep_pins -path_delay min_max -group_path_count [expr 2 * [llength $gated]] -endpoint_path_count 1 -format end -digits 4
+}
 
 # latest SLEEP fall and CLK fall of each gated instance
 puts "section: sleep arrivals"
