@@ -14,6 +14,20 @@ paper's transmission-gate baseline.
 | ANQ_GDFF_1 | gated flip-flop, captures D when CLK falls while SLEEP is low, holds its state while SLEEP is high | 30 | 38 sites |
 | ANQ_TGFF_1 | transmission-gate flip-flop, captures D when CLK falls | 26 | 32 sites |
 
+### Pins
+
+| Pin | Cells | Direction | Meaning |
+|---|---|---|---|
+| CLK | both | input | clock, D is captured when it falls |
+| D | both | input | data |
+| SLEEP | ANQ_GDFF_1 | input | asserted high, the clock is gated and Q holds its state |
+| Q | both | output | stored bit |
+| VDD, VSS | both | supply | rails on Metal1 |
+
+SLEEP follows its name, so the paper's SLEEP and SLEEPB are exchanged here. SLEEP may change only
+while CLK is high, and it must fall before CLK falls. Using the library in a block, below, says how
+to launch it and how to check both rules.
+
 The widths are those that `make` draws from the floorplans that `make floorplans` found;
 anquo.layout prints them, and signoff reports the areas as CELL.area_um2. Both cells are wider
 than planned (22 and 21 sites) and than the 27 and 24 sites that the dense layout aims at, and
@@ -32,12 +46,20 @@ Every view is made by the project's own Python from two hand-written files a cel
 
 From these, `anquo.netlist` writes the CDL netlist, and `anquo.layout` places the devices, wires
 them on poly and Metal1 with a negotiated-congestion router, and writes a Magic script (CELL.tcl).
+Both write under build/cells, never over the committed views in cells/.
 A floorplan lists device columns from left to right, pmos over nmos; `gap` adds two free routing
 columns and `space` one, where wires must cross an inverter. Magic draws the cell from that
 script, checks it against its own rules, and writes GDS and LEF. A KLayout step then adds the
 implant boxes of the row template (tech/row_template.toml), which `anquo.template` reads from the
 kit's cells. The NWell edge and the pSD split that meet at a cell's side come from the kit's
 fillers, since a filler can stand between any two cells.
+
+`make views` builds the GDS (build/gds/CELL.gds) and the LEF of every cell without characterising
+them, which is all that placement and routing need. anquo.layout checks the kit's files and Magic
+before it routes, so a wrong PDK_ROOT stops it with the earlier views intact. Each view replaces
+the earlier one only when it is complete. If the rebuild of a cell fails after that, anquo.layout
+removes that cell's earlier GDS, LEF and script and names them, because they no longer match the
+sources.
 
 `make floorplans` searches, for each cell, the narrowest floorplan that routes from the committed
 one, and writes it over the committed file. It takes a fixed seed, a count of tries and a cap on
@@ -51,9 +73,12 @@ OpenROAD-flow-scripts.
 writes the Liberty of both cells at tt and ss, lib/anquo_tt_1p20V_25C.lib and
 lib/anquo_ss_1p08V_125C.lib. It prints the transients, ngspice processes and processor time of
 each cell and corner, and it stops with the cell, corner and search named where a cell and corner
-would need more transients than its budget, or at the first error that ngspice reports. `anquo.verilog` then writes cells/CELL/CELL.v, a model whose specify
-delays and limits come from the typical Liberty. doc/characterisation.rst says what the Liberty
-holds and how each table is measured. The setup of a late wake, which has no Liberty table, and
+would need more transients than its budget, or at the first error that ngspice reports.
+`anquo.verilog` then writes the model CELL.v of each cell, whose specify delays and limits come
+from the typical Liberty. Like the Liberty's `clocked_on : "!CLK & !SLEEP"`, the model captures D
+when CLK or SLEEP falls and leaves both low. Where CLK or SLEEP is X at a possible capture, Q
+becomes X unless D equals Q, and Q stays X from time zero until the first capture.
+doc/characterisation.rst says what the Liberty holds and how each table is measured. The setup of a late wake, which has no Liberty table, and
 both criteria of the SLEEP limits go to doc/sleep_timing.csv.
 
 ## Power and delay
@@ -86,16 +111,62 @@ Yosys or OpenROAD.
 | Variable | What you give it |
 |---|---|
 | ADDITIONAL_LEFS | cells/CELL/CELL.lef of each cell, read after the kit's sg13g2_stdcell.lef, which defines CoreSite |
-| ADDITIONAL_GDS | build/gds/CELL.gds of each cell, made by `make` |
+| ADDITIONAL_GDS | build/gds/CELL.gds of each cell, made by `make views` |
 | ADDITIONAL_TYP_LIBS | lib/anquo_tt_1p20V_25C.lib |
 | ADDITIONAL_SLOW_LIBS | lib/anquo_ss_1p08V_125C.lib |
 | ADDITIONAL_FAST_LIBS | lib/anquo_tt_1p20V_25C.lib, which stands in because the library has no fast corner yet |
 
 Your RTL instantiates the library's cells by name, and Yosys synthesises kit cells around them.
+A small block needs three settings that the platform's defaults do not give it.
+
+| Setting | Why |
+|---|---|
+| a core of at least about 54 um | the platform's power grid, with its ring and TopMetal stripes, needs it |
+| PLACE_DENSITY above CORE_UTILIZATION, such as 0.60 with 40 | global placement fails where the density is below the utilisation |
+| the flow's make run serially (`make -j1`) | its stages write several files a recipe, which race under -j |
+
+### SLEEP rules
+
 Launch every SLEEP while CLK is high, from a latch such as sg13g2_dlhq_1 with its GATE on CLK or
-from a rising-edge register, and make it fall before CLK falls. `python3 -m anquo.sleepcheck`
-checks the first rule on a synthesised netlist, and `python3 -m anquo.timing` the second on a
-routed block.
+from a rising-edge register, and make it fall before CLK falls. anquo.sleepcheck checks the first
+rule on a synthesised or routed netlist. anquo.timing checks the second with OpenSTA, together
+with the Liberty's SLEEP setup and hold and the block's own slacks. Run both, since a SLEEP launched
+in the low phase can still fall in time.
+
+You give each tool your netlist, its top module and the Liberty files of one corner. anquo.timing
+also takes your SDC and, after routing, the parasitics.
+
+```
+python3 -m anquo.sleepcheck path/to/1_2_yosys.v --top my_top \
+    --liberty lib/anquo_tt_1p20V_25C.lib \
+    --liberty $FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+python3 -m anquo.timing --corner ss --netlist path/to/6_final.v --top my_top \
+    --sdc path/to/constraint.sdc --spef path/to/6_final.spef \
+    --liberty $FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
+    --liberty lib/anquo_ss_1p08V_125C.lib --out path/to/timing
+```
+
+anquo.timing writes timing_CORNER.rpt and timing_CORNER.txt into the `--out` folder, or beside the
+netlist, and exits 1 on any violation. A run that cannot finish leaves no files. Without `--spef`
+the block is timed without parasitics, and the tool says so. With `--search` it bisects the clock
+period for the highest frequency that passes, which needs an SDC that takes its period from the
+variable `search_period` where that is set, as blocks/demo/constraint.sdc does. Without block
+arguments, both tools check the demo block.
+
+### OpenSTA and the Liberty
+
+OpenSTA keeps the last of two cells of one name, so one session must read the Liberty of one corner
+only. With the tt and ss files read together, ANQ_GDFF_1's delays were the ss ones under the tt
+library's name. anquo.timing and anquo.sleepcheck refuse two files that define the same cell, or
+files of two voltages.
+
+`check_setup` reports each SLEEP pin as an unclocked register pin. The Liberty clocks the cell on
+`!CLK & !SLEEP`, as the cell does, so SLEEP is a clock pin of the register to OpenSTA, and no clock
+reaches it because a latch drives it. The warning is expected. The Liberty's setup and hold of
+SLEEP against CLK, and the arrival check of anquo.timing, time that pin instead.
+
+### The demo block
 
 blocks/demo is such a block, a 16-bit gated counter and a register bank among kit cells.
 `make block` synthesises, places and routes it into build/block, checks its SLEEP launches and
