@@ -16,7 +16,7 @@ from anquo.constraints import (CONSTRAINT_SLEWS_NS, RAMP_PER_SLEW, TRUNCATION, D
                                Runner, SleepHold, SleepSetup, WakeHold, WakeSetup, options, search, worst)
 from anquo import energy
 from anquo.crosscheck import CORNERS, EXTRACTED, CrossCheckError, corner_header
-from anquo.library import (BUILD, CELLS, LIBRARIES, LIBRARY_CORNERS, LOADS_PF, SLEWS_NS,
+from anquo.library import (BUILD, CELLS, CHARACTERISED, LIBRARIES, LIBRARY_CORNERS, LOADS_PF, SLEWS_NS,
                            CharacteriseError, read_trials, text_list)
 from anquo.ngspice import Ledger, RunError, Session, ngspice_folder, run_deck
 from anquo.power import ReportError, read_measures
@@ -453,15 +453,15 @@ def main(argv=None):
 
     try:
         if not arguments.no_extract:
-            print(f"characterise: signoff extract of {' '.join(CELLS)}", flush=True)
-            result = subprocess.run(["signoff", "extract", "signoff/anquo.toml", *CELLS], cwd=ROOT,
+            print(f"characterise: signoff extract of {' '.join(CHARACTERISED)}", flush=True)
+            result = subprocess.run(["signoff", "extract", "signoff/anquo.toml", *CHARACTERISED], cwd=ROOT,
                                     capture_output=True, text=True, timeout=1800)
             if result.returncode != 0:
                 raise CharacteriseError(f"signoff extract failed: {result.stdout}{result.stderr}")
-        for cell in CELLS:
+        for cell in CHARACTERISED:
             if not (arguments.netlists / f"{cell}.spice").is_file():
                 raise CharacteriseError(f"{arguments.netlists / f'{cell}.spice'} does not exist")
-        jobs = [(corner, cell) for corner in corners for cell in CELLS]
+        jobs = [(corner, cell) for corner in corners for cell in CHARACTERISED]
         results = {}
         ledgers = []
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
@@ -490,7 +490,7 @@ def main(argv=None):
         arguments.out.mkdir(parents=True, exist_ok=True)
         rows = []
         for corner in corners:
-            figures = {cell: results[(corner, cell)] for cell in CELLS}
+            figures = {cell: results[(corner, cell)] for cell in CHARACTERISED}
             path = arguments.out / f"{LIBRARIES[corner]}.lib"
             path.write_text(liberty_text(corner, figures))
             print(f"characterise: wrote {path}")

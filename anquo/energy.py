@@ -14,7 +14,7 @@ from liberty.types import Attribute, EscapedString, Group
 
 from anquo.constraints import RAMP_PER_SLEW
 from anquo.crosscheck import CORNERS, EXTRACTED, CrossCheckError, agree, corner_header, ngspice_folder, run_deck
-from anquo.library import BUILD, CELLS, LIBRARY_CORNERS, SLEWS_NS, CharacteriseError, read_trials, text_list
+from anquo.library import BUILD, CELLS, CHARACTERISED, LIBRARY_CORNERS, SLEWS_NS, CharacteriseError, read_trials, text_list
 
 POWER_TEMPLATE = "passive_power_5"
 
@@ -625,11 +625,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m anquo.energy",
                                      description="Print the internal energy and leakage of the drawn cells.")
     parser.add_argument("--corner", action="append", choices=LIBRARY_CORNERS, help="repeated; default both")
-    parser.add_argument("--cell", action="append", choices=list(CELLS), help="repeated; default every cell")
+    parser.add_argument("--cell", action="append", choices=list(CHARACTERISED), help="repeated; default every cell")
     parser.add_argument("--build", type=Path, default=BUILD, metavar="DIR")
     parser.add_argument("--netlists", type=Path, default=EXTRACTED, metavar="DIR")
     arguments = parser.parse_args(argv)
-    jobs = [(corner, cell) for corner in arguments.corner or LIBRARY_CORNERS for cell in arguments.cell or CELLS]
+    jobs = [(corner, cell) for corner in arguments.corner or LIBRARY_CORNERS for cell in arguments.cell or CHARACTERISED]
 
     start = time.monotonic()
     try:

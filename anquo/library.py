@@ -15,12 +15,22 @@ LOADS_PF = (0.001, 0.0234, 0.0648, 0.18, 0.3)
 LIBRARIES = {"tt": "anquo_tt_1p20V_25C", "ss": "anquo_ss_1p08V_125C"}
 LIBRARY_CORNERS = tuple(LIBRARIES)
 
-# The pins of each cell, and the inputs that clock a capture on their falling edge
+# The pins of each cell, the inputs that clock a capture on their falling edge, and the data
+# input and output of each bit
 CELLS = {
     "ANQ_GDFF_1": {"inputs": ("CLK", "D", "SLEEP"), "clocks": ("CLK", "SLEEP"),
-                   "clocked_on": "!CLK & !SLEEP"},
-    "ANQ_TGFF_1": {"inputs": ("CLK", "D"), "clocks": ("CLK",), "clocked_on": "!CLK"},
+                   "clocked_on": "!CLK & !SLEEP", "bits": (("D", "Q"),)},
+    "ANQ_TGFF_1": {"inputs": ("CLK", "D"), "clocks": ("CLK",), "clocked_on": "!CLK", "bits": (("D", "Q"),)},
+    "ANQ_GDFF2_1": {"inputs": ("CLK", "D0", "D1", "SLEEP"), "clocks": ("CLK", "SLEEP"),
+                    "clocked_on": "!CLK & !SLEEP", "bits": (("D0", "Q0"), ("D1", "Q1"))},
+    "ANQ_GDFF4_1": {"inputs": ("CLK", "D0", "D1", "D2", "D3", "SLEEP"), "clocks": ("CLK", "SLEEP"),
+                    "clocked_on": "!CLK & !SLEEP",
+                    "bits": (("D0", "Q0"), ("D1", "Q1"), ("D2", "Q2"), ("D3", "Q3"))},
 }
+
+# The cells that the characteriser and the Verilog writer build today
+CHARACTERISED = ("ANQ_GDFF_1", "ANQ_TGFF_1")
+
 
 TRIAL = re.compile(r"^trial (\d+) (\w+) = (\S+)$")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from anquo.library import CELLS
+from anquo.library import CELLS, CHARACTERISED
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / "lib" / "anquo_tt_1p20V_25C.lib"
@@ -151,7 +151,7 @@ def model_text(cell, delays, limits, source):
 def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m anquo.verilog",
                                      description="Write OUT/CELL/CELL.v from the typical Liberty.")
-    parser.add_argument("cells", nargs="*", default=list(CELLS), metavar="CELL")
+    parser.add_argument("cells", nargs="*", default=list(CHARACTERISED), metavar="CELL")
     parser.add_argument("--lib", type=Path, default=TYPICAL, metavar="FILE")
     parser.add_argument("--out", type=Path, default=OUT, metavar="DIR")
     return parser.parse_args(argv)
