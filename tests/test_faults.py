@@ -72,3 +72,35 @@ def test_sleep_d_swap_patch_exchanges_the_pins_on_the_committed_table(tmp_path):
     patched = [line.split() for line in (tmp_path / TABLE).read_text().splitlines()
                if line.split() and line.split()[0].startswith("M") and len(line.split()) == 9]
     assert patched == expected
+
+
+GCK_SWAP = ROOT / "tests" / "faults" / "gdff4_gck_bit2.patch"
+BANK_TABLE = Path("cells/ANQ_GDFF4_1/ANQ_GDFF4_1.topology")
+SLAVE_GATE = ("MN9A_2", "MN9B_2", "MP9A_2", "MP9B_2")
+
+
+def test_gdff4_gck_bit2_patch_says_it_is_deliberate():
+    assert GCK_SWAP.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+def device_fields(path):
+    return {line.split()[0]: line.split() for line in path.read_text().splitlines()
+            if line.split() and line.split()[0].startswith("M") and len(line.split()) == 9}
+
+
+def test_gdff4_gck_bit2_patch_exchanges_the_clocks_of_bit_2_slave_only(tmp_path):
+    (tmp_path / BANK_TABLE.parent).mkdir(parents=True)
+    shutil.copy(ROOT / BANK_TABLE, tmp_path / BANK_TABLE)
+    done = subprocess.run(["patch", "-p1", "--forward", "-i", str(GCK_SWAP)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    before = device_fields(ROOT / BANK_TABLE)
+    after = device_fields(tmp_path / BANK_TABLE)
+    assert after.keys() == before.keys()
+    swap = {"GCK": "GCKB", "GCKB": "GCK"}
+    for name, fields in before.items():
+        expected = list(fields)
+        if name in SLAVE_GATE:
+            expected[3] = swap[fields[3]]
+        assert after[name] == expected, name
+    assert sum(after[name] != before[name] for name in before) == len(SLAVE_GATE)
