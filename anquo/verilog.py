@@ -46,42 +46,94 @@ def unquoted(value):
     return str(value).strip('"')
 
 
-def table_value(timing, kind, point):
+def table_value(timing, kind, point, where):
     tables = timing.get_groups(kind)
     if not tables:
-        raise VerilogError(f"a timing group of {unquoted(timing['related_pin'])} has no {kind}")
-    values = tables[0].get_array("values")
+        raise VerilogError(f"{where} has no {kind}")
     row, column = point
-    return float(values[row][column])
+    try:
+        return float(tables[0].get_array("values")[row][column])
+    except (IndexError, TypeError, ValueError) as error:
+        raise VerilogError(f"{where}: the {kind} table has no number at {point} ({error})") from None
+
+
+def attribute(group, name, where):
+    value = group.get(name)
+    if value is None:
+        raise VerilogError(f"{where} has no {name}")
+    return unquoted(value)
+
+
+def cell_pin(pins, cell, name):
+    if name not in pins:
+        raise VerilogError(f"{cell} has no pin {name}")
+    return pins[name]
+
+
+def check_function(cell_group, pins, cell):
+    """Each output must name a flip-flop group that stores its own D on the cell's clock"""
+    states = {unquoted(ff.args[0]): ff for ff in cell_group.get_groups("ff") if ff.args}
+    clocked_on = CELLS[cell]["clocked_on"].replace(" ", "")
+    for data, output in CELLS[cell]["bits"]:
+        state = attribute(cell_pin(pins, cell, output), "function", f"{cell} pin {output}")
+        if state not in states:
+            raise VerilogError(f"{cell} pin {output} has the function {state}, which is no ff group of the cell")
+        where = f"{cell} ff({state})"
+        stored = attribute(states[state], "next_state", where)
+        if stored != data:
+            raise VerilogError(f"{where} for pin {output} stores {stored}, not {data}")
+        clock = attribute(states[state], "clocked_on", where)
+        if clock.replace(" ", "") != clocked_on:
+            raise VerilogError(f"{where} for pin {output} is clocked on {clock}, not {CELLS[cell]['clocked_on']}")
+
+
+def constraint_values(pins, cell, pin):
+    """The timing groups of one constrained pin by timing type"""
+    groups = {}
+    for timing in cell_pin(pins, cell, pin).get_groups("timing"):
+        kind = attribute(timing, "timing_type", f"{cell} pin {pin}: a timing group")
+        if kind in groups:
+            raise VerilogError(f"{cell} pin {pin} has two {kind} groups")
+        groups[kind] = timing
+    return groups
 
 
 def specify_values(cell_group, cell):
-    """Clock-to-Q of each clocking pin and the setup and hold of D, in ns"""
+    """Clock-to-Q by output and clock, and setup and hold by pin and timing type, in ns"""
     pins = {unquoted(pin.args[0]): pin for pin in cell_group.get_groups("pin")}
+    check_function(cell_group, pins, cell)
+
+    # Read each bit's arcs and constraints
     delays = {}
-    for timing in pins["Q"].get_groups("timing"):
-        related = unquoted(timing["related_pin"])
-        delays[related] = (table_value(timing, "cell_rise", DELAY_POINT),
-                           table_value(timing, "cell_fall", DELAY_POINT))
-    for clock in CELLS[cell]["clocks"]:
-        if clock not in delays:
-            raise VerilogError(f"{cell} has no timing from {clock} to Q")
     limits = {}
-    for timing in pins["D"].get_groups("timing"):
-        kind = unquoted(timing["timing_type"])
-        limits[kind] = max(table_value(timing, "rise_constraint", CONSTRAINT_POINT),
-                           table_value(timing, "fall_constraint", CONSTRAINT_POINT))
-    for kind in ("setup_falling", "hold_falling"):
-        if kind not in limits:
-            raise VerilogError(f"{cell} has no {kind} of D")
-    if "SLEEP" in pins:
-        for timing in pins["SLEEP"].get_groups("timing"):
-            kind = unquoted(timing["timing_type"])
-            table = "fall_constraint" if kind == "hold_rising" else "rise_constraint"
-            limits[f"sleep_{kind}"] = table_value(timing, table, CONSTRAINT_POINT)
+    for data, output in CELLS[cell]["bits"]:
+        for timing in cell_pin(pins, cell, output).get_groups("timing"):
+            related = attribute(timing, "related_pin", f"{cell} pin {output}: a timing group")
+            if (output, related) in delays:
+                raise VerilogError(f"{cell} has two timing groups from {related} to {output}")
+            where = f"{cell} pin {output}: the timing from {related}"
+            delays[(output, related)] = (table_value(timing, "cell_rise", DELAY_POINT, where),
+                                         table_value(timing, "cell_fall", DELAY_POINT, where))
+        for clock in CELLS[cell]["clocks"]:
+            if (output, clock) not in delays:
+                raise VerilogError(f"{cell} has no timing from {clock} to {output}")
+        groups = constraint_values(pins, cell, data)
+        for kind in ("setup_falling", "hold_falling"):
+            if kind not in groups:
+                raise VerilogError(f"{cell} has no {kind} of {data}")
+            where = f"{cell} pin {data}: the {kind}"
+            limits[(data, kind)] = max(table_value(groups[kind], "rise_constraint", CONSTRAINT_POINT, where),
+                                       table_value(groups[kind], "fall_constraint", CONSTRAINT_POINT, where))
+
+    # Read the SLEEP checks, once for the cell
+    if "SLEEP" in CELLS[cell]["inputs"]:
+        groups = constraint_values(pins, cell, "SLEEP")
         for kind in ("setup_falling", "hold_falling", "hold_rising"):
-            if f"sleep_{kind}" not in limits:
+            if kind not in groups:
                 raise VerilogError(f"{cell} has no {kind} of SLEEP")
+            table = "fall_constraint" if kind == "hold_rising" else "rise_constraint"
+            limits[("SLEEP", kind)] = table_value(groups[kind], table, CONSTRAINT_POINT,
+                                                  f"{cell} pin SLEEP: the {kind}")
     return delays, limits
 
 
@@ -99,17 +151,20 @@ def capture_lines(data, store):
 def model_text(cell, delays, limits, source):
     inputs = CELLS[cell]["inputs"]
     clocks = CELLS[cell]["clocks"]
+    bits = CELLS[cell]["bits"]
+    outputs = [output for _, output in bits]
     capture = " | ".join(clocks)
+    bank = len(bits) > 1
     lines = [
         f"// {cell} model, written by python3 -m anquo.verilog from {source}; do not edit",
         "`timescale 1ns/1ps",
         "`celldefine",
-        f"module {cell} ({', '.join(inputs)}, Q);",
+        f"module {cell} ({', '.join([*inputs, *outputs])});",
         f"  input {', '.join(inputs)};",
-        "  output Q;",
-        "  reg IQ;",
+        f"  output {', '.join(outputs)};",
+        f"  reg {', '.join(f'I{output}' for output in outputs)};",
         "",
-        f"  // D is captured when {capture} falls",
+        f"  // Every bit captures its D when {capture} falls" if bank else f"  // D is captured when {capture} falls",
         f"  wire gck = {capture};",
         "",
         "  // Keep the level of gck before each change. The nonblocking update lets every capture woken",
@@ -120,10 +175,13 @@ def model_text(cell, delays, limits, source):
         "  always @(gck)",
         "    gck_before <= gck;",
         "",
-        "  // A fall from or to X may capture or not, so Q keeps its value only where D equals it.",
-        *capture_lines("D", "IQ"),
-        "  buf (Q, IQ);",
+        "  // A fall from or to X may capture or not, so each Q keeps its value only where its D equals it."
+        if bank else "  // A fall from or to X may capture or not, so Q keeps its value only where D equals it.",
     ]
+    for number, (data, output) in enumerate(bits):
+        if number:
+            lines.append("")
+        lines += [*capture_lines(data, f"I{output}"), f"  buf ({output}, I{output});"]
     if "SLEEP" in clocks:
         lines += [
             "",
@@ -135,15 +193,16 @@ def model_text(cell, delays, limits, source):
             f"      $display(\"{cell} %m: SLEEP changed to %b while CLK is low at %t\", SLEEP, $time);",
         ]
     lines += ["", "  specify"]
-    for clock in clocks:
-        rise, fall = delays[clock]
-        lines.append(f"    (negedge {clock} => (Q +: D)) = ({rise:.4f}, {fall:.4f});")
-    lines += [f"    $setup(D, negedge CLK, {limits['setup_falling']:.4f});",
-              f"    $hold(negedge CLK, D, {limits['hold_falling']:.4f});"]
+    for data, output in bits:
+        for clock in clocks:
+            rise, fall = delays[(output, clock)]
+            lines.append(f"    (negedge {clock} => ({output} +: {data})) = ({rise:.4f}, {fall:.4f});")
+        lines += [f"    $setup({data}, negedge CLK, {limits[(data, 'setup_falling')]:.4f});",
+                  f"    $hold(negedge CLK, {data}, {limits[(data, 'hold_falling')]:.4f});"]
     if "SLEEP" in inputs:
-        lines += [f"    $setuphold(negedge CLK, posedge SLEEP, {limits['sleep_setup_falling']:.4f},"
-                  f" {limits['sleep_hold_falling']:.4f});",
-                  f"    $hold(posedge CLK, negedge SLEEP, {limits['sleep_hold_rising']:.4f});"]
+        lines += [f"    $setuphold(negedge CLK, posedge SLEEP, {limits[('SLEEP', 'setup_falling')]:.4f},"
+                  f" {limits[('SLEEP', 'hold_falling')]:.4f});",
+                  f"    $hold(posedge CLK, negedge SLEEP, {limits[('SLEEP', 'hold_rising')]:.4f});"]
     lines += ["  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 

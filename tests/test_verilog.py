@@ -1,15 +1,19 @@
 """Verilog model tests"""
 
+import copy
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
 
 from anquo import verilog
 from anquo.characterise import library_group, liberty_text
+from anquo.library import CELLS
 from anquo.verilog import VerilogError, find_cell, main, model_text, parse_arguments, specify_values
 from test_characterise import synthetic_figures
 
@@ -76,19 +80,19 @@ def test_specify_values_are_the_liberty_entries(rise_first):
     cell = find_cell(library, "ANQ_GDFF_1")
     pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
     clock = next(t for t in pins["Q"].get_groups("timing") if str(t["related_pin"]).strip('"') == "CLK")
-    assert delays["CLK"][0] == pytest.approx(clock.get_groups("cell_rise")[0].get_array("values")[1][1])
+    assert delays[("Q", "CLK")][0] == pytest.approx(clock.get_groups("cell_rise")[0].get_array("values")[1][1])
     setup = next(t for t in pins["D"].get_groups("timing") if str(t["timing_type"]) == "setup_falling")
     rise = setup.get_groups("rise_constraint")[0].get_array("values")[1][1]
     fall = setup.get_groups("fall_constraint")[0].get_array("values")[1][1]
-    assert limits["setup_falling"] == pytest.approx(max(rise, fall))
+    assert limits[("D", "setup_falling")] == pytest.approx(max(rise, fall))
     text = model_text("ANQ_GDFF_1", delays, limits, "synthetic.lib")
-    assert f"$setup(D, negedge CLK, {limits['setup_falling']:.4f});" in text
+    assert f"$setup(D, negedge CLK, {limits[('D', 'setup_falling')]:.4f});" in text
     assert "(negedge SLEEP => (Q +: D))" in text
 
     # SLEEP checks from the SLEEP pin's tables
     sleep = {str(t["timing_type"]): t for t in pins["SLEEP"].get_groups("timing")}
     wake = sleep["hold_rising"].get_groups("fall_constraint")[0].get_array("values")[1][1]
-    assert limits["sleep_hold_rising"] == pytest.approx(wake)
+    assert limits[("SLEEP", "hold_rising")] == pytest.approx(wake)
     assert f"$hold(posedge CLK, negedge SLEEP, {wake:.4f});" in text
     setup = sleep["setup_falling"].get_groups("rise_constraint")[0].get_array("values")[1][1]
     hold = sleep["hold_falling"].get_groups("rise_constraint")[0].get_array("values")[1][1]
@@ -292,3 +296,302 @@ def test_a_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(AssertionError, match="gdff_x_tb.v: iverilog is not on PATH"):
         run_testbench(CASES / "gdff_x_tb.v", MODELS, tmp_path)
+
+
+BANKS = ("ANQ_GDFF2_1", "ANQ_GDFF4_1")
+BANK_STEPS = ["stores_0101", "stores_1010", "stores_0011", "stores_1100",
+              "asleep_holds_0110_against_1001", "awake_again_stores_1001",
+              "asleep_holds_1001_against_0110", "awake_again_stores_0110",
+              "sleep_x_q0101_d0011_goes_0xx1", "sleep_x_q1010_d1100_goes_1xx0",
+              "clk_fall_after_x_stores_0110"]
+BANK_TESTBENCHES = {
+    "bank_tb.v": [f"{bank}_{step}" for bank in ("gdff2", "gdff4") for step in BANK_STEPS],
+    "bank_power_up_tb.v": [
+        f"{bank}_{start}_{step}"
+        for bank in ("gdff2", "gdff4")
+        for start, steps in (("declared_low", ("no_capture_at_time_zero", "no_capture_at_rise", "first_fall_takes_d")),
+                             ("assigned_low", ("no_capture_at_time_zero", "no_capture_at_rise", "first_fall_takes_d")),
+                             ("declared_high", ("first_fall_takes_d",)),
+                             ("assigned_high", ("first_fall_takes_d",)))
+        for step in steps
+    ],
+}
+SLEEP_REPORT = re.compile(r"^(ANQ_\w+) \S+: SLEEP changed to (\S+) while CLK is low", re.MULTILINE)
+
+
+def raise_tables(pin, offset):
+    for timing in pin.get_groups("timing"):
+        for table in timing.groups:
+            if table.get("values") is not None:
+                table.set_array("values", table.get_array("values") + offset)
+
+
+def bank_cell(template, cell, offsets):
+    """A bank made from the synthetic ANQ_GDFF_1, each bit's tables raised by its own offset"""
+    pins = {str(pin.args[0]).strip('"'): pin for pin in template.get_groups("pin")}
+    bank = copy.deepcopy(template)
+    bank.args = [cell]
+    bank.groups = [group for group in bank.groups if group.group_name not in ("ff", "pin")]
+    bits = dict(CELLS[cell]["bits"])
+
+    # Add one flip-flop a bit
+    for data, output in bits.items():
+        bank.groups.append(Group("ff", [f"I{output}", f"IQN{output[1:]}"], attributes=[
+            Attribute("clocked_on", EscapedString(CELLS[cell]["clocked_on"])),
+            Attribute("next_state", EscapedString(data))]))
+
+    # Copy D and Q for every bit
+    for pin in CELLS[cell]["inputs"]:
+        group = copy.deepcopy(pins["D" if pin in bits else pin])
+        group.args = [pin]
+        if pin in bits:
+            raise_tables(group, offsets[pin])
+        bank.groups.append(group)
+    for data, output in bits.items():
+        group = copy.deepcopy(pins["Q"])
+        group.args = [output]
+        group["function"] = EscapedString(f"I{output}")
+        raise_tables(group, offsets[data])
+        bank.groups.append(group)
+    return bank
+
+
+def bank_library(descending=False, rise_first=False):
+    """The synthetic typical Liberty with both banks, their bits' values rising or falling with
+    the bit number"""
+    library = library_group("tt", synthetic_figures(rise_first))
+    template = find_cell(library, "ANQ_GDFF_1")
+
+    # Replace any bank that the synthetic figures already hold, so that every bit's values differ
+    library.groups = [group for group in library.groups
+                      if not (group.group_name == "cell" and str(group.args[0]).strip('"') in BANKS)]
+    for cell in BANKS:
+        inputs = [data for data, _ in CELLS[cell]["bits"]]
+        steps = range(len(inputs), 0, -1) if descending else range(1, len(inputs) + 1)
+        library.groups.append(bank_cell(template, cell, {data: 0.01 * step for data, step in zip(inputs, steps)}))
+    return library
+
+
+def write_bank_models(library, folder):
+    path = folder / "banks.lib"
+    path.write_text(str(library) + "\n")
+    print(f"test_verilog: writing the bank models from {path.name}")
+    assert main(["--lib", str(path), "--out", str(folder / "models"), *BANKS]) == 0
+    return [folder / "models" / cell / f"{cell}.v" for cell in BANKS]
+
+
+def liberty_entry(cell_group, pin, related_or_kind, table):
+    pins = {str(group.args[0]).strip('"'): group for group in cell_group.get_groups("pin")}
+    for timing in pins[pin].get_groups("timing"):
+        if related_or_kind in (str(timing["related_pin"]).strip('"'), str(timing["timing_type"])):
+            return float(timing.get_groups(table)[0].get_array("values")[1][1])
+    raise AssertionError(f"{pin} has no timing group {related_or_kind}")
+
+
+@pytest.mark.parametrize("rise_first", [True, False])
+@pytest.mark.parametrize("descending", [False, True])
+@pytest.mark.parametrize("cell", BANKS)
+def test_each_bit_gets_its_own_liberty_entries(cell, descending, rise_first):
+    library = parse_liberty(str(bank_library(descending, rise_first)))
+    group = find_cell(library, cell)
+    delays, limits = specify_values(group, cell)
+    text = model_text(cell, delays, limits, "banks.lib")
+    print(f"test_verilog: {cell}, bit values {'falling' if descending else 'rising'} with the bit number")
+    seen = set()
+    for data, output in CELLS[cell]["bits"]:
+        for clock in ("CLK", "SLEEP"):
+            rise = liberty_entry(group, output, clock, "cell_rise")
+            fall = liberty_entry(group, output, clock, "cell_fall")
+            assert delays[(output, clock)] == pytest.approx((rise, fall))
+            assert f"    (negedge {clock} => ({output} +: {data})) = ({rise:.4f}, {fall:.4f});" in text
+            seen.add((clock, round(rise, 4)))
+        setup = max(liberty_entry(group, data, "setup_falling", "rise_constraint"),
+                    liberty_entry(group, data, "setup_falling", "fall_constraint"))
+        hold = max(liberty_entry(group, data, "hold_falling", "rise_constraint"),
+                   liberty_entry(group, data, "hold_falling", "fall_constraint"))
+        assert f"    $setup({data}, negedge CLK, {setup:.4f});" in text
+        assert f"    $hold(negedge CLK, {data}, {hold:.4f});" in text
+
+    # Every bit's arcs differ, so a bit that took another's entry would show
+    assert len(seen) == 2 * len(CELLS[cell]["bits"]), seen
+    setup = liberty_entry(group, "SLEEP", "setup_falling", "rise_constraint")
+    hold = liberty_entry(group, "SLEEP", "hold_falling", "rise_constraint")
+    wake = liberty_entry(group, "SLEEP", "hold_rising", "fall_constraint")
+    assert f"    $setuphold(negedge CLK, posedge SLEEP, {setup:.4f}, {hold:.4f});" in text
+    assert f"    $hold(posedge CLK, negedge SLEEP, {wake:.4f});" in text
+
+
+def specify_lines(text):
+    start, end = text.index("  specify\n"), text.index("  endspecify\n")
+    return [line.strip() for line in text[start:end].splitlines()[1:]]
+
+
+@pytest.mark.parametrize("cell", BANKS)
+def test_the_bank_model_is_one_module_naming_every_bit(tmp_path, cell):
+    model = write_bank_models(bank_library(), tmp_path)[BANKS.index(cell)]
+    text = model.read_text()
+    bits = CELLS[cell]["bits"]
+    outputs = [output for _, output in bits]
+    assert f"module {cell} ({', '.join([*CELLS[cell]['inputs'], *outputs])});\n" in text
+    assert len(re.findall(r"^module ", text, re.MULTILINE)) == 1
+    assert not re.search(r"^\s*ANQ_\w+\s+\w+\s*\(", text, re.MULTILINE), f"{model} instantiates a cell"
+    assert text.count("always @(SLEEP)") == 1
+    assert text.count("$display(") == 1
+
+    # One capture and one output buffer a bit
+    for data, output in bits:
+        assert text.count(f"      I{output} <= {data};\n") == 1
+        assert text.count(f"  buf ({output}, I{output});\n") == 1
+
+    # Two paths and two checks a bit, and the SLEEP checks once
+    lines = specify_lines(text)
+    for data, output in bits:
+        mine = [line for line in lines if re.search(rf"\b({data}|{output})\b", line)]
+        assert [line.split(" = ")[0] if " = " in line else line.split(",")[0] for line in mine] == [
+            f"(negedge CLK => ({output} +: {data}))", f"(negedge SLEEP => ({output} +: {data}))",
+            f"$setup({data}", f"$hold(negedge CLK"]
+    sleep = [line for line in lines if "SLEEP," in line]
+    assert [line.split(",")[:2] for line in sleep] == [["$setuphold(negedge CLK", " posedge SLEEP"],
+                                                      ["$hold(posedge CLK", " negedge SLEEP"]]
+    assert len(lines) == 4 * len(bits) + 2
+
+
+@pytest.mark.parametrize("testbench", list(BANK_TESTBENCHES))
+def test_the_bank_models_store_hold_and_are_x_true(tmp_path, testbench):
+    models = write_bank_models(bank_library(), tmp_path)
+    judge(testbench, run_testbench(CASES / testbench, models, tmp_path), BANK_TESTBENCHES[testbench])
+
+
+def test_each_bank_reports_a_wake_while_clk_is_low_once(tmp_path):
+    output = run_testbench(CASES / "bank_tb.v", write_bank_models(bank_library(), tmp_path), tmp_path)
+    reports = SLEEP_REPORT.findall(output)
+    assert sorted(reports) == [("ANQ_GDFF2_1", "0"), ("ANQ_GDFF4_1", "0")], reports
+
+
+def failed_cases(testbench, models, folder):
+    cases = BANK_TESTBENCHES[testbench]
+    found = verdicts(testbench, run_testbench(CASES / testbench, models, folder), cases)
+    assert set(found) == set(cases)
+    return {case for case, (_, verdict, _) in found.items() if verdict == "FAIL"}
+
+
+@pytest.mark.parametrize("testbench", list(BANK_TESTBENCHES))
+def test_the_optimistic_bank_model_fails_the_x_cases(tmp_path, monkeypatch, testbench):
+    monkeypatch.setattr(verilog, "capture_lines", optimistic_capture)
+    failed = failed_cases(testbench, write_bank_models(bank_library(), tmp_path), tmp_path)
+    cases = BANK_TESTBENCHES[testbench]
+
+    # Icarus fires negedge at time zero for a gated clock that starts low, and the capture after
+    # X fails too because it finds no X stored before its edge.
+    if testbench == "bank_power_up_tb.v":
+        expected = {case for case in cases if "no_capture" in case}
+    else:
+        expected = {case for case in cases if "_goes_" in case or "_after_x_" in case}
+    assert failed == expected
+
+
+def test_a_bank_model_with_crossed_bits_fails_the_stores(tmp_path):
+    models = write_bank_models(bank_library(), tmp_path)
+    text = models[1].read_text()
+    assert text.count("      IQ1 <= D1;\n") == 1, f"{models[1]} no longer has the capture that this test crosses"
+    models[1].write_text(text.replace("      IQ1 <= D1;\n", "      IQ1 <= D2;\n"))
+    failed = failed_cases("bank_tb.v", models, tmp_path)
+    assert {f"gdff4_{step}" for step in BANK_STEPS if step.startswith("stores_")} <= failed
+    assert not {case for case in failed if case.startswith("gdff2_")}
+
+
+def test_a_bank_model_without_gating_fails_the_asleep_cases(tmp_path):
+    models = write_bank_models(bank_library(), tmp_path)
+    for model in models:
+        text = model.read_text()
+        assert text.count("  wire gck = CLK | SLEEP;\n") == 1, f"{model} no longer has the gated clock that this test removes"
+        model.write_text(text.replace("  wire gck = CLK | SLEEP;\n", "  wire gck = CLK;\n"))
+    failed = failed_cases("bank_tb.v", models, tmp_path)
+    assert {f"{bank}_{step}" for bank in ("gdff2", "gdff4") for step in BANK_STEPS if step.startswith("asleep_")} <= failed
+
+
+def pin_group(library, cell, pin):
+    return next(group for group in find_cell(library, cell).get_groups("pin") if group.args[0] == pin)
+
+
+def drop_timing(library, cell, pin, words):
+    group = pin_group(library, cell, pin)
+    kept = [timing for timing in group.groups
+            if timing.group_name != "timing" or words not in (str(timing["related_pin"]).strip('"'), str(timing["timing_type"]))]
+    assert len(kept) == len(group.groups) - 1
+    group.groups = kept
+
+
+def drop_pin(library, cell, pin):
+    group = find_cell(library, cell)
+    group.groups = [child for child in group.groups if not (child.group_name == "pin" and child.args[0] == pin)]
+
+
+def cross_state(library, cell, pin):
+    for ff in find_cell(library, cell).get_groups("ff"):
+        if ff.args[0] == f"I{pin}":
+            ff["next_state"] = EscapedString("D0")
+
+
+def double_timing(library, cell, pin, words):
+    group = pin_group(library, cell, pin)
+    timing = next(timing for timing in group.get_groups("timing")
+                  if words in (str(timing["related_pin"]).strip('"'), str(timing["timing_type"])))
+    group.groups.append(copy.deepcopy(timing))
+
+
+def drop_related_pin(library, cell, pin):
+    timing = pin_group(library, cell, pin).get_groups("timing")[0]
+    timing.attributes = [attribute for attribute in timing.attributes if attribute.name != "related_pin"]
+
+
+def clock_state(library, cell, pin):
+    for ff in find_cell(library, cell).get_groups("ff"):
+        if ff.args[0] == f"I{pin}":
+            ff["clocked_on"] = EscapedString("!CLK")
+
+
+def name_no_state(library, cell, pin):
+    pin_group(library, cell, pin)["function"] = EscapedString("IQ9")
+
+
+def shrink_table(library, cell, pin):
+    timing = pin_group(library, cell, pin).get_groups("timing")[0]
+    timing.get_groups("cell_rise")[0].set_array("values", np.array([[0.1]]))
+
+
+def garble_table(library, cell, pin):
+    timing = pin_group(library, cell, pin).get_groups("timing")[0]
+    table = timing.get_groups("rise_constraint")[0]
+    table["values"] = [EscapedString("0.1, 0.2, 0.3, 0.4, 0.5"), EscapedString("0.1, fast, 0.3, 0.4, 0.5")]
+
+
+@pytest.mark.parametrize("change, cell, pin, words", [
+    (drop_timing, "ANQ_GDFF2_1", ("Q1", "SLEEP"), "ANQ_GDFF2_1 has no timing from SLEEP to Q1"),
+    (drop_timing, "ANQ_GDFF4_1", ("Q3", "CLK"), "ANQ_GDFF4_1 has no timing from CLK to Q3"),
+    (drop_timing, "ANQ_GDFF4_1", ("D2", "hold_falling"), "ANQ_GDFF4_1 has no hold_falling of D2"),
+    (drop_timing, "ANQ_GDFF2_1", ("D0", "setup_falling"), "ANQ_GDFF2_1 has no setup_falling of D0"),
+    (drop_timing, "ANQ_GDFF4_1", ("SLEEP", "hold_rising"), "ANQ_GDFF4_1 has no hold_rising of SLEEP"),
+    (drop_pin, "ANQ_GDFF4_1", "Q2", "ANQ_GDFF4_1 has no pin Q2"),
+    (drop_pin, "ANQ_GDFF2_1", "D1", "ANQ_GDFF2_1 has no pin D1"),
+    (cross_state, "ANQ_GDFF4_1", "Q3", "ANQ_GDFF4_1 ff(IQ3) for pin Q3 stores D0, not D3"),
+    (double_timing, "ANQ_GDFF4_1", ("Q0", "CLK"), "ANQ_GDFF4_1 has two timing groups from CLK to Q0"),
+    (double_timing, "ANQ_GDFF2_1", ("D1", "hold_falling"), "ANQ_GDFF2_1 pin D1 has two hold_falling groups"),
+    (drop_related_pin, "ANQ_GDFF4_1", "Q2", "ANQ_GDFF4_1 pin Q2: a timing group has no related_pin"),
+    (clock_state, "ANQ_GDFF2_1", "Q0", "ANQ_GDFF2_1 ff(IQ0) for pin Q0 is clocked on !CLK, not !CLK & !SLEEP"),
+    (name_no_state, "ANQ_GDFF2_1", "Q1", "ANQ_GDFF2_1 pin Q1 has the function IQ9, which is no ff group of the cell"),
+    (shrink_table, "ANQ_GDFF2_1", "Q1", "ANQ_GDFF2_1 pin Q1: the timing from CLK: the cell_rise table has no number"),
+    (garble_table, "ANQ_GDFF4_1", "D3", "ANQ_GDFF4_1 pin D3: the setup_falling: the rise_constraint table has no number"),
+])
+def test_a_bank_liberty_missing_or_garbling_a_bits_value_fails_naming_it(tmp_path, capsys, change, cell, pin, words):
+    library = bank_library()
+    if isinstance(pin, tuple):
+        change(library, cell, *pin)
+    else:
+        change(library, cell, pin)
+    path = tmp_path / "partial.lib"
+    path.write_text(str(library) + "\n")
+    assert main(["--lib", str(path), "--out", str(tmp_path), cell]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert words in error
