@@ -595,3 +595,14 @@ def test_a_bank_liberty_missing_or_garbling_a_bits_value_fails_naming_it(tmp_pat
     error = capsys.readouterr().err
     print(error)
     assert words in error
+
+
+@pytest.mark.parametrize("cell", ["ANQ_GDFF_1", "ANQ_TGFF_1"])
+def test_yosys_reads_and_elaborates_the_committed_model(cell):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    model = Path(__file__).resolve().parent.parent / "cells" / cell / f"{cell}.v"
+    done = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {model}; proc; opt"],
+                          capture_output=True, text=True, timeout=120)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    assert "ERROR" not in done.stdout + done.stderr

@@ -11,9 +11,12 @@ module ANQ_TGFF_1 (CLK, D, Q);
 
   // Keep the level of gck before each change. The nonblocking update lets every capture woken
   // by the change still read the old level, and the initial sample covers inputs set in their
-  // declarations, which Icarus Verilog -g2012 applies before any process waits.
+  // declarations, which Icarus Verilog -g2012 applies before any process waits. Yosys defines
+  // SYNTHESIS and cannot take an initial value from a net, so it skips the sample.
   reg gck_before;
+`ifndef SYNTHESIS
   initial gck_before = gck;
+`endif
   always @(gck)
     gck_before <= gck;
 
