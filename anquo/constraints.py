@@ -94,6 +94,28 @@ class SearchError(CharacteriseError):
 
 
 @dataclass(frozen=True)
+class Bit:
+    """The data input and output of one bit; a bank's bit i has its own nets Mi and Si"""
+    data: str
+    output: str
+
+    @property
+    def suffix(self):
+        return self.data[1:]
+
+    @property
+    def master(self):
+        return f"m{self.suffix}"
+
+    @property
+    def storage(self):
+        return f"s{self.suffix}"
+
+
+SINGLE = (Bit("D", "Q"),)
+
+
+@dataclass(frozen=True)
 class Point:
     """A grid point of a search: the slews of the constrained and the related pin, and the case,
     which is the sense of D for the constraints of D and the stored bit for the others"""
@@ -117,6 +139,7 @@ class Trial:
     master: bool = False
     fine: tuple = None
     title: str = ""
+    offsets: tuple = ()
 
 
 def ramp(slew):
@@ -159,6 +182,20 @@ class Outcome:
         return self.margin if self.figure is None else self.figure
 
 
+def combine(outcomes):
+    """One outcome for several bits: it holds where all hold, with the least margin and figure;
+    a failed capture leaves no margin"""
+    if len(outcomes) == 1:
+        return outcomes[0]
+    holds = all(outcome.holds for outcome in outcomes)
+    margins = [outcome.margin for outcome in outcomes]
+    if any(margin is None for margin in margins):
+        return Outcome(holds)
+    figures = [outcome.figure for outcome in outcomes]
+    figure = None if any(figure is None for figure in figures) else min(figures)
+    return Outcome(holds, min(margins), figure)
+
+
 class Arc:
     """One kind of search; a subclass gives the waves of a trial and how it is judged.
 
@@ -177,10 +214,20 @@ class Arc:
     fine_edge = False
     confirms = True
     title = ""
+    lane = None
 
-    def __init__(self, cell, pins):
+    def __init__(self, cell, pins, bits=SINGLE):
         self.cell = cell
         self.pins = pins
+        self.bits = tuple(bits)
+
+    def judged(self):
+        """The bits whose outputs judge a trial: every bit, since the constrained pin is shared"""
+        return self.bits
+
+    def bundle(self):
+        """Arcs with the same bundle but different shares run in one transient, each on its own bit"""
+        return self.shares()
 
     def points(self):
         return [Point(constrained, clock, case) for constrained in CONSTRAINT_SLEWS_NS
@@ -196,6 +243,10 @@ class Arc:
         """The first point's start: zero, or what a subclass knows better"""
         return 0.0
 
+    def filler(self, point, vdd):
+        """The D wave of a bit that asks no offset in a bundled transient"""
+        return None
+
     def trial(self, point, offset, vdd):
         raise NotImplementedError
 
@@ -204,39 +255,51 @@ class Arc:
         return type(self).__name__
 
     def judge(self, values, index, trial, vdd, reference):
+        """The outcome of the worst judged bit: every bit must hold, and the margin and figure are
+        the least of any bit's; a reference gives each judged bit's clock-to-Q, or one for all"""
+        if reference is not None and not isinstance(reference, tuple):
+            reference = (reference,) * len(self.judged())
+        outcomes = [self.judge_bit(values, index, trial, vdd, None if reference is None else reference[number],
+                                   bit.suffix) for number, bit in enumerate(self.judged())]
+        return combine(outcomes)
+
+    def judge_bit(self, values, index, trial, vdd, reference, suffix):
         """The right bit at the end, clock-to-Q within the push-out of the reference, or a held
         bit that stays within its bound; the margin is the push-out, or the share of VDD, left"""
-        right = abs(values[(index, "qend")] - trial.captured * vdd) < HELD_BOUND * vdd
+        def value(name):
+            return values[(index, f"{name}{suffix}")]
+
+        right = abs(value("qend") - trial.captured * vdd) < HELD_BOUND * vdd
         if self.capture:
-            delay = values[(index, "delay")]
+            delay = value("delay")
             if not right or not delay > 0:
                 return Outcome(False)
             if reference is None:
                 return Outcome(True)
             margin = self.push_out - (delay / reference - 1)
             return Outcome(margin >= 0, margin)
-        moved = max(abs(values[(index, "qmin")] - values[(index, "qheld")]),
-                    abs(values[(index, "qmax")] - values[(index, "qheld")]))
+        moved = max(abs(value("qmin") - value("qheld")), abs(value("qmax") - value("qheld")))
         if self.watch_s:
-            moved = max(moved, abs(values[(index, "smin")] - values[(index, "sheld")]),
-                        abs(values[(index, "smax")] - values[(index, "sheld")]))
+            moved = max(moved, abs(value("smin") - value("sheld")), abs(value("smax") - value("sheld")))
         margin = HELD_BOUND - moved / vdd
         if self.watch_s:
             return Outcome(right and margin >= 0, margin)
 
         # Q barely moves until S crosses the trip point and then flips, so on Q alone the finder
         # steers by how far S has moved towards VDD/2
-        reach = max(abs(values[(index, "smin")] - values[(index, "sheld")]),
-                    abs(values[(index, "smax")] - values[(index, "sheld")]))
+        reach = max(abs(value("smin") - value("sheld")), abs(value("smax") - value("sheld")))
         return Outcome(right and margin >= 0, margin, TRIP - reach / vdd)
 
     def undecided(self, values, index, vdd):
         """A held bit whose S has left its bound without reaching VDD/2 and still moves towards it"""
         if self.capture:
             return False
-        held, late, end = (values[(index, name)] for name in ("sheld", "slate", "send"))
-        moving = (end - late) * math.copysign(1, end - held) > DRIFT * vdd
-        return HELD_BOUND * vdd < abs(end - held) < vdd / 2 and moving
+        for bit in self.judged():
+            held, late, end = (values[(index, f"{name}{bit.suffix}")] for name in ("sheld", "slate", "send"))
+            moving = (end - late) * math.copysign(1, end - held) > DRIFT * vdd
+            if HELD_BOUND * vdd < abs(end - held) < vdd / 2 and moving:
+                return True
+        return False
 
     def passes(self, values, index, trial, vdd, reference):
         return self.judge(values, index, trial, vdd, reference).holds
@@ -251,6 +314,24 @@ class DataSetup(Arc):
     title = "setup of D"
     measures_master = True
 
+    def __init__(self, cell, pins, bits=SINGLE, lane=None):
+        super().__init__(cell, pins, bits)
+        self.lane = lane or self.bits[0]
+        if self.lane.data != "D":
+            self.pin = self.lane.data
+
+    def judged(self):
+        return (self.lane,)
+
+    def shares(self):
+        return f"{type(self).__name__} {self.lane.data}"
+
+    def bundle(self):
+        return type(self).__name__
+
+    def filler(self, point, vdd):
+        return self.trial(point, self.reference(point), vdd).waves["D"]
+
     def points(self):
         return [Point(d, c, sense) for d in CONSTRAINT_SLEWS_NS for c in CONSTRAINT_SLEWS_NS
                 for sense in ("rise", "fall")]
@@ -262,7 +343,7 @@ class DataSetup(Arc):
         return REFERENCE_NS + ramp(point.constrained_slew) / 2
 
     def estimate(self, point, known):
-        return known.get(("master", point.constrained_slew, point.clock_slew, point.case), 0.0)
+        return known.get(("master", self.lane.data, point.constrained_slew, point.clock_slew, point.case), 0.0)
 
     def clock(self, point, half, vdd):
         edge = ramp(point.clock_slew)
@@ -327,8 +408,8 @@ class HeldArc(SleepArc):
     capture = False
     confirms = False
 
-    def __init__(self, cell, pins, watch_s):
-        super().__init__(cell, pins)
+    def __init__(self, cell, pins, watch_s, bits=SINGLE):
+        super().__init__(cell, pins, bits)
         self.watch_s = watch_s
 
 
@@ -393,15 +474,15 @@ class WakeSetup(SleepArc):
     capture = False
     confirms = False
 
-    def __init__(self, cell, pins, holds):
-        super().__init__(cell, pins)
+    def __init__(self, cell, pins, holds, bits=SINGLE):
+        super().__init__(cell, pins, bits)
         self.holds = holds
 
     def points(self):
         return [Point(WAKE_SLEW_NS, WAKE_SLEW_NS, bit) for bit in (0, 1)]
 
-    def judge(self, values, index, trial, vdd, reference):
-        return Outcome(abs(values[(index, "qend")] - trial.captured * vdd) < HELD_BOUND * vdd)
+    def judge_bit(self, values, index, trial, vdd, reference, suffix):
+        return Outcome(abs(values[(index, f"qend{suffix}")] - trial.captured * vdd) < HELD_BOUND * vdd)
 
     def undecided(self, values, index, vdd):
         return False
@@ -414,10 +495,14 @@ class WakeSetup(SleepArc):
         waves = self.waves(point, half, vdd, changes, [(1.25 * half, 1, False), (edge - offset, 0, True)],
                            1.5 * half)
 
-        # D takes the new bit before the edge and reverses to the stored one at its hold time
-        hold = self.holds[(WAKE_SLEW_NS, WAKE_SLEW_NS, "fall" if bit == 0 else "rise")]
+        # Each bit's D takes the new bit before the edge and reverses to the stored one at that bit's
+        # hold time; holds are given by data pin where the cell has several bits
+        del waves["D"]
         dramp = ramp(WAKE_SLEW_NS)
-        waves["D"] = wave(bit, [(1.5 * half, 1 - bit, SETUP_RAMP_NS), (edge + hold, bit, dramp)], vdd)
+        for lane in self.bits:
+            holds = self.holds[lane.data] if lane.data in self.holds else self.holds
+            hold = holds[(WAKE_SLEW_NS, WAKE_SLEW_NS, "fall" if bit == 0 else "rise")]
+            waves[lane.data] = wave(bit, [(1.5 * half, 1 - bit, SETUP_RAMP_NS), (edge + hold, bit, dramp)], vdd)
         stop = edge + max(-offset, 0) + ramp(WAKE_SLEW_NS) + REFERENCE_NS
         return Trial(waves, stop, edge - half / 2, edge, 1 - bit, "rise" if bit == 0 else "fall", capture=False)
 
@@ -430,8 +515,8 @@ class PulseWidth(Arc):
     pin = "CLK"
     timing_type = "min_pulse_width"
 
-    def __init__(self, cell, pins, high):
-        super().__init__(cell, pins)
+    def __init__(self, cell, pins, high, bits=SINGLE):
+        super().__init__(cell, pins, bits)
         self.high = high
         self.table = "rise_constraint" if high else "fall_constraint"
         self.title = f"pulse width of CLK {'high' if high else 'low'}"
@@ -482,18 +567,24 @@ def breakpoints(trial):
     return [(0.0, 0.0)] + [(begin + (end - begin) * step / count, 0.0) for step in range(count + 1)]
 
 
-def starting_data(trial):
-    return trial.waves["D"][0][1] if "D" in trial.waves else 0.0
+def starting_data(trial, bits=SINGLE):
+    """The level of each bit's D at the start of a trial"""
+    return tuple(trial.waves[bit.data][0][1] if bit.data in trial.waves else 0.0 for bit in bits)
 
 
-def trials_deck(cell, pins, corner, netlist, trials, truncation=TRUNCATION, step=STEP_PS):
-    """Every trial in one ngspice process, all starting from the same level of D; each prints Q at
-    the end, Q and S around the held levels and S at the end, and where it captures clock-to-Q and
-    the delay from D to the master"""
+def value_names(bits=SINGLE):
+    return [f"{name}{bit.suffix}" for bit in bits for name in VALUES]
+
+
+def trials_deck(cell, pins, corner, netlist, trials, truncation=TRUNCATION, step=STEP_PS, bits=SINGLE):
+    """Every trial in one ngspice process, all starting from the same levels of D; each prints, for
+    every bit, Q at the end, Q and S around the held levels and S at the end, and where it captures
+    clock-to-Q and the delay from D to the master"""
     vdd = CORNERS[corner][1]
-    levels = {starting_data(trial) for trial in trials}
+    levels = {starting_data(trial, bits) for trial in trials}
     if len(levels) != 1:
         raise SearchError(f"{cell}: the trials of one deck start from D at {sorted(levels)} V")
+    starts = levels.pop()
 
     # The master of ANQ_TGFF_1 has a keeper, so with CLK low at the DC point it would hold either
     # level; the node set puts it where D drives it, as it is in ANQ_GDFF_1 without a keeper
@@ -501,9 +592,11 @@ def trials_deck(cell, pins, corner, netlist, trials, truncation=TRUNCATION, step
     lines += [f".include {netlist}", "VSS vss 0 0", "VDD vdd 0 {vdd}"]
     for pin in pins:
         lines.append(f"V{pin} in_{pin.lower()} 0 PWL(0 0 1n 0)")
-    lines += [f"X1 {' '.join(f'in_{pin.lower()}' for pin in pins)} q vdd vss {cell}", "CQ q 0 1f",
-              f".nodeset v(x1.m)={vdd - levels.pop():.6g}", "VFINE fine 0 PWL(0 0 1n 0)", "RFINE fine 0 1k",
-              options(truncation)]
+    outputs = " ".join(f"q{bit.suffix}" for bit in bits)
+    lines += [f"X1 {' '.join(f'in_{pin.lower()}' for pin in pins)} {outputs} vdd vss {cell}"]
+    lines += [f"CQ{bit.suffix} q{bit.suffix} 0 1f" for bit in bits]
+    nodesets = " ".join(f"v(x1.{bit.master})={vdd - start:.6g}" for bit, start in zip(bits, starts))
+    lines += [f".nodeset {nodesets}", "VFINE fine 0 PWL(0 0 1n 0)", "RFINE fine 0 1k", options(truncation)]
 
     lines += [".control", "set num_threads=1"]
     for index, trial in enumerate(trials):
@@ -514,32 +607,35 @@ def trials_deck(cell, pins, corner, netlist, trials, truncation=TRUNCATION, step
             lines.append(f"alter @v{pin.lower()}[pwl] = {pwl_vector(points)}")
         lines.append(f"alter @vfine[pwl] = {pwl_vector(breakpoints(trial))}")
         window = f"from={trial.held:.6g}n to={trial.stop:.6g}n"
-        lines += [f"tran 1p {trial.stop:.6g}n 0 {step:g}p",
-                  f"meas tran qend find v(q) at={trial.stop - 0.01:.6g}n",
-                  f"meas tran qheld find v(q) at={trial.held:.6g}n",
-                  f"meas tran qmin min v(q) {window}",
-                  f"meas tran qmax max v(q) {window}",
-                  f"meas tran sheld find v(x1.s) at={trial.held:.6g}n",
-                  f"meas tran smin min v(x1.s) {window}",
-                  f"meas tran smax max v(x1.s) {window}",
-                  f"meas tran slate find v(x1.s) at={trial.stop - 0.01 - LATE_NS:.6g}n",
-                  f"meas tran send find v(x1.s) at={trial.stop - 0.01:.6g}n"]
-        lines += [f"echo \"trial {index} {name} = $&{name}\"" for name in VALUES[:-2]]
-        if trial.capture:
-            lines += [f"if abs(qend - {trial.captured * vdd}) < {HELD_BOUND * vdd}",
-                      f"  meas tran tq when v(q)={0.5 * vdd} {trial.sense}=1 td={trial.held:.6g}n",
-                      f"  let delay = tq - {trial.edge * 1e-9:.9g}",
-                      f"  echo \"trial {index} delay = $&delay\"",
-                      "else",
-                      f"  echo \"trial {index} delay = -1\"",
-                      "end"]
-        else:
-            lines.append(f"echo \"trial {index} delay = 0\"")
-        if trial.master:
-            lines += [f"meas tran master trig v(in_d) val={0.5 * vdd} cross=1 targ v(x1.m) val={0.5 * vdd} cross=1",
-                      f"echo \"trial {index} master = $&master\""]
-        else:
-            lines.append(f"echo \"trial {index} master = 0\"")
+        lines.append(f"tran 1p {trial.stop:.6g}n 0 {step:g}p")
+        for bit in bits:
+            q, s, x = f"v(q{bit.suffix})", f"v(x1.{bit.storage})", bit.suffix
+            lines += [f"meas tran qend{x} find {q} at={trial.stop - 0.01:.6g}n",
+                      f"meas tran qheld{x} find {q} at={trial.held:.6g}n",
+                      f"meas tran qmin{x} min {q} {window}",
+                      f"meas tran qmax{x} max {q} {window}",
+                      f"meas tran sheld{x} find {s} at={trial.held:.6g}n",
+                      f"meas tran smin{x} min {s} {window}",
+                      f"meas tran smax{x} max {s} {window}",
+                      f"meas tran slate{x} find {s} at={trial.stop - 0.01 - LATE_NS:.6g}n",
+                      f"meas tran send{x} find {s} at={trial.stop - 0.01:.6g}n"]
+            lines += [f"echo \"trial {index} {name}{x} = $&{name}{x}\"" for name in VALUES[:-2]]
+            if trial.capture:
+                lines += [f"if abs(qend{x} - {trial.captured * vdd}) < {HELD_BOUND * vdd}",
+                          f"  meas tran tq{x} when {q}={0.5 * vdd} {trial.sense}=1 td={trial.held:.6g}n",
+                          f"  let delay{x} = tq{x} - {trial.edge * 1e-9:.9g}",
+                          f"  echo \"trial {index} delay{x} = $&delay{x}\"",
+                          "else",
+                          f"  echo \"trial {index} delay{x} = -1\"",
+                          "end"]
+            else:
+                lines.append(f"echo \"trial {index} delay{x} = 0\"")
+            if trial.master:
+                lines += [f"meas tran master{x} trig v(in_{bit.data.lower()}) val={0.5 * vdd} cross=1"
+                          f" targ v(x1.{bit.master}) val={0.5 * vdd} cross=1",
+                          f"echo \"trial {index} master{x} = $&master{x}\""]
+            else:
+                lines.append(f"echo \"trial {index} master{x} = 0\"")
         lines.append("destroy all")
 
     # Quit at once, since batch mode would otherwise run the last transient again
@@ -552,7 +648,7 @@ class Runner:
     own folder; a ledger counts them"""
 
     def __init__(self, cell, pins, corner, netlist, folder, ledger=None, pool=None, truncation=TRUNCATION,
-                 step=STEP_PS):
+                 step=STEP_PS, bits=SINGLE):
         self.cell = cell
         self.pins = pins
         self.corner = corner
@@ -562,17 +658,19 @@ class Runner:
         self.pool = pool
         self.truncation = truncation
         self.step = step
+        self.bits = tuple(bits)
 
     def chunk(self, task, trials, folder):
-        deck = trials_deck(self.cell, self.pins, self.corner, self.netlist, trials, self.truncation, self.step)
+        deck = trials_deck(self.cell, self.pins, self.corner, self.netlist, trials, self.truncation, self.step,
+                           self.bits)
         shares = Counter(trial.title or task for trial in trials)
         log = run_deck(ngspice_folder(folder), deck, timeout=3600, ledger=self.ledger, task=task, shares=shares)
-        return read_trials(log, len(trials), VALUES)
+        return read_trials(log, len(trials), value_names(self.bits))
 
     def __call__(self, task, trials, name):
         groups = {}
         for index, trial in enumerate(trials):
-            groups.setdefault(starting_data(trial), []).append(index)
+            groups.setdefault(starting_data(trial, self.bits), []).append(index)
         chunks = [indexes[start:start + CHUNK] for indexes in groups.values()
                   for start in range(0, len(indexes), CHUNK)]
         folders = [self.folder / f"{name}_{number}" for number in range(len(chunks))]
@@ -767,7 +865,8 @@ def search(arcs, corner, netlist, folder, rounds=SEARCH_ROUNDS, runner=None, kno
     together, one batch of ngspice processes a round. Without interpolation the finder bisects."""
     vdd = CORNERS[corner][1]
     first = next(iter(arcs.values()))
-    run = runner or Runner(first.cell, first.pins, corner, netlist, folder)
+    bits = first.bits
+    run = runner or Runner(first.cell, first.pins, corner, netlist, folder, bits=bits)
     known = dict(known or {})
     subjects = [Subject(name, arc, point, interpolate=interpolate) for name, arc in arcs.items()
                 for point in arc.points()]
@@ -784,30 +883,79 @@ def search(arcs, corner, netlist, folder, rounds=SEARCH_ROUNDS, runner=None, kno
         trial = replace(trial, point=subject.point, offset=offset, capture=subject.arc.capture,
                         title=subject.arc.title)
         if subject.arc.fine_edge and subject.reference is not None:
-            trial = replace(trial, fine=tuple(trial.edge + share * subject.reference * 1e9 for share in FINE_WINDOW))
+            trial = replace(trial, fine=tuple(trial.edge + share * max(subject.reference) * 1e9
+                                              for share in FINE_WINDOW))
         return trial
 
+    def assemble(lanes):
+        """One transient from the trials of its lanes, each a subject and offset. A lane of an arc
+        of one bit gives that bit's D, a bit that no lane asks for takes its arc's filler, and a
+        shared arc's D goes to every bit."""
+        trials = [make(subject, offset) for subject, offset in lanes]
+        head, arc = trials[0], lanes[0][0].arc
+        own = {subject.arc.lane.data: trial.waves["D"] for (subject, _), trial in zip(lanes, trials)
+               if subject.arc.lane is not None}
+        waves = {pin: points for pin, points in head.waves.items() if pin != "D"}
+        for bit in bits:
+            if bit.data in own:
+                waves[bit.data] = own[bit.data]
+            elif bit.data in head.waves and arc.lane is None:
+                waves[bit.data] = head.waves[bit.data]
+            elif arc.lane is None and "D" in head.waves:
+                waves[bit.data] = head.waves["D"]
+            elif arc.lane is not None:
+                waves[bit.data] = arc.filler(head.point, vdd)
+        fines = [trial.fine for trial in trials if trial.fine is not None]
+        fine = (min(begin for begin, _ in fines), max(end for _, end in fines)) if fines else None
+        offsets = tuple((subject.arc.lane.data if subject.arc.lane else "", offset) for subject, offset in lanes)
+        return replace(head, waves=waves, stop=max(trial.stop for trial in trials),
+                       held=min(trial.held for trial in trials), master=any(trial.master for trial in trials),
+                       fine=fine, offsets=offsets)
+
+    def transients(keys, subject_of):
+        """Keys in transients: those of arcs with one bundle at one point share a transient, one key
+        for each lane, in the order of each transient's first key"""
+        groups = {}
+        for key in keys:
+            subject = subject_of(key)
+            lanes = groups.setdefault((subject.arc.bundle(), subject.point), {})
+            lanes.setdefault(subject.arc.shares(), []).append(key)
+        result = []
+        for lanes in groups.values():
+            for number in range(max(len(queue) for queue in lanes.values())):
+                result.append([queue[number] for queue in lanes.values() if number < len(queue)])
+        order = {key: position for position, key in enumerate(keys)}
+        return sorted(result, key=lambda group: order[group[0]])
+
     def references(chosen, name):
-        trials = [replace(make(subject, subject.arc.reference(subject.point)), master=subject.arc.measures_master)
-                  for subject in chosen]
+        groups = transients(list(range(len(chosen))), lambda number: chosen[number])
+        trials = [replace(assemble([(chosen[number], chosen[number].arc.reference(chosen[number].point))
+                                    for number in group]),
+                          master=any(chosen[number].arc.measures_master for number in group)) for group in groups]
         values = run("references", trials, name)
-        for index, subject in enumerate(chosen):
-            if not subject.arc.judge(values, index, trials[index], vdd, None).holds:
-                raise SearchError(f"{where} {subject.arc.title}: no capture at {trials[index].offset:.4g} ns for"
-                                  f" {point_text(subject.arc, subject.point)}")
-            subject.reference = values[(index, "delay")]
-        return values
+        where_run = {}
+        for index, group in enumerate(groups):
+            for number in group:
+                subject = chosen[number]
+                where_run[number] = index
+                if not subject.arc.judge(values, index, trials[index], vdd, None).holds:
+                    offset = subject.arc.reference(subject.point)
+                    raise SearchError(f"{where} {subject.arc.title}: no capture at {offset:.4g} ns for"
+                                      f" {point_text(subject.arc, subject.point)}")
+                subject.reference = tuple(values[(index, f"delay{bit.suffix}")] for bit in subject.arc.judged())
+        return values, where_run
 
     # Reference clock-to-Q, far from the limit, and the delay from D to the master
     capturing = [subject for subject in subjects if subject.arc.capture and subject.arc.reference(subject.point)]
     if capturing:
-        values = references(capturing, "reference")
-        for index, subject in enumerate(capturing):
+        values, where_run = references(capturing, "reference")
+        for number, subject in enumerate(capturing):
             point = subject.point
-            known.setdefault(("delay", subject.arc.shares(), point), subject.reference * 1e9)
+            known.setdefault(("delay", subject.arc.shares(), point), max(subject.reference) * 1e9)
             if subject.arc.measures_master:
-                known.setdefault(("master", point.constrained_slew, point.clock_slew, point.case),
-                                 values[(index, "master")] * 1e9)
+                lane = subject.arc.lane
+                known.setdefault(("master", lane.data, point.constrained_slew, point.clock_slew, point.case),
+                                 values[(where_run[number], f"master{lane.suffix}")] * 1e9)
 
     # Run the references again with the breakpoints that their trials will have
     fine = [subject for subject in capturing if subject.arc.fine_edge]
@@ -844,16 +992,16 @@ def search(arcs, corner, netlist, folder, rounds=SEARCH_ROUNDS, runner=None, kno
                 requests.setdefault(key, (subject, offset))
         if not requests:
             raise SearchError(f"{where}: no subject can start")
-        keys = list(requests)
-        trials = [make(*requests[key]) for key in keys]
-        for index, key in enumerate(keys):
-            count = extensions.get(key, 0)
+        groups = transients(list(requests), lambda key: requests[key][0])
+        trials = [assemble([requests[key] for key in group]) for group in groups]
+        for index, group in enumerate(groups):
+            count = max(extensions.get(key, 0) for key in group)
             if count:
                 trials[index] = replace(trials[index], stop=trials[index].stop + EXTEND_NS * 2 ** (count - 1))
         values = run("searches", trials, f"round{number}")
 
         # Judge each trial under every arc that shares it
-        for index, key in enumerate(keys):
+        for index, key in ((index, key) for index, group in enumerate(groups) for key in group):
             subject, offset = requests[key]
             if subject.arc.undecided(values, index, vdd):
                 count = extensions.get(key, 0) + 1
@@ -866,7 +1014,7 @@ def search(arcs, corner, netlist, folder, rounds=SEARCH_ROUNDS, runner=None, kno
                     if other.arc.shares() == key[0] and other.point == key[1] and offset in other.asked:
                         other.retry = True
                 continue
-            row = {(0, name): values[(index, name)] for name in VALUES}
+            row = {(0, name): values[(index, name)] for name in value_names(bits)}
             seen.setdefault(key[:2], []).append((offset, trials[index], row))
             for other in open_subjects:
                 if other.width is None or other.arc.shares() != key[0] or other.point != key[1]:

@@ -85,17 +85,50 @@ ENTRY_TOLERANCE = 0.2
 TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[!&|()])")
 
 
+def cell_whens(cell):
+    """The whens of each input of a cell; a bank's data inputs take those of ANQ_GDFF_1's D, and its
+    CLK and SLEEP those of ANQ_GDFF_1, since its shared stage is that cell's"""
+    if cell in WHENS:
+        return WHENS[cell]
+    base = WHENS["ANQ_GDFF_1"]
+    return {pin: base["D"] if pin in data_pins(cell) else base[pin] for pin in CELLS[cell]["inputs"]}
+
+
+def data_pins(cell):
+    return tuple(data for data, _ in CELLS[cell]["bits"])
+
+
+def output_pins(cell):
+    return tuple(output for _, output in CELLS[cell]["bits"])
+
+
+def suffix(output):
+    return output[1:]
+
+
+def dynamic_when(cell):
+    """The states of a cell in which a node floats: those of ANQ_GDFF_1 for any bit of a bank"""
+    if cell in DYNAMIC:
+        return DYNAMIC[cell]
+    floating = " | ".join(f"{data} & !{output} | !{data} & {output}" for data, output in CELLS[cell]["bits"])
+    return f"!CLK & !SLEEP & ({floating})"
+
+
 @dataclass(frozen=True)
 class State:
-    """The inputs and the stored bit of a cell"""
+    """The inputs and the stored bit of a cell, or of each output of a bank as a tuple"""
     levels: tuple
-    stored: int
+    stored: object
+    outputs: tuple = ("Q",)
 
     def level(self, pin):
         return dict(self.levels)[pin]
 
+    def bits(self):
+        return self.stored if isinstance(self.stored, tuple) else (self.stored,) * len(self.outputs)
+
     def values(self):
-        return {**dict(self.levels), "Q": self.stored}
+        return {**dict(self.levels), **dict(zip(self.outputs, self.bits()))}
 
     def label(self):
         return " ".join(f"{pin}={level}" for pin, level in self.values().items())
@@ -172,16 +205,18 @@ def holds(when, values):
 
 
 def edge_states(cell, pin, when):
-    """Every state that a when allows for the edges of a pin, with D at the stored bit"""
+    """Every state that a when allows for the edges of a pin, with D at the stored bit. Every bit
+    of a bank stores the same bit, since the bits share no node that its D or its stored bit moves."""
     inputs = CELLS[cell]["inputs"]
-    sides = [name for name in inputs if name not in (pin, "D")]
+    data = data_pins(cell)
+    sides = [name for name in inputs if name != pin and name not in data]
     states = []
     for values in product((0, 1), repeat=len(sides) + 1):
         levels = dict(zip(sides, values))
-        levels["D"] = values[-1]
-        if pin != "D":
+        levels.update(dict.fromkeys(data, values[-1]))
+        if pin not in data:
             levels[pin] = FIRST_LEVEL[pin]
-        state = State(tuple((name, levels[name]) for name in inputs), values[-1])
+        state = State(tuple((name, levels[name]) for name in inputs), values[-1], output_pins(cell))
         if not holds(when, state.values()):
             continue
         if pin == "SLEEP" and not levels["CLK"]:
@@ -193,26 +228,38 @@ def edge_states(cell, pin, when):
 
 
 def cell_edges(cell):
-    return [Edge(pin, when, state) for pin, whens in WHENS[cell].items() for when in whens
+    return [Edge(pin, when, state) for pin, whens in cell_whens(cell).items() for when in whens
             for state in edge_states(cell, pin, when)]
 
 
 def leakage_states(cell):
+    """Every state of the inputs and the stored bit; for a bank, every state of its shared inputs
+    with every bit holding the same D and the same stored bit"""
     inputs = CELLS[cell]["inputs"]
-    return [State(tuple(zip(inputs, values[:-1])), values[-1])
-            for values in product((0, 1), repeat=len(inputs) + 1)]
+    data = data_pins(cell)
+    if len(data) == 1:
+        return [State(tuple(zip(inputs, values[:-1])), values[-1], output_pins(cell))
+                for values in product((0, 1), repeat=len(inputs) + 1)]
+    shared = [pin for pin in inputs if pin not in data]
+    states = []
+    for values in product((0, 1), repeat=len(shared) + 2):
+        levels = {**dict(zip(shared, values)), **dict.fromkeys(data, values[-2])}
+        states.append(State(tuple((pin, levels[pin]) for pin in inputs), values[-1], output_pins(cell)))
+    return states
 
 
 def setting_events(cell, state):
     """The start levels, and the input changes by time in ns that store the bit awake and then
     bring the inputs to the state, SLEEP only while CLK is high"""
     inputs = CELLS[cell]["inputs"]
-    start = {"CLK": 1, "D": state.stored, "SLEEP": 0}
-    steps = [("CLK", 0), ("CLK", 1), ("SLEEP", None), ("CLK", None), ("D", None)]
+    data = data_pins(cell)
+    start = {"CLK": 1, "SLEEP": 0, **dict(zip(data, state.bits()))}
+    steps = [("CLK", 0), ("CLK", 1), ("SLEEP", None), ("CLK", None), (data, None)]
     events = []
-    for number, (pin, level) in enumerate(steps, start=1):
-        if pin in inputs:
-            events.append((number * STEP_NS, pin, state.level(pin) if level is None else level))
+    for number, (pins, level) in enumerate(steps, start=1):
+        for pin in (pins if isinstance(pins, tuple) else (pins,)):
+            if pin in inputs:
+                events.append((number * STEP_NS, pin, state.level(pin) if level is None else level))
     return {pin: start[pin] for pin in inputs}, events
 
 
@@ -275,8 +322,19 @@ def instance_lines(cell, index, state, edges=()):
         source = wave(start, events, pin, edges)
         lines.append(f"V{pin}{index} {pin.lower()}{index} 0 {source}")
     ports = " ".join(f"{pin.lower()}{index}" for pin in inputs)
-    lines += [f"X{index} {ports} q{index} vdd{index} vss {cell}", f"CQ{index} q{index} 0 {LOAD_FF}f"]
+    outputs = [output_node(index, output) for output in output_pins(cell)]
+    lines.append(f"X{index} {ports} {' '.join(outputs)} vdd{index} vss {cell}")
+    lines += [f"C{node.upper()} {node} 0 {LOAD_FF}f" for node in outputs]
     return lines
+
+
+def output_node(index, output):
+    return f"q{index}_{suffix(output)}" if suffix(output) else f"q{index}"
+
+
+def output_names(outputs):
+    """The measures of the range of each output"""
+    return tuple(f"{kind}{suffix(output)}" for output in outputs for kind in ("qlow", "qhigh"))
 
 
 @dataclass(frozen=True)
@@ -322,11 +380,15 @@ def trial_times(edge, slew):
     return edge_times(slew, [ramp for _, ramp in trial_edges(edge)])
 
 
-def energy_names(edge):
+def window_names(edge):
     names = []
     for number in measured_edges(edge):
         names += [name for name in (f"quiet{number - 1}", f"edge{number}", f"quiet{number}") if name not in names]
-    return (*names, "qlow", "qhigh")
+    return tuple(names)
+
+
+def energy_names(edge):
+    return (*window_names(edge), *output_names(edge.state.outputs))
 
 
 def energy_deck(cell, corner, netlist, edges, slews=SLEWS_NS, indices=None, step=None):
@@ -351,9 +413,9 @@ def energy_deck(cell, corner, netlist, edges, slews=SLEWS_NS, indices=None, step
             windows = times.windows()
             names = energy_names(edges[index])
             measures = [f"integ i(vdd{index}) from={windows[name][0]:.6g}n to={windows[name][1]:.6g}n"
-                        for name in names[:-2]]
-            measures += [f"{kind} v(q{index}) from={windows['quiet0'][0]:.6g}n to={times.stop:.6g}n"
-                         for kind in ("min", "max")]
+                        for name in window_names(edges[index])]
+            measures += [f"{kind} v({output_node(index, output)}) from={windows['quiet0'][0]:.6g}n to={times.stop:.6g}n"
+                         for output in edges[index].state.outputs for kind in ("min", "max")]
             for name, measure in zip(names, measures):
                 lines += [f"meas tran s{index}_{name} {measure}",
                           f"echo \"trial {trial} s{index}_{name} = $&s{index}_{name}\""]
@@ -404,7 +466,7 @@ def asleep_twin(edges, edge):
     same state with SLEEP asserted"""
     levels = tuple((pin, 1 if pin == "SLEEP" else level) for pin, level in edge.state.levels)
     for index, other in enumerate(edges):
-        if other.pin == "CLK" and other.state == State(levels, edge.state.stored):
+        if other.pin == "CLK" and other.state == State(levels, edge.state.stored, edge.state.outputs):
             return index
     raise CharacteriseError(f"{edge.subject()} has no asleep CLK trial in the same state")
 
@@ -428,15 +490,16 @@ def energy_tables(cell, corner, vdd, edges, values, slews=SLEWS_NS):
     spread between its largest and smallest, by sense and slew"""
     raw = []
     for index, edge in enumerate(edges):
-        stored = edge.state.stored * vdd
         raw.append([])
         for trial, slew in enumerate(slews):
 
-            # Check that Q held
-            low, high = values[(trial, f"s{index}_qlow")], values[(trial, f"s{index}_qhigh")]
-            if max(abs(low - stored), abs(high - stored)) > Q_BOUND * vdd:
-                raise CharacteriseError(f"{cell} {corner} {edge.subject()}: Q moved between {low:.3f} and"
-                                        f" {high:.3f} V at slew {slew} ns, where it holds {stored:.2f} V")
+            # Check that every output held
+            for output, bit in zip(edge.state.outputs, edge.state.bits()):
+                stored = bit * vdd
+                low, high = (values[(trial, f"s{index}_{kind}{suffix(output)}")] for kind in ("qlow", "qhigh"))
+                if max(abs(low - stored), abs(high - stored)) > Q_BOUND * vdd:
+                    raise CharacteriseError(f"{cell} {corner} {edge.subject()}: {output} moved between {low:.3f}"
+                                            f" and {high:.3f} V at slew {slew} ns, where it holds {stored:.2f} V")
             raw[index].append(edge_energies(values, vdd, trial, index, trial_times(edge, slew),
                                             measured_edges(edge)))
 
@@ -505,15 +568,24 @@ def internal_energy(cell, corner, folder, netlist, pins=None, runner=run_in_fold
     slews = tuple(slews)
 
     # Run the asleep CLK trials in a deck of their own, since their asleep cycles would lengthen
-    # every trial of the other deck
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # every trial of the other deck. A bank's data inputs get a deck each, since each holds a whole
+    # bank for every state, and one deck of all of them took ANQ_GDFF4_1 past an hour.
+    parts = {"main": [], "asleep": []}
+    data = data_pins(cell)
+    for index, edge in enumerate(edges):
+        if asleep_clock(edge):
+            parts["asleep"].append(index)
+        elif len(data) > 1 and edge.pin in data:
+            parts.setdefault(f"main_{edge.pin}", []).append(index)
+        else:
+            parts["main"].append(index)
+    parts = {part: indices for part, indices in parts.items() if indices}
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
         jobs = []
-        for part, asleep in (("main", False), ("asleep", True)):
-            indices = [index for index, edge in enumerate(edges) if asleep_clock(edge) == asleep]
-            if indices:
-                step = ASLEEP_STEP_PS if asleep else ENERGY_STEP_PS
-                jobs.append(pool.submit(runner, None if folder is None else Path(folder) / part,
-                                        energy_deck(cell, corner, netlist, edges, slews, indices, step)))
+        for part, indices in parts.items():
+            step = ASLEEP_STEP_PS if part == "asleep" else ENERGY_STEP_PS
+            jobs.append(pool.submit(runner, None if folder is None else Path(folder) / part,
+                                    energy_deck(cell, corner, netlist, edges, slews, indices, step)))
         log = "".join(job.result() for job in jobs)
     values = read_values(log, cell, corner, len(slews), [energy_names(edge) for edge in edges],
                          [edge.subject() for edge in edges])
@@ -521,16 +593,21 @@ def internal_energy(cell, corner, folder, netlist, pins=None, runner=run_in_fold
 
 
 def dynamic(cell, state):
-    return DYNAMIC[cell] is not None and holds(DYNAMIC[cell], state.values())
+    when = dynamic_when(cell)
+    return when is not None and holds(when, state.values())
 
 
 LEAKAGE_NAMES = ("early", "late", "qlow", "qhigh")
 
 
+def leakage_names(cell):
+    return ("early", "late", *output_names(output_pins(cell)))
+
+
 def leakage_deck(cell, corner, netlist, states):
     """Every state set by its sequence and held, one cell a state; each prints the mean power of
-    all its sources over two windows at the end of its hold, and the range of Q in the later.
-    A short transient with fine steps serves the dynamic states, and a long one the others."""
+    all its sources over two windows at the end of its hold, and the range of each output in the
+    later. A short transient with fine steps serves the dynamic states, and a long one the others."""
     vdd = CORNERS[corner][1]
     lines = [f"{cell} leakage, written by python3 -m anquo.energy"] + corner_header(corner)
     lines += [f".include {netlist}", "VSS vss 0 0"]
@@ -548,37 +625,61 @@ def leakage_deck(cell, corner, netlist, states):
         for index, state in chosen:
             sources = [f"vdd{index}"] + [f"v{pin.lower()}{index}" for pin, level in state.levels if level]
             lines.append(f"let power{index} = -{vdd} * ({' + '.join(f'i({source})' for source in sources)})")
-            measures = [f"avg power{index} from={quarter} to={half}", f"avg power{index} from={half} to={end}",
-                        f"min v(q{index}) from={half} to={end}", f"max v(q{index}) from={half} to={end}"]
-            for name, measure in zip(LEAKAGE_NAMES, measures):
+            measures = [f"avg power{index} from={quarter} to={half}", f"avg power{index} from={half} to={end}"]
+            measures += [f"{kind} v({output_node(index, output)}) from={half} to={end}"
+                         for output in state.outputs for kind in ("min", "max")]
+            for name, measure in zip(leakage_names(cell), measures):
                 lines += [f"meas tran s{index}_{name} {measure}",
                           f"echo \"trial 0 s{index}_{name} = $&s{index}_{name}\""]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def leakage(cell, corner, folder, netlist, runner=run_in_folder):
-    """Leakage in pW of every state, by its when in the kit's style, and their mean"""
+def state_leakage(cell, corner, folder, netlist, states, runner=run_in_folder):
+    """Leakage in pW of each of the given states, in their order"""
     netlist = check_netlist(cell, corner, netlist)
     vdd = CORNERS[corner][1]
-    states = leakage_states(cell)
     log = runner(folder, leakage_deck(cell, corner, netlist, states))
     subjects = [f"leakage in state {state.label()}" for state in states]
-    values = read_values(log, cell, corner, 1, [LEAKAGE_NAMES] * len(states), subjects)
-    figures = {}
+    values = read_values(log, cell, corner, 1, [leakage_names(cell)] * len(states), subjects)
+    powers = []
     for index, state in enumerate(states):
-        low, high = values[(0, f"s{index}_qlow")], values[(0, f"s{index}_qhigh")]
-        if max(abs(low - state.stored * vdd), abs(high - state.stored * vdd)) > Q_BOUND * vdd:
-            raise CharacteriseError(f"{cell} {corner} {subjects[index]}: Q lies between {low:.3f} and {high:.3f} V"
-                                    " at the end of the hold")
+        for output, bit in zip(state.outputs, state.bits()):
+            low, high = (values[(0, f"s{index}_{kind}{suffix(output)}")] for kind in ("qlow", "qhigh"))
+            if max(abs(low - bit * vdd), abs(high - bit * vdd)) > Q_BOUND * vdd:
+                raise CharacteriseError(f"{cell} {corner} {subjects[index]}: {output} lies between {low:.3f} and"
+                                        f" {high:.3f} V at the end of the hold")
         early, late = (values[(0, f"s{index}_{name}")] * 1e12 for name in ("early", "late"))
         if not late > 0:
             raise CharacteriseError(f"{cell} {corner} {subjects[index]}: {late:.4g} pW, not above zero")
         if not dynamic(cell, state) and abs(early - late) > SETTLED * late:
             raise CharacteriseError(f"{cell} {corner} {subjects[index]}: not settled, {early:.4g} pW and then"
                                     f" {late:.4g} pW at the end of the hold")
-        figures[state.when()] = late
-    return {"states": figures, "mean": sum(figures.values()) / len(figures)}
+        powers.append(late)
+    return powers
+
+
+def shared_when(cell, state):
+    """The when of a bank's shared inputs in a state, in the kit's style"""
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.levels if pin not in data_pins(cell))
+
+
+def leakage(cell, corner, folder, netlist, runner=run_in_folder):
+    """Leakage in pW by when in the kit's style, and the mean of every state. A single bit has a
+    when for every state. A bank has one for each state of its shared inputs, the mean over the
+    data and stored bits of its bits, which is the mean of the states in which every bit holds
+    the same D and stored bit, since a bank's leakage is that of its shared stage and of each bit."""
+    states = leakage_states(cell)
+    powers = state_leakage(cell, corner, folder, netlist, states, runner)
+    measured = {state.when(): power for state, power in zip(states, powers)}
+    if len(data_pins(cell)) == 1:
+        figures = measured
+    else:
+        groups = {}
+        for state, power in zip(states, powers):
+            groups.setdefault(shared_when(cell, state), []).append(power)
+        figures = {when: sum(group) / len(group) for when, group in groups.items()}
+    return {"states": figures, "mean": sum(powers) / len(powers), "measured": measured}
 
 
 def cell_power(cell, corner, folder, netlist):

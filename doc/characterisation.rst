@@ -6,6 +6,11 @@ lib/anquo_ss_1p08V_125C.lib from the netlists that ``signoff extract`` writes, t
 SLEEP timing table doc/sleep_timing.csv. ``python3 -m anquo.verilog`` then writes each cell's
 Verilog model from the typical Liberty.
 
+By default it characterises the cells that CHARACTERISED in anquo/library.py names. While you
+work on one cell, give ``--cell`` (repeated) and ``--corner``, and with ``--no-extract`` and
+``--netlists DIR`` it takes the netlists in DIR as they are. ``--lef-root DIR`` reads each cell's
+area from DIR/cells/CELL/CELL.lef instead of the project's own LEF.
+
 What the Liberty holds
 ----------------------
 
@@ -39,7 +44,8 @@ What the Liberty holds
      - mean supply current of the held state
 
 The inputs are straight ramps, and delays and slews use 50 % and 20 to 80 % of VDD, as in the
-kit's Liberty. A constraint is measured between the 50 % points of the two pins.
+kit's Liberty. A constraint is measured between the 50 % points of the two pins. A bank has these
+tables for each bit, as the section Banks describes.
 
 How a constraint is searched
 ----------------------------
@@ -210,6 +216,77 @@ this limit and the two limits with the bound on S by their own size each way on 
 cell at tt, in a deck of its own, and requires the bit to be kept on the safe side and lost for
 one stored level on the other.
 
+Banks
+-----
+
+ANQ_GDFF2_1 and ANQ_GDFF4_1 share one clock and sleep stage among their bits. The characteriser
+takes each bit's data input and output from CELLS in anquo/library.py and checks them against the
+cell's topology table. Every input but CLK and SLEEP must be one bit's D, every output one bit's Q,
+and bit i must have its own master and storage nets Mi and Si. A table that lacks a bit, a bit
+named twice or a port in no bit stops the build with the table named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Written for
+     - How
+   * - ``ff`` group IQi, IQNi with ``clocked_on : "!CLK & !SLEEP"`` and ``next_state : "Di"``
+     - each bit
+     -
+   * - Qi with ``function : "IQi"``, CLK to Qi and SLEEP to Qi
+     - each bit
+     - one transient a point captures on every bit, each Qi with the table's load
+   * - setup and hold of Di against the falling CLK
+     - each bit
+     - each bit's Di carries its own trial offset, judged by its own Qi
+   * - the three SLEEP constraints, the pulse widths of CLK and the rows of the SLEEP table
+     - the bank, the worst bit
+     - every bit stores the case's bit, and a trial holds only where every bit holds
+   * - internal power of CLK by mode, of SLEEP
+     - the bank
+     - every bit stores the same bit, with its D at it
+   * - internal power of Di
+     - each bit
+     - Di alone toggles
+   * - pin capacitance
+     - each input
+     - charge over swing
+   * - leakage
+     - the four states of CLK and SLEEP
+     - see below
+
+The bits of a search run in the same transients. In a search of the setup or hold of D, each
+bit's Di takes the offset that its own search asks for under the one shared CLK, so a round of all
+bits costs the transients of one. A bit whose search has closed, or asks for fewer offsets in that
+round, gets a D at its reference offset, far from its limit. A search of SLEEP or of a CLK pulse
+judges every bit, and its margin is the least of any bit's, so the limit found is the worst bit's.
+The late wake reverses each bit's D at that bit's own hold time.
+
+The internal power of CLK and SLEEP is that of the whole bank, since the shared stage switches once
+for all bits. Every bit stores the same bit in each state, and the states of the two stored levels
+give the largest. The bits share no node that D or a stored bit moves, so Di's energy does not
+depend on the other bits.
+
+Every state of the inputs and the stored bits is 64 states for ANQ_GDFF2_1 and 1024 for
+ANQ_GDFF4_1, too many to hold for 20 ms each and more ``when`` groups than a power tool can use. A
+power tool weights each ``leakage_power`` group by the probability of its ``when`` and gives the
+rest of the time ``cell_leakage_power``, so the groups must not overlap. A bank's Liberty has
+therefore one group for each state of CLK and SLEEP, which set the shared stage and whether a
+master may float, and its value is the mean over the data and stored bits of every bit.
+``cell_leakage_power`` is the mean over all states. The bits share no node but the clock nets, which
+CLK and SLEEP set, so a bank leaks what its shared stage leaks plus what each bit leaks in its own
+state. The mean over every bit's states is therefore the mean of the four states in which every
+bit holds the same D and stored bit, and these sixteen states are the ones simulated.
+tests/test_energy.py checks the sum on the schematic of ANQ_GDFF2_1 at tt, where a bank whose bits
+differ leaked within 0.01 % of the mean of the two states in which every bit holds what one of
+them does. Signoff's arcs check judges a ``when`` at up to 16 states that it allows, against the
+range of their leakage, and a mean over those states lies within that range.
+
+The block's arrival check and tests/second_method/test_sleep_timing.py read doc/sleep_timing.csv
+as the table of ANQ_GDFF_1, so each bank's SLEEP timing goes to a table of its own,
+sleep_timing_ANQ_GDFF2_1.csv and sleep_timing_ANQ_GDFF4_1.csv, with the same columns.
+
 Internal power and leakage
 --------------------------
 
@@ -348,6 +425,41 @@ Weighted by device count from ANQ_GDFF_1 at ss, 48.2 processor-seconds a device,
 the plan with their 264 devices would take about 424 processor-minutes at two corners, against the
 plan's 40. The plan cannot close at this cost, and plan:budget:characterisation stays on the
 pending list with these figures (doc/design_review.rst, finding R21).
+
+The banks may run 2600 transients for ANQ_GDFF2_1 and 5000 for ANQ_GDFF4_1. Their layouts are
+not drawn yet, so they were run on netlists written from their topology tables, which have no
+wiring capacitance, with ``--no-extract``. The same code took 1494 processor-seconds for
+ANQ_GDFF_1 at tt on such a netlist, against 1560 in a run of the same code on its extracted
+netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and corner
+     - Transients
+     - Processes
+     - Processor s
+     - Wall s of the main internal energy deck
+   * - ANQ_GDFF2_1 at tt
+     - 1386
+     - 191
+     - 3064
+     - 1479
+   * - ANQ_GDFF4_1 at tt and ss, stopped
+     - 1401 and 1427 before the stop
+     - 192 and 197
+     - 12808 for both, in all
+     - over 3600 each, unfinished
+
+The searches of D of all bits share their transients, so a bank runs about as many transients as
+ANQ_GDFF_1, each dearer by its device count. The main internal energy deck grows faster, since it
+holds one bank for each state of each data input, and it set the wall time of ANQ_GDFF2_1. The
+same deck of ANQ_GDFF4_1 ran past the hour that a deck may take at both corners, after every
+search had closed in 1401 transients at tt and 1427 at ss, so the characteriser now gives each of a
+bank's data inputs a deck of its own. With those decks the internal energy of ANQ_GDFF2_1 at tt
+took 782 processor-seconds and 253 s in four processes, where its two decks in the run above took
+1479 s, and no energy moved by more than 0.001 fJ. On the schematic netlists every bit of a bank gave the same limits, as their
+circuits are the same.
 
 Studies
 -------

@@ -7,11 +7,11 @@ from pathlib import Path
 import pytest
 
 from anquo.constraints import (CONSTRAINT_SLEWS_NS, DRIFT, EXTEND_NS, EXTENSIONS, HELD_BOUND, HOLD_PUSH_OUT, PUSH_OUT,
-                               SEARCH_RESOLUTION_NS, SEARCH_ROUNDS, VALUES, DataHold, DataSetup, Outcome, Point,
-                               PulseWidth, SearchError, SleepHold, SleepSetup, Trial, WakeHold, WakeSetup,
-                               point_text, pulse, search, trials_deck, worst)
+                               SEARCH_RESOLUTION_NS, SEARCH_ROUNDS, VALUES, Bit, DataHold, DataSetup, Outcome, Point,
+                               PulseWidth, SearchError, SleepHold, SleepSetup, Trial, WakeHold, WakeSetup, combine,
+                               point_text, pulse, search, trials_deck, value_names, worst)
 from anquo.crosscheck import CORNERS
-from anquo.library import read_trials
+from anquo.library import CharacteriseError, read_trials
 
 CASES = Path(__file__).parent / "cases" / "constraints"
 GDFF = ("ANQ_GDFF_1", ("CLK", "D", "SLEEP"))
@@ -575,3 +575,135 @@ def test_the_hold_of_d_keeps_the_crossing_nearest_the_failure_without_trying_abo
     found = search({"hold": arc}, "tt", None, tmp_path, runner=cell)
     for point, limit in found["hold"].items():
         assert within(limit, 0.070), (point_text(arc, point), limit)
+
+
+BANK = ("ANQ_GDFF2_1", ("CLK", "D0", "D1", "SLEEP"))
+BANK_BITS = (Bit("D0", "Q0"), Bit("D1", "Q1"))
+
+
+class BankCell(FakeCell):
+    """Stands in for a two-bit bank; each bit's values are a function of the trial and the bit"""
+
+    def __call__(self, task, trials, name):
+        self.batches.append((task, name, list(trials)))
+        values = {}
+        for index, trial in enumerate(trials):
+            for bit in BANK_BITS:
+                row = self.behaviour(trial, bit)
+                values.update({(index, f"{key}{bit.suffix}"): row[key] for key in VALUES})
+        return values
+
+
+def lane_offset(trial, bit):
+    """The offset that a bit's own search asked for in a trial, or None where the bit had none"""
+    offsets = dict(trial.offsets)
+    return offsets.get(bit.data, offsets.get(""))
+
+
+def bank_setup_cell(limits):
+    """Each bit captures with a push-out that grows as its own D comes later than its limit"""
+    def behaviour(trial, bit):
+        offset = lane_offset(trial, bit)
+        if offset is None or trial.offset is None:
+            return captures(trial)
+        if offset < limits[bit.data] - 0.02:
+            return misses(trial)
+        return captures(trial, max(PUSH_OUT + 0.2 * (limits[bit.data] - offset), 0.0))
+    return BankCell(behaviour)
+
+
+@pytest.mark.parametrize("limits", [{"D0": 0.050, "D1": 0.080}, {"D0": 0.080, "D1": 0.050}],
+                         ids=["bit 1 later", "bit 0 later"])
+def test_each_bit_of_a_bank_finds_its_own_setup_in_shared_transients(tmp_path, limits):
+    arcs = {bit.data: DataSetup(*BANK, BANK_BITS, bit) for bit in BANK_BITS}
+    cell = bank_setup_cell(limits)
+    found = search(arcs, "tt", None, tmp_path, runner=cell)
+    for bit in BANK_BITS:
+        for point, value in found[bit.data].items():
+            assert within(value, limits[bit.data]), (bit, point, value)
+
+    # Every transient drives both bits' D, each with its own wave where both asked
+    searched = cell.searched()
+    assert all({"D0", "D1"} <= set(trial.waves) for trial in searched)
+    both = [trial for trial in searched if len(trial.offsets) == 2]
+    assert both and all(trial.waves["D0"] != trial.waves["D1"] for trial in both
+                        if trial.offsets[0][1] != trial.offsets[1][1])
+    asked = sum(len(trial.offsets) for trial in searched)
+    print(f"constraints: {len(searched)} transients for {asked} trials of two bits")
+    assert len(searched) < asked
+
+
+def bank_held_cell(limits):
+    """Both bits hold at once; each moves further the earlier SLEEP comes before its own limit"""
+    return BankCell(lambda trial, bit: keeps(trial, q_move=ramped(limits[bit.data], trial.offset)))
+
+
+@pytest.mark.parametrize("limits", [{"D0": 0.040, "D1": 0.070}, {"D0": 0.070, "D1": 0.040}],
+                         ids=["bit 1 worse", "bit 0 worse"])
+def test_a_sleep_search_of_a_bank_takes_the_worst_bit(tmp_path, limits):
+    arc = SleepSetup(*BANK, False, BANK_BITS)
+    cell = bank_held_cell(limits)
+    found = search({"sleep": arc}, "tt", None, tmp_path, runner=cell)["sleep"]
+    for value in found.values():
+        assert within(value, max(limits.values()))
+    assert all(trial.waves["D0"] == trial.waves["D1"] for trial in cell.searched())
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.001), (0.001, 0.004)])
+def test_the_outcome_of_several_bits_is_the_least(first, second):
+    combined = combine([Outcome(True, first, 0.3), Outcome(True, second, 0.2)])
+    assert combined.holds and combined.margin == min(first, second) and combined.figure == 0.2
+    failed = combine([Outcome(first > second, first - 0.002), Outcome(second > first, second - 0.002)])
+    assert not failed.holds and failed.margin == pytest.approx(min(first, second) - 0.002)
+    assert combine([Outcome(True, first), Outcome(False)]) == Outcome(False)
+
+
+def test_a_bit_of_a_bank_that_misses_fails_the_shared_capture():
+    arc = SleepHold(*BANK, BANK_BITS)
+    trial = Trial({}, 10.0, 5.0, 6.0, 1, "rise")
+    values = {(0, "qend0"): VDD, (0, "delay0"): REFERENCE_S, (0, "qend1"): 0.0, (0, "delay1"): -1.0}
+    assert not arc.judge(values, 0, trial, VDD, (REFERENCE_S, REFERENCE_S)).holds
+    values.update({(0, "qend1"): VDD, (0, "delay1"): REFERENCE_S * (1 + PUSH_OUT + 1e-6)})
+    assert not arc.judge(values, 0, trial, VDD, (REFERENCE_S, REFERENCE_S)).holds
+    values[(0, "delay1")] = REFERENCE_S * (1 + PUSH_OUT - 1e-6)
+    assert arc.judge(values, 0, trial, VDD, (REFERENCE_S, REFERENCE_S)).holds
+
+
+def test_a_bank_deck_holds_every_bits_own_d_source(tmp_path):
+    cell = bank_setup_cell({"D0": 0.050, "D1": 0.080})
+    arcs = {bit.data: DataSetup(*BANK, BANK_BITS, bit) for bit in BANK_BITS}
+    search(arcs, "tt", None, tmp_path, runner=cell)
+    trial = next(trial for trial in cell.searched() if len(trial.offsets) == 2
+                 and trial.offsets[0][1] != trial.offsets[1][1])
+    text = trials_deck(*BANK, "tt", "cell.spice", [trial], bits=BANK_BITS)
+    lines = text.splitlines()
+    print(f"constraints: a bank trial with D0 at {trial.offsets[0][1]:.4f} ns and D1 at {trial.offsets[1][1]:.4f} ns")
+    for pin in BANK[1]:
+        assert f"V{pin} in_{pin.lower()} 0 PWL(0 0 1n 0)" in lines
+    sources = {pin: next(line for line in lines if line.startswith(f"alter @v{pin}[pwl]")) for pin in ("d0", "d1")}
+    assert sources["d0"] != sources["d1"]
+    for pin, offset in trial.offsets:
+        edge = times(trial.waves[pin], VDD / 2)[-1]
+        assert edge == pytest.approx(trial.edge - offset)
+    assert "X1 in_clk in_d0 in_d1 in_sleep q0 q1 vdd vss ANQ_GDFF2_1" in lines
+    assert any(line.startswith(".nodeset v(x1.m0)=") and " v(x1.m1)=" in line for line in lines)
+    for name in value_names(BANK_BITS):
+        assert f'echo "trial 0 {name} = ' in text, name
+    assert "meas tran smin1 min v(x1.s1)" in text
+
+
+def test_a_bank_output_without_a_bits_value_fails_naming_it():
+    log = "".join(f"trial 0 {name} = 0\n" for name in value_names(BANK_BITS) if name != "delay1")
+    with pytest.raises(CharacteriseError, match="no delay1 for trial 0"):
+        read_trials(log, 1, value_names(BANK_BITS))
+
+
+def test_the_late_wake_of_a_bank_reverses_each_bits_d_at_its_own_hold():
+    later = {key: value + 0.015 for key, value in HOLDS.items()}
+    arc = WakeSetup(*BANK, {"D0": HOLDS, "D1": later}, BANK_BITS)
+    for point in arc.points():
+        trial = arc.trial(point, 0.1, VDD)
+        key = (0.0186, 0.0186, "fall" if point.case == 0 else "rise")
+        assert times(trial.waves["D0"], VDD / 2)[-1] == pytest.approx(trial.edge + HOLDS[key])
+        assert times(trial.waves["D1"], VDD / 2)[-1] == pytest.approx(trial.edge + later[key])
+        assert "D" not in trial.waves

@@ -9,11 +9,13 @@ from liberty.types import Attribute, Group
 from anquo.library import SLEWS_NS, CharacteriseError, read_trials
 from anquo.crosscheck import CORNERS, CrossCheckError
 from anquo.energy import (ASLEEP_TOLERANCE, CLOCK_SLEW_NS, ENTRY_TOLERANCE, LEAKAGE_NAMES, POWER_TEMPLATE, QUIET_NS,
-                          asleep_cycle_agrees, asleep_twin, cell_edges, dynamic, edge_energies, edge_states,
-                          edge_times, energy_tables, holds, internal_energy, internal_power_groups, leakage,
-                          leakage_groups, leakage_states, measured_edges, power_template, setting_events,
-                          sleep_entry_agrees, trial_times)
+                          State, asleep_cycle_agrees, asleep_twin, cell_edges, dynamic, edge_energies, edge_states,
+                          edge_times, energy_deck, energy_tables, holds, internal_energy, internal_power_groups,
+                          leakage, leakage_groups, leakage_states, measured_edges, power_template, setting_events,
+                          sleep_entry_agrees, state_leakage, trial_times)
+from anquo.wake import schematic_text
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "energy"
 VDD = CORNERS["tt"][1]
 
@@ -308,3 +310,97 @@ def test_sleep_entry_comparison_holds_its_tolerance(side):
         else:
             with pytest.raises(CrossCheckError, match="sleep entry: .* outside"):
                 sleep_entry_agrees(pair, awake, asleep, sleep_fall, sleep_rise)
+
+
+def bank_leakage_output(cell, powers, lost=None):
+    """Trial lines of a bank's leakage run, with each state's power in pW and each output at its
+    stored level, or one output of one state half way"""
+    lines = []
+    for index, (state, power) in enumerate(zip(leakage_states(cell), powers)):
+        lines += [f"trial 0 s{index}_early = {power * 1e-12:.6g}", f"trial 0 s{index}_late = {power * 1e-12:.6g}"]
+        for output, bit in zip(state.outputs, state.bits()):
+            level = VDD / 2 if (index, output) == lost else bit * VDD
+            lines += [f"trial 0 s{index}_qlow{output[1:]} = {level:.6g}", f"trial 0 s{index}_qhigh{output[1:]} = {level:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_banks_leakage_states_hold_every_bit_alike():
+    states = leakage_states("ANQ_GDFF4_1")
+    assert len(states) == 16
+    for state in states:
+        levels = dict(state.levels)
+        assert len({levels[f"D{bit}"] for bit in range(4)}) == 1
+        assert state.bits() == (state.stored,) * 4
+    assert states[0].when() == "!CLK&!D0&!D1&!D2&!D3&!SLEEP&!Q0&!Q1&!Q2&!Q3"
+    floating = [state for state in states if dynamic("ANQ_GDFF4_1", state)]
+    assert [dict(state.levels)["D0"] + state.stored for state in floating] == [1, 1]
+
+
+@pytest.mark.parametrize("order", ["D and Q at 0 least", "D and Q at 0 most"])
+def test_a_banks_leakage_is_the_mean_over_its_bits_by_clk_and_sleep(netlist, order):
+    states = leakage_states("ANQ_GDFF2_1")
+    powers = [300.0 + 10.0 * index for index in range(len(states))]
+    if order == "D and Q at 0 most":
+        powers = powers[::-1]
+    text = bank_leakage_output("ANQ_GDFF2_1", powers)
+    figures = leakage("ANQ_GDFF2_1", "tt", None, netlist, runner=lambda folder, deck: text)
+    assert sorted(figures["states"]) == sorted(["!CLK&!SLEEP", "!CLK&SLEEP", "CLK&!SLEEP", "CLK&SLEEP"])
+    for when, value in figures["states"].items():
+        chosen = [power for state, power in zip(states, powers) if state.when().startswith(when.split("&")[0] + "&")
+                  and f"&{when.split('&')[1]}&" in f"&{state.when()}&"]
+        assert len(chosen) == 4
+        assert value == pytest.approx(sum(chosen) / 4)
+    assert figures["mean"] == pytest.approx(sum(powers) / len(powers))
+    assert len(figures["measured"]) == 16
+
+
+def test_a_bank_state_that_loses_one_bit_fails_naming_it(netlist):
+    text = bank_leakage_output("ANQ_GDFF2_1", [300.0] * 16, lost=(3, "Q1"))
+    with pytest.raises(CharacteriseError, match=r"ANQ_GDFF2_1 tt leakage in state CLK=0 D0=1 D1=1 SLEEP=0 Q0=1"
+                                                r" Q1=1: Q1 lies between 0\.600 and 0\.600 V"):
+        leakage("ANQ_GDFF2_1", "tt", None, netlist, runner=lambda folder, deck: text)
+
+
+def test_a_banks_leakage_output_without_one_bit_fails_naming_it(netlist):
+    text = "\n".join(line for line in bank_leakage_output("ANQ_GDFF2_1", [300.0] * 16).splitlines()
+                     if not line.startswith("trial 0 s5_qhigh1"))
+    with pytest.raises(CharacteriseError, match=r"ANQ_GDFF2_1 tt leakage in state .*: the ngspice output has no"
+                                                r" qhigh1 for trial 0"):
+        leakage("ANQ_GDFF2_1", "tt", None, netlist, runner=lambda folder, deck: text)
+
+
+def test_a_banks_data_inputs_take_the_whens_of_d_and_toggle_alone():
+    edges = cell_edges("ANQ_GDFF2_1")
+    whens = {(edge.pin, edge.when) for edge in edges}
+    assert ("D1", "!SLEEP & !CLK") in whens and ("CLK", "SLEEP") in whens and ("SLEEP", "CLK") in whens
+    for edge in edges:
+        levels = dict(edge.state.levels)
+        assert levels["D0"] == levels["D1"] == edge.state.stored
+        start, events = setting_events("ANQ_GDFF2_1", edge.state)
+        assert start["D0"] == start["D1"] == edge.state.stored
+    deck = energy_deck("ANQ_GDFF2_1", "tt", "cell.spice", edges, indices=[4])
+    source = {line.split()[0]: line for line in deck.splitlines() if line.startswith("V")}
+    assert edges[4].pin == "D0"
+    assert source["VD04"].count("{vdd}") > source["VD14"].count("{vdd}")
+    assert "X4 clk4 d04 d14 sleep4 q4_0 q4_1 vdd4 vss ANQ_GDFF2_1" in deck
+
+
+def test_a_banks_mixed_state_leaks_the_mean_of_its_uniform_states(tmp_path):
+    # Second simulation: a bank whose bits differ leaks the mean of the states in which every bit
+    # holds what one of them does, which is what the bank's leakage tables take
+    netlist = tmp_path / "ANQ_GDFF2_1.spice"
+    netlist.write_text(schematic_text(ROOT / "cells" / "ANQ_GDFF2_1" / "ANQ_GDFF2_1.topology"))
+    results = {}
+    for clock, sleep in ((1, 1), (1, 0)):
+        def state(d0, q0, d1, q1):
+            return State((("CLK", clock), ("D0", d0), ("D1", d1), ("SLEEP", sleep)), (q0, q1), ("Q0", "Q1"))
+
+        states = [state(0, 0, 0, 0), state(1, 1, 1, 1), state(0, 0, 1, 1), state(1, 0, 1, 0), state(0, 1, 0, 1),
+                  state(1, 0, 0, 1)]
+        print(f"energy: leakage of ANQ_GDFF2_1 at tt with CLK={clock} SLEEP={sleep}, uniform and mixed bits")
+        powers = state_leakage("ANQ_GDFF2_1", "tt", tmp_path / f"c{clock}s{sleep}", netlist, states)
+        results[(clock, sleep)] = powers
+        uniform_00, uniform_11, mixed, uniform_10, uniform_01, mixed_10_01 = powers
+        print(f"energy:   {', '.join(f'{power:.5g}' for power in powers)} pW")
+        assert mixed == pytest.approx((uniform_00 + uniform_11) / 2, rel=0.02)
+        assert mixed_10_01 == pytest.approx((uniform_10 + uniform_01) / 2, rel=0.02)
