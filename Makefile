@@ -1,7 +1,7 @@
 # Anquo cell library
 
 PYTHON ?= python3
-CELLS := ANQ_GDFF_1 ANQ_TGFF_1
+CELLS := ANQ_GDFF_1 ANQ_TGFF_1 ANQ_GDFF2_1
 VIEWS := build/cells
 SIGNOFF ?= signoff
 

@@ -13,25 +13,34 @@ paper's transmission-gate baseline.
 |---|---|---|---|
 | ANQ_GDFF_1 | gated flip-flop, captures D when CLK falls while SLEEP is low, holds its state while SLEEP is high | 30 | 38 sites |
 | ANQ_TGFF_1 | transmission-gate flip-flop, captures D when CLK falls | 26 | 32 sites |
+| ANQ_GDFF2_1 | two gated flip-flops sharing one clock and sleep stage, drawn and checked but not characterised yet | 52 | 95 sites |
+
+ANQ_GDFF4_1, the four-bit bank, has its topology table but does not route yet. Until a bank has
+its Liberty and Verilog model, you can place it and check its layout, but you cannot time or
+simulate it, and signoff/pending says why.
 
 ### Pins
 
 | Pin | Cells | Direction | Meaning |
 |---|---|---|---|
-| CLK | both | input | clock, D is captured when it falls |
-| D | both | input | data |
-| SLEEP | ANQ_GDFF_1 | input | asserted high, the clock is gated and Q holds its state |
-| Q | both | output | stored bit |
-| VDD, VSS | both | supply | rails on Metal1 |
+| CLK | all | input | clock, D is captured when it falls |
+| D | ANQ_GDFF_1, ANQ_TGFF_1 | input | data |
+| D0, D1 | ANQ_GDFF2_1 | input | data of bits 0 and 1 |
+| SLEEP | ANQ_GDFF_1, ANQ_GDFF2_1 | input | asserted high, the clock is gated and every Q holds its state |
+| Q | ANQ_GDFF_1, ANQ_TGFF_1 | output | stored bit |
+| Q0, Q1 | ANQ_GDFF2_1 | output | stored bits 0 and 1 |
+| VDD, VSS | all | supply | rails on Metal1 |
 
 SLEEP follows its name, so the paper's SLEEP and SLEEPB are exchanged here. SLEEP may change only
 while CLK is high, and it must fall before CLK falls. Using the library in a block, below, says how
 to launch it and how to check both rules.
 
 The widths are those that `make` draws from the floorplans that `make floorplans` found;
-anquo.layout prints them, and signoff reports the areas as CELL.area_um2. Both cells are wider
-than planned (22 and 21 sites) and than the 27 and 24 sites that the dense layout aims at, and
-their width rows stay open in signoff/pending. The wide pass gates are drawn as two fingers each.
+anquo.layout prints them, and signoff reports the areas as CELL.area_um2. ANQ_GDFF_1 and
+ANQ_TGFF_1 are wider than planned (22 and 21 sites) and than the 27 and 24 sites that the dense
+layout aims at, and their width rows stay open in signoff/pending. The floorplan of ANQ_GDFF2_1
+is written by hand, and the bank is 95 sites wide against the 54 of two sg13g2_dfrbpq_1. The wide
+pass gates are drawn as two fingers each.
 While SLEEP is high, an nmos footer on SLEEPB stops the clock input inverter of ANQ_GDFF_1, so
 that only its CLK pin still switches. doc/clock_path.rst describes the clock path and its sizes.
 
