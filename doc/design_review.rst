@@ -73,14 +73,17 @@ and names the part that will bring the check.
      - The gate cut is planted: tests/faults/keeper_gate_cut.patch removes the VSS poly contact
        from the committed ANQ_GDFF_1.tcl, its build runs ``python3 -m anquo.layout --from-script
        ANQ_GDFF_1`` (Magic and the implant step only), and the fault entry expects lvs to fail.
-       Signoff's faults check caught it in every run of this issue. The generator deletes each
-       output before Magic runs and checks that each exists and is newer than the script.
+       Signoff's faults check caught it in every run of this issue. The generator now runs Magic
+       in a scratch folder and puts each view in place only when all are complete. Once a cell's
+       rebuild fails, it removes that cell's earlier GDS, LEF and script, so none is left to be
+       judged (tests/test_layout.py, test_a_failed_rebuild_leaves_no_earlier_layout_to_judge).
        tests/test_faults.py checks that the patch applies to the committed script and matches
        its generator. The second fault, tests/faults/sleep_d_swap.patch, exchanges D and SLEEP on
        every device of the topology table, its build remakes only the CDL and the layout, and
        the fault entry expects signoff's logic check to fail. tests/test_faults.py checks that the
-       patch applies to the committed table. The faults of ANQ_GDFF4_1 and of the Monte Carlo
-       header are on the pending list.
+       patch applies to the committed table. The fault of ANQ_GDFF4_1 is written as
+       tests/faults/gdff4_gck_bit2.patch and tested to apply, but it is not a [[fault]] while the
+       bank does not route. It and the fault of the Monte Carlo header are on the pending list.
    * - R4
      - high
      - On the ihp-sg13g2 platform, LIB_FILES holds only the platform's own Liberty and
