@@ -135,12 +135,38 @@ def test_extracted_netlist_gives_probes_and_wire_capacitance(tmp_path):
     print("clock_skew: probes of a small extracted bank")
     path = tmp_path / "ANQ_GDFF2_1.spice"
     path.write_text(NETLIST)
-    ports, transistors, capacitors = clock_skew.read_cell(path, "ANQ_GDFF2_1")
+    ports, transistors, capacitors, _ = clock_skew.read_cell(path, "ANQ_GDFF2_1")
     bits = clock_skew.bit_suffixes(path, ports)
     assert bits == ["0", "1"]
     assert clock_skew.master_gate_node(path, transistors, "1") == "gck"
     assert clock_skew.wire_capacitance(capacitors, "gck") == pytest.approx(2.6)
     assert clock_skew.wire_capacitance(capacitors, "gckb") == pytest.approx(3.1)
+
+
+def test_rc_extraction_probes_the_piece_of_gck_at_the_gate(tmp_path):
+    print("clock_skew: probes of a bank extracted with wire resistance")
+    path = tmp_path / "ANQ_GDFF2_1.spice"
+    text = (NETLIST.replace("X1 db1 gck m1", "X1 db1__a_5927_96t0 gck__a_2167_96t2 m1__a_6245_96t0")
+            .replace("Cw1 gck VSS 2.5f", "Cw1 gck VSS 2.5f\nRw1 gck gck__a_2167_96t2 96.985"))
+    path.write_text(text)
+    ports, transistors, capacitors, resistors = clock_skew.read_cell(path, "ANQ_GDFF2_1")
+    assert clock_skew.master_gate_node(path, transistors, "1") == "gck__a_2167_96t2"
+    assert resistors == [("gck", "gck__a_2167_96t2", pytest.approx(96.985))]
+
+
+def test_rc_piece_of_gckb_on_a_master_gate_fails(tmp_path):
+    path = tmp_path / "ANQ_GDFF2_1.spice"
+    path.write_text(NETLIST.replace("X1 db1 gck m1", "X1 db1__a_1t0 gckb__a_2t1 m1__a_3t0"))
+    ports, transistors, _, _ = clock_skew.read_cell(path, "ANQ_GDFF2_1")
+    with pytest.raises(BenchError, match="driven by gckb__a_2t1, not GCK"):
+        clock_skew.master_gate_node(path, transistors, "1")
+
+
+def test_garbled_resistance_fails(tmp_path):
+    path = tmp_path / "ANQ_GDFF2_1.spice"
+    path.write_text(NETLIST.replace("Cw1 gck VSS 2.5f", "Cw1 gck VSS 2.5f\nRw1 gck gck__a_1t2 9x7"))
+    with pytest.raises(BenchError, match=r"'9x7' is not a SPICE number"):
+        clock_skew.read_cell(path, "ANQ_GDFF2_1")
 
 
 def test_missing_netlist_fails_naming_it(tmp_path):
@@ -166,7 +192,7 @@ def test_garbled_capacitance_fails(tmp_path):
 def test_missing_master_gate_fails(tmp_path):
     path = tmp_path / "ANQ_GDFF2_1.spice"
     path.write_text(NETLIST.replace("X1 db1 gck m1", "X1 db1 gck n1"))
-    ports, transistors, _ = clock_skew.read_cell(path, "ANQ_GDFF2_1")
+    ports, transistors, _, _ = clock_skew.read_cell(path, "ANQ_GDFF2_1")
     with pytest.raises(BenchError, match="no nmos between db1 and m1"):
         clock_skew.master_gate_node(path, transistors, "1")
 
@@ -174,7 +200,7 @@ def test_missing_master_gate_fails(tmp_path):
 def test_master_gate_on_gckb_fails(tmp_path):
     path = tmp_path / "ANQ_GDFF2_1.spice"
     path.write_text(NETLIST.replace("X1 db1 gck m1", "X1 db1 gckb m1"))
-    ports, transistors, _ = clock_skew.read_cell(path, "ANQ_GDFF2_1")
+    ports, transistors, _, _ = clock_skew.read_cell(path, "ANQ_GDFF2_1")
     with pytest.raises(BenchError, match="driven by gckb, not GCK"):
         clock_skew.master_gate_node(path, transistors, "1")
 

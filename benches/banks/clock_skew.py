@@ -26,6 +26,9 @@ BANK_CORNERS = ("tt", "ss")
 SLEW_PS = 100.0
 LOAD_FF = 10.0
 
+# Nets of a bit whose wire capacitance the report compares between the end bits
+BIT_NETS = ("s", "f", "q")
+
 # The farthest bit's clock-to-Q may lie this share past the nearest bit's
 SPREAD_LIMIT = 0.05
 
@@ -39,6 +42,7 @@ SETUP_NS = 1.5
 
 DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.IGNORECASE)
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+RESISTOR = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 SPICE_NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([afpnum]?)$", re.IGNORECASE)
 
@@ -56,7 +60,8 @@ def spice_number(path, number, text):
 
 
 def read_cell(path, cell):
-    """Ports, transistors and wire capacitors of a flat subcircuit that signoff extract wrote"""
+    """Ports, transistors, wire capacitors and wire resistors of a flat subcircuit that signoff
+    extract wrote"""
     path = Path(path)
     try:
         lines = path.read_text(encoding="utf-8").splitlines()
@@ -65,6 +70,7 @@ def read_cell(path, cell):
     ports = None
     transistors = []
     capacitors = []
+    resistors = []
     inside = False
     for number, line in enumerate(lines, start=1):
         words = line.split()
@@ -91,12 +97,22 @@ def read_cell(path, cell):
             first, second, value = capacitor.groups()
             capacitors.append((first.lower(), second.lower(), spice_number(path, number, value)))
             continue
+        resistor = RESISTOR.match(line)
+        if resistor:
+            first, second, value = resistor.groups()
+            resistors.append((first.lower(), second.lower(), spice_number(path, number, value)))
+            continue
         raise BenchError(f"{path}:{number}: line not understood: {line.strip()}")
     if ports is None:
         raise BenchError(f"{path}: no subcircuit {cell}")
     if not transistors:
         raise BenchError(f"{path}: no transistors in {cell}")
-    return ports, transistors, capacitors
+    return ports, transistors, capacitors, resistors
+
+
+def net_of(node):
+    """The net of an extracted node: an RC extraction names the pieces of net N as N__..."""
+    return node.split("__")[0]
 
 
 def bit_suffixes(path, ports):
@@ -116,14 +132,14 @@ def master_gate_node(path, transistors, suffix):
     """The GCK node at the gate of a bit's nmos master pass gate, from DB to M"""
     ends = {f"db{suffix}", f"m{suffix}"}
     found = [gate for drain, gate, source, kind in transistors
-             if kind.endswith("nmos") and {drain, source} == ends]
+             if kind.endswith("nmos") and {net_of(drain), net_of(source)} == ends]
     if not found:
         raise BenchError(f"{path}: no nmos between db{suffix} and m{suffix}, the master pass gate of bit"
                          f" {suffix or 0}")
     nodes = sorted(set(found))
     if len(nodes) > 1:
         raise BenchError(f"{path}: the master pass gate of bit {suffix or 0} has gates on {' '.join(nodes)}")
-    if not nodes[0].startswith("gck") or nodes[0].startswith("gckb"):
+    if net_of(nodes[0]) != "gck":
         raise BenchError(f"{path}: the master pass gate of bit {suffix or 0} is driven by {nodes[0]}, not GCK")
     return nodes[0]
 
@@ -304,7 +320,7 @@ def numbers(path, text, name):
 # runs
 def run(cell, corner, extracted, slew_ps=SLEW_PS, load_ff=LOAD_FF, tag=""):
     netlist = Path(extracted) / f"{cell}.spice"
-    ports, transistors, capacitors = read_cell(netlist, cell)
+    ports, transistors, capacitors, resistors = read_cell(netlist, cell)
     bits = bit_suffixes(netlist, ports)
     first, last = probe_bits(bits)
     probes = {"first": master_gate_node(netlist, transistors, first),
@@ -320,6 +336,8 @@ def run(cell, corner, extracted, slew_ps=SLEW_PS, load_ff=LOAD_FF, tag=""):
     result["bits"] = len(bits)
     result["gck_ff"] = wire_capacitance(capacitors, "gck")
     result["gckb_ff"] = wire_capacitance(capacitors, "gckb")
+    result["bit_ff"] = {net: (wire_capacitance(capacitors, f"{net}{first}"),
+                              wire_capacitance(capacitors, f"{net}{last}")) for net in BIT_NETS}
     print(f"clock_skew: {cell} at {corner}{tag}: skew {result['skew']:.2f} ps, clock-to-Q spread"
           f" {100 * result['spread']:.2f} %", flush=True)
     return result
@@ -331,14 +349,15 @@ def report_lines(results, single, liberty):
              "cell, corner, bits, GCK wire fF, GCKB wire fF, GCK node at bit 0, at the last bit,"
              " CLK fall to GCK fall at bit 0 and the last bit (ps, Q rising edge), skew (ps),"
              " clock-to-Q rise at bit 0 and the last bit (ps), fall at bit 0 and the last bit (ps),"
-             " greatest spread (%), within 5 %"]
+             " greatest spread (%), within 5 %, wire fF of S, F and Q at bit 0 and the last bit"]
     for (cell, corner), result in results.items():
         lines.append(f"{cell}, {corner}, {result['bits']}, {result['gck_ff']:.2f}, {result['gckb_ff']:.2f},"
                      f" {result['probes']['first']}, {result['probes']['last']},"
                      f" {result['gck_first_rise']:.2f}, {result['gck_last_rise']:.2f}, {result['skew']:.2f},"
                      f" {result['tcq_first_rise']:.2f}, {result['tcq_last_rise']:.2f},"
                      f" {result['tcq_first_fall']:.2f}, {result['tcq_last_fall']:.2f},"
-                     f" {100 * result['spread']:.2f}, {'yes' if within(result) else 'no'}")
+                     f" {100 * result['spread']:.2f}, {'yes' if within(result) else 'no'}, "
+                     + ", ".join(f"{first:.2f}, {last:.2f}" for first, last in result["bit_ff"].values()))
     bench, at_point = single
     lines.append(f"{SINGLE}, tt, bench at {SLEW_PS:g} ps and {LOAD_FF:g} fF: clock-to-Q rise"
                  f" {bench['tcq_first_rise']:.1f} ps, fall {bench['tcq_first_fall']:.1f} ps")
