@@ -1,7 +1,9 @@
 # Anquo cell library
 
 PYTHON ?= python3
-CELLS := ANQ_GDFF_1 ANQ_TGFF_1 ANQ_GDFF2_1
+CELLS := ANQ_GDFF_1 ANQ_TGFF_1 ANQ_GDFF2_1 ANQ_GDFF4_1
+# the cells that CHARACTERISED in anquo/library.py names
+CHARACTERISED := ANQ_GDFF_1 ANQ_TGFF_1 ANQ_GDFF2_1
 VIEWS := build/cells
 SIGNOFF ?= signoff
 
@@ -26,7 +28,7 @@ $(CELLS):
 	$(PYTHON) -m anquo.layout --out $(VIEWS) $@
 
 # Liberty at tt and ss, from the netlists that signoff extracts from the layouts
-liberty: views
+liberty: template benches $(CHARACTERISED)
 	$(PYTHON) -m anquo.characterise --out build/lib
 
 # Verilog models, with specify values from the typical Liberty
@@ -64,11 +66,12 @@ block-sim:
 # copy generated views over the committed ones, and plant the faults again
 update: views liberty verilog
 	for cell in $(CELLS); do \
-	    cp $(VIEWS)/$$cell/$$cell.cdl $(VIEWS)/$$cell/$$cell.tcl $(VIEWS)/$$cell/$$cell.lef $(VIEWS)/$$cell/$$cell.v cells/$$cell/; \
+	    cp $(VIEWS)/$$cell/$$cell.cdl $(VIEWS)/$$cell/$$cell.tcl $(VIEWS)/$$cell/$$cell.lef cells/$$cell/; \
 	done
+	for cell in $(CHARACTERISED); do cp $(VIEWS)/$$cell/$$cell.v cells/$$cell/; done
 	cp build/benches/*.cir benches/power/
 	cp build/lib/*.lib lib/
-	cp build/lib/sleep_timing.csv doc/
+	cp build/lib/sleep_timing*.csv doc/
 	$(PYTHON) tests/faults/make_keeper_gate_cut.py
 
 test: pytest signoff second

@@ -261,7 +261,8 @@ def data_name(kind, bit):
 
 def arcs_of(cell, bits=None):
     """Every constraint search of one cell but the late wake, which needs the hold of D. Each bit
-    has its own setup and hold of D; the searches of the shared pins judge every bit."""
+    has its own setup and hold of D, searched with the other bits' D at rest; the searches of the
+    shared pins judge every bit."""
     pins = CELLS[cell]["inputs"]
     bits = bits or listed_bits(cell)
     arcs = {}

@@ -326,11 +326,12 @@ class DataSetup(Arc):
     def shares(self):
         return f"{type(self).__name__} {self.lane.data}"
 
-    def bundle(self):
-        return type(self).__name__
-
     def filler(self, point, vdd):
-        return self.trial(point, self.reference(point), vdd).waves["D"]
+        """Another bit's D held at the level that its trial starts from. A bit whose D comes near
+        its limit slows the shared GCK, which pushed the other bit's clock-to-Q out by about 0.7 %
+        however early that bit's own D came, so each bit is searched with the others at rest."""
+        start = self.trial(point, self.reference(point), vdd).waves["D"][0][1]
+        return [(0.0, start), (1.0, start)]
 
     def points(self):
         return [Point(d, c, sense) for d in CONSTRAINT_SLEWS_NS for c in CONSTRAINT_SLEWS_NS
@@ -630,7 +631,9 @@ def trials_deck(cell, pins, corner, netlist, trials, truncation=TRUNCATION, step
                           "end"]
             else:
                 lines.append(f"echo \"trial {index} delay{x} = 0\"")
-            if trial.master:
+            # A bit at rest has no D edge to time its master from
+            data = trial.waves.get(bit.data, [])
+            if trial.master and len({level for _, level in data}) > 1:
                 lines += [f"meas tran master{x} trig v(in_{bit.data.lower()}) val={0.5 * vdd} cross=1"
                           f" targ v(x1.{bit.master}) val={0.5 * vdd} cross=1",
                           f"echo \"trial {index} master{x} = $&master{x}\""]

@@ -29,7 +29,7 @@ CELLS = {
 }
 
 # The cells that the characteriser and the Verilog writer build today
-CHARACTERISED = ("ANQ_GDFF_1", "ANQ_TGFF_1")
+CHARACTERISED = ("ANQ_GDFF_1", "ANQ_TGFF_1", "ANQ_GDFF2_1")
 
 
 TRIAL = re.compile(r"^trial (\d+) (\w+) = (\S+)$")

@@ -239,7 +239,7 @@ named twice or a port in no bit stops the build with the table named.
      - one transient a point captures on every bit, each Qi with the table's load
    * - setup and hold of Di against the falling CLK
      - each bit
-     - each bit's Di carries its own trial offset, judged by its own Qi
+     - Di moves in transients of its own, with the other bits' D at rest, judged by its own Qi
    * - the three SLEEP constraints, the pulse widths of CLK and the rows of the SLEEP table
      - the bank, the worst bit
      - every bit stores the case's bit, and a trial holds only where every bit holds
@@ -256,12 +256,19 @@ named twice or a port in no bit stops the build with the table named.
      - the four states of CLK and SLEEP
      - see below
 
-The bits of a search run in the same transients. In a search of the setup or hold of D, each
-bit's Di takes the offset that its own search asks for under the one shared CLK, so a round of all
-bits costs the transients of one. A bit whose search has closed, or asks for fewer offsets in that
-round, gets a D at its reference offset, far from its limit. A search of SLEEP or of a CLK pulse
-judges every bit, and its margin is the least of any bit's, so the limit found is the worst bit's.
-The late wake reverses each bit's D at that bit's own hold time.
+A search of SLEEP or of a CLK pulse runs every bit in the same transients and judges every bit,
+and its margin is the least of any bit's, so the limit found is the worst bit's. A search of the
+setup or hold of Di moves Di alone and holds every other bit's D at the level its trial starts
+from, as signoff's arcs check does. The bits are not independent. A bit whose D arrives near its
+own limit has its master still switching at the CLK fall, which slows the shared GCK. On the
+extracted ANQ_GDFF2_1 at tt it pushed the other bit's clock-to-Q out by about 0.7 % however
+early that bit's D came, against the 0.5 % that decides a setup. An earlier characteriser moved
+each bit's Di by its own search's offset in shared transients, and its search of D1's falling
+setup at a CLK slew of 516 ps climbed to 2.13 ns, where D0's was 0.15 ns. A variant of the
+characteriser that moved every D together, not kept, gave 287.9 ps for the setup of D0 falling at
+ss and that slew, where signoff's arcs check found the cell working at 201.5 ps with D1 at rest.
+Searching each bit on its own costs the bank about as many transients again for D, but gives the
+limit that Liberty means. The late wake reverses each bit's D at that bit's own hold time.
 
 The internal power of CLK and SLEEP is that of the whole bank, since the shared stage switches once
 for all bits. Every bit stores the same bit in each state, and the states of the two stored levels
@@ -426,11 +433,10 @@ the plan with their 264 devices would take about 424 processor-minutes at two co
 plan's 40. The plan cannot close at this cost, and plan:budget:characterisation stays on the
 pending list with these figures (doc/design_review.rst, finding R21).
 
-The banks may run 2600 transients for ANQ_GDFF2_1 and 5000 for ANQ_GDFF4_1. Their layouts are
-not drawn yet, so they were run on netlists written from their topology tables, which have no
-wiring capacitance, with ``--no-extract``. The same code took 1494 processor-seconds for
-ANQ_GDFF_1 at tt on such a netlist, against 1560 in a run of the same code on its extracted
-netlist.
+The banks may run 2600 transients for ANQ_GDFF2_1 and 5000 for ANQ_GDFF4_1. ANQ_GDFF2_1 is
+characterised with the other two cells on its extracted netlist. ANQ_GDFF4_1 is not, since it
+would take about twice the processor time of ANQ_GDFF2_1 and .ci/run could not hold it within its
+hour, so its Liberty and Verilog model stay on the pending list (plan:view:ANQ_GDFF4_1/liberty).
 
 .. list-table::
    :header-rows: 1
@@ -439,27 +445,34 @@ netlist.
      - Transients
      - Processes
      - Processor s
-     - Wall s of the main internal energy deck
    * - ANQ_GDFF2_1 at tt
-     - 1386
-     - 191
-     - 3064
-     - 1479
-   * - ANQ_GDFF4_1 at tt and ss, stopped
-     - 1401 and 1427 before the stop
-     - 192 and 197
-     - 12808 for both, in all
-     - over 3600 each, unfinished
+     - 1785
+     - 227
+     - 3142
+   * - ANQ_GDFF2_1 at ss
+     - 1778
+     - 232
+     - 3172
 
-The searches of D of all bits share their transients, so a bank runs about as many transients as
-ANQ_GDFF_1, each dearer by its device count. The main internal energy deck grows faster, since it
-holds one bank for each state of each data input, and it set the wall time of ANQ_GDFF2_1. The
-same deck of ANQ_GDFF4_1 ran past the hour that a deck may take at both corners, after every
-search had closed in 1401 transients at tt and 1427 at ss, so the characteriser now gives each of a
-bank's data inputs a deck of its own. With those decks the internal energy of ANQ_GDFF2_1 at tt
-took 782 processor-seconds and 253 s in four processes, where its two decks in the run above took
-1479 s, and no energy moved by more than 0.001 fJ. On the schematic netlists every bit of a bank gave the same limits, as their
-circuits are the same.
+These are the figures of ``python3 -m anquo.characterise`` on the three cells at both corners, on
+a machine that also ran a layout of ANQ_GDFF4_1 and two benches on three of its eight cores. The
+whole run took 165.8 processor-minutes of ngspice and 1604 s. ANQ_GDFF_1 took 1402 and 1421
+processor-seconds in it, 5 % more than in the runs above.
+
+A bank's searches of SLEEP and of the CLK pulses share their transients among the bits, and each
+bit's searches of D run transients of their own, so ANQ_GDFF2_1 ran about 370 transients more
+than ANQ_GDFF_1 at each corner, each dearer by its device count. The main internal energy deck
+grows faster, since it holds one bank for each state of each data input, so the characteriser
+gives each of a bank's data inputs a deck of its own. An earlier run of ANQ_GDFF4_1 with one deck for all data inputs ran past
+the hour that a deck may take at both corners, after every search had closed in 1401 transients at
+tt and 1427 at ss.
+
+signoff extracts every cell with capacitance alone. With ``parasitics = "rc"`` on ANQ_GDFF2_1, a
+search deck of twelve transients took 30.1 processor-seconds against 19.6, the clock-to-Q of the
+trials moved by up to 2 %, and ANQ_GDFF2_1 took 193 processor-minutes at two corners with the bits'
+searches of D still sharing transients, so the banks stay on the capacitance-only extraction. benches/banks/clock_skew.py read a GCK skew of 0.63 ps
+between the end bits at tt and 0.62 ps at ss on that RC extraction (its report as committed at
+ac48bd2), where the capacitance-only one has GCK on one node.
 
 Studies
 -------

@@ -760,4 +760,644 @@ library (anquo_ss_1p08V_125C) {
       }
     }
   }
+  cell (ANQ_GDFF2_1) {
+    area : 172.368;
+    cell_leakage_power : 99805.665;
+    leakage_power () {
+      value : 304792.6225;
+      when : "!CLK&!SLEEP";
+    }
+    leakage_power () {
+      value : 31538.2475;
+      when : "!CLK&SLEEP";
+    }
+    leakage_power () {
+      value : 31793.2275;
+      when : "CLK&!SLEEP";
+    }
+    leakage_power () {
+      value : 31098.5625;
+      when : "CLK&SLEEP";
+    }
+    ff (IQ0, IQN0) {
+      clocked_on : "!CLK & !SLEEP";
+      next_state : "D0";
+    }
+    ff (IQ1, IQN1) {
+      clocked_on : "!CLK & !SLEEP";
+      next_state : "D1";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.005392;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.540368, 0.714951, 1.514934" \
+          );
+        }
+        fall_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.321004, 0.663256, 1.274340" \
+          );
+        }
+      }
+      internal_power () {
+        when : "SLEEP";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "-0.002369, -0.002643, -0.002790, -0.002900, -0.002946" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.002424, 0.002680, 0.002819, 0.002923, 0.002966" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!SLEEP";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.020797, 0.020566, 0.020505, 0.021693, 0.024021" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.026693, 0.026571, 0.026397, 0.027284, 0.029422" \
+          );
+        }
+      }
+    }
+    pin (D0) {
+      direction : "input";
+      capacitance : 0.001363;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.006092, -0.167822, -0.437710", \
+            "0.210607, 0.036837, -0.236199", \
+            "0.677574, 0.481669, 0.187548" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.272610, 0.171497, 0.422228", \
+            "0.492276, 0.393907, 0.662082", \
+            "1.080368, 0.979456, 1.142132" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.161761, 0.329441, 0.613315", \
+            "0.051689, 0.200154, 0.468396", \
+            "0.120814, 0.214086, 0.435056" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.155349, 0.322630, 0.563937", \
+            "0.086764, 0.229691, 0.453699", \
+            "0.055548, 0.136027, 0.272948" \
+          );
+        }
+      }
+      internal_power () {
+        when : "SLEEP | CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.005629, 0.005604, 0.005585, 0.005861, 0.006415" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.007322, 0.007283, 0.007272, 0.007614, 0.008226" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!SLEEP & !CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.000530, 0.000487, 0.000500, 0.000767, 0.001223" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.001891, 0.001837, 0.001853, 0.002105, 0.002535" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : "input";
+      capacitance : 0.001302;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.008812, -0.164644, -0.435386", \
+            "0.213724, 0.040890, -0.233605", \
+            "0.684358, 0.487154, 0.193612" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.261422, 0.158807, 0.144825", \
+            "0.482076, 0.382095, 0.685573", \
+            "1.063787, 0.969402, 1.159673" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.162597, 0.328040, 0.612798", \
+            "0.047854, 0.199550, 0.478490", \
+            "0.093049, 0.185004, 0.420496" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.168891, 0.335824, 0.581624", \
+            "0.096213, 0.239877, 0.476243", \
+            "0.070797, 0.152303, 0.294591" \
+          );
+        }
+      }
+      internal_power () {
+        when : "SLEEP | CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.005552, 0.005527, 0.005508, 0.005788, 0.006344" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.007232, 0.007193, 0.007183, 0.007529, 0.008146" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!SLEEP & !CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.000585, 0.000544, 0.000555, 0.000816, 0.001266" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.001981, 0.001929, 0.001943, 0.002188, 0.002612" \
+          );
+        }
+      }
+    }
+    pin (SLEEP) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.005828;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "-0.191967, -0.376507, -0.684379", \
+            "-0.296471, -0.466431, -0.736794", \
+            "-0.375645, -0.534907, -0.829402" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.333889, 0.507416, 0.810013", \
+            "0.564539, 0.734858, 0.995804", \
+            "2.161121, 2.306125, 2.468189" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "-0.150145, -0.241291, -0.406278", \
+            "-0.321097, -0.369460, -0.468428", \
+            "-0.466108, -0.533341, -0.607972" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.009154, 0.009070, 0.008780, 0.008755, 0.009205" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.013600, 0.013458, 0.013404, 0.013663, 0.014198" \
+          );
+        }
+      }
+    }
+    pin (Q0) {
+      direction : "output";
+      function : "IQ0";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.415610, 0.513153, 0.680925, 1.145320, 1.629270", \
+            "0.448872, 0.546416, 0.714083, 1.178610, 1.662540", \
+            "0.539435, 0.636951, 0.804795, 1.269960, 1.753840", \
+            "0.758810, 0.856290, 1.024180, 1.489460, 1.976740", \
+            "0.911610, 1.008890, 1.176810, 1.642770, 2.126370" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.032099, 0.154413, 0.392523, 1.057030, 1.750540", \
+            "0.032096, 0.154424, 0.392532, 1.057100, 1.750480", \
+            "0.032102, 0.154634, 0.393464, 1.061530, 1.753230", \
+            "0.032070, 0.154340, 0.393360, 1.060040, 1.760630", \
+            "0.032040, 0.154580, 0.393670, 1.059870, 1.756230" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.347308, 0.439889, 0.593581, 1.017040, 1.456860", \
+            "0.381389, 0.473833, 0.627238, 1.050510, 1.490330", \
+            "0.473680, 0.565779, 0.718760, 1.142280, 1.582030", \
+            "0.696170, 0.788200, 0.940770, 1.363830, 1.805620", \
+            "0.854240, 0.946430, 1.098970, 1.521660, 1.962320" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.029888, 0.134294, 0.336857, 0.903040, 1.493530", \
+            "0.029898, 0.134210, 0.337002, 0.903210, 1.493600", \
+            "0.029940, 0.134289, 0.336740, 0.906040, 1.496080", \
+            "0.030410, 0.134370, 0.336460, 0.905840, 1.499330", \
+            "0.031190, 0.134610, 0.336870, 0.905080, 1.497660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.395909, 0.493426, 0.661192, 1.125600, 1.609560", \
+            "0.426328, 0.523842, 0.691628, 1.156020, 1.639990", \
+            "0.516865, 0.614382, 0.782052, 1.247690, 1.731150", \
+            "0.729470, 0.826930, 0.994810, 1.460370, 1.947410", \
+            "0.859940, 0.957130, 1.124880, 1.590250, 2.074670" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.032095, 0.154578, 0.392507, 1.057040, 1.750550", \
+            "0.032096, 0.154693, 0.392911, 1.057150, 1.750540", \
+            "0.032102, 0.154483, 0.393665, 1.060500, 1.752850", \
+            "0.032090, 0.154340, 0.392980, 1.061440, 1.761130", \
+            "0.032030, 0.154670, 0.392870, 1.059530, 1.756390" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.327454, 0.420120, 0.573820, 0.997380, 1.437230", \
+            "0.358690, 0.451214, 0.604642, 1.028000, 1.467860", \
+            "0.451379, 0.543505, 0.696520, 1.120000, 1.559850", \
+            "0.671870, 0.763990, 0.916560, 1.339490, 1.779840", \
+            "0.813340, 0.905750, 1.058320, 1.481240, 1.922850" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.029861, 0.134315, 0.336565, 0.903150, 1.493570", \
+            "0.029838, 0.134316, 0.337017, 0.903220, 1.493600", \
+            "0.029879, 0.134288, 0.336930, 0.906330, 1.496190", \
+            "0.030540, 0.134400, 0.336360, 0.905820, 1.498320", \
+            "0.031820, 0.134730, 0.336680, 0.905940, 1.496460" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : "output";
+      function : "IQ1";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.397952, 0.496068, 0.663617, 1.128410, 1.612500", \
+            "0.431217, 0.529333, 0.696992, 1.161630, 1.645760", \
+            "0.521807, 0.619907, 0.787426, 1.252620, 1.736950", \
+            "0.741050, 0.839130, 1.006670, 1.471760, 1.959810", \
+            "0.893390, 0.991320, 1.158870, 1.624620, 2.108820" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.028003, 0.149786, 0.388512, 1.053030, 1.746430", \
+            "0.027999, 0.149943, 0.388678, 1.053020, 1.746420", \
+            "0.028005, 0.150095, 0.389412, 1.057560, 1.748800", \
+            "0.027990, 0.149890, 0.388240, 1.057090, 1.757260", \
+            "0.028020, 0.150030, 0.389230, 1.056210, 1.753120" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.318503, 0.411437, 0.564683, 0.987560, 1.427190", \
+            "0.352556, 0.445319, 0.598304, 1.021050, 1.460690", \
+            "0.444914, 0.537363, 0.690010, 1.112900, 1.552600", \
+            "0.665960, 0.758420, 0.910820, 1.333290, 1.775310", \
+            "0.821830, 0.914490, 1.066930, 1.489610, 1.930430" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.025946, 0.130038, 0.333130, 0.899280, 1.489820", \
+            "0.025960, 0.130148, 0.333273, 0.899470, 1.489890", \
+            "0.025986, 0.130040, 0.333140, 0.902610, 1.493010", \
+            "0.026500, 0.130130, 0.332630, 0.901950, 1.495750", \
+            "0.027400, 0.130250, 0.333130, 0.902390, 1.493970" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.378153, 0.476240, 0.643784, 1.108600, 1.592700", \
+            "0.408577, 0.506674, 0.674199, 1.139010, 1.623090", \
+            "0.499201, 0.597289, 0.764945, 1.230560, 1.714430", \
+            "0.711760, 0.809820, 0.977390, 1.443150, 1.930010", \
+            "0.841620, 0.939470, 1.107020, 1.572520, 2.057300" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.027990, 0.149989, 0.388519, 1.053030, 1.746430", \
+            "0.027991, 0.150135, 0.388547, 1.052900, 1.746400", \
+            "0.027992, 0.149988, 0.388672, 1.057180, 1.749080", \
+            "0.028000, 0.149840, 0.388570, 1.056160, 1.755870", \
+            "0.028010, 0.150110, 0.389300, 1.055300, 1.750810" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.298825, 0.391851, 0.545110, 0.968090, 1.407750", \
+            "0.330067, 0.422905, 0.575908, 0.998730, 1.438420", \
+            "0.422913, 0.515385, 0.668070, 1.091190, 1.530690", \
+            "0.641090, 0.733610, 0.886070, 1.308590, 1.749430", \
+            "0.779070, 0.872000, 1.024480, 1.446960, 1.888290" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.025901, 0.129982, 0.332851, 0.899420, 1.489880", \
+            "0.025887, 0.129997, 0.333249, 0.899500, 1.489900", \
+            "0.025909, 0.130035, 0.333270, 0.902270, 1.493030", \
+            "0.026670, 0.130240, 0.332750, 0.902100, 1.494460", \
+            "0.028120, 0.130350, 0.332920, 0.901790, 1.493690" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -760,4 +760,644 @@ library (anquo_tt_1p20V_25C) {
       }
     }
   }
+  cell (ANQ_GDFF2_1) {
+    area : 172.368;
+    cell_leakage_power : 328052.4084;
+    leakage_power () {
+      value : 1267993.6532;
+      when : "!CLK&!SLEEP";
+    }
+    leakage_power () {
+      value : 14774.253;
+      when : "!CLK&SLEEP";
+    }
+    leakage_power () {
+      value : 14782.768;
+      when : "CLK&!SLEEP";
+    }
+    leakage_power () {
+      value : 14658.9592;
+      when : "CLK&SLEEP";
+    }
+    ff (IQ0, IQN0) {
+      clocked_on : "!CLK & !SLEEP";
+      next_state : "D0";
+    }
+    ff (IQ1, IQN1) {
+      clocked_on : "!CLK & !SLEEP";
+      next_state : "D1";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.005582;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.319180, 0.512195, 1.097511" \
+          );
+        }
+        fall_constraint (pulse_width_3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.197438, 0.471478, 0.801349" \
+          );
+        }
+      }
+      internal_power () {
+        when : "SLEEP";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "-0.003132, -0.003475, -0.003633, -0.003750, -0.003797" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.003113, 0.003489, 0.003649, 0.003763, 0.003807" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!SLEEP";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.025316, 0.025073, 0.025408, 0.029270, 0.035669" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.033186, 0.033085, 0.033228, 0.036910, 0.043425" \
+          );
+        }
+      }
+    }
+    pin (D0) {
+      direction : "input";
+      capacitance : 0.001404;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "-0.000840, -0.134912, -0.271734", \
+            "0.164026, 0.028104, -0.115419", \
+            "0.477519, 0.301310, 0.141390" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.164069, 0.101208, 0.370921", \
+            "0.356852, 0.301578, 0.565930", \
+            "0.786818, 0.709538, 0.870991" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.097094, 0.229585, 0.384513", \
+            "0.042405, 0.153949, 0.308511", \
+            "0.164983, 0.221997, 0.359471" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.094364, 0.220810, 0.334174", \
+            "0.044428, 0.144856, 0.250551", \
+            "0.028722, 0.069132, 0.112617" \
+          );
+        }
+      }
+      internal_power () {
+        when : "SLEEP | CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.006855, 0.006845, 0.006934, 0.007940, 0.009602" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.008995, 0.008952, 0.009083, 0.010243, 0.011999" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!SLEEP & !CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.000551, 0.000542, 0.000662, 0.001549, 0.002918" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.002270, 0.002245, 0.002383, 0.003250, 0.004589" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : "input";
+      capacitance : 0.001343;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.001172, -0.133152, -0.270138", \
+            "0.166022, 0.030413, -0.113505", \
+            "0.482969, 0.305642, 0.145607" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.157498, 0.092989, 0.390377", \
+            "0.350211, 0.295503, 0.585591", \
+            "0.775063, 0.703883, 0.882609" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.096203, 0.227555, 0.383326", \
+            "0.037227, 0.151740, 0.312327", \
+            "0.139540, 0.198034, 0.350940" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.102286, 0.228987, 0.346305", \
+            "0.049794, 0.151276, 0.266326", \
+            "0.038927, 0.080613, 0.128544" \
+          );
+        }
+      }
+      internal_power () {
+        when : "SLEEP | CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.006760, 0.006749, 0.006839, 0.007851, 0.009519" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.008883, 0.008840, 0.008973, 0.010143, 0.011907" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!SLEEP & !CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.000623, 0.000614, 0.000727, 0.001600, 0.002958" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.002384, 0.002355, 0.002490, 0.003344, 0.004671" \
+          );
+        }
+      }
+    }
+    pin (SLEEP) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.006025;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "-0.120673, -0.264095, -0.431856", \
+            "-0.193106, -0.323531, -0.477013", \
+            "-0.208924, -0.338405, -0.536754" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "0.203995, 0.342286, 0.509054", \
+            "0.500665, 0.623862, 0.744523", \
+            "2.111523, 2.185664, 2.233694" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          index_2 ( \
+            "0.0186, 0.51636, 2.5074" \
+          );
+          values ( \
+            "-0.094987, -0.167309, -0.243936", \
+            "-0.217319, -0.254919, -0.281693", \
+            "-0.261775, -0.303347, -0.336392" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.011430, 0.011228, 0.010897, 0.011510, 0.013082" \
+          );
+        }
+        fall_power (passive_power_5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          values ( \
+            "0.016800, 0.016619, 0.016695, 0.017693, 0.019368" \
+          );
+        }
+      }
+    }
+    pin (Q0) {
+      direction : "output";
+      function : "IQ0";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.256705, 0.319042, 0.425997, 0.722189, 1.030750", \
+            "0.287774, 0.350099, 0.457119, 0.753282, 1.061840", \
+            "0.360638, 0.422979, 0.529990, 0.827220, 1.135660", \
+            "0.497160, 0.559480, 0.666450, 0.963680, 1.271710", \
+            "0.572640, 0.634830, 0.741850, 1.038530, 1.348100" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.020489, 0.099474, 0.254101, 0.683709, 1.131570", \
+            "0.020479, 0.099601, 0.254283, 0.683646, 1.131580", \
+            "0.020477, 0.099423, 0.254084, 0.686510, 1.134460", \
+            "0.020450, 0.099390, 0.253710, 0.686700, 1.134980", \
+            "0.020460, 0.099450, 0.254110, 0.685300, 1.137220" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.216689, 0.272996, 0.364602, 0.617420, 0.880370", \
+            "0.248203, 0.304391, 0.395882, 0.648760, 0.911680", \
+            "0.321657, 0.377748, 0.469140, 0.722040, 0.985640", \
+            "0.460780, 0.517090, 0.608410, 0.861200, 1.124200", \
+            "0.540940, 0.597560, 0.688890, 0.941640, 1.204930" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.018585, 0.081328, 0.203043, 0.544890, 0.900700", \
+            "0.018593, 0.081368, 0.203345, 0.545110, 0.900660", \
+            "0.018661, 0.081385, 0.203000, 0.546410, 0.904170", \
+            "0.019220, 0.081510, 0.203060, 0.545420, 0.903070", \
+            "0.020160, 0.081610, 0.203180, 0.545830, 0.903960" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.245445, 0.307780, 0.414780, 0.710938, 1.019480", \
+            "0.274710, 0.337048, 0.444045, 0.740224, 1.048770", \
+            "0.349678, 0.412010, 0.519041, 0.815950, 1.124970", \
+            "0.476870, 0.539160, 0.646170, 0.943040, 1.251330", \
+            "0.530840, 0.593040, 0.700010, 0.996470, 1.305140" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.020480, 0.099572, 0.253805, 0.683675, 1.131610", \
+            "0.020484, 0.099632, 0.253959, 0.683796, 1.131570", \
+            "0.020479, 0.099676, 0.254297, 0.687200, 1.135770", \
+            "0.020440, 0.099570, 0.254010, 0.685700, 1.135640", \
+            "0.020480, 0.099610, 0.253650, 0.684970, 1.137290" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.205556, 0.261858, 0.353487, 0.606360, 0.869300", \
+            "0.235306, 0.291496, 0.383022, 0.635870, 0.898820", \
+            "0.311589, 0.367691, 0.459080, 0.712330, 0.975380", \
+            "0.445900, 0.502310, 0.593620, 0.846630, 1.109480", \
+            "0.508200, 0.565150, 0.656490, 0.909180, 1.172400" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.018547, 0.081335, 0.203190, 0.545010, 0.900680", \
+            "0.018559, 0.081365, 0.203342, 0.545130, 0.900720", \
+            "0.018645, 0.081364, 0.203200, 0.546370, 0.904860", \
+            "0.019510, 0.081570, 0.203200, 0.545440, 0.903130", \
+            "0.020920, 0.081900, 0.203090, 0.545460, 0.903570" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : "output";
+      function : "IQ1";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.245849, 0.308572, 0.415504, 0.711807, 1.020490", \
+            "0.276922, 0.339650, 0.446555, 0.742925, 1.051520", \
+            "0.349811, 0.412543, 0.519438, 0.816770, 1.125170", \
+            "0.486010, 0.548750, 0.655700, 0.952630, 1.261050", \
+            "0.560840, 0.623500, 0.730360, 1.027000, 1.336890" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.017843, 0.096506, 0.251118, 0.681029, 1.128890", \
+            "0.017834, 0.096674, 0.250869, 0.681190, 1.128830", \
+            "0.017824, 0.096498, 0.251552, 0.682990, 1.131510", \
+            "0.017850, 0.096510, 0.251530, 0.684130, 1.133020", \
+            "0.017890, 0.096570, 0.251000, 0.683480, 1.134040" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.199202, 0.255701, 0.347044, 0.599670, 0.862520", \
+            "0.230713, 0.287116, 0.378376, 0.631000, 0.893870", \
+            "0.304120, 0.360481, 0.451710, 0.704580, 0.967870", \
+            "0.441780, 0.498400, 0.589610, 0.842300, 1.105150", \
+            "0.519950, 0.576970, 0.668210, 0.920850, 1.184140" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.016153, 0.078705, 0.200784, 0.542730, 0.898440", \
+            "0.016161, 0.078704, 0.200934, 0.542640, 0.898550", \
+            "0.016238, 0.078710, 0.200730, 0.544290, 0.901100", \
+            "0.016840, 0.078830, 0.200630, 0.543290, 0.901140", \
+            "0.017880, 0.078980, 0.200610, 0.544090, 0.901850" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.234539, 0.297272, 0.404174, 0.700532, 1.009210", \
+            "0.263814, 0.326542, 0.433460, 0.729813, 1.038440", \
+            "0.338860, 0.401597, 0.508505, 0.805680, 1.114700", \
+            "0.465680, 0.528410, 0.635340, 0.932320, 1.240510", \
+            "0.518780, 0.581450, 0.688350, 0.984810, 1.293680" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.017827, 0.096653, 0.251479, 0.681063, 1.128880", \
+            "0.017836, 0.096634, 0.251571, 0.681013, 1.128830", \
+            "0.017826, 0.096694, 0.250878, 0.684490, 1.132980", \
+            "0.017840, 0.096650, 0.251460, 0.681960, 1.133570", \
+            "0.017900, 0.096700, 0.250850, 0.682070, 1.134890" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.188217, 0.244712, 0.336067, 0.588680, 0.851550", \
+            "0.217978, 0.274378, 0.365659, 0.618290, 0.881110", \
+            "0.294152, 0.350502, 0.441720, 0.694770, 0.957450", \
+            "0.425970, 0.482730, 0.573970, 0.826680, 1.089590", \
+            "0.485540, 0.542960, 0.634220, 0.886790, 1.149740" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.0186, 0.0966, 0.3294, 1.263, 2.5074" \
+          );
+          index_2 ( \
+            "0.001, 0.0234, 0.0648, 0.18, 0.3" \
+          );
+          values ( \
+            "0.016111, 0.078714, 0.200926, 0.542540, 0.898410", \
+            "0.016115, 0.078689, 0.200921, 0.542700, 0.898490", \
+            "0.016210, 0.078676, 0.200940, 0.544570, 0.902960", \
+            "0.017180, 0.078830, 0.200860, 0.543160, 0.900990", \
+            "0.018710, 0.079210, 0.200620, 0.543910, 0.901420" \
+          );
+        }
+      }
+    }
+  }
 }

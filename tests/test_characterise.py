@@ -12,7 +12,7 @@ from anquo.characterise import (TABLE_NAMES, Point, arcs_of, cell_area, cell_bit
                                 liberty_text, max_step_ps, sleep_rows, sleep_table, sleep_table_name)
 from anquo.constraints import CONSTRAINT_SLEWS_NS, Bit, DataSetup, PulseWidth, SleepSetup, WakeSetup
 from anquo.constraints import Point as LimitPoint
-from anquo.library import CELLS, LOADS_PF, SLEWS_NS, CharacteriseError, read_trials
+from anquo.library import CELLS, CHARACTERISED, LOADS_PF, SLEWS_NS, CharacteriseError, read_trials
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -353,8 +353,7 @@ def test_arcs_of_a_bank_give_each_bit_its_own_d_search():
     arcs = arcs_of("ANQ_GDFF2_1")
     assert sorted(name for name in arcs if name.startswith(("setup", "hold"))) == [
         "hold_D0", "hold_D1", "setup_D0", "setup_D1"]
-    assert arcs["setup_D0"].bundle() == arcs["setup_D1"].bundle() != arcs["hold_D0"].bundle()
-    assert arcs["setup_D0"].shares() != arcs["setup_D1"].shares()
+    assert arcs["setup_D0"].bundle() != arcs["setup_D1"].bundle() != arcs["hold_D0"].bundle()
     assert arcs["setup_D1"].pin == "D1" and arcs["setup_D1"].judged() == (Bit("D1", "Q1"),)
     assert arcs["sleep_setup_q"].judged() == (Bit("D0", "Q0"), Bit("D1", "Q1"))
 
@@ -374,3 +373,9 @@ def test_each_bank_has_a_sleep_table_of_its_own():
     assert text.startswith("# SLEEP timing of ANQ_GDFF4_1, written by python3 -m anquo.characterise")
     assert sleep_table_name("ANQ_GDFF_1") == "sleep_timing.csv"
     assert sleep_table_name("ANQ_GDFF4_1") == "sleep_timing_ANQ_GDFF4_1.csv"
+
+
+def test_the_makefile_characterises_the_cells_that_the_library_names():
+    text = (ROOT / "Makefile").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("CHARACTERISED :="))
+    assert tuple(line.split(":=")[1].split()) == CHARACTERISED

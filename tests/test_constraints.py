@@ -612,25 +612,66 @@ def bank_setup_cell(limits):
     return BankCell(behaviour)
 
 
+def wave_offset(trial, bit):
+    """How long before the CLK edge a bit's D reaches its captured level, or None where it rests"""
+    points = trial.waves[bit.data]
+    if trial.offset is None or points[0][1] == points[-1][1]:
+        return None
+    return trial.edge - times(points, VDD / 2)[-1]
+
+
+def crosstalk_cell(limits, crosstalk):
+    """Each bit captures with a push-out that grows as its D comes later than its limit, and
+    while another bit's D is near its own limit, that bit's master slows GCK for all"""
+    def behaviour(trial, bit):
+        offset = wave_offset(trial, bit)
+        if offset is None:
+            return captures(trial)
+        if offset < limits[bit.data] - 0.02:
+            return misses(trial)
+        push_out = max(PUSH_OUT + 0.2 * (limits[bit.data] - offset), 0.0)
+        for other in BANK_BITS:
+            near = wave_offset(trial, other)
+            if other != bit and near is not None and abs(near - limits[other.data]) < 0.05:
+                push_out += crosstalk
+        return captures(trial, push_out)
+    return BankCell(behaviour)
+
+
 @pytest.mark.parametrize("limits", [{"D0": 0.050, "D1": 0.080}, {"D0": 0.080, "D1": 0.050}],
                          ids=["bit 1 later", "bit 0 later"])
-def test_each_bit_of_a_bank_finds_its_own_setup_in_shared_transients(tmp_path, limits):
+def test_each_bit_of_a_bank_finds_its_own_setup_with_the_others_at_rest(tmp_path, limits):
+    # A push-out of 0.2 % from the other bit near its limit, about what GCK's slowing gave the bank
     arcs = {bit.data: DataSetup(*BANK, BANK_BITS, bit) for bit in BANK_BITS}
-    cell = bank_setup_cell(limits)
+    cell = crosstalk_cell(limits, 0.002)
     found = search(arcs, "tt", None, tmp_path, runner=cell)
     for bit in BANK_BITS:
         for point, value in found[bit.data].items():
             assert within(value, limits[bit.data]), (bit, point, value)
 
-    # Every transient drives both bits' D, each with its own wave where both asked
+    # Every transient moves one bit's D and holds the other's
     searched = cell.searched()
-    assert all({"D0", "D1"} <= set(trial.waves) for trial in searched)
-    both = [trial for trial in searched if len(trial.offsets) == 2]
-    assert both and all(trial.waves["D0"] != trial.waves["D1"] for trial in both
-                        if trial.offsets[0][1] != trial.offsets[1][1])
-    asked = sum(len(trial.offsets) for trial in searched)
-    print(f"constraints: {len(searched)} transients for {asked} trials of two bits")
-    assert len(searched) < asked
+    print(f"constraints: {len(searched)} transients for the setups of two bits")
+    assert all(len(trial.offsets) == 1 for trial in searched)
+    for trial in searched:
+        (moved, _), = trial.offsets
+        rest = [bit for bit in BANK_BITS if bit.data != moved]
+        assert all(trial.waves[bit.data][0][1] == trial.waves[bit.data][-1][1] for bit in rest)
+
+
+def test_bits_searched_in_shared_transients_go_astray_with_crosstalk(tmp_path):
+    # Both lanes in one transient, as an earlier characteriser ran them
+    class Shared(DataSetup):
+        def bundle(self):
+            return "shared"
+
+    limits = {"D0": 0.050, "D1": 0.080}
+    arcs = {bit.data: Shared(*BANK, BANK_BITS, bit) for bit in BANK_BITS}
+    found = search(arcs, "tt", None, tmp_path, runner=crosstalk_cell(limits, 0.002))
+    wrong = [(bit.data, value) for bit in BANK_BITS for value in found[bit.data].values()
+             if not within(value, limits[bit.data])]
+    print(f"constraints: {len(wrong)} limits astray in shared transients")
+    assert wrong
 
 
 def bank_held_cell(limits):
@@ -673,23 +714,27 @@ def test_a_bank_deck_holds_every_bits_own_d_source(tmp_path):
     cell = bank_setup_cell({"D0": 0.050, "D1": 0.080})
     arcs = {bit.data: DataSetup(*BANK, BANK_BITS, bit) for bit in BANK_BITS}
     search(arcs, "tt", None, tmp_path, runner=cell)
-    trial = next(trial for trial in cell.searched() if len(trial.offsets) == 2
-                 and trial.offsets[0][1] != trial.offsets[1][1])
+    trial = next(trial for trial in cell.searched() if trial.offsets[0][0] == "D1")
     text = trials_deck(*BANK, "tt", "cell.spice", [trial], bits=BANK_BITS)
     lines = text.splitlines()
-    print(f"constraints: a bank trial with D0 at {trial.offsets[0][1]:.4f} ns and D1 at {trial.offsets[1][1]:.4f} ns")
+    print(f"constraints: a bank trial with D1 at {trial.offsets[0][1]:.4f} ns and D0 at rest")
     for pin in BANK[1]:
         assert f"V{pin} in_{pin.lower()} 0 PWL(0 0 1n 0)" in lines
     sources = {pin: next(line for line in lines if line.startswith(f"alter @v{pin}[pwl]")) for pin in ("d0", "d1")}
     assert sources["d0"] != sources["d1"]
-    for pin, offset in trial.offsets:
-        edge = times(trial.waves[pin], VDD / 2)[-1]
-        assert edge == pytest.approx(trial.edge - offset)
+    edge = times(trial.waves["D1"], VDD / 2)[-1]
+    assert edge == pytest.approx(trial.edge - trial.offsets[0][1])
+    assert trial.waves["D0"][0][1] == trial.waves["D0"][-1][1]
     assert "X1 in_clk in_d0 in_d1 in_sleep q0 q1 vdd vss ANQ_GDFF2_1" in lines
     assert any(line.startswith(".nodeset v(x1.m0)=") and " v(x1.m1)=" in line for line in lines)
     for name in value_names(BANK_BITS):
         assert f'echo "trial 0 {name} = ' in text, name
     assert "meas tran smin1 min v(x1.s1)" in text
+
+    # Time the master of the moving bit only, since the bit at rest has no D edge
+    text = trials_deck(*BANK, "tt", "cell.spice", [replace(trial, master=True)], bits=BANK_BITS)
+    assert "meas tran master1 trig v(in_d1)" in text and "meas tran master0" not in text
+    assert 'echo "trial 0 master0 = 0"' in text
 
 
 def test_a_bank_output_without_a_bits_value_fails_naming_it():

@@ -1,6 +1,7 @@
 """SLEEP launch check tests"""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -325,7 +326,8 @@ def test_the_demo_block_is_the_default(capsys, monkeypatch, tmp_path):
     # The default Liberty files are those of the demo at tt
     monkeypatch.setattr(sleepcheck, "DEMO_NETLIST", BLOCK / "gated_register.v")
     result, out, _ = command(capsys, [])
-    assert result == 0 and out.startswith(f"sleepcheck: 86 cells from {TYPICAL[1]}, {TYPICAL[0]}\n")
+    cells = sum(len(re.findall(r"^\s*cell\s*\(", Path(path).read_text(), re.M)) for path in TYPICAL)
+    assert result == 0 and out.startswith(f"sleepcheck: {cells} cells from {TYPICAL[1]}, {TYPICAL[0]}\n")
 
 
 def test_a_top_module_absent_from_the_netlist_fails(capsys):

@@ -403,7 +403,7 @@ def test_liberty_files_of_another_corner_than_asked_are_refused(capsys, tmp_path
 
 
 def test_the_gated_cells_are_the_cells_with_a_sleep_pin(tmp_path):
-    assert timing.read_liberty(CORNERS["tt"][1]).gated == ["ANQ_GDFF_1"]
+    assert timing.read_liberty(CORNERS["tt"][1]).gated == ["ANQ_GDFF_1", "ANQ_GDFF2_1"]
     assert timing.read_liberty(CORNERS["tt"][0]).gated == []
     path = tmp_path / "bank.lib"
     path.write_text('library (bank) {\n  nom_voltage : 1.2;\n  cell ("BANK_4") {\n    bus (D) {\n'

@@ -13,11 +13,17 @@ paper's transmission-gate baseline.
 |---|---|---|---|
 | ANQ_GDFF_1 | gated flip-flop, captures D when CLK falls while SLEEP is low, holds its state while SLEEP is high | 30 | 38 sites |
 | ANQ_TGFF_1 | transmission-gate flip-flop, captures D when CLK falls | 26 | 32 sites |
-| ANQ_GDFF2_1 | two gated flip-flops sharing one clock and sleep stage, drawn and checked but not characterised yet | 52 | 95 sites |
+| ANQ_GDFF2_1 | two gated flip-flops sharing one clock and sleep stage, each bit captures its own D when CLK falls while SLEEP is low | 52 | 95 sites |
+| ANQ_GDFF4_1 | four gated flip-flops sharing one clock and sleep stage, drawn and checked but not characterised yet | 100 | 170 sites |
 
-ANQ_GDFF4_1, the four-bit bank, has its topology table but does not route yet. Until a bank has
-its Liberty and Verilog model, you can place it and check its layout, but you cannot time or
-simulate it, and signoff/pending says why.
+Until ANQ_GDFF4_1 has its Liberty and Verilog model, you can place it and check its layout, but
+you cannot time or simulate it, and signoff/pending says why.
+
+The setup and hold of each bit of a bank in the Liberty hold with the other bits' D at rest. When
+several bits' D arrive near the CLK fall at once, their masters slow the shared gated clock. At ss
+with a 516 ps CLK slew, a characteriser run with every D moving together gave 287.9 ps for the
+setup of D0 falling, against the 171 ps that the Liberty gives, so leave margin in a register whose bits switch
+together (doc/characterisation.rst, section Banks).
 
 ### Pins
 
@@ -25,10 +31,10 @@ simulate it, and signoff/pending says why.
 |---|---|---|---|
 | CLK | all | input | clock, D is captured when it falls |
 | D | ANQ_GDFF_1, ANQ_TGFF_1 | input | data |
-| D0, D1 | ANQ_GDFF2_1 | input | data of bits 0 and 1 |
-| SLEEP | ANQ_GDFF_1, ANQ_GDFF2_1 | input | asserted high, the clock is gated and every Q holds its state |
+| D0 to D3 | ANQ_GDFF2_1 (D0, D1), ANQ_GDFF4_1 | input | data of bits 0 to 3 |
+| SLEEP | ANQ_GDFF_1 and the banks | input | asserted high, the clock is gated and every Q holds its state |
 | Q | ANQ_GDFF_1, ANQ_TGFF_1 | output | stored bit |
-| Q0, Q1 | ANQ_GDFF2_1 | output | stored bits 0 and 1 |
+| Q0 to Q3 | ANQ_GDFF2_1 (Q0, Q1), ANQ_GDFF4_1 | output | stored bits 0 to 3 |
 | VDD, VSS | all | supply | rails on Metal1 |
 
 SLEEP follows its name, so the paper's SLEEP and SLEEPB are exchanged here. SLEEP may change only
@@ -38,9 +44,11 @@ to launch it and how to check both rules.
 The widths are those that `make` draws from the floorplans that `make floorplans` found;
 anquo.layout prints them, and signoff reports the areas as CELL.area_um2. ANQ_GDFF_1 and
 ANQ_TGFF_1 are wider than planned (22 and 21 sites) and than the 27 and 24 sites that the dense
-layout aims at, and their width rows stay open in signoff/pending. The floorplan of ANQ_GDFF2_1
-is written by hand, and the bank is 95 sites wide against the 54 of two sg13g2_dfrbpq_1. The wide
-pass gates are drawn as two fingers each.
+layout aims at, and their width rows stay open in signoff/pending. The floorplans of the banks
+have not been through `make floorplans`, and benches/banks/gdff4_floorplan.py writes that of
+ANQ_GDFF4_1. ANQ_GDFF2_1 is 95 sites wide against the 54 of two sg13g2_dfrbpq_1, and ANQ_GDFF4_1
+is 170 sites wide against the 108 of four. The wide pass gates
+are drawn as two fingers each.
 While SLEEP is high, an nmos footer on SLEEPB stops the clock input inverter of ANQ_GDFF_1, so
 that only its CLK pin still switches. doc/clock_path.rst describes the clock path and its sizes.
 
