@@ -467,7 +467,7 @@ def run_sta(block, corner, report_path, period=None, more_constraints=None, scri
              f"set gated_cells [list {' '.join(tcl_word(name) for name in block.gated_cells)}]"]
     if block.parasitics is not None:
         lines.append(f"set parasitics {tcl_word(block.parasitics)}")
-    # rule_check.tcl and sta_means.tcl read one gated cell
+    # sta_means.tcl reads one gated cell
     if len(block.gated_cells) == 1:
         lines.append(f"set gated_cell {tcl_word(block.gated_cells[0])}")
     if period is not None:
