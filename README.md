@@ -38,8 +38,11 @@ together (doc/characterisation.rst, section Banks).
 | VDD, VSS | all | supply | rails on Metal1 |
 
 SLEEP follows its name, so the paper's SLEEP and SLEEPB are exchanged here. SLEEP may change only
-while CLK is high, and it must fall before CLK falls. Using the library in a block, below, says how
-to launch it and how to check both rules.
+while CLK is high, and it must fall before CLK falls. While SLEEP is low, CLK must not stay low for
+more than 100 ns, the specification's clock_stop_gdff_1, because the master has no keeper. A clock
+of 50 % duty must therefore run at 5 MHz or faster, and CLK may stay low for longer only while
+SLEEP is high. A counter of ANQ_GDFF_1 clocked at 100 kHz failed at 1.32 V and 125 C. Using the
+library in a block, below, says how to launch SLEEP and how to check both of its rules.
 
 The widths are those that `make` draws from the floorplans that `make floorplans` found;
 anquo.layout prints them, and signoff reports the areas as CELL.area_um2. ANQ_GDFF_1 and
@@ -131,7 +134,7 @@ Yosys or OpenROAD.
 | ADDITIONAL_GDS | build/gds/CELL.gds of each cell, made by `make views` |
 | ADDITIONAL_TYP_LIBS | lib/anquo_tt_1p20V_25C.lib |
 | ADDITIONAL_SLOW_LIBS | lib/anquo_ss_1p08V_125C.lib |
-| ADDITIONAL_FAST_LIBS | lib/anquo_tt_1p20V_25C.lib, which stands in because the library has no fast corner yet |
+| ADDITIONAL_FAST_LIBS | lib/anquo_tt_1p20V_25C.lib, so that the flow can read the cells at its fast corner. The library has no fast Liberty yet, and the typical one's SLEEP and D constraints failed at 1.32 V, so hold and SLEEP timing at the fast corner are not signed off with it. |
 
 Your RTL instantiates the library's cells by name, and Yosys synthesises kit cells around them.
 A small block needs three settings that the platform's defaults do not give it.
@@ -149,6 +152,9 @@ from a rising-edge register, and make it fall before CLK falls. anquo.sleepcheck
 rule on a synthesised or routed netlist. anquo.timing checks the second with OpenSTA, together
 with the Liberty's SLEEP setup and hold and the block's own slacks. Run both, since a SLEEP launched
 in the low phase can still fall in time.
+
+The SLEEP setup and hold of each Liberty are valid at its own corner only. The slow limits failed
+at fs, 1.08 V, 125 C, so keep every SLEEP change inside the CLK high phase.
 
 You give each tool your netlist, its top module and the Liberty files of one corner. anquo.timing
 also takes your SDC and, after routing, the parasitics.
