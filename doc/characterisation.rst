@@ -382,7 +382,8 @@ balance, for up to 5 ms at tt, so each state is held for 20 ms and measured over
 Awake with CLK low and D opposite to the stored bit, M has no keeper and Q flips after 220 to
 470 us at tt and far sooner at 125 C, so those states are held for 1 us instead. The state awake
 with CLK low, D and Q at 1 leaks 2.52 uW at tt, because M drifts until its inverter conducts, and
-it sets most of ANQ_GDFF_1's cell_leakage_power. This is one more reason to stop the clock by asserting SLEEP.
+it sets most of ANQ_GDFF_1's cell_leakage_power. This is one more reason to stop the clock by
+asserting SLEEP.
 
 Cost and budget
 ---------------

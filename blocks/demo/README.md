@@ -108,7 +108,7 @@ For that last reason the timing step takes the SLEEP fall from `report_checks` a
 ## Limits
 
 The flow extracts one set of parasitics with the platform's rules, and the timing step uses it at
-both corners. The flow reads lib/anquo_tt_1p20V_25C.lib at its fast corner, so that it can read
-the cells there. The library has no fast Liberty yet, and the typical one's SLEEP and D
+both corners. The flow is given lib/anquo_tt_1p20V_25C.lib at its fast corner, so that it can
+read the cells there. The library has no fast Liberty yet, and the typical one's SLEEP and D
 constraints failed at 1.32 V, so hold and SLEEP timing at the fast corner are not signed off with
 it. The testbench runs the RTL with the cells' models, which carry no delays in Icarus Verilog.
