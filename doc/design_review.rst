@@ -93,9 +93,9 @@ and names the part that will bring the check.
        ADDITIONAL_FAST_LIBS, and its LEF follows the kit's sg13g2_stdcell.lef, which defines
        CoreSite (the plan, section Block).
      - blocks/demo/config.mk gives the library's Liberty in all three variables, the typical one
-       standing in at the fast corner, and its LEF in ADDITIONAL_LEFS. ``make block`` synthesises,
-       places and routes the demo block with 24 ANQ_GDFF_1 and 8 ANQ_TGFF_1 in CI, and signoff's
-       routed check passes on it.
+       at the fast corner, where its SLEEP and D limits are not signed off, and its LEF in
+       ADDITIONAL_LEFS. ``make block`` synthesises, places and routes the demo block with 24
+       ANQ_GDFF_1 and 8 ANQ_TGFF_1 in CI, and signoff's routed check passes on it.
    * - R5
      - medium
      - A SLEEP launched by a falling CLK edge can fall inside the same low phase and still pass
@@ -387,8 +387,8 @@ and names the part that will bring the check.
        so they save little, and the global statistical section needs a run a sample.
      - Each sample runs capture, SLEEP limits and hold in one transient, and the study is costed
        on ANQ_GDFF4_1 at ss before its sample count in CI is fixed.
-     - No run covers it yet. The Monte Carlo bench and ANQ_GDFF4_1 are not built, and
-       plan:study:montecarlo stays on the pending list.
+     - No run covers it yet. The Monte Carlo bench is not built, and plan:study:montecarlo stays
+       on the pending list.
    * - R23
      - medium
      - A steady-state asleep CLK energy alone leaves out the recharge of CKB at each sleep entry,

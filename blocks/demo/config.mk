@@ -16,7 +16,8 @@ export ADDITIONAL_GDS = $(foreach cell,$(ANQUO_CELLS),$(ANQUO_ROOT)/build/gds/$(
 export ADDITIONAL_TYP_LIBS = $(ANQUO_ROOT)/lib/anquo_tt_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(ANQUO_ROOT)/lib/anquo_ss_1p08V_125C.lib
 
-# The library has no fast corner, so its typical Liberty stands in there.
+# Give the typical Liberty at the fast corner, since the library has no fast one. Its SLEEP and
+# D limits failed at 1.32 V, so hold and SLEEP timing there are not signed off with it.
 export ADDITIONAL_FAST_LIBS = $(ANQUO_ROOT)/lib/anquo_tt_1p20V_25C.lib
 
 # floorplan and placement
